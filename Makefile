@@ -1,0 +1,33 @@
+# Chimla: the jobs a designer runs. Python drives ngspice, Magic, netgen and KLayout.
+PY      ?= .venv/bin/python
+CHIMLA  ?= .venv/bin/chimla
+RUNS    ?= 200
+SEED    ?= 1
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: venv size bench test mc signoff clean
+
+venv: .venv/.done
+.venv/.done: pyproject.toml
+	python3 -m venv .venv
+	.venv/bin/pip install -q --upgrade pip
+	.venv/bin/pip install -q -e '.[test]'
+	touch $@
+
+size: venv
+	$(CHIMLA) size --spec spec/mlsa.yaml
+
+bench: venv
+	$(CHIMLA) bench decide --topology all
+
+test: venv
+	$(PY) -m pytest -q
+
+mc: venv
+	$(CHIMLA) bench offset --topology all --runs $(RUNS) --seed $(SEED)
+
+signoff: venv
+	$(CHIMLA) layout --topology all --signoff
+
+clean:
+	rm -rf build

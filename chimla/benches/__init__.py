@@ -1,0 +1,1 @@
+"""Test benches: each module builds ngspice decks for one figure of the spec and measures it."""

@@ -1,0 +1,63 @@
+"""Batch ngspice: write a deck into a run folder, run it, and fail loudly on simulator errors."""
+import os
+import shutil
+import subprocess
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import ROOT
+from .errors import ChimlaError
+from .pdk import spinit
+
+RUNS = ROOT / "build" / "runs"
+FATAL = ("simulation(s) aborted", "Timestep too small", "singular matrix", "could not find",
+         "Unknown subckt", "unknown subckt", "Error on line", "no such vector")
+
+
+def workers() -> int:
+    """ngspice processes to run at once: memory bandwidth, not cores, limits beyond ~4 (toolchain.md)."""
+    env = os.environ.get("CHIMLA_JOBS")
+    if env:
+        return max(1, int(env))
+    return max(1, min(4, (os.cpu_count() or 2)))
+
+
+def run(deck: str, name: str, timeout: float = 600.0) -> tuple[str, Path]:
+    """Run one deck in batch mode in build/runs/<name>/; return (stdout, folder)."""
+    if shutil.which("ngspice") is None:
+        raise ChimlaError("ngspice is not on PATH")
+    folder = RUNS / name
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / "deck.cir").write_text(deck)
+    shutil.copy(spinit(), folder / ".spiceinit")
+    t0 = time.monotonic()
+    try:
+        proc = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, capture_output=True, text=True,
+                              timeout=timeout, env={**os.environ, "OMP_NUM_THREADS": "1"})
+    except subprocess.TimeoutExpired:
+        raise ChimlaError(f"ngspice timed out after {timeout:.0f} s in {folder}") from None
+    out = proc.stdout + proc.stderr
+    (folder / "ngspice.log").write_text(out)
+    (folder / "wall_s").write_text(f"{time.monotonic() - t0:.3f}\n")
+    bad = [line for line in out.splitlines() if any(f in line for f in FATAL)]
+    if proc.returncode != 0 or bad:
+        why = bad[0].strip() if bad else f"exit code {proc.returncode}"
+        raise ChimlaError(f"ngspice failed in {folder}: {why}")
+    return out, folder
+
+
+def run_many(jobs: list[tuple[str, str]], progress=None) -> list[tuple[str, Path]]:
+    """Run (deck, name) pairs in parallel processes; results in input order."""
+    results = [None] * len(jobs)
+    with ThreadPoolExecutor(max_workers=workers()) as pool:
+        futs = {pool.submit(run, deck, name): i for i, (deck, name) in enumerate(jobs)}
+        done = 0
+        for fut in futs:
+            results[futs[fut]] = fut.result()
+            done += 1
+            if progress:
+                progress(done, len(jobs))
+    return results

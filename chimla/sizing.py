@@ -1,0 +1,256 @@
+"""Hand analysis and device sizes of the three rivals (`chimla size`).
+
+Every figure is computed from tech/sky130.yaml and spec/mlsa.yaml and printed as it is computed, so a
+reader can redo it with a pencil. The design choices a designer makes by judgement (pair length, latch
+sizes, compensator ratios trimmed against the transient bench) sit in DESIGN below, one place.
+"""
+import math
+from dataclasses import dataclass, field
+
+import yaml
+
+from . import TOPOLOGIES
+from .netlist import check_topology, sizes_path
+from .pdk import tech
+from .spec import Spec
+
+
+def dev(w, l, nf=1):
+    return {"w": round(w, 3), "l": round(l, 3), "nf": nf}
+
+
+# Judgement calls, shared where the rivals share circuitry (same latch, same pair, same clock drivers).
+SHARED = {
+    "MLP": dev(1.0, 0.15), "MLN": dev(0.5, 0.15),          # the one latch stage of all three
+    "MCKP": dev(1.0, 0.15), "MCKN": dev(0.5, 0.15),        # CLK -> CLKB
+    "MKP": dev(1.0, 0.15), "MKN": dev(0.5, 0.15),          # CLKB -> KD, drives the late kick compensator
+    "MDC": dev(0.42, 0.30),                                # early kick compensator on CLK (minimum width)
+}
+PAIR_L = 0.75                # long enough that the kit's 1/L geometry factor stays near 1.08
+OFFSET_BUDGET = 0.6          # share of the offset limit given to the input pair
+WIRE_CP_FF = 1.5             # routing on a pre-amp output node, estimate before extraction
+VD_TARGET = 0.25             # dynamic bias: Di end voltage wanted, below M10/M11 threshold
+# Late compensator width as a fraction of the pair width. Charge balance gives the start value
+# (printed by `chimla size`); the ratio was then trimmed on the ±5 mV transient bench (docs/milestone1.md).
+MD_RATIO = {"strongarm": 0.47, "doubletail": 0.37, "dynbias": 0.28}
+MD_L = {"strongarm": PAIR_L, "doubletail": PAIR_L, "dynbias": 0.15}
+
+
+@dataclass
+class Report:
+    lines: list = field(default_factory=list)
+    checks: dict = field(default_factory=dict)      # spec row -> (hand value, passes)
+
+    def say(self, text=""):
+        self.lines.append(text)
+
+
+def geometry(w, l):
+    m = tech()["mismatch"]
+    f = lambda c, x: c[0] * c[1] / x + c[2]
+    return f(m["geom_l"], l) * f(m["geom_w"], w) * f(m["geom_wl"], w * l)
+
+
+def pair_sigma_mv(w, l, avt):
+    return math.sqrt(2) * avt / math.sqrt(w * l) * geometry(w, l)
+
+
+def size(topology: str, spec: Spec) -> tuple[dict, Report]:
+    check_topology(topology)
+    t = tech()
+    c = spec.conditions
+    r = Report()
+    vdd, vref = float(c["vdd_v"]), float(c["vref_v"])
+    cml = float(c["c_ml_f"]) * 1e15
+    cox, cov = t["oxide"]["cox_ff_um2"], t["overlap"]["cov_ff_um"]
+    cj, cjsw, ext = t["junction"]["cj_ff_um2"], t["junction"]["cjsw_ff_um"], t["junction"]["diff_ext_um"]
+    vthn, kn = t["threshold"]["vthn"], t["threshold"]["kn_ua_v2"]
+    avt = t["mismatch"]["avt_n_mv_um"]
+    kT = t["physics"]["kT_27c_j"]
+    rows = spec.rows
+    d = {k: dict(v) for k, v in SHARED.items()}
+
+    r.say(f"== chimla size: {topology}  (VDD {vdd} V, VREF {vref} V, ML {cml:g} fF, "
+          f"{float(c['f_strobe_hz']) / 1e6:g} MHz strobe)")
+
+    # 1. Input pair from the offset budget.
+    budget = OFFSET_BUDGET * rows["offset"].limit
+    r.say(f"-- 1. input pair (offset budget {OFFSET_BUDGET:g} x {rows['offset'].limit:g} mV = {budget:.2f} mV)")
+    r.say(f"   sigma_pair = sqrt(2) * AVT / sqrt(W*L) * geom(W,L),  AVT = {avt} mV*um (kit nfet_01v8)")
+    w = 0.42
+    while pair_sigma_mv(w, PAIR_L, avt) > budget:
+        w = round(w + 0.05, 2)
+    w = math.ceil(w * 4) / 4           # quarter-micron steps keep the layout on grid
+    sp = pair_sigma_mv(w, PAIR_L, avt)
+    r.say(f"   L = {PAIR_L} um chosen; smallest W on a 0.25 um step meeting the budget: W = {w} um")
+    r.say(f"   geom({w},{PAIR_L}) = {geometry(w, PAIR_L):.3f};  sigma_pair = 1.414 * {avt} / sqrt({w * PAIR_L:.3f})"
+          f" * {geometry(w, PAIR_L):.3f} = {sp:.2f} mV")
+    d["M1"] = dev(w, PAIR_L)
+
+    # 2. Pre-amp output capacitance Cp (Di for the double tails, X for StrongARM).
+    vov = vref - vthn - 0.05           # 50 mV of body effect with the source near 0.1 V
+    i_pair = kn / 2 * (w / PAIR_L) * vov ** 2       # µA, per device at the start of evaluation
+    cdb = lambda wd: cj * wd * ext + cjsw * (2 * ext + wd)
+    cg = lambda dd: cox * dd["w"] * dd["l"] + 2 * cov * dd["w"]
+    if topology == "strongarm":
+        d["M3"] = dev(1.0, 0.15)
+        d["MR"] = dev(0.5, 0.15)
+        cp = cdb(w) + cov * w + cdb(d["MR"]["w"]) + cov * d["MR"]["w"] + cdb(d["MLN"]["w"]) + WIRE_CP_FF
+        r.say(f"-- 2. Cp at X = Cdb(M1) + Cgd(M1) + Cdb(MR) + Cgd(MR) + Cs(latch N) + wire")
+    else:
+        d["M4"] = dev(0.5, 0.15)
+        d["MT2"] = dev(1.0, 0.15)
+        d["M10"] = dev(0.5, 0.15)
+        cp = cdb(w) + cov * w + cdb(d["M4"]["w"]) + cov * d["M4"]["w"] + cg(d["M10"]) + WIRE_CP_FF
+        r.say(f"-- 2. Cp at Di = Cdb(M1) + Cgd(M1) + Cdb(M4) + Cgd(M4) + Cg(M10) + wire")
+    r.say(f"   junction {cj} fF/um2 + {cjsw} fF/um, overlap {cov} fF/um, Cox {cox} fF/um2, wire {WIRE_CP_FF} fF")
+    r.say(f"   Cp = {cp:.2f} fF")
+
+    # 3. Tail.
+    gain = None
+    if topology == "doubletail":
+        d["M3"] = dev(1.0, 0.15)
+    if topology == "dynbias":
+        d["M3A"] = dev(1.0, 0.15)
+        d["M3B"] = dev(0.5, 0.15)
+        vq = vref - vthn - 0.1           # second quenching point: VS = VCM - Vth(body)
+        ctail = cp * (2 * vdd - 2 * VD_TARGET) / vq
+        gain = 2 * ctail / cp
+        ca, dw = t["mim"]["ca_ff_um2"], t["mim"]["dw_um"]
+        side = max(t["rules"]["mim_min"], math.ceil((math.sqrt(ctail / ca) - dw) * 2) / 2)
+        c_real = ca * (side + dw) ** 2
+        d["CTAIL"] = {"w": side, "l": side}
+        r.say(f"-- 3. Ctail: charge balance Ctail*Vq = Cp*(2*VDD - VD1 - VD2), VD1 = VD2 = {VD_TARGET} V wanted,")
+        r.say(f"   Vq = VREF - Vth - 0.1 (body) = {vq:.2f} V  ->  Ctail = {cp:.2f}*{2 * vdd - 2 * VD_TARGET:.2f}/{vq:.2f}"
+              f" = {ctail:.1f} fF")
+        r.say(f"   gain 2*Ctail/Cp = 2*{ctail:.1f}/{cp:.2f} = {gain:.1f}")
+        r.say(f"   MIM {ca} fF/um2: side = sqrt({ctail:.1f}/{ca}) - {dw} -> {side} um (0.5 um steps) = {c_real:.1f} fF")
+
+    # 4. Kickback: pair charge drawn from the ML and the compensators that return it.
+    q_pair = cox * w * PAIR_L * vov + cov * w * vdd
+    md_w = max(t["rules"]["w_min"], round(MD_RATIO[topology] * w, 2))
+    d["MD"] = dev(md_w, MD_L[topology])
+    q_md = cox * md_w * MD_L[topology] * (vref - vthn) + 2 * cov * md_w * vdd
+    q_mdc = cox * d["MDC"]["w"] * d["MDC"]["l"] * (vref - vthn) + 2 * cov * d["MDC"]["w"] * vdd
+    w_bal = (q_pair - q_mdc) / (cox * MD_L[topology] * (vref - vthn) + 2 * cov * vdd)
+    kick_raw = q_pair / (cml + cg(d["M1"])) * 1e3
+    kick_res = abs(q_pair - q_md - q_mdc) / (cml + cg(d["M1"])) * 1e3
+    r.say(f"-- 4. kickback on a floating {cml:g} fF ML")
+    r.say(f"   pair charge Q = Cox*W*L*Vov + Cov*W*VDD = {cox}*{w}*{PAIR_L}*{vov:.2f} + {cov}*{w}*{vdd} = {q_pair:.2f} fC"
+          f"  -> {kick_raw:.1f} mV uncompensated")
+    r.say(f"   MDC on CLK returns {q_mdc:.2f} fC; MD on KD (W={md_w}, L={MD_L[topology]}) returns {q_md:.2f} fC")
+    r.say(f"   charge-balance width for MD = {w_bal:.2f} um; trimmed ratio {MD_RATIO[topology]} x W = {md_w} um")
+    r.say(f"   static residual {kick_res:.1f} mV (timing mismatch of the compensators adds to the peak: see bench)")
+
+    # 5. Offset of the whole SA: pair plus latch referred through the pre-amp gain.
+    gm_id = min(2 / vov, 1 / (1.4 * 0.0259))
+    a_pre = gain if gain else (vdd - vthn) * gm_id / 2
+    if topology == "strongarm":
+        a_pre = 1.5                    # latch NMOS sit on X: only the gm ratio M1 / latch N separates them
+    s_latch = pair_sigma_mv(d["MLN"]["w"], d["MLN"]["l"], avt)
+    s_tot = math.hypot(sp, s_latch / a_pre)
+    r.say(f"-- 5. offset: latch NMOS pair sigma {s_latch:.2f} mV / pre-amp gain {a_pre:.1f}; "
+          f"total = sqrt({sp:.2f}^2 + ({s_latch:.2f}/{a_pre:.1f})^2) = {s_tot:.2f} mV")
+    r.checks["offset"] = s_tot
+
+    # 6. Noise: integrating pre-amp, sigma^2 = 2kT*gamma / (Cp * (VDD - Vth) * gm/Id) plus reset kT/C.
+    gamma = 1.0
+    cint = cp if topology != "strongarm" else cp + cg(d["MLN"])
+    s_int = math.sqrt(2 * kT * gamma / (cint * 1e-15 * (vdd - vthn) * gm_id)) * 1e3
+    s_ktc = math.sqrt(kT / (cp * 1e-15)) * 1e3 / max(a_pre, 1.0)
+    s_n = math.hypot(s_int, s_ktc)
+    r.say(f"-- 6. noise: gm/Id = min(2/Vov, 1/(n*UT)) = {gm_id:.1f} /V; integration: sqrt(2kT*{gamma}/(Cp*{vdd - vthn:.1f}*gm/Id))"
+          f" = {s_int:.3f} mV; reset kT/Cp / gain = {s_ktc:.3f} mV; total {s_n:.3f} mV rms")
+    r.checks["noise"] = s_n
+
+    # 7. Delay: pre-amp integration to the latch threshold, then regeneration.
+    t_pre = cp * 1e-15 * (vdd - vthn) / (i_pair * 1e-6)
+    c_out = float(c["c_load_f"]) * 1e15 + cg(d["MLN"]) + cg(d["MLP"]) + 2 * cdb(0.75)
+    gm_latch = 2 * (kn / 2 * d["MLN"]["w"] / d["MLN"]["l"] * 0.4 ** 2) / 0.4 * 1e-6 * 1.6   # N + P in parallel
+    tau = c_out * 1e-15 / gm_latch
+    dv_latch = max(float(c["dvin_delay_v"]) * max(a_pre, 1.0), 1e-4)
+    t_q = t_pre + tau * math.log(vdd / 2 / dv_latch)
+    r.say(f"-- 7. delay: I(M1) = kn/2*W/L*Vov^2 = {i_pair:.1f} uA; t_pre = Cp*(VDD-Vth)/I = {t_pre * 1e12:.0f} ps;"
+          f" tau = Cout/gm = {c_out:.1f} fF/{gm_latch * 1e6:.0f} uS = {tau * 1e12:.1f} ps;"
+          f" t = t_pre + tau*ln(VDD/2 / ({a_pre:.1f}*{float(c['dvin_delay_v']) * 1e3:g} mV)) = {t_q * 1e9:.2f} ns")
+    r.checks["delay"] = t_q * 1e9
+
+    # 8. Energy per decision.
+    c_clk = sum(cg(d[k]) for k in d if k in ("M3", "M3A", "MR", "M4", "MCKP", "MCKN")) \
+        + (2 * cg(d["MR"]) if "MR" in d else 0) + 2 * cov * d["MDC"]["w"] * 2
+    e_clk = c_clk * vdd ** 2
+    e_latch = (c_out + 1.0) * vdd ** 2
+    if topology == "strongarm":
+        e_pre = 2 * cp * vdd ** 2
+        r.say(f"-- 8. energy: X nodes 2*Cp*VDD^2 = {e_pre:.1f} fJ")
+    elif topology == "doubletail":
+        e_pre = 2 * cp * vdd ** 2
+        r.say(f"-- 8. energy: pre-amp 2*Cp*VDD^2 = 2*{cp:.2f}*{vdd}^2 = {e_pre:.1f} fJ")
+    else:
+        e_pre = 2 * cp * vdd ** 2 - vdd * cp * (2 * VD_TARGET)
+        r.say(f"-- 8. energy: pre-amp 2*Cp*VDD^2 - VDD*Cp*(VD1+VD2) = {2 * cp * vdd ** 2:.1f} - {vdd}*{cp:.2f}*{2 * VD_TARGET}"
+              f" = {e_pre:.1f} fJ")
+    e_kd = (2 * cg(d["MD"]) + cg(d["MKN"]) + cg(d["MKP"])) * vdd ** 2
+    e = e_pre + e_latch + e_clk + e_kd
+    r.say(f"   + latch (Cout+SP) {e_latch:.1f} + clock gates {e_clk:.1f} + compensator drive {e_kd:.1f} = {e:.1f} fJ")
+    r.checks["energy"] = e
+
+    # 9. Area: device count and pitch.
+    lay = t["layout"]
+    ovh = lay["device_pitch_overhead_um"]
+    count = {"M1": 2, "MD": 2, "MDC": 2, "MLP": 2, "MLN": 2, "M4": 2, "M10": 2, "MR": 4}
+    a_dev = sum(count.get(k, 1) * (v["w"] + ovh) * (v["l"] + ovh) for k, v in d.items() if k != "CTAIL")
+    a_cell = a_dev / lay["utilisation"]
+    n_dev = sum(count.get(k, 1) for k in d if k != "CTAIL")
+    if "CTAIL" in d:
+        a_cell = max(a_cell, (d["CTAIL"]["w"] + 2) ** 2)   # MIM sits over the devices in met3/met4
+    r.say(f"-- 9. area: {n_dev} transistors, sum (W+{ovh})(L+{ovh}) = {a_dev:.1f} um2, / utilisation "
+          f"{lay['utilisation']} = {a_cell:.1f} um2")
+    r.checks["area"] = a_cell
+    r.checks["kickback"] = kick_res
+
+    # 10. Margin: NOR ML of 8 16T cells at the strobe.
+    margin = margin_hand(spec, s_tot, s_n, r)
+    r.checks["margin"] = margin
+
+    r.say("-- hand verdicts against the spec table:")
+    for key in ("noise", "offset", "delay", "energy", "kickback", "area", "margin"):
+        row = rows[key]
+        v = r.checks[key]
+        r.say(f"   {row.title:34s} {v:9.2f} {row.unit:7s} limit {row.limit_text():14s} "
+              f"(brief {row.brief_limit:g})  {'PASS' if row.passes(v) else 'FAIL'}")
+    return d, r
+
+
+def margin_hand(spec: Spec, s_os: float, s_n: float, r: Report) -> float:
+    """ML at the strobe for a full match and for one mismatching 16T cell, in units of sqrt(σos²+σn²)."""
+    t = tech()
+    c = spec.conditions
+    vdd, vref, cml = float(c["vdd_v"]), float(c["vref_v"]), float(c["c_ml_f"])
+    kn, vthn = t["threshold"]["kn_ua_v2"], t["threshold"]["vthn"]
+    i_stack = kn / 2 * (0.42 / 0.15) * (vdd - vthn) ** 2 / 2 * 1e-6     # two minimum NMOS in series
+    t_search = 1.0e-9
+    v_mis = max(0.0, vdd - i_stack * t_search / cml)
+    v_match = vdd - 8 * 1e-9 * t_search / cml                        # 8 off stacks leaking ~1 nA each
+    m = min(v_match - vref, vref - v_mis)
+    sig = math.hypot(s_os, s_n) * 1e-3
+    r.say(f"-- 10. margin: one-mismatch stack I = {i_stack * 1e6:.0f} uA discharges {cml * 1e15:g} fF for "
+          f"{t_search * 1e9:g} ns -> V_1mis = {v_mis:.2f} V; V_match = {v_match:.3f} V; VREF {vref} V;")
+    r.say(f"   margin = min({v_match - vref:.3f}, {vref - v_mis:.3f}) V = {m * 1e3:.0f} mV = {m / sig:.0f} sigma "
+          f"(sigma = sqrt({s_os:.2f}^2+{s_n:.3f}^2) mV)")
+    return m / sig
+
+
+def write_sizes(topology: str, devices: dict, spec: Spec) -> None:
+    path = sizes_path(topology)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    body = {"topology": topology, "spec": str(spec.path.name), "units": "um (W, L, MIM side)",
+            "devices": devices}
+    tmp = path.with_suffix(".tmp")
+    tmp.write_text("# written by 'chimla size'; read by the netlist templates\n"
+                   + yaml.safe_dump(body, sort_keys=True))
+    tmp.replace(path)
+
+
+def all_topologies(names):
+    return list(TOPOLOGIES) if names in (None, "all") else [check_topology(names)]

@@ -1,0 +1,87 @@
+"""The specification table (spec/mlsa.yaml): loading, validation and checking a figure against a row."""
+from dataclasses import dataclass
+from pathlib import Path
+
+import yaml
+
+from .errors import ChimlaError
+
+ROW_FIELDS = ("title", "brief_limit", "limit", "unit", "sense", "conditions", "verdict")
+CONDITION_FIELDS = ("vdd_v", "vdd_tolerance", "f_strobe_hz", "c_ml_f", "vref_v", "vcm_range_v",
+                    "dvin_delay_v", "c_load_f", "temp_c")
+ROWS = ("noise", "offset", "delay", "energy", "kickback", "area", "margin")
+
+
+@dataclass(frozen=True)
+class Row:
+    key: str
+    title: str
+    brief_limit: float
+    limit: float
+    unit: str
+    sense: str
+    conditions: str
+    verdict: str
+    reason: str = ""
+
+    def passes(self, value: float) -> bool:
+        return value <= self.limit if self.sense == "max" else value >= self.limit
+
+    def limit_text(self) -> str:
+        op = "≤" if self.sense == "max" else "≥"
+        return f"{op} {self.limit:g} {self.unit}"
+
+
+@dataclass(frozen=True)
+class Spec:
+    path: Path
+    conditions: dict
+    rows: dict
+
+    @property
+    def vdd(self) -> float:
+        return float(self.conditions["vdd_v"])
+
+
+def load(path) -> Spec:
+    path = Path(path)
+    if not path.is_file():
+        raise ChimlaError(f"spec file not found: {path}")
+    try:
+        data = yaml.safe_load(path.read_text())
+    except yaml.YAMLError as e:
+        mark = getattr(e, "problem_mark", None)
+        where = f" at line {mark.line + 1}" if mark else ""
+        raise ChimlaError(f"spec file {path} is not valid YAML{where}") from None
+    if not isinstance(data, dict) or not isinstance(data.get("rows"), dict) \
+            or not isinstance(data.get("conditions"), dict):
+        raise ChimlaError(f"spec file {path} needs 'conditions' and 'rows' mappings")
+    cond = data["conditions"]
+    for f in CONDITION_FIELDS:
+        if f not in cond:
+            raise ChimlaError(f"spec file {path}: conditions lack '{f}'")
+        vals = cond[f] if isinstance(cond[f], list) else [cond[f]]
+        if not all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in vals):
+            raise ChimlaError(f"spec file {path}: condition '{f}' must be a number (YAML wants 1.0e+8, not 100.0e6)")
+    rows = {}
+    for key in ROWS:
+        raw = data["rows"].get(key)
+        if not isinstance(raw, dict):
+            raise ChimlaError(f"spec file {path}: row '{key}' of the brief is missing")
+        for f in ROW_FIELDS:
+            if f not in raw:
+                raise ChimlaError(f"spec file {path}: row '{key}' lacks field '{f}'")
+        if raw["sense"] not in ("max", "min"):
+            raise ChimlaError(f"spec file {path}: row '{key}' sense must be max or min")
+        try:
+            brief, limit = float(raw["brief_limit"]), float(raw["limit"])
+        except (TypeError, ValueError):
+            raise ChimlaError(f"spec file {path}: row '{key}' limits must be numbers") from None
+        if limit != brief and not raw.get("reason"):
+            raise ChimlaError(f"spec file {path}: row '{key}' is revised without a 'reason'")
+        rows[key] = Row(key, raw["title"], brief, limit, raw["unit"], raw["sense"], raw["conditions"],
+                        raw["verdict"], raw.get("reason", ""))
+    extra = set(data["rows"]) - set(ROWS)
+    if extra:
+        raise ChimlaError(f"spec file {path}: unknown rows {sorted(extra)}")
+    return Spec(path, cond, rows)

@@ -1,0 +1,12 @@
+* chimla_strongarm: StrongARM latch MLSA. Reset (CLK low): OUTP, OUTN, XP, XN precharged to VDD.
+* INP > INN -> XN falls first -> OUTN pulled low -> OUTP high.
+{% include "latch.spice.j2" %}
+.subckt chimla_strongarm CLK INP INN OUTP OUTN VDD VSS
+XM3 TAIL CLK VSS VSS {{ nfet }} W={{ d.M3.w }} L={{ d.M3.l }} nf={{ d.M3.nf }}
+{% with dn="XN", dp="XP", tail="TAIL" %}{% include "input_pair.spice.j2" %}{% endwith %}
+XLATCH OUTP OUTN VDD XP XN VDD VSS chimla_latch
+XMR1 OUTP CLK VDD VDD {{ pfet }} W={{ d.MR.w }} L={{ d.MR.l }} nf={{ d.MR.nf }}
+XMR2 OUTN CLK VDD VDD {{ pfet }} W={{ d.MR.w }} L={{ d.MR.l }} nf={{ d.MR.nf }}
+XMR3 XP CLK VDD VDD {{ pfet }} W={{ d.MR.w }} L={{ d.MR.l }} nf={{ d.MR.nf }}
+XMR4 XN CLK VDD VDD {{ pfet }} W={{ d.MR.w }} L={{ d.MR.l }} nf={{ d.MR.nf }}
+.ends chimla_strongarm
