@@ -32,8 +32,12 @@ WIRE_CP_FF = 1.5             # routing on a pre-amp output node, estimate before
 VD_TARGET = 0.25             # dynamic bias: Di end voltage wanted, below M10/M11 threshold
 # Late compensator width as a fraction of the pair width. Charge balance gives the start value
 # (printed by `chimla size`); the ratio was then trimmed on the ±5 mV transient bench (docs/milestone1.md).
-MD_RATIO = {"strongarm": 0.47, "doubletail": 0.37, "dynbias": 0.28}
-MD_L = {"strongarm": PAIR_L, "doubletail": PAIR_L, "dynbias": 0.15}
+MD_RATIO = {"strongarm": 0.47, "doubletail": 0.37, "dynbias": 0.4}
+MD_L = {"strongarm": PAIR_L, "doubletail": PAIR_L, "dynbias": 0.3}
+# Second-stage input devices M10/M11 (double tails): their mismatch is referred to the input through the
+# pre-amp gain. The double tail's gain is lower than the dynamic bias's, so its M10 is longer; in the dynamic
+# bias a longer M10 stays on against partly discharged Di nodes and costs energy (measured 204 fJ at 0.6/0.3).
+M10 = {"doubletail": dev(0.6, 0.3), "dynbias": dev(0.5, 0.15)}
 
 
 @dataclass
@@ -100,7 +104,7 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
     else:
         d["M4"] = dev(0.5, 0.15)
         d["MT2"] = dev(1.0, 0.15)
-        d["M10"] = dev(0.5, 0.15)
+        d["M10"] = dict(M10[topology])
         cp = cdb(w) + cov * w + cdb(d["M4"]["w"]) + cov * d["M4"]["w"] + cg(d["M10"]) + WIRE_CP_FF
         r.say(f"-- 2. Cp at Di = Cdb(M1) + Cgd(M1) + Cdb(M4) + Cgd(M4) + Cg(M10) + wire")
     r.say(f"   junction {cj} fF/um2 + {cjsw} fF/um, overlap {cov} fF/um, Cox {cox} fF/um2, wire {WIRE_CP_FF} fF")
@@ -142,15 +146,27 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
     r.say(f"   charge-balance width for MD = {w_bal:.2f} um; trimmed ratio {MD_RATIO[topology]} x W = {md_w} um")
     r.say(f"   static residual {kick_res:.1f} mV (timing mismatch of the compensators adds to the peak: see bench)")
 
-    # 5. Offset of the whole SA: pair plus latch referred through the pre-amp gain.
+    # 5. Offset of the whole SA: pair plus the next stage referred through the pre-amp gain.
     gm_id = min(2 / vov, 1 / (1.4 * 0.0259))
-    a_pre = gain if gain else (vdd - vthn) * gm_id / 2
+    c_out = float(c["c_load_f"]) * 1e15 + cg(d["MLN"]) + cg(d["MLP"]) + 2 * cdb(0.75)
     if topology == "strongarm":
-        a_pre = 1.5                    # latch NMOS sit on X: only the gm ratio M1 / latch N separates them
-    s_latch = pair_sigma_mv(d["MLN"]["w"], d["MLN"]["l"], avt)
+        # the latch NMOS conduct only once X has fallen by Vth; the pair keeps integrating until the outputs
+        # have fallen VDD/2 as well, so the gain counts both swings, the second through Cout/Cp
+        a_pre = gm_id * (vthn + (1 + c_out / cp) * vdd / 2) / 2
+    else:
+        a_pre = gain if gain else (vdd - vthn) * gm_id / 2
+    second = "MLN" if topology == "strongarm" else "M10"
+    s_latch = pair_sigma_mv(d[second]["w"], d[second]["l"], avt)
     s_tot = math.hypot(sp, s_latch / a_pre)
-    r.say(f"-- 5. offset: latch NMOS pair sigma {s_latch:.2f} mV / pre-amp gain {a_pre:.1f}; "
-          f"total = sqrt({sp:.2f}^2 + ({s_latch:.2f}/{a_pre:.1f})^2) = {s_tot:.2f} mV")
+    if topology == "strongarm":
+        how = f"(gm/Id)*(Vth + (1+Cout/Cp)*VDD/2)/2 = {gm_id:.1f}*({vthn} + {1 + c_out / cp:.2f}*{vdd / 2})/2 = {a_pre:.1f}"
+    elif gain:
+        how = f"2*Ctail/Cp = {a_pre:.1f}"
+    else:
+        how = f"(VDD-Vth)*(gm/Id)/2 = {vdd - vthn:.1f}*{gm_id:.1f}/2 = {a_pre:.1f}"
+    r.say(f"-- 5. offset: pre-amp integration gain A = {how}")
+    r.say(f"   next stage ({second}, {d[second]['w']}/{d[second]['l']}) pair sigma {s_latch:.2f} mV; total = "
+          f"sqrt({sp:.2f}^2 + ({s_latch:.2f}/{a_pre:.1f})^2) = {s_tot:.2f} mV")
     r.checks["offset"] = s_tot
 
     # 6. Noise: integrating pre-amp, sigma^2 = 2kT*gamma / (Cp * (VDD - Vth) * gm/Id) plus reset kT/C.
@@ -165,7 +181,6 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
 
     # 7. Delay: pre-amp integration to the latch threshold, then regeneration.
     t_pre = cp * 1e-15 * (vdd - vthn) / (i_pair * 1e-6)
-    c_out = float(c["c_load_f"]) * 1e15 + cg(d["MLN"]) + cg(d["MLP"]) + 2 * cdb(0.75)
     gm_latch = 2 * (kn / 2 * d["MLN"]["w"] / d["MLN"]["l"] * 0.4 ** 2) / 0.4 * 1e-6 * 1.6   # N + P in parallel
     tau = c_out * 1e-15 / gm_latch
     dv_latch = max(float(c["dvin_delay_v"]) * max(a_pre, 1.0), 1e-4)

@@ -55,13 +55,15 @@ def timing(spec: Spec) -> dict:
 
 
 def deck(topology: str, devices: dict, spec: Spec, cond: Conditions, cases: list[Case],
-         title: str, extra: str = "", cell: str | None = None) -> str:
+         title: str, extra: str = "", cell: str | None = None, template: str = "bench_tran.cir.j2",
+         lib_section: str | None = None, **more) -> str:
+    """A bench deck: the cell (schematic, or `cell` text such as an extracted netlist) in the shared harness."""
     c = spec.conditions
     return netlist.render(
-        "bench_tran.cir.j2", title=title, lib=pdk.model_lib(), corner=cond.corner, temp=cond.temp,
+        template, title=title, lib=pdk.model_lib(), corner=lib_section or cond.corner, temp=cond.temp,
         cell=cell if cell is not None else netlist.cell_netlist(topology, devices), topology=topology,
         vdd=cond.vdd, vref=c["vref_v"], c_ml=c["c_ml_f"], c_load=c["c_load_f"], extra=extra,
-        cases=cases, **timing(spec))
+        cases=cases, **timing(spec), **more)
 
 
 def load_waves(folder: Path, cases: list[Case], tim: dict) -> list[Wave]:

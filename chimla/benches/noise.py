@@ -1,0 +1,407 @@
+"""Noise bench: the comparator's own input-referred noise, the lead paper's way (ΔVin sweep, Gaussian CDF fit).
+
+Why device-noise sources, and how they are sized
+------------------------------------------------
+ngspice transients carry no device noise (shared/notes/noise-method.md): only independent `trnoise` sources do.
+Injecting one trnoise source at the input would only show the fit recovers what was injected. So each MOSFET
+that carries signal current gets its own noise current across its channel, driven by the instantaneous operating
+point, because in a dynamic comparator the pair sweeps from strong to weak inversion inside one decision (most
+strongly in the dynamic-bias pre-amp) and a source frozen at one bias would be wrong there.
+
+* Form: a B-source across drain and source, i_n = u(t)·sqrt(S_i(Id)/(2·NT)), u a unit `trnoise(1 NT 0 0)`
+  voltage (one-sided PSD 2·NT V²/Hz), Id sensed by a 0 V source in series with the drain. The B-source sits
+  between the outer drain node and the source, so the sense source reads the device current only and the noise
+  current never feeds back into its own size.
+* S_i(Id): the textbook limits are 2q·Id (weak inversion) and 4kT·γ·gm (strong); the blend used here is the
+  kit's own. Per device geometry, corner and temperature one small ngspice run (`noise_cal.cir.j2`, cached)
+  sweeps the gate in saturation and reads the `.noise` channel term (BSIM4 tnoimod=1) against Id; the
+  B-source evaluates S = exp(pwl(ln|Id|, table)), extended as S ∝ Id below the lowest point. Why not a
+  formula: at tt/27 °C the kit gives 1.7-2.2 × 2q·Id for an nfet in weak inversion but only 0.36 × 2q·Id for a
+  pfet, and γ ≈ 1.4-2.2 in strong inversion, with velocity saturation flattening the short devices; a two-
+  parameter blend missed the pfets by up to 50 %. The table is exact at the calibration bias (|Vds| = VDD/2,
+  Vbs = 0); away from it (body effect, triode) the static check below measures what is left.
+* Not modelled, on purpose: flicker noise (1/f below the ~1 MHz record length looks like offset, and the
+  kit's 1/f term is < 5 % of the thermal one above 1 GHz where a 1 ns decision lives; the static check
+  reports the in-band flicker share); gate and series-resistance noise (< 5 % of the channel term in the kit);
+  thermal noise of a device in triode with no current (a source proportional to Id gives zero there: reset-
+  switch kT/C on the pre-amp nodes is thus under-counted; hand analysis in sizing.py puts it at ~10-20 % of σ).
+* Which devices: every MOSFET of the cell except the kickback compensators (drain = source: no channel) and the
+  CLK/CLKB/KD inverters (their noise is clock jitter, common to both halves). `noisy=` narrows the set.
+
+Why the cell is not edited
+--------------------------
+The signed-off templates are left byte-identical (LVS and tests/test_size.py read them). The bench copy is the
+rendered cell with each selected `X... sky130_fd_pr__[np]fet_01v8` line given a drain sense node and followed by
+`noise_sources.spice.j2`: a text transform of the bench copy only, so no template carries a noise flag that
+could leak into a signed-off netlist. All added elements are ideal and bench-only.
+
+Static check (static_check): the double-tail cell with CLK held at the DC level where DIN sits at 1.2 V is a
+live differential pre-amp (pair, tail, PMOS loads in saturation). `.noise` gives the summed channel-thermal
+PSD of the modelled devices at v(DIN,DIP); the transient of the same circuit with the sources on gives a PSD
+(Welch); both are integrated over the same band, the `.noise` one weighted by sinc⁴(f·NT), the spectrum of the
+linearly interpolated trnoise samples.
+
+Noise sweep (measure): one ngspice process. First a noiseless bisection finds the trip ΔVin (the systematic
+residual offset, several mV here from kickback asymmetry); then, with the sources on, one long transient per ΔVin
+point runs many 10 ns strobe cycles (the ML switch re-closes in each reset, so each strobe starts from a fresh
+precharge), the outputs are sampled at the end of each evaluation, and scipy fits a Gaussian CDF to the fraction
+of positive decisions. σ is the input-referred noise, the fitted mean the residual offset.
+"""
+from __future__ import annotations
+
+import hashlib
+import math
+import re
+import time
+from dataclasses import dataclass
+
+import numpy as np
+from scipy import optimize, signal, special
+
+from .. import netlist, pdk
+from ..errors import ChimlaError
+from ..ngspice import run, run_many
+from ..spec import Spec
+from . import harness as H
+
+Q = 1.602176634e-19
+I0 = 1e-9                       # floor on |Id| inside sqrt(): keeps dS/dId finite; its noise (18 fA/√Hz) is nil
+CLOCK_PATH = {"XMCKP", "XMCKN", "XMKP", "XMKN"}
+DEV = re.compile(r"^(X\S+) (\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__(nfet|pfet)_01v8) W=(\S+) L=(\S+) nf=(\S+)\s*$")
+# Noise-bench strobe period: evaluation and reset 2 ns each instead of the spec's 5 ns. The latch has resolved
+# well inside 2 ns (delay <= 1.5 ns is a spec row) and the noise that decides is in the first ~1 ns; the reset
+# still completes (checked: the fitted mean sits on the noiseless trip point of a fully reset first strobe).
+# Every strobe costs ~4.4 time points per NT (ngspice cuts the step after each trnoise breakpoint), so the
+# period sets the cost. The long form runs the spec period.
+SHORT = dict(n_points=7, n_cycles=40, nt=10e-12, period=4e-9, seed=1, sigma_guess=0.6e-3)
+LONG = dict(n_points=11, n_cycles=150, nt=5e-12, period=None, seed=1, sigma_guess=0.6e-3)
+SPAN = 2.2                                  # sweep ±SPAN·sigma_guess around the noiseless trip point
+
+
+@dataclass(frozen=True)
+class Geom:
+    kind: str
+    w: float
+    l: float
+    nf: int
+
+    @property
+    def model(self) -> str:
+        return f"sky130_fd_pr__{self.kind}_01v8"
+
+
+@dataclass
+class Dev:
+    name: str
+    subckt: str
+    d: str
+    g: str
+    s: str
+    b: str
+    geom: Geom
+    line: int
+
+
+def parse_devices(cell: str) -> list[Dev]:
+    devs, sub = [], ""
+    for i, line in enumerate(cell.splitlines()):
+        if line.lower().startswith(".subckt"):
+            sub = line.split()[1]
+        m = DEV.match(line)
+        if m:
+            name, d, g, s, b, _, kind, w, l, nf = m.groups()
+            devs.append(Dev(name, sub, d, g, s, b, Geom(kind, float(w), float(l), int(nf)), i))
+    return devs
+
+
+def is_noisy(dev: Dev, only=None) -> bool:
+    if dev.d == dev.s or dev.name in CLOCK_PATH:
+        return False
+    return only is None or dev.name in only
+
+
+# ---- calibration of S_i(Id) against the kit's .noise ----------------------------------------------------
+
+_CAL: dict = {}
+
+
+def calibrate(cond: H.Conditions, geoms: set[Geom]) -> dict[Geom, dict]:
+    """a, Ik of S_i = a·2q·Id/(1+Id/Ik)^p per geometry, fitted to the kit's channel thermal noise."""
+    key = lambda g: (cond.corner, cond.temp, g)
+    todo = sorted({g for g in geoms if key(g) not in _CAL}, key=lambda g: (g.kind, g.w, g.l, g.nf))
+    if todo:
+        vgs = [round(0.25 + 0.05 * k, 3) for k in range(int((cond.vdd - 0.25) / 0.05) + 1)]
+        deck = netlist.render("noise_cal.cir.j2", lib=pdk.model_lib(), corner=cond.corner, temp=cond.temp,
+                              geoms=todo, vgs=vgs, vds=cond.vdd / 2, f_cal=1e9)
+        out, _ = run(deck, f"noise_cal_{cond.tag}_{hashlib.md5(repr(todo).encode()).hexdigest()[:8]}")
+        rows = [ln.split()[1:] for ln in out.splitlines() if ln.startswith("CAL ")]
+        for i, g in enumerate(todo):
+            pts = np.array([[float(r[2]), float(r[3])] for r in rows if int(r[0]) == i])
+            pts = pts[pts[:, 0] > 1e-9]
+            if len(pts) < 4:
+                raise ChimlaError(f"noise calibration of {g} at {cond.tag}: too few conducting points")
+            _CAL[key(g)] = _fit_cal(pts[:, 0], pts[:, 1], g)
+    return {g: _CAL[key(g)] for g in geoms}
+
+
+def _fit_cal(idd, th, g) -> dict:
+    """A log-log table ln S(ln Id) through the kit's points, extended with S ∝ Id below (weak inversion) and
+    with the last slope above, so the B-source never extrapolates blindly."""
+    x, y = np.log(idd), np.log(th)
+    o = np.argsort(x)
+    x, y = x[o], y[o]
+    keep = np.concatenate([[True], np.diff(x) > 1e-3])
+    x, y = x[keep], y[keep]
+    lo = math.log(I0)
+    hi = math.log(1e-2)
+    slope = (y[-1] - y[-2]) / (x[-1] - x[-2])
+    xs = np.concatenate([[lo], x, [hi]])
+    ys = np.concatenate([[y[0] - (x[0] - lo)], y, [y[-1] + slope * (hi - x[-1])]])
+    wi = th / (2 * Q * idd)
+    return dict(x=xs.tolist(), y=ys.tolist(), n=len(x), geom=f"{g.kind} W={g.w} L={g.l} nf={g.nf}",
+                weak_ratio_2qid=float(wi[np.argmin(idd)]), top_slope=float(slope))
+
+
+def S_i(cal: dict, idd):
+    """One-sided channel-noise PSD (A²/Hz) of the table at |Id|, as the B-source evaluates it."""
+    xi = np.log(np.sqrt(np.asarray(idd) ** 2 + I0 ** 2))
+    return np.exp(np.interp(np.clip(xi, cal["x"][0], cal["x"][-1]), cal["x"], cal["y"]))
+
+
+# ---- the bench copy of the cell -----------------------------------------------------------------------------
+
+def noisy_cell(topology: str, devices: dict, cond: H.Conditions, nt: float = 10e-12, only=None) -> tuple[str, list[Dev]]:
+    """The rendered cell with bench-only device-noise sources; the signed-off templates are not touched."""
+    cell = netlist.cell_netlist(topology, devices)
+    devs = [d for d in parse_devices(cell) if is_noisy(d, only)]
+    cal = calibrate(cond, {d.geom for d in devs})
+    lines = cell.splitlines()
+    for dev in devs:
+        m = DEV.match(lines[dev.line])
+        rest = lines[dev.line][len(m.group(1)) + 1 + len(dev.d):]
+        c = cal[dev.geom]
+        block = netlist.render("noise_sources.spice.j2", n=dev.name, d=dev.d, s=dev.s, nt=nt, i0=I0,
+                               pts=list(zip(c["x"], c["y"])), lnk=-math.log(2 * nt)).rstrip("\n")
+        lines[dev.line] = f"{dev.name} NSD_{dev.name}{rest}\n{block}"
+    return "\n".join(lines) + "\n", devs
+
+
+def _noise_paths(cell: str, topology: str, devs: list[Dev]) -> list[str]:
+    """ngspice names of the modelled devices' channel-noise spectra in a .noise run of XDUT."""
+    inst = {}
+    sub = ""
+    for line in cell.splitlines():
+        if line.lower().startswith(".subckt"):
+            sub = line.split()[1]
+        elif line.startswith("X") and sub == f"chimla_{topology}" and line.split()[-1].startswith("chimla_"):
+            inst.setdefault(line.split()[-1], []).append(line.split()[0].lower())
+    out = []
+    for d in devs:
+        prefixes = ["xdut"] if d.subckt == f"chimla_{topology}" else [f"xdut.{x}" for x in inst.get(d.subckt, [])]
+        out += [f"onoise.m.{p}.{d.name.lower()}.m{d.geom.model}.id" for p in prefixes]
+    return out
+
+
+# ---- static check ----------------------------------------------------------------------------------------
+
+def static_check(cond: H.Conditions | None = None, nt: float = 10e-12, t_run: float = 2.0e-6, seed: int = 1,
+                 v_target: float = 1.2, band=(20e6, 5e9), topology: str = "doubletail", devices=None) -> dict:
+    """.noise versus the transient with the device sources, same static circuit, same band. rms in µV."""
+    cond = cond or H.Conditions()
+    devices = devices or netlist.load_sizes(topology)
+    cell, devs = noisy_cell(topology, devices, cond, nt)
+    vecs = _noise_paths(cell, topology, devs)
+    spec_c = _spec_conditions()
+    deck = netlist.render("noise_static.cir.j2", title=f"{topology} {cond.tag}", lib=pdk.model_lib(),
+                          corner=cond.corner, temp=cond.temp, cell=cell, topology=topology, vdd=cond.vdd,
+                          vcm=spec_c["vref_v"], vclk_lo=0.6, vclk_hi=1.3, v_target=v_target, seed=seed,
+                          ppd=40, f_lo=band[0] / 2, f_hi=band[1] * 2, nt=nt, t_stop=t_run,
+                          vecs=["onoise_spectrum"] + vecs)
+    t0 = time.monotonic()
+    out, folder = run(deck, f"noise_static_{topology}_{cond.tag}_s{seed}", timeout=900)
+    wall = time.monotonic() - t0
+    vclk = float(next(ln.split()[1] for ln in out.splitlines() if ln.startswith("VCLK ")))
+    op = [float(x) for x in next(ln.split()[1:] for ln in out.splitlines() if ln.startswith("OP "))]
+    nz = np.loadtxt(folder / "noise.txt", skiprows=1)
+    f, total, thermal = nz[:, 0], nz[:, 1], nz[:, 2:].sum(axis=1)
+    fb = np.geomspace(band[0], band[1], 4000)
+    w = np.sinc(fb * nt) ** 4
+    th_b = np.exp(np.interp(np.log(fb), np.log(f), np.log(thermal)))
+    tot_b = np.exp(np.interp(np.log(fb), np.log(f), np.log(total)))
+    p_noise = np.trapezoid(th_b * w, fb)
+    p_total = np.trapezoid(tot_b, fb)
+    p_thermal_flat = np.trapezoid(th_b, fb)
+
+    tr = np.loadtxt(folder / "tran.txt", skiprows=1)
+    t, v = tr[:, 0], tr[:, 1] - tr[:, 2]
+    keep = t > 0.1 * t_run                        # drop the start-up of the op point
+    v = v[keep] - v[keep].mean()
+    fs = 1.0 / nt
+    nper = int(round(0.25e-6 * fs))
+    ff, pxx = signal.welch(v, fs=fs, nperseg=nper, noverlap=nper // 2, detrend="linear")
+    m = (ff >= band[0]) & (ff <= band[1])
+    p_tran = np.trapezoid(pxx[m], ff[m])
+    n_seg = (len(v) - nper) // (nper // 2) + 1
+    return dict(topology=topology, corner=cond.corner, temp=cond.temp, vdd=cond.vdd, vclk=vclk,
+                v_din=op[0], v_dip=op[1], band_hz=band, nt_s=nt, t_run_s=t_run, seed=seed, n_segments=n_seg,
+                rms_noise_uv=math.sqrt(p_noise) * 1e6, rms_tran_uv=math.sqrt(p_tran) * 1e6,
+                ratio=math.sqrt(p_tran / p_noise), devices=[d.name for d in devs],
+                other_noise_share=1 - p_thermal_flat / p_total, wall_s=wall)
+
+
+def _spec_conditions() -> dict:
+    from .. import ROOT
+    from ..spec import load
+    return load(ROOT / "spec" / "mlsa.yaml").conditions
+
+
+# ---- the ΔVin sweep ----------------------------------------------------------------------------------------
+
+def _timing(spec: Spec, n_cycles: int, period: float | None) -> dict:
+    period = period or 1.0 / float(spec.conditions["f_strobe_hz"])
+    t_eval = 2e-9
+    t_dec = t_eval + period / 2 - 0.1e-9          # as harness.decision: just before the reset edge, each cycle
+    return dict(period=period, t_eval=t_eval, t_open=t_eval - 0.1e-9, t_float=0.1e-9 + period / 2,
+                t_edge=H.T_EDGE, t_high=period / 2 - H.T_EDGE, t_dec=t_dec, t_step=5e-12, t_lin=50e-12,
+                t_stop=t_dec + (n_cycles - 1) * period + 0.05e-9)
+
+
+def _deck(topology, devices, spec, cond, vinn, dvs, form: dict, only=None) -> tuple[str, dict]:
+    c = spec.conditions
+    cell, devs = noisy_cell(topology, devices, cond, form["nt"], only)
+    tim = _timing(spec, form["n_cycles"], form["period"])
+    deck = netlist.render("noise_tran.cir.j2", title=f"{topology} {cond.tag} vinn={vinn:g}", lib=pdk.model_lib(),
+                          corner=cond.corner, temp=cond.temp, cell=cell, topology=topology, vdd=cond.vdd,
+                          vinn=vinn, c_ml=c["c_ml_f"], c_load=c["c_load_f"], seed=form["seed"], search=50e-3,
+                          n_bisect=14, dvs=dvs, n_cycles=form["n_cycles"], t_max=form["nt"], **tim)
+    return deck, dict(tim, devices=[d.name for d in devs])
+
+
+def _decisions(folder, k: int, tim: dict, n_cycles: int) -> np.ndarray:
+    data = np.loadtxt(folder / f"pt{k}.txt", skiprows=1)
+    t, d = data[:, 0], data[:, 1] - data[:, 2]
+    idx = np.searchsorted(t, tim["t_dec"] + tim["period"] * np.arange(n_cycles) - 1e-13)
+    return d[np.minimum(idx, len(t) - 1)]
+
+
+def fit_cdf(dv: np.ndarray, k: np.ndarray, n: np.ndarray, sigma0: float) -> dict:
+    """Gaussian CDF through the fraction of positive decisions; weights from the binomial variance."""
+    p = k / n
+    pe = (k + 0.5) / (n + 1.0)
+    err = np.sqrt(pe * (1 - pe) / n)
+    mu0 = dv[np.argmin(np.abs(p - 0.5))]
+
+    def cdf(x, mu, s):
+        return 0.5 * (1 + special.erf((x - mu) / (abs(s) * math.sqrt(2))))
+    (mu, s), cov = optimize.curve_fit(cdf, dv, p, p0=(mu0, sigma0), sigma=err, absolute_sigma=True, maxfev=20000)
+    s = abs(s)
+    res = p - cdf(dv, mu, s)
+    ss_tot = np.sum((p - p.mean()) ** 2)
+    r2 = 1 - np.sum(res ** 2) / ss_tot if ss_tot > 0 else float("nan")
+    chi2 = float(np.sum((res / err) ** 2) / max(len(dv) - 2, 1))
+    return dict(mu=float(mu), sigma=float(s), mu_err=float(math.sqrt(cov[0, 0])),
+                sigma_err=float(math.sqrt(cov[1, 1])), r2=float(r2), chi2_red=chi2)
+
+
+def _form(short, nt, seed, strobes, n_points, period, sigma_guess) -> dict:
+    f = dict(SHORT if short else LONG)
+    f.update({k: v for k, v in dict(nt=nt, seed=seed, n_cycles=strobes, n_points=n_points, period=period,
+                                    sigma_guess=sigma_guess).items() if v is not None})
+    return f
+
+
+def _sweep_jobs(topology, spec, cond, vinns, devices, form, only):
+    devices = devices or netlist.load_sizes(topology)
+    dvs = list(np.linspace(-SPAN, SPAN, form["n_points"]) * form["sigma_guess"])
+    jobs = []
+    for vinn in vinns:
+        deck, meta = _deck(topology, devices, spec, cond, vinn, dvs, form, only)
+        jobs.append((deck, f"noise_{topology}_{cond.tag}_vcm{vinn:g}_nt{form['nt'] * 1e12:g}p_s{form['seed']}"))
+    return jobs, dvs, meta
+
+
+def _reduce(out, folder, dvs, form, meta) -> dict:
+    n_cycles = form["n_cycles"]
+    trip = float(next(ln.split()[1] for ln in out.splitlines() if ln.startswith("TRIP ")))
+    ks, ns = [], []
+    for k in range(len(dvs)):
+        d = _decisions(folder, k, meta, n_cycles)
+        ks.append(int(np.sum(d > 0)))
+        ns.append(int(np.sum(np.abs(d) > 0.2)))     # an unresolved strobe is not counted either way
+    ks, ns = np.array(ks), np.array(ns)
+    dv = trip + np.array(dvs)
+    if np.any(ns == 0):
+        raise ChimlaError(f"noise bench: no resolved strobe at some ΔVin in {folder}")
+    f = fit_cdf(dv, ks, ns, form["sigma_guess"])
+    return dict(sigma_mv=f["sigma"] * 1e3, sigma_err_mv=f["sigma_err"] * 1e3, mean_mv=f["mu"] * 1e3,
+                mean_err_mv=f["mu_err"] * 1e3, trip_mv=trip * 1e3, fit_r2=f["r2"], chi2_red=f["chi2_red"],
+                n_strobes=int(ns.sum()), unresolved=int(n_cycles * len(dvs) - ns.sum()),
+                points=[dict(dvin_mv=float(x * 1e3), positive=int(a), n=int(b)) for x, a, b in zip(dv, ks, ns)],
+                wall_s=float((folder / "wall_s").read_text()), seed=form["seed"], nt_s=form["nt"],
+                period_s=meta["period"], strobes_per_point=n_cycles)
+
+
+def measure(topology: str, spec: Spec, cond: H.Conditions, short: bool = True, devices: dict | None = None,
+            nt: float | None = None, seed: int | None = None, strobes: int | None = None,
+            n_points: int | None = None, period: float | None = None, sigma_guess: float | None = None,
+            vinn: float | None = None, only=None) -> dict:
+    """Input-referred noise of one rival at one corner: σ and mean of the fitted decision CDF, in mV.
+
+    ΔVin = V(ML) - V(VREF), VREF = spec vref_v unless vinn is given. `devices` overrides the sizes (planted
+    faults); `strobes` is the number of strobes per ΔVin point; `period` the strobe period of the noise bench."""
+    netlist.check_topology(topology)
+    pdk.check_corner(cond.corner)
+    pdk.check_temp(cond.temp)
+    form = _form(short, nt, seed, strobes, n_points, period, sigma_guess)
+    vinn = float(spec.conditions["vref_v"]) if vinn is None else vinn
+    jobs, dvs, meta = _sweep_jobs(topology, spec, cond, [vinn], devices, form, only)
+    [(out, folder)] = run_many(jobs)
+    r = _reduce(out, folder, dvs, form, meta)
+    row = spec.rows["noise"]
+    r.update(topology=topology, corner=cond.corner, temp=cond.temp, vdd=cond.vdd, vinn=vinn, short=short,
+             noisy_devices=meta["devices"], limit_mv=row.limit, passes=row.passes(r["sigma_mv"]))
+    return r
+
+
+def measure_vcm(topology: str, spec: Spec, cond: H.Conditions, short: bool = True, devices: dict | None = None,
+                vcms=None, **kw) -> dict:
+    """Noise versus common mode: VREF (INN) at each VCM of the spec range, the ML (INP) swept around it.
+    One ngspice process per VCM, run in parallel (CHIMLA_JOBS)."""
+    netlist.check_topology(topology)
+    pdk.check_corner(cond.corner)
+    pdk.check_temp(cond.temp)
+    form = _form(short, kw.get("nt"), kw.get("seed"), kw.get("strobes"), kw.get("n_points"), kw.get("period"),
+                 kw.get("sigma_guess"))
+    lo, hi = (float(x) for x in spec.conditions["vcm_range_v"])
+    vcms = list(vcms) if vcms is not None else list(np.linspace(lo, hi, 3 if short else 7))
+    jobs, dvs, meta = _sweep_jobs(topology, spec, cond, vcms, devices, form, None)
+    outs = run_many(jobs)
+    pts = []
+    for vcm, (out, folder) in zip(vcms, outs):
+        r = _reduce(out, folder, dvs, form, meta)
+        r.update(vcm=float(vcm))
+        pts.append(r)
+    worst = max(pts, key=lambda r: r["sigma_mv"])
+    row = spec.rows["noise"]
+    return dict(topology=topology, corner=cond.corner, temp=cond.temp, vdd=cond.vdd, seed=form["seed"],
+                nt_s=form["nt"], period_s=meta["period"], points=pts, worst_sigma_mv=worst["sigma_mv"],
+                worst_vcm=worst["vcm"], limit_mv=row.limit, passes=all(row.passes(r["sigma_mv"]) for r in pts),
+                n_strobes=sum(r["n_strobes"] for r in pts), wall_s=max(r["wall_s"] for r in pts))
+
+
+def nt_check(topology: str, spec: Spec, cond: H.Conditions, short: bool = True, **kw) -> dict:
+    """σ at NT and at NT/2 (same seed, different noise samples): they must agree within their standard errors."""
+    nt = kw.pop("nt", None) or (SHORT if short else LONG)["nt"]
+    a = measure(topology, spec, cond, short=short, nt=nt, **kw)
+    b = measure(topology, spec, cond, short=short, nt=nt / 2, **kw)
+    z = abs(a["sigma_mv"] - b["sigma_mv"]) / math.hypot(a["sigma_err_mv"], b["sigma_err_mv"])
+    return dict(nt=a, nt_half=b, z=z)
+
+
+def ctail_third(devices: dict) -> dict:
+    """The planted fault: Ctail area cut to a third (each side scaled by 1/sqrt(3))."""
+    d = {k: dict(v) for k, v in devices.items()}
+    s = 1 / math.sqrt(3)
+    d["CTAIL"]["w"] = round(d["CTAIL"]["w"] * s, 3)
+    d["CTAIL"]["l"] = round(d["CTAIL"]["l"] * s, 3)
+    return d

@@ -1,0 +1,54 @@
+"""Offset: mismatch Monte Carlo with the kit's <corner>_mm models, bisection on ΔVin per sample.
+
+Samples are split over parallel ngspice processes; each process loads the models once and runs its share
+of seeds. A sample whose flip point lies outside the search window is reported as clipped, never as a value.
+"""
+import re
+
+import numpy as np
+
+from .. import netlist
+from ..errors import ChimlaError
+from ..ngspice import run_many, workers
+from ..spec import Spec
+from . import harness as H
+
+WINDOW_V = 0.1
+ITERATIONS = 10          # 2*WINDOW/2^10 = 0.2 mV resolution
+_LINE = re.compile(r"^OFFSET (\d+) (\S+) (\S+)", re.M)
+
+
+def run(topology: str, spec: Spec, cond: H.Conditions, runs: int, seed: int = 1, devices=None,
+        cell: str | None = None, tag: str = "", progress=None) -> dict:
+    if runs <= 0:
+        raise ChimlaError(f"RUNS must be positive, got {runs}")
+    devices = devices or netlist.load_sizes(topology)
+    tim = H.timing(spec)
+    seeds = list(range(seed, seed + runs))
+    nproc = min(workers(), runs)
+    chunks = [seeds[i::nproc] for i in range(nproc)]
+    jobs = []
+    for k, chunk in enumerate(chunks):
+        deck = H.deck(topology, devices, spec, cond, [], f"offset MC {topology} {cond.tag}", cell=cell,
+                      template="bench_offset.cir.j2", lib_section=f"{cond.corner}_mm", seeds=chunk,
+                      window=WINDOW_V, iterations=ITERATIONS, t_step_mc=20e-12,
+                      t_decide=tim["t_eval"] + tim["period"] / 2 - 0.1e-9)
+        jobs.append((deck, f"offset_{topology}_{cond.tag}{tag}_{k}"))
+    outs = run_many(jobs, progress=progress)
+    samples, clipped = {}, []
+    for out, _ in outs:
+        for s, lo, hi in _LINE.findall(out):
+            lo, hi = float(lo), float(hi)
+            if hi >= WINDOW_V * 0.999 or lo <= -WINDOW_V * 0.999:
+                clipped.append(int(s))
+            else:
+                samples[int(s)] = (lo + hi) / 2
+    missing = set(seeds) - set(samples) - set(clipped)
+    if missing:
+        raise ChimlaError(f"offset MC {topology} {cond.tag}: no result for seeds {sorted(missing)[:5]}")
+    v = np.array([samples[s] for s in seeds if s in samples]) * 1e3
+    sigma = float(np.std(v, ddof=1)) if len(v) > 1 else float("nan")
+    if clipped:
+        sigma = float("inf")     # a sample beyond ±window: the spread is at least that large, report as failing
+    return dict(sigma_mv=sigma, mean_mv=float(np.mean(v)) if len(v) else float("nan"), runs=runs,
+                seed=seed, clipped=clipped, samples_mv=v.tolist(), corner=cond.tag)

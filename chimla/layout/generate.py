@@ -1,0 +1,413 @@
+"""Build one rival's layout: parse its netlist, place devices in bands, route, draw, write GDS.
+
+Steps (laygo2-style): 1. templates and grid (devices.py, tech.py), 2. instances from the netlist the benches
+simulate, 3. placement on the grid by the floorplan, 4. routing (router.py), 5. pins, 6. export GDS + a JSON
+side file that the sign-off and the planted faults read.
+"""
+import json
+import math
+import re
+from dataclasses import dataclass, field
+
+from .. import ROOT
+from ..errors import ChimlaError
+from ..netlist import cell_netlist, check_topology, load_sizes
+from .devices import Mos, Tap
+from .floorplan import FLOORPLANS, LATCH_INTERNAL, LATCH_N, LATCH_P
+from .router import Router
+from .tech import Shapes, layout_tech, pitch, rule, snap
+
+PINS = ("CLK", "INP", "INN", "OUTP", "OUTN", "VDD", "VSS")
+BUILD = ROOT / "build" / "layout"
+
+
+def build_dir(topology: str):
+    d = BUILD / topology
+    d.mkdir(parents=True, exist_ok=True)
+    return d
+
+
+# ---- 2. instances from the netlist -------------------------------------------------------------------------
+@dataclass
+class Parsed:
+    top: dict = field(default_factory=dict)       # name -> Mos
+    latch: dict = field(default_factory=dict)     # name -> Mos (latch-local nets)
+    latch_map: dict = field(default_factory=dict)  # latch port -> top net
+    bulk: dict = field(default_factory=dict)      # device name -> bulk net (top names)
+    mims: list = field(default_factory=list)      # (name, top, bottom, w, l)
+
+
+def _params(tokens):
+    return {k.lower(): float(v) for k, v in (t.split("=") for t in tokens if "=" in t)}
+
+
+def parse_netlist(text: str, topology: str) -> Parsed:
+    out = Parsed()
+    cur = None
+    latch_ports = []
+    for raw in text.splitlines():
+        line = raw.split("*")[0].strip() if not raw.lstrip().startswith("*") else ""
+        if not line:
+            continue
+        tok = line.split()
+        if tok[0].lower() == ".subckt":
+            cur = tok[1]
+            if cur == "chimla_latch":
+                latch_ports = tok[2:]
+            continue
+        if tok[0].lower() == ".ends":
+            cur = None
+            continue
+        if not tok[0].upper().startswith("X") or cur is None:
+            continue
+        name = tok[0][1:]
+        pos = [t for t in tok[1:] if "=" not in t]
+        model = pos[-1]
+        p = _params(tok[1:])
+        if model == "chimla_latch":
+            out.latch_map = dict(zip(latch_ports, pos[:-1]))
+        elif "fet" in model:
+            d, g, s, b = pos[:4]
+            m = Mos(name, "n" if "nfet" in model else "p", p["w"], p["l"], int(p.get("nf", 1)),
+                    {"d": d, "g": g, "s": s})
+            (out.latch if cur == "chimla_latch" else out.top)[name] = m
+            out.bulk[name] = b
+        elif "cap_mim" in model:
+            out.mims.append((name, pos[0], pos[1], p["w"], p["l"]))
+        else:
+            raise ChimlaError(f"layout {topology}: no template for model {model} ({name})")
+    for n in out.latch:
+        out.bulk[n] = out.latch_map.get(out.bulk[n], out.bulk[n])
+    return out
+
+
+# ---- 3. placement -----------------------------------------------------------------------------------------
+@dataclass
+class Placed:
+    dev: object
+    col: int
+    band: int
+    cell: str           # 'top' or 'latch'
+
+
+def _orient(dev, left_net=None, next_nets=()):
+    """Pick flip so the left terminal is left_net (share) or the right terminal faces the next device."""
+    for flip in (False, True):
+        dev.flip = flip
+        t = dev.term_nets()
+        if left_net is not None and t[0] == left_net:
+            return True
+    for flip in (False, True):
+        dev.flip = flip
+        if dev.term_nets()[-1] in next_nets:
+            return False
+    dev.flip = False
+    return False
+
+
+def place(parsed: Parsed, topology: str):
+    plan = FLOORPLANS[topology]
+    margin = layout_tech()["grid"]["margin"]
+    gap = int(rule("device_gap"))
+    P = pitch()
+    used = set()
+    bands = []
+    row0 = margin
+    for kind, items in plan:
+        devs = []
+        for it in items:
+            if it == "LATCH":
+                devs += [parsed.latch[n] for n in (LATCH_N if kind == "n" else LATCH_P)]
+            else:
+                if it not in parsed.top:
+                    raise ChimlaError(f"layout {topology}: floorplan names {it}, absent from the netlist")
+                devs.append(parsed.top[it])
+        for d in devs:
+            if d.kind != kind:
+                raise ChimlaError(f"layout {topology}: {d.name} is {d.kind}mos in a {kind} band")
+        top_h = max(d.diff_top() for d in devs)
+        g = math.ceil((top_h + rule("gate_row_clear")) / P - 1e-9)
+        bands.append({"kind": kind, "items": items, "row0": row0, "grow": row0 + g})
+        row0 += g + int(rule("band_gap"))
+    placed = []
+    taps = []
+    ncols = 0
+    for bi, band in enumerate(bands):
+        kind = band["kind"]
+        tap_net = "VSS" if kind == "n" else "VDD"
+        taps.append(Placed(Tap(f"TAP{bi}", kind, tap_net), margin, bi, "top"))
+        cursor = margin              # last used column
+        prev = None                  # previous top-level device in a sharing chain
+        items = band["items"]
+        for ii, it in enumerate(items):
+            if it == "LATCH":
+                if ii != 0:
+                    raise ChimlaError(f"layout {topology}: the latch must open its bands")
+                b = cursor + gap
+                L = parsed.latch
+                if kind == "n":
+                    spec = [(L[LATCH_N[0]], b, False, False), (L[LATCH_N[1]], b + 3, True, True)]
+                else:
+                    spec = [(L[LATCH_P[0]], b + 1, True, False), (L[LATCH_P[1]], b + 2, False, True)]
+                for dev, col, flip, gr in spec:
+                    dev.flip, dev.gate_right = flip, gr
+                    placed.append(Placed(dev, col, bi, "latch"))
+                    used.add(dev.name)
+                cursor = b + 4
+                prev = None
+                continue
+            dev = parsed.top[it]
+            nxt = parsed.top.get(items[ii + 1]) if ii + 1 < len(items) else None
+            next_nets = (nxt.nets["s"], nxt.nets["d"]) if nxt is not None else ()
+            # a shared S/D column needs equal finger widths: a taller diffusion would come within poly.4
+            # (0.075 µm) of the neighbour's gate
+            share = (prev is not None and abs(prev.wf - dev.wf) < 1e-9
+                     and _orient(dev, prev.term_nets()[-1], next_nets))
+            if share:
+                col = cursor
+                dev.gate_right = True
+            else:
+                _orient(dev, None, next_nets)
+                col = cursor + gap
+                dev.gate_right = False
+            placed.append(Placed(dev, col, bi, "top"))
+            used.add(dev.name)
+            cursor = col + dev.ncols - 1
+            prev = dev
+        ncols = max(ncols, cursor)
+    missing = (set(parsed.top) | set(parsed.latch)) - used
+    if missing:
+        raise ChimlaError(f"layout {topology}: floorplan leaves out {', '.join(sorted(missing))}")
+    nrows = bands[-1]["grow"] + margin + 1
+    return bands, placed, taps, ncols + margin + 1, nrows
+
+
+# ---- MIM capacitor: met3 bottom plate, capm, via3 array, met4 top plate out to a met3 island ---------------
+def draw_mim(sh, w, l, cols, rows):
+    """Place the MIM over the devices at the lower left. Returns (plate nodes for via2, island node, cols)."""
+    P = pitch()
+    margin = layout_tech()["grid"]["margin"]
+    c_v2 = margin                                          # via2 column of the bottom plate, left of capm
+    x_v2 = c_v2 * P
+    px0 = x_v2 - rule("via2") / 2 - rule("m3_via2_enc")
+    cx0 = snap(max(x_v2 + rule("via2") / 2 + rule("capm_via2"), px0 + rule("m3_plate_enc")))
+    py0 = margin * P - rule("via2") / 2 - rule("m3_via2_enc")
+    cy0 = py0 + rule("m3_plate_enc")
+    cx1, cy1 = cx0 + w, cy0 + l
+    px1, py1 = cx1 + rule("m3_plate_enc"), cy1 + rule("m3_plate_enc")
+    sh.box("met3", px0, py0, px1, py1)
+    sh.box("capm", cx0, cy0, cx1, cy1)
+    sh.box("met4", cx0, cy0, cx1, cy1)
+    v3 = rule("via3")
+    enc = rule("capm_via3_enc")
+    nx = max(1, int((w - 2 * enc + v3) / (2 * v3)))
+    ny = max(1, int((l - 2 * enc + v3) / (2 * v3)))
+    for i in range(nx):
+        for j in range(ny):
+            x = cx0 + enc + v3 / 2 + i * 2 * v3 + (w - 2 * enc - (2 * nx - 1) * v3) / 2
+            y = cy0 + enc + v3 / 2 + j * 2 * v3 + (l - 2 * enc - (2 * ny - 1) * v3) / 2
+            sh.square("via3", x, y, v3)
+    plate = set()
+    for r in range(margin, rows, 3):       # every third row: each via2 keeps its met2 neighbours to itself
+        y = r * P
+        if py0 + rule("m3_via2_enc") <= y - rule("via2") / 2 and y + rule("via2") / 2 <= py1 - rule("m3_via2_enc"):
+            plate.add((2, c_v2, r))
+    # the top plate leaves the capm on met4 and comes down on a met3 island 1.2 µm clear of the bottom plate
+    ci = math.ceil((px1 + rule("m3_plate_space") + 0.25) / P - 1e-9)
+    ri = round((cy0 + cy1) / 2 / P)
+    xi, yi = ci * P, ri * P
+    sh.box("met4", cx1 - 1.0, yi - 0.25, xi + 0.25, yi + 0.25)
+    sh.square("via3", xi, yi, v3)
+    sh.square("met3", xi, yi, 0.5)
+    if not plate:
+        raise ChimlaError("layout: MIM bottom plate has no room for a via2")
+    return plate, (2, ci, ri), max(cols, ci + margin + 1), max(rows, math.ceil((py1 + 0.2) / P) + 1)
+
+
+# ---- 4.-6. route, draw, export ------------------------------------------------------------------------------
+def draw_routes(sh, routes, drawn):
+    P = pitch()
+    w = layout_tech()["grid"]["wire"]
+    metal = {0: "met1", 1: "met2"}
+    for name, (nodes, edges) in routes.items():
+        for n in nodes:
+            if n[0] < 2 and n not in drawn:
+                sh.square(metal[n[0]], n[1] * P, n[2] * P, w)
+                drawn.add(n)
+        for e in edges:
+            a, b = sorted(e)
+            if a[0] == b[0]:
+                sh.box(metal[a[0]], a[1] * P - w / 2, a[2] * P - w / 2, b[1] * P + w / 2, b[2] * P + w / 2)
+            else:
+                lo = min(a[0], b[0])
+                sh.square("via1" if lo == 0 else "via2", a[1] * P, a[2] * P, rule("via1" if lo == 0 else "via2"))
+                if lo == 1:      # via2 wants 0.085 of met2 on two opposite edges: a wider pad, neighbours reserved
+                    side = rule("via2") + 2 * rule("m3_via2_enc")
+                    sh.square("met2", a[1] * P, a[2] * P, side)
+
+
+def generate(topology: str, devices: dict | None = None) -> dict:
+    """Lay out chimla_<topology>; write build/layout/<t>/<t>.gds and <t>.json. Returns the JSON dict."""
+    check_topology(topology)
+    devices = devices if devices is not None else load_sizes(topology)
+    text = cell_netlist(topology, devices)
+    parsed = parse_netlist(text, topology)
+    bands, placed, taps, cols, rows = place(parsed, topology)
+    P = pitch()
+    sh = {"top": Shapes(), "latch": Shapes()}
+    wire = layout_tech()["grid"]["wire"]
+
+    groups = {}            # top net -> list of pin groups
+    latch_pins = {}        # latch-local net -> nodes
+    dev_boxes = {}
+    for pl in placed + taps:
+        b = bands[pl.band]
+        pins, _ = pl.dev.draw(sh[pl.cell], pl.col, b["row0"], b["grow"])
+        for net, node in pins:
+            sh[pl.cell].square("met1", node[1] * P, node[2] * P, wire)
+            if pl.cell == "latch":
+                latch_pins.setdefault(net, set()).add(node)
+            else:
+                groups.setdefault(net, []).append({node})
+        if isinstance(pl.dev, Mos):
+            dev_boxes[pl.dev.name] = {"cell": pl.cell, "col": pl.col, "row0": b["row0"], "grow": b["grow"],
+                                      "ncols": pl.dev.ncols, "wf": pl.dev.wf, "kind": pl.dev.kind}
+    drawn = {n for g in groups.values() for grp in g for n in grp} | {n for s in latch_pins.values() for n in s}
+
+    # wells, implant-free helpers per band: n-well over p bands (consecutive p bands share one well), npc strips
+    _wells_and_npc(sh["top"], bands, placed, taps)
+    # Magic reads each GDS cell on its own: the latch carries its own well and npc under the top's ones
+    _wells_and_npc(sh["latch"], bands, [pl for pl in placed if pl.cell == "latch"], [], tap_room=False)
+
+    met3 = set()
+    reserve = {}
+    mim = None
+    if parsed.mims:
+        if len(parsed.mims) > 1:
+            raise ChimlaError(f"layout {topology}: one MIM per cell is drawn, netlist has {len(parsed.mims)}")
+        name, ctop, cbot, w, l = parsed.mims[0]
+        plate, island, cols, rows = draw_mim(sh["top"], w, l, cols, rows)
+        met3 = {(c, r) for _, c, r in plate} | {island[1:]}
+        groups.setdefault(cbot, []).append(set(plate))
+        groups.setdefault(ctop, []).append({island})
+        for net, nodes in ((cbot, plate), (ctop, {island})):
+            for _, c, r in nodes:
+                for dc, dr in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+                    reserve[(1, c + dc, r + dr)] = net
+        mim = {"name": name, "top": ctop, "bottom": cbot, "w": w, "l": l}
+
+    # the latch routes its own cross-coupling inside its columns first; the top sees that as finished wiring
+    latch_cols = [pl.col for pl in placed if pl.cell == "latch"]
+    latch_rows = [bands[pl.band][k] for pl in placed if pl.cell == "latch" for k in ("row0", "grow")]
+    lr = Router(cols, rows)
+    inner = {n: [{x} for x in latch_pins[n]] for n in LATCH_INTERNAL}
+    for n, nodes in latch_pins.items():
+        for x in nodes:
+            lr.owner[x] = n
+    for n in LATCH_INTERNAL:
+        lr.regions[n] = (min(latch_cols) - 1, min(latch_rows) - 1, max(latch_cols) + 2, max(latch_rows) + 1)
+    latch_routes = lr.route(inner)
+    draw_routes(sh["latch"], latch_routes, drawn)
+    for n, nodes in latch_pins.items():
+        top_net = parsed.latch_map[n]
+        if n in latch_routes:
+            groups.setdefault(top_net, []).append(set(latch_routes[n][0]))
+        else:
+            groups.setdefault(top_net, []).extend({x} for x in nodes)
+
+    router = Router(cols, rows, met3)
+    router.owner.update(reserve)
+    routes = router.route(groups)
+    draw_routes(sh["top"], routes, drawn)
+
+    # 5. pins: a label on a met1 node of each port net
+    labels = {}
+    lab = layout_tech()["layers"]
+    for pin in PINS:
+        if pin not in routes:
+            raise ChimlaError(f"layout {topology}: port {pin} has no net in the cell")
+        cand = sorted(n for grp in groups[pin] for n in grp if n[0] == 0)
+        node = cand[0]
+        x, y = node[1] * P, node[2] * P
+        sh["top"].square("met1_pin", x, y, 0.14)
+        sh["top"].text("met1_pin", pin, x, y)
+        sh["top"].text("met1_label", pin, x, y)
+        labels[pin] = node
+
+    # internal nets get a plain label too, so the extracted netlists keep the schematic's node names (XN, DIN..)
+    for net in sorted(set(routes) - set(PINS)):
+        cand = sorted(n for grp in groups[net] for n in grp if n[0] == 0)
+        if cand:
+            sh["top"].text("met1_label", net, cand[0][1] * P, cand[0][2] * P)
+
+    gds = build_dir(topology) / f"chimla_{topology}.gds"
+    write_gds(gds, topology, sh)
+    bb = merged_bbox(sh)
+    info = {
+        "topology": topology, "gds": str(gds), "cell": f"chimla_{topology}", "pitch": P,
+        "bbox": bb, "area_um2": round((bb[2] - bb[0]) * (bb[3] - bb[1]), 3), "grid": [cols, rows],
+        "labels": {k: list(v) for k, v in labels.items()},
+        "routes": {n: {"nodes": sorted(map(list, r[0])), "edges": [sorted(map(list, e)) for e in r[1]]}
+                   for n, r in routes.items()},
+        "devices": dev_boxes, "mim": mim,
+    }
+    (build_dir(topology) / f"chimla_{topology}.json").write_text(json.dumps(info, indent=1))
+    return info
+
+
+def _wells_and_npc(sh, bands, placed, taps, tap_room=True):
+    P = pitch()
+    lic = rule("licon") / 2
+    by_band = {}
+    for pl in placed + taps:
+        by_band.setdefault(pl.band, []).append(pl)
+    runs = []
+    for bi, b in enumerate(bands):
+        items = by_band.get(bi)
+        if not items:
+            continue
+        x0 = min(pl.col for pl in items) * P
+        x1 = max(pl.col + pl.dev.ncols - 1 for pl in items) * P
+        top = max(pl.dev.diff_top() for pl in items)
+        if b["kind"] == "p":
+            half = lic + rule("tap_enc") if tap_room else Mos.diff_below()
+            y0 = b["row0"] * P - half - rule("nwell_enc")
+            y1 = b["row0"] * P + top + rule("nwell_enc")
+            y1 = max(y1, y0 + rule("nwell_min"))
+            if runs and runs[-1][4] == bi - 1:
+                r = runs[-1]
+                runs[-1] = [min(r[0], x0 - half - rule("nwell_enc")), r[1], max(r[2], x1 + half + rule("nwell_enc")), y1, bi]
+            else:
+                runs.append([x0 - half - rule("nwell_enc"), y0, x1 + half + rule("nwell_enc"), y1, bi])
+        gates = [pl for pl in items if isinstance(pl.dev, Mos)]
+        if gates:
+            gx0 = min(pl.col for pl in gates) * P
+            gx1 = max(pl.col + pl.dev.ncols - 1 for pl in gates) * P
+            e = lic + rule("npc_enc")
+            sh.box("npc", gx0 - e, b["grow"] * P - e, gx1 + e, b["grow"] * P + e)
+    for r in runs:
+        sh.box("nwell", *r[:4])
+
+
+def merged_bbox(sh):
+    boxes = [s.bbox() for s in sh.values() if s.rects]
+    return [min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes)]
+
+
+def write_gds(path, topology, sh):
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    lmap = layout_tech()["layers"]
+    idx = {name: ly.layer(*v) for name, v in lmap.items()}
+    top = ly.create_cell(f"chimla_{topology}")
+    latch = ly.create_cell("chimla_latch")
+    for cell, s in ((top, sh["top"]), (latch, sh["latch"])):
+        for layer, rects in s.rects.items():
+            shapes = cell.shapes(idx[layer])
+            for x1, y1, x2, y2 in rects:
+                shapes.insert(kdb.Box(round(x1 * 1000), round(y1 * 1000), round(x2 * 1000), round(y2 * 1000)))
+        for layer, txt, x, y in s.texts:
+            cell.shapes(idx[layer]).insert(kdb.Text(txt, kdb.Trans(round(x * 1000), round(y * 1000))))
+    top.insert(kdb.CellInstArray(latch.cell_index(), kdb.Trans()))
+    ly.write(str(path))

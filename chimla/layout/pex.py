@@ -1,0 +1,84 @@
+"""PEX: Magic extracts the flattened cell with parasitic C and R; the netlist keeps the subckt name and the
+pin order of chimla_<topology> so a bench can take it in place of the schematic cell."""
+import re
+from pathlib import Path
+
+from ..errors import ChimlaError
+from .tools import magic
+
+PORTS = ("CLK", "INP", "INN", "OUTP", "OUTN", "VDD", "VSS")
+
+
+def extract_pex(gds: Path, cell: str, timeout: float = 300) -> Path:
+    d = gds.parent / "extpex"
+    d.mkdir(exist_ok=True)
+    raw = gds.parent / f"{cell}_pex_raw.spice"
+    raw.unlink(missing_ok=True)
+    script = f"""gds read {gds.name}
+load {cell}
+flatten {cell}_flat
+load {cell}_flat
+select top cell
+extract path extpex
+extract do resistance
+extract all
+ext2sim labels on
+ext2sim -p extpex
+extresist tolerance 10
+extresist all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice rthresh 0
+ext2spice extresist on
+ext2spice -p extpex -o {raw.name}
+"""
+    magic(script, gds.parent, "pex", cell, timeout)
+    if not raw.is_file():
+        raise ChimlaError(f"pex {cell}: Magic wrote no netlist")
+    out = gds.parent / f"{cell}_pex.spice"
+    out.write_text(rename_subckt(raw.read_text(), f"{cell}_flat", cell))
+    return out
+
+
+def rename_subckt(text: str, old: str, new: str) -> str:
+    """Give the extracted subckt the schematic's name and pin order (Magic orders ports its own way)."""
+    lines = text.splitlines()
+    out = []
+    i = 0
+    while i < len(lines):
+        line = lines[i]
+        if line.lower().startswith(".subckt") and line.split()[1] == old:
+            pins = line.split()[2:]
+            while i + 1 < len(lines) and lines[i + 1].startswith("+"):
+                i += 1
+                pins += lines[i][1:].split()
+            if sorted(pins) != sorted(PORTS):
+                raise ChimlaError(f"pex {new}: extracted ports {' '.join(pins)} are not {' '.join(PORTS)}")
+            out.append(f".subckt {new} {' '.join(PORTS)}")
+        elif line.lower().startswith(".ends"):
+            out.append(f".ends {new}")
+        else:
+            out.append(line)
+        i += 1
+    return "\n".join(out) + "\n"
+
+
+def node_caps(text: str) -> dict:
+    """Total capacitance (fF) per node from the C cards of an extracted netlist, nodes split at R as 'node.n'."""
+    caps = {}
+    for line in text.splitlines():
+        tok = line.split()
+        if len(tok) >= 4 and tok[0][:1].upper() == "C":
+            val = _value(tok[3])
+            for n in tok[1:3]:
+                caps[n] = caps.get(n, 0.0) + val
+    return caps
+
+
+def _value(s: str) -> float:
+    """A SPICE value in fF."""
+    m = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", s)
+    if not m:
+        return 0.0
+    scale = {"": 1e15, "f": 1.0, "p": 1e3, "n": 1e6, "a": 1e-3, "u": 1e9}.get(m.group(2).lower()[:1], 1e15)
+    return float(m.group(1)) * scale

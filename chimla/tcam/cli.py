@@ -1,0 +1,121 @@
+"""'chimla tcam': the transistor-level write-then-search pattern test of the NOR TCAM array.
+
+The lead wires it in with add_parser(sub) on the chimla sub-parser set; the handler raises ChimlaError on bad
+input (main() turns that into one line on stderr and exit code 2) and returns 1 when a row answers wrongly or the
+margin misses 3 sigma.
+"""
+import sys
+from pathlib import Path
+
+from .. import ROOT, TOPOLOGIES
+from ..errors import ChimlaError
+
+DEFAULT_SPEC = ROOT / "spec" / "mlsa.yaml"
+
+
+def add_parser(sub):
+    t = sub.add_parser("tcam", help="NOR TCAM array: write-then-search pattern test at transistor level")
+    t.add_argument("--rows", type=int, default=8, help="1..16 (default 8)")
+    t.add_argument("--cols", type=int, default=8, help="1..16 (default 8)")
+    t.add_argument("--sa", default="dynbias", help=f"sense amplifier: {', '.join(TOPOLOGIES)}")
+    t.add_argument("--pattern", action="append", required=True,
+                   help="pattern file (format in chimla/tcam/pattern.py); repeat to run several in parallel")
+    t.add_argument("--netlist", default=None,
+                   help="simulate this netlist (e.g. extracted) holding chimla_tcam_<rows>x<cols> instead of the "
+                        "schematic one")
+    t.add_argument("--corner", default="tt")
+    t.add_argument("--temp", type=float, default=27.0)
+    t.add_argument("--vdd", type=float, default=None, help="default: the spec's VDD")
+    t.add_argument("--vref", type=float, default=None, help="default: the spec's VREF")
+    t.add_argument("--sigma-os", type=float, default=None, help="SA offset sigma in mV (default: spec limit)")
+    t.add_argument("--sigma-n", type=float, default=None, help="SA noise in mV rms (default: spec limit)")
+    t.add_argument("--short-ml-sl", default=None, metavar="ROW,COL",
+                   help="plant a fault: ML<ROW> shorted to SL<COL> (the test must then fail)")
+    t.add_argument("--write-netlist", default=None, metavar="FILE",
+                   help="also write the schematic array netlist (for LVS) to FILE")
+    t.add_argument("--spec", default=str(DEFAULT_SPEC))
+    t.set_defaults(fn=cmd_tcam)
+    return t
+
+
+def parse_short(text):
+    if text is None:
+        return None
+    try:
+        r, c = (int(x) for x in text.split(","))
+    except ValueError:
+        raise ChimlaError(f"--short-ml-sl takes ROW,COL (two integers), got '{text}'") from None
+    return r, c
+
+
+def cmd_tcam(args) -> int:
+    from .. import netlist as nl, pdk, spec as specmod
+    from . import array, bench, pattern
+    sp = specmod.load(args.spec)
+    pattern.check_size(args.rows, args.cols)
+    nl.check_topology(args.sa)
+    pdk.check_corner(args.corner)
+    pdk.check_temp(args.temp)
+    vdd = args.vdd if args.vdd is not None else sp.vdd
+    if not 1.0 <= vdd <= 2.0:
+        raise ChimlaError(f"supply {vdd} V is outside 1.0..2.0 V for 1.8 V devices")
+    vref = args.vref if args.vref is not None else float(sp.conditions["vref_v"])
+    if not 0.0 < vref < vdd:
+        raise ChimlaError(f"VREF {vref} V must lie between 0 and VDD {vdd} V")
+    sos = (args.sigma_os if args.sigma_os is not None else sp.rows["offset"].limit) * 1e-3
+    sn = (args.sigma_n if args.sigma_n is not None else sp.rows["noise"].limit) * 1e-3
+    if sos < 0 or sn < 0:
+        raise ChimlaError("sigma values must not be negative")
+    short = parse_short(args.short_ml_sl)
+    pats = [(Path(p).stem, pattern.parse(p, args.rows, args.cols)) for p in args.pattern]
+    s = bench.Setup(args.rows, args.cols, args.sa, args.corner, args.temp, vdd, vref,
+                    period=1.0 / float(sp.conditions["f_strobe_hz"]), c_load=float(sp.conditions["c_load_f"]),
+                    netlist_file=args.netlist, short=short)
+    text = array.array_netlist(args.rows, args.cols, args.sa) if args.write_netlist else None
+    results = bench.run(pats, s)
+    if text is not None:
+        Path(args.write_netlist).write_text(text)
+    k_min = sp.rows["margin"].limit
+    return report(results, pats, sos, sn, k_min)
+
+
+def report(results, pats, sigma_os, sigma_n, k_min, out=sys.stdout) -> int:
+    from .bench import figures
+    s = results[0].setup
+    src = s.netlist_file or "schematic"
+    print(f"chimla tcam {s.rows}x{s.cols} sa={s.sa} {s.tag} VREF={s.vref:g} V netlist={src}"
+          + (f" PLANTED SHORT ML{s.short[0]}-SL{s.short[1]}" if s.short else ""), file=out)
+    bad = 0
+    for (name, _), res in zip(pats, results):
+        for rec in res.searches:
+            ok = all(e == "-" or e == g for e, g in zip(rec["expected"], rec["got"]))
+            print(f"  {name}:{rec['line']:<3d} search {rec['key']}  expected {rec['expected']}  got {rec['got']}  "
+                  f"{'OK' if ok else 'FAIL'}", file=out)
+        for f in res.failures:
+            print(f"  FAIL {name} {f}", file=out)
+        bad += len(res.failures)
+        print(f"  {name}: {len(res.searches)} searches, {len(res.failures)} wrong rows, ngspice {res.wall_s:.1f} s",
+              file=out)
+    fg = figures(results, sigma_os, sigma_n)
+    mv = lambda v: "n/a (ML not probed)" if v is None else f"{v * 1e3:.1f} mV"
+    print(f"  ML at strobe: match rows min {mv(fg.v_match_min)}, one-mismatch rows max {mv(fg.v_mis1_max)}", file=out)
+    margin_ok = True
+    if fg.margin_v is not None:
+        k = fg.margin_v / fg.sigma_v
+        margin_ok = k >= k_min
+        print(f"  margin {fg.margin_v * 1e3:.1f} mV = {k:.1f} sigma (sigma = sqrt({sigma_os * 1e3:g}^2 + "
+              f"{sigma_n * 1e3:g}^2) mV = {fg.sigma_v * 1e3:.2f} mV), need >= {k_min:g}: "
+              f"{'PASS' if margin_ok else 'FAIL'}", file=out)
+    if fg.vref_window:
+        lo, hi = fg.vref_window
+        print(f"  VREF window (every checked row decided with 3 sigma to spare): {lo * 1e3:.0f} .. {hi * 1e3:.0f} mV"
+              f" (VREF used {s.vref * 1e3:.0f} mV)", file=out)
+    print(f"  search energy {fg.e_bit_j * 1e15:.2f} fJ/bit per search (all sources, mean over searches)", file=out)
+    if fg.t_ml_s is not None:
+        print(f"  search delay: SE 50 % to one-mismatch ML below VREF {fg.t_ml_s * 1e12:.0f} ps (worst); "
+              f"strobe CLK-Q {fg.t_clkq_s * 1e12:.0f} ps (worst row)", file=out)
+    else:
+        print(f"  strobe CLK-Q {fg.t_clkq_s * 1e12:.0f} ps (worst row)", file=out)
+    ok = bad == 0 and margin_ok
+    print(f"  {'PASS' if ok else 'FAIL'}", file=out)
+    return 0 if ok else 1
