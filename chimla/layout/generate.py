@@ -6,7 +6,7 @@ side file that the sign-off and the planted faults read.
 """
 import json
 import math
-import re
+from pathlib import Path
 from dataclasses import dataclass, field
 
 from .. import ROOT
@@ -105,6 +105,15 @@ def _orient(dev, left_net=None, next_nets=()):
     return False
 
 
+def _face(dev, side: int, net: str):
+    """Orient dev so the terminal at side (0 left, -1 right) carries net, when its finger count allows."""
+    for flip in (False, True):
+        dev.flip = flip
+        if dev.term_nets()[side] == net:
+            return
+    dev.flip = False
+
+
 def place(parsed: Parsed, topology: str):
     plan = FLOORPLANS[topology]
     margin = layout_tech()["grid"]["margin"]
@@ -145,15 +154,29 @@ def place(parsed: Parsed, topology: str):
                     raise ChimlaError(f"layout {topology}: the latch must open its bands")
                 b = cursor + gap
                 L = parsed.latch
+                n1, n2 = L[LATCH_N[0]], L[LATCH_N[1]]
+                p1, p2 = L[LATCH_P[0]], L[LATCH_P[1]]
+                # NMOS half: two devices, outputs inward; PMOS half: one shared SP diffusion, centred above
+                n_w = n1.ncols + gap + n2.ncols - 1
+                p_share = abs(p1.wf - p2.wf) < 1e-9
+                p_w = p1.ncols + p2.ncols - (1 if p_share else 1 - gap)
+                off_n, off_p = max(0, (p_w - n_w) // 2), max(0, (n_w - p_w) // 2)
                 if kind == "n":
-                    spec = [(L[LATCH_N[0]], b, False, False), (L[LATCH_N[1]], b + 3, True, True)]
+                    spec = [(n1, b + off_n, False, False),
+                            (n2, b + off_n + n1.ncols - 1 + gap, True, True)]
+                    end = b + off_n + n_w - 1
                 else:
-                    spec = [(L[LATCH_P[0]], b + 1, True, False), (L[LATCH_P[1]], b + 2, False, True)]
-                for dev, col, flip, gr in spec:
-                    dev.flip, dev.gate_right = flip, gr
+                    c2 = b + off_p + p1.ncols - (1 if p_share else 1 - gap)
+                    spec = [(p1, b + off_p, True, False), (p2, c2, False, True)]
+                    end = b + off_p + p_w - 1
+                faces = {n1.name: (-1, n1.nets["d"]), n2.name: (0, n2.nets["d"]),
+                         p1.name: (-1, p1.nets["s"]), p2.name: (0, p2.nets["s"])}
+                for dev, col, _, gr in spec:
+                    _face(dev, *faces[dev.name])
+                    dev.gate_right = gr
                     placed.append(Placed(dev, col, bi, "latch"))
                     used.add(dev.name)
-                cursor = b + 4
+                cursor = max(end, b + max(n_w, p_w) - 1)
                 prev = None
                 continue
             dev = parsed.top[it]
@@ -241,13 +264,17 @@ def draw_routes(sh, routes, drawn):
             else:
                 lo = min(a[0], b[0])
                 sh.square("via1" if lo == 0 else "via2", a[1] * P, a[2] * P, rule("via1" if lo == 0 else "via2"))
-                if lo == 1:      # via2 wants 0.085 of met2 on two opposite edges: a wider pad, neighbours reserved
-                    side = rule("via2") + 2 * rule("m3_via2_enc")
-                    sh.square("met2", a[1] * P, a[2] * P, side)
+                if lo == 1:      # via2 wants 0.085 of met2 on two opposite edges: a longer pad, along the wire
+                    long = rule("via2") / 2 + rule("m3_via2_enc")
+                    m2 = (1, a[1], a[2])
+                    along_y = any(min(x[0] for x in f) == 1 == max(x[0] for x in f) and m2 in f
+                                  and len({x[1] for x in f}) == 1 for f in edges)
+                    hx, hy = (w / 2, long) if along_y else (long, w / 2)
+                    sh.box("met2", a[1] * P - hx, a[2] * P - hy, a[1] * P + hx, a[2] * P + hy)
 
 
-def generate(topology: str, devices: dict | None = None) -> dict:
-    """Lay out chimla_<topology>; write build/layout/<t>/<t>.gds and <t>.json. Returns the JSON dict."""
+def generate(topology: str, devices: dict | None = None, out_dir=None) -> dict:
+    """Lay out chimla_<topology>; write <out_dir or build/layout/<t>>/chimla_<t>.gds and .json."""
     check_topology(topology)
     devices = devices if devices is not None else load_sizes(topology)
     text = cell_netlist(topology, devices)
@@ -297,7 +324,7 @@ def generate(topology: str, devices: dict | None = None) -> dict:
         mim = {"name": name, "top": ctop, "bottom": cbot, "w": w, "l": l}
 
     # the latch routes its own cross-coupling inside its columns first; the top sees that as finished wiring
-    latch_cols = [pl.col for pl in placed if pl.cell == "latch"]
+    latch_cols = [c for pl in placed if pl.cell == "latch" for c in (pl.col, pl.col + pl.dev.ncols - 1)]
     latch_rows = [bands[pl.band][k] for pl in placed if pl.cell == "latch" for k in ("row0", "grow")]
     lr = Router(cols, rows)
     inner = {n: [{x} for x in latch_pins[n]] for n in LATCH_INTERNAL}
@@ -305,8 +332,11 @@ def generate(topology: str, devices: dict | None = None) -> dict:
         for x in nodes:
             lr.owner[x] = n
     for n in LATCH_INTERNAL:
-        lr.regions[n] = (min(latch_cols) - 1, min(latch_rows) - 1, max(latch_cols) + 2, max(latch_rows) + 1)
-    latch_routes = lr.route(inner)
+        lr.regions[n] = (min(latch_cols) - 1, min(latch_rows) - 1, max(latch_cols) + 1, max(latch_rows) + 1)
+    try:
+        latch_routes = lr.route(inner)
+    except ChimlaError as e:
+        raise ChimlaError(f"layout chimla_{topology}: latch {e}") from None
     draw_routes(sh["latch"], latch_routes, drawn)
     for n, nodes in latch_pins.items():
         top_net = parsed.latch_map[n]
@@ -317,7 +347,10 @@ def generate(topology: str, devices: dict | None = None) -> dict:
 
     router = Router(cols, rows, met3)
     router.owner.update(reserve)
-    routes = router.route(groups)
+    try:
+        routes = router.route(groups)
+    except ChimlaError as e:
+        raise ChimlaError(f"layout chimla_{topology}: {e}") from None
     draw_routes(sh["top"], routes, drawn)
 
     # 5. pins: a label on a met1 node of each port net
@@ -340,7 +373,9 @@ def generate(topology: str, devices: dict | None = None) -> dict:
         if cand:
             sh["top"].text("met1_label", net, cand[0][1] * P, cand[0][2] * P)
 
-    gds = build_dir(topology) / f"chimla_{topology}.gds"
+    out_dir = Path(out_dir) if out_dir else build_dir(topology)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    gds = out_dir / f"chimla_{topology}.gds"
     write_gds(gds, topology, sh)
     bb = merged_bbox(sh)
     info = {
@@ -351,7 +386,7 @@ def generate(topology: str, devices: dict | None = None) -> dict:
                    for n, r in routes.items()},
         "devices": dev_boxes, "mim": mim,
     }
-    (build_dir(topology) / f"chimla_{topology}.json").write_text(json.dumps(info, indent=1))
+    (out_dir / f"chimla_{topology}.json").write_text(json.dumps(info, indent=1))
     return info
 
 

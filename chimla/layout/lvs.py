@@ -1,5 +1,4 @@
 """LVS: Magic extracts the flattened cell, netgen compares it with the netlist the benches simulate."""
-import re
 from pathlib import Path
 
 from ..errors import ChimlaError
@@ -39,13 +38,6 @@ def netgen_lvs(layout_spice: Path, cell: str, schematic: str, timeout: float = 1
     if not rep.is_file():
         raise ChimlaError(f"lvs {cell}: netgen wrote no report")
     text = rep.read_text()
-    # the last comparison in the report is the top cell (subcells come first)
-    final = text.split("Subcircuit summary:")[-1]
-    tail = out.split(f"{cell}_flat")[-1]
-    match = "Circuits match uniquely." in final or (
-        "Circuits match uniquely." in tail and "Netlists do not match" not in final)
-    prop = "Property errors were found" in final or "Property errors were found" in tail
-    mism = "Netlists do not match" in final or "do not match" in tail
-    pins = "Cells have no pins" in final or re.search(r"Pin mismatch|disconnected pin", final) is not None
-    return {"match": match and not mism and not prop, "unique": match, "property_errors": prop,
-            "mismatch": mism or not match, "report": str(rep)}
+    match = "Circuits match uniquely." in text and "Netlists do not match" not in text
+    prop = "Property errors were found" in text or "Property errors were found" in out
+    return {"match": match and not prop, "unique": match, "property_errors": prop, "report": str(rep)}

@@ -2,7 +2,6 @@
 from pathlib import Path
 
 from ..errors import ChimlaError
-from ..pdk import pdk_root
 
 
 def render_png(gds: Path, png: Path, cell: str, width: int = 640, height: int = 640) -> Path:
@@ -10,13 +9,13 @@ def render_png(gds: Path, png: Path, cell: str, width: int = 640, height: int = 
         import klayout.lay as klay
     except ImportError as e:            # pragma: no cover - the pip module ships lay since 0.28
         raise ChimlaError(f"png {cell}: klayout.lay unavailable ({e})")
-    lyp = pdk_root() / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
+    from .tools import kit_file
+    lyp = kit_file("klayout/tech/sky130A.lyp", "png", cell)
     view = klay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.load_layout(str(gds), True)
-    if lyp.is_file():
-        view.load_layer_props(str(lyp))
+    view.load_layer_props(str(lyp))
     view.max_hier()
     view.zoom_fit()
     png.parent.mkdir(parents=True, exist_ok=True)

@@ -8,7 +8,10 @@ from ..pdk import pdk_root
 
 
 def kit_file(rel: str, step: str, cell: str) -> Path:
-    path = pdk_root() / "sky130A" / "libs.tech" / rel
+    try:
+        path = pdk_root() / "sky130A" / "libs.tech" / rel
+    except ChimlaError as e:
+        raise ChimlaError(f"{step} {cell}: {e}") from None
     if not path.is_file():
         raise ChimlaError(f"{step} {cell}: kit file missing: {path}")
     return path

@@ -1,0 +1,140 @@
+"""Planted faults, made from the clean layout into build/layout/<t>/faults/<fault>/ (never committed).
+
+    poly_space   a poly shape pushed to 0.15 µm from its neighbour (rule poly.2: 0.21)   -> DRC error
+    short        OUTP joined to OUTN through a met3 bridge                               -> LVS mismatch
+    open         one met1/met2 segment of INP cut                                        -> LVS mismatch
+    width        the M1 diffusion drawn 0.1 µm wider than the schematic's W              -> LVS property error
+"""
+import json
+import shutil
+from pathlib import Path
+
+from ..errors import ChimlaError
+from .tech import layout_tech, pitch, rule
+
+FAULTS = ("poly_space", "short", "open", "width")
+
+
+def _load(info):
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(info["gds"])
+    top = ly.cell(info["cell"])
+    if top is None:
+        raise ChimlaError(f"fault {info['cell']}: cell missing from {info['gds']}")
+    return kdb, ly, top
+
+
+def _lay(ly, name):
+    return ly.layer(*layout_tech()["layers"][name])
+
+
+def _um(kdb, x1, y1, x2, y2):
+    return kdb.Box(round(x1 * 1000), round(y1 * 1000), round(x2 * 1000), round(y2 * 1000))
+
+
+def plant(info: dict, fault: str) -> Path:
+    if fault not in FAULTS:
+        raise ChimlaError(f"fault: unknown fault '{fault}': choose one of {', '.join(FAULTS)}")
+    kdb, ly, top = _load(info)
+    getattr(_Faults, fault)(kdb, ly, top, info)
+    d = Path(info["gds"]).parent / "faults" / fault
+    if d.exists():
+        shutil.rmtree(d)
+    d.mkdir(parents=True)
+    out = d / Path(info["gds"]).name
+    ly.write(str(out))
+    return out
+
+
+def _toward(kdb, a, b, gap):
+    """Box filling from edge a toward the parallel edge b, stopping gap dbu short of b."""
+    if a.dx() == 0:
+        xa, xb = a.p1.x, b.p1.x
+        lo = max(min(a.p1.y, a.p2.y), min(b.p1.y, b.p2.y))
+        hi = min(max(a.p1.y, a.p2.y), max(b.p1.y, b.p2.y))
+        end = xb - gap if xb > xa else xb + gap
+        return kdb.Box(min(xa, end), lo, max(xa, end), hi)
+    ya, yb = a.p1.y, b.p1.y
+    lo = max(min(a.p1.x, a.p2.x), min(b.p1.x, b.p2.x))
+    hi = min(max(a.p1.x, a.p2.x), max(b.p1.x, b.p2.x))
+    end = yb - gap if yb > ya else yb + gap
+    return kdb.Box(lo, min(ya, end), hi, max(ya, end))
+
+
+class _Faults:
+    @staticmethod
+    def poly_space(kdb, ly, top, info):
+        poly = kdb.Region(top.begin_shapes_rec(_lay(ly, "poly"))).merged()
+        pairs = list(poly.space_check(400).each())          # dbu: pairs closer than 0.4 µm
+        if not pairs:
+            raise ChimlaError(f"fault {info['cell']}: no poly pair near enough to cut the spacing")
+        keep = (kdb.Region(top.begin_shapes_rec(_lay(ly, "diff")))
+                + kdb.Region(top.begin_shapes_rec(_lay(ly, "licon"))))
+        for ep in pairs:        # filler kept clear of diffusion and contacts: only poly.2 fires
+            free = (kdb.Region(_toward(kdb, ep.first, ep.second, 150)) - keep.sized(100)).merged()
+            pieces = sorted((p.bbox() for p in free.each()), key=lambda b: -b.area())
+            if pieces and pieces[0].height() >= 150 and pieces[0].width() >= 150:
+                box = pieces[0]
+                break
+        else:
+            raise ChimlaError(f"fault {info['cell']}: no clear poly pair for the spacing cut")
+        top.shapes(_lay(ly, "poly")).insert(box)
+
+    @staticmethod
+    def short(kdb, ly, top, info):
+        P = pitch()
+        used = {tuple(n) for r in info["routes"].values() for n in r["nodes"]}
+
+        def spot(net):
+            for n in info["routes"][net]["nodes"]:
+                if n[0] == 0 and (1, n[1], n[2]) not in used and (2, n[1], n[2]) not in used:
+                    return n[1] * P, n[2] * P
+            raise ChimlaError(f"fault {info['cell']}: no free spot above {net} for the short")
+        pts = [spot("OUTP"), spot("OUTN")]
+        for x, y in pts:
+            top.shapes(_lay(ly, "via1")).insert(_um(kdb, x - 0.075, y - 0.075, x + 0.075, y + 0.075))
+            top.shapes(_lay(ly, "met2")).insert(_um(kdb, x - 0.185, y - 0.185, x + 0.185, y + 0.185))
+            top.shapes(_lay(ly, "via2")).insert(_um(kdb, x - 0.1, y - 0.1, x + 0.1, y + 0.1))
+        (x1, y1), (x2, y2) = pts
+        m3 = _lay(ly, "met3")
+        top.shapes(m3).insert(_um(kdb, min(x1, x2) - 0.2, y1 - 0.2, max(x1, x2) + 0.2, y1 + 0.2))
+        top.shapes(m3).insert(_um(kdb, x2 - 0.2, min(y1, y2) - 0.2, x2 + 0.2, max(y1, y2) + 0.2))
+
+    @staticmethod
+    def open(kdb, ly, top, info):
+        P = pitch()
+        w = layout_tech()["grid"]["wire"]
+        for a, b in info["routes"]["INP"]["edges"]:
+            if a[0] == b[0] and a[0] < 2:
+                break
+        else:
+            raise ChimlaError(f"fault {info['cell']}: INP has no wire segment to cut")
+        layer = _lay(ly, "met1" if a[0] == 0 else "met2")
+        (xa, ya), (xb, yb) = sorted([(a[1] * P, a[2] * P), (b[1] * P, b[2] * P)])
+        if ya == yb:
+            cut = _um(kdb, xa + w / 2, ya - w, xb - w / 2, ya + w)
+        else:
+            cut = _um(kdb, xa - w, ya + w / 2, xa + w, yb - w / 2)
+        reg = kdb.Region(top.shapes(layer)) - kdb.Region(cut)
+        top.shapes(layer).clear()
+        top.shapes(layer).insert(reg)
+
+    @staticmethod
+    def width(kdb, ly, top, info):
+        P = pitch()
+        d = info["devices"]["M1"]
+        below = rule("licon") / 2 + rule("diff_licon")
+        x1 = d["col"] * P - below
+        x2 = (d["col"] + d["ncols"] - 1) * P + below
+        ytop = d["row0"] * P - below + d["wf"]
+        top.shapes(_lay(ly, "diff")).insert(_um(kdb, x1, ytop - 0.01, x2, ytop + 0.1))
+        enc = rule("impl_enc")
+        impl = "nsdm" if d["kind"] == "n" else "psdm"
+        top.shapes(_lay(ly, impl)).insert(_um(kdb, x1 - enc, ytop, x2 + enc, ytop + 0.1 + enc))
+
+
+def fault_info(info: dict, gds: Path) -> dict:
+    out = dict(info)
+    out["gds"] = str(gds)
+    return out
