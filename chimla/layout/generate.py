@@ -1,19 +1,23 @@
 """Build one rival's layout: parse its netlist, place devices in bands, route, draw, write GDS.
 
-Steps (laygo2-style): 1. templates and grid (devices.py, tech.py), 2. instances from the netlist the benches
-simulate, 3. placement on the grid by the floorplan, 4. routing (router.py), 5. pins, 6. export GDS + a JSON
-side file that the sign-off and the planted faults read.
+Steps: 1. templates and grid (devices.py wrapped by laygo.py as laygo2 templates on a laygo2 PlacementGrid),
+2. instances from the netlist the benches simulate, 3. columns from the floorplan, placed by laygo2 Designs
+(one per GDS cell), 4. routing (router.py: laygo2 has no automatic router), 5. pins, 6. export GDS with
+klayout.db + a JSON side file that the sign-off and the planted faults read.
 """
 import json
 import math
-from pathlib import Path
 from dataclasses import dataclass, field
+from pathlib import Path
+
+from laygo2.object.database import Design
 
 from .. import ROOT
 from ..errors import ChimlaError
 from ..netlist import cell_netlist, check_topology, load_sizes
 from .devices import Mos, Tap
 from .floorplan import FLOORPLANS, LATCH_INTERNAL, LATCH_N, LATCH_P
+from .laygo import place_device, placement_grid, to_shapes
 from .router import Router
 from .tech import Shapes, layout_tech, pitch, rule, snap
 
@@ -287,18 +291,23 @@ def generate(topology: str, devices: dict | None = None, out_dir=None) -> dict:
     groups = {}            # top net -> list of pin groups
     latch_pins = {}        # latch-local net -> nodes
     dev_boxes = {}
+    # laygo2 places every template instance on its grid, one Design per GDS cell
+    designs = {"top": Design(name=f"chimla_{topology}", libname="chimla"),
+               "latch": Design(name="chimla_latch", libname="chimla")}
+    pg = placement_grid()
     for pl in placed + taps:
         b = bands[pl.band]
-        pins, _ = pl.dev.draw(sh[pl.cell], pl.col, b["row0"], b["grow"])
-        for net, node in pins:
-            sh[pl.cell].square("met1", node[1] * P, node[2] * P, wire)
-            if pl.cell == "latch":
-                latch_pins.setdefault(net, set()).add(node)
-            else:
-                groups.setdefault(net, []).append({node})
+        place_device(designs[pl.cell], pg, pl.dev, pl.col, b["row0"], b["grow"])
         if isinstance(pl.dev, Mos):
             dev_boxes[pl.dev.name] = {"cell": pl.cell, "col": pl.col, "row0": b["row0"], "grow": b["grow"],
                                       "ncols": pl.dev.ncols, "wf": pl.dev.wf, "kind": pl.dev.kind}
+    for cell, design in designs.items():
+        for _, net, node in to_shapes(design, sh[cell]):
+            sh[cell].square("met1", node[1] * P, node[2] * P, wire)
+            if cell == "latch":
+                latch_pins.setdefault(net, set()).add(node)
+            else:
+                groups.setdefault(net, []).append({node})
     drawn = {n for g in groups.values() for grp in g for n in grp} | {n for s in latch_pins.values() for n in s}
 
     # wells, implant-free helpers per band: n-well over p bands (consecutive p bands share one well), npc strips

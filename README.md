@@ -50,3 +50,56 @@ Bad input (unknown topology or corner, temperature outside −40..125 °C, malfo
 Python 3.11 with numpy, scipy, jinja2, pyyaml; batch ngspice 45 with `libs.tech/combined/sky130.lib.spice`
 (loads in ~3.5 s, against 15–48 s for the ngspice one). Each ngspice process batches all cases of a bench in
 one `.control` block; processes run in parallel (`CHIMLA_JOBS`, default min(4, cores)).
+
+## Layout and sign-off (`chimla layout`, issue 4)
+
+```
+chimla layout --topology {strongarm,doubletail,dynbias,all} [--signoff]    # make signoff = --topology all --signoff
+```
+
+`chimla layout` draws each rival as one GDS cell `chimla_<topology>` from the same netlist the benches simulate
+(`cell_netlist(topology, load_sizes(topology))`: every W, L, nf and the MIM side come from `sizes/<topology>.yaml`),
+and writes `report/layout_<topology>.png`. `--signoff` adds KLayout DRC, Magic DRC, Magic extraction + netgen LVS
+and the PEX netlist, prints one verdict per rival (`clean` only when DRC is 0 in both tools, LVS matches uniquely
+without property errors and the area meets `spec/mlsa.yaml` row `area`), and for `all` writes `report/signoff.md`.
+Every GDS, `.ext`, extracted netlist, log and report goes to `build/layout/<topology>/` (ignored).
+
+How the cell is made (`chimla/layout/`):
+
+| step | module | tool |
+|---|---|---|
+| SKY130 layer map, routing pitch (0.46 µm), drawn rules | `tech/sky130_layout.yaml`, `tech.py` | — |
+| MOS template (fingers, S/D contacts on the grid, gate pads on a gate row), tap template | `devices.py` | project code |
+| templates as laygo2 `UserDefinedTemplate`s, laygo2 `PlacementGrid`, one laygo2 `Design` per cell | `laygo.py` | laygo2 0.6.9 |
+| which device sits in which band and in what order (sizes never appear here) | `floorplan.py` | — |
+| columns, diffusion sharing, wells, npc, MIM, routing, pins | `generate.py`, `router.py` | project code |
+| GDS, PNG, planted faults | `generate.write_gds`, `png.py`, `faults.py` | klayout.db (pip `klayout`) |
+
+laygo2 ships no SKY130 technology, so the project writes its own (layer map from the kit's `sky130A.lyp`, grid,
+templates). laygo2 places; it has no automatic router, so a small grid router (negotiated congestion, met1
+vertical / met2 horizontal on a 0.32 µm wire + 0.14 µm space pitch, met3 only for the MIM) draws the wires, and
+klayout.db writes the GDS (laygo2's GDS export needs a layermap file and draws no texts on pin purposes, which Magic
+needs for ports). Magic's device generators are not used: the templates are the project's own.
+
+The layout: devices in bands of one type (taps at the left of each band, n-well over p bands), the input pair
+mirrored around its shared tail diffusion with its dummies outside, the shared latch drawn once as the GDS cell
+`chimla_latch` (its NMOS half under its PMOS half, outputs in one column each, cross-coupling routed inside the
+cell) and instanced by the rival; in `dynbias` Ctail is a real `sky130_fd_pr__cap_mim_m3_1` (capm, met3 bottom plate
+to VSS, met4 top plate to a met3 island 1.2 µm away) drawn over the devices. Pins CLK INP INN OUTP OUTN VDD VSS are
+met1 texts on the pin purpose (ports for Magic); internal nets (XN, XP, DIN, DIP, TAIL, …) carry plain labels so
+the extracted netlists keep the schematic's node names.
+
+Sign-off (one small wrapper per job): `drc.py` runs the kit's `sky130A_mr.drc` with feol, beol, offgrid and
+floating_met on (no rule off, nothing waived) and counts the items of the `.lyrdb`, plus Magic's `drc(full)` as a
+second opinion; `lvs.py` flattens the cell in Magic, `ext2spice lvs`, and runs netgen with `sky130A_setup.tcl`
+against the schematic netlist; `pex.py` extracts C and R (flattened) and renames the subckt to `chimla_<topology>`
+with the schematic's pin order. A tool missing, failing or timing out gives `chimla: error: <step> <cell>: <why>`
+(exit 2, no verdict).
+
+For the benches: `chimla.layout.extracted_netlist(topology)` (PEX subckt text), `cp_from_extraction(topology)`
+(extracted C in fF on XN/XP or DIN/DIP; junction and gate C stay in the device models), `area_um2(topology)`.
+
+Planted faults (`faults.py`, made from the clean double-tail layout into `build/layout/doubletail/faults/`, never
+committed): a poly shape pushed to 0.15 µm from its neighbour (DRC `poly.2`), OUTP shorted to OUTN through a met3
+bridge (LVS mismatch), an INP wire cut (LVS mismatch), M1 drawn 0.1 µm wider (LVS property error). All four are
+caught in `tests/test_layout.py`.
