@@ -1,32 +1,49 @@
-"""Where each device of a rival sits: bands of one device type, bottom to top, devices left to right.
+"""Where each device of a rival sits. Only the order lives here; every size comes from the netlist.
 
-Only the order lives here; every size comes from sizes/<topology>.yaml through the netlist. 'LATCH' marks the
-shared latch sub-layout: its NMOS half in an n band and its PMOS half in the p band right above, at the same
-columns, so the cross-coupling runs straight up. The input pair sits alone and mirrored in the first band with
-its dummies outside (MD1 M1 | M2 MD2), sharing the tail diffusion in the middle.
+All bands share one vertical mirror axis. A band holds, from the axis outward: an optional centre (the shared
+latch sub-layout, itself mirror-symmetric), then mirrored pairs (left device, right device), then single
+devices that carry no differential net ('singles': the generator splits them between the two sides so the
+bands line up into the narrowest cell). 'mirror' lists the net pairs that are each other's
+image across the axis (left net first); the router draws each such pair as mirror images.
+
+Latch orientation: the left half of the latch must carry the output that the left input pair side drives.
+In the double tails M1 (INP, left) pulls DIN, which drives M10 on OUTP: the latch keeps OUTP on the left.
+In the StrongARM M1 pulls XN, the source of MLN2 (OUTN side): the latch is swapped, OUTN on the left.
 """
 FLOORPLANS = {
-    "strongarm": [
-        ("n", ["MD1", "M1", "M2", "MD2"]),
-        ("n", ["LATCH", "M3", "MCKN", "MKN", "MDC1", "MDC2"]),
-        ("p", ["LATCH", "MR1", "MR2", "MR3", "MR4", "MCKP", "MKP"]),
-    ],
-    "doubletail": [
-        ("n", ["MD1", "M1", "M2", "MD2"]),
-        ("n", ["MDC1", "M3", "MCKN", "MKN", "MDC2"]),
-        ("n", ["LATCH", "M10", "M11"]),
-        ("p", ["LATCH", "M4", "M5", "MT2", "MCKP", "MKP"]),
-    ],
-    "dynbias": [
-        ("n", ["MD1", "M1", "M2", "MD2"]),
-        ("n", ["MDC1", "M3A", "M3B", "MCKN", "MKN", "MDC2"]),
-        ("n", ["LATCH", "M10", "M11"]),
-        ("p", ["LATCH", "M4", "M5", "MT2", "MCKP", "MKP"]),
-    ],
+    "strongarm": {
+        "latch_swap": True,
+        "mirror": [("INP", "INN"), ("XN", "XP"), ("OUTN", "OUTP")],
+        "bands": [
+            {"kind": "n", "pairs": [("M1", "M2"), ("MD1", "MD2")]},
+            {"kind": "n", "center": "LATCH", "pairs": [("MDC1", "MDC2")], "singles": ["M3", "MCKN", "MKN"]},
+            {"kind": "p", "center": "LATCH", "pairs": [("MR2", "MR1"), ("MR4", "MR3")], "singles": ["MCKP", "MKP"]},
+        ],
+    },
+    "doubletail": {
+        "latch_swap": False,
+        "mirror": [("INP", "INN"), ("DIN", "DIP"), ("OUTP", "OUTN")],
+        "bands": [
+            {"kind": "n", "pairs": [("M1", "M2"), ("MD1", "MD2")]},
+            {"kind": "n", "pairs": [("MDC1", "MDC2")], "singles": ["M3", "MCKN", "MKN"]},
+            {"kind": "n", "center": "LATCH", "pairs": [("M10", "M11")]},
+            {"kind": "p", "center": "LATCH", "pairs": [("M4", "M5")], "singles": ["MT2", "MCKP", "MKP"]},
+        ],
+    },
+    "dynbias": {
+        "latch_swap": False,
+        "mirror": [("INP", "INN"), ("DIN", "DIP"), ("OUTP", "OUTN")],
+        "bands": [
+            {"kind": "n", "pairs": [("M1", "M2"), ("MD1", "MD2")]},
+            {"kind": "n", "pairs": [("MDC1", "MDC2")], "singles": ["M3A", "M3B", "MCKN", "MKN"]},
+            {"kind": "n", "center": "LATCH", "pairs": [("M10", "M11")]},
+            {"kind": "p", "center": "LATCH", "pairs": [("M4", "M5")], "singles": ["MT2", "MCKP", "MKP"]},
+        ],
+    },
 }
 
-# The latch sub-layout: NMOS half [MLN1][MLN2] with the outputs inward, PMOS half [MLP1 MLP2] sharing SP,
-# so OUTP and OUTN sit in one column each from the n band to the p band.
+# The latch sub-layout: NMOS half (MLN1 | MLN2) with the drains inward, PMOS half MLP1 MLP2 sharing SP on the
+# axis, so each output sits in one column from the n band to the p band.
 LATCH_N = ("MLN1", "MLN2")
 LATCH_P = ("MLP1", "MLP2")
 LATCH_INTERNAL = ("OUTP", "OUTN")      # nets the sub-layout routes itself

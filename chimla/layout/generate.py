@@ -18,6 +18,7 @@ from ..netlist import cell_netlist, check_topology, load_sizes
 from .devices import Mos, Tap
 from .floorplan import FLOORPLANS, LATCH_INTERNAL, LATCH_N, LATCH_P
 from .laygo import place_device, placement_grid, to_shapes
+from .placer import place_band
 from .router import Router
 from .tech import Shapes, layout_tech, pitch, rule, snap
 
@@ -94,119 +95,76 @@ class Placed:
     cell: str           # 'top' or 'latch'
 
 
-def _orient(dev, left_net=None, next_nets=()):
-    """Pick flip so the left terminal is left_net (share) or the right terminal faces the next device."""
-    for flip in (False, True):
-        dev.flip = flip
-        t = dev.term_nets()
-        if left_net is not None and t[0] == left_net:
-            return True
-    for flip in (False, True):
-        dev.flip = flip
-        if dev.term_nets()[-1] in next_nets:
-            return False
-    dev.flip = False
-    return False
-
-
-def _face(dev, side: int, net: str):
-    """Orient dev so the terminal at side (0 left, -1 right) carries net, when its finger count allows."""
-    for flip in (False, True):
-        dev.flip = flip
-        if dev.term_nets()[side] == net:
-            return
-    dev.flip = False
+def mirror_map(topology: str) -> dict:
+    m = {}
+    for a, b in FLOORPLANS[topology]["mirror"]:
+        m[a], m[b] = b, a
+    return m
 
 
 def place(parsed: Parsed, topology: str):
-    plan = FLOORPLANS[topology]
+    """Bands bottom to top, columns around one mirror axis; returns bands, placed devices, taps, grid size, axis."""
+    fp = FLOORPLANS[topology]
     margin = layout_tech()["grid"]["margin"]
     gap = int(rule("device_gap"))
     P = pitch()
-    used = set()
-    bands = []
+    mm = mirror_map(topology)
+    mirror_net = lambda n: mm.get(n, n)                                   # noqa: E731
+    bands, local = [], []
     row0 = margin
-    for kind, items in plan:
-        devs = []
-        for it in items:
-            if it == "LATCH":
-                devs += [parsed.latch[n] for n in (LATCH_N if kind == "n" else LATCH_P)]
-            else:
-                if it not in parsed.top:
-                    raise ChimlaError(f"layout {topology}: floorplan names {it}, absent from the netlist")
-                devs.append(parsed.top[it])
-        for d in devs:
-            if d.kind != kind:
-                raise ChimlaError(f"layout {topology}: {d.name} is {d.kind}mos in a {kind} band")
-        top_h = max(d.diff_top() for d in devs)
-        g = math.ceil((top_h + rule("gate_row_clear")) / P - 1e-9)
-        bands.append({"kind": kind, "items": items, "row0": row0, "grow": row0 + g})
-        row0 += g + int(rule("band_gap"))
-    placed = []
-    taps = []
-    ncols = 0
-    for bi, band in enumerate(bands):
+    named = {**parsed.top, **parsed.latch}
+    for band in fp["bands"]:
+        for n in [x for pr in band.get("pairs", []) for x in pr] + band.get("singles", []):
+            if n not in parsed.top:
+                raise ChimlaError(f"layout chimla_{topology}: floorplan names {n}, absent from the netlist")
+    swap = fp.get("latch_swap", False)
+
+    def trial(band, split):
+        cols = place_band(band, parsed.top, parsed.latch, swap, mirror_net, split)
+        lo = min(c for _, c, _ in cols) - gap                     # the tap
+        hi = max(c + d.ncols - 1 for d, c, _ in cols)
+        return lo, hi
+
+    # split each band's singles between the sides: a few greedy rounds on the widest extent
+    splits = [0] * len(fp["bands"])
+    for _ in range(3):
+        for bi, band in enumerate(fp["bands"]):
+            others = [trial(b, splits[j]) for j, b in enumerate(fp["bands"]) if j != bi]
+            lo_o = min([o[0] for o in others] + [0])
+            hi_o = max([o[1] for o in others] + [0])
+            best = min(range(len(band.get("singles", [])) + 1),
+                       key=lambda k: (max(hi_o, trial(band, k)[1]) - min(lo_o, trial(band, k)[0]), k))
+            splits[bi] = best
+    used = []
+    for bi, band in enumerate(fp["bands"]):
         kind = band["kind"]
-        tap_net = "VSS" if kind == "n" else "VDD"
-        taps.append(Placed(Tap(f"TAP{bi}", kind, tap_net), margin, bi, "top"))
-        cursor = margin              # last used column
-        prev = None                  # previous top-level device in a sharing chain
-        items = band["items"]
-        for ii, it in enumerate(items):
-            if it == "LATCH":
-                if ii != 0:
-                    raise ChimlaError(f"layout {topology}: the latch must open its bands")
-                b = cursor + gap
-                L = parsed.latch
-                n1, n2 = L[LATCH_N[0]], L[LATCH_N[1]]
-                p1, p2 = L[LATCH_P[0]], L[LATCH_P[1]]
-                # NMOS half: two devices, outputs inward; PMOS half: one shared SP diffusion, centred above
-                n_w = n1.ncols + gap + n2.ncols - 1
-                p_share = abs(p1.wf - p2.wf) < 1e-9
-                p_w = p1.ncols + p2.ncols - (1 if p_share else 1 - gap)
-                off_n, off_p = max(0, (p_w - n_w) // 2), max(0, (n_w - p_w) // 2)
-                if kind == "n":
-                    spec = [(n1, b + off_n, False, False),
-                            (n2, b + off_n + n1.ncols - 1 + gap, True, True)]
-                    end = b + off_n + n_w - 1
-                else:
-                    c2 = b + off_p + p1.ncols - (1 if p_share else 1 - gap)
-                    spec = [(p1, b + off_p, True, False), (p2, c2, False, True)]
-                    end = b + off_p + p_w - 1
-                faces = {n1.name: (-1, n1.nets["d"]), n2.name: (0, n2.nets["d"]),
-                         p1.name: (-1, p1.nets["s"]), p2.name: (0, p2.nets["s"])}
-                for dev, col, _, gr in spec:
-                    _face(dev, *faces[dev.name])
-                    dev.gate_right = gr
-                    placed.append(Placed(dev, col, bi, "latch"))
-                    used.add(dev.name)
-                cursor = max(end, b + max(n_w, p_w) - 1)
-                prev = None
-                continue
-            dev = parsed.top[it]
-            nxt = parsed.top.get(items[ii + 1]) if ii + 1 < len(items) else None
-            next_nets = (nxt.nets["s"], nxt.nets["d"]) if nxt is not None else ()
-            # a shared S/D column needs equal finger widths: a taller diffusion would come within poly.4
-            # (0.075 µm) of the neighbour's gate
-            share = (prev is not None and abs(prev.wf - dev.wf) < 1e-9
-                     and _orient(dev, prev.term_nets()[-1], next_nets))
-            if share:
-                col = cursor
-                dev.gate_right = True
-            else:
-                _orient(dev, None, next_nets)
-                col = cursor + gap
-                dev.gate_right = False
-            placed.append(Placed(dev, col, bi, "top"))
-            used.add(dev.name)
-            cursor = col + dev.ncols - 1
-            prev = dev
-        ncols = max(ncols, cursor)
-    missing = (set(parsed.top) | set(parsed.latch)) - used
-    if missing:
-        raise ChimlaError(f"layout {topology}: floorplan leaves out {', '.join(sorted(missing))}")
+        cols = place_band(band, parsed.top, parsed.latch, swap, mirror_net, splits[bi])
+        for dev, _, _ in cols:
+            if dev.kind != kind:
+                raise ChimlaError(f"layout chimla_{topology}: {dev.name} is {dev.kind}mos in a {kind} band")
+            used.append(dev.name)
+        top_h = max(d.diff_top() for d, _, _ in cols)
+        g = math.ceil((top_h + rule("gate_row_clear")) / P - 1e-9)
+        bands.append({"kind": kind, "row0": row0, "grow": row0 + g})
+        local.append(cols)
+        row0 += g + int(rule("band_gap"))
+    missing = set(named) - set(used)
+    dup = {n for n in used if used.count(n) > 1}
+    if missing or dup:
+        raise ChimlaError(f"layout chimla_{topology}: floorplan leaves out {sorted(missing)} / repeats {sorted(dup)}")
+    # one axis for all bands, far enough right that every band's tap fits at the left margin
+    axis = max(margin + gap - min(c for _, c, _ in cols) for cols in local)
+    placed, taps = [], []
+    ncols = 0
+    for bi, cols in enumerate(local):
+        lo = min(c for _, c, _ in cols) + axis
+        taps.append(Placed(Tap(f"TAP{bi}", bands[bi]["kind"], "VSS" if bands[bi]["kind"] == "n" else "VDD"),
+                           lo - gap, bi, "top"))
+        for dev, c, cell in cols:
+            placed.append(Placed(dev, c + axis, bi, cell))
+            ncols = max(ncols, c + axis + dev.ncols - 1)
     nrows = bands[-1]["grow"] + margin + 1
-    return bands, placed, taps, ncols + margin + 1, nrows
+    return bands, placed, taps, ncols + margin + 1, nrows, axis
 
 
 # ---- MIM capacitor: met3 bottom plate, capm, via3 array, met4 top plate out to a met3 island ---------------
@@ -283,7 +241,7 @@ def generate(topology: str, devices: dict | None = None, out_dir=None) -> dict:
     devices = devices if devices is not None else load_sizes(topology)
     text = cell_netlist(topology, devices)
     parsed = parse_netlist(text, topology)
-    bands, placed, taps, cols, rows = place(parsed, topology)
+    bands, placed, taps, cols, rows, axis = place(parsed, topology)
     P = pitch()
     sh = {"top": Shapes(), "latch": Shapes()}
     wire = layout_tech()["grid"]["wire"]
@@ -356,6 +314,7 @@ def generate(topology: str, devices: dict | None = None, out_dir=None) -> dict:
 
     router = Router(cols, rows, met3)
     router.owner.update(reserve)
+    router.axis, router.mirror = axis, FLOORPLANS[topology]["mirror"]
     try:
         routes = router.route(groups)
     except ChimlaError as e:
@@ -389,7 +348,7 @@ def generate(topology: str, devices: dict | None = None, out_dir=None) -> dict:
     bb = merged_bbox(sh)
     info = {
         "topology": topology, "gds": str(gds), "cell": f"chimla_{topology}", "pitch": P,
-        "bbox": bb, "area_um2": round((bb[2] - bb[0]) * (bb[3] - bb[1]), 3), "grid": [cols, rows],
+        "bbox": bb, "area_um2": round((bb[2] - bb[0]) * (bb[3] - bb[1]), 3), "grid": [cols, rows], "axis": axis,
         "labels": {k: list(v) for k, v in labels.items()},
         "routes": {n: {"nodes": sorted(map(list, r[0])), "edges": [sorted(map(list, e)) for e in r[1]]}
                    for n, r in routes.items()},

@@ -20,6 +20,8 @@ class Router:
         self.owner = {}                        # fixed node -> net (pins, pre-routed trees)
         self.blocked = set()                   # nodes no net may use
         self.regions = {}                      # net -> (c0, r0, c1, r1) allowed window
+        self.axis = None                       # mirror axis column
+        self.mirror = []                       # (left net, right net) drawn as mirror images
 
     def inside(self, node):
         l, c, r = node
@@ -50,12 +52,23 @@ class Router:
         history = defaultdict(float)
         routes = {}
         pres = 0.5
-        order = sorted(nets, key=lambda n: -len(nets[n]))
+        twin = {}
+        for a, b in self.mirror:
+            if a in nets and b in nets and self._mirrored_pins(nets[a], nets[b]):
+                twin[a] = b
+        images = set(twin.values())
+        # mirrored pairs first: they need both sides free
+        order = sorted(nets, key=lambda n: (n not in twin, -len(nets[n])))
         for it in range(iterations):
             for name in order:
+                if name in images:
+                    continue
                 routes.pop(name, None)
+                routes.pop(twin.get(name), None)
                 usage = Counter(n for rt in routes.values() for n in rt[0])
-                routes[name] = self._route_net(name, nets[name], usage, history, pres)
+                routes[name] = self._route_net(name, nets[name], usage, history, pres, twin.get(name))
+                if name in twin:
+                    routes[twin[name]] = self._image(routes[name])
             usage = Counter(n for rt in routes.values() for n in rt[0])
             over = [n for n, k in usage.items() if k > 1]
             if not over:
@@ -66,7 +79,21 @@ class Router:
         raise ChimlaError(f"route: congestion left on {len(over)} nodes after {iterations} passes "
                           f"(nets {sorted({nm for nm, rt in routes.items() if set(rt[0]) & set(over)})})")
 
-    def _route_net(self, name, groups, usage, history, pres):
+    def mirror_node(self, n):
+        return (n[0], 2 * self.axis - n[1], n[2])
+
+    def _mirrored_pins(self, ga, gb):
+        if self.axis is None:
+            return False
+        img = {frozenset(self.mirror_node(n) for n in g) for g in ga}
+        return img == {frozenset(g) for g in gb} and not any(n[1] == self.axis for g in ga for n in g)
+
+    def _image(self, route):
+        nodes, edges = route
+        return ({self.mirror_node(n) for n in nodes},
+                {frozenset(self.mirror_node(n) for n in e) for e in edges})
+
+    def _route_net(self, name, groups, usage, history, pres, twin=None):
         groups = [set(g) for g in groups if g]
         tree = set(groups[0])
         edges = set()
@@ -96,6 +123,12 @@ class Router:
                     if win and not (win[0] <= m[1] <= win[2] and win[1] <= m[2] <= win[3]):
                         continue
                     cost = step * (1.0 + history[m]) * (1.0 + pres * usage[m])
+                    if twin is not None:       # its image must be free for the twin net, and off the axis
+                        mi = self.mirror_node(m)
+                        if mi == m or not self.inside(mi) or mi in self.blocked or \
+                                self.owner.get(mi, twin) != twin:
+                            continue
+                        cost += step * (1.0 + history[mi]) * (1.0 + pres * usage[mi])
                     nd = d + cost
                     if nd < dist.get(m, 1e18):
                         dist[m] = nd

@@ -81,10 +81,15 @@ vertical / met2 horizontal on a 0.32 µm wire + 0.14 µm space pitch, met3 only 
 klayout.db writes the GDS (laygo2's GDS export needs a layermap file and draws no texts on pin purposes, which Magic
 needs for ports). Magic's device generators are not used: the templates are the project's own.
 
-The layout: devices in bands of one type (taps at the left of each band, n-well over p bands), the input pair
-mirrored around its shared tail diffusion with its dummies outside, the shared latch drawn once as the GDS cell
-`chimla_latch` (its NMOS half under its PMOS half, outputs in one column each, cross-coupling routed inside the
-cell) and instanced by the rival; in `dynbias` Ctail is a real `sky130_fd_pr__cap_mim_m3_1` (capm, met3 bottom plate
+The layout: devices in bands of one type (taps at the left of each band, n-well over p bands) around one
+vertical mirror axis shared by all bands. The input pair shares its tail diffusion on the axis with its dummies
+outside; every device that touches a differential net has its mirror image across the axis (`floorplan.py`
+lists the pairs), and the router draws the differential nets (INP/INN, XN/XP or DIN/DIP) as exact mirror images,
+so the extracted pre-amp nodes differ by a few percent only (the rest comes from the single, non-differential
+devices that sit on one side). OUTP/OUTN are not mirror images: the cross-coupled latch makes them cross.
+The shared latch is drawn once as the GDS cell `chimla_latch` (its NMOS half under its PMOS half, outputs in one
+column each, cross-coupling routed inside the cell) and instanced by the rival (the StrongARM takes it with OUTN
+on the left, since its left input device drives XN, the source of the OUTN-side NMOS); in `dynbias` Ctail is a real `sky130_fd_pr__cap_mim_m3_1` (capm, met3 bottom plate
 to VSS, met4 top plate to a met3 island 1.2 µm away) drawn over the devices. Pins CLK INP INN OUTP OUTN VDD VSS are
 met1 texts on the pin purpose (ports for Magic); internal nets (XN, XP, DIN, DIP, TAIL, …) carry plain labels so
 the extracted netlists keep the schematic's node names.
