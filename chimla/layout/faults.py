@@ -93,6 +93,7 @@ class _Faults:
             raise ChimlaError(f"fault {info['cell']}: no free spot above {net} for the short")
         pts = [spot("OUTP"), spot("OUTN")]
         for x, y in pts:
+            top.shapes(_lay(ly, "met1")).insert(_um(kdb, x - 0.16, y - 0.16, x + 0.16, y + 0.16))
             top.shapes(_lay(ly, "via1")).insert(_um(kdb, x - 0.075, y - 0.075, x + 0.075, y + 0.075))
             top.shapes(_lay(ly, "met2")).insert(_um(kdb, x - 0.185, y - 0.185, x + 0.185, y + 0.185))
             top.shapes(_lay(ly, "via2")).insert(_um(kdb, x - 0.1, y - 0.1, x + 0.1, y + 0.1))

@@ -211,18 +211,22 @@ def draw_mim(sh, w, l, cols, rows):
 
 # ---- 4.-6. route, draw, export ------------------------------------------------------------------------------
 def draw_routes(sh, routes, drawn):
+    """Wires are drawn at minimum width (less C to neighbours); full pads only where a via lands."""
     P = pitch()
     w = layout_tech()["grid"]["wire"]
+    thin = layout_tech()["grid"]["wire_thin"]
     metal = {0: "met1", 1: "met2"}
     for name, (nodes, edges) in routes.items():
+        via_nodes = {n for e in edges if len({x[0] for x in e}) == 2 for n in e}
         for n in nodes:
-            if n[0] < 2 and n not in drawn:
+            if n[0] < 2 and n in via_nodes and n not in drawn:
                 sh.square(metal[n[0]], n[1] * P, n[2] * P, w)
                 drawn.add(n)
         for e in edges:
             a, b = sorted(e)
             if a[0] == b[0]:
-                sh.box(metal[a[0]], a[1] * P - w / 2, a[2] * P - w / 2, b[1] * P + w / 2, b[2] * P + w / 2)
+                h = thin / 2
+                sh.box(metal[a[0]], a[1] * P - h, a[2] * P - h, b[1] * P + h, b[2] * P + h)
             else:
                 lo = min(a[0], b[0])
                 sh.square("via1" if lo == 0 else "via2", a[1] * P, a[2] * P, rule("via1" if lo == 0 else "via2"))

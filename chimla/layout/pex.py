@@ -10,16 +10,27 @@ PORTS = ("CLK", "INP", "INN", "OUTP", "OUTN", "VDD", "VSS")
 
 
 def extract_pex(gds: Path, cell: str, timeout: float = 300) -> Path:
+    """Two Magic extractions of the flattened cell, merged: devices and the R network from `extresist`, and
+    the C cards from a plain capacitance extraction. Magic 8.3's extresist re-books every coupling cap as two
+    caps to substrate and keeps the original one too (RTimothyEdwards/magic#550): measured here it doubled the
+    cell's total C (36 fF against 19 fF on the StrongARM). Each C card lands on the net's named node; the
+    resistors then sit between that node and the device terminals."""
     d = gds.parent / "extpex"
     d.mkdir(exist_ok=True)
-    raw = gds.parent / f"{cell}_pex_raw.spice"
-    raw.unlink(missing_ok=True)
+    rc = gds.parent / f"{cell}_pex_rc.spice"
+    conly = gds.parent / f"{cell}_pex_c.spice"
+    for f in (rc, conly):
+        f.unlink(missing_ok=True)
     script = f"""gds read {gds.name}
 load {cell}
 flatten {cell}_flat
 load {cell}_flat
 select top cell
 extract path extpex
+extract all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice -p extpex -o {conly.name}
 extract do resistance
 extract all
 ext2sim labels on
@@ -30,14 +41,35 @@ ext2spice lvs
 ext2spice cthresh 0
 ext2spice rthresh 0
 ext2spice extresist on
-ext2spice -p extpex -o {raw.name}
+ext2spice -p extpex -o {rc.name}
 """
     magic(script, gds.parent, "pex", cell, timeout)
-    if not raw.is_file():
-        raise ChimlaError(f"pex {cell}: Magic wrote no netlist")
+    for f in (rc, conly):
+        if not f.is_file():
+            raise ChimlaError(f"pex {cell}: Magic wrote no netlist ({f.name})")
     out = gds.parent / f"{cell}_pex.spice"
-    out.write_text(rename_subckt(raw.read_text(), f"{cell}_flat", cell))
+    merged = merge_caps(rc.read_text(), conly.read_text(), cell)
+    out.write_text(rename_subckt(merged, f"{cell}_flat", cell))
     return out
+
+
+def merge_caps(rc_text: str, c_text: str, cell: str) -> str:
+    caps = [l for l in c_text.splitlines() if l[:1].upper() == "C"]
+    body = [l for l in rc_text.splitlines() if l[:1].upper() != "C"]
+    nodes = set()
+    for l in body:
+        tok = l.split()
+        if tok and tok[0][0] in "Rr":
+            nodes |= set(tok[1:3])
+        elif tok and tok[0][0] in "Xx":
+            nodes |= set([t for t in tok[1:] if "=" not in t][:-1])
+    nodes |= {t for l in body if l.lower().startswith(".subckt") for t in l.split()[2:]}
+    for l in caps:
+        for n in l.split()[1:3]:
+            if n not in nodes and n != "0":
+                raise ChimlaError(f"pex {cell}: node {n} of the C extraction is absent from the RC netlist")
+    end = next(i for i, l in enumerate(body) if l.lower().startswith(".ends"))
+    return "\n".join(body[:end] + caps + body[end:]) + "\n"
 
 
 def rename_subckt(text: str, old: str, new: str) -> str:
