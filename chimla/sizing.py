@@ -32,7 +32,7 @@ WIRE_CP_FF = 1.5             # routing on a pre-amp output node, estimate before
 VD_TARGET = 0.25             # dynamic bias: Di end voltage wanted, below M10/M11 threshold
 # Late compensator width as a fraction of the pair width. Charge balance gives the start value
 # (printed by `chimla size`); the ratio was then trimmed on the ±5 mV transient bench (docs/milestone1.md).
-MD_RATIO = {"strongarm": 0.47, "doubletail": 0.37, "dynbias": 0.4}
+MD_RATIO = {"strongarm": 0.4, "doubletail": 0.333, "dynbias": 0.367}
 MD_L = {"strongarm": PAIR_L, "doubletail": PAIR_L, "dynbias": 0.3}
 # Second-stage input devices M10/M11 (double tails): their mismatch is referred to the input through the
 # pre-amp gain. The double tail's gain is lower than the dynamic bias's, so its M10 is longer; in the dynamic
@@ -103,7 +103,9 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
         r.say(f"-- 2. Cp at X = Cdb(M1) + Cgd(M1) + Cdb(MR) + Cgd(MR) + Cs(latch N) + wire")
     else:
         d["M4"] = dev(0.5, 0.15)
-        d["MT2"] = dev(1.0, 0.15)
+        # weak latch tail: while Di are still high M10/M11 hold the outputs low against it, and that
+        # crowbar current dominated the energy at ff/-40 °C (dynbias 257 fJ at 1.0/0.15, 133 fJ at 0.42/0.3)
+        d["MT2"] = dev(0.42, 0.3)
         d["M10"] = dict(M10[topology])
         cp = cdb(w) + cov * w + cdb(d["M4"]["w"]) + cov * d["M4"]["w"] + cg(d["M10"]) + WIRE_CP_FF
         r.say(f"-- 2. Cp at Di = Cdb(M1) + Cgd(M1) + Cdb(M4) + Cgd(M4) + Cg(M10) + wire")
@@ -244,7 +246,7 @@ def margin_hand(spec: Spec, s_os: float, s_n: float, r: Report) -> float:
     vdd, vref, cml = float(c["vdd_v"]), float(c["vref_v"]), float(c["c_ml_f"])
     kn, vthn = t["threshold"]["kn_ua_v2"], t["threshold"]["vthn"]
     i_stack = kn / 2 * (0.42 / 0.15) * (vdd - vthn) ** 2 / 2 * 1e-6     # two minimum NMOS in series
-    t_search = 1.0e-9
+    t_search = float(c["t_search_s"])
     v_mis = max(0.0, vdd - i_stack * t_search / cml)
     v_match = vdd - 8 * 1e-9 * t_search / cml                        # 8 off stacks leaking ~1 nA each
     m = min(v_match - vref, vref - v_mis)

@@ -8,7 +8,7 @@ from .errors import ChimlaError
 
 ROW_FIELDS = ("title", "brief_limit", "limit", "unit", "sense", "conditions", "verdict")
 CONDITION_FIELDS = ("vdd_v", "vdd_tolerance", "f_strobe_hz", "c_ml_f", "vref_v", "vcm_range_v",
-                    "dvin_delay_v", "c_load_f", "temp_c")
+                    "dvin_delay_v", "c_load_f", "temp_c", "t_search_s", "cells_per_row")
 ROWS = ("noise", "offset", "delay", "energy", "kickback", "area", "margin")
 
 

@@ -49,7 +49,7 @@ class Wave:
 
 def timing(spec: Spec) -> dict:
     period = 1.0 / float(spec.conditions["f_strobe_hz"])
-    t_eval = 2e-9
+    t_eval = 3e-9
     return dict(period=period, t_eval=t_eval, t_open=t_eval - 0.1e-9, t_edge=T_EDGE,
                 t_high=period / 2 - T_EDGE, t_stop=t_eval + period, t_step=5e-12)
 
@@ -63,7 +63,7 @@ def deck(topology: str, devices: dict, spec: Spec, cond: Conditions, cases: list
         template, title=title, lib=pdk.model_lib(), corner=lib_section or cond.corner, temp=cond.temp,
         cell=cell if cell is not None else netlist.cell_netlist(topology, devices), topology=topology,
         vdd=cond.vdd, vref=c["vref_v"], c_ml=c["c_ml_f"], c_load=c["c_load_f"], extra=extra,
-        cases=cases, **timing(spec), **more)
+        cases=cases, **{**timing(spec), **more})
 
 
 def load_waves(folder: Path, cases: list[Case], tim: dict) -> list[Wave]:

@@ -18,8 +18,13 @@ ITERATIONS = 10          # 2*WINDOW/2^10 = 0.2 mV resolution
 _LINE = re.compile(r"^OFFSET (\d+) (\S+) (\S+)", re.M)
 
 
+def systematic(topology: str, spec: Spec, cond: H.Conditions, devices=None, cell=None, tag="") -> float:
+    """Trip point of the nominal cell (no mismatch), in mV: the kick and the circuit's own asymmetry."""
+    return run(topology, spec, cond, 1, devices=devices, cell=cell, tag=tag, mismatch=False)["mean_mv"]
+
+
 def run(topology: str, spec: Spec, cond: H.Conditions, runs: int, seed: int = 1, devices=None,
-        cell: str | None = None, tag: str = "", progress=None) -> dict:
+        cell: str | None = None, tag: str = "", progress=None, mismatch: bool = True) -> dict:
     if runs <= 0:
         raise ChimlaError(f"RUNS must be positive, got {runs}")
     devices = devices or netlist.load_sizes(topology)
@@ -30,10 +35,10 @@ def run(topology: str, spec: Spec, cond: H.Conditions, runs: int, seed: int = 1,
     jobs = []
     for k, chunk in enumerate(chunks):
         deck = H.deck(topology, devices, spec, cond, [], f"offset MC {topology} {cond.tag}", cell=cell,
-                      template="bench_offset.cir.j2", lib_section=f"{cond.corner}_mm", seeds=chunk,
+                      template="bench_offset.cir.j2", lib_section=f"{cond.corner}_mm" if mismatch else cond.corner, seeds=chunk,
                       window=WINDOW_V, iterations=ITERATIONS, t_step_mc=20e-12,
                       t_decide=tim["t_eval"] + tim["period"] / 2 - 0.1e-9)
-        jobs.append((deck, f"offset_{topology}_{cond.tag}{tag}_{k}"))
+        jobs.append((deck, f"offset_{topology}_{cond.tag}{tag}{'' if mismatch else '_nom'}_{k}"))
     outs = run_many(jobs, progress=progress)
     samples, clipped = {}, []
     for out, _ in outs:

@@ -8,8 +8,8 @@ XDUT CLK INP INN OUTP OUTN VDD VSS chimla_{{ topology }}
 VDD VDD 0 {{ vdd }}
 VSS VSS 0 0
 VCLK CLK 0 PULSE(0 {{ vdd }} {{ t_eval }} {{ t_edge }} {{ t_edge }} {{ t_high }} {{ period }})
-VREF INN 0 {{ vref }}
-VML MLSRC 0 {{ vref }}
+VREF {{ vref_node | default("INN") }} 0 {{ vref }}
+VML MLSRC 0 {{ vml0 | default(vref) }}
 SML MLSRC INP RST 0 sw_ml
 .model sw_ml sw vt=0.5 vh=0.1 ron=1m roff=1e15
 VRST RST 0 PWL(0 1 {{ t_open }} 1 {{ t_open + 1e-12 }} 0)

@@ -11,6 +11,8 @@ conditions:
   vref_v: 0.8                    # nominal VREF on INN; ML precharges to VDD, one mismatch pulls it below VREF
   vcm_range_v: [0.7, 1.0]        # common mode over which every row holds
   dvin_delay_v: 5.0e-3
+  t_search_s: 2.0e-9             # search-line edge to SA strobe (margin row): ML precharge 3 ns, search 2 ns
+  cells_per_row: 8               # NOR row of 16T cells on the ML (margin row)
   c_load_f: 2.0e-15              # bench-only load on each of OUTP/OUTN: the next latch's input
   temp_c: 27
 rows:

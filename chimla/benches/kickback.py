@@ -1,0 +1,42 @@
+"""Kickback: peak disturbance of the floating 50 fF ML at ΔVin = ±(spec ΔVin), and on a VREF line.
+
+The ML row of the spec is measured with VREF stiff (the worst case for the ML, whose kick then becomes an
+input offset). VREF's own disturbance is measured with VREF behind R_VREF, a bench stand-in for the
+Thevenin resistance of a shared on-array divider; it is reported, not held against the ML row.
+"""
+import numpy as np
+
+from .. import netlist
+from ..spec import Spec
+from . import harness as H, sweep
+
+R_VREF = 10e3
+
+
+def measure(topology: str, spec: Spec, cond: H.Conditions, short=True, devices=None, cell=None) -> dict:
+    waves = sweep.run(topology, spec, cond, short, devices, cell)
+    dv_spec = float(spec.conditions["dvin_delay_v"])
+    at = [(sweep.dvin(w), H.kickback(w)) for w in waves]
+    ml = max(k for dv, k in at if abs(abs(dv) - dv_spec) < 1e-9)
+    big = max(k for dv, k in at)
+    vref = vref_kick(topology, spec, cond, devices, cell)
+    return dict(value=ml * 1e3, unit="mV", ml_any_dvin_mv=big * 1e3, vref_mv=vref * 1e3,
+                points=[(dv * 1e3, k * 1e3) for dv, k in sorted(at)])
+
+
+def vref_kick(topology, spec, cond, devices=None, cell=None) -> float:
+    devices = devices or netlist.load_sizes(topology)
+    vref = float(spec.conditions["vref_v"])
+    dv = float(spec.conditions["dvin_delay_v"])
+    cases = [H.Case(vref + dv, vref), H.Case(vref - dv, vref)]
+    deck = H.deck(topology, devices, spec, cond, cases, f"vref kick {topology} {cond.tag}", cell=cell,
+                  vref_node="VREFSRC",
+                  extra=f"* bench-only VREF generator: Thevenin resistance and a VREF line as long as the ML\n"
+                        f"RVREF VREFSRC INN {R_VREF:g}\nCVREF INN 0 {spec.conditions['c_ml_f']}")
+    [waves] = H.simulate([(deck, cases)], spec, [f"vrefkick_{topology}_{cond.tag}"])
+    out = 0.0
+    for w in waves:
+        k0 = np.searchsorted(w.t, w.timing["t_eval"])
+        m = (w.t >= w.timing["t_eval"]) & (w.t <= w.timing["t_eval"] + w.timing["period"] / 2)
+        out = max(out, float(np.max(np.abs(w.inn[m] - w.inn[k0]))))
+    return out

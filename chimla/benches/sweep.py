@@ -1,0 +1,30 @@
+"""ΔVin sweep in one ngspice process: the waves that the delay, energy and kickback benches measure."""
+import hashlib
+
+import numpy as np
+
+from .. import netlist
+from ..spec import Spec
+from . import harness as H
+
+# positive and negative ΔVin from 0.1 mV to 100 mV, two points a decade: enough for the ps/decade slope
+DVINS_SHORT = tuple(s * v for v in (1e-4, 1e-3, 5e-3, 1e-2, 1e-1) for s in (1, -1))
+DVINS_FULL = tuple(s * v for v in np.round(np.logspace(-4, -1, 10), 6).tolist() + [5e-3] for s in (1, -1))
+_cache: dict = {}
+
+
+def run(topology: str, spec: Spec, cond: H.Conditions, short=True, devices=None, cell=None) -> list[H.Wave]:
+    devices = devices or netlist.load_sizes(topology)
+    dvins = DVINS_SHORT if short else DVINS_FULL
+    vref = float(spec.conditions["vref_v"])
+    cases = [H.Case(vref + dv, vref, f"{dv * 1e3:+g} mV") for dv in dvins]
+    deck = H.deck(topology, devices, spec, cond, cases, f"sweep {topology} {cond.tag}", cell=cell)
+    key = hashlib.sha1(deck.encode()).hexdigest()[:12]
+    if key not in _cache:
+        [waves] = H.simulate([(deck, cases)], spec, [f"sweep_{topology}_{cond.tag}_{key}"])
+        _cache[key] = waves
+    return _cache[key]
+
+
+def dvin(w: H.Wave) -> float:
+    return w.case.vml - w.case.vref
