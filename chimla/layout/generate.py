@@ -225,7 +225,9 @@ def draw_routes(sh, routes, drawn):
         for e in edges:
             a, b = sorted(e)
             if a[0] == b[0]:
-                h = thin / 2
+                # between two pads a thin wire would leave notches narrower than the metal space
+                padded = {a, b} <= (via_nodes | drawn)
+                h = (w if padded else thin) / 2
                 sh.box(metal[a[0]], a[1] * P - h, a[2] * P - h, b[1] * P + h, b[2] * P + h)
             else:
                 lo = min(a[0], b[0])
