@@ -158,11 +158,16 @@ def place(parsed: Parsed, topology: str):
     ncols = 0
     for bi, cols in enumerate(local):
         lo = min(c for _, c, _ in cols) + axis
-        taps.append(Placed(Tap(f"TAP{bi}", bands[bi]["kind"], "VSS" if bands[bi]["kind"] == "n" else "VDD"),
-                           lo - gap, bi, "top"))
+        hi = max(c + d.ncols - 1 for d, c, _ in cols) + axis
+        net = "VSS" if bands[bi]["kind"] == "n" else "VDD"
+        # a tap at the left end, and one at the right end of a long band (latch-up, Magic LU.2/LU.3: 15 µm)
+        taps.append(Placed(Tap(f"TAP{bi}L", bands[bi]["kind"], net), lo - gap, bi, "top"))
+        if (hi - lo + gap) * P > rule("tap_reach"):
+            taps.append(Placed(Tap(f"TAP{bi}R", bands[bi]["kind"], net), hi + gap, bi, "top"))
+            hi += gap
         for dev, c, cell in cols:
             placed.append(Placed(dev, c + axis, bi, cell))
-            ncols = max(ncols, c + axis + dev.ncols - 1)
+        ncols = max(ncols, hi)
     nrows = bands[-1]["grow"] + margin + 1
     return bands, placed, taps, ncols + margin + 1, nrows, axis
 
@@ -300,6 +305,7 @@ def generate(topology: str, devices: dict | None = None, out_dir=None) -> dict:
     latch_cols = [c for pl in placed if pl.cell == "latch" for c in (pl.col, pl.col + pl.dev.ncols - 1)]
     latch_rows = [bands[pl.band][k] for pl in placed if pl.cell == "latch" for k in ("row0", "grow")]
     lr = Router(cols, rows)
+    lr.owner.update(reserve)              # the MIM's via2 neighbours stay free of the latch wiring
     inner = {n: [{x} for x in latch_pins[n]] for n in LATCH_INTERNAL}
     for n, nodes in latch_pins.items():
         for x in nodes:
