@@ -1,13 +1,14 @@
-"""The chimla command: size, bench, layout, tcam, compare."""
+"""The chimla command: size, bench, check, layout, tcam, compare."""
 import argparse
+import math
 import sys
 
 from . import TOPOLOGIES, ROOT
 from .errors import ChimlaError
 
 DEFAULT_SPEC = ROOT / "spec" / "mlsa.yaml"
-NOT_BUILT = {"layout": "issue 4", "tcam": "issue 5", "compare": "issue 6"}
-BENCHES = ("decide",)
+NOT_BUILT = {"compare": "issue 6"}
+BENCHES = ("decide", "noise", "offset", "delay", "energy", "kickback", "vcm", "margin")
 
 
 def cmd_size(args):
@@ -23,31 +24,106 @@ def cmd_size(args):
     return 0
 
 
-def cmd_bench(args):
-    from . import pdk, spec as specmod
-    from .benches import decide, harness
-    if args.bench not in BENCHES:
-        raise ChimlaError(f"unknown bench '{args.bench}': built so far: {', '.join(BENCHES)}")
-    sp = specmod.load(args.spec)
-    pdk.check_corner(args.corner)
-    pdk.check_temp(args.temp)
-    vdd = args.vdd if args.vdd is not None else sp.vdd
-    if not 1.0 <= vdd <= 2.0:
-        raise ChimlaError(f"supply {vdd} V is outside 1.0..2.0 V for 1.8 V devices")
-    tops = list(TOPOLOGIES) if args.topology == "all" else [args.topology]
+def _topologies(name):
     from .netlist import check_topology
-    for t in tops:
-        check_topology(t)
-    cond = harness.Conditions(args.corner, args.temp, vdd)
+    return list(TOPOLOGIES) if name == "all" else [check_topology(name)]
+
+
+def cmd_bench(args):
+    from concurrent.futures import ThreadPoolExecutor
+    from . import corners, spec as specmod
+    from .ngspice import workers
+    if args.bench not in BENCHES:
+        raise ChimlaError(f"unknown bench '{args.bench}': choose one of {', '.join(BENCHES)}")
+    if args.runs <= 0:
+        raise ChimlaError(f"--runs must be positive, got {args.runs}")
+    sp = specmod.load(args.spec)
+    tops = _topologies(args.topology)
+    conds = corners.parse(args.corner, args.temp, args.vdd, sp)
+    tasks = [(t, c) for t in tops for c in conds]
+    done = 0
+
+    def one(task):
+        nonlocal done
+        value, text = _bench_one(args, sp, *task, procs=1 if len(tasks) > 1 else None)
+        done += 1
+        if len(tasks) > 1:
+            print(f"[{done}/{len(tasks)}] {task[0]} {task[1].tag}", file=sys.stderr, flush=True)
+        return task, value, text
+
+    with ThreadPoolExecutor(max_workers=workers() if len(tasks) > 1 else 1) as pool:
+        results = list(pool.map(one, tasks))
+    row = sp.rows.get({"vcm": "noise", "decide": "delay"}.get(args.bench, args.bench))
     bad = 0
     for t in tops:
-        for r in decide.run(t, sp, cond):
-            ok = r["decision"] == r["expected"]
-            bad += not ok
-            print(f"{t:10s} {cond.tag:16s} dVin {r['dvin_mv']:+6.1f} mV  decision {r['decision']:+d}  "
-                  f"CLK-Q {r['delay_ns']:.3f} ns  energy {r['energy_fj']:.1f} fJ  kick {r['kickback_mv']:.1f} mV  "
-                  f"{'OK' if ok else 'WRONG'}")
+        mine = [(c, v, s) for (tt, c), v, s in results if tt == t]
+        worst = None
+        if row is not None:
+            finite = [(v if math.isfinite(v) else (math.inf if row.sense == "max" else -math.inf), c) for c, v, _ in mine]
+            worst = (max if row.sense == "max" else min)(finite, key=lambda x: x[0])[1]
+        for c, v, s in mine:
+            verdict = "" if row is None else ("PASS" if row.passes(v) and math.isfinite(v) else "FAIL")
+            bad += verdict == "FAIL"
+            mark = "  <- worst" if len(mine) > 1 and c is worst else ""
+            limit = f"  [{row.title} {row.limit_text()}, brief {row.brief_limit:g}] {verdict}" if row else ""
+            print(f"{t:10s} {c.tag:16s} {s}{limit}{mark}")
     return 1 if bad else 0
+
+
+def _bench_one(args, sp, topology, cond, procs=None):
+    from .benches import decide, delay, energy, kickback, margin, noise, offset
+    b = args.bench
+    if b == "decide":
+        res = decide.run(topology, sp, cond)
+        ok = all(r["decision"] == r["expected"] for r in res)
+        worst = max(r["delay_ns"] for r in res) if ok else math.inf
+        return worst, "  ".join(f"{r['dvin_mv']:+.0f} mV -> {r['decision']:+d} ({r['delay_ns']:.3f} ns)" for r in res)
+    if b == "noise":
+        r = noise.measure(topology, sp, cond, short=not args.full)
+        return r["sigma_mv"], f"noise σ {r['sigma_mv']:.3f} mV rms, mean {r['mean_mv']:+.2f} mV, fit R² {r.get('fit_r2', float('nan')):.4f}"
+    if b == "vcm":
+        r = noise.measure_vcm(topology, sp, cond, short=not args.full)
+        pts = r["points"] if "points" in r else r
+        worst = max(p["sigma_mv"] for p in pts)
+        return worst, "  ".join(f"VCM {p['vcm']:.2f} V: {p['sigma_mv']:.3f} mV" for p in pts)
+    if b == "offset":
+        r = offset.run(topology, sp, cond, args.runs, args.seed, procs=procs)
+        return r["value"], (f"offset rms {r['value']:.2f} mV (σ {r['sigma_mv']:.2f}, μ {r['mean_mv']:+.2f}) "
+                            f"{r['runs']} runs seed {r['seed']}" + (f" CLIPPED {len(r['clipped'])}" if r["clipped"] else ""))
+    if b == "delay":
+        r = delay.measure(topology, sp, cond, short=not args.full)
+        return r["value"], f"CLK-Q {r['value']:.3f} ns at 5 mV, slope {r['slope_ps_dec']:.0f} ps/decade"
+    if b == "energy":
+        r = energy.measure(topology, sp, cond, short=not args.full)
+        return r["value"], f"energy {r['value']:.1f} fJ at 5 mV (max over ΔVin {r['worst_fj']:.1f} fJ)"
+    if b == "kickback":
+        r = kickback.measure(topology, sp, cond, short=not args.full)
+        return r["value"], (f"ML kick {r['value']:.1f} mV at ±5 mV (any ΔVin {r['ml_any_dvin_mv']:.1f}), "
+                            f"VREF line {r['vref_mv']:.1f} mV")
+    if b == "margin":
+        o = offset.run(topology, sp, cond, args.runs, args.seed, procs=procs)
+        n = noise.measure(topology, sp, cond, short=True)
+        r = margin.measure(topology, sp, cond, o["sigma_mv"], n["sigma_mv"])
+        return r["value"], (f"margin {r['margin_mv']:.0f} mV = {r['value']:.1f} σ (ML match {r['v_match']:.3f} V, "
+                            f"one mismatch {r['v_one_mismatch']:.3f} V, σ {r['sigma_mv']:.2f} mV)")
+    raise ChimlaError(f"unknown bench '{b}'")
+
+
+def cmd_check(args):
+    from . import check, corners, spec as specmod
+    sp = specmod.load(args.spec)
+    conds = corners.parse(args.corner, None, None, sp) if args.corner != "short" else list(corners.SHORT)
+    tops = _topologies(args.topology)
+    areas = None
+    if not args.no_layout:
+        from . import layout
+        areas = {t: layout.area_um2(t) for t in tops}
+    results = check.run(sp, conds, tops, runs=args.runs, seed=args.seed, areas=areas)
+    text, ok = check.table(sp, results)
+    print(check.detail(sp, results))
+    print()
+    print(text)
+    return 0 if ok else 1
 
 
 def main(argv=None) -> int:
@@ -58,14 +134,29 @@ def main(argv=None) -> int:
     s.add_argument("--spec", default=str(DEFAULT_SPEC))
     s.add_argument("--dry-run", action="store_true", help="print the arithmetic, write nothing")
     s.set_defaults(fn=cmd_size)
-    b = sub.add_parser("bench", help="run a test bench")
+    b = sub.add_parser("bench", help="run a test bench at one corner or over corners")
     b.add_argument("bench", help=f"one of: {', '.join(BENCHES)}")
     b.add_argument("--topology", default="all")
-    b.add_argument("--corner", default="tt")
-    b.add_argument("--temp", type=float, default=27.0)
-    b.add_argument("--vdd", type=float, default=None)
+    b.add_argument("--corner", default="tt", help="tt ss ff sf fs ll hh hl lh, 'all' (5 x 3 temps x 3 supplies) or 'short'")
+    b.add_argument("--temp", type=float, default=None, help="°C (default 27; with --corner all: -40, 27, 125)")
+    b.add_argument("--vdd", type=float, default=None, help="V (default spec VDD; with --corner all: ±10 %%)")
+    b.add_argument("--runs", type=int, default=30, help="Monte Carlo runs (offset, margin)")
+    b.add_argument("--seed", type=int, default=1)
+    b.add_argument("--full", action="store_true", help="long form (more ΔVin points, more strobes)")
     b.add_argument("--spec", default=str(DEFAULT_SPEC))
     b.set_defaults(fn=cmd_bench)
+    c = sub.add_parser("check", help="every spec row of every rival at CI's corners, as a PASS/FAIL table")
+    c.add_argument("--topology", default="all")
+    c.add_argument("--corner", default="short", help="'short' (tt, ss/125/1.62, ff/-40/1.98) or 'all'")
+    c.add_argument("--runs", type=int, default=30)
+    c.add_argument("--seed", type=int, default=1)
+    c.add_argument("--no-layout", action="store_true", help="skip the area row (no layout built)")
+    c.add_argument("--spec", default=str(DEFAULT_SPEC))
+    c.set_defaults(fn=cmd_check)
+    from .layout.cli import add_parser as add_layout
+    from .tcam.cli import add_parser as add_tcam
+    add_layout(sub)
+    add_tcam(sub)
     for name, issue in NOT_BUILT.items():
         n = sub.add_parser(name, help=f"not built yet ({issue})")
         n.add_argument("rest", nargs=argparse.REMAINDER)

@@ -24,10 +24,10 @@ def workers() -> int:
 
 
 def run(deck: str, name: str, timeout: float = 600.0) -> tuple[str, Path]:
-    """Run one deck in batch mode in build/runs/<name>/; return (stdout, folder)."""
+    """Run one deck in batch mode in build/runs/<name>-p<pid>/; return (stdout, folder)."""
     if shutil.which("ngspice") is None:
         raise ChimlaError("ngspice is not on PATH")
-    folder = RUNS / name
+    folder = RUNS / f"{name}-p{os.getpid()}"      # concurrent chimla processes never share a folder
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)

@@ -133,20 +133,27 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
         r.say(f"   MIM {ca} fF/um2: side = sqrt({ctail:.1f}/{ca}) - {dw} -> {side} um (0.5 um steps) = {c_real:.1f} fF")
 
     # 4. Kickback: pair charge drawn from the ML and the compensators that return it.
-    q_pair = cox * w * PAIR_L * vov + cov * w * vdd
+    q_pair = cox * w * PAIR_L * vov + cov * w * vdd          # saturation, drains on their way down
+    if topology == "dynbias":
+        q_end = cov * w * (vdd - VD_TARGET)                     # quenched: channel gone, Miller charge stays
+        end_how = f"quenched pair keeps Cov*W*(VDD-VD) = {q_end:.2f} fC"
+    else:
+        q_end = cox * w * PAIR_L * (vref - vthn) + cov * w * vdd  # drains and tail at 0: full triode channel
+        end_how = f"triode pair at the end holds Cox*W*L*(VREF-Vth) + Cov*W*VDD = {q_end:.2f} fC"
     md_w = max(t["rules"]["w_min"], round(MD_RATIO[topology] * w, 2))
     d["MD"] = dev(md_w, MD_L[topology])
     q_md = cox * md_w * MD_L[topology] * (vref - vthn) + 2 * cov * md_w * vdd
     q_mdc = cox * d["MDC"]["w"] * d["MDC"]["l"] * (vref - vthn) + 2 * cov * d["MDC"]["w"] * vdd
-    w_bal = (q_pair - q_mdc) / (cox * MD_L[topology] * (vref - vthn) + 2 * cov * vdd)
-    kick_raw = q_pair / (cml + cg(d["M1"])) * 1e3
-    kick_res = abs(q_pair - q_md - q_mdc) / (cml + cg(d["M1"])) * 1e3
+    w_bal = (q_end - q_mdc) / (cox * MD_L[topology] * (vref - vthn) + 2 * cov * vdd)
+    c_in = cml + cg(d["M1"])
+    kick_raw = max(q_pair, q_end) / c_in * 1e3
+    kick_res = max(abs(q_end - q_md - q_mdc), abs(q_pair - q_md - q_mdc)) / c_in * 1e3
     r.say(f"-- 4. kickback on a floating {cml:g} fF ML")
-    r.say(f"   pair charge Q = Cox*W*L*Vov + Cov*W*VDD = {cox}*{w}*{PAIR_L}*{vov:.2f} + {cov}*{w}*{vdd} = {q_pair:.2f} fC"
-          f"  -> {kick_raw:.1f} mV uncompensated")
+    r.say(f"   pair charge Q = Cox*W*L*Vov + Cov*W*VDD = {cox}*{w}*{PAIR_L}*{vov:.2f} + {cov}*{w}*{vdd} = {q_pair:.2f} fC;"
+          f" {end_how}  -> {kick_raw:.1f} mV uncompensated")
     r.say(f"   MDC on CLK returns {q_mdc:.2f} fC; MD on KD (W={md_w}, L={MD_L[topology]}) returns {q_md:.2f} fC")
     r.say(f"   charge-balance width for MD = {w_bal:.2f} um; trimmed ratio {MD_RATIO[topology]} x W = {md_w} um")
-    r.say(f"   static residual {kick_res:.1f} mV (timing mismatch of the compensators adds to the peak: see bench)")
+    r.say(f"   worst static residual {kick_res:.1f} mV (the compensators' timing adds to the peak: see the bench)")
 
     # 5. Offset of the whole SA: pair plus the next stage referred through the pre-amp gain.
     gm_id = min(2 / vov, 1 / (1.4 * 0.0259))

@@ -30,7 +30,9 @@ rows:
     limit: 10.0
     unit: mV
     sense: max
-    conditions: kit mismatch (<corner>_mm), fixed seed, VCM = VREF, ML floating on 50 fF
+    conditions: >-
+      kit mismatch (<corner>_mm), fixed seed, VCM = VREF, ML floating on 50 fF; the figure is the rms of the
+      sample trip points about zero, sqrt(σ² + μ²), so a systematic offset (kick, asymmetry) counts too
     verdict: confirmed
   delay:
     title: CLK-Q delay at 5 mV

@@ -3,6 +3,7 @@
 Samples are split over parallel ngspice processes; each process loads the models once and runs its share
 of seeds. A sample whose flip point lies outside the search window is reported as clipped, never as a value.
 """
+import math
 import re
 
 import numpy as np
@@ -24,13 +25,13 @@ def systematic(topology: str, spec: Spec, cond: H.Conditions, devices=None, cell
 
 
 def run(topology: str, spec: Spec, cond: H.Conditions, runs: int, seed: int = 1, devices=None,
-        cell: str | None = None, tag: str = "", progress=None, mismatch: bool = True) -> dict:
+        cell: str | None = None, tag: str = "", progress=None, mismatch: bool = True, procs: int | None = None) -> dict:
     if runs <= 0:
         raise ChimlaError(f"RUNS must be positive, got {runs}")
     devices = devices or netlist.load_sizes(topology)
     tim = H.timing(spec)
     seeds = list(range(seed, seed + runs))
-    nproc = min(workers(), runs)
+    nproc = min(procs or workers(), runs)
     chunks = [seeds[i::nproc] for i in range(nproc)]
     jobs = []
     for k, chunk in enumerate(chunks):
@@ -55,5 +56,8 @@ def run(topology: str, spec: Spec, cond: H.Conditions, runs: int, seed: int = 1,
     sigma = float(np.std(v, ddof=1)) if len(v) > 1 else float("nan")
     if clipped:
         sigma = float("inf")     # a sample beyond ±window: the spread is at least that large, report as failing
-    return dict(sigma_mv=sigma, mean_mv=float(np.mean(v)) if len(v) else float("nan"), runs=runs,
-                seed=seed, clipped=clipped, samples_mv=v.tolist(), corner=cond.tag)
+    mean = float(np.mean(v)) if len(v) else float("nan")
+    # the spec row holds the threshold error about VREF: random spread and systematic part together
+    rms = math.hypot(sigma, mean) if math.isfinite(sigma) else float("inf")
+    return dict(value=rms, unit="mV", sigma_mv=sigma, mean_mv=mean, runs=runs, seed=seed, clipped=clipped,
+                samples_mv=v.tolist(), corner=cond.tag)

@@ -1,0 +1,111 @@
+"""Hold every measured figure against the spec table, per rival and corner; print the table CI reads.
+
+Rows measured here: noise, offset (MC), delay, energy, kickback, margin; area comes from the layout when
+it exists and is otherwise printed as not measured.
+"""
+import math
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+
+from . import TOPOLOGIES, netlist
+from .benches import delay, energy, harness as H, kickback, margin, noise, offset
+from .ngspice import workers
+from .spec import Spec
+
+ORDER = ("noise", "offset", "delay", "energy", "kickback", "area", "margin")
+
+
+@dataclass
+class Result:
+    topology: str
+    cond: H.Conditions
+    figures: dict = field(default_factory=dict)     # row -> value
+    notes: dict = field(default_factory=dict)
+
+
+def measure(topology: str, spec: Spec, cond: H.Conditions, runs: int, seed: int, short: bool = True,
+            devices=None, cell=None, tag="") -> Result:
+    devices = devices or netlist.load_sizes(topology)
+    r = Result(topology, cond)
+    d = delay.measure(topology, spec, cond, short, devices, cell)
+    e = energy.measure(topology, spec, cond, short, devices, cell)
+    k = kickback.measure(topology, spec, cond, short, devices, cell)
+    o = offset.run(topology, spec, cond, runs, seed, devices, cell, tag=tag, procs=1)
+    n = noise.measure(topology, spec, cond, short, devices) if cell is None else None
+    s_n = n["sigma_mv"] if n else float("nan")
+    m = margin.measure(topology, spec, cond, o["sigma_mv"], s_n if n else 0.0, devices, cell)
+    r.figures.update(delay=d["value"], energy=e["value"], kickback=k["value"], offset=o["value"],
+                     margin=m["value"])
+    if n:
+        r.figures["noise"] = n["sigma_mv"]
+    r.notes.update(slope_ps_dec=d["slope_ps_dec"], offset_sigma_mv=o["sigma_mv"], offset_mean_mv=o["mean_mv"],
+                   runs=runs, seed=seed, vref_kick_mv=k["vref_mv"], margin_mv=m["margin_mv"],
+                   noise_mean_mv=n["mean_mv"] if n else float("nan"))
+    return r
+
+
+def run(spec: Spec, conds, topologies=TOPOLOGIES, runs=30, seed=1, short=True, areas=None,
+        out=sys.stdout) -> list[Result]:
+    tasks = [(t, c) for t in topologies for c in conds]
+    done = 0
+    t0 = time.monotonic()
+
+    def one(task):
+        nonlocal done
+        res = measure(task[0], spec, task[1], runs, seed, short)
+        done += 1
+        print(f"[{done}/{len(tasks)}] {task[0]} {task[1].tag} measured ({time.monotonic() - t0:.0f} s)",
+              file=sys.stderr, flush=True)
+        return res
+
+    with ThreadPoolExecutor(max_workers=workers()) as pool:
+        results = list(pool.map(one, tasks))
+    for r in results:
+        if areas and r.topology in areas:
+            r.figures["area"] = areas[r.topology]
+    return results
+
+
+def verdicts(spec: Spec, results: list[Result]) -> dict:
+    """(topology, row) -> (worst value, worst corner tag, passes) over the results' corners."""
+    out = {}
+    for t in {r.topology for r in results}:
+        for key in ORDER:
+            row = spec.rows[key]
+            vals = [(r.figures[key], r.cond.tag) for r in results if r.topology == t and key in r.figures]
+            if not vals:
+                out[(t, key)] = (float("nan"), "not measured", None)
+                continue
+            pick = max if row.sense == "max" else min
+            v, tag = pick(vals, key=lambda x: x[0] if math.isfinite(x[0]) else
+                          (math.inf if row.sense == "max" else -math.inf))
+            out[(t, key)] = (v, tag, row.passes(v) and math.isfinite(v))
+    return out
+
+
+def table(spec: Spec, results: list[Result]) -> tuple[str, bool]:
+    v = verdicts(spec, results)
+    lines = [f"{'rival':10s} {'row':34s} {'brief':>8s} {'in force':>10s} {'measured':>10s} {'unit':7s} "
+             f"{'worst corner':18s} verdict"]
+    ok = True
+    for t in [t for t in TOPOLOGIES if any(r.topology == t for r in results)]:
+        for key in ORDER:
+            row = spec.rows[key]
+            val, tag, passed = v[(t, key)]
+            verdict = "n/m" if passed is None else ("PASS" if passed else "FAIL")
+            ok &= passed is not False
+            lines.append(f"{t:10s} {row.title:34s} {row.brief_limit:8g} {row.limit_text():>10s} "
+                         f"{val:10.3g} {row.unit:7s} {tag:18s} {verdict}")
+    return "\n".join(lines), ok
+
+
+def detail(spec: Spec, results: list[Result]) -> str:
+    lines = [f"{'rival':10s} {'corner':16s} " + " ".join(f"{k:>9s}" for k in ORDER) + "  slope ps/dec  σos/μos mV"]
+    for r in results:
+        cells = " ".join(f"{r.figures.get(k, float('nan')):9.3g}" for k in ORDER)
+        lines.append(f"{r.topology:10s} {r.cond.tag:16s} {cells}  {r.notes['slope_ps_dec']:8.0f}     "
+                     f"{r.notes['offset_sigma_mv']:.2f}/{r.notes['offset_mean_mv']:+.2f} "
+                     f"({r.notes['runs']} runs, seed {r.notes['seed']})")
+    return "\n".join(lines)
