@@ -36,6 +36,7 @@ class Setup:
     c_load: float = 2e-15
     netlist_file: str | None = None     # an extracted netlist holding chimla_tcam_<r>x<c> with the same pins
     short: tuple | None = None          # (row, col): plant ML<row>-SL<col> short
+    t_max: float = 200e-12             # against 50 ps: same decisions, ML within 12 mV, energy within 3 %, half the time
 
     @property
     def tag(self) -> str:
@@ -125,7 +126,7 @@ def build(ops: list[Op], s: Setup) -> tuple[str, list[str]]:
         "tcam_bench.cir.j2", title=f"{cell} with {s.sa}, {len(ops)} operations, {s.tag}", lib=pdk.model_lib(),
         corner=s.corner, temp=s.temp, array=text, pins=array.pins(s.rows, s.cols), cell=cell, vdd=s.vdd,
         vref=s.vref, t_clk=F["clk"] * T, t_edge=T_EDGE, t_high=T / 2 - T_EDGE, period=T, sources=sources,
-        rows=s.rows, c_load=s.c_load, t_step=10e-12, t_stop=(len(ops) + 1) * T, t_max=50e-12, probes=probes)
+        rows=s.rows, c_load=s.c_load, t_step=10e-12, t_stop=(len(ops) + 1) * T, t_max=s.t_max, probes=probes)
     return deck, probes
 
 
@@ -201,6 +202,9 @@ def analyse(ops: list[Op], s: Setup, folder: Path) -> Result:
             if f"v(xarr.{ml_net(s, r).lower()})" in w:
                 ml = w[f"v(xarr.{ml_net(s, r).lower()})"]
                 row["v_ml"] = _at(t, ml, t_strobe)
+                # the SA's kickback lands on ML after the strobe edge; a match row must stay above VREF through it
+                ev_win = (t >= t_strobe) & (t <= t_read)
+                row["v_ml_eval_min"] = float(np.min(ml[ev_win]))
                 if row["n_mis"]:
                     row["t_ml"] = _cross_after(t, ml, s.vref, t_se, t_strobe + T / 2) - t_se
             row["t_clkq"] = _cross_after(t, np.abs(w[f"v(match{r})"] - w[f"v(miss{r})"]), vdd / 2,
@@ -226,12 +230,15 @@ class Figures:
     e_bit_j: float
     t_ml_s: float | None
     t_clkq_s: float
+    ml_probed: bool = True
+    v_match_eval_min: float | None = None   # lowest match-row ML from strobe to read (after kickback)
 
 
 def figures(results: list[Result], sigma_os: float, sigma_n: float) -> Figures:
     """Margin = min(V_ML,match - VREF, VREF - V_ML,1-mismatch) at the strobe over every checked row."""
     s = results[0].setup
-    match, mis1, tml, tcq, e = [], [], [], [], []
+    match, mis1, tml, tcq, e, match_eval = [], [], [], [], [], []
+    probed = all("v_ml" in row for res in results for rec in res.searches for row in rec["rows"])
     for res in results:
         e += res.energy_j
         for rec in res.searches:
@@ -241,6 +248,7 @@ def figures(results: list[Result], sigma_os: float, sigma_n: float) -> Figures:
                 if "v_ml" in row:
                     if row["n_mis"] == 0:
                         match.append(row["v_ml"])
+                        match_eval.append(row["v_ml_eval_min"])
                     elif row["n_mis"] == 1:
                         mis1.append(row["v_ml"])
                 if row.get("t_ml") is not None and row["n_mis"] == 1:
@@ -252,4 +260,5 @@ def figures(results: list[Result], sigma_os: float, sigma_n: float) -> Figures:
     margins = ([vm - s.vref] if vm is not None else []) + ([s.vref - v1] if v1 is not None else [])
     window = (v1 + 3 * sigma, vm - 3 * sigma) if vm is not None and v1 is not None else None
     return Figures(vm, v1, min(margins) if margins else None, sigma, window,
-                   float(np.mean(e)) / (s.rows * s.cols), max(tml) if tml else None, float(np.nanmax(tcq)))
+                   float(np.mean(e)) / (s.rows * s.cols), max(tml) if tml else None, float(np.nanmax(tcq)), probed,
+                   min(match_eval) if match_eval else None)

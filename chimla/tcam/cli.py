@@ -97,8 +97,12 @@ def report(results, pats, sigma_os, sigma_n, k_min, out=sys.stdout) -> int:
         print(f"  {name}: {len(res.searches)} searches, {len(res.failures)} wrong rows, ngspice {res.wall_s:.1f} s",
               file=out)
     fg = figures(results, sigma_os, sigma_n)
-    mv = lambda v: "n/a (ML not probed)" if v is None else f"{v * 1e3:.1f} mV"
+    none = "none in the pattern" if fg.ml_probed else "n/a (the netlist does not name ML<r>)"
+    mv = lambda v: none if v is None else f"{v * 1e3:.1f} mV"
     print(f"  ML at strobe: match rows min {mv(fg.v_match_min)}, one-mismatch rows max {mv(fg.v_mis1_max)}", file=out)
+    if fg.v_match_eval_min is not None:
+        print(f"  match-row ML lowest during evaluation (after the SA kickback): {fg.v_match_eval_min * 1e3:.1f} mV",
+              file=out)
     margin_ok = True
     if fg.margin_v is not None:
         k = fg.margin_v / fg.sigma_v
@@ -119,3 +123,20 @@ def report(results, pats, sigma_os, sigma_n, k_min, out=sys.stdout) -> int:
     ok = bad == 0 and margin_ok
     print(f"  {'PASS' if ok else 'FAIL'}", file=out)
     return 0 if ok else 1
+
+
+def main(argv=None) -> int:
+    """Stand-alone entry (python -m chimla.tcam.cli tcam ...) with the same error contract as 'chimla'."""
+    import argparse
+    p = argparse.ArgumentParser(prog="chimla")
+    add_parser(p.add_subparsers(dest="cmd", required=True))
+    args = p.parse_args(argv)
+    try:
+        return args.fn(args)
+    except ChimlaError as e:
+        print(f"chimla: error: {e}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())
