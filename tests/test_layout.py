@@ -12,8 +12,8 @@ import pytest
 
 from chimla import TOPOLOGIES
 from chimla.errors import ChimlaError
-from chimla.layout import (PREAMP_NODES, area_um2, cp_from_extraction, current, extracted_netlist, signoff,
-                           _netlist)
+from chimla.layout import (PREAMP_NODES, area_um2, couplings, cp_from_extraction, current, extracted_netlist,
+                           signoff, _netlist)
 from chimla.layout import drc, lvs
 from chimla.layout.cli import add_parser
 from chimla.layout.faults import plant
@@ -45,6 +45,10 @@ def test_pex_netlist_swaps_in(topology):
     assert re.search(r"^R\S* ", text, re.M) and re.search(r"^C\S* ", text, re.M)
     cp = cp_from_extraction(topology)
     assert set(cp) == set(PREAMP_NODES[topology]) and all(0 < v < 50 for v in cp.values())
+    a, b = cp.values()
+    assert abs(a - b) < 0.25 * max(a, b), f"{topology}: pre-amp outputs unbalanced {cp}"
+    cin = couplings(topology, "INP")
+    assert "VSS" in cin and cin["VSS"] > 0
 
 
 def test_layout_follows_sizes():

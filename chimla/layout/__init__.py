@@ -6,6 +6,7 @@ Public entry points (the benches and the CLI use only these):
     extracted_netlist(topology)   -> str    PEX subckt chimla_<topology> with the schematic's pins, C and R
     cp_from_extraction(topology)  -> dict   extracted C (fF) on the pre-amp output nodes
     area_um2(topology)            -> float  bounding box of the cell
+    couplings(topology, net)      -> dict   extracted C (fF) from one net to every other net
 """
 import hashlib
 import json
@@ -95,3 +96,22 @@ def cp_from_extraction(topology: str) -> dict:
 
 def area_um2(topology: str) -> float:
     return current(topology)["area_um2"]
+
+
+def couplings(topology: str, net: str) -> dict:
+    """Extracted capacitance (fF) from `net` to each other net, sub-nodes merged: e.g. what the layout adds
+    between INP and DIN (kickback into a floating match line) beyond the devices' own overlap."""
+    from .pex import _value
+    out = {}
+    for line in extracted_netlist(topology).splitlines():
+        tok = line.split()
+        if len(tok) < 4 or tok[0][:1].upper() != "C":
+            continue
+        a, b = (t.split(".")[0] for t in tok[1:3])
+        if a == net and b != net:
+            out[b] = out.get(b, 0.0) + _value(tok[3])
+        elif b == net and a != net:
+            out[a] = out.get(a, 0.0) + _value(tok[3])
+    if not out:
+        raise ChimlaError(f"pex chimla_{topology}: no extracted capacitance on net {net}")
+    return {k: round(v, 4) for k, v in sorted(out.items(), key=lambda kv: -kv[1])}

@@ -2,7 +2,8 @@
 
 All bands share one vertical mirror axis. A band holds, from the axis outward: an optional centre (the shared
 latch sub-layout, itself mirror-symmetric), then mirrored pairs (left device, right device), then single
-devices that carry no differential net ('singles': the generator splits them between the two sides so the
+devices that carry no differential net; a centre may also be one device with its tail terminal on the axis,
+so the tail wire runs straight along the axis and couples equally into both halves ('singles': the generator splits them between the two sides so the
 bands line up into the narrowest cell). 'mirror' lists the net pairs that are each other's
 image across the axis (left net first); the router draws each such pair as mirror images.
 
@@ -15,8 +16,9 @@ FLOORPLANS = {
         "latch_swap": True,
         "mirror": [("INP", "INN"), ("XN", "XP"), ("OUTN", "OUTP")],
         "bands": [
+            {"kind": "n", "center": ("M3", "TAIL"), "pairs": [("MDC1", "MDC2")]},
             {"kind": "n", "pairs": [("M1", "M2"), ("MD1", "MD2")]},
-            {"kind": "n", "center": "LATCH", "pairs": [("MDC1", "MDC2")], "singles": ["M3", "MCKN", "MKN"]},
+            {"kind": "n", "center": "LATCH", "singles": ["MCKN", "MKN"]},
             {"kind": "p", "center": "LATCH", "pairs": [("MR2", "MR1"), ("MR4", "MR3")], "singles": ["MCKP", "MKP"]},
         ],
     },
@@ -25,7 +27,7 @@ FLOORPLANS = {
         "mirror": [("INP", "INN"), ("DIN", "DIP"), ("OUTP", "OUTN")],
         "bands": [
             {"kind": "n", "pairs": [("M1", "M2"), ("MD1", "MD2")]},
-            {"kind": "n", "pairs": [("MDC1", "MDC2")], "singles": ["M3", "MCKN", "MKN"]},
+            {"kind": "n", "center": ("M3", "TAIL"), "pairs": [("MDC1", "MDC2")], "singles": ["MCKN", "MKN"]},
             {"kind": "n", "center": "LATCH", "pairs": [("M10", "M11")]},
             {"kind": "p", "center": "LATCH", "pairs": [("M4", "M5")], "singles": ["MT2", "MCKP", "MKP"]},
         ],
@@ -35,7 +37,7 @@ FLOORPLANS = {
         "mirror": [("INP", "INN"), ("DIN", "DIP"), ("OUTP", "OUTN")],
         "bands": [
             {"kind": "n", "pairs": [("M1", "M2"), ("MD1", "MD2")]},
-            {"kind": "n", "pairs": [("MDC1", "MDC2")], "singles": ["M3A", "M3B", "MCKN", "MKN"]},
+            {"kind": "n", "center": ("M3A", "TAIL"), "pairs": [("MDC1", "MDC2")], "singles": ["M3B", "MCKN", "MKN"]},
             {"kind": "n", "center": "LATCH", "pairs": [("M10", "M11")]},
             {"kind": "p", "center": "LATCH", "pairs": [("M4", "M5")], "singles": ["MT2", "MCKP", "MKP"]},
         ],

@@ -327,6 +327,7 @@ def generate(topology: str, devices: dict | None = None, out_dir=None) -> dict:
     router = Router(cols, rows, met3)
     router.owner.update(reserve)
     router.axis, router.mirror = axis, FLOORPLANS[topology]["mirror"]
+    router.quiet = {n for pr in FLOORPLANS[topology]["mirror"] for n in pr} - set(LATCH_INTERNAL)
     try:
         routes = router.route(groups)
     except ChimlaError as e:

@@ -89,6 +89,16 @@ def place_band(band, devs, latch, swap, mirror_net, split=0):
             raise ChimlaError(f"layout: latch {band['kind']} half: gate pads collide")
         out += [(l_dev, lc, "latch"), (r_dev, rc, "latch")]
         left = Side(lc, -1)                     # nothing shares with the latch: it is another cell
+    elif center is not None:
+        # a single device whose axis net (the pair's tail) lands on the axis column; the pairs keep clear of
+        # it on both sides as if it were as wide to the left as to the right
+        name, net = center
+        dev = devs[name]
+        if not _face(dev, 0, net):
+            raise ChimlaError(f"layout: centre device {name} has no terminal on {net}")
+        dev.gate_right = False          # with one-column gates the pad sits on the axis too
+        out.append((dev, 0, "top"))
+        left = Side(-(dev.ncols - 1), -1)
     pairs = band.get("pairs", [])
     for i, (ln, rn) in enumerate(pairs):
         L, R = devs[ln], devs[rn]
@@ -111,7 +121,7 @@ def place_band(band, devs, latch, swap, mirror_net, split=0):
             left.add(L, share_ok=center is None or i > 0)
         out.append((L, left.last[1], "top"))
     # mirror the left devices of the pairs onto the right
-    right_edge = max([c + d.ncols - 1 for d, c, _ in out] + [0])
+    right_edge = max([c + d.ncols - 1 for d, c, _ in out] + [0, -left.edge if pairs and left.edge else 0])
     for ln, rn in pairs:
         L, R = devs[ln], devs[rn]
         lcol = next(c for d, c, _ in out if d is L)

@@ -20,8 +20,12 @@ class Router:
         self.owner = {}                        # fixed node -> net (pins, pre-routed trees)
         self.blocked = set()                   # nodes no net may use
         self.regions = {}                      # net -> (c0, r0, c1, r1) allowed window
+        self._quiet_nodes = set()
         self.axis = None                       # mirror axis column
         self.mirror = []                       # (left net, right net) drawn as mirror images
+        self.quiet = set()                     # sensitive nets: other signals pay to run beside them
+        self.shields = {"VSS", "VDD"}          # nets welcome beside the quiet ones
+        self.beside_cost = 3.0
 
     def inside(self, node):
         l, c, r = node
@@ -66,6 +70,8 @@ class Router:
                 routes.pop(name, None)
                 routes.pop(twin.get(name), None)
                 usage = Counter(n for rt in routes.values() for n in rt[0])
+                self._quiet_nodes = ({n for q, rt in routes.items() if q in self.quiet for n in rt[0]}
+                                     if name not in self.quiet | self.shields else set())
                 routes[name] = self._route_net(name, nets[name], usage, history, pres, twin.get(name))
                 if name in twin:
                     routes[twin[name]] = self._image(routes[name])
@@ -123,6 +129,9 @@ class Router:
                     if win and not (win[0] <= m[1] <= win[2] and win[1] <= m[2] <= win[3]):
                         continue
                     cost = step * (1.0 + history[m]) * (1.0 + pres * usage[m])
+                    if self._quiet_nodes and any((m[0], m[1] + dc, m[2] + dr) in self._quiet_nodes
+                                                 for dc, dr in ((1, 0), (-1, 0), (0, 1), (0, -1))):
+                        cost += self.beside_cost
                     if twin is not None:       # its image must be free for the twin net, and off the axis
                         mi = self.mirror_node(m)
                         if mi == m or not self.inside(mi) or mi in self.blocked or \
