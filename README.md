@@ -81,18 +81,20 @@ vertical / met2 horizontal on a 0.32 µm wire + 0.14 µm space pitch, met3 only 
 klayout.db writes the GDS (laygo2's GDS export needs a layermap file and draws no texts on pin purposes, which Magic
 needs for ports). Magic's device generators are not used: the templates are the project's own.
 
-The layout: devices in bands of one type (taps at the left of each band, n-well over p bands) around one
-vertical mirror axis shared by all bands. The input pair shares its tail diffusion on the axis with its dummies
-outside; every device that touches a differential net has its mirror image across the axis (`floorplan.py`
-lists the pairs), and the router draws the differential nets (INP/INN, XN/XP or DIN/DIP) as exact mirror images,
-so the extracted pre-amp nodes differ by a few percent only (the rest comes from the single, non-differential
-devices that sit on one side). OUTP/OUTN are not mirror images: the cross-coupled latch makes them cross.
+The layout: devices in bands of one type (a tap at the left end of each band, a second one at the right end of
+a band longer than 12 µm, n-well over p bands) around one vertical mirror axis shared by all bands. The input
+pair shares its tail diffusion on the axis with its dummies outside; the tail device sits with its drain on the
+axis, so the tail wire runs straight along it; every device that touches a differential net has its mirror
+image across the axis (`floorplan.py` lists the pairs), and the router draws the differential nets (INP/INN,
+XN/XP or DIN/DIP) as exact mirror images, routes them first and makes other signals pay to run beside them
+(supplies are welcome as shields). OUTP/OUTN are not mirror images: the cross-coupled latch makes them cross.
 The shared latch is drawn once as the GDS cell `chimla_latch` (its NMOS half under its PMOS half, outputs in one
 column each, cross-coupling routed inside the cell) and instanced by the rival (the StrongARM takes it with OUTN
-on the left, since its left input device drives XN, the source of the OUTN-side NMOS); in `dynbias` Ctail is a real `sky130_fd_pr__cap_mim_m3_1` (capm, met3 bottom plate
-to VSS, met4 top plate to a met3 island 1.2 µm away) drawn over the devices. Pins CLK INP INN OUTP OUTN VDD VSS are
-met1 texts on the pin purpose (ports for Magic); internal nets (XN, XP, DIN, DIP, TAIL, …) carry plain labels so
-the extracted netlists keep the schematic's node names.
+on the left, since its left input device drives XN, the source of the OUTN-side NMOS); in `dynbias` Ctail is a
+real `sky130_fd_pr__cap_mim_m3_1` (capm, met3 bottom plate to VSS, met4 top plate to a met3 island 1.2 µm away)
+drawn over the devices. Wires are minimum width between via pads. Pins CLK INP INN OUTP OUTN VDD VSS are met1
+texts on the pin purpose (ports for Magic); internal nets (XN, XP, DIN, DIP, TAIL, …) carry plain labels so the
+extracted netlists keep the schematic's node names.
 
 Sign-off (one small wrapper per job): `drc.py` runs the kit's `sky130A_mr.drc` with feol, beol, offgrid and
 floating_met on (no rule off, nothing waived) and counts the items of the `.lyrdb`, plus Magic's `drc(full)` as a
@@ -102,7 +104,19 @@ with the schematic's pin order. A tool missing, failing or timing out gives `chi
 (exit 2, no verdict).
 
 For the benches: `chimla.layout.extracted_netlist(topology)` (PEX subckt text), `cp_from_extraction(topology)`
-(extracted C in fF on XN/XP or DIN/DIP; junction and gate C stay in the device models), `area_um2(topology)`.
+(extracted C in fF on XN/XP or DIN/DIP; junction and gate C stay in the device models), `couplings(topology,
+net)` (extracted C from one net to each other net, e.g. INP to DIN for the kickback balance),
+`area_um2(topology)`. The PEX netlist takes its R network and devices from Magic's `extresist` and its C cards from
+a plain C extraction of the same flattened cell: Magic 8.3's `extresist` books each coupling cap again as two
+caps to substrate (RTimothyEdwards/magic#550), which doubled the StrongARM's total C (36 fF against 19 fF).
+Devices in the extracted netlist carry their drawn junction areas (`ad/as/pd/ps`); the schematic cells give
+none, so the models' defaults (0) leave junction capacitance out of the schematic figures.
+
+Measured on this machine (`make signoff`, sizes of this commit): KLayout DRC 0 and Magic DRC 0 for all three,
+LVS "Circuits match uniquely" without property errors for all three, areas 81.7 µm² (strongarm), 80.9 µm²
+(doubletail), 92.5 µm² (dynbias) against 120 µm²; `tests/test_layout.py` runs in 25-45 s. 36 random size
+sets (W 0.42-2 µm per finger, L 0.15-1 µm, 1-3 fingers, Ctail 3-8 µm a side) all came out DRC-clean in both
+tools and LVS-matched.
 
 Planted faults (`faults.py`, made from the clean double-tail layout into `build/layout/doubletail/faults/`, never
 committed): a poly shape pushed to 0.15 µm from its neighbour (DRC `poly.2`), OUTP shorted to OUTN through a met3
