@@ -15,7 +15,11 @@ def add_parser(sub):
 def cmd_layout(args) -> int:
     from . import build, signoff, extracted_netlist
     from ..spec import load as load_spec
-    tops = list(TOPOLOGIES) if args.topology == "all" else [check_topology(args.topology)]
+    from ..errors import ChimlaError
+    try:
+        tops = list(TOPOLOGIES) if args.topology == "all" else [check_topology(args.topology)]
+    except ChimlaError as e:
+        raise ChimlaError(f"layout {args.topology}: {e}") from None
     limit = _area_limit(load_spec)
     rows, bad = [], 0
     for t in tops:
