@@ -52,7 +52,9 @@ from __future__ import annotations
 import hashlib
 import math
 import re
+import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 import numpy as np
@@ -60,21 +62,26 @@ from scipy import optimize, signal, special
 
 from .. import netlist, pdk
 from ..errors import ChimlaError
-from ..ngspice import run, run_many
+from ..ngspice import run, workers
 from ..spec import Spec
 from . import harness as H
 
 Q = 1.602176634e-19
 I0 = 1e-9                       # floor on |Id| inside sqrt(): keeps dS/dId finite; its noise (18 fA/√Hz) is nil
 CLOCK_PATH = {"XMCKP", "XMCKN", "XMKP", "XMKN"}
-DEV = re.compile(r"^(X\S+) (\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__(nfet|pfet)_01v8) W=(\S+) L=(\S+) nf=(\S+)\s*$")
-# Noise-bench strobe period: evaluation and reset 2 ns each instead of the spec's 5 ns. The latch has resolved
-# well inside 2 ns (delay <= 1.5 ns is a spec row) and the noise that decides is in the first ~1 ns; the reset
-# still completes (checked: the fitted mean sits on the noiseless trip point of a fully reset first strobe).
-# Every strobe costs ~4.4 time points per NT (ngspice cuts the step after each trnoise breakpoint), so the
-# period sets the cost. The long form runs the spec period.
-SHORT = dict(n_points=7, n_cycles=40, nt=10e-12, period=4e-9, seed=1, sigma_guess=0.6e-3)
-LONG = dict(n_points=11, n_cycles=150, nt=5e-12, period=None, seed=1, sigma_guess=0.6e-3)
+DEV = re.compile(r"^(X\S+) (\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__(nfet|pfet)_01v8) W=(\S+) L=(\S+) nf=(\S+)\b.*$")
+# Short form: evaluation and reset 1.5 ns each instead of the spec's 5 ns, and NT = 20 ps. Every strobe costs
+# ~4.6 time points per NT (ngspice cuts the step after each trnoise breakpoint), so period/NT sets the cost:
+# ~0.15 s per strobe here. The latch has resolved well inside 1.5 ns (delay <= 1.5 ns is a spec row, and noise
+# keeps a strobe off the metastable point). The reset is NOT complete at 3 ns (nor at 10 ns): the trip point
+# moves with the period (doubletail tt: -2.1 mV after a DC reset, -7.7 mV at 10 ns, -10.1 mV at 3 ns), so the
+# sweep is centred on the trip found in the same periodic regime, points are interleaved strobe by strobe, and
+# the residual offset at the spec period is reported apart (trip_spec_period_mv, long form). NT = 20 ps keeps the
+# injected noise flat (sinc⁴ > 0.95) to 2.5 GHz, past the pre-amp's ~1/(2·300 ps) noise bandwidth; nt_check
+# halves it. The long form runs the spec period with NT = 10 ps.
+SHORT = dict(n_points=7, n_cycles=36, nt=20e-12, period=3e-9, seed=1, sigma_guess=1.0e-3, spec_trip=False)
+LONG = dict(n_points=11, n_cycles=150, nt=10e-12, period=None, seed=1, sigma_guess=1.0e-3)
+N_WARM = 2                                  # strobes dropped at the start: the first follows a DC reset, not a periodic one
 SPAN = 2.2                                  # sweep ±SPAN·sigma_guess around the noiseless trip point
 
 
@@ -123,11 +130,17 @@ def is_noisy(dev: Dev, only=None) -> bool:
 # ---- calibration of S_i(Id) against the kit's .noise ----------------------------------------------------
 
 _CAL: dict = {}
+_CAL_LOCK = threading.Lock()
 
 
 def calibrate(cond: H.Conditions, geoms: set[Geom]) -> dict[Geom, dict]:
     """a, Ik of S_i = a·2q·Id/(1+Id/Ik)^p per geometry, fitted to the kit's channel thermal noise."""
-    key = lambda g: (cond.corner, cond.temp, g)
+    with _CAL_LOCK:                               # rivals measured from threads share one calibration run
+        return _calibrate(cond, geoms)
+
+
+def _calibrate(cond, geoms):
+    key = lambda g: (cond.corner, cond.temp, cond.vdd, g)
     todo = sorted({g for g in geoms if key(g) not in _CAL}, key=lambda g: (g.kind, g.w, g.l, g.nf))
     if todo:
         vgs = [round(0.25 + 0.05 * k, 3) for k in range(int((cond.vdd - 0.25) / 0.05) + 1)]
@@ -174,6 +187,9 @@ def noisy_cell(topology: str, devices: dict, cond: H.Conditions, nt: float = 10e
     """The rendered cell with bench-only device-noise sources; the signed-off templates are not touched."""
     cell = netlist.cell_netlist(topology, devices)
     devs = [d for d in parse_devices(cell) if is_noisy(d, only)]
+    if not devs:
+        raise ChimlaError(f"noise bench: no MOSFET of chimla_{topology} matched for noise sources "
+                          "(has the cell's device line format changed?)")
     cal = calibrate(cond, {d.geom for d in devs})
     lines = cell.splitlines()
     for dev in devs:
@@ -257,35 +273,63 @@ def _spec_conditions() -> dict:
 
 # ---- the ΔVin sweep ----------------------------------------------------------------------------------------
 
-def _timing(spec: Spec, n_cycles: int, period: float | None) -> dict:
+def _timing(spec: Spec, n_cycles: int, period: float | None, nt: float) -> dict:
     period = period or 1.0 / float(spec.conditions["f_strobe_hz"])
-    t_eval = 2e-9
+    # Clock and switch edges off the trnoise grid: an edge breakpoint on top of a trnoise breakpoint
+    # makes ngspice 45 collapse the step ("Timestep too small" at the first coincident edge).
+    t_eval = 2e-9 + 0.3137 * nt
     t_dec = t_eval + period / 2 - 0.1e-9          # as harness.decision: just before the reset edge, each cycle
     return dict(period=period, t_eval=t_eval, t_open=t_eval - 0.1e-9, t_float=0.1e-9 + period / 2,
                 t_edge=H.T_EDGE, t_high=period / 2 - H.T_EDGE, t_dec=t_dec, t_step=5e-12, t_lin=50e-12,
                 t_stop=t_dec + (n_cycles - 1) * period + 0.05e-9)
 
 
-def _deck(topology, devices, spec, cond, vinn, dvs, form: dict, only=None) -> tuple[str, dict]:
+def _schedule(n_points: int, n_strobes: int) -> list[int]:
+    """Point index per strobe: a stride through the points (not neighbours in a row), repeated."""
+    stride = next(s for s in range(n_points // 2, 0, -1) if math.gcd(s, n_points) == 1) if n_points > 2 else 1
+    return [(k * stride) % n_points for k in range(n_strobes)]
+
+
+def _trip(topology, devices, spec, cond, vinn, form, periods) -> list[float]:
+    """Noiseless trip ΔVin of the plain cell in the periodic regime, at each period (None: the spec's)."""
+    c = spec.conditions
+    cell = netlist.cell_netlist(topology, devices)
+    jobs = []
+    for period in periods:
+        tim = _timing(spec, N_WARM, period, form["nt"])
+        jobs.append(netlist.render(
+            "noise_trip.cir.j2", title=f"{topology} {cond.tag} trip", lib=pdk.model_lib(), corner=cond.corner,
+            temp=cond.temp, cell=cell, topology=topology, vdd=cond.vdd, vinn=vinn, c_ml=c["c_ml_f"],
+            c_load=c["c_load_f"], search=40e-3, n_bisect=13, n_warm=N_WARM,
+            t_read=tim["t_dec"] + (N_WARM - 1) * tim["period"], **tim))
+    names = [f"noise_trip_{topology}_{cond.tag}_{hashlib.md5(d.encode()).hexdigest()[:6]}" for d in jobs]
+    outs = [run(d, n) for d, n in zip(jobs, names)]
+    return [float(next(ln.split()[1] for ln in out.splitlines() if ln.startswith("TRIP "))) for out, _ in outs]
+
+
+def _deck(topology, devices, spec, cond, vinn, trip, dvs, form, only=None) -> tuple[str, dict]:
     c = spec.conditions
     cell, devs = noisy_cell(topology, devices, cond, form["nt"], only)
-    tim = _timing(spec, form["n_cycles"], form["period"])
+    n_cycles = N_WARM + form["n_cycles"] * len(dvs)
+    tim = _timing(spec, n_cycles, form["period"], form["nt"])
+    sched = [len(dvs) // 2] * N_WARM + _schedule(len(dvs), n_cycles - N_WARM)
+    pwl, t_ramp = [], 10e-12
+    for k, j in enumerate(sched):
+        v = vinn + trip + dvs[j]
+        t_step = tim["t_eval"] + (k - 0.25) * tim["period"]    # mid-reset before strobe k, switch closed
+        if k == 0:
+            pwl.append((0.0, v))
+        else:
+            pwl += [(t_step, pwl[-1][1]), (t_step + t_ramp, v)]
     deck = netlist.render("noise_tran.cir.j2", title=f"{topology} {cond.tag} vinn={vinn:g}", lib=pdk.model_lib(),
                           corner=cond.corner, temp=cond.temp, cell=cell, topology=topology, vdd=cond.vdd,
-                          vinn=vinn, c_ml=c["c_ml_f"], c_load=c["c_load_f"], seed=form["seed"], search=50e-3,
-                          n_bisect=14, dvs=dvs, n_cycles=form["n_cycles"], t_max=form["nt"], **tim)
-    return deck, dict(tim, devices=[d.name for d in devs])
-
-
-def _decisions(folder, k: int, tim: dict, n_cycles: int) -> np.ndarray:
-    data = np.loadtxt(folder / f"pt{k}.txt", skiprows=1)
-    t, d = data[:, 0], data[:, 1] - data[:, 2]
-    idx = np.searchsorted(t, tim["t_dec"] + tim["period"] * np.arange(n_cycles) - 1e-13)
-    return d[np.minimum(idx, len(t) - 1)]
+                          vinn=vinn, c_ml=c["c_ml_f"], c_load=c["c_load_f"], seed=form["seed"], vml_pwl=pwl,
+                          t_max=form["nt"], **tim)
+    return deck, dict(tim, devices=[d.name for d in devs], schedule=sched, n_cycles=n_cycles)
 
 
 def fit_cdf(dv: np.ndarray, k: np.ndarray, n: np.ndarray, sigma0: float) -> dict:
-    """Gaussian CDF through the fraction of positive decisions; weights from the binomial variance."""
+    """Gaussian CDF through the fraction of positive decisions, weighted by the binomial variance."""
     p = k / n
     pe = (k + 0.5) / (n + 1.0)
     err = np.sqrt(pe * (1 - pe) / n)
@@ -310,35 +354,44 @@ def _form(short, nt, seed, strobes, n_points, period, sigma_guess) -> dict:
     return f
 
 
-def _sweep_jobs(topology, spec, cond, vinns, devices, form, only):
+def _one(topology, spec, cond, vinn, devices, form, only) -> dict:
+    """Trip search, then the noisy interleaved sweep, then the fit: one operating point."""
     devices = devices or netlist.load_sizes(topology)
+    t0 = time.monotonic()
+    periods = [form["period"]] + ([None] if form["period"] and form.get("spec_trip", True) else [])
+    trips = _trip(topology, devices, spec, cond, vinn, form, periods)
+    trip, trip_spec = trips[0], (trips[1] if len(trips) > 1 else trips[0] if not form["period"] else None)
     dvs = list(np.linspace(-SPAN, SPAN, form["n_points"]) * form["sigma_guess"])
-    jobs = []
-    for vinn in vinns:
-        deck, meta = _deck(topology, devices, spec, cond, vinn, dvs, form, only)
-        jobs.append((deck, f"noise_{topology}_{cond.tag}_vcm{vinn:g}_nt{form['nt'] * 1e12:g}p_s{form['seed']}"))
-    return jobs, dvs, meta
-
-
-def _reduce(out, folder, dvs, form, meta) -> dict:
-    n_cycles = form["n_cycles"]
-    trip = float(next(ln.split()[1] for ln in out.splitlines() if ln.startswith("TRIP ")))
-    ks, ns = [], []
-    for k in range(len(dvs)):
-        d = _decisions(folder, k, meta, n_cycles)
-        ks.append(int(np.sum(d > 0)))
-        ns.append(int(np.sum(np.abs(d) > 0.2)))     # an unresolved strobe is not counted either way
-    ks, ns = np.array(ks), np.array(ns)
-    dv = trip + np.array(dvs)
+    deck, meta = _deck(topology, devices, spec, cond, vinn, trip, dvs, form, only)
+    name = f"noise_{topology}_{cond.tag}_vinn{vinn:g}_s{form['seed']}_{hashlib.md5(deck.encode()).hexdigest()[:6]}"
+    _, folder = run(deck, name, timeout=3600)
+    data = np.loadtxt(folder / "strobes.txt", skiprows=1)
+    t, d = data[:, 0], data[:, 1] - data[:, 2]
+    idx = np.searchsorted(t, meta["t_dec"] + meta["period"] * np.arange(meta["n_cycles"]) - 1e-13)
+    dec = d[np.minimum(idx, len(t) - 1)][N_WARM:]
+    sched = np.array(meta["schedule"][N_WARM:])
+    ks = np.array([int(np.sum(dec[sched == j] > 0.2)) for j in range(len(dvs))])
+    ns = np.array([int(np.sum((sched == j) & (np.abs(dec) > 0.2))) for j in range(len(dvs))])
     if np.any(ns == 0):
         raise ChimlaError(f"noise bench: no resolved strobe at some ΔVin in {folder}")
+    dv = trip + np.array(dvs)
     f = fit_cdf(dv, ks, ns, form["sigma_guess"])
-    return dict(sigma_mv=f["sigma"] * 1e3, sigma_err_mv=f["sigma_err"] * 1e3, mean_mv=f["mu"] * 1e3,
-                mean_err_mv=f["mu_err"] * 1e3, trip_mv=trip * 1e3, fit_r2=f["r2"], chi2_red=f["chi2_red"],
-                n_strobes=int(ns.sum()), unresolved=int(n_cycles * len(dvs) - ns.sum()),
+    row = spec.rows["noise"]
+    return dict(topology=topology, corner=cond.corner, temp=cond.temp, vdd=cond.vdd, vinn=vinn,
+                sigma_mv=f["sigma"] * 1e3, sigma_err_mv=f["sigma_err"] * 1e3, mean_mv=f["mu"] * 1e3,
+                mean_err_mv=f["mu_err"] * 1e3, trip_mv=trip * 1e3,
+                trip_spec_period_mv=None if trip_spec is None else trip_spec * 1e3,
+                fit_r2=f["r2"], chi2_red=f["chi2_red"], n_strobes=int(ns.sum()), unresolved=int(len(dec) - ns.sum()),
                 points=[dict(dvin_mv=float(x * 1e3), positive=int(a), n=int(b)) for x, a, b in zip(dv, ks, ns)],
-                wall_s=float((folder / "wall_s").read_text()), seed=form["seed"], nt_s=form["nt"],
-                period_s=meta["period"], strobes_per_point=n_cycles)
+                seed=form["seed"], nt_s=form["nt"], period_s=meta["period"], strobes_per_point=form["n_cycles"],
+                noisy_devices=meta["devices"], limit_mv=row.limit, passes=row.passes(f["sigma"] * 1e3),
+                wall_s=time.monotonic() - t0, sim_s=float((folder / "wall_s").read_text()))
+
+
+def _check(topology, cond):
+    netlist.check_topology(topology)
+    pdk.check_corner(cond.corner)
+    pdk.check_temp(cond.temp)
 
 
 def measure(topology: str, spec: Spec, cond: H.Conditions, short: bool = True, devices: dict | None = None,
@@ -348,43 +401,34 @@ def measure(topology: str, spec: Spec, cond: H.Conditions, short: bool = True, d
     """Input-referred noise of one rival at one corner: σ and mean of the fitted decision CDF, in mV.
 
     ΔVin = V(ML) - V(VREF), VREF = spec vref_v unless vinn is given. `devices` overrides the sizes (planted
-    faults); `strobes` is the number of strobes per ΔVin point; `period` the strobe period of the noise bench."""
-    netlist.check_topology(topology)
-    pdk.check_corner(cond.corner)
-    pdk.check_temp(cond.temp)
+    faults); `strobes` is the number of strobes per ΔVin point; `period` the strobe period of the noise bench
+    (None: the spec's). Three ngspice processes in a row: two trip searches (~5 s), the noisy run."""
+    _check(topology, cond)
     form = _form(short, nt, seed, strobes, n_points, period, sigma_guess)
     vinn = float(spec.conditions["vref_v"]) if vinn is None else vinn
-    jobs, dvs, meta = _sweep_jobs(topology, spec, cond, [vinn], devices, form, only)
-    [(out, folder)] = run_many(jobs)
-    r = _reduce(out, folder, dvs, form, meta)
-    row = spec.rows["noise"]
-    r.update(topology=topology, corner=cond.corner, temp=cond.temp, vdd=cond.vdd, vinn=vinn, short=short,
-             noisy_devices=meta["devices"], limit_mv=row.limit, passes=row.passes(r["sigma_mv"]))
+    r = _one(topology, spec, cond, vinn, devices, form, only)
+    r.update(short=short)
     return r
 
 
 def measure_vcm(topology: str, spec: Spec, cond: H.Conditions, short: bool = True, devices: dict | None = None,
                 vcms=None, **kw) -> dict:
     """Noise versus common mode: VREF (INN) at each VCM of the spec range, the ML (INP) swept around it.
-    One ngspice process per VCM, run in parallel (CHIMLA_JOBS)."""
-    netlist.check_topology(topology)
-    pdk.check_corner(cond.corner)
-    pdk.check_temp(cond.temp)
+    The VCM points run in parallel threads (each its own ngspice processes; CHIMLA_JOBS bounds them)."""
+    _check(topology, cond)
     form = _form(short, kw.get("nt"), kw.get("seed"), kw.get("strobes"), kw.get("n_points"), kw.get("period"),
                  kw.get("sigma_guess"))
     lo, hi = (float(x) for x in spec.conditions["vcm_range_v"])
     vcms = list(vcms) if vcms is not None else list(np.linspace(lo, hi, 3 if short else 7))
-    jobs, dvs, meta = _sweep_jobs(topology, spec, cond, vcms, devices, form, None)
-    outs = run_many(jobs)
-    pts = []
-    for vcm, (out, folder) in zip(vcms, outs):
-        r = _reduce(out, folder, dvs, form, meta)
-        r.update(vcm=float(vcm))
-        pts.append(r)
+    devices = devices or netlist.load_sizes(topology)
+    with ThreadPoolExecutor(max_workers=workers()) as pool:
+        pts = list(pool.map(lambda v: _one(topology, spec, cond, float(v), devices, form, None), vcms))
+    for v, r in zip(vcms, pts):
+        r["vcm"] = float(v)
     worst = max(pts, key=lambda r: r["sigma_mv"])
     row = spec.rows["noise"]
     return dict(topology=topology, corner=cond.corner, temp=cond.temp, vdd=cond.vdd, seed=form["seed"],
-                nt_s=form["nt"], period_s=meta["period"], points=pts, worst_sigma_mv=worst["sigma_mv"],
+                nt_s=form["nt"], period_s=pts[0]["period_s"], points=pts, worst_sigma_mv=worst["sigma_mv"],
                 worst_vcm=worst["vcm"], limit_mv=row.limit, passes=all(row.passes(r["sigma_mv"]) for r in pts),
                 n_strobes=sum(r["n_strobes"] for r in pts), wall_s=max(r["wall_s"] for r in pts))
 
@@ -392,8 +436,8 @@ def measure_vcm(topology: str, spec: Spec, cond: H.Conditions, short: bool = Tru
 def nt_check(topology: str, spec: Spec, cond: H.Conditions, short: bool = True, **kw) -> dict:
     """σ at NT and at NT/2 (same seed, different noise samples): they must agree within their standard errors."""
     nt = kw.pop("nt", None) or (SHORT if short else LONG)["nt"]
-    a = measure(topology, spec, cond, short=short, nt=nt, **kw)
-    b = measure(topology, spec, cond, short=short, nt=nt / 2, **kw)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        a, b = pool.map(lambda x: measure(topology, spec, cond, short=short, nt=x, **kw), (nt, nt / 2))
     z = abs(a["sigma_mv"] - b["sigma_mv"]) / math.hypot(a["sigma_err_mv"], b["sigma_err_mv"])
     return dict(nt=a, nt_half=b, z=z)
 
