@@ -35,11 +35,30 @@ def test_walk1_and_corner_words_pass_on_8x8(clean_run, spec):
     assert 0 < fg.e_bit_j < 100e-15 and 0 < fg.t_ml_s < 1e-9
 
 
-def test_planted_ml_sl_short_is_caught():
+@pytest.fixture(scope="module")
+def smoke_runs():
+    # the planted short and the on-array VREF generator, each on the 4-cycle smoke pattern, side by side
+    from concurrent.futures import ThreadPoolExecutor
     ops = pattern.parse(CASES / "tcam_smoke.txt", 8, 8)
-    [res] = bench.run([("smoke", ops)], bench.Setup(8, 8, SA, short=(0, 3)))
+    setups = {"short": bench.Setup(8, 8, SA, short=(0, 3)), "vref_gen": bench.Setup(8, 8, SA, vref_gen=True)}
+    with ThreadPoolExecutor(2) as pool:
+        futs = {k: pool.submit(bench.run, [("smoke", ops)], s) for k, s in setups.items()}
+        return {k: f.result()[0] for k, f in futs.items()}
+
+
+def test_planted_ml_sl_short_is_caught(smoke_runs):
+    res = smoke_runs["short"]
     assert not res.passed
     assert any("row 0" in f for f in res.failures)
+
+
+def test_on_array_vref_generator_gives_half_vdd_and_passes(smoke_runs, spec):
+    res = smoke_runs["vref_gen"]
+    assert res.passed, res.failures
+    fg = bench.figures([res], spec.rows["offset"].limit * 1e-3, spec.rows["noise"].limit * 1e-3)
+    lo, hi = fg.vref_range
+    assert 0.87 < lo <= hi < 0.93          # VDD/2 with the strobe kick riding on it
+    assert fg.t_clkq_s < spec.rows["delay"].limit * 1e-9
 
 
 def test_short_renames_only_one_row_net():
@@ -50,11 +69,11 @@ def test_short_renames_only_one_row_net():
 
 
 def test_netlist_holds_only_kit_transistors():
-    text = array.array_netlist(8, 8, SA)
+    text = array.array_netlist(8, 8, SA, vref_gen=True)
     body = text[text.index(".subckt chimla_tcam_cell"):]
     devices = [ln.split() for ln in body.splitlines() if ln[:1].upper() == "X"]
-    kinds = {d[5] for d in devices if d[5].startswith("sky130")}
-    assert kinds == {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"}
+    models = {[w for w in d if "=" not in w][-1] for d in devices}
+    assert {m for m in models if not m.startswith("chimla_")} == {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"}
     assert not any(ln[:1].upper() in "RCLVIS" for ln in body.splitlines() if ln.strip() and ln[0] not in "*+.")
     cell = body[:body.index(".ends chimla_tcam_cell")]
     assert sum(ln.startswith("X") for ln in cell.splitlines()) == 16
@@ -116,3 +135,11 @@ def test_committed_patterns_cover_the_corner_words():
     for w in stored:
         if w != "XXXXXXXX":
             assert any(pattern.mismatches(w, k) == 1 for k in keys), w
+
+
+def test_extracted_netlist_ports_are_matched_by_name():
+    text = array.array_netlist(8, 8, SA)
+    swapped = text.replace(".subckt chimla_tcam_8x8 CLK PREB", ".subckt chimla_tcam_8x8 PREB CLK")
+    assert array.ports_in_file_order(swapped, 8, 8, "x")[:2] == ["PREB", "CLK"]
+    with pytest.raises(ChimlaError, match="missing miss7; unexpected missx"):
+        array.ports_in_file_order(text.replace(" MISS7 ", " MISSX "), 8, 8, "x.spice")

@@ -20,7 +20,7 @@ def load_sizes(path=None) -> dict:
     if not path.is_file():
         raise ChimlaError(f"TCAM sizes not found: {path}")
     data = yaml.safe_load(path.read_text())
-    for part in ("cell", "row", "col"):
+    for part in ("cell", "row", "col", "vref"):
         if not isinstance(data.get(part), dict):
             raise ChimlaError(f"TCAM sizes {path} need a '{part}' mapping")
     return data
@@ -37,7 +37,7 @@ def pins(rows: int, cols: int) -> list[str]:
     return p + ["VDD", "VSS"]
 
 
-def array_netlist(rows: int, cols: int, sa: str, sizes=None, sa_devices=None) -> str:
+def array_netlist(rows: int, cols: int, sa: str, sizes=None, sa_devices=None, vref_gen: bool = False) -> str:
     """Every subcircuit the array needs (the SA with its latch, cell, periphery, array), as LVS would see it."""
     check_size(rows, cols)
     netlist.check_topology(sa)
@@ -46,7 +46,8 @@ def array_netlist(rows: int, cols: int, sa: str, sizes=None, sa_devices=None) ->
     parts = [netlist.cell_netlist(sa, sa_devices or netlist.load_sizes(sa)),
              netlist.render("tcam_cell.spice.j2", c=dot(s["cell"])),
              netlist.render("tcam_periphery.spice.j2", r=dot(s["row"]), k=dot(s["col"])),
-             netlist.render("tcam_array.spice.j2", rows=rows, cols=cols, sa=sa)]
+             netlist.render("tcam_vref.spice.j2", v=dot(s["vref"])) if vref_gen else "",
+             netlist.render("tcam_array.spice.j2", rows=rows, cols=cols, sa=sa, vref_gen=vref_gen)]
     return "\n".join(parts)
 
 
@@ -65,3 +66,35 @@ def plant_ml_sl_short(text: str, rows: int, cols: int, row: int, col: int) -> st
         raise ChimlaError(f"no subcircuit {cell_name(rows, cols)} to plant the short in")
     body = re.sub(rf"(?<=\s)ML{row}(?=\s)", f"SL{col}", text[i:j])
     return text[:i] + body + text[j:]
+
+
+def subckt_ports(text: str, name: str) -> list[str] | None:
+    """Port names of subcircuit <name> in a SPICE text (continuation lines joined), or None when absent."""
+    lines = text.splitlines()
+    for i, ln in enumerate(lines):
+        f = ln.split()
+        if len(f) >= 2 and f[0].lower() == ".subckt" and f[1].lower() == name.lower():
+            ports = f[2:]
+            for nxt in lines[i + 1:]:
+                if not nxt.startswith("+"):
+                    break
+                ports += nxt[1:].split()
+            return [p for p in ports if "=" not in p]
+    return None
+
+
+def ports_in_file_order(text: str, rows: int, cols: int, source: str) -> list[str]:
+    """The array's pins in the order the netlist declares them: extraction may reorder ports, names must agree."""
+    name = cell_name(rows, cols)
+    ports = subckt_ports(text, name)
+    if ports is None:
+        raise ChimlaError(f"{source} holds no subcircuit {name}")
+    want = {p.lower(): p for p in pins(rows, cols)}
+    have = [p.lower() for p in ports]
+    missing = sorted(set(want) - set(have))
+    extra = sorted(set(have) - set(want))
+    if missing or extra:
+        raise ChimlaError(f"{source}: ports of {name} differ from the schematic's"
+                          + (f"; missing {' '.join(missing[:6])}" if missing else "")
+                          + (f"; unexpected {' '.join(extra[:6])}" if extra else ""))
+    return [want[p] for p in have]

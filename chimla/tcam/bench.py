@@ -36,6 +36,7 @@ class Setup:
     c_load: float = 2e-15
     netlist_file: str | None = None     # an extracted netlist holding chimla_tcam_<r>x<c> with the same pins
     short: tuple | None = None          # (row, col): plant ML<row>-SL<col> short
+    vref_gen: bool = False              # VREF from the on-array generator instead of the bench pin
     t_max: float = 200e-12             # against 50 ps: same decisions, ML within 12 mV, energy within 3 %, half the time
 
     @property
@@ -104,10 +105,10 @@ def build(ops: list[Op], s: Setup) -> tuple[str, list[str]]:
         if not path.is_file():
             raise ChimlaError(f"array netlist not found: {path}")
         text = path.read_text()
-        if f".subckt {cell}".lower() not in text.lower():
-            raise ChimlaError(f"{path} holds no subcircuit {cell}")
+        ports = array.ports_in_file_order(text, s.rows, s.cols, str(path))
     else:
-        text = array.array_netlist(s.rows, s.cols, s.sa)
+        text = array.array_netlist(s.rows, s.cols, s.sa, vref_gen=s.vref_gen)
+        ports = array.pins(s.rows, s.cols)
     if s.short:
         text = array.plant_ml_sl_short(text, s.rows, s.cols, *s.short)
     ev = schedule(ops, s)
@@ -121,11 +122,11 @@ def build(ops: list[Op], s: Setup) -> tuple[str, list[str]]:
         mls = []
     probes = (["v(clk)"] + [f"v(match{r})" for r in range(s.rows)]
               + [f"v(miss{r})" for r in range(s.rows)] + mls
-              + ["i(VDD)", "i(VCLK)", "i(VVREF)"] + [f"i(V{n})" for n in ev] + [f"v({n})" for n in ev])
+              + ["v(vref)", "i(VDD)", "i(VCLK)"] + ([] if s.vref_gen else ["i(VVREF)"]) + [f"i(V{n})" for n in ev] + [f"v({n})" for n in ev])
     deck = netlist.render(
         "tcam_bench.cir.j2", title=f"{cell} with {s.sa}, {len(ops)} operations, {s.tag}", lib=pdk.model_lib(),
-        corner=s.corner, temp=s.temp, array=text, pins=array.pins(s.rows, s.cols), cell=cell, vdd=s.vdd,
-        vref=s.vref, t_clk=F["clk"] * T, t_edge=T_EDGE, t_high=T / 2 - T_EDGE, period=T, sources=sources,
+        corner=s.corner, temp=s.temp, array=text, pins=ports, cell=cell, vdd=s.vdd,
+        vref=s.vref, vref_gen=s.vref_gen, t_clk=F["clk"] * T, t_edge=T_EDGE, t_high=T / 2 - T_EDGE, period=T, sources=sources,
         rows=s.rows, c_load=s.c_load, t_step=10e-12, t_stop=(len(ops) + 1) * T, t_max=s.t_max, probes=probes)
     return deck, probes
 
@@ -177,7 +178,9 @@ def analyse(ops: list[Op], s: Setup, folder: Path) -> Result:
     stored_at = stored_after(ops, s.rows)
     srcs = [k for k in w if k.startswith("i(")]
     # power delivered by every bench source: p = -v*i (ngspice's source current flows into the + node)
-    p = -vdd * w["i(vdd)"] - w["v(clk)"] * w["i(vclk)"] - s.vref * w["i(vvref)"]
+    p = -vdd * w["i(vdd)"] - w["v(clk)"] * w["i(vclk)"]
+    if "i(vvref)" in w:
+        p = p - w["v(vref)"] * w["i(vvref)"]
     for k in srcs:
         n = k[2:-1]
         if n not in ("vdd", "vclk", "vvref"):
@@ -192,7 +195,8 @@ def analyse(ops: list[Op], s: Setup, folder: Path) -> Result:
         t_strobe = t0 + F["clk"] * T
         t_read = t0 + F["read"] * T
         t_se = t0 + F["se"][0] * T + T_EDGE / 2
-        rec = dict(line=op.line, key=op.word, expected=op.expected, got="", rows=[])
+        vref = _at(t, w["v(vref)"], t_strobe)
+        rec = dict(line=op.line, key=op.word, expected=op.expected, got="", rows=[], vref=vref)
         for r in range(s.rows):
             d = _at(t, w[f"v(match{r})"], t_read) - _at(t, w[f"v(miss{r})"], t_read)
             got = "1" if d > vdd / 2 else ("0" if d < -vdd / 2 else "?")
@@ -202,11 +206,15 @@ def analyse(ops: list[Op], s: Setup, folder: Path) -> Result:
             if f"v(xarr.{ml_net(s, r).lower()})" in w:
                 ml = w[f"v(xarr.{ml_net(s, r).lower()})"]
                 row["v_ml"] = _at(t, ml, t_strobe)
+                if row["n_mis"] == 0:
+                    row["margin"] = row["v_ml"] - vref
+                elif row["n_mis"] == 1:
+                    row["margin"] = vref - row["v_ml"]
                 # the SA's kickback lands on ML after the strobe edge; a match row must stay above VREF through it
                 ev_win = (t >= t_strobe) & (t <= t_read)
                 row["v_ml_eval_min"] = float(np.min(ml[ev_win]))
                 if row["n_mis"]:
-                    row["t_ml"] = _cross_after(t, ml, s.vref, t_se, t_strobe + T / 2) - t_se
+                    row["t_ml"] = _cross_after(t, ml, vref, t_se, t_strobe + T / 2) - t_se
             row["t_clkq"] = _cross_after(t, np.abs(w[f"v(match{r})"] - w[f"v(miss{r})"]), vdd / 2,
                                          t_strobe + T_EDGE / 2, t0 + T, falling=False) - (t_strobe + T_EDGE / 2)
             rec["rows"].append(row)
@@ -232,19 +240,23 @@ class Figures:
     t_clkq_s: float
     ml_probed: bool = True
     v_match_eval_min: float | None = None   # lowest match-row ML from strobe to read (after kickback)
+    vref_range: tuple = (0.0, 0.0)          # VREF at the strobes (a bench pin, or the on-array generator)
 
 
 def figures(results: list[Result], sigma_os: float, sigma_n: float) -> Figures:
     """Margin = min(V_ML,match - VREF, VREF - V_ML,1-mismatch) at the strobe over every checked row."""
     s = results[0].setup
-    match, mis1, tml, tcq, e, match_eval = [], [], [], [], [], []
+    match, mis1, tml, tcq, e, match_eval, margins, vrefs = [], [], [], [], [], [], [], []
     probed = all("v_ml" in row for res in results for rec in res.searches for row in rec["rows"])
     for res in results:
         e += res.energy_j
         for rec in res.searches:
+            vrefs.append(rec["vref"])
             for row in rec["rows"]:
                 if row["expected"] == "-":
                     continue
+                if "margin" in row:
+                    margins.append(row["margin"])
                 if "v_ml" in row:
                     if row["n_mis"] == 0:
                         match.append(row["v_ml"])
@@ -257,8 +269,7 @@ def figures(results: list[Result], sigma_os: float, sigma_n: float) -> Figures:
     sigma = float(np.hypot(sigma_os, sigma_n))
     vm = min(match) if match else None
     v1 = max(mis1) if mis1 else None
-    margins = ([vm - s.vref] if vm is not None else []) + ([s.vref - v1] if v1 is not None else [])
     window = (v1 + 3 * sigma, vm - 3 * sigma) if vm is not None and v1 is not None else None
     return Figures(vm, v1, min(margins) if margins else None, sigma, window,
                    float(np.mean(e)) / (s.rows * s.cols), max(tml) if tml else None, float(np.nanmax(tcq)), probed,
-                   min(match_eval) if match_eval else None)
+                   min(match_eval) if match_eval else None, (min(vrefs), max(vrefs)))

@@ -27,6 +27,8 @@ def add_parser(sub):
     t.add_argument("--temp", type=float, default=27.0)
     t.add_argument("--vdd", type=float, default=None, help="default: the spec's VDD")
     t.add_argument("--vref", type=float, default=None, help="default: the spec's VREF")
+    t.add_argument("--vref-gen", action="store_true",
+                   help="take VREF from the on-array generator (chimla_tcam_vref) instead of a bench pin")
     t.add_argument("--sigma-os", type=float, default=None, help="SA offset sigma in mV (default: spec limit)")
     t.add_argument("--sigma-n", type=float, default=None, help="SA noise in mV rms (default: spec limit)")
     t.add_argument("--short-ml-sl", default=None, metavar="ROW,COL",
@@ -60,6 +62,8 @@ def cmd_tcam(args) -> int:
     if not 1.0 <= vdd <= 2.0:
         raise ChimlaError(f"supply {vdd} V is outside 1.0..2.0 V for 1.8 V devices")
     vref = args.vref if args.vref is not None else float(sp.conditions["vref_v"])
+    if args.vref is not None and args.vref_gen:
+        raise ChimlaError("--vref and --vref-gen exclude each other: the generator sets VREF")
     if not 0.0 < vref < vdd:
         raise ChimlaError(f"VREF {vref} V must lie between 0 and VDD {vdd} V")
     sos = (args.sigma_os if args.sigma_os is not None else sp.rows["offset"].limit) * 1e-3
@@ -70,8 +74,8 @@ def cmd_tcam(args) -> int:
     pats = [(Path(p).stem, pattern.parse(p, args.rows, args.cols)) for p in args.pattern]
     s = bench.Setup(args.rows, args.cols, args.sa, args.corner, args.temp, vdd, vref,
                     period=1.0 / float(sp.conditions["f_strobe_hz"]), c_load=float(sp.conditions["c_load_f"]),
-                    netlist_file=args.netlist, short=short)
-    text = array.array_netlist(args.rows, args.cols, args.sa) if args.write_netlist else None
+                    netlist_file=args.netlist, short=short, vref_gen=args.vref_gen)
+    text = array.array_netlist(args.rows, args.cols, args.sa, vref_gen=args.vref_gen) if args.write_netlist else None
     results = bench.run(pats, s)
     if text is not None:
         Path(args.write_netlist).write_text(text)
@@ -83,7 +87,8 @@ def report(results, pats, sigma_os, sigma_n, k_min, out=sys.stdout) -> int:
     from .bench import figures
     s = results[0].setup
     src = s.netlist_file or "schematic"
-    print(f"chimla tcam {s.rows}x{s.cols} sa={s.sa} {s.tag} VREF={s.vref:g} V netlist={src}"
+    print(f"chimla tcam {s.rows}x{s.cols} sa={s.sa} {s.tag} VREF={'on-array' if s.vref_gen else f'{s.vref:g} V'} "
+          f"netlist={src}"
           + (f" PLANTED SHORT ML{s.short[0]}-SL{s.short[1]}" if s.short else ""), file=out)
     bad = 0
     for (name, _), res in zip(pats, results):
@@ -112,8 +117,11 @@ def report(results, pats, sigma_os, sigma_n, k_min, out=sys.stdout) -> int:
               f"{'PASS' if margin_ok else 'FAIL'}", file=out)
     if fg.vref_window:
         lo, hi = fg.vref_window
-        print(f"  VREF window (every checked row decided with 3 sigma to spare): {lo * 1e3:.0f} .. {hi * 1e3:.0f} mV"
-              f" (VREF used {s.vref * 1e3:.0f} mV)", file=out)
+        v0, v1 = fg.vref_range
+        used = (f"on-array generator gave {v0 * 1e3:.0f} .. {v1 * 1e3:.0f} mV at the strobes" if s.vref_gen
+                else f"bench pin at {s.vref * 1e3:.0f} mV")
+        print(f"  VREF window set by the ML levels (3 sigma each side; the SA's own input range is narrower, see "
+              f"report/tcam.md): {lo * 1e3:.0f} .. {hi * 1e3:.0f} mV (VREF: {used})", file=out)
     print(f"  search energy {fg.e_bit_j * 1e15:.2f} fJ/bit per search (all sources, mean over searches)", file=out)
     if fg.t_ml_s is not None:
         print(f"  search delay: SE 50 % to one-mismatch ML below VREF {fg.t_ml_s * 1e12:.0f} ps (worst); "

@@ -10,6 +10,10 @@
 + {% for r in range(rows) %}MATCH{{ r }} MISS{{ r }} {% endfor %}
 
 + VDD VSS
+{% if vref_gen %}
+* VREF comes from the on-array generator; the VREF pin only lets a bench observe it
+XVREF VREF VDD VSS chimla_tcam_vref
+{% endif %}
 {% for c in range(cols) %}
 XCOL{{ c }} SE S1_{{ c }} S0_{{ c }} WE W1_{{ c }} W0_{{ c }} SL{{ c }} SLB{{ c }} BL1_{{ c }} BL1N_{{ c }} BL0_{{ c }} BL0N_{{ c }} VDD VSS chimla_tcam_col
 {% endfor %}

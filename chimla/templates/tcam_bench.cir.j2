@@ -8,7 +8,9 @@
 XARR {{ pins | join(" ") }} {{ cell }}
 VDD VDD 0 {{ vdd }}
 VSS VSS 0 0
+{% if not vref_gen %}
 VVREF VREF 0 {{ vref }}
+{% endif %}
 VCLK CLK 0 PULSE(0 {{ vdd }} {{ t_clk }} {{ t_edge }} {{ t_edge }} {{ t_high }} {{ period }})
 {% for name, pwl in sources %}
 V{{ name }} {{ name }} 0 PWL({{ pwl }})
