@@ -34,9 +34,23 @@ def load_sizes(topology: str, sizes_file=None) -> dict:
     return data["devices"]
 
 
+def mos(d) -> str:
+    """W, L, nf and the drain/source junction geometry of a MOS card.
+
+    Without ad/as/pd/ps the models put no junction capacitance on the drains, and the schematic would
+    under-estimate Cp against the extracted layout. Diffusion 0.29 µm deep beside each gate finger, the
+    outer ones unshared: the usual SKY130 schematic convention. LVS ignores these four (sky130A_setup.tcl).
+    """
+    w, l, nf = d["w"], d["l"], int(d.get("nf", 1))
+    outer = (nf + 1) // 2
+    ad = round(outer * w / nf * 0.29, 4)
+    pd = round(2 * outer * (w / nf + 0.29), 4)
+    return f"W={w} L={l} nf={nf} ad={ad} as={ad} pd={pd} ps={pd}"
+
+
 def render(template: str, **ctx) -> str:
     dev = tech()["devices"]
-    return _env.get_template(template).render(nfet=dev["nfet"], pfet=dev["pfet"], mim=dev["mim"], **ctx)
+    return _env.get_template(template).render(nfet=dev["nfet"], pfet=dev["pfet"], mim=dev["mim"], mos=mos, **ctx)
 
 
 def cell_netlist(topology: str, devices: dict) -> str:

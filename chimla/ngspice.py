@@ -12,7 +12,8 @@ from .pdk import spinit
 
 RUNS = ROOT / "build" / "runs"
 FATAL = ("simulation(s) aborted", "Timestep too small", "singular matrix", "could not find",
-         "Unknown subckt", "unknown subckt", "Error on line", "no such vector")
+         "Unknown subckt", "unknown subckt", "Error on line", "no such vector", "out of interval",
+         "invalid")
 
 
 def workers() -> int:

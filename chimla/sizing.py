@@ -26,14 +26,18 @@ SHARED = {
     "MKP": dev(1.0, 0.15), "MKN": dev(0.5, 0.15),          # CLKB -> KD, drives the late kick compensator
     "MDC": dev(0.42, 0.30),                                # early kick compensator on CLK (minimum width)
 }
-PAIR_L = 0.75                # long enough that the kit's 1/L geometry factor stays near 1.08
+PAIR_L = 0.4                 # short enough for speed after extraction, long enough that geom(L) stays ~1.15
 OFFSET_BUDGET = 0.6          # share of the offset limit given to the input pair
 WIRE_CP_FF = 1.5             # routing on a pre-amp output node, estimate before extraction
 VD_TARGET = 0.25             # dynamic bias: Di end voltage wanted, below M10/M11 threshold
 # Late compensator width as a fraction of the pair width. Charge balance gives the start value
 # (printed by `chimla size`); the ratio was then trimmed on the ±5 mV transient bench (docs/milestone1.md).
-MD_RATIO = {"strongarm": 0.4, "doubletail": 0.333, "dynbias": 0.367}
+MD_RATIO = {"strongarm": 0.327, "doubletail": 0.333, "dynbias": 0.236}
 MD_L = {"strongarm": PAIR_L, "doubletail": PAIR_L, "dynbias": 0.3}
+# Late compensator (StrongARM, double tail): their pair ends in triode with the drains at ground and keeps
+# drawing charge after the decision; dummies driven by inverted drains return it. The dynamic bias's pair
+# quenches, so it needs none. Width as a fraction of the pair width, trimmed like MD.
+MDL_RATIO = {"strongarm": 0.18, "doubletail": 0.18}
 # Second-stage input devices M10/M11 (double tails): their mismatch is referred to the input through the
 # pre-amp gain. The double tail's gain is lower than the dynamic bias's, so its M10 is longer; in the dynamic
 # bias a longer M10 stays on against partly discharged Di nodes and costs energy (measured 204 fJ at 0.6/0.3).
@@ -144,14 +148,20 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
     d["MD"] = dev(md_w, MD_L[topology])
     q_md = cox * md_w * MD_L[topology] * (vref - vthn) + 2 * cov * md_w * vdd
     q_mdc = cox * d["MDC"]["w"] * d["MDC"]["l"] * (vref - vthn) + 2 * cov * d["MDC"]["w"] * vdd
-    w_bal = (q_end - q_mdc) / (cox * MD_L[topology] * (vref - vthn) + 2 * cov * vdd)
+    q_mdl = 0.0
+    if topology in MDL_RATIO:
+        d["MIP"], d["MIN"] = dev(0.42, 0.15), dev(0.42, 0.15)
+        d["MDL"] = dev(max(t["rules"]["w_min"], round(MDL_RATIO[topology] * w, 2)), PAIR_L)
+        q_mdl = cox * d["MDL"]["w"] * PAIR_L * (vref - vthn) + 2 * cov * d["MDL"]["w"] * vdd
+    w_bal = (q_end - q_mdc - q_mdl) / (cox * MD_L[topology] * (vref - vthn) + 2 * cov * vdd)
     c_in = cml + cg(d["M1"])
     kick_raw = max(q_pair, q_end) / c_in * 1e3
-    kick_res = max(abs(q_end - q_md - q_mdc), abs(q_pair - q_md - q_mdc)) / c_in * 1e3
+    kick_res = max(abs(q_end - q_md - q_mdc - q_mdl), abs(q_pair - q_md - q_mdc)) / c_in * 1e3
     r.say(f"-- 4. kickback on a floating {cml:g} fF ML")
     r.say(f"   pair charge Q = Cox*W*L*Vov + Cov*W*VDD = {cox}*{w}*{PAIR_L}*{vov:.2f} + {cov}*{w}*{vdd} = {q_pair:.2f} fC;"
           f" {end_how}  -> {kick_raw:.1f} mV uncompensated")
-    r.say(f"   MDC on CLK returns {q_mdc:.2f} fC; MD on KD (W={md_w}, L={MD_L[topology]}) returns {q_md:.2f} fC")
+    r.say(f"   MDC on CLK returns {q_mdc:.2f} fC; MD on KD (W={md_w}, L={MD_L[topology]}) returns {q_md:.2f} fC"
+          + (f"; MDL on the inverted drains (W={d['MDL']['w']}, L={PAIR_L}) returns {q_mdl:.2f} fC late" if q_mdl else ""))
     r.say(f"   charge-balance width for MD = {w_bal:.2f} um; trimmed ratio {MD_RATIO[topology]} x W = {md_w} um")
     r.say(f"   worst static residual {kick_res:.1f} mV (the compensators' timing adds to the peak: see the bench)")
 
@@ -222,7 +232,8 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
     # 9. Area: device count and pitch.
     lay = t["layout"]
     ovh = lay["device_pitch_overhead_um"]
-    count = {"M1": 2, "MD": 2, "MDC": 2, "MLP": 2, "MLN": 2, "M4": 2, "M10": 2, "MR": 4}
+    count = {"M1": 2, "MD": 2, "MDC": 2, "MLP": 2, "MLN": 2, "M4": 2, "M10": 2, "MR": 4, "MDL": 2, "MIP": 2,
+             "MIN": 2}
     a_dev = sum(count.get(k, 1) * (v["w"] + ovh) * (v["l"] + ovh) for k, v in d.items() if k != "CTAIL")
     a_cell = a_dev / lay["utilisation"]
     n_dev = sum(count.get(k, 1) for k in d if k != "CTAIL")

@@ -101,12 +101,16 @@ def clk_q_delay(w: Wave) -> float:
 
 
 def energy(w: Wave, vdd: float) -> float:
-    """Energy from VDD and from the clock source over one full cycle from the CLK edge, in J."""
+    """Energy from VDD plus the clock input's share over one full cycle from the CLK edge, in J.
+
+    The clock input is charged as a CMOS driver would do it: the charge it sources while CLK rises, drawn
+    from VDD (C·VDD²); an ideal source would be credited half of it back on the falling edge.
+    """
     tim = w.timing
     m = (w.t >= tim["t_eval"]) & (w.t <= tim["t_eval"] + tim["period"])
     e_vdd = -vdd * np.trapezoid(w.i_vdd[m], w.t[m])
-    e_clk = -np.trapezoid(w.clk[m] * w.i_clk[m], w.t[m])
-    return e_vdd + e_clk
+    q_clk = np.trapezoid(np.clip(-w.i_clk[m], 0, None), w.t[m])    # source current is negative into the cell
+    return e_vdd + vdd * q_clk
 
 
 def kickback(w: Wave) -> float:

@@ -14,22 +14,24 @@ In the StrongARM M1 pulls XN, the source of MLN2 (OUTN side): the latch is swapp
 FLOORPLANS = {
     "strongarm": {
         "latch_swap": True,
-        "mirror": [("INP", "INN"), ("XN", "XP"), ("OUTN", "OUTP")],
+        "mirror": [("INP", "INN"), ("XN", "XP"), ("OUTN", "OUTP"), ("DNB", "DPB")],
         "bands": [
-            {"kind": "n", "center": ("M3", "TAIL"), "pairs": [("MDC1", "MDC2")]},
+            {"kind": "n", "center": ("M3", "TAIL"), "pairs": [("MDC1", "MDC2"), ("MDL1", "MDL2")]},
             {"kind": "n", "pairs": [("M1", "M2"), ("MD1", "MD2")]},
-            {"kind": "n", "center": "LATCH", "singles": ["MCKN", "MKN"]},
-            {"kind": "p", "center": "LATCH", "pairs": [("MR2", "MR1"), ("MR4", "MR3")], "singles": ["MCKP", "MKP"]},
+            {"kind": "n", "center": "LATCH", "pairs": [("MIN1", "MIN2")], "singles": ["MCKN", "MKN"]},
+            {"kind": "p", "center": "LATCH", "pairs": [("MR2", "MR1"), ("MR4", "MR3"), ("MIP1", "MIP2")],
+             "singles": ["MCKP", "MKP"]},
         ],
     },
     "doubletail": {
         "latch_swap": False,
-        "mirror": [("INP", "INN"), ("DIN", "DIP"), ("OUTP", "OUTN")],
+        "mirror": [("INP", "INN"), ("DIN", "DIP"), ("OUTP", "OUTN"), ("DNB", "DPB")],
         "bands": [
             {"kind": "n", "pairs": [("M1", "M2"), ("MD1", "MD2")]},
-            {"kind": "n", "center": ("M3", "TAIL"), "pairs": [("MDC1", "MDC2")], "singles": ["MCKN", "MKN"]},
-            {"kind": "n", "center": "LATCH", "pairs": [("M10", "M11")]},
-            {"kind": "p", "center": "LATCH", "pairs": [("M4", "M5")], "singles": ["MT2", "MCKP", "MKP"]},
+            {"kind": "n", "center": ("M3", "TAIL"), "pairs": [("MDC1", "MDC2"), ("MDL1", "MDL2")],
+             "singles": ["MCKN", "MKN"]},
+            {"kind": "n", "center": "LATCH", "pairs": [("M10", "M11"), ("MIN1", "MIN2")]},
+            {"kind": "p", "center": "LATCH", "pairs": [("M4", "M5"), ("MIP1", "MIP2")], "singles": ["MT2", "MCKP", "MKP"]},
         ],
     },
     "dynbias": {

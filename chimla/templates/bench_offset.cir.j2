@@ -15,7 +15,7 @@ while k < {{ iterations }}
   let mid = (lo + hi) / 2
   let vml = {{ vref }} + mid
   alter VML dc = $&vml
-  tran {{ t_step_mc }} {{ t_decide }}
+  tran {{ t_step_mc }} {{ t_decide + 0.1e-9 }}
   meas tran vop find v(outp) at={{ t_decide }}
   meas tran von find v(outn) at={{ t_decide }}
   let dd = vop - von

@@ -2,8 +2,8 @@
 * through M3A; M3B empties it during reset. The pair quenches at VS = min(Vinp-Vth1, Vinn-Vth2), then max.
 {% include "latch.spice.j2" %}
 .subckt chimla_dynbias CLK INP INN OUTP OUTN VDD VSS
-XM3A TAIL CLK VCAP VSS {{ nfet }} W={{ d.M3A.w }} L={{ d.M3A.l }} nf={{ d.M3A.nf }}
-XM3B VCAP CLKB VSS VSS {{ nfet }} W={{ d.M3B.w }} L={{ d.M3B.l }} nf={{ d.M3B.nf }}
+XM3A TAIL CLK VCAP VSS {{ nfet }} {{ mos(d.M3A) }}
+XM3B VCAP CLKB VSS VSS {{ nfet }} {{ mos(d.M3B) }}
 XCTAIL VCAP VSS {{ mim }} W={{ d.CTAIL.w }} L={{ d.CTAIL.l }}
 {% with dn="DIN", dp="DIP", tail="TAIL" %}{% include "input_pair.spice.j2" %}{% endwith %}
 {% include "second_stage.spice.j2" %}

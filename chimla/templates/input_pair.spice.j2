@@ -3,13 +3,23 @@
    match line. MD1/MD2 are dummies with gate on the inputs and source+drain on KD; KD is CLKB inverted by a
    deliberately slow inverter (MKP/MKN), so the dummies' channels vanish, and hand the charge back, over the
    same ~200 ps in which the pair takes it. Sizes come from the charge balance in sizing.py. #}
-XMCKP CLKB CLK VDD VDD {{ pfet }} W={{ d.MCKP.w }} L={{ d.MCKP.l }} nf={{ d.MCKP.nf }}
-XMCKN CLKB CLK VSS VSS {{ nfet }} W={{ d.MCKN.w }} L={{ d.MCKN.l }} nf={{ d.MCKN.nf }}
-XMKP KD CLKB VDD VDD {{ pfet }} W={{ d.MKP.w }} L={{ d.MKP.l }} nf={{ d.MKP.nf }}
-XMKN KD CLKB VSS VSS {{ nfet }} W={{ d.MKN.w }} L={{ d.MKN.l }} nf={{ d.MKN.nf }}
-XM1 {{ dn }} INP {{ tail }} VSS {{ nfet }} W={{ d.M1.w }} L={{ d.M1.l }} nf={{ d.M1.nf }}
-XM2 {{ dp }} INN {{ tail }} VSS {{ nfet }} W={{ d.M1.w }} L={{ d.M1.l }} nf={{ d.M1.nf }}
-XMD1 KD INP KD VSS {{ nfet }} W={{ d.MD.w }} L={{ d.MD.l }} nf={{ d.MD.nf }}
-XMD2 KD INN KD VSS {{ nfet }} W={{ d.MD.w }} L={{ d.MD.l }} nf={{ d.MD.nf }}
-XMDC1 CLK INP CLK VSS {{ nfet }} W={{ d.MDC.w }} L={{ d.MDC.l }} nf={{ d.MDC.nf }}
-XMDC2 CLK INN CLK VSS {{ nfet }} W={{ d.MDC.w }} L={{ d.MDC.l }} nf={{ d.MDC.nf }}
+XMCKP CLKB CLK VDD VDD {{ pfet }} {{ mos(d.MCKP) }}
+XMCKN CLKB CLK VSS VSS {{ nfet }} {{ mos(d.MCKN) }}
+XMKP KD CLKB VDD VDD {{ pfet }} {{ mos(d.MKP) }}
+XMKN KD CLKB VSS VSS {{ nfet }} {{ mos(d.MKN) }}
+XM1 {{ dn }} INP {{ tail }} VSS {{ nfet }} {{ mos(d.M1) }}
+XM2 {{ dp }} INN {{ tail }} VSS {{ nfet }} {{ mos(d.M1) }}
+XMD1 KD INP KD VSS {{ nfet }} {{ mos(d.MD) }}
+XMD2 KD INN KD VSS {{ nfet }} {{ mos(d.MD) }}
+XMDC1 CLK INP CLK VSS {{ nfet }} {{ mos(d.MDC) }}
+XMDC2 CLK INN CLK VSS {{ nfet }} {{ mos(d.MDC) }}
+{% if d.MDL is defined %}
+{# Late compensator: the pair's last charge is drawn as its drain falls to ground (Miller, then triode).
+   Inverters on the drains rise with that fall and empty the MDL dummies' channels on the same input. #}
+XMIP1 DNB {{ dn }} VDD VDD {{ pfet }} {{ mos(d.MIP) }}
+XMIN1 DNB {{ dn }} VSS VSS {{ nfet }} {{ mos(d.MIN) }}
+XMIP2 DPB {{ dp }} VDD VDD {{ pfet }} {{ mos(d.MIP) }}
+XMIN2 DPB {{ dp }} VSS VSS {{ nfet }} {{ mos(d.MIN) }}
+XMDL1 DNB INP DNB VSS {{ nfet }} {{ mos(d.MDL) }}
+XMDL2 DPB INN DPB VSS {{ nfet }} {{ mos(d.MDL) }}
+{% endif %}
