@@ -3,7 +3,7 @@
     poly_space   a poly shape pushed to 0.15 µm from its neighbour (rule poly.2: 0.21)   -> DRC error
     short        OUTP joined to OUTN through a met3 bridge                               -> LVS mismatch
     open         one met1/met2 segment of INP cut                                        -> LVS mismatch
-    width        the M1 diffusion drawn 0.1 µm wider than the schematic's W              -> LVS property error
+    width        the M3 (tail) diffusion 0.1 µm wider than the schematic's W              -> LVS property error
 """
 import json
 import shutil
@@ -124,7 +124,9 @@ class _Faults:
     @staticmethod
     def width(kdb, ly, top, info):
         P = pitch()
-        d = info["devices"]["M1"]
+        # the tail device has no mirror twin: with a widened input device netgen may pair the halves
+        # the other way round and report a pin swap instead of the property error
+        d = info["devices"]["M3"]
         below = rule("licon") / 2 + rule("diff_licon")
         x1 = d["col"] * P - below
         x2 = (d["col"] + d["ncols"] - 1) * P + below

@@ -10,14 +10,19 @@ image across the axis (left net first); the router draws each such pair as mirro
 Latch orientation: the left half of the latch must carry the output that the left input pair side drives.
 In the double tails M1 (INP, left) pulls DIN, which drives M10 on OUTP: the latch keeps OUTP on the left.
 In the StrongARM M1 pulls XN, the source of MLN2 (OUTN side): the latch is swapped, OUTN on the left.
+
+Input band: the tail device sits on the axis and the input pair outside the MD dummies, drain outward
+('outward'): the pre-amp output (XN/DIN) then leaves the band on the cell's outer side and never runs between
+the gate pads of the INP-gated devices (M1, MD1, MDC1, MDL1), which the input wire joins. The dummies MDC/MDL
+share one short band right above, so the input tree spans two gate rows only.
 """
 FLOORPLANS = {
     "strongarm": {
         "latch_swap": True,
         "mirror": [("INP", "INN"), ("XN", "XP"), ("OUTN", "OUTP"), ("DNB", "DPB")],
         "bands": [
-            {"kind": "n", "center": ("M3", "TAIL"), "pairs": [("MDC1", "MDC2"), ("MDL1", "MDL2")]},
-            {"kind": "n", "pairs": [("M1", "M2"), ("MD1", "MD2")]},
+            {"kind": "n", "center": ("M3", "TAIL"), "pairs": [("MD1", "MD2"), ("M1", "M2")], "outward": {"M1": "d"}},
+            {"kind": "n", "pairs": [("MDC1", "MDC2"), ("MDL1", "MDL2")]},
             {"kind": "n", "center": "LATCH", "pairs": [("MIN1", "MIN2")], "singles": ["MCKN", "MKN"]},
             {"kind": "p", "center": "LATCH", "pairs": [("MR2", "MR1"), ("MR4", "MR3"), ("MIP1", "MIP2")],
              "singles": ["MCKP", "MKP"]},
@@ -27,9 +32,8 @@ FLOORPLANS = {
         "latch_swap": False,
         "mirror": [("INP", "INN"), ("DIN", "DIP"), ("OUTP", "OUTN"), ("DNB", "DPB")],
         "bands": [
-            {"kind": "n", "pairs": [("M1", "M2"), ("MD1", "MD2")]},
-            {"kind": "n", "center": ("M3", "TAIL"), "pairs": [("MDC1", "MDC2"), ("MDL1", "MDL2")],
-             "singles": ["MCKN", "MKN"]},
+            {"kind": "n", "center": ("M3", "TAIL"), "pairs": [("MD1", "MD2"), ("M1", "M2")], "outward": {"M1": "d"}},
+            {"kind": "n", "pairs": [("MDC1", "MDC2"), ("MDL1", "MDL2")], "singles": ["MCKN", "MKN"]},
             {"kind": "n", "center": "LATCH", "pairs": [("M10", "M11"), ("MIN1", "MIN2")]},
             {"kind": "p", "center": "LATCH", "pairs": [("M4", "M5"), ("MIP1", "MIP2")], "singles": ["MT2", "MCKP", "MKP"]},
         ],
@@ -38,8 +42,8 @@ FLOORPLANS = {
         "latch_swap": False,
         "mirror": [("INP", "INN"), ("DIN", "DIP"), ("OUTP", "OUTN")],
         "bands": [
-            {"kind": "n", "pairs": [("M1", "M2"), ("MD1", "MD2")]},
-            {"kind": "n", "center": ("M3A", "TAIL"), "pairs": [("MDC1", "MDC2")], "singles": ["M3B", "MCKN", "MKN"]},
+            {"kind": "n", "center": ("M3A", "TAIL"), "pairs": [("MD1", "MD2"), ("M1", "M2")], "outward": {"M1": "d"}},
+            {"kind": "n", "pairs": [("MDC1", "MDC2")], "singles": ["M3B", "MCKN", "MKN"]},
             {"kind": "n", "center": "LATCH", "pairs": [("M10", "M11")]},
             {"kind": "p", "center": "LATCH", "pairs": [("M4", "M5")], "singles": ["MT2", "MCKP", "MKP"]},
         ],

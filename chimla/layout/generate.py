@@ -19,7 +19,7 @@ from .devices import Mos, Tap
 from .floorplan import FLOORPLANS, LATCH_INTERNAL, LATCH_N, LATCH_P
 from .laygo import place_device, placement_grid, to_shapes
 from .placer import place_band
-from .router import Router
+from .router import Router, add_shields
 from .tech import Shapes, layout_tech, pitch, rule, snap
 
 PINS = ("CLK", "INP", "INN", "OUTP", "OUTN", "VDD", "VSS")
@@ -328,10 +328,22 @@ def generate(topology: str, devices: dict | None = None, out_dir=None) -> dict:
     router.owner.update(reserve)
     router.axis, router.mirror = axis, FLOORPLANS[topology]["mirror"]
     router.quiet = {n for pr in FLOORPLANS[topology]["mirror"] for n in pr} - set(LATCH_INTERNAL)
+    router.sensitive = {"INP", "INN"}
+    router.core = (min(pl.col for pl in placed + taps), bands[0]["row0"],
+                   max(pl.col + pl.dev.ncols - 1 for pl in placed + taps), bands[-1]["grow"])
+    # the gate poly of an input device runs up its pad column from the diffusion to the gate row: a signal wire
+    # drawn along it couples onto the input as much as one beside the input wire
+    for pl in placed:
+        if pl.cell == "top" and pl.dev.nets["g"] in router.sensitive:
+            b = bands[pl.band]
+            for _, (_, c, r) in pl.dev.pins:
+                if r == b["grow"]:
+                    router.sense_area |= {(lay, c, rr) for lay in (0, 1) for rr in range(b["row0"], b["grow"] + 1)}
     try:
         routes = router.route(groups)
     except ChimlaError as e:
         raise ChimlaError(f"layout chimla_{topology}: {e}") from None
+    add_shields(router, routes, router.sensitive, "VSS")
     draw_routes(sh["top"], routes, drawn)
 
     # 5. pins: a label on a met1 node of each port net

@@ -100,6 +100,7 @@ def place_band(band, devs, latch, swap, mirror_net, split=0):
         out.append((dev, 0, "top"))
         left = Side(-(dev.ncols - 1), -1)
     pairs = band.get("pairs", [])
+    outward = band.get("outward", {})          # left device -> terminal key ('d' or 's') on its outer side
     for i, (ln, rn) in enumerate(pairs):
         L, R = devs[ln], devs[rn]
         for key in ("d", "g", "s"):
@@ -117,6 +118,12 @@ def place_band(band, devs, latch, swap, mirror_net, split=0):
             else:
                 left.edge = 1                   # axis column left free: L ends at -1, its image starts at +1
                 left.add(L, share_ok=False)
+        elif ln in outward:
+            # the floorplan turns this terminal away from the axis: a drain that must leave the pair's
+            # region without crossing the input wiring between the pairs
+            # (an even finger count puts the drain in the middle: both ends are sources, nothing to turn)
+            left.add(L, share_ok=False)
+            _face(L, 0, L.nets[outward[ln]])
         else:
             left.add(L, share_ok=center is None or i > 0)
         out.append((L, left.last[1], "top"))

@@ -11,6 +11,8 @@ from collections import Counter, defaultdict
 from ..errors import ChimlaError
 
 PREFER = {0: "v", 1: "h", 2: "h"}
+NEAR = ((1, 0), (-1, 0), (0, 1), (0, -1), (1, 1), (1, -1), (-1, 1), (-1, -1))
+FAR = ((2, 0), (-2, 0), (0, 2), (0, -2))
 
 
 class Router:
@@ -26,6 +28,16 @@ class Router:
         self.quiet = set()                     # sensitive nets: other signals pay to run beside them
         self.shields = {"VSS", "VDD"}          # nets welcome beside the quiet ones
         self.beside_cost = 3.0
+        # the inputs (floating match line, reference): every other signal pays to run beside or across them,
+        # and they pay to pass other signals, so the wiring couples them to little but the supplies
+        self.sensitive = set()
+        self.sensitive_cost = 12.0
+        self.cross_cost = 6.0
+        self.core = None                    # (c0, r0, c1, r1): metal outside it grows the cell, so it costs
+        self.outside_cost = 20.0
+        self.sense_area = set()            # nodes over the gates of input devices: poly that other wires avoid
+        self._sense_nodes = set()
+        self._loud_nodes = set()
 
     def inside(self, node):
         l, c, r = node
@@ -72,6 +84,19 @@ class Router:
                 usage = Counter(n for rt in routes.values() for n in rt[0])
                 self._quiet_nodes = ({n for q, rt in routes.items() if q in self.quiet for n in rt[0]}
                                      if name not in self.quiet | self.shields else set())
+                if name in self.sensitive:
+                    self._sense_nodes = set()
+                    self._loud_nodes = ({n for q, rt in routes.items()
+                                         if q not in self.sensitive | self.shields for n in rt[0]}
+                                        | {n for n, q in self.owner.items()
+                                           if q not in self.sensitive | self.shields})
+                elif name in self.shields:
+                    self._sense_nodes = self._loud_nodes = set()
+                else:
+                    self._loud_nodes = set()
+                    self._sense_nodes = ({n for q, rt in routes.items() if q in self.sensitive for n in rt[0]}
+                                         | {n for n, q in self.owner.items() if q in self.sensitive}
+                                         | self.sense_area)
                 routes[name] = self._route_net(name, nets[name], usage, history, pres, twin.get(name))
                 if name in twin:
                     routes[twin[name]] = self._image(routes[name])
@@ -132,6 +157,20 @@ class Router:
                     if self._quiet_nodes and any((m[0], m[1] + dc, m[2] + dr) in self._quiet_nodes
                                                  for dc, dr in ((1, 0), (-1, 0), (0, 1), (0, -1))):
                         cost += self.beside_cost
+                    core = self.core
+                    if core and not (core[0] <= m[1] <= core[2] and core[1] <= m[2] <= core[3]):
+                        cost += self.outside_cost
+                    avoid = self._sense_nodes or self._loud_nodes
+                    if avoid:
+                        if any((m[0], m[1] + dc, m[2] + dr) in avoid for dc, dr in NEAR):
+                            cost += self.sensitive_cost
+                        elif any((m[0], m[1] + dc, m[2] + dr) in avoid for dc, dr in FAR):
+                            cost += self.sensitive_cost / 3
+                        if any((lay, m[1], m[2]) in avoid for lay in (m[0] - 1, m[0] + 1)):
+                            cost += self.cross_cost
+                        elif any((lay, m[1] + dc, m[2] + dr) in avoid for lay in (m[0] - 1, m[0] + 1)
+                                 for dc, dr in NEAR):
+                            cost += self.cross_cost / 2
                     if twin is not None:       # its image must be free for the twin net, and off the axis
                         mi = self.mirror_node(m)
                         if mi == m or not self.inside(mi) or mi in self.blocked or \
@@ -153,3 +192,67 @@ class Router:
                 n = prev[n]
             tree |= g
         return tree, edges
+
+
+def add_shields(router, routes, quiet, ground, reach=4):
+    """Grounded metal on the free nodes beside the quiet nets' wires, joined to the ground net's tree.
+
+    A node beside an input wire that carries ground takes the field lines a later signal wire would share with
+    the input; a piece that cannot reach ground within `reach` free nodes is left out (floating metal is a DRC
+    fault and shields nothing). Works in place on routes[ground]."""
+    used = {n for rt in routes.values() for n in rt[0]} | set(router.owner) | router.blocked
+    qnodes = {n for q in quiet if q in routes for n in routes[q][0]}
+    cand = set()
+    for l, c, r in qnodes:
+        for dc, dr in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+            m = (l, c + dc, r + dr)
+            if router.inside(m) and m not in used and (router.core is None or (
+                    router.core[0] <= m[1] <= router.core[2] and router.core[1] <= m[2] <= router.core[3])):
+                cand.add(m)
+    gnodes, gedges = routes[ground]
+    gnodes, gedges = set(gnodes), set(gedges)
+    taken = set()
+    for start in sorted(cand):
+        if start in taken:
+            continue
+        comp, stack, edges = {start}, [start], set()
+        while stack:                                   # one connected piece of candidates, same layer
+            n = stack.pop()
+            for dc, dr in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+                m = (n[0], n[1] + dc, n[2] + dr)
+                if m in cand and m not in comp and m not in taken:
+                    comp.add(m)
+                    edges.add(frozenset((n, m)))
+                    stack.append(m)
+        taken |= comp
+        # shortest path over free nodes (not beside a quiet wire twice over: those are in comp already)
+        prev, frontier, hit = {n: None for n in comp}, list(comp), None
+        for _ in range(reach + 1):
+            nxt = []
+            for n in frontier:
+                for m, _ in router.neighbours(n):
+                    if m in gnodes:
+                        hit = (n, m)
+                        break
+                    if m in prev or m in used or m in qnodes or m in taken or m in cand:
+                        continue
+                    prev[m] = n
+                    nxt.append(m)
+                if hit:
+                    break
+            if hit:
+                break
+            frontier = nxt
+        if not hit:
+            continue
+        n, m = hit
+        path = [frozenset((n, m))]
+        while prev[n] is not None:
+            path.append(frozenset((n, prev[n])))
+            n = prev[n]
+        new_nodes = comp | {x for e in path for x in e}
+        gnodes |= new_nodes
+        gedges |= edges | set(path)
+        used |= new_nodes
+    routes[ground] = (gnodes, gedges)
+    return routes
