@@ -26,7 +26,7 @@ strongly in the dynamic-bias pre-amp) and a source frozen at one bias would be w
   thermal noise of a device in triode with no current (a source proportional to Id gives zero there: reset-
   switch kT/C on the pre-amp nodes is thus under-counted; hand analysis in sizing.py puts it at ~10-20 % of σ).
 * Which devices: every MOSFET of the cell except the kickback compensators (drain = source: no channel) and the
-  CLK/CLKB/KD inverters (their noise is clock jitter, common to both halves). `noisy=` narrows the set.
+  CLK/CLKB/KD inverters (their noise is clock jitter, common to both halves). `only=` narrows the set.
 
 Why the cell is not edited
 --------------------------
@@ -41,11 +41,21 @@ PSD of the modelled devices at v(DIN,DIP); the transient of the same circuit wit
 (Welch); both are integrated over the same band, the `.noise` one weighted by sinc⁴(f·NT), the spectrum of the
 linearly interpolated trnoise samples.
 
-Noise sweep (measure): one ngspice process. First a noiseless bisection finds the trip ΔVin (the systematic
-residual offset, several mV here from kickback asymmetry); then, with the sources on, one long transient per ΔVin
-point runs many 10 ns strobe cycles (the ML switch re-closes in each reset, so each strobe starts from a fresh
-precharge), the outputs are sampled at the end of each evaluation, and scipy fits a Gaussian CDF to the fraction
-of positive decisions. σ is the input-referred noise, the fitted mean the residual offset.
+Noise sweep (measure): two ngspice processes in a row.
+1. `noise_trip.cir.j2`, the plain cell (no sources, so no trnoise breakpoints: fast): bisection on ΔVin for
+   the noiseless trip point in the periodic regime (two strobes at the same ΔVin, the second read). The first
+   strobe after a DC operating point is not representative: the reset is incomplete even at 10 ns (the pair's
+   tail node recharges in weak inversion), and the trip moves by several mV between a DC start, 3 ns and 10 ns.
+2. `noise_tran.cir.j2`, the bench copy with the sources: one long transient of many strobes; the ML precharge
+   source steps to the next ΔVin of a schedule in the middle of each reset (the ML switch re-closes in every
+   reset), so the ΔVin points are interleaved strobe by strobe and share one periodic history. A noiseless test
+   with the previous strobe at ±20 mV moved the trip by < 0.03 mV in all three rivals, so the interleaving adds
+   no memory error. The first N_WARM strobes are dropped; the outputs are sampled just before each reset edge.
+scipy fits a Gaussian CDF to the fraction of positive decisions (OUTP high) against ΔVin = V(ML) - V(VREF):
+σ is the input-referred noise, the fitted mean the residual offset in the bench's periodic regime.
+
+Gaps a user should know: noise of devices in triode at zero current (reset switches) is not injected (see
+above); `trip_spec_period_mv` (long form) is the noiseless offset at the spec's own 10 ns period.
 """
 from __future__ import annotations
 
@@ -67,7 +77,7 @@ from ..spec import Spec
 from . import harness as H
 
 Q = 1.602176634e-19
-I0 = 1e-9                       # floor on |Id| inside sqrt(): keeps dS/dId finite; its noise (18 fA/√Hz) is nil
+I0 = 1e-9                       # floor on |Id| inside sqrt(): keeps ln() finite; its noise (18 fA/√Hz) is nil
 CLOCK_PATH = {"XMCKP", "XMCKN", "XMKP", "XMKN"}
 DEV = re.compile(r"^(X\S+) (\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__(nfet|pfet)_01v8) W=(\S+) L=(\S+) nf=(\S+)\b.*$")
 # Short form: evaluation and reset 1.5 ns each instead of the spec's 5 ns, and NT = 20 ps. Every strobe costs
@@ -81,6 +91,7 @@ DEV = re.compile(r"^(X\S+) (\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__(nfet|pfet)_01
 # halves it. The long form runs the spec period with NT = 10 ps.
 SHORT = dict(n_points=7, n_cycles=36, nt=20e-12, period=3e-9, seed=1, sigma_guess=1.0e-3, spec_trip=False)
 LONG = dict(n_points=11, n_cycles=150, nt=10e-12, period=None, seed=1, sigma_guess=1.0e-3)
+MAX_UNRESOLVED = 0.05                       # above this share of unresolved strobes σ is reported as inf
 N_WARM = 2                                  # strobes dropped at the start: the first follows a DC reset, not a periodic one
 SPAN = 2.2                                  # sweep ±SPAN·sigma_guess around the noiseless trip point
 
@@ -234,7 +245,7 @@ def static_check(cond: H.Conditions | None = None, nt: float = 10e-12, t_run: fl
                           ppd=40, f_lo=band[0] / 2, f_hi=band[1] * 2, nt=nt, t_stop=t_run,
                           vecs=["onoise_spectrum"] + vecs)
     t0 = time.monotonic()
-    out, folder = run(deck, f"noise_static_{topology}_{cond.tag}_s{seed}", timeout=900)
+    out, folder = run(deck, f"noise_static_{topology}_{cond.tag}_s{seed}", timeout=3600)
     wall = time.monotonic() - t0
     vclk = float(next(ln.split()[1] for ln in out.splitlines() if ln.startswith("VCLK ")))
     op = [float(x) for x in next(ln.split()[1:] for ln in out.splitlines() if ln.startswith("OP "))]
@@ -372,20 +383,30 @@ def _one(topology, spec, cond, vinn, devices, form, only) -> dict:
     sched = np.array(meta["schedule"][N_WARM:])
     ks = np.array([int(np.sum(dec[sched == j] > 0.2)) for j in range(len(dvs))])
     ns = np.array([int(np.sum((sched == j) & (np.abs(dec) > 0.2))) for j in range(len(dvs))])
-    if np.any(ns == 0):
-        raise ChimlaError(f"noise bench: no resolved strobe at some ΔVin in {folder}")
     dv = trip + np.array(dvs)
-    f = fit_cdf(dv, ks, ns, form["sigma_guess"])
     row = spec.rows["noise"]
-    return dict(topology=topology, corner=cond.corner, temp=cond.temp, vdd=cond.vdd, vinn=vinn,
-                sigma_mv=f["sigma"] * 1e3, sigma_err_mv=f["sigma_err"] * 1e3, mean_mv=f["mu"] * 1e3,
-                mean_err_mv=f["mu_err"] * 1e3, trip_mv=trip * 1e3,
-                trip_spec_period_mv=None if trip_spec is None else trip_spec * 1e3,
-                fit_r2=f["r2"], chi2_red=f["chi2_red"], n_strobes=int(ns.sum()), unresolved=int(len(dec) - ns.sum()),
-                points=[dict(dvin_mv=float(x * 1e3), positive=int(a), n=int(b)) for x, a, b in zip(dv, ks, ns)],
-                seed=form["seed"], nt_s=form["nt"], period_s=meta["period"], strobes_per_point=form["n_cycles"],
-                noisy_devices=meta["devices"], limit_mv=row.limit, passes=row.passes(f["sigma"] * 1e3),
-                wall_s=time.monotonic() - t0, sim_s=float((folder / "wall_s").read_text()))
+    unresolved = int(len(dec) - ns.sum())
+    out = dict(topology=topology, corner=cond.corner, temp=cond.temp, vdd=cond.vdd, vinn=vinn,
+               trip_mv=trip * 1e3, trip_spec_period_mv=None if trip_spec is None else trip_spec * 1e3,
+               n_strobes=int(ns.sum()), unresolved=unresolved,
+               points=[dict(dvin_mv=float(x * 1e3), positive=int(a), n=int(b)) for x, a, b in zip(dv, ks, ns)],
+               seed=form["seed"], nt_s=form["nt"], period_s=meta["period"], strobes_per_point=form["n_cycles"],
+               window_ns=(meta["t_dec"] - meta["t_eval"]) * 1e9, noisy_devices=meta["devices"],
+               limit_mv=row.limit, sim_s=float((folder / "wall_s").read_text()))
+    if unresolved > MAX_UNRESOLVED * len(dec):
+        # No decision inside the window (which the short form makes about the delay limit): σ has no meaning,
+        # and the row fails rather than reporting a fit of the few strobes that did resolve.
+        out.update(sigma_mv=math.inf, sigma_err_mv=math.inf, mean_mv=math.nan, mean_err_mv=math.nan,
+                   fit_r2=math.nan, chi2_red=math.nan, passes=False,
+                   note=f"{unresolved} of {len(dec)} strobes unresolved {out['window_ns']:.2f} ns after CLK")
+    else:
+        m = ns > 0
+        f = fit_cdf(dv[m], ks[m], ns[m], form["sigma_guess"])
+        out.update(sigma_mv=f["sigma"] * 1e3, sigma_err_mv=f["sigma_err"] * 1e3, mean_mv=f["mu"] * 1e3,
+                   mean_err_mv=f["mu_err"] * 1e3, fit_r2=f["r2"], chi2_red=f["chi2_red"],
+                   passes=row.passes(f["sigma"] * 1e3), note="")
+    out["wall_s"] = time.monotonic() - t0
+    return out
 
 
 def _check(topology, cond):
@@ -440,12 +461,3 @@ def nt_check(topology: str, spec: Spec, cond: H.Conditions, short: bool = True, 
         a, b = pool.map(lambda x: measure(topology, spec, cond, short=short, nt=x, **kw), (nt, nt / 2))
     z = abs(a["sigma_mv"] - b["sigma_mv"]) / math.hypot(a["sigma_err_mv"], b["sigma_err_mv"])
     return dict(nt=a, nt_half=b, z=z)
-
-
-def ctail_third(devices: dict) -> dict:
-    """The planted fault: Ctail area cut to a third (each side scaled by 1/sqrt(3))."""
-    d = {k: dict(v) for k, v in devices.items()}
-    s = 1 / math.sqrt(3)
-    d["CTAIL"]["w"] = round(d["CTAIL"]["w"] * s, 3)
-    d["CTAIL"]["l"] = round(d["CTAIL"]["l"] * s, 3)
-    return d
