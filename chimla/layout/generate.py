@@ -18,7 +18,7 @@ from ..netlist import cell_netlist, check_topology, load_sizes
 from .devices import Mos, Tap
 from .floorplan import FLOORPLANS, LATCH_INTERNAL, LATCH_N, LATCH_P
 from .laygo import place_device, placement_grid, to_shapes
-from .placer import place_band
+from .placer import pad_cols, place_band
 from .router import Router, add_shields
 from .tech import Shapes, layout_tech, pitch, rule, snap
 
@@ -202,9 +202,11 @@ def draw_mim(sh, w, l, cols, rows):
         y = r * P
         if py0 + rule("m3_via2_enc") <= y - rule("via2") / 2 and y + rule("via2") / 2 <= py1 - rule("m3_via2_enc"):
             plate.add((2, c_v2, r))
-    # the top plate leaves the capm on met4 and comes down on a met3 island 1.2 µm clear of the bottom plate
+    # the top plate leaves the capm on met4 and comes down on a met3 island 1.2 µm clear of the bottom plate,
+    # low beside the tail devices: at mid-height the strap ran past the right input's gate row (INN-VCAP 0.14 fF
+    # against INP-VCAP 0.02)
     ci = math.ceil((px1 + rule("m3_plate_space") + 0.25) / P - 1e-9)
-    ri = round((cy0 + cy1) / 2 / P)
+    ri = math.ceil((cy0 + 0.25) / P - 1e-9)
     xi, yi = ci * P, ri * P
     sh.box("met4", cx1 - 1.0, yi - 0.25, xi + 0.25, yi + 0.25)
     sh.square("via3", xi, yi, v3)
@@ -336,14 +338,13 @@ def generate(topology: str, devices: dict | None = None, out_dir=None) -> dict:
     for pl in placed:
         if pl.cell == "top" and pl.dev.nets["g"] in router.sensitive:
             b = bands[pl.band]
-            for _, (_, c, r) in pl.dev.pins:
-                if r == b["grow"]:
-                    router.sense_area |= {(lay, c, rr) for lay in (0, 1) for rr in range(b["row0"], b["grow"] + 1)}
+            for c in pad_cols(pl.dev, pl.col):
+                router.sense_area |= {(lay, c, rr) for lay in (0, 1) for rr in range(b["row0"], b["grow"] + 1)}
     try:
         routes = router.route(groups)
     except ChimlaError as e:
         raise ChimlaError(f"layout chimla_{topology}: {e}") from None
-    add_shields(router, routes, router.sensitive, "VSS")
+    add_shields(router, routes, router.sensitive, "VSS", reach=8)
     draw_routes(sh["top"], routes, drawn)
 
     # 5. pins: a label on a met1 node of each port net

@@ -13,6 +13,7 @@ from ..errors import ChimlaError
 PREFER = {0: "v", 1: "h", 2: "h"}
 NEAR = ((1, 0), (-1, 0), (0, 1), (0, -1), (1, 1), (1, -1), (-1, 1), (-1, -1))
 FAR = ((2, 0), (-2, 0), (0, 2), (0, -2))
+RING = ((1, 0), (-1, 0), (0, 1), (0, -1), (1, 1), (1, -1), (-1, 1), (-1, -1))
 
 
 class Router:
@@ -35,7 +36,8 @@ class Router:
         self.cross_cost = 6.0
         self.core = None                    # (c0, r0, c1, r1): metal outside it grows the cell, so it costs
         self.outside_cost = 20.0
-        self.sense_area = set()            # nodes over the gates of input devices: poly that other wires avoid
+        self.sense_area = set()
+        self.over_gate_cost = 10.0
         self._sense_nodes = set()
         self._loud_nodes = set()
 
@@ -160,6 +162,8 @@ class Router:
                     core = self.core
                     if core and not (core[0] <= m[1] <= core[2] and core[1] <= m[2] <= core[3]):
                         cost += self.outside_cost
+                    if m in self.sense_area and name not in self.sensitive:
+                        cost += self.over_gate_cost      # a wire across an input gate couples along its poly
                     avoid = self._sense_nodes or self._loud_nodes
                     if avoid:
                         if any((m[0], m[1] + dc, m[2] + dr) in avoid for dc, dr in NEAR):
@@ -194,7 +198,7 @@ class Router:
         return tree, edges
 
 
-def add_shields(router, routes, quiet, ground, reach=4):
+def add_shields(router, routes, quiet, ground, reach=4, over=False):
     """Grounded metal on the free nodes beside the quiet nets' wires, joined to the ground net's tree.
 
     A node beside an input wire that carries ground takes the field lines a later signal wire would share with
@@ -204,8 +208,7 @@ def add_shields(router, routes, quiet, ground, reach=4):
     qnodes = {n for q in quiet if q in routes for n in routes[q][0]}
     cand = set()
     for l, c, r in qnodes:
-        for dc, dr in ((1, 0), (-1, 0), (0, 1), (0, -1)):
-            m = (l, c + dc, r + dr)
+        for m in [(l, c + dc, r + dr) for dc, dr in RING] + [(1 - l, c, r)] * over:
             if router.inside(m) and m not in used and (router.core is None or (
                     router.core[0] <= m[1] <= router.core[2] and router.core[1] <= m[2] <= router.core[3])):
                 cand.add(m)
