@@ -32,8 +32,8 @@ class Router:
         # the inputs (floating match line, reference): every other signal pays to run beside or across them,
         # and they pay to pass other signals, so the wiring couples them to little but the supplies
         self.sensitive = set()
-        self.sensitive_cost = 12.0
-        self.cross_cost = 6.0
+        self.sensitive_cost = 30.0
+        self.cross_cost = 15.0
         self.core = None                    # (c0, r0, c1, r1): metal outside it grows the cell, so it costs
         self.outside_cost = 20.0
         self.sense_area = set()
