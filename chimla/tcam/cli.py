@@ -23,6 +23,9 @@ def add_parser(sub):
     t.add_argument("--netlist", default=None,
                    help="simulate this netlist (e.g. extracted) holding chimla_tcam_<rows>x<cols> instead of the "
                         "schematic one")
+    t.add_argument("--layout", action="store_true",
+                   help="lay out the array (build/tcam/), sign it off (KLayout DRC, Magic + netgen LVS, Magic C "
+                        "extraction) and run the patterns on the extracted netlist")
     t.add_argument("--corner", default="tt")
     t.add_argument("--temp", type=float, default=27.0)
     t.add_argument("--vdd", type=float, default=None, help="default: the spec's VDD")
@@ -72,6 +75,13 @@ def cmd_tcam(args) -> int:
         raise ChimlaError("sigma values must not be negative")
     short = parse_short(args.short_ml_sl)
     pats = [(Path(p).stem, pattern.parse(p, args.rows, args.cols)) for p in args.pattern]
+    if args.layout:
+        if args.netlist or args.vref_gen or short:
+            raise ChimlaError("--layout takes no --netlist, --vref-gen or --short-ml-sl: it simulates its own "
+                              "extraction of the array without the VREF generator")
+        args.netlist = layout_signoff(args.rows, args.cols, args.sa)
+        if args.netlist is None:
+            return 1
     s = bench.Setup(args.rows, args.cols, args.sa, args.corner, args.temp, vdd, vref,
                     period=1.0 / float(sp.conditions["f_strobe_hz"]), c_load=float(sp.conditions["c_load_f"]),
                     netlist_file=args.netlist, short=short, vref_gen=args.vref_gen)
@@ -81,6 +91,21 @@ def cmd_tcam(args) -> int:
         Path(args.write_netlist).write_text(text)
     k_min = sp.rows["margin"].limit
     return report(results, pats, sos, sn, k_min)
+
+
+def layout_signoff(rows, cols, sa, out=sys.stdout):
+    """Build and sign off the array layout; the extracted netlist path when clean, None otherwise."""
+    from . import layout
+    info = layout.current(rows, cols, sa)
+    res = layout.signoff(rows, cols, sa, info)
+    lv = res["lvs"]
+    print(f"layout {res['cell']} sa={sa}: {res['bbox_um'][2]:.1f} x {res['bbox_um'][3]:.1f} um = "
+          f"{res['area_um2']:.0f} um^2, cell {res['cell_area_um2']} um^2; KLayout DRC {res['drc']} "
+          f"({', '.join(f'{k} {v}' for k, v in res['drc_rules'].items()) or 'feol beol offgrid floating_met'}); "
+          f"LVS {lv['verdict']}{' PROPERTY ERRORS' if lv['property_errors'] else ''}; extracted ML C "
+          f"{min(res['ml_cap_ff'].values()):.1f}..{max(res['ml_cap_ff'].values()):.1f} fF; "
+          f"times {res['times_s']} s; {res['pex']}", file=out)
+    return res["pex"] if res["clean"] else None
 
 
 def report(results, pats, sigma_os, sigma_n, k_min, out=sys.stdout) -> int:

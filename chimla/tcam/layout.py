@@ -1,0 +1,371 @@
+"""Layout of the NOR TCAM array (issue 5): leaf cells tiled, one chimla_<sa> GDS cell per row, routed, signed off.
+
+Floorplan (grid columns/rows of chimla.layout's 0.46 µm routing pitch):
+
+    [row periphery r] [cell r,0] ... [cell r,C-1] [chimla_<sa>]      one such strip per row, row 0 at the bottom
+                      [col periphery 0] ... [col periphery C-1]      under the array
+
+Every leaf (chimla_tcam_cell, chimla_tcam_row, chimla_tcam_col) routes all its own nets inside itself; the SA cell
+comes from chimla.layout.build(sa) as it is (its geometry is read from its GDS and JSON, never assumed). Leaves sit
+HGAP columns / VGAP rows apart: the gaps keep n-wells 1.27 µm apart and give the array router its channels. The
+array router (the same negotiated-congestion grid router) joins each global net's port trees: ML and WL along the
+rows, SL/SLB and the four bit lines down the columns, controls, supplies. Every node a leaf or SA uses for another
+net is blocked, so array wires never come nearer than the grid pitch to them.
+
+Outputs in build/tcam/<rows>x<cols>_<sa>/: the hierarchical GDS (DRC), a flat copy with only the array's labels
+(extraction; subcell labels like the eight SAs' INP would otherwise name different nets alike), a JSON side file.
+"""
+import hashlib
+import json
+import time
+from pathlib import Path
+
+from .. import ROOT
+from ..errors import ChimlaError
+from ..layout.generate import draw_routes
+from ..layout.router import Router
+from ..layout.tech import Shapes, layout_tech, pitch
+from . import array
+from .leaf import build_leaf, flat_devices, pack_bands, parse_subckts
+
+HGAP, VGAP = 4, 3
+SA_PORTS = {"CLK": "CLK", "INP": "ML{r}", "INN": "VREF", "OUTP": "MATCH{r}", "OUTN": "MISS{r}",
+            "VDD": "VDD", "VSS": "VSS"}
+# where each leaf port meets the leaf's margin: column nets run vertically through the cells, row nets
+# horizontally, so neighbouring leaves' edge pins face each other across the gap
+_V = ("BL1", "BL1N", "BL0", "BL0N", "SL", "SLB")
+EDGES = {
+    "chimla_tcam_cell": {**{p: "bt" for p in _V}, "ML": "lr", "WL": "lr", "VDD": "lr", "VSS": "lr"},
+    "chimla_tcam_row": {"ML": "r", "WL": "r", "WE": "bt", "PREB": "bt", "RSEL": "l", "VDD": "lr", "VSS": "lr"},
+    "chimla_tcam_col": {**{p: "t" for p in _V}, "S1": "b", "S0": "b", "W1": "b", "W0": "b", "SE": "lr",
+                        "WE": "lr", "VDD": "lr", "VSS": "lr"},
+}
+BUILD = ROOT / "build" / "tcam"
+
+
+def build_dir(rows, cols, sa) -> Path:
+    d = BUILD / f"{rows}x{cols}_{sa}"
+    d.mkdir(parents=True, exist_ok=True)
+    return d
+
+
+def _sa_sha(sa: str) -> str:
+    from ..netlist import cell_netlist, load_sizes
+    return hashlib.sha256(cell_netlist(sa, load_sizes(sa)).encode()).hexdigest()
+
+
+def _sa_info(sa: str, rows: int, cols: int) -> dict:
+    """The SA cell drawn by chimla.layout from today's sizes into this array's own folder: build/layout/<sa>
+    is rebuilt by other runs, and a GDS swapped under the array between reading its JSON and its shapes
+    would join nets."""
+    from ..layout.generate import generate as sa_generate
+    d = build_dir(rows, cols, sa) / "sa"
+    sha = _sa_sha(sa)
+    js = d / f"chimla_{sa}.json"
+    if js.is_file():
+        info = json.loads(js.read_text())
+        if info.get("netlist_sha") == sha and Path(info["gds"]).is_file():
+            return info
+    try:
+        info = sa_generate(sa, out_dir=d)
+    except ChimlaError as e:
+        raise ChimlaError(f"layout chimla_{sa} (SA for the array): {e}") from None
+    info["netlist_sha"] = sha
+    js.write_text(json.dumps(info))
+    return info
+
+
+def _sa_escapes(info: dict, ports: dict, taken: set) -> dict:
+    """Ports the SA walls in on met1 and met2 (the StrongARM's INN): net -> (met2 node in the port tree, row
+    below the cell). A met3 strap joins them; the array router starts from the node below the cell."""
+    cols, rows = info["grid"]
+    occupied = set(taken) | {n for s in ports.values() for n in s}
+    mets3 = any(tuple(n)[0] == 2 for r in info["routes"].values() for n in r["nodes"])
+    out = {}
+    for net, nodes in ports.items():
+        free = any((l, c + dc, r + dr) not in occupied and 0 <= c + dc < cols and 0 <= r + dr < rows
+                   for l, c, r in nodes for dc, dr in ((1, 0), (-1, 0), (0, 1), (0, -1)))
+        if free:
+            continue
+        if mets3:
+            raise ChimlaError(f"layout chimla_{info['topology']}: port {net} is walled in and the cell uses met3")
+        # a met2 node whose horizontal neighbours are the same net: the via2 pad stretches along them
+        edges = {frozenset(map(tuple, e)) for e in info["routes"][net]["edges"]}
+        cand = sorted(n for n in nodes if n[0] == 1 and all(frozenset({n, (1, n[1] + d, n[2])}) in edges
+                                                           for d in (-1, 1)))
+        cand = [n for n in cand if all(abs(n[1] - e[0][1]) >= 3 for e in out.values())]
+        if not cand:
+            raise ChimlaError(f"layout chimla_{info['topology']}: port {net} is walled in, no room for a met3 exit")
+        out[net] = (cand[0], -1)
+    return out
+
+
+def _draw_escape(sh, node, x, y, row_out):
+    """via2 on the port's met2, met3 straight down out of the cell, via2 + met2 pad on the free row below."""
+    P = pitch()
+    c, r = node[1] + x, node[2] + y
+    xq, yp, yq = c * P, r * P, (y + row_out) * P
+    # full width out to both neighbours (same net, pads or thin wire): no notch beside the pad
+    sh.box("met2", xq - P, yp - 0.16, xq + P, yp + 0.16)
+    sh.box("met2", xq - 0.16, yq - 0.185, xq + 0.16, yq + 0.185)
+    for yy in (yp, yq):
+        sh.square("via2", xq, yy, 0.2)
+    sh.box("met3", xq - 0.2, yq - 0.2, xq + 0.2, yp + 0.2)
+    return (1, c, y + row_out)
+
+
+def _sa_pads(info: dict) -> set:
+    """SA nodes drawn as full 0.32 µm pads (device contacts, vias), read from its GDS: an array wire ending on
+    one needs no pad of its own, one ending on a thin wire does."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(info["gds"])
+    top = ly.cell(info["cell"])
+    P = round(pitch() * 1000)
+    h = round(layout_tech()["grid"]["wire"] * 500) - 5
+    out = set()
+    for layer, gl in ((0, "met1"), (1, "met2")):
+        reg = kdb.Region(top.begin_shapes_rec(ly.layer(*layout_tech()["layers"][gl]))).merged()
+        for net, r in info["routes"].items():
+            for n in r["nodes"]:
+                if n[0] == layer:
+                    box = kdb.Region(kdb.Box(n[1] * P - h, n[2] * P - h, n[1] * P + h, n[2] * P + h))
+                    if (box - reg).is_empty():
+                        out.add(tuple(n))
+    return out
+
+
+def _sa_access(info: dict):
+    """Port trees and taken nodes of the SA in its own grid, from its JSON side file."""
+    ports, taken = {}, set()
+    for net, r in info["routes"].items():
+        nodes = {tuple(n) for n in r["nodes"]}
+        for l, c, rr in nodes:
+            if l == 2:         # a via2 pad is longer than a wire: its met2 neighbours stay free
+                taken |= {(1, c, rr), (1, c + 1, rr), (1, c - 1, rr), (1, c, rr + 1), (1, c, rr - 1)}
+        low = {n for n in nodes if n[0] < 2}
+        if net in SA_PORTS:
+            ports[net] = low
+        else:
+            taken |= low
+    return ports, taken
+
+
+def generate(rows: int, cols: int, sa: str, png: Path | None = None) -> dict:
+    t0 = time.time()
+    array.pins(rows, cols)
+    text = array.array_netlist(rows, cols, sa)
+    subs = parse_subckts(text)
+    cellw = 30
+    leaves = {}
+    for name, width in (("chimla_tcam_cell", cellw), ("chimla_tcam_row", 20), ("chimla_tcam_col", cellw)):
+        devs = [d for d, _ in flat_devices(subs, name)]
+        leaves[name] = build_leaf(name, pack_bands(devs, width), subs[name][0], EDGES[name])
+    cell, rowp, colp = leaves["chimla_tcam_cell"], leaves["chimla_tcam_row"], leaves["chimla_tcam_col"]
+    sa_info = _sa_info(sa, rows, cols)
+    sa_cols, sa_rows = sa_info["grid"]
+    sa_ports, sa_taken = _sa_access(sa_info)
+    sa_pads = _sa_pads(sa_info)
+    sa_escape = _sa_escapes(sa_info, sa_ports, sa_taken)
+    top = Shapes()
+
+    cpitch = max(cell.cols, colp.cols) + HGAP
+    rpitch = max(cell.rows, rowp.rows, sa_rows) + VGAP
+    x_cell0 = rowp.cols + HGAP
+    x_sa = x_cell0 + cols * cpitch
+    y_row0 = colp.rows + VGAP
+    ncols = x_sa + sa_cols + HGAP       # room to reach SA pins from its far side
+    nrows = y_row0 + rows * rpitch + 1
+    insts = []          # (gds cell, col, row, {leaf port: global net}, leaf or None)
+    for r in range(rows):
+        y = y_row0 + r * rpitch
+        insts.append(("chimla_tcam_row", 0, y, {"WE": "WE", "RSEL": f"RSEL{r}", "PREB": "PREB", "WL": f"WL{r}",
+                                                "ML": f"ML{r}", "VDD": "VDD", "VSS": "VSS"}, rowp))
+        for c in range(cols):
+            insts.append(("chimla_tcam_cell", x_cell0 + c * cpitch, y,
+                          {"BL1": f"BL1_{c}", "BL1N": f"BL1N_{c}", "BL0": f"BL0_{c}", "BL0N": f"BL0N_{c}",
+                           "WL": f"WL{r}", "SL": f"SL{c}", "SLB": f"SLB{c}", "ML": f"ML{r}", "VDD": "VDD",
+                           "VSS": "VSS"}, cell))
+        insts.append((f"chimla_{sa}", x_sa, y, {k: v.format(r=r) for k, v in SA_PORTS.items()}, None))
+    for c in range(cols):
+        insts.append(("chimla_tcam_col", x_cell0 + c * cpitch, 0,
+                      {"SE": "SE", "S1": f"S1_{c}", "S0": f"S0_{c}", "WE": "WE", "W1": f"W1_{c}", "W0": f"W0_{c}",
+                       "SL": f"SL{c}", "SLB": f"SLB{c}", "BL1": f"BL1_{c}", "BL1N": f"BL1N_{c}", "BL0": f"BL0_{c}",
+                       "BL0N": f"BL0N_{c}", "VDD": "VDD", "VSS": "VSS"}, colp))
+
+    router = Router(ncols, nrows)
+    groups, drawn, taken = {}, set(), set()
+    for gcell, x, y, pmap, lf in insts:
+        mv = lambda n: (n[0], n[1] + x, n[2] + y)                      # noqa: E731
+        if lf is None:
+            ports, used = sa_ports, sa_taken
+            own = {n for s in sa_ports.values() for n in s}
+            drawn |= {mv(n) for n in sa_pads}
+        else:
+            ports, used = lf.ports, lf.used
+            own = {n for s in lf.ports.values() for n in s}
+            drawn |= {mv(n) for n in lf.pads}
+        extra = {}
+        if lf is None:
+            for p, (node, row_out) in sa_escape.items():
+                q = _draw_escape(top, node, x, y, row_out)
+                extra[p] = q
+                drawn.add(q)
+                taken |= {(1, q[1], q[2] + 1), (1, q[1], q[2] - 1)} - {q}
+        for p, nodes in ports.items():
+            net = pmap[p]
+            g = {mv(n) for n in nodes} | ({extra[p]} if p in extra else set())
+            groups.setdefault(net, []).append(g)
+            for n in g:
+                if router.owner.get(n, net) != net:
+                    raise ChimlaError(f"layout {array.cell_name(rows, cols)}: {gcell} port {p} overlaps "
+                                      f"{router.owner[n]}")
+                router.owner[n] = net
+        taken |= {mv(n) for n in used - own}
+    router.blocked = taken - set(router.owner)
+    try:
+        routes = router.route(groups, iterations=40)
+    except ChimlaError as e:
+        raise ChimlaError(f"layout {array.cell_name(rows, cols)}: {e}") from None
+    draw_routes(top, routes, set(drawn))
+
+    P = pitch()
+    labels = {}
+    internal = [f"ML{r}" for r in range(rows)] + [f"WL{r}" for r in range(rows)]
+    internal += [f"{n}{c}" for c in range(cols) for n in ("SL", "SLB")]
+    for net in array.pins(rows, cols) + internal:
+        nodes = routes[net][0] if net in routes else {n for g in groups.get(net, []) for n in g}
+        cand = sorted(n for n in nodes if n[0] == 0)
+        if not cand:
+            raise ChimlaError(f"layout {array.cell_name(rows, cols)}: net {net} has no met1 node for its label")
+        labels[net] = cand[0]
+    d = build_dir(rows, cols, sa)
+    name = array.cell_name(rows, cols)
+    gds = d / f"{name}.gds"
+    flat = d / f"{name}_flat.gds"
+    _write(gds, flat, name, top, leaves, insts, labels, sa_info, rows, cols)
+    used_all = taken | {n for rt in routes.values() for n in rt[0]} | {n for g in groups.values() for s in g
+                                                                         for n in s}
+    info = {"rows": rows, "cols": cols, "sa": sa, "cell": name, "gds": str(gds), "flat_gds": str(flat),
+            "grid": [ncols, nrows], "pitch": P,
+            "bbox_um": [0, 0, round(ncols * P, 3), round(nrows * P, 3)],
+            "area_um2": round(ncols * P * nrows * P, 1),
+            "cell_um": [round(cell.cols * P, 3), round(cell.rows * P, 3)],
+            "cell_area_um2": round(cell.cols * P * cell.rows * P, 2),
+            "cell_pitch_um": [round(cpitch * P, 3), round(rpitch * P, 3)],
+            "sa_gds": sa_info["gds"], "sa_netlist_sha": sa_info.get("netlist_sha"),
+            "labels": {k: list(v) for k, v in labels.items()},
+            "routes": {n: sorted(map(list, rt[0])) for n, rt in routes.items()},
+            "used": sorted(map(list, used_all)),
+            "netlist_sha": _sha(text), "build_s": round(time.time() - t0, 1)}
+    if png is not None:
+        from ..layout.png import render_png
+        info["png"] = str(render_png(gds, png, name, 800, 720))
+    (d / f"{name}.json").write_text(json.dumps(info))
+    return info
+
+
+def _write(gds, flat, name, top_sh, leaves, insts, labels, sa_info, rows, cols):
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    ly.read(sa_info["gds"])                       # brings chimla_<sa> and its latch, as drawn
+    lmap = layout_tech()["layers"]
+    idx = {k: ly.layer(*v) for k, v in lmap.items()}
+    um = lambda v: round(v * 1000)                                         # noqa: E731
+
+    def fill(cell, sh):
+        for layer, rects in sh.rects.items():
+            s = cell.shapes(idx[layer])
+            for x1, y1, x2, y2 in rects:
+                s.insert(kdb.Box(um(x1), um(y1), um(x2), um(y2)))
+    cells = {}
+    for lname, lf in leaves.items():
+        cells[lname] = ly.create_cell(lname)
+        fill(cells[lname], lf.shapes)
+    sa_name = f"chimla_{sa_info['topology']}"
+    if ly.cell(sa_name) is None:
+        raise ChimlaError(f"layout {name}: {sa_info['gds']} holds no cell {sa_name}")
+    cells[sa_name] = ly.cell(sa_name)
+    top = ly.create_cell(name)
+    fill(top, top_sh)
+    P = pitch()
+    for gcell, x, y, _, _ in insts:
+        top.insert(kdb.CellInstArray(cells[gcell].cell_index(), kdb.Trans(um(x * P), um(y * P))))
+    pin_names = set(array.pins(rows, cols))
+
+    def label(cell):
+        for net, (_, c, r) in labels.items():
+            x, y = c * P, r * P
+            if net in pin_names:
+                cell.shapes(idx["met1_pin"]).insert(kdb.Box(um(x - 0.07), um(y - 0.07), um(x + 0.07), um(y + 0.07)))
+                cell.shapes(idx["met1_pin"]).insert(kdb.Text(net, kdb.Trans(um(x), um(y))))
+            cell.shapes(idx["met1_label"]).insert(kdb.Text(net, kdb.Trans(um(x), um(y))))
+    label(top)
+    ly.write(str(gds))
+    # flat copy: subcell texts dropped (eight SAs each label INP, OUTP...), the array's own labels kept
+    top.flatten(-1, True)
+    for li in ly.layer_indexes():
+        s = top.shapes(li)
+        texts = [sh for sh in s.each() if sh.is_text()]
+        for t in texts:
+            s.erase(t)
+    label(top)
+    for ci in [c.cell_index() for c in ly.each_cell() if c.cell_index() != top.cell_index()]:
+        if ly.is_valid_cell_index(ci):
+            ly.delete_cell(ci)
+    ly.write(str(flat))
+
+
+def _sha(text: str) -> str:
+    """The netlist and the generator's own code: a changed leaf or router rule redraws the array too."""
+    h = hashlib.sha256(text.encode())
+    for f in ("layout.py", "leaf.py"):
+        h.update((Path(__file__).parent / f).read_bytes())
+    return h.hexdigest()
+
+
+def current(rows, cols, sa) -> dict:
+    """The array layout, rebuilt when the array netlist, the SA layout or this generator changed."""
+    js = build_dir(rows, cols, sa) / f"{array.cell_name(rows, cols)}.json"
+    sha = _sha(array.array_netlist(rows, cols, sa))
+    if js.is_file():
+        info = json.loads(js.read_text())
+        if (info.get("netlist_sha") == sha and info.get("sa_netlist_sha") == _sa_sha(sa)
+                and Path(info["gds"]).is_file() and Path(info["flat_gds"]).is_file()):
+            return info
+    return generate(rows, cols, sa)
+
+
+def signoff(rows: int, cols: int, sa: str, info: dict | None = None) -> dict:
+    """DRC of the hierarchical GDS, LVS and C extraction of the flat copy; every step timed."""
+    from . import signoff as so
+    info = info or current(rows, cols, sa)
+    res = {"cell": info["cell"], "area_um2": info["area_um2"], "cell_area_um2": info["cell_area_um2"],
+           "bbox_um": info["bbox_um"], "times_s": {}}
+    t = time.time()
+    res.update(so.klayout_drc(info))
+    res["times_s"]["drc"] = round(time.time() - t, 1)
+    t = time.time()
+    spice = so.extract_lvs(Path(info["flat_gds"]), info["cell"])
+    res["lvs"] = so.netgen_lvs(spice, info)
+    res["times_s"]["lvs"] = round(time.time() - t, 1)
+    t = time.time()
+    pex = so.extract_pex(Path(info["flat_gds"]), info["cell"], array.pins(rows, cols))
+    res["pex"] = str(pex)
+    res["ml_cap_ff"] = {f"ML{r}": so.total_cap_ff(pex, f"ML{r}") for r in range(rows)}
+    res["times_s"]["pex"] = round(time.time() - t, 1)
+    res["clean"] = res["drc"] == 0 and res["lvs"]["match"]
+    return res
+
+
+def fault_signoff(info: dict, row: int, col: int) -> dict:
+    """The ML<row>-SL<col> bridge planted in a copy of the clean layout; LVS and extraction of that copy."""
+    from . import signoff as so
+    from .fault import plant_ml_sl
+    bad = plant_ml_sl(info, row, col)
+    flat = Path(bad["flat_gds"])
+    spice = so.extract_lvs(flat, info["cell"])
+    lvs = so.netgen_lvs(spice, {**info, **bad})
+    pex = so.extract_pex(flat, info["cell"], array.pins(info["rows"], info["cols"]))
+    return {"lvs": lvs, "pex": str(pex)}
