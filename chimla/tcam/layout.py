@@ -76,27 +76,54 @@ def _sa_info(sa: str, rows: int, cols: int) -> dict:
 
 
 def _sa_escapes(info: dict, ports: dict, taken: set) -> dict:
-    """Ports the SA walls in on met1 and met2 (the StrongARM's INN): net -> (met2 node in the port tree, row
-    below the cell). A met3 strap joins them; the array router starts from the node below the cell."""
+    """Ports the SA walls in on met1 and met2 (e.g. INN of the StrongARM): net -> (met2 node of the port tree,
+    row outside the cell: -1 below or rows above). A met3 strap joins them, kept 0.3 µm clear of the SA's own
+    met3 (the MIM plate); the array router starts from the node outside."""
+    import klayout.db as kdb
     cols, rows = info["grid"]
     occupied = set(taken) | {n for s in ports.values() for n in s}
-    mets3 = any(tuple(n)[0] == 2 for r in info["routes"].values() for n in r["nodes"])
+    ly = kdb.Layout()
+    ly.read(info["gds"])
+    m3 = kdb.Region(ly.cell(info["cell"]).begin_shapes_rec(ly.layer(*layout_tech()["layers"]["met3"]))).merged()
+    P = pitch()
+    um = lambda v: round(v * 1000)                                         # noqa: E731
+    # free nodes reachable from the cell's edge (flood fill on met1/met2): a port touching one is reachable
+    def steps(n):
+        l, c, r = n
+        for m in ((l, c + 1, r), (l, c - 1, r), (l, c, r + 1), (l, c, r - 1), (1 - l, c, r)):
+            if 0 <= m[1] < cols and 0 <= m[2] < rows:
+                yield m
+    seen = {(l, c, r) for l in (0, 1) for c in range(cols) for r in range(rows)
+            if (c in (0, cols - 1) or r in (0, rows - 1)) and (l, c, r) not in occupied}
+    todo = list(seen)
+    while todo:
+        for m in steps(todo.pop()):
+            if m not in seen and m not in occupied:
+                seen.add(m)
+                todo.append(m)
     out = {}
     for net, nodes in ports.items():
-        free = any((l, c + dc, r + dr) not in occupied and 0 <= c + dc < cols and 0 <= r + dr < rows
-                   for l, c, r in nodes for dc, dr in ((1, 0), (-1, 0), (0, 1), (0, -1)))
-        if free:
+        if any(m in seen for n in nodes for m in steps(n)):
             continue
-        if mets3:
-            raise ChimlaError(f"layout chimla_{info['topology']}: port {net} is walled in and the cell uses met3")
-        # a met2 node whose horizontal neighbours are the same net: the via2 pad stretches along them
+        # a met2 node joined by wire to both horizontal neighbours: the via2 pad stretches along them
         edges = {frozenset(map(tuple, e)) for e in info["routes"][net]["edges"]}
         cand = sorted(n for n in nodes if n[0] == 1 and all(frozenset({n, (1, n[1] + d, n[2])}) in edges
                                                            for d in (-1, 1)))
-        cand = [n for n in cand if all(abs(n[1] - e[0][1]) >= 3 for e in out.values())]
-        if not cand:
+        pick = None
+        for n in cand:
+            if any(abs(n[1] - e[0][1]) < 3 for e in out.values()):
+                continue
+            for row_out in (-1, rows):
+                y0, y1 = sorted((n[2] * P, row_out * P))
+                strap = kdb.Region(kdb.Box(um(n[1] * P - 0.2), um(y0 - 0.2), um(n[1] * P + 0.2), um(y1 + 0.2)))
+                if (strap & m3.sized(um(0.3))).is_empty():
+                    pick = (n, row_out)
+                    break
+            if pick:
+                break
+        if pick is None:
             raise ChimlaError(f"layout chimla_{info['topology']}: port {net} is walled in, no room for a met3 exit")
-        out[net] = (cand[0], -1)
+        out[net] = pick
     return out
 
 
@@ -105,12 +132,13 @@ def _draw_escape(sh, node, x, y, row_out):
     P = pitch()
     c, r = node[1] + x, node[2] + y
     xq, yp, yq = c * P, r * P, (y + row_out) * P
+    y0, y1 = sorted((yp, yq))
     # full width out to both neighbours (same net, pads or thin wire): no notch beside the pad
     sh.box("met2", xq - P, yp - 0.16, xq + P, yp + 0.16)
     sh.box("met2", xq - 0.16, yq - 0.185, xq + 0.16, yq + 0.185)
     for yy in (yp, yq):
         sh.square("via2", xq, yy, 0.2)
-    sh.box("met3", xq - 0.2, yq - 0.2, xq + 0.2, yp + 0.2)
+    sh.box("met3", xq - 0.2, y0 - 0.2, xq + 0.2, y1 + 0.2)
     return (1, c, y + row_out)
 
 
