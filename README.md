@@ -122,3 +122,15 @@ Planted faults (`faults.py`, made from the clean double-tail layout into `build/
 committed): a poly shape pushed to 0.15 µm from its neighbour (DRC `poly.2`), OUTP shorted to OUTN through a met3
 bridge (LVS mismatch), an INP wire cut (LVS mismatch), M1 drawn 0.1 µm wider (LVS property error). All four are
 caught in `tests/test_layout.py`.
+
+## TCAM array layout (`chimla tcam ... --layout`, issue 5)
+
+`chimla tcam --rows 8 --cols 8 --sa dynbias --pattern tests/cases/walk1.txt --layout` lays out the array
+(`chimla/tcam/layout.py`, `leaf.py`), signs it off (`signoff.py`), and runs the patterns on the extraction:
+- the layout: leaf cells (16T cell, row and column periphery) drawn and routed with chimla.layout's templates and
+  router, one `chimla_<sa>` GDS cell per row, and the same router joining the global nets;
+- the sign-off: KLayout DRC on the hierarchical GDS with the kit deck, and Magic extraction of a flat copy plus
+  netgen LVS against `array_netlist()`, then a Magic C extraction.
+
+Files go to `build/tcam/<rows>x<cols>_<sa>/`. `chimla.tcam.fault.plant_ml_sl` draws the ML–SL bridge fault there.
+Measured figures, timings and open points are in `report/tcam.md`. Tests: `tests/test_tcam_layout.py`.

@@ -1,8 +1,9 @@
 # NOR TCAM array: schematic and transistor-level pattern test (issue 5)
 
-Status: the schematic (SPICE) array and its write-then-search test work and are measured. **Not measured yet:
-layout, DRC, LVS, extraction, the test on the extracted netlist, cell and array area.** These come with the layout
-part of issue 5.
+Status: the schematic (SPICE) array and its write-then-search test work and are measured. The layout is also
+measured (see [Layout and sign-off](#layout-and-sign-off-measured)): DRC 0 on the kit deck, LVS match with sizes,
+Magic C extraction, and walk1 + corners passing on the extracted netlist. The ML–SL short planted in the layout is
+caught by LVS and by the extracted pattern test.
 
 All figures below come from `chimla tcam` runs on the schematic netlist: ngspice 45, `libs.tech/combined`
 models, SA sizes from `sizes/<sa>.yaml` as of commit ec2ad82, TCAM sizes from `sizes/tcam_cell.yaml`.
@@ -120,7 +121,114 @@ Also measured: a 16x16 array with dynbias (tt, 27 °C, pin 0.8 V) passes a 4-cyc
   separate measurement: dynbias there is about 145 fJ per decision, and 8 × 145 fJ / 64 bits = 18 fJ/bit. The
   array part (ML precharge, SL drivers) is roughly 2–5 fJ/bit.
 
-## Planted fault
+
+## Layout and sign-off (measured)
+
+```
+chimla tcam --rows 8 --cols 8 --sa dynbias --pattern tests/cases/walk1.txt [--pattern ...] --layout
+```
+
+`--layout` does four things. It builds the array (or reuses it when the netlist, the SA sizes and the generator
+code are unchanged). It runs the sign-off. It prints one line (area, DRC, LVS, extracted ML C, step times). It then
+runs the patterns on the extracted netlist. If DRC or LVS is not clean, it exits 1 without simulating. Every file
+goes to `build/tcam/<rows>x<cols>_<sa>/` (ignored). Picture: `report/tcam_array.png`.
+
+How the layout is built (`chimla/tcam/layout.py`, `leaf.py`, `signoff.py`, `fault.py`):
+- **Leaf cells.** `chimla_tcam_cell` (16T), `chimla_tcam_row` (WL NAND2 + inverter, ML precharge) and
+  `chimla_tcam_col` (two SL drivers, two write drivers with bit-line precharge, flattened) are drawn from the same
+  netlist `array_netlist()` gives.
+  - They use chimla.layout's device templates, laygo2 placement and grid router.
+  - Devices sit in bands of one type, packed with diffusion sharing. Every band has taps; every p band has an n-well.
+  - Ordinary logic rules only, L = 0.15 µm.
+  - Each leaf routes all its own nets. Each port also reaches a fixed node on the leaf margin: column nets at the
+    top and bottom, row nets at the left and right. This is how the array router always finds the port.
+- **SA.** One `chimla_<sa>` per row is instanced from the GDS that `chimla.layout.generate` draws from today's
+  `sizes/<sa>.yaml` into the array's own folder (`build/tcam/.../sa/`), not redrawn.
+  - Its pin trees and taken nodes are read from its JSON, and its pads from its GDS. No SA geometry is hard-coded.
+  - The SA is drawn into the array's own folder because `build/layout/<sa>` is rebuilt by other runs. A GDS
+    swapped between reading its JSON and its shapes joined MATCH/MISS/CLK to VSS in one of my builds.
+  - When an SA port is walled in on met1/met2 (flood fill from the cell edge finds no free neighbour), a met3
+    strap takes it out of the cell, kept 0.3 µm clear of the SA's MIM met3. With today's sizes: INP and INN of
+    the StrongARM, INP of dynbias.
+- **Array.** Leaves sit 4 columns / 3 rows apart (n-well space, routing channels). The same negotiated-congestion
+  router joins the global nets: ML/WL along rows, SL/SLB/BL×4 down columns, controls, VDD/VSS. It may not use any
+  node a leaf or SA uses for another net.
+- **Pins.** Every pin of `array.pins(8, 8)` is a met1 pin label. ML<r>, WL<r>, SL<c> and SLB<c> carry plain
+  labels, so the extraction keeps these names.
+- **Two GDS files.** The hierarchical GDS is used for DRC. A flat copy keeps only the array's own labels and is
+  used for extraction: the eight SAs each label INP/OUTP, and those labels must not name different nets alike.
+
+| figure (dynbias, sizes of this commit) | value |
+|---|---|
+| 16T cell (leaf bounding box) | 11.04 × 6.44 µm = **71.1 µm²**; cell pitch in the array 12.88 × 12.42 µm (gaps are routing channels) |
+| array 8x8 with periphery and 8 SAs | 123.3 × 110.4 µm = **13 610 µm²** (StrongARM: 13 762 µm²) |
+| devices | 1472 transistors + 8 MIM, all compared by LVS |
+| KLayout DRC, `sky130A_mr.drc` feol beol offgrid floating_met | **0** (241 rule categories, 0 items; density/fill not run on this non-final tile) |
+| netgen LVS vs `array_netlist(8, 8, sa)` (`sky130A_setup.tcl`) | **Circuits match uniquely**, no property errors, all 63 pins matched |
+| same, `--sa strongarm` / `--sa doubletail` | DRC 0 and LVS match for both |
+| extracted C on ML<r> (wiring, overlap, coupling; junctions are in the device models via ad/as/pd/ps) | 27.4–27.5 fF |
+| extracted C on SL/SLB, WL, CLK | 31.6 fF, 44.7 fF, 48 fF |
+| times: build (leaves, SA, array routing) / DRC / extract + LVS / C extraction | ~45 s / 5 s / 3.5 s / 3 s |
+
+Extraction is C only (Magic `ext2spice cthresh 0` on the flat copy, devices with drawn junction areas). **Wire
+resistance is not in the netlist.** This is a hand estimate, not measured: a 110 µm minimum-width met2 run is about
+0.1 Ω/□ × 110 / 0.14 ≈ 80 Ω, against kΩ-range device on-resistances.
+
+### Pattern test on the extracted netlist (tt 27 °C 1.8 V, VREF pin 0.8 V, dynbias)
+
+walk1 + corners (23 searches, 184 row decisions): **all pass**.
+
+| netlist | corner / temp / VDD | match ML min at strobe | 1-mis ML max | margin | ML low after kick | search delay | CLK-Q worst row | energy / bit / search |
+|---|---|---|---|---|---|---|---|---|
+| extracted, walk1 + corners | tt 27 °C 1.8 V | 1771.2 mV | 3.5 mV | 796.5 mV = 79.3 σ | 1640.5 mV | 638 ps | 2694 ps | 67.7 fJ |
+SS_ROW
+FF_ROW
+| schematic, walk1, same SA sizes (re-run for comparison) | tt 27 °C 1.8 V | 1883.9 mV | 0.4 mV | 799.6 mV = 79.6 σ | 1482.3 mV | 175 ps | 739 ps | 22.5 fJ |
+
+What the extraction changes:
+- **Wiring C dominates the change.** Two diagnostic runs of walk1 on edited copies of the extracted netlist
+  (build/tcam/exp, not part of the flow) separate the two effects:
+
+  | edited copy | energy / bit / search | search delay | CLK-Q worst row |
+  |---|---|---|---|
+  | wiring C removed, junctions kept | 26.6 fJ | 219 ps | 856 ps |
+  | junction areas removed, wiring C kept | 59.3 fJ | 601 ps | 1323 ps |
+
+  The switched wiring is SL/SLB (16 × 31.6 fF), ML (8 × 27.4 fF), CLK, SE and WL. It makes up most of the
+  67.7 fJ/bit.
+- **Match MLs sit closer to VDD.** Match MLs reach 1.77 V at the strobe against 1.88 V in the schematic, because
+  27 fF of wiring dilutes the PREB release kick. The SA kickback on a match ML falls from 0.40 V to 0.13 V for the
+  same reason: 1.64 V is the lowest match ML after the kick.
+- **The margin is unchanged: about VREF, 79 σ.**
+- **CLK-Q of the worst row is 2.7 ns** (0.74 ns schematic), still inside the 4.8 ns from strobe to read. The SA's
+  output and internal nodes carry their own extracted wiring here. This has not been analysed further; it is the
+  first thing to look at if the strobe period shrinks.
+
+### Planted layout fault: ML0 shorted to SL3
+
+`chimla.tcam.fault.plant_ml_sl(info, 0, 3)` makes the fault from the clean layout, in a script. It picks a met1
+node of ML0 and one of SL3, each with no metal above, and joins them through a via1/met2/via2 stack and an
+L-shaped met3 bridge. The bridge goes into both GDS copies under `build/tcam/.../fault_ml0_sl3/`, which is never
+committed. Measured:
+- **LVS:** "Netlists do not match" (the top cell also fails pin matching).
+- **Smoke pattern on the extraction of the faulty layout:** row 0 expected a match and got a miss, exit 1.
+- **The same smoke pattern on the clean extraction:** pass.
+
+`tests/test_tcam_layout.py` asserts all of this:
+- dynbias DRC 0 and LVS match, with 8 SA and 64 cell instances and no foundry cells;
+- the extracted smoke pattern passes;
+- the fault is caught by both LVS and the pattern;
+- DRC 0 and LVS match for strongarm and doubletail;
+- bad `--layout` input gives a one-line exit 2.
+
+Measured time: **2 min 21 s pinned to 2 cores** (`taskset -c 0,1`, machine load average 30–47). That run reused a
+cached dynbias/strongarm build; a cold build adds about 45 s of routing per SA type, so about 4–5 min cold (an
+estimate from the single-build times).
+
+A failing tool names the step and the cell (`chimla: error: lvs chimla_tcam_8x8: ...`, exit 2). Magic, netgen
+and KLayout logs are kept next to the GDS.
+
+## Planted fault (schematic)
 
 `--short-ml-sl ROW,COL`, or `chimla.tcam.array.plant_ml_sl_short`, renames net ML<ROW> to SL<COL> inside the array
 subcircuit. The result is a hard short with no element added. Measured on the smoke pattern with ML0–SL3 (tt, 27 °C):
@@ -156,13 +264,12 @@ chimla tcam --rows 8 --cols 8 --sa dynbias --pattern tests/cases/walk1.txt [--pa
 
 ## What remains
 
-- Layout:
-  - the cell, the periphery and the SA per row, tiled;
-  - KLayout DRC with feol/beol/offgrid/floating_met;
-  - netgen LVS against `array_netlist` (the hierarchy is ready for it: cell, row, col, vref, SA);
-  - Magic extraction;
-  - `chimla tcam --netlist <extracted>`;
-  - cell and array area;
-  - the layout ML–SL short caught by LVS and by the extracted pattern test.
-- ML capacitance from extraction; then repeat the kickback and margin figures.
+- Layout, not done:
+  - the on-array VREF generator (`--vref-gen`);
+  - wire resistance in the extraction;
+  - Magic DRC as a second opinion on the array;
+  - density/fill;
+  - the 2.7 ns worst-row CLK-Q on the extracted array.
+- The cell is 71 µm² and could shrink. Its pitch in the array (12.9 × 12.4 µm) is mostly routing channel: the
+  leaves route their own nets first, and the array router then uses the 4-column/3-row gaps.
 - Not done: Monte Carlo of the array, selective precharge, and runs at 16x16 beyond the smoke pattern.
