@@ -181,8 +181,10 @@ walk1 + corners (23 searches, 184 row decisions): **all pass**.
 | netlist | corner / temp / VDD | match ML min at strobe | 1-mis ML max | margin | ML low after kick | search delay | CLK-Q worst row | energy / bit / search |
 |---|---|---|---|---|---|---|---|---|
 | extracted, walk1 + corners | tt 27 °C 1.8 V | 1771.2 mV | 3.5 mV | 796.5 mV = 79.3 σ | 1640.5 mV | 638 ps | 2694 ps | 67.7 fJ |
-SS_ROW
-FF_ROW
+| extracted, walk1 | ss 125 °C 1.62 V | 1615.1 mV | 107.2 mV | 692.8 mV = 68.9 σ | 1511.4 mV | 930 ps | 1557 ps | 52.8 fJ |
+| extracted, walk1 | ff −40 °C 1.98 V | 2004.7 mV | 0.3 mV | (799.7 mV) | 1834.0 mV | 475 ps | **FAIL: all 64 miss decisions unresolved** | 111.9 fJ |
+| extracted, walk1, VREF pin 0.99 V (= VDD/2, what the generator gives) | ff −40 °C 1.98 V | 2004.7 mV | 0.3 mV | 989.7 mV = 98.5 σ | 1835.4 mV | 417 ps | 485 ps | 71.7 fJ |
+| schematic, walk1, VREF pin 0.8 V (re-run, same SA sizes) | ff −40 °C 1.98 V | 2067.8 mV | −0.5 mV | 800.5 mV = 79.7 σ | 1569.0 mV | 129 ps | 921 ps | 29.9 fJ |
 | schematic, walk1, same SA sizes (re-run for comparison) | tt 27 °C 1.8 V | 1883.9 mV | 0.4 mV | 799.6 mV = 79.6 σ | 1482.3 mV | 175 ps | 739 ps | 22.5 fJ |
 
 What the extraction changes:
@@ -199,7 +201,13 @@ What the extraction changes:
 - **Match MLs sit closer to VDD.** Match MLs reach 1.77 V at the strobe against 1.88 V in the schematic, because
   27 fF of wiring dilutes the PREB release kick. The SA kickback on a match ML falls from 0.40 V to 0.13 V for the
   same reason: 1.64 V is the lowest match ML after the kick.
-- **The margin is unchanged: about VREF, 79 σ.**
+- **The margin is unchanged: about VREF, 79 σ.** At ss 125 °C 1.62 V the one-mismatch ML still sits at 107 mV at the
+  strobe, which leaves 69 σ.
+- **ff −40 °C 1.98 V with VREF pin 0.8 V fails on the extracted array.** Every miss row (ML at 0 V) stays
+  unresolved, while the match rows decide. The schematic passes at the same point, and the extracted array passes
+  with VREF = 0.99 V (VDD/2). This is the VREF floor described above (the SA needs VREF well above its input
+  pair's threshold when INP is at ground), moved up by the extracted SA wiring. Not analysed further. Until it
+  is, use the VDD/2 generator or a VREF that tracks VDD; the generator itself is not laid out yet.
 - **CLK-Q of the worst row is 2.7 ns** (0.74 ns schematic), still inside the 4.8 ns from strobe to read. The SA's
   output and internal nodes carry their own extracted wiring here. This has not been analysed further; it is the
   first thing to look at if the strobe period shrinks.
