@@ -248,7 +248,7 @@ def draw_routes(sh, routes, drawn):
                     sh.box("met2", a[1] * P - hx, a[2] * P - hy, a[1] * P + hx, a[2] * P + hy)
 
 
-def generate(topology: str, devices: dict | None = None, out_dir=None) -> dict:
+def generate(topology: str, devices: dict | None = None, out_dir=None, input_exits: bool = False) -> dict:
     """Lay out chimla_<topology>; write <out_dir or build/layout/<t>>/chimla_<t>.gds and .json."""
     check_topology(topology)
     devices = devices if devices is not None else load_sizes(topology)
@@ -340,6 +340,14 @@ def generate(topology: str, devices: dict | None = None, out_dir=None) -> dict:
             b = bands[pl.band]
             for c in pad_cols(pl.dev, pl.col):
                 router.sense_area |= {(lay, c, rr) for lay in (0, 1) for rr in range(b["row0"], b["grow"] + 1)}
+    if input_exits:
+        # a parent (the TCAM array) must reach INP/INN from outside: each also runs to the bottom margin, at
+        # mirror-image columns so the differential pair keeps its symmetry
+        k = 2
+        for net, c in (("INP", axis - k), ("INN", axis + k)):
+            if not 0 <= c < cols:
+                raise ChimlaError(f"layout {topology}: no room for the {net} exit")
+            groups.setdefault(net, []).append({(0, c, 0)})
     try:
         routes = router.route(groups)
     except ChimlaError as e:

@@ -51,7 +51,7 @@ def build_dir(rows, cols, sa) -> Path:
 
 def _sa_sha(sa: str) -> str:
     from ..netlist import cell_netlist, load_sizes
-    return hashlib.sha256(cell_netlist(sa, load_sizes(sa)).encode()).hexdigest()
+    return hashlib.sha256((cell_netlist(sa, load_sizes(sa)) + "input_exits").encode()).hexdigest()
 
 
 def _sa_info(sa: str, rows: int, cols: int) -> dict:
@@ -67,7 +67,7 @@ def _sa_info(sa: str, rows: int, cols: int) -> dict:
         if info.get("netlist_sha") == sha and Path(info["gds"]).is_file():
             return info
     try:
-        info = sa_generate(sa, out_dir=d)
+        info = sa_generate(sa, out_dir=d, input_exits=True)
     except ChimlaError as e:
         raise ChimlaError(f"layout chimla_{sa} (SA for the array): {e}") from None
     info["netlist_sha"] = sha
@@ -102,22 +102,27 @@ def _sa_escapes(info: dict, ports: dict, taken: set) -> dict:
                 seen.add(m)
                 todo.append(m)
     out = {}
+    straps = kdb.Region()
     for net, nodes in ports.items():
         if any(m in seen for n in nodes for m in steps(n)):
             continue
-        # a met2 node joined by wire to both horizontal neighbours: the via2 pad stretches along them
+        # a met2 node joined by wire to both neighbours along one axis: the via2 pad stretches along them
         edges = {frozenset(map(tuple, e)) for e in info["routes"][net]["edges"]}
-        cand = sorted(n for n in nodes if n[0] == 1 and all(frozenset({n, (1, n[1] + d, n[2])}) in edges
-                                                           for d in (-1, 1)))
+        cand = []
+        for n in sorted(x for x in nodes if x[0] == 1):
+            for axis, (dc, dr) in (("h", (1, 0)), ("v", (0, 1))):
+                if all(frozenset({n, (1, n[1] + k * dc, n[2] + k * dr)}) in edges for k in (-1, 1)):
+                    cand.append((n, axis))
         pick = None
-        for n in cand:
-            if any(abs(n[1] - e[0][1]) < 3 for e in out.values()):
-                continue
-            for row_out in (-1, rows):
-                y0, y1 = sorted((n[2] * P, row_out * P))
-                strap = kdb.Region(kdb.Box(um(n[1] * P - 0.2), um(y0 - 0.2), um(n[1] * P + 0.2), um(y1 + 0.2)))
-                if (strap & m3.sized(um(0.3))).is_empty():
-                    pick = (n, row_out)
+        for n, axis in cand:
+            # straight out of the cell on met3: down, up, left or right, clear of the SA's met3 and other exits
+            for out_node in ((n[1], -1), (n[1], rows), (-1, n[2]), (cols, n[2])):
+                x0, x1 = sorted((n[1] * P, out_node[0] * P))
+                y0, y1 = sorted((n[2] * P, out_node[1] * P))
+                strap = kdb.Region(kdb.Box(um(x0 - 0.2), um(y0 - 0.2), um(x1 + 0.2), um(y1 + 0.2)))
+                if (strap & (m3 + straps).sized(um(0.3))).is_empty():
+                    pick = (n, axis, out_node)
+                    straps += strap
                     break
             if pick:
                 break
@@ -127,19 +132,21 @@ def _sa_escapes(info: dict, ports: dict, taken: set) -> dict:
     return out
 
 
-def _draw_escape(sh, node, x, y, row_out):
-    """via2 on the port's met2, met3 straight down out of the cell, via2 + met2 pad on the free row below."""
+def _draw_escape(sh, node, axis, out_node, x, y):
+    """via2 on the port's met2, a met3 strap straight out of the cell, via2 + met2 pad on the node outside."""
     P = pitch()
-    c, r = node[1] + x, node[2] + y
-    xq, yp, yq = c * P, r * P, (y + row_out) * P
-    y0, y1 = sorted((yp, yq))
-    # full width out to both neighbours (same net, pads or thin wire): no notch beside the pad
-    sh.box("met2", xq - P, yp - 0.16, xq + P, yp + 0.16)
+    xp, yp = (node[1] + x) * P, (node[2] + y) * P
+    xq, yq = (out_node[0] + x) * P, (out_node[1] + y) * P
+    # full width out to both neighbours along the port's own wire: no notch beside the pad
+    if axis == "h":
+        sh.box("met2", xp - P, yp - 0.16, xp + P, yp + 0.16)
+    else:
+        sh.box("met2", xp - 0.16, yp - P, xp + 0.16, yp + P)
     sh.box("met2", xq - 0.16, yq - 0.185, xq + 0.16, yq + 0.185)
-    for yy in (yp, yq):
-        sh.square("via2", xq, yy, 0.2)
-    sh.box("met3", xq - 0.2, y0 - 0.2, xq + 0.2, y1 + 0.2)
-    return (1, c, y + row_out)
+    for xx, yy in ((xp, yp), (xq, yq)):
+        sh.square("via2", xx, yy, 0.2)
+    sh.box("met3", min(xp, xq) - 0.2, min(yp, yq) - 0.2, max(xp, xq) + 0.2, max(yp, yq) + 0.2)
+    return (1, out_node[0] + x, out_node[1] + y)
 
 
 def _sa_pads(info: dict) -> set:
@@ -235,8 +242,8 @@ def generate(rows: int, cols: int, sa: str, png: Path | None = None) -> dict:
             drawn |= {mv(n) for n in lf.pads}
         extra = {}
         if lf is None:
-            for p, (node, row_out) in sa_escape.items():
-                q = _draw_escape(top, node, x, y, row_out)
+            for p, (node, axis, out_node) in sa_escape.items():
+                q = _draw_escape(top, node, axis, out_node, x, y)
                 extra[p] = q
                 drawn.add(q)
                 taken |= {(1, q[1], q[2] + 1), (1, q[1], q[2] - 1)} - {q}
