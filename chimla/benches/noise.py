@@ -54,6 +54,12 @@ Noise sweep (measure): two ngspice processes in a row.
 scipy fits a Gaussian CDF to the fraction of positive decisions (OUTP high) against ΔVin = V(ML) - V(VREF):
 σ is the input-referred noise, the fitted mean the residual offset in the bench's periodic regime.
 
+Seeds: ngspice 45 draws the trnoise samples from a stream that neither `setseed`, `.option seed` nor `set
+rndseed` (tried in .spiceinit, before and after `reset`) makes repeatable: two runs of the same deck give
+different strobes. `seed` is passed to `setseed` and recorded, but a result is reproducible only within its
+statistical error (sigma_err_mv, which from 7 points tends to be optimistic: two runs of one deck gave
+0.55 ± 0.08 and 0.85 ± 0.10 mV). Tests hold σ against the limit with that spread in mind.
+
 Gaps a user should know: noise of devices in triode at zero current (reset switches) is not injected (see
 above); `trip_spec_period_mv` (long form) is the noiseless offset at the spec's own 10 ns period.
 """
@@ -89,8 +95,8 @@ DEV = re.compile(r"^(X\S+) (\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__(nfet|pfet)_01
 # the residual offset at the spec period is reported apart (trip_spec_period_mv, long form). NT = 20 ps keeps the
 # injected noise flat (sinc⁴ > 0.95) to 2.5 GHz, past the pre-amp's ~1/(2·300 ps) noise bandwidth; nt_check
 # halves it. The long form runs the spec period with NT = 10 ps.
-SHORT = dict(n_points=7, n_cycles=36, nt=20e-12, period=3e-9, seed=1, sigma_guess=1.0e-3, spec_trip=False)
-LONG = dict(n_points=11, n_cycles=150, nt=10e-12, period=None, seed=1, sigma_guess=1.0e-3)
+SHORT = dict(n_points=7, n_cycles=36, nt=20e-12, period=3e-9, seed=1, sigma_guess=0.7e-3, spec_trip=False)
+LONG = dict(n_points=11, n_cycles=150, nt=10e-12, period=None, seed=1, sigma_guess=0.7e-3)
 MAX_UNRESOLVED = 0.05                       # above this share of unresolved strobes σ is reported as inf
 N_WARM = 2                                  # strobes dropped at the start: the first follows a DC reset, not a periodic one
 SPAN = 2.2                                  # sweep ±SPAN·sigma_guess around the noiseless trip point

@@ -1,0 +1,70 @@
+"""Noise bench: the device-noise sources agree with .noise, σ is measured (not injected), and Ctail/3 is caught."""
+import math
+from concurrent.futures import ThreadPoolExecutor
+
+import pytest
+
+from chimla import TOPOLOGIES, faults, netlist
+from chimla.benches import harness, noise
+from chimla.ngspice import workers
+
+TT = harness.Conditions("tt", 27.0, 1.8)
+# Static check tolerance on the in-band rms ratio (transient / .noise). The Welch estimate of a band power
+# from K half-overlapping segments of a low-pass spectrum whose power sits in a few tens of bins has a relative
+# spread of ~5 % in rms at t_run = 1 µs; the sources' own table is exact only at the calibration bias (Vbs = 0,
+# |Vds| = VDD/2) while the pair in the circuit has Vbs < 0: 15 % covers both.
+STATIC_TOL = 0.15
+
+
+@pytest.fixture(scope="module")
+def short_tt(spec):
+    with ThreadPoolExecutor(max_workers=workers()) as pool:
+        return dict(zip(TOPOLOGIES, pool.map(lambda t: noise.measure(t, spec, TT), TOPOLOGIES)))
+
+
+def test_signed_off_cell_is_untouched():
+    # the bench copy adds sources; the cell the benches and LVS read stays the plain one
+    for t in TOPOLOGIES:
+        plain = netlist.cell_netlist(t, netlist.load_sizes(t))
+        assert "trnoise" not in plain and "VNS_" not in plain and "BN_" not in plain
+
+
+def test_static_check_trnoise_sources_match_dot_noise():
+    r = noise.static_check(TT, t_run=1.0e-6)
+    assert 1.1 < r["v_din"] < 1.3, "the static bias search did not put the pre-amp in its live region"
+    assert abs(r["ratio"] - 1) <= STATIC_TOL, (
+        f"transient {r['rms_tran_uv']:.0f} µV rms against .noise {r['rms_noise_uv']:.0f} µV rms "
+        f"in {r['band_hz'][0]:.0e}..{r['band_hz'][1]:.0e} Hz")
+
+
+@pytest.mark.parametrize("topology", TOPOLOGIES)
+def test_short_noise_within_limit_at_tt(topology, spec, short_tt):
+    r = short_tt[topology]
+    assert r["unresolved"] == 0
+    assert r["fit_r2"] > 0.9, f"poor CDF fit: {r['points']}"
+    # a real measurement: the sweep spans several σ, both tails are reached
+    assert r["points"][0]["positive"] / r["points"][0]["n"] < 0.2
+    assert r["points"][-1]["positive"] / r["points"][-1]["n"] > 0.8
+    assert r["sigma_mv"] <= spec.rows["noise"].limit, (
+        f"{topology}: σ = {r['sigma_mv']:.3f} ± {r['sigma_err_mv']:.3f} mV rms over {r['n_strobes']} strobes "
+        f"(seed {r['seed']}) > {spec.rows['noise'].limit} mV")
+
+
+def test_halving_nt_keeps_sigma(spec):
+    r = noise.nt_check("doubletail", spec, TT)
+    assert r["z"] < 3, (f"σ {r['nt']['sigma_mv']:.3f} ± {r['nt']['sigma_err_mv']:.3f} at NT = {r['nt']['nt_s']:g} s, "
+                        f"{r['nt_half']['sigma_mv']:.3f} ± {r['nt_half']['sigma_err_mv']:.3f} at NT/2")
+
+
+def test_planted_fault_ctail_third_pushes_noise_over_limit(spec, short_tt):
+    nominal = short_tt["dynbias"]
+    bad = noise.measure("dynbias", spec, TT, devices=faults.ctail_third(netlist.load_sizes("dynbias")))
+    assert not bad["passes"] and bad["sigma_mv"] > spec.rows["noise"].limit, bad.get("note")
+    if math.isfinite(bad["sigma_mv"]):
+        # it is the fault that raises σ, not the spread of the estimate
+        z = (bad["sigma_mv"] - nominal["sigma_mv"]) / math.hypot(bad["sigma_err_mv"], nominal["sigma_err_mv"])
+        assert z > 2, f"Ctail/3: σ {bad['sigma_mv']:.3f} against {nominal['sigma_mv']:.3f} mV nominal (z = {z:.1f})"
+    else:
+        # measured at tt: with a third of Ctail the pre-amp quenches before DIN/DIP release the latch, so the
+        # strobes stay unresolved (no σ can be fitted); the noise row fails on that, and the note says why
+        assert bad["unresolved"] > 0 and "unresolved" in bad["note"]
