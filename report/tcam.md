@@ -147,9 +147,12 @@ How the layout is built (`chimla/tcam/layout.py`, `leaf.py`, `signoff.py`, `faul
   - Its pin trees and taken nodes are read from its JSON, and its pads from its GDS. No SA geometry is hard-coded.
   - The SA is drawn into the array's own folder because `build/layout/<sa>` is rebuilt by other runs. A GDS
     swapped between reading its JSON and its shapes joined MATCH/MISS/CLK to VSS in one of my builds.
-  - When an SA port is walled in on met1/met2 (flood fill from the cell edge finds no free neighbour), a met3
-    strap takes it out of the cell, kept 0.3 µm clear of the SA's MIM met3. With today's sizes: INP and INN of
-    the StrongARM, INP of dynbias.
+  - **The array's copy of the SA is drawn with `input_exits=True`.** INP and INN each also run to the SA's bottom
+    margin, at mirror-image columns. The default `chimla layout` cell is unchanged. This was needed because the
+    router change of d6ecce7 routes dynbias's INP entirely under its MIM plate, walled in on met1 and met2, where a
+    met3 exit is impossible. The SA netlist, sizes and devices are the same; LVS checks them.
+  - Any other SA port found walled in on met1/met2 (flood fill from the cell edge) leaves the cell on a met3 strap,
+    kept 0.3 µm clear of the SA's met3. With today's sizes and exits, no port needs one.
 - **Array.** Leaves sit 4 columns / 3 rows apart (n-well space, routing channels). The same negotiated-congestion
   router joins the global nets: ML/WL along rows, SL/SLB/BL×4 down columns, controls, VDD/VSS. It may not use any
   node a leaf or SA uses for another net.
@@ -161,12 +164,12 @@ How the layout is built (`chimla/tcam/layout.py`, `leaf.py`, `signoff.py`, `faul
 | figure (dynbias, sizes of this commit) | value |
 |---|---|
 | 16T cell (leaf bounding box) | 11.04 × 6.44 µm = **71.1 µm²**; cell pitch in the array 12.88 × 12.42 µm (gaps are routing channels) |
-| array 8x8 with periphery and 8 SAs | 123.3 × 110.4 µm = **13 610 µm²** (StrongARM: 13 762 µm²) |
+| array 8x8 with periphery and 8 SAs | 123.3 × 110.4 µm = **13 610 µm²** (StrongARM 13 762 µm², double tail 13 813 µm²) |
 | devices | 1472 transistors + 8 MIM, all compared by LVS |
 | KLayout DRC, `sky130A_mr.drc` feol beol offgrid floating_met | **0** (241 rule categories, 0 items; density/fill not run on this non-final tile) |
 | netgen LVS vs `array_netlist(8, 8, sa)` (`sky130A_setup.tcl`) | **Circuits match uniquely**, no property errors, all 63 pins matched |
 | same, `--sa strongarm` / `--sa doubletail` | DRC 0 and LVS match for both |
-| extracted C on ML<r> (wiring, overlap, coupling; junctions are in the device models via ad/as/pd/ps) | 27.4–27.5 fF |
+| extracted C on ML<r> (wiring, overlap, coupling; junctions are in the device models via ad/as/pd/ps) | 28.0 fF (27.4 fF before the INP exit; the pattern figures below were measured on that 27.4 fF build) |
 | extracted C on SL/SLB, WL, CLK | 31.6 fF, 44.7 fF, 48 fF |
 | times: build (leaves, SA, array routing) / DRC / extract + LVS / C extraction | ~45 s / 5 s / 3.5 s / 3 s |
 
@@ -229,9 +232,9 @@ committed. Measured:
 - DRC 0 and LVS match for strongarm and doubletail;
 - bad `--layout` input gives a one-line exit 2.
 
-Measured time: **2 min 21 s pinned to 2 cores** (`taskset -c 0,1`, machine load average 30–47). That run reused a
-cached dynbias/strongarm build; a cold build adds about 45 s of routing per SA type, so about 4–5 min cold (an
-estimate from the single-build times).
+Measured time, cold (`build/tcam` removed, so three SA copies and three arrays are drawn): **3 min 15 s pinned
+to 2 cores** (`taskset -c 0,1`, machine load average 30–47). With the layouts cached it was 2 min 21 s.
+`tests/test_layout.py` still passes (14 tests, 23 s) with the `input_exits` hook in place.
 
 A failing tool names the step and the cell (`chimla: error: lvs chimla_tcam_8x8: ...`, exit 2). Magic, netgen
 and KLayout logs are kept next to the GDS.
