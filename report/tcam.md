@@ -169,7 +169,7 @@ How the layout is built (`chimla/tcam/layout.py`, `leaf.py`, `signoff.py`, `faul
 | KLayout DRC, `sky130A_mr.drc` feol beol offgrid floating_met | **0** (241 rule categories, 0 items; density/fill not run on this non-final tile) |
 | netgen LVS vs `array_netlist(8, 8, sa)` (`sky130A_setup.tcl`) | **Circuits match uniquely**, no property errors, all 63 pins matched |
 | same, `--sa strongarm` / `--sa doubletail` | DRC 0 and LVS match for both |
-| extracted C on ML<r> (wiring, overlap, coupling; junctions are in the device models via ad/as/pd/ps) | 28.0 fF (27.4 fF before the INP exit; the pattern figures below were measured on that 27.4 fF build) |
+| extracted C on ML<r> (wiring, overlap, coupling; junctions are in the device models via ad/as/pd/ps) | 28.0 fF (27.4 fF before the INP exit; the table below gives the tt figures for both builds; the ss/ff rows and the diagnostic runs used the 27.4 fF build) |
 | extracted C on SL/SLB, WL, CLK | 31.6 fF, 44.7 fF, 48 fF |
 | times: build (leaves, SA, array routing) / DRC / extract + LVS / C extraction | ~45 s / 5 s / 3.5 s / 3 s |
 
@@ -184,6 +184,7 @@ walk1 + corners (23 searches, 184 row decisions): **all pass**.
 | netlist | corner / temp / VDD | match ML min at strobe | 1-mis ML max | margin | ML low after kick | search delay | CLK-Q worst row | energy / bit / search |
 |---|---|---|---|---|---|---|---|---|
 | extracted, walk1 + corners | tt 27 °C 1.8 V | 1771.2 mV | 3.5 mV | 796.5 mV = 79.3 σ | 1640.5 mV | 638 ps | 2694 ps | 67.7 fJ |
+| extracted, walk1 + corners, after the INP exit (ML 28.0 fF; `--layout` run, 1 min 37 s wall) | tt 27 °C 1.8 V | 1771.7 mV | 3.7 mV | 796.3 mV = 79.2 σ | 1641.9 mV | 644 ps | 2490 ps | 66.2 fJ |
 | extracted, walk1 | ss 125 °C 1.62 V | 1615.1 mV | 107.2 mV | 692.8 mV = 68.9 σ | 1511.4 mV | 930 ps | 1557 ps | 52.8 fJ |
 | extracted, walk1 | ff −40 °C 1.98 V | 2004.7 mV | 0.3 mV | (799.7 mV) | 1834.0 mV | 475 ps | **FAIL: all 64 miss decisions unresolved** | 111.9 fJ |
 | extracted, walk1, VREF pin 0.99 V (= VDD/2, what the generator gives) | ff −40 °C 1.98 V | 2004.7 mV | 0.3 mV | 989.7 mV = 98.5 σ | 1835.4 mV | 417 ps | 485 ps | 71.7 fJ |
