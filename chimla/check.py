@@ -47,14 +47,16 @@ def measure(topology: str, spec: Spec, cond: H.Conditions, runs: int, seed: int,
 
 
 def run(spec: Spec, conds, topologies=TOPOLOGIES, runs=30, seed=1, short=True, areas=None,
-        out=sys.stdout) -> list[Result]:
+        cells: dict | None = None) -> list[Result]:
+    """cells: topology -> netlist text replacing the schematic (the extracted layout)."""
     tasks = [(t, c) for t in topologies for c in conds]
     done = 0
     t0 = time.monotonic()
 
     def one(task):
         nonlocal done
-        res = measure(task[0], spec, task[1], runs, seed, short)
+        cell = cells.get(task[0]) if cells else None
+        res = measure(task[0], spec, task[1], runs, seed, short, cell=cell, tag="_pex" if cell else "")
         done += 1
         print(f"[{done}/{len(tasks)}] {task[0]} {task[1].tag} measured ({time.monotonic() - t0:.0f} s)",
               file=sys.stderr, flush=True)
@@ -109,3 +111,18 @@ def detail(spec: Spec, results: list[Result]) -> str:
                      f"{r.notes['offset_sigma_mv']:.2f}/{r.notes['offset_mean_mv']:+.2f} "
                      f"({r.notes['runs']} runs, seed {r.notes['seed']})")
     return "\n".join(lines)
+
+
+def markdown(spec: Spec, results: list[Result], title: str, view: str) -> str:
+    """The measured table as report/<view>.md: limits beside the brief's figures, corners, seeds, runs."""
+    text, ok = table(spec, results)
+    runs = sorted({(r.notes["runs"], r.notes["seed"]) for r in results})
+    conds = sorted({r.cond.tag for r in results})
+    out = [f"# {title}", "",
+           f"Written by `chimla check` ({view} netlists). Corners: {', '.join(conds)}. Offset: kit mismatch "
+           f"(`<corner>_mm`), {', '.join(f'{n} runs from seed {s}' for n, s in runs)}, bisection to 0.2 mV. "
+           "Noise: device-noise sources checked against `.noise`, Gaussian CDF fit (`chimla bench noise`).",
+           "", "## Verdict per row (worst corner)", "", "```", text, "```", "",
+           "## Every corner", "", "```", detail(spec, results), "```", "",
+           f"Overall: {'every row passes' if ok else 'at least one row FAILS'}.", ""]
+    return "\n".join(out)

@@ -114,15 +114,25 @@ def cmd_check(args):
     sp = specmod.load(args.spec)
     conds = corners.parse(args.corner, None, None, sp) if args.corner != "short" else list(corners.SHORT)
     tops = _topologies(args.topology)
-    areas = None
-    if not args.no_layout:
+    areas, cells = None, None
+    if not args.no_layout or args.view == "extracted":
         from . import layout
         areas = {t: layout.area_um2(t) for t in tops}
-    results = check.run(sp, conds, tops, runs=args.runs, seed=args.seed, areas=areas)
+        if args.view == "extracted":
+            cells = {t: layout.extracted_netlist(t) for t in tops}
+    results = check.run(sp, conds, tops, runs=args.runs, seed=args.seed, areas=areas, cells=cells)
     text, ok = check.table(sp, results)
     print(check.detail(sp, results))
     print()
     print(text)
+    if args.report:
+        from pathlib import Path
+        path = Path(args.report)
+        try:
+            path.write_text(check.markdown(sp, results, f"{args.view.capitalize()} figures against the specification",
+                                           args.view))
+        except OSError as e:
+            raise ChimlaError(f"cannot write {path}: {e.strerror}") from None
     return 0 if ok else 1
 
 
@@ -151,6 +161,9 @@ def main(argv=None) -> int:
     c.add_argument("--runs", type=int, default=30)
     c.add_argument("--seed", type=int, default=1)
     c.add_argument("--no-layout", action="store_true", help="skip the area row (no layout built)")
+    c.add_argument("--report", default=None, help="also write the tables as markdown to this file")
+    c.add_argument("--view", choices=("schematic", "extracted"), default="schematic",
+                   help="simulate the schematic netlists or the extracted layouts (PEX)")
     c.add_argument("--spec", default=str(DEFAULT_SPEC))
     c.set_defaults(fn=cmd_check)
     from .layout.cli import add_parser as add_layout

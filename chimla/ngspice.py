@@ -24,7 +24,7 @@ def workers() -> int:
     return max(1, min(4, (os.cpu_count() or 2)))
 
 
-def run(deck: str, name: str, timeout: float = 600.0) -> tuple[str, Path]:
+def run(deck: str, name: str, timeout: float = 1800.0) -> tuple[str, Path]:
     """Run one deck in batch mode in build/runs/<name>-p<pid>/; return (stdout, folder)."""
     if shutil.which("ngspice") is None:
         raise ChimlaError("ngspice is not on PATH")

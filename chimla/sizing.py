@@ -109,7 +109,7 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
         d["M4"] = dev(0.5, 0.15)
         # weak latch tail: while Di are still high M10/M11 hold the outputs low against it, and that
         # crowbar current dominated the energy at ff/-40 °C (dynbias 257 fJ at 1.0/0.15, 133 fJ at 0.42/0.3)
-        d["MT2"] = dev(0.42, 0.3)
+        d["MT2"] = dev(0.42, 0.5 if topology == "dynbias" else 0.3)   # dynbias 0.3: 201 fJ at ff/-40 °C
         d["M10"] = dict(M10[topology])
         cp = cdb(w) + cov * w + cdb(d["M4"]["w"]) + cov * d["M4"]["w"] + cg(d["M10"]) + WIRE_CP_FF
         r.say(f"-- 2. Cp at Di = Cdb(M1) + Cgd(M1) + Cdb(M4) + Cgd(M4) + Cg(M10) + wire")

@@ -1,5 +1,6 @@
 """ΔVin sweep in one ngspice process: the waves that the delay, energy and kickback benches measure."""
 import hashlib
+import threading
 
 import numpy as np
 
@@ -11,6 +12,8 @@ from . import harness as H
 DVINS_SHORT = tuple(s * v for v in (1e-4, 1e-3, 5e-3, 1e-2, 1e-1) for s in (1, -1))
 DVINS_FULL = tuple(s * v for v in np.round(np.logspace(-4, -1, 10), 6).tolist() + [5e-3] for s in (1, -1))
 _cache: dict = {}
+_lock = threading.Lock()
+_key_locks: dict = {}
 
 
 def run(topology: str, spec: Spec, cond: H.Conditions, short=True, devices=None, cell=None) -> list[H.Wave]:
@@ -20,9 +23,12 @@ def run(topology: str, spec: Spec, cond: H.Conditions, short=True, devices=None,
     cases = [H.Case(vref + dv, vref, f"{dv * 1e3:+g} mV") for dv in dvins]
     deck = H.deck(topology, devices, spec, cond, cases, f"sweep {topology} {cond.tag}", cell=cell)
     key = hashlib.sha1(deck.encode()).hexdigest()[:12]
-    if key not in _cache:
-        [waves] = H.simulate([(deck, cases)], spec, [f"sweep_{topology}_{cond.tag}_{key}"])
-        _cache[key] = waves
+    with _lock:
+        key_lock = _key_locks.setdefault(key, threading.Lock())
+    with key_lock:                    # delay, energy and kickback of one corner share one simulation
+        if key not in _cache:
+            [waves] = H.simulate([(deck, cases)], spec, [f"sweep_{topology}_{cond.tag}_{key}"])
+            _cache[key] = waves
     return _cache[key]
 
 

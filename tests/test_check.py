@@ -1,0 +1,56 @@
+"""CI's spec check: every measured figure of every rival at tt and the two extreme corners, held against
+spec/mlsa.yaml; plus the planted schematic fault that the offset row must catch."""
+import pytest
+
+from chimla import TOPOLOGIES, check, corners, faults, netlist
+from chimla.benches import harness, offset
+
+RUNS, SEED = 30, 1
+
+
+@pytest.fixture(scope="module")
+def results(spec):
+    from chimla import layout
+    areas = {t: layout.area_um2(t) for t in TOPOLOGIES}
+    res = check.run(spec, list(corners.SHORT), TOPOLOGIES, runs=RUNS, seed=SEED, areas=areas)
+    text, ok = check.table(spec, res)
+    print("\n" + check.detail(spec, res) + "\n\n" + text)
+    return res
+
+
+@pytest.mark.parametrize("topology", TOPOLOGIES)
+def test_every_row_measured_at_every_short_corner(topology, spec, results):
+    mine = [r for r in results if r.topology == topology]
+    assert len(mine) == len(corners.SHORT)
+    v = check.verdicts(spec, mine)
+    missing = [key for (t, key), (val, tag, ok) in v.items() if ok is None]
+    assert not missing, f"{topology}: rows not measured: {missing}"
+
+
+def test_the_head_to_head_has_a_winner(spec, results):
+    """The product's answer: the rivals that meet every row at tt and both extremes; the smallest wins.
+
+    A rival that fails a row is reported by the table (FAIL, with the worst corner), not hidden; this test
+    fails when no rival meets the specification, i.e. when the question has no answer."""
+    v = check.verdicts(spec, results)
+    passing = [t for t in TOPOLOGIES if all(ok for (tt, key), (val, tag, ok) in v.items() if tt == t)]
+    failing = {t: {key: (round(val, 3), tag) for (tt, key), (val, tag, ok) in v.items() if tt == t and not ok}
+               for t in TOPOLOGIES if t not in passing}
+    print("meet every row:", passing, " fail:", failing)
+    assert passing, f"no rival meets the specification: {failing}"
+
+
+def test_table_marks_a_failing_row(spec, results):
+    # the table must turn a figure beyond its limit into FAIL: plant one in a copy of the results
+    import copy
+    bad = copy.deepcopy(results[:1])
+    bad[0].figures["energy"] = spec.rows["energy"].limit * 1.5
+    text, ok = check.table(spec, bad)
+    assert not ok and "FAIL" in text
+
+
+def test_planted_half_width_input_fails_offset(spec):
+    cell = faults.half_width_input("doubletail", netlist.load_sizes("doubletail"))
+    r = offset.run("doubletail", spec, harness.Conditions("tt", 27.0, 1.8), 10, SEED, cell=cell, tag="_fault",
+                   procs=1)
+    assert not spec.rows["offset"].passes(r["value"]), f"half-width M2 not caught: offset {r['value']:.2f} mV"

@@ -28,10 +28,18 @@ Pins: `CLK INP(ML) INN(VREF) OUTP OUTN VDD VSS`. No ideal element is in a cell: 
 
 ```
 chimla size --topology {strongarm,doubletail,dynbias,all} --spec spec/mlsa.yaml   # hand analysis, writes sizes/<t>.yaml
-chimla bench decide --topology all --corner tt --temp 27 [--vdd 1.8]              # ±5 mV decisions, delay, energy, kick
+chimla bench {decide,noise,offset,delay,energy,kickback,vcm,margin} --topology T --corner C [--temp T] [--vdd V]
+        # C: tt ss ff sf fs ... one corner; 'all' = 5 processes x (-40, 27, 125 °C) x (1.62, 1.8, 1.98 V),
+        # run in parallel with progress, worst case marked; 'short' = CI's tt, ss/125/1.62, ff/-40/1.98
+chimla bench offset --topology all --runs 200 --seed 1                            # mismatch MC (make mc RUNS=200)
+chimla check [--view schematic|extracted] [--report report/schematic.md]        # every row, every rival, PASS/FAIL
+chimla layout --topology T [--signoff]                                           # make signoff
+chimla tcam --rows 8 --cols 8 --sa dynbias --pattern tests/cases/walk1.txt [--layout]
 ```
 
-`layout`, `tcam` and `compare` answer "not built yet" (exit 2) until their issues land.
+`compare` answers "not built yet" (exit 2) until its issue lands. The offset row holds the rms of the Monte Carlo
+trip points about VREF, sqrt(σ² + μ²), so a systematic offset counts; the kickback row the peak ML excursion
+at ΔVin = ±5 mV while the ML floats. `report/schematic.md` holds the measured table.
 Bad input (unknown topology or corner, temperature outside −40..125 °C, malformed or incomplete spec, no
 `PDK_ROOT`/`sky130A`) gives one line on stderr and exit code 2; nothing is written.
 
@@ -109,12 +117,12 @@ net)` (extracted C from one net to each other net, e.g. INP to DIN for the kickb
 `area_um2(topology)`. The PEX netlist takes its R network and devices from Magic's `extresist` and its C cards from
 a plain C extraction of the same flattened cell: Magic 8.3's `extresist` books each coupling cap again as two
 caps to substrate (RTimothyEdwards/magic#550), which doubled the StrongARM's total C (36 fF against 19 fF).
-Devices in the extracted netlist carry their drawn junction areas (`ad/as/pd/ps`); the schematic cells give
-none, so the models' defaults (0) leave junction capacitance out of the schematic figures.
+Devices in the extracted netlist carry their drawn junction areas (`ad/as/pd/ps`); the schematic cards carry the
+usual estimate (0.29 µm of diffusion beside each outer finger, `netlist.mos`), which netgen ignores in LVS.
 
-Measured on this machine (`make signoff`, sizes of this commit): KLayout DRC 0 and Magic DRC 0 for all three,
-LVS "Circuits match uniquely" without property errors for all three, areas 81.7 µm² (strongarm), 80.9 µm²
-(doubletail), 92.5 µm² (dynbias) against 120 µm²; `tests/test_layout.py` runs in 25-45 s. 36 random size
+Measured on this machine (`make signoff`): KLayout DRC 0 and Magic DRC 0 for all three, LVS "Circuits match
+uniquely" without property errors for all three; areas in `report/signoff.md` (109.7 / 117.0 / 98.6 µm² for
+strongarm / doubletail / dynbias against 120 µm² at the time of writing); `tests/test_layout.py` runs in 25-45 s. 36 random size
 sets (W 0.42-2 µm per finger, L 0.15-1 µm, 1-3 fingers, Ctail 3-8 µm a side) all came out DRC-clean in both
 tools and LVS-matched.
 
