@@ -18,7 +18,9 @@ limits are fixed. All seven rows of the brief are **confirmed**; none is revised
 | search time | 2 ns from search-line edge to strobe | the ML precharges for 3 ns of the 5 ns reset, searches for 2 ns |
 
 The three rivals share one latch (`chimla_latch`: MLP 1.0/0.15, MLN 0.5/0.15) and one input stage
-(`input_pair.spice.j2`: M1/M2 1.5/0.75 and the kickback compensators). Units are µm.
+(`input_pair.spice.j2`: M1/M2 2.75/0.40 and the kickback compensators). Units are µm. Sizes are those of
+`sizes/*.yaml` at this commit; the first pass (M1 1.5/0.75) was too slow once junction and wiring capacitance
+were counted, so the pair was shortened at the same W·L (same offset, same channel charge, 3.4× the current).
 
 ## Input-referred noise — ≤ 1 mV rms — confirmed
 
@@ -29,11 +31,11 @@ The reset noise kT/Cp adds, divided by the pre-amp gain.
 
 | rival | Cp (fF) | gm/Id (1/V) | integration (mV) | reset kT/Cp ÷ A (mV) | total (mV) |
 |---|---|---|---|---|---|
-| strongarm | 4.08 | 8.0 | 0.401 | 0.093 | 0.41 |
-| doubletail | 5.40 | 8.0 | 0.384 | 0.168 | 0.42 |
-| dynbias | 4.47 | 8.0 | 0.422 | 0.031 | 0.42 |
+| strongarm | 5.20 | 8.0 | 0.362 | 0.092 | 0.37 |
+| doubletail | 6.52 | 8.0 | 0.349 | 0.153 | 0.38 |
+| dynbias | 5.60 | 8.0 | 0.377 | 0.028 | 0.38 |
 
-0.42 mV against 1 mV leaves a factor 2.4; the lead paper measured 0.40/0.45 mV in 65 nm with Cp ≈ 12 fF.
+0.38 mV against 1 mV leaves a factor 2.6; the lead paper measured 0.40/0.45 mV in 65 nm with Cp ≈ 12 fF.
 The limit stands. Measured with device-noise sources checked against `.noise` (`chimla bench noise`):
 see `report/schematic.md`.
 
@@ -43,14 +45,15 @@ The kit puts `AGAUSS(0,1)·slope/sqrt(W·L·mult)` on vth0 with slope 3.356 mV·
 it by the geometry factor (0.008·8/L + 0.992)(0.035·7/W + 0.965)(0.001·56/(W·L) + 0.999), which is 2.36 at
 minimum size. For a pair, σ = √2·slope/√(WL)·geom.
 
-- Input pair: budget 0.6 × 10 mV = 6 mV. At L = 0.75 the smallest W on a 0.25 µm step is 1.5:
-  geom(1.5, 0.75) = 1.275, σ = 1.414 × 3.356 / √1.125 × 1.275 = **5.70 mV**.
+- Input pair: budget 0.6 × 10 mV = 6 mV. At L = 0.40 the smallest W on a 0.25 µm step is 2.75:
+  geom(2.75, 0.40) = 1.275, σ = 1.414 × 3.356 / √1.100 × 1.275 = **5.77 mV**.
 - Next stage, referred through the pre-amp gain A:
   - StrongARM: the latch NMOS conduct once X has fallen by Vth and the pair integrates on until the outputs
-    have fallen VDD/2: A = (gm/Id)(Vth + (1 + Cout/Cp)·VDD/2)/2 = 10.8; MLN 0.5/0.15 pair σ 62.5 mV → 5.8 mV;
-    total **8.1 mV**.
+    have fallen VDD/2: A = (gm/Id)(Vth + (1 + Cout/Cp)·VDD/2)/2 = 9.7; MLN 0.5/0.15 pair σ 62.5 mV → 6.4 mV;
+    total **8.7 mV**.
   - Double tail: A = (VDD − Vth)(gm/Id)/2 = 5.2; M10/M11 at 0.5/0.15 (62.5 mV) would give 13.3 mV, over the
-    limit — so the double tail's M10/M11 are 0.6/0.3 (24.3 mV → 4.7 mV): total **7.4 mV**.
+    limit — so the double tail's M10/M11 are 0.6/0.3 (24.3 mV → 4.7 mV): total **7.4 mV**. (Measured at
+    ss/125 °C/1.62 V it is 12.7 mV: the hand model misses the shared latch NMOS, see the verdicts.)
   - Dynamic bias: A = 2·Ctail/Cp = 31; M10/M11 0.5/0.15 → 2.0 mV; total **6.1 mV**. (A longer M10 here
     stays on against the partly discharged Di nodes and pushed the energy to 204 fJ: measured, rejected.)
 
@@ -60,28 +63,28 @@ asymmetry) is as harmful to an MLSA as a random one, so it counts. Measured: `re
 ## CLK-Q delay at 5 mV — ≤ 1.5 ns — confirmed
 
 Delay = pre-amp integration + regeneration: t_pre = Cp·(VDD − Vth)/I(M1) with I = kn/2·(W/L)·Vov²
-= 16.3 µA (Vov = 0.25 V at VREF 0.8 V); τ = Cout/gm_latch = 5.9 fF / 555 µS = 10.6 ps;
+= 55.9 µA (Vov = 0.25 V at VREF 0.8 V); τ = Cout/gm_latch = 5.9 fF / 555 µS = 10.6 ps;
 t = t_pre + τ·ln(VDD/2 / (A·5 mV)).
 
 | rival | t_pre (ps) | A | t (ns) |
 |---|---|---|---|
-| strongarm | 326 | 10.8 | 0.36 |
-| doubletail | 432 | 5.2 | 0.47 |
-| dynbias | 358 | 31 | 0.38 |
+| strongarm | 121 | 9.7 | 0.15 |
+| doubletail | 152 | 5.2 | 0.19 |
+| dynbias | 130 | 31 | 0.15 |
 
-The limit leaves a factor 3 for the slow corner (ss, 125 °C, 1.62 V) and for the dynamic bias's weak-
+The square law is optimistic (measured 0.6–0.9 ns at tt); the limit leaves room for the slow corner (ss, 125 °C, 1.62 V) and for the dynamic bias's weak-
 inversion tail, which the square law does not see. Confirmed.
 
 ## Energy per decision — ≤ 200 fJ — confirmed
 
-- Double tail: both Di nodes discharge fully: 2·Cp·VDD² = 2 × 5.40 × 1.8² = 35.0 fJ.
-- Dynamic bias: 2·Cp·VDD² − VDD·Cp·(VD1 + VD2) = 29.0 − 1.8 × 4.47 × 0.5 = 25.0 fJ, with VD1 = VD2 = 0.25 V
+- Double tail: both Di nodes discharge fully: 2·Cp·VDD² = 2 × 6.52 × 1.8² = 42.3 fJ.
+- Dynamic bias: 2·Cp·VDD² − VDD·Cp·(VD1 + VD2) = 36.3 − 1.8 × 5.60 × 0.5 = 31.2 fJ, with VD1 = VD2 = 0.25 V
   the end voltages Ctail is sized for (below).
-- StrongARM: the two X nodes 2·Cp·VDD² = 26.4 fJ, plus the output that falls.
+- StrongARM: the two X nodes 2·Cp·VDD² = 33.7 fJ, plus the output that falls.
 - Common: latch outputs and SP (Cout + 1 fF)·VDD² = 22.4 fJ, the clocked gates 18–24 fJ, and the kickback
-  compensators' drive 19–35 fJ.
+  compensators' drive 21–31 fJ.
 
-Totals 85 (dynbias) – 108 (strongarm) fJ, half the limit. The lead paper's 2.8× advantage of the dynamic
+Totals 93 (dynbias) – 114 (doubletail) fJ, about half the limit. The lead paper's 2.8× advantage of the dynamic
 bias comes from the pre-amp alone; here the shared latch, clock and compensators dilute it. Confirmed; the
 extracted Cp replaces the estimate in the sign-off check.
 
@@ -89,17 +92,17 @@ extracted Cp replaces the estimate in the sign-off check.
 
 Ctail charges from Di+/Di− until the pair quenches at VS ≈ VCM − Vth: Ctail·Vq = Cp·(2·VDD − VD1 − VD2).
 With Vq = 0.8 − 0.5 − 0.1 (body) = 0.20 V and VD1 = VD2 = 0.25 V (below M10's threshold, so the latch is
-released): Ctail = 4.47 × 3.10 / 0.20 = 69.4 fF; the gain 2·Ctail/Cp = 31. A MIM
-(`sky130_fd_pr__cap_mim_m3_1`, 2 fF/µm², +0.15 µm per side) of 6.0 × 6.0 µm gives 75.6 fF. The paper's
+released): Ctail = 5.60 × 3.10 / 0.20 = 86.8 fF; the gain 2·Ctail/Cp = 31. A MIM
+(`sky130_fd_pr__cap_mim_m3_1`, 2 fF/µm², +0.15 µm per side) of 6.5 × 6.5 µm gives 88.4 fF. The paper's
 35 fF/12 fF (gain 5.8) assumed VCM ≈ 0.6 V of a 1.2 V supply; at VREF 0.8 V in SKY130, Vq is small and Ctail
 must be larger to pull the Di nodes low.
 
 ## Kickback — ≤ 20 mV on a 50 fF match line — confirmed; resolved in the circuit
 
 This is the row that pulls against offset. When CLK rises, the pair's channel forms and, as the drains
-fall, the Miller charge follows: the pair draws Q = Cox·W·L·Vov + Cov·W·VDD = 3.02 fC from its gate, and a
-double tail or StrongARM ends the evaluation with the pair in triode holding 3.49 fC. On a floating 50 fF
-ML that is **58 mV**, three times the limit. The offset row asks for W·L ≥ 1.1 µm²; the kick asks for
+fall, the Miller charge follows: the pair draws Q = Cox·W·L·Vov + Cov·W·VDD = 3.53 fC from its gate, and a
+double tail or StrongARM ends the evaluation with the pair in triode holding 3.99 fC. On a floating 50 fF
+ML that is **66 mV**, three times the limit. The offset row asks for W·L ≥ 1.1 µm²; the kick asks for
 W·L·Vov ≤ 0.1 µm²·V. No single size meets both (that is the brief's warning), and the spec is not moved:
 the circuit resolves it.
 
@@ -108,15 +111,16 @@ the circuit resolves it.
    costs no margin.
 2. **Charge-returning dummies** on each input (`input_pair.spice.j2`), gate on the input, source+drain tied
    to a node that rises while the pair takes charge: MDC (0.42/0.30) on CLK returns the early charge within
-   the clock edge; MD on KD, CLK delayed by two inverters, returns the later part. Hand charge balance gives
-   MD ≈ 1.0 µm wide; a static model cannot see timing, so the width was trimmed on the ±5 mV transient bench
-   and centred so the nominal trip point stays within ±5 mV from ss/125 °C/1.62 V to ff/−40 °C/1.98 V
-   (the dummies' overlap charge scales with VDD, the pair's channel charge does not):
-   strongarm 0.60/0.75, doubletail 0.50/0.75, dynbias 0.55/0.30.
+   the clock edge; MD on KD, CLK delayed by two inverters, returns the later part; in the StrongARM and the
+   double tail, whose pair ends in triode, MDL (0.49/0.40) on inverters of the pair's own drains returns the
+   last part as the drains fall. Hand charge balance gives MD ≈ 1.2 µm; a static model cannot see timing, so
+   the width was trimmed on the ±5 mV transient bench and centred so the nominal trip point stays within
+   ±5 mV from ss/125 °C/1.62 V to ff/−40 °C/1.98 V (the dummies' overlap charge scales with VDD, the pair's
+   channel charge does not): strongarm 0.90/0.40, doubletail 0.92/0.40, dynbias 0.65/0.30.
 3. The same dummies sit on INN, so the two inputs carry equal capacitance.
 
-Measured (`chimla bench kickback`): see `report/schematic.md`. Uncompensated 37–46 mV at the first
-try, down to 10–20 mV.
+Measured (`chimla bench kickback`): uncompensated 37–46 mV at the first try; now 9–15 mV over the short
+corners (`report/schematic.md`).
 
 ## Sense-amplifier area — ≤ 120 µm² — confirmed
 
@@ -124,7 +128,8 @@ Hand: Σ(W + 1.6)(L + 1.6) over the 19–21 transistors / 0.55 utilisation gave 
 That first model counted every device with its own contacts and spacing. The first layouts
 (`report/signoff.md`) measured 71.4 / 79.6 / 91.2 µm² (strongarm / doubletail / dynbias) because rows share
 diffusion and the MIM sits over the devices; the model was recalibrated on them (1.2 µm overhead, 0.70
-utilisation: 79–84 µm²). The limit stands with 25–40 % headroom.
+utilisation). With the late compensators the hand figure is 88–107 µm² and the layouts measure 98.6 / 109.7 /
+117.0 µm² (dynbias / strongarm / doubletail). The limit stands.
 
 ## Match versus one-mismatch margin — ≥ 3·sqrt(σos² + σn²) — confirmed
 
@@ -134,17 +139,22 @@ sqrt(σos² + σn²) ≥ 3, and both cases must also be decided correctly by the
 
 Hand: one mismatching compare stack (two minimum NMOS in series, ~308 µA at full gate drive) discharges
 50 fF by 12 V in 2 ns, i.e. to ground; the match ML loses ~8 × 1 nA × 2 ns / 50 fF ≈ 0.3 mV. Margin =
-min(1.0, 0.8) V = 800 mV ≈ 100 σ for σ ≈ 8 mV. Confirmed. The slow corner (ss, 125 °C, 1.62 V) is the one to
+min(1.0, 0.8) V = 800 mV ≈ 90–130 σ for σ ≈ 6–9 mV. Confirmed. The slow corner (ss, 125 °C, 1.62 V) is the one to
 watch: at 1 ns of search the one-mismatch ML was still at 0.79 V (measured), hence the 2 ns search time.
 
 ## Verdicts
 
 | row | brief | in force | hand (strongarm / doubletail / dynbias) | verdict |
 |---|---|---|---|---|
-| input-referred noise | ≤ 1 mV rms | ≤ 1 mV rms | 0.41 / 0.42 / 0.42 mV | confirmed |
-| offset sigma | ≤ 10 mV | ≤ 10 mV | 8.1 / 7.4 / 6.1 mV | confirmed |
-| CLK-Q delay at 5 mV | ≤ 1.5 ns | ≤ 1.5 ns | 0.36 / 0.47 / 0.38 ns | confirmed |
-| energy per decision | ≤ 200 fJ | ≤ 200 fJ | 108 / 106 / 85 fJ | confirmed |
-| kickback on 50 fF ML | ≤ 20 mV | ≤ 20 mV | 58 mV raw; static residual 19 / 23 / 24 mV after compensation | confirmed; resolved by circuit |
-| SA area | ≤ 120 µm² | ≤ 120 µm² | 79 / 84 / 84 µm² | confirmed |
-| margin | ≥ 3 σ | ≥ 3 σ | 98 / 108 / 132 σ | confirmed |
+| input-referred noise | ≤ 1 mV rms | ≤ 1 mV rms | 0.37 / 0.38 / 0.38 mV | confirmed |
+| offset sigma | ≤ 10 mV | ≤ 10 mV | 8.7 / 7.4 / 6.1 mV | confirmed |
+| CLK-Q delay at 5 mV | ≤ 1.5 ns | ≤ 1.5 ns | 0.15 / 0.19 / 0.15 ns | confirmed |
+| energy per decision | ≤ 200 fJ | ≤ 200 fJ | 111 / 114 / 93 fJ | confirmed |
+| kickback on 50 fF ML | ≤ 20 mV | ≤ 20 mV | 66 mV raw; static residual 19 / 18 / 29 mV after compensation | confirmed; resolved by circuit |
+| SA area | ≤ 120 µm² | ≤ 120 µm² | 102 / 107 / 88 µm² | confirmed |
+| margin | ≥ 3 σ | ≥ 3 σ | 92 / 108 / 131 σ | confirmed |
+
+The hand model is an estimate; the figures that count are measured (`report/schematic.md`). Where they
+disagree it is said there: the double tail measures 12.7 mV offset and 1.17 mV noise at ss/125 °C/1.62 V
+(the hand model gives 7.4 and 0.38), so the double tail as sized does not meet the specification; the limits
+stay.
