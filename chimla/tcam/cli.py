@@ -159,16 +159,9 @@ def report(results, pats, sigma_os, sigma_n, k_min, out=sys.stdout) -> int:
 
 
 def main(argv=None) -> int:
-    """Stand-alone entry (python -m chimla.tcam.cli tcam ...) with the same error contract as 'chimla'."""
-    import argparse
-    p = argparse.ArgumentParser(prog="chimla")
-    add_parser(p.add_subparsers(dest="cmd", required=True))
-    args = p.parse_args(argv)
-    try:
-        return args.fn(args)
-    except ChimlaError as e:
-        print(f"chimla: error: {e}", file=sys.stderr)
-        return 2
+    """Stand-alone entry (python -m chimla.tcam.cli tcam ...): the chimla command itself, one error contract."""
+    from ..cli import main as chimla_main
+    return chimla_main(argv)
 
 
 if __name__ == "__main__":
