@@ -73,37 +73,41 @@ def cmd_bench(args):
 def _bench_one(args, sp, topology, cond, procs=None):
     from .benches import decide, delay, energy, kickback, margin, noise, offset
     b = args.bench
+    cell = None
+    if args.view == "extracted":
+        from . import layout
+        cell = layout.extracted_netlist(topology)
     if b == "decide":
-        res = decide.run(topology, sp, cond)
+        res = decide.run(topology, sp, cond, cell=cell)
         ok = all(r["decision"] == r["expected"] for r in res)
         worst = max(r["delay_ns"] for r in res) if ok else math.inf
         return worst, "  ".join(f"{r['dvin_mv']:+.0f} mV -> {r['decision']:+d} ({r['delay_ns']:.3f} ns)" for r in res)
     if b == "noise":
-        r = noise.measure(topology, sp, cond, short=not args.full)
+        r = noise.measure(topology, sp, cond, short=not args.full, cell=cell)
         return r["sigma_mv"], f"noise σ {r['sigma_mv']:.3f} mV rms, mean {r['mean_mv']:+.2f} mV, fit R² {r.get('fit_r2', float('nan')):.4f}"
     if b == "vcm":
-        r = noise.measure_vcm(topology, sp, cond, short=not args.full)
+        r = noise.measure_vcm(topology, sp, cond, short=not args.full, cell=cell)
         pts = r["points"] if "points" in r else r
         worst = max(p["sigma_mv"] for p in pts)
         return worst, "  ".join(f"VCM {p['vcm']:.2f} V: {p['sigma_mv']:.3f} mV" for p in pts)
     if b == "offset":
-        r = offset.run(topology, sp, cond, args.runs, args.seed, procs=procs)
+        r = offset.run(topology, sp, cond, args.runs, args.seed, cell=cell, procs=procs)
         return r["value"], (f"offset rms {r['value']:.2f} mV (σ {r['sigma_mv']:.2f}, μ {r['mean_mv']:+.2f}) "
                             f"{r['runs']} runs seed {r['seed']}" + (f" CLIPPED {len(r['clipped'])}" if r["clipped"] else ""))
     if b == "delay":
-        r = delay.measure(topology, sp, cond, short=not args.full)
+        r = delay.measure(topology, sp, cond, short=not args.full, cell=cell)
         return r["value"], f"CLK-Q {r['value']:.3f} ns at 5 mV, slope {r['slope_ps_dec']:.0f} ps/decade"
     if b == "energy":
-        r = energy.measure(topology, sp, cond, short=not args.full)
+        r = energy.measure(topology, sp, cond, short=not args.full, cell=cell)
         return r["value"], f"energy {r['value']:.1f} fJ at 5 mV (max over ΔVin {r['worst_fj']:.1f} fJ)"
     if b == "kickback":
-        r = kickback.measure(topology, sp, cond, short=not args.full)
+        r = kickback.measure(topology, sp, cond, short=not args.full, cell=cell)
         return r["value"], (f"ML kick {r['value']:.1f} mV at ±5 mV (any ΔVin {r['ml_any_dvin_mv']:.1f}), "
                             f"VREF line {r['vref_mv']:.1f} mV")
     if b == "margin":
-        o = offset.run(topology, sp, cond, args.runs, args.seed, procs=procs)
-        n = noise.measure(topology, sp, cond, short=True)
-        r = margin.measure(topology, sp, cond, o["sigma_mv"], n["sigma_mv"])
+        o = offset.run(topology, sp, cond, args.runs, args.seed, cell=cell, procs=procs)
+        n = noise.measure(topology, sp, cond, short=True, cell=cell)
+        r = margin.measure(topology, sp, cond, o["sigma_mv"], n["sigma_mv"], cell=cell)
         return r["value"], (f"margin {r['margin_mv']:.0f} mV = {r['value']:.1f} σ (ML match {r['v_match']:.3f} V, "
                             f"one mismatch {r['v_one_mismatch']:.3f} V, σ {r['sigma_mv']:.2f} mV)")
     raise ChimlaError(f"unknown bench '{b}'")
@@ -153,6 +157,8 @@ def main(argv=None) -> int:
     b.add_argument("--runs", type=int, default=30, help="Monte Carlo runs (offset, margin)")
     b.add_argument("--seed", type=int, default=1)
     b.add_argument("--full", action="store_true", help="long form (more ΔVin points, more strobes)")
+    b.add_argument("--view", choices=("schematic", "extracted"), default="schematic",
+                   help="simulate the schematic netlist or the extracted layout (PEX)")
     b.add_argument("--spec", default=str(DEFAULT_SPEC))
     b.set_defaults(fn=cmd_bench)
     c = sub.add_parser("check", help="every spec row of every rival at CI's corners, as a PASS/FAIL table")

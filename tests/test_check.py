@@ -54,3 +54,36 @@ def test_planted_half_width_input_fails_offset(spec):
     r = offset.run("doubletail", spec, harness.Conditions("tt", 27.0, 1.8), 10, SEED, cell=cell, tag="_fault",
                    procs=1)
     assert not spec.rows["offset"].passes(r["value"]), f"half-width M2 not caught: offset {r['value']:.2f} mV"
+
+
+# ---- the same table from the extracted layouts (issue 4: every row checked again after extraction) ----------
+
+@pytest.fixture(scope="module")
+def extracted(spec):
+    from chimla import layout
+    areas = {t: layout.area_um2(t) for t in TOPOLOGIES}
+    cells = {t: layout.extracted_netlist(t) for t in TOPOLOGIES}
+    res = check.run(spec, list(corners.SHORT), TOPOLOGIES, runs=RUNS, seed=SEED, areas=areas, cells=cells)
+    text, ok = check.table(spec, res)
+    print("\nextracted view\n" + check.detail(spec, res) + "\n\n" + text)
+    return res
+
+
+@pytest.mark.parametrize("topology", TOPOLOGIES)
+def test_every_row_measured_after_extraction(topology, spec, extracted):
+    mine = [r for r in extracted if r.topology == topology]
+    assert len(mine) == len(corners.SHORT)
+    v = check.verdicts(spec, mine)
+    missing = [key for (t, key), (val, tag, ok) in v.items() if ok is None]
+    assert not missing, f"{topology} extracted: rows not measured: {missing}"
+
+
+def test_a_rival_meets_every_row_after_extraction(spec, extracted):
+    """The brief's bar: the laid-out block meets its figures after parasitic extraction, at tt and both
+    extremes. The smallest such rival is the product's answer."""
+    v = check.verdicts(spec, extracted)
+    passing = [t for t in TOPOLOGIES if all(ok for (tt, key), (val, tag, ok) in v.items() if tt == t)]
+    failing = {t: {key: (round(val, 3), tag) for (tt, key), (val, tag, ok) in v.items() if tt == t and not ok}
+               for t in TOPOLOGIES if t not in passing}
+    print("extracted, meet every row:", passing, " fail:", failing)
+    assert passing, f"no rival meets the specification after extraction: {failing}"

@@ -4,12 +4,13 @@ from ..spec import Spec
 from . import harness as H
 
 
-def run(topology: str, spec: Spec, cond: H.Conditions, dvins=(-5e-3, 5e-3), devices=None, tag="") -> list[dict]:
+def run(topology: str, spec: Spec, cond: H.Conditions, dvins=(-5e-3, 5e-3), devices=None, tag="",
+        cell=None) -> list[dict]:
     devices = devices or netlist.load_sizes(topology)
     vref = float(spec.conditions["vref_v"])
     cases = [H.Case(vref + dv, vref, f"{dv * 1e3:+g} mV") for dv in dvins]
-    deck = H.deck(topology, devices, spec, cond, cases, f"decide {topology} {cond.tag}")
-    [waves] = H.simulate([(deck, cases)], spec, [f"decide_{topology}_{cond.tag}{tag}"])
+    deck = H.deck(topology, devices, spec, cond, cases, f"decide {topology} {cond.tag}", cell=cell)
+    [waves] = H.simulate([(deck, cases)], spec, [f"decide_{topology}_{cond.tag}{tag}{'_pex' if cell else ''}"])
     out = []
     for dv, w in zip(dvins, waves):
         out.append(dict(dvin_mv=dv * 1e3, expected=1 if dv > 0 else -1, decision=H.decision(w),

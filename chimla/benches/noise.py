@@ -84,8 +84,13 @@ from . import harness as H
 
 Q = 1.602176634e-19
 I0 = 1e-9                       # floor on |Id| inside sqrt(): keeps ln() finite; its noise (18 fA/√Hz) is nil
-CLOCK_PATH = {"XMCKP", "XMCKN", "XMKP", "XMKN"}
+# The CLK -> CLKB -> KD inverters: told by their nets, so the rule holds in the extracted netlist too,
+# where Magic numbers the devices X0, X1, ... and splits a net into sub-nodes NET.tK / NET.nK.
+CLOCK_NETS = {"CLKB", "KD"}
+CLOCK_GATES = {"CLK", "CLKB"}
 DEV = re.compile(r"^(X\S+) (\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__(nfet|pfet)_01v8) W=(\S+) L=(\S+) nf=(\S+)\b.*$")
+# Magic's ext2spice card: junction geometry first, then w= and l= in µm, no nf.
+DEV_PEX = re.compile(r"^(X\S+) (\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__(nfet|pfet)_01v8) .*?\bw=(\S+) l=(\S+)\s*$")
 # Short form: evaluation and reset 1.5 ns each instead of the spec's 5 ns, and NT = 20 ps. Every strobe costs
 # ~4.6 time points per NT (ngspice cuts the step after each trnoise breakpoint), so period/NT sets the cost:
 # ~0.15 s per strobe here. The latch has resolved well inside 1.5 ns (delay <= 1.5 ns is a spec row, and noise
@@ -135,11 +140,21 @@ def parse_devices(cell: str) -> list[Dev]:
         if m:
             name, d, g, s, b, _, kind, w, l, nf = m.groups()
             devs.append(Dev(name, sub, d, g, s, b, Geom(kind, float(w), float(l), int(nf)), i))
+            continue
+        m = DEV_PEX.match(line)
+        if m:
+            name, d, g, s, b, _, kind, w, l = m.groups()
+            devs.append(Dev(name, sub, d, g, s, b, Geom(kind, float(w), float(l), 1), i))
     return devs
 
 
+def _net(node: str) -> str:
+    return node.split(".")[0]
+
+
 def is_noisy(dev: Dev, only=None) -> bool:
-    if dev.d == dev.s or dev.name in CLOCK_PATH:
+    d, g, s = _net(dev.d), _net(dev.g), _net(dev.s)
+    if d == s or ({d, s} & CLOCK_NETS and g in CLOCK_GATES):
         return False
     return only is None or dev.name in only
 
@@ -200,9 +215,11 @@ def S_i(cal: dict, idd):
 
 # ---- the bench copy of the cell -----------------------------------------------------------------------------
 
-def noisy_cell(topology: str, devices: dict, cond: H.Conditions, nt: float = 10e-12, only=None) -> tuple[str, list[Dev]]:
-    """The rendered cell with bench-only device-noise sources; the signed-off templates are not touched."""
-    cell = netlist.cell_netlist(topology, devices)
+def noisy_cell(topology: str, devices: dict, cond: H.Conditions, nt: float = 10e-12, only=None,
+               cell: str | None = None) -> tuple[str, list[Dev]]:
+    """The rendered cell (or `cell`, e.g. the extracted netlist) with bench-only device-noise sources; the
+    signed-off templates are not touched."""
+    cell = cell if cell is not None else netlist.cell_netlist(topology, devices)
     devs = [d for d in parse_devices(cell) if is_noisy(d, only)]
     if not devs:
         raise ChimlaError(f"noise bench: no MOSFET of chimla_{topology} matched for noise sources "
@@ -210,7 +227,7 @@ def noisy_cell(topology: str, devices: dict, cond: H.Conditions, nt: float = 10e
     cal = calibrate(cond, {d.geom for d in devs})
     lines = cell.splitlines()
     for dev in devs:
-        m = DEV.match(lines[dev.line])
+        m = DEV.match(lines[dev.line]) or DEV_PEX.match(lines[dev.line])
         rest = lines[dev.line][len(m.group(1)) + 1 + len(dev.d):]
         c = cal[dev.geom]
         block = netlist.render("noise_sources.spice.j2", n=dev.name, d=dev.d, s=dev.s, nt=nt, i0=I0,
@@ -307,10 +324,10 @@ def _schedule(n_points: int, n_strobes: int) -> list[int]:
     return [(k * stride) % n_points for k in range(n_strobes)]
 
 
-def _trip(topology, devices, spec, cond, vinn, form, periods) -> list[float]:
+def _trip(topology, devices, spec, cond, vinn, form, periods, cell=None) -> list[float]:
     """Noiseless trip ΔVin of the plain cell in the periodic regime, at each period (None: the spec's)."""
     c = spec.conditions
-    cell = netlist.cell_netlist(topology, devices)
+    cell = cell if cell is not None else netlist.cell_netlist(topology, devices)
     jobs = []
     for period in periods:
         tim = _timing(spec, N_WARM, period, form["nt"])
@@ -324,9 +341,9 @@ def _trip(topology, devices, spec, cond, vinn, form, periods) -> list[float]:
     return [float(next(ln.split()[1] for ln in out.splitlines() if ln.startswith("TRIP "))) for out, _ in outs]
 
 
-def _deck(topology, devices, spec, cond, vinn, trip, dvs, form, only=None) -> tuple[str, dict]:
+def _deck(topology, devices, spec, cond, vinn, trip, dvs, form, only=None, cell=None) -> tuple[str, dict]:
     c = spec.conditions
-    cell, devs = noisy_cell(topology, devices, cond, form["nt"], only)
+    cell, devs = noisy_cell(topology, devices, cond, form["nt"], only, cell)
     n_cycles = N_WARM + form["n_cycles"] * len(dvs)
     tim = _timing(spec, n_cycles, form["period"], form["nt"])
     sched = [len(dvs) // 2] * N_WARM + _schedule(len(dvs), n_cycles - N_WARM)
@@ -371,15 +388,15 @@ def _form(short, nt, seed, strobes, n_points, period, sigma_guess) -> dict:
     return f
 
 
-def _one(topology, spec, cond, vinn, devices, form, only) -> dict:
+def _one(topology, spec, cond, vinn, devices, form, only, cell=None) -> dict:
     """Trip search, then the noisy interleaved sweep, then the fit: one operating point."""
     devices = devices or netlist.load_sizes(topology)
     t0 = time.monotonic()
     periods = [form["period"]] + ([None] if form["period"] and form.get("spec_trip", True) else [])
-    trips = _trip(topology, devices, spec, cond, vinn, form, periods)
+    trips = _trip(topology, devices, spec, cond, vinn, form, periods, cell)
     trip, trip_spec = trips[0], (trips[1] if len(trips) > 1 else trips[0] if not form["period"] else None)
     dvs = list(np.linspace(-SPAN, SPAN, form["n_points"]) * form["sigma_guess"])
-    deck, meta = _deck(topology, devices, spec, cond, vinn, trip, dvs, form, only)
+    deck, meta = _deck(topology, devices, spec, cond, vinn, trip, dvs, form, only, cell)
     name = f"noise_{topology}_{cond.tag}_vinn{vinn:g}_s{form['seed']}_{hashlib.md5(deck.encode()).hexdigest()[:6]}"
     _, folder = run(deck, name, timeout=3600)
     data = np.loadtxt(folder / "strobes.txt", skiprows=1)
@@ -424,7 +441,7 @@ def _check(topology, cond):
 def measure(topology: str, spec: Spec, cond: H.Conditions, short: bool = True, devices: dict | None = None,
             nt: float | None = None, seed: int | None = None, strobes: int | None = None,
             n_points: int | None = None, period: float | None = None, sigma_guess: float | None = None,
-            vinn: float | None = None, only=None) -> dict:
+            vinn: float | None = None, only=None, cell: str | None = None) -> dict:
     """Input-referred noise of one rival at one corner: σ and mean of the fitted decision CDF, in mV.
 
     ΔVin = V(ML) - V(VREF), VREF = spec vref_v unless vinn is given. `devices` overrides the sizes (planted
@@ -433,8 +450,8 @@ def measure(topology: str, spec: Spec, cond: H.Conditions, short: bool = True, d
     _check(topology, cond)
     form = _form(short, nt, seed, strobes, n_points, period, sigma_guess)
     vinn = float(spec.conditions["vref_v"]) if vinn is None else vinn
-    r = _one(topology, spec, cond, vinn, devices, form, only)
-    r.update(short=short)
+    r = _one(topology, spec, cond, vinn, devices, form, only, cell)
+    r.update(short=short, view="schematic" if cell is None else "extracted")
     return r
 
 
@@ -449,7 +466,8 @@ def measure_vcm(topology: str, spec: Spec, cond: H.Conditions, short: bool = Tru
     vcms = list(vcms) if vcms is not None else list(np.linspace(lo, hi, 3 if short else 7))
     devices = devices or netlist.load_sizes(topology)
     with ThreadPoolExecutor(max_workers=workers()) as pool:
-        pts = list(pool.map(lambda v: _one(topology, spec, cond, float(v), devices, form, None), vcms))
+        pts = list(pool.map(lambda v: _one(topology, spec, cond, float(v), devices, form, None, kw.get("cell")),
+                            vcms))
     for v, r in zip(vcms, pts):
         r["vcm"] = float(v)
     worst = max(pts, key=lambda r: r["sigma_mv"])
