@@ -9,6 +9,13 @@ from ..errors import ChimlaError
 from .pattern import check_size
 
 SIZES = ROOT / "sizes" / "tcam_cell.yaml"
+# on-array VREF = VREF_TAP / VREF_STACK * VDD (why this ratio: chimla/templates/tcam_vref.spice.j2)
+VREF_TAP, VREF_STACK = 3, 5
+
+
+def vref_node(i: int) -> str:
+    """Net between diode i-1 and diode i of the generator stack, counted from VSS."""
+    return {0: "VSS", VREF_STACK: "VDD", VREF_TAP: "VREF"}.get(i, f"VG{i}")
 
 
 def cell_name(rows: int, cols: int) -> str:
@@ -37,8 +44,9 @@ def pins(rows: int, cols: int) -> list[str]:
     return p + ["VDD", "VSS"]
 
 
-def array_netlist(rows: int, cols: int, sa: str, sizes=None, sa_devices=None, vref_gen: bool = False) -> str:
-    """Every subcircuit the array needs (the SA with its latch, cell, periphery, array), as LVS would see it."""
+def array_netlist(rows: int, cols: int, sa: str, sizes=None, sa_devices=None, vref_gen: bool = True) -> str:
+    """Every subcircuit the array needs (the SA with its latch, cell, periphery, VREF generator, array), as LVS
+    would see it. vref_gen=False leaves the generator out, so that a bench can drive the VREF pin itself."""
     check_size(rows, cols)
     netlist.check_topology(sa)
     s = sizes or load_sizes()
@@ -46,7 +54,8 @@ def array_netlist(rows: int, cols: int, sa: str, sizes=None, sa_devices=None, vr
     parts = [netlist.cell_netlist(sa, sa_devices or netlist.load_sizes(sa)),
              netlist.render("tcam_cell.spice.j2", c=dot(s["cell"])),
              netlist.render("tcam_periphery.spice.j2", r=dot(s["row"]), k=dot(s["col"])),
-             netlist.render("tcam_vref.spice.j2", v=dot(s["vref"])) if vref_gen else "",
+             netlist.render("tcam_vref.spice.j2", v=dot(s["vref"]), n=VREF_STACK, tap=VREF_TAP,
+                            node=vref_node) if vref_gen else "",
              netlist.render("tcam_array.spice.j2", rows=rows, cols=cols, sa=sa, vref_gen=vref_gen)]
     return "\n".join(parts)
 

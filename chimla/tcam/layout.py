@@ -39,7 +39,11 @@ EDGES = {
     "chimla_tcam_row": {"ML": "r", "WL": "r", "WE": "bt", "PREB": "bt", "RSEL": "l", "VDD": "lr", "VSS": "lr"},
     "chimla_tcam_col": {**{p: "t" for p in _V}, "S1": "b", "S0": "b", "W1": "b", "W0": "b", "SE": "lr",
                         "WE": "lr", "VDD": "lr", "VSS": "lr"},
+    "chimla_tcam_vdiode": {"A": "rt", "K": "lb"},
+    "chimla_tcam_vdecap": {"VREF": "lt", "VSS": "rb"},
 }
+# the diode's pfet sits in its own n-well tied to its source A (band 0 is its only band)
+TAP_NETS = {"chimla_tcam_vdiode": {0: "A"}}
 BUILD = ROOT / "build" / "tcam"
 
 
@@ -186,6 +190,24 @@ def _sa_access(info: dict):
     return ports, taken
 
 
+def _place_vref(leaves: dict, x0: int, height: int) -> list:
+    """The VREF generator's leaves (decap, then the diode stack from VSS up) in columns under the SA column, right
+    of the column periphery: each column fills up to `height` rows (the column periphery's) before the next
+    starts, so the generator costs array width only when it does not fit under the SAs."""
+    from .array import VREF_STACK, vref_node
+    items = [("chimla_tcam_vdecap", {"VREF": "VREF", "VSS": "VSS"})]
+    items += [("chimla_tcam_vdiode", {"A": vref_node(i + 1), "K": vref_node(i)}) for i in range(VREF_STACK)]
+    out, x, y, w = [], x0, 0, 0
+    for name, pmap in items:
+        lf = leaves[name]
+        if y and y + lf.rows > height:
+            x, y, w = x + w + HGAP, 0, 0
+        out.append((name, x, y, pmap, lf))
+        y += lf.rows + VGAP
+        w = max(w, lf.cols)
+    return out
+
+
 def generate(rows: int, cols: int, sa: str, png: Path | None = None) -> dict:
     t0 = time.time()
     array.pins(rows, cols)
@@ -193,9 +215,10 @@ def generate(rows: int, cols: int, sa: str, png: Path | None = None) -> dict:
     subs = parse_subckts(text)
     cellw = 30
     leaves = {}
-    for name, width in (("chimla_tcam_cell", cellw), ("chimla_tcam_row", 20), ("chimla_tcam_col", cellw)):
+    for name, width in (("chimla_tcam_cell", cellw), ("chimla_tcam_row", 20), ("chimla_tcam_col", cellw),
+                        ("chimla_tcam_vdiode", cellw), ("chimla_tcam_vdecap", cellw)):
         devs = [d for d, _ in flat_devices(subs, name)]
-        leaves[name] = build_leaf(name, pack_bands(devs, width), subs[name][0], EDGES[name])
+        leaves[name] = build_leaf(name, pack_bands(devs, width), subs[name][0], EDGES[name], TAP_NETS.get(name))
     cell, rowp, colp = leaves["chimla_tcam_cell"], leaves["chimla_tcam_row"], leaves["chimla_tcam_col"]
     sa_info = _sa_info(sa, rows, cols)
     sa_cols, sa_rows = sa_info["grid"]
@@ -208,10 +231,16 @@ def generate(rows: int, cols: int, sa: str, png: Path | None = None) -> dict:
     rpitch = max(cell.rows, rowp.rows, sa_rows) + VGAP
     x_cell0 = rowp.cols + HGAP
     x_sa = x_cell0 + cols * cpitch
-    y_row0 = colp.rows + VGAP
-    ncols = x_sa + sa_cols + HGAP       # room to reach SA pins from its far side
-    nrows = y_row0 + rows * rpitch + 1
-    insts = []          # (gds cell, col, row, {leaf port: global net}, leaf or None)
+
+    def extent(gen):
+        y_row0 = max([colp.rows] + [y + lf.rows for _, _, y, _, lf in gen]) + VGAP
+        ncols = max([x_sa + sa_cols] + [x + lf.cols for _, x, _, _, lf in gen]) + HGAP  # room to reach SA pins
+        return y_row0, ncols, y_row0 + rows * rpitch + 1
+    # the generator's shelf height that costs the least array area
+    gen = min((_place_vref(leaves, x_sa, h) for h in range(colp.rows, colp.rows + 40)),
+              key=lambda g: extent(g)[1] * extent(g)[2])
+    y_row0, ncols, nrows = extent(gen)
+    insts = list(gen)   # (gds cell, col, row, {leaf port: global net}, leaf or None)
     for r in range(rows):
         y = y_row0 + r * rpitch
         insts.append(("chimla_tcam_row", 0, y, {"WE": "WE", "RSEL": f"RSEL{r}", "PREB": "PREB", "WL": f"WL{r}",

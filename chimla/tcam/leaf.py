@@ -96,10 +96,13 @@ def pack_bands(devs: list, max_cols: int) -> list:
     return bands
 
 
-def build_leaf(name: str, bands_spec: list, ports: list, edges: dict | None = None) -> Leaf:
+def build_leaf(name: str, bands_spec: list, ports: list, edges: dict | None = None,
+               tap_nets: dict | None = None) -> Leaf:
     """bands_spec: [(kind, [Mos, ...])] bottom to top. edges: port -> sides ('l', 'r', 'b', 't') where the port
     must reach the leaf's empty margin (met1 on bottom/top, met2 on left/right), so the array router always
-    finds it from outside, whatever the leaf's own wiring encloses."""
+    finds it from outside, whatever the leaf's own wiring encloses. tap_nets: band index -> body net, for a band
+    whose well or substrate is not the supply (a p band in its own n-well tied to a signal); such a band must
+    not touch another p band, or the two wells would merge."""
     P = pitch()
     margin = layout_tech()["grid"]["margin"]
     gap = int(rule("device_gap"))
@@ -114,7 +117,7 @@ def build_leaf(name: str, bands_spec: list, ports: list, edges: dict | None = No
                 raise ChimlaError(f"layout {name}: {d.name} is {d.kind}mos in a {kind} band")
             cols.append((d, side.add(d)))
         shift = margin + gap
-        net = "VSS" if kind == "n" else "VDD"
+        net = (tap_nets or {}).get(bi, "VSS" if kind == "n" else "VDD")
         taps.append(Placed(Tap(f"TAP{bi}L", kind, net), margin, bi, "top"))
         hi = 0
         for d, c in cols:
