@@ -31,12 +31,12 @@ class Setup:
     corner: str = "tt"
     temp: float = 27.0
     vdd: float = 1.8
-    vref: float = 0.8
+    vref: float = 0.8                   # the bench pin's voltage, used only when vref_gen is False
     period: float = 10e-9
     c_load: float = 2e-15
     netlist_file: str | None = None     # an extracted netlist holding chimla_tcam_<r>x<c> with the same pins
     short: tuple | None = None          # (row, col): plant ML<row>-SL<col> short
-    vref_gen: bool = False              # VREF from the on-array generator instead of the bench pin
+    vref_gen: bool = True               # VREF from the on-array generator; False: a bench pin at `vref`
     t_max: float = 200e-12             # against 50 ps: same decisions, ML within 12 mV, energy within 3 %, half the time
 
     @property

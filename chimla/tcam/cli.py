@@ -26,12 +26,16 @@ def add_parser(sub):
     t.add_argument("--layout", action="store_true",
                    help="lay out the array (build/tcam/), sign it off (KLayout DRC, Magic + netgen LVS, Magic C "
                         "extraction) and run the patterns on the extracted netlist")
-    t.add_argument("--corner", default="tt")
-    t.add_argument("--temp", type=float, default=27.0)
-    t.add_argument("--vdd", type=float, default=None, help="default: the spec's VDD")
-    t.add_argument("--vref", type=float, default=None, help="default: the spec's VREF")
+    t.add_argument("--corner", default="tt",
+                   help="tt ss ff sf fs ll hh hl lh, or 'short': tt/27 C/1.8 V, ss/125 C/1.62 V and ff/-40 C/1.98 V "
+                        "one after the other (CI's three)")
+    t.add_argument("--temp", type=float, default=None, help="°C (default 27; not with --corner short)")
+    t.add_argument("--vdd", type=float, default=None, help="V (default: the spec's VDD; not with --corner short)")
+    t.add_argument("--vref", type=float, default=None,
+                   help="drive VREF from a bench pin at this voltage instead of the on-array generator (schematic "
+                        "array only; for exploring the SA's VREF window)")
     t.add_argument("--vref-gen", action="store_true",
-                   help="take VREF from the on-array generator (chimla_tcam_vref) instead of a bench pin")
+                   help="VREF from the on-array generator (3/5 VDD): the default, kept for old command lines")
     t.add_argument("--sigma-os", type=float, default=None, help="SA offset sigma in mV (default: spec limit)")
     t.add_argument("--sigma-n", type=float, default=None, help="SA noise in mV rms (default: spec limit)")
     t.add_argument("--short-ml-sl", default=None, metavar="ROW,COL",
@@ -59,16 +63,17 @@ def cmd_tcam(args) -> int:
     sp = specmod.load(args.spec)
     pattern.check_size(args.rows, args.cols)
     nl.check_topology(args.sa)
-    pdk.check_corner(args.corner)
-    pdk.check_temp(args.temp)
-    vdd = args.vdd if args.vdd is not None else sp.vdd
-    if not 1.0 <= vdd <= 2.0:
-        raise ChimlaError(f"supply {vdd} V is outside 1.0..2.0 V for 1.8 V devices")
+    conds = conditions(args.corner, args.temp, args.vdd, sp)
+    vref_gen = args.vref is None
     vref = args.vref if args.vref is not None else float(sp.conditions["vref_v"])
     if args.vref is not None and args.vref_gen:
         raise ChimlaError("--vref and --vref-gen exclude each other: the generator sets VREF")
-    if not 0.0 < vref < vdd:
-        raise ChimlaError(f"VREF {vref} V must lie between 0 and VDD {vdd} V")
+    if args.vref is not None and (args.netlist or args.layout):
+        raise ChimlaError("--vref drives a bench pin into the schematic array only: an extracted array carries "
+                          "its own VREF generator")
+    for c in conds:
+        if not 0.0 < vref < c.vdd:
+            raise ChimlaError(f"VREF {vref} V must lie between 0 and VDD {c.vdd} V")
     sos = (args.sigma_os if args.sigma_os is not None else sp.rows["offset"].limit) * 1e-3
     sn = (args.sigma_n if args.sigma_n is not None else sp.rows["noise"].limit) * 1e-3
     if sos < 0 or sn < 0:
@@ -76,21 +81,35 @@ def cmd_tcam(args) -> int:
     short = parse_short(args.short_ml_sl)
     pats = [(Path(p).stem, pattern.parse(p, args.rows, args.cols)) for p in args.pattern]
     if args.layout:
-        if args.netlist or args.vref_gen or short:
-            raise ChimlaError("--layout takes no --netlist, --vref-gen or --short-ml-sl: it simulates its own "
-                              "extraction of the array without the VREF generator")
+        if args.netlist or short:
+            raise ChimlaError("--layout takes no --netlist or --short-ml-sl: it simulates its own extraction of "
+                              "the array")
         args.netlist = layout_signoff(args.rows, args.cols, args.sa)
         if args.netlist is None:
             return 1
-    s = bench.Setup(args.rows, args.cols, args.sa, args.corner, args.temp, vdd, vref,
-                    period=1.0 / float(sp.conditions["f_strobe_hz"]), c_load=float(sp.conditions["c_load_f"]),
-                    netlist_file=args.netlist, short=short, vref_gen=args.vref_gen)
-    text = array.array_netlist(args.rows, args.cols, args.sa, vref_gen=args.vref_gen) if args.write_netlist else None
-    results = bench.run(pats, s)
+    text = array.array_netlist(args.rows, args.cols, args.sa, vref_gen=vref_gen) if args.write_netlist else None
+    k_min = sp.rows["margin"].limit
+    rc = 0
+    for c in conds:
+        s = bench.Setup(args.rows, args.cols, args.sa, c.corner, c.temp, c.vdd, vref,
+                        period=1.0 / float(sp.conditions["f_strobe_hz"]), c_load=float(sp.conditions["c_load_f"]),
+                        netlist_file=args.netlist, short=short, vref_gen=vref_gen)
+        rc = max(rc, report(bench.run(pats, s), pats, sos, sn, k_min))
+    if len(conds) > 1:
+        print(f"chimla tcam: {'PASS' if rc == 0 else 'FAIL'} at " + ", ".join(c.tag for c in conds))
     if text is not None:
         Path(args.write_netlist).write_text(text)
-    k_min = sp.rows["margin"].limit
-    return report(results, pats, sos, sn, k_min)
+    return rc
+
+
+def conditions(corner, temp, vdd, sp) -> list:
+    """The PVT points of one command: one corner, or 'short' (CI's three, each with its own supply)."""
+    from .. import corners
+    if corner == "short" and (temp is not None or vdd is not None):
+        raise ChimlaError("--corner short sets its own temperatures and supplies: drop --temp/--vdd")
+    if corner == "all":
+        raise ChimlaError("chimla tcam takes one corner or 'short', not 'all' (one array run per point)")
+    return corners.parse(corner, temp, vdd, sp)
 
 
 def layout_signoff(rows, cols, sa, out=sys.stdout):
@@ -112,7 +131,7 @@ def report(results, pats, sigma_os, sigma_n, k_min, out=sys.stdout) -> int:
     from .bench import figures
     s = results[0].setup
     src = s.netlist_file or "schematic"
-    print(f"chimla tcam {s.rows}x{s.cols} sa={s.sa} {s.tag} VREF={'on-array' if s.vref_gen else f'{s.vref:g} V'} "
+    print(f"chimla tcam {s.rows}x{s.cols} sa={s.sa} {s.tag} VREF={'on-array generator' if s.vref_gen else f'bench pin {s.vref:g} V'} "
           f"netlist={src}"
           + (f" PLANTED SHORT ML{s.short[0]}-SL{s.short[1]}" if s.short else ""), file=out)
     bad = 0

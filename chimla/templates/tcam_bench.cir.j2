@@ -1,7 +1,9 @@
 * Chimla TCAM bench: {{ title }}
-* Bench-only ideal elements, all outside the array: the VDD/VSS supplies, VREF (the SA threshold, a bench pin;
-* the report shows the window of VREF that still decides every row), the control and data sources that stand for
-* the logic driving the array, and the {{ c_load }} F loads on each SA output (the next stage's input).
+* Bench-only ideal elements, all outside the array: the VDD/VSS supplies,{% if not vref_gen %} VREF (a bench pin
+* replacing the array's generator, for exploring the SA's VREF window),{% endif %} the control and data sources
+* that stand for the logic driving the array, and the {{ c_load }} F loads on each SA output (the next stage's
+* input).{% if vref_gen %} VREF comes from the array's own generator; the pin only observes it.{% endif %}
+
 .lib "{{ lib }}" {{ corner }}
 .temp {{ temp }}
 {{ array }}
