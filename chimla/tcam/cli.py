@@ -26,6 +26,9 @@ def add_parser(sub):
     t.add_argument("--layout", action="store_true",
                    help="lay out the array (build/tcam/), sign it off (KLayout DRC, Magic + netgen LVS, Magic C "
                         "extraction) and run the patterns on the extracted netlist")
+    t.add_argument("--rc", action="store_true",
+                   help="with --layout: simulate the extraction with wire R (Magic extresist) as well as C; about "
+                        "4x the simulation time of the C-only extraction")
     t.add_argument("--corner", default="tt",
                    help="tt ss ff sf fs ll hh hl lh, or 'short': tt/27 C/1.8 V, ss/125 C/1.62 V and ff/-40 C/1.98 V "
                         "one after the other (CI's three)")
@@ -80,11 +83,13 @@ def cmd_tcam(args) -> int:
         raise ChimlaError("sigma values must not be negative")
     short = parse_short(args.short_ml_sl)
     pats = [(Path(p).stem, pattern.parse(p, args.rows, args.cols)) for p in args.pattern]
+    if args.rc and not args.layout:
+        raise ChimlaError("--rc needs --layout: it picks the R+C extraction of the array's own layout")
     if args.layout:
         if args.netlist or short:
             raise ChimlaError("--layout takes no --netlist or --short-ml-sl: it simulates its own extraction of "
                               "the array")
-        args.netlist = layout_signoff(args.rows, args.cols, args.sa)
+        args.netlist = layout_signoff(args.rows, args.cols, args.sa, rc=args.rc)
         if args.netlist is None:
             return 1
     text = array.array_netlist(args.rows, args.cols, args.sa, vref_gen=vref_gen) if args.write_netlist else None
@@ -112,11 +117,12 @@ def conditions(corner, temp, vdd, sp) -> list:
     return corners.parse(corner, temp, vdd, sp)
 
 
-def layout_signoff(rows, cols, sa, out=sys.stdout):
-    """Build and sign off the array layout; the extracted netlist path when clean, None otherwise."""
+def layout_signoff(rows, cols, sa, rc=False, out=sys.stdout):
+    """Build and sign off the array layout; the extracted netlist path (C only, or R+C with rc) when clean, None
+    otherwise."""
     from . import layout
     info = layout.current(rows, cols, sa)
-    res = layout.signoff(rows, cols, sa, info)
+    res = layout.signoff(rows, cols, sa, info, rc=rc)
     lv = res["lvs"]
     print(f"layout {res['cell']} sa={sa}: {res['bbox_um'][2]:.1f} x {res['bbox_um'][3]:.1f} um = "
           f"{res['area_um2']:.0f} um^2, cell {res['cell_area_um2']} um^2; KLayout DRC {res['drc']} "
@@ -124,6 +130,11 @@ def layout_signoff(rows, cols, sa, out=sys.stdout):
           f"LVS {lv['verdict']}{' PROPERTY ERRORS' if lv['property_errors'] else ''}; extracted ML C "
           f"{min(res['ml_cap_ff'].values()):.1f}..{max(res['ml_cap_ff'].values()):.1f} fF; "
           f"times {res['times_s']} s; {res['pex']}", file=out)
+    if rc:
+        print(f"wire R (extresist): ML metal {res['rc']['ml_wire_ohm']:.0f} ohm, SL {res['rc']['sl_wire_ohm']:.0f} "
+              f"ohm, SLB {res['rc']['slb_wire_ohm']:.0f} ohm (worst row/column); simulating {res['rc']['netlist']}",
+              file=out)
+        return res["rc"]["netlist"] if res["clean"] else None
     return res["pex"] if res["clean"] else None
 
 

@@ -401,8 +401,9 @@ def current(rows, cols, sa) -> dict:
     return generate(rows, cols, sa)
 
 
-def signoff(rows: int, cols: int, sa: str, info: dict | None = None) -> dict:
-    """DRC of the hierarchical GDS, LVS and C extraction of the flat copy; every step timed."""
+def signoff(rows: int, cols: int, sa: str, info: dict | None = None, rc: bool = False) -> dict:
+    """DRC of the hierarchical GDS, LVS and C extraction of the flat copy (and with rc, the R+C extraction and the
+    metal R of every ML, SL and SLB); every step timed."""
     from . import signoff as so
     info = info or current(rows, cols, sa)
     res = {"cell": info["cell"], "area_um2": info["area_um2"], "cell_area_um2": info["cell_area_um2"],
@@ -419,6 +420,14 @@ def signoff(rows: int, cols: int, sa: str, info: dict | None = None) -> dict:
     res["pex"] = str(pex)
     res["ml_cap_ff"] = {f"ML{r}": so.total_cap_ff(pex, f"ML{r}") for r in range(rows)}
     res["times_s"]["pex"] = round(time.time() - t, 1)
+    if rc:
+        t = time.time()
+        net = so.extract_rc(Path(info["flat_gds"]), info["cell"], array.pins(rows, cols))
+        res["rc"] = {"netlist": str(net),
+                     "ml_wire_ohm": max(so.wire_ohm(net, f"ML{r}") for r in range(rows)),
+                     "sl_wire_ohm": max(so.wire_ohm(net, f"SL{c}") for c in range(cols)),
+                     "slb_wire_ohm": max(so.wire_ohm(net, f"SLB{c}") for c in range(cols))}
+        res["times_s"]["rc"] = round(time.time() - t, 1)
     res["clean"] = res["drc"] == 0 and res["lvs"]["match"]
     return res
 

@@ -84,3 +84,123 @@ def total_cap_ff(spice: Path, net: str) -> float:
         if len(tok) >= 4 and tok[0][:1].upper() == "C" and net.lower() in (tok[1].lower(), tok[2].lower()):
             tot += _value(tok[3])
     return round(tot, 2)
+
+
+def extract_rc(flat_gds: Path, cell: str, pins: list) -> Path:
+    """C plus wire R (Magic extresist) of the flat array, merged as chimla.layout.pex does for the SA cells (the
+    C cards from the C-only run, because extresist books every coupling cap twice). Used to measure what wire R
+    does on ML and SL (report/tcam.md); the pattern flow simulates the C-only netlist."""
+    d = flat_gds.parent / "ext_rc"
+    d.mkdir(exist_ok=True)
+    rc = flat_gds.parent / f"{cell}_rc_raw.spice"
+    conly = _extract(flat_gds, cell, flat_gds.parent / f"{cell}_pex.spice", "pex", True, 1800)
+    rc.unlink(missing_ok=True)
+    script = f"""gds read {flat_gds.name}
+load {cell}
+select top cell
+extract path {d.name}
+extract do resistance
+extract all
+ext2sim labels on
+ext2sim -p {d.name}
+extresist tolerance 10
+extresist all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice rthresh 0
+ext2spice extresist on
+ext2spice -p {d.name} -o {rc.name}
+"""
+    magic(script, flat_gds.parent, "rc", cell, 3600)
+    if not rc.is_file():
+        raise ChimlaError(f"rc {cell}: Magic wrote no netlist")
+    out = flat_gds.parent / f"{cell}_rc.spice"
+    out.write_text(_merge_caps(rc.read_text(), conly.read_text(), cell))
+    ports = array.subckt_ports(out.read_text(), cell)
+    if ports is None or sorted(p.lower() for p in ports) != sorted(p.lower() for p in pins):
+        raise ChimlaError(f"rc {cell}: extracted ports differ from the array's pins")
+    return out
+
+
+def _merge_caps(rc_text: str, c_text: str, cell: str) -> str:
+    """The RC netlist's devices and resistors with the C-only run's C cards. extresist renames a split net's nodes
+    (a_1_2# becomes a_1_2.t0, a_1_2.n3 ...; ML0 keeps ML0 beside ML0.t0 ...): each C card lands on the net's own
+    node where it survives, else on the first of its split nodes, which the resistors join to the rest."""
+    body = [ln for ln in rc_text.splitlines() if ln[:1].upper() != "C"]
+    nodes = set()
+    for ln in body:
+        tok = ln.split()
+        if tok and tok[0][0] in "RrXx":
+            nodes |= {t for t in tok[1:] if "=" not in t}
+        elif tok and tok[0].lower() == ".subckt":
+            nodes |= set(tok[2:])
+    first = {}
+    for n in sorted(nodes, key=lambda x: (len(x), x)):
+        first.setdefault(n.split(".")[0], n)
+
+    def node(n):
+        if n in nodes or n == "0":
+            return n
+        hit = first.get(n.rstrip("#"))
+        if hit is None:
+            raise ChimlaError(f"rc {cell}: node {n} of the C extraction is absent from the RC netlist")
+        return hit
+    caps = []
+    for ln in c_text.splitlines():
+        tok = ln.split()
+        if tok and tok[0][:1].upper() == "C":
+            caps.append(" ".join([tok[0], node(tok[1]), node(tok[2])] + tok[3:]))
+    end = next(i for i, ln in enumerate(body) if ln.lower().startswith(".ends"))
+    return "\n".join(body[:end] + caps + body[end:]) + "\n"
+
+
+def net_resistors(spice: Path, net: str) -> list:
+    """(node, node, ohm) of every resistor extresist put into `net` (its nodes are named net, net.1, net.2 ...)."""
+    out = []
+    pre = net.lower()
+    for line in spice.read_text().splitlines():
+        tok = line.split()
+        if len(tok) >= 4 and tok[0][:1].upper() == "R":
+            a, b = tok[1].lower(), tok[2].lower()
+            if any(x == pre or x.startswith(pre + ".") for x in (a, b)):
+                out.append((tok[1], tok[2], _ohm(tok[3])))
+    return out
+
+
+def _ohm(text: str) -> float:
+    m = re.fullmatch(r"([-+0-9.eE]+)(meg|[munkgt]?)\w*", text.lower())
+    if not m:
+        raise ChimlaError(f"resistor value '{text}' is not a number")
+    scale = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}[m.group(2)]
+    return float(m.group(1)) * scale
+
+
+def worst_path_ohm(spice: Path, net: str) -> tuple[float, int]:
+    """(largest resistance between any two nodes of `net`'s extracted R network, resistor count): the worst
+    point-to-point wire R of the net, e.g. from the SA input to the farthest compare stack on a match line.
+    Solved on the network's conductance matrix, so parallel paths count as they do in the circuit."""
+    import numpy as np
+    res = net_resistors(spice, net)
+    if not res:
+        return 0.0, 0
+    nodes = sorted({n for a, b, _ in res for n in (a, b)})
+    idx = {n: i for i, n in enumerate(nodes)}
+    g = np.zeros((len(nodes), len(nodes)))
+    for a, b, r in res:
+        i, j = idx[a], idx[b]
+        y = 1.0 / max(r, 1e-3)
+        g[i, i] += y
+        g[j, j] += y
+        g[i, j] -= y
+        g[j, i] -= y
+    # effective resistance between i and j: (e_i - e_j)^T pinv(G) (e_i - e_j)
+    z = np.linalg.pinv(g)
+    d = np.diag(z)
+    reff = d[:, None] + d[None, :] - 2 * z
+    return float(reff.max()), len(res)
+
+
+def wire_ohm(spice: Path, net: str) -> float:
+    """Sum of the metal resistors of `net`: every resistor but those into a device terminal (nodes net.tN, the
+    local licon/li contact of one device), i.e. the run itself, an upper bound on any path along it."""
+    return sum(r for a, b, r in net_resistors(spice, net) if ".t" not in a.lower() + b.lower())
