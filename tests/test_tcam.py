@@ -16,8 +16,13 @@ SA = "dynbias"
 def clean_run(spec):
     # walk1 and the corner words run as two ngspice processes side by side (~1 min on 2 cores)
     pats = [(n, pattern.parse(CASES / f"{n}.txt", 8, 8)) for n in ("walk1", "corners")]
-    s = bench.Setup(8, 8, SA, vref=float(spec.conditions["vref_v"]))
+    s = bench.Setup(8, 8, SA)
     return pats, bench.run(pats, s)
+
+
+def _vref_ratio(fg, vdd):
+    lo, hi = fg.vref_range
+    return lo / vdd, hi / vdd
 
 
 def test_walk1_and_corner_words_pass_on_8x8(clean_run, spec):
@@ -30,34 +35,40 @@ def test_walk1_and_corner_words_pass_on_8x8(clean_run, spec):
     assert fg.v_match_min is not None and fg.v_mis1_max is not None
     assert fg.margin_v / fg.sigma_v >= spec.rows["margin"].limit
     lo, hi = fg.vref_window
-    assert lo < float(spec.conditions["vref_v"]) < hi
-    assert fg.v_match_eval_min > float(spec.conditions["vref_v"])     # kickback must not cross VREF
+    assert lo < fg.vref_range[0] <= fg.vref_range[1] < hi
+    assert fg.v_match_eval_min > fg.vref_range[1]                     # kickback must not cross VREF
     assert 0 < fg.e_bit_j < 100e-15 and 0 < fg.t_ml_s < 1e-9
 
 
 @pytest.fixture(scope="module")
 def smoke_runs():
-    # the planted short and the on-array VREF generator, each on the 4-cycle smoke pattern, side by side
+    # the planted short (its own 3-cycle pattern) and the smoke pattern at the two extreme corners, side by side
     from concurrent.futures import ThreadPoolExecutor
-    ops = pattern.parse(CASES / "tcam_smoke.txt", 8, 8)
-    setups = {"short": bench.Setup(8, 8, SA, short=(0, 3)), "vref_gen": bench.Setup(8, 8, SA, vref_gen=True)}
+    smoke = [("smoke", pattern.parse(CASES / "tcam_smoke.txt", 8, 8))]
+    fault = [("fault", pattern.parse(CASES / "tcam_fault.txt", 8, 8))]
+    setups = {"short": (fault, bench.Setup(8, 8, SA, short=(0, 3))),
+              "ss": (smoke, bench.Setup(8, 8, SA, "ss", 125.0, 1.62)),
+              "ff": (smoke, bench.Setup(8, 8, SA, "ff", -40.0, 1.98))}
     with ThreadPoolExecutor(2) as pool:
-        futs = {k: pool.submit(bench.run, [("smoke", ops)], s) for k, s in setups.items()}
+        futs = {k: pool.submit(bench.run, p, s) for k, (p, s) in setups.items()}
         return {k: f.result()[0] for k, f in futs.items()}
 
 
 def test_planted_ml_sl_short_is_caught(smoke_runs):
     res = smoke_runs["short"]
     assert not res.passed
-    assert any("row 0" in f for f in res.failures)
+    assert any("row 0: expected match, got miss" in f for f in res.failures)
 
 
-def test_on_array_vref_generator_gives_half_vdd_and_passes(smoke_runs, spec):
-    res = smoke_runs["vref_gen"]
+@pytest.mark.parametrize("corner, vdd", [("ss", 1.62), ("ff", 1.98)])
+def test_extreme_corners_pass_with_vref_from_the_on_array_generator(smoke_runs, spec, corner, vdd):
+    res = smoke_runs[corner]
     assert res.passed, res.failures
     fg = bench.figures([res], spec.rows["offset"].limit * 1e-3, spec.rows["noise"].limit * 1e-3)
-    lo, hi = fg.vref_range
-    assert 0.87 < lo <= hi < 0.93          # VDD/2 with the strobe kick riding on it
+    lo, hi = _vref_ratio(fg, vdd)
+    # 3/5 VDD, within the strobe kick and the stack's leakage
+    assert 0.57 < lo <= hi < 0.61, fg.vref_range
+    assert fg.margin_v / fg.sigma_v >= spec.rows["margin"].limit
     assert fg.t_clkq_s < spec.rows["delay"].limit * 1e-9
 
 
@@ -91,6 +102,9 @@ def _cli(*args):
     (["--sa", "flashadc", "--pattern", str(CASES / "walk1.txt")], "unknown topology 'flashadc'"),
     (["--rows", "4", "--pattern", str(CASES / "walk1.txt")], "walk1.txt line 9: row 4 is outside the array"),
     (["--pattern", str(CASES / "no_such.txt")], "pattern file not found"),
+    (["--corner", "short", "--temp", "27", "--pattern", str(CASES / "walk1.txt")], "sets its own temperatures"),
+    (["--corner", "xx", "--pattern", str(CASES / "walk1.txt")], "xx"),
+    (["--vref", "0.8", "--netlist", "x.spice", "--pattern", str(CASES / "walk1.txt")], "schematic array only"),
 ])
 def test_bad_input_one_line_exit_2(args, needle, tmp_path):
     out = tmp_path / "net.spice"

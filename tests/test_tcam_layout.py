@@ -11,6 +11,9 @@ from chimla.tcam import array
 from chimla.tcam import layout as tl
 
 SMOKE = str(ROOT / "tests" / "cases" / "tcam_smoke.txt")
+FAULT = str(ROOT / "tests" / "cases" / "tcam_fault.txt")
+EXTREMES = {"ss": ["--corner", "ss", "--temp", "125", "--vdd", "1.62"],
+            "ff": ["--corner", "ff", "--temp", "-40", "--vdd", "1.98"]}
 
 
 def _tcam(*args):
@@ -26,12 +29,15 @@ def clean():
 
 @pytest.fixture(scope="module")
 def runs(clean):
-    # the clean and the faulty extraction each run the smoke pattern, side by side (two ngspice processes)
+    # the clean extraction at tt and at the two extremes, and the faulty one: four ngspice processes, two at a time
     info, res = clean
     bad = tl.fault_signoff(info, 0, 3)
+    jobs = {"tt": ("--netlist", res["pex"], "--pattern", SMOKE),
+            "fault": ("--netlist", bad["pex"], "--pattern", FAULT)}
+    jobs.update({k: ("--netlist", res["pex"], "--pattern", SMOKE, *v) for k, v in EXTREMES.items()})
     with ThreadPoolExecutor(2) as ex:
-        good, faulty = ex.map(lambda n: _tcam("--netlist", n, "--pattern", SMOKE), (res["pex"], bad["pex"]))
-    return good, faulty, bad
+        out = dict(zip(jobs, ex.map(lambda a: _tcam(*a), jobs.values())))
+    return out, bad
 
 
 def test_array_layout_is_drc_clean_and_lvs_matches(clean):
@@ -39,13 +45,14 @@ def test_array_layout_is_drc_clean_and_lvs_matches(clean):
     assert res["drc"] == 0, res["drc_rules"]
     assert res["lvs"]["match"] and res["lvs"]["verdict"] == "Circuits match uniquely."
     assert not res["lvs"]["property_errors"] and not res["lvs"]["pin_errors"]
-    # one SA cell per row, instanced from chimla.layout's GDS, not redrawn
+    # one SA cell per row, instanced from chimla.layout's GDS, not redrawn; the VREF generator is drawn too
     import klayout.db as kdb
     ly = kdb.Layout()
     ly.read(info["gds"])
     top = ly.cell(info["cell"])
     names = [i.cell.name for i in top.each_inst()]
     assert names.count("chimla_dynbias") == 8 and names.count("chimla_tcam_cell") == 64
+    assert names.count("chimla_tcam_vdiode") == array.VREF_STACK and names.count("chimla_tcam_vdecap") == 1
     assert not any(n.startswith(("sky130_fd_sc", "sky130_fd_bd")) for n in (c.name for c in ly.each_cell()))
     # every pin of the schematic is a port of the extraction
     ports = array.subckt_ports(open(res["pex"]).read(), info["cell"])
@@ -53,18 +60,49 @@ def test_array_layout_is_drc_clean_and_lvs_matches(clean):
     assert all(15 < c < 80 for c in res["ml_cap_ff"].values())
 
 
-def test_pattern_passes_on_extracted_array(runs):
-    good, _, _ = runs
-    assert good.returncode == 0, good.stdout + good.stderr
-    assert "PASS" in good.stdout and "0 wrong rows" in good.stdout
+def _vref_mv(stdout):
+    import re
+    m = re.search(r"on-array generator gave (\d+) \.\. (\d+) mV", stdout)
+    assert m, stdout
+    return int(m.group(1)), int(m.group(2))
+
+
+@pytest.mark.parametrize("corner, vdd", [("tt", 1.8), ("ss", 1.62), ("ff", 1.98)])
+def test_pattern_passes_on_extracted_array(runs, corner, vdd):
+    p = runs[0][corner]
+    assert p.returncode == 0, p.stdout + p.stderr
+    assert "PASS" in p.stdout and "0 wrong rows" in p.stdout
+    # VREF comes from the extracted generator: 3/5 VDD within the strobe kick
+    lo, hi = _vref_mv(p.stdout)
+    assert 0.57 * vdd < lo / 1e3 <= hi / 1e3 < 0.61 * vdd
 
 
 def test_planted_ml_sl_short_is_caught_by_lvs_and_by_the_pattern(runs):
-    _, faulty, bad = runs
+    out, bad = runs
+    faulty = out["fault"]
     assert not bad["lvs"]["match"]
     assert bad["lvs"]["verdict"] == "Netlists do not match." or bad["lvs"]["pin_errors"]
     assert faulty.returncode == 1, faulty.stdout + faulty.stderr
-    assert "expected match, got miss" in faulty.stdout
+    assert "row 0: expected match, got miss" in faulty.stdout
+
+
+def test_wire_r_of_match_and_search_lines_is_measured_and_small(clean):
+    # extresist on the same flat copy (~25 s): the R+C netlist keeps every device and port, and the metal R of
+    # each ML/SL/SLB times its C stays under 1 % of the 2 ns from search enable to strobe
+    from pathlib import Path
+    from chimla.tcam import bench, signoff as so
+    info, res = clean
+    rc = so.extract_rc(Path(info["flat_gds"]), info["cell"], array.pins(8, 8))
+    text = rc.read_text()
+    lvs = Path(res["pex"]).read_text()
+    count = lambda t: sum(ln[:1] in "Xx" for ln in t.splitlines())           # noqa: E731
+    assert count(text) == count(lvs) > 1400
+    assert sorted(array.subckt_ports(text, info["cell"])) == sorted(array.pins(8, 8))
+    window = (bench.F["clk"] - bench.F["se"][0]) * 10e-9
+    for net in [f"ML{r}" for r in range(8)] + [f"SL{c}" for c in range(8)] + [f"SLB{c}" for c in range(8)]:
+        r_wire = so.wire_ohm(rc, net)
+        assert r_wire > 0, net                      # extresist did split the net: R is really there
+        assert r_wire * so.total_cap_ff(Path(res["pex"]), net) * 1e-15 < 0.01 * window, net
 
 
 @pytest.mark.parametrize("sa", ["strongarm", "doubletail"])
@@ -82,6 +120,8 @@ def test_other_sense_amplifiers_lay_out_and_match(sa):
     (["--layout", "--netlist", "x.spice"], "--layout takes no"),
     (["--layout", "--sa", "nosuch"], "nosuch"),
     (["--layout", "--rows", "0"], "rows"),
+    (["--rc"], "--rc needs --layout"),
+    (["--layout", "--corner", "short", "--vdd", "1.8"], "--corner short sets its own"),
 ])
 def test_bad_layout_input_is_one_line_exit_2(args, needle):
     p = _tcam(*args, "--pattern", SMOKE)
