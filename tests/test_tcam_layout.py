@@ -105,14 +105,27 @@ def test_wire_r_of_match_and_search_lines_is_measured_and_small(clean):
         assert r_wire * so.total_cap_ff(Path(res["pex"]), net) * 1e-15 < 0.01 * window, net
 
 
-@pytest.mark.parametrize("sa", ["strongarm", "doubletail"])
-def test_other_sense_amplifiers_lay_out_and_match(sa):
-    from chimla.tcam import signoff as so
+def _other_sa_signoff(sa):
     from pathlib import Path
+    from chimla.tcam import signoff as so
     info = tl.current(8, 8, sa)
     rules = so.klayout_drc(info)
+    return rules, so.netgen_lvs(so.extract_lvs(Path(info["flat_gds"]), info["cell"]), info)
+
+
+@pytest.fixture(scope="module")
+def other_sas():
+    # the two arrays are drawn (single-threaded Python routing) and signed off in two processes side by side
+    from concurrent.futures import ProcessPoolExecutor
+    sas = ("strongarm", "doubletail")
+    with ProcessPoolExecutor(2) as ex:
+        return dict(zip(sas, ex.map(_other_sa_signoff, sas)))
+
+
+@pytest.mark.parametrize("sa", ["strongarm", "doubletail"])
+def test_other_sense_amplifiers_lay_out_and_match(other_sas, sa):
+    rules, lvs = other_sas[sa]
     assert rules["drc"] == 0, rules["drc_rules"]
-    lvs = so.netgen_lvs(so.extract_lvs(Path(info["flat_gds"]), info["cell"]), info)
     assert lvs["match"], lvs
 
 

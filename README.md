@@ -35,6 +35,8 @@ chimla bench offset --topology all --runs 200 --seed 1                          
 chimla check [--view schematic|extracted] [--report report/schematic.md]        # every row, every rival, PASS/FAIL
 chimla layout --topology T [--signoff]                                           # make signoff
 chimla tcam --rows 8 --cols 8 --sa dynbias --pattern tests/cases/walk1.txt [--layout]
+        [--corner C --temp T --vdd V | --corner short]   # 'short' = tt, ss/125/1.62, ff/-40/1.98 one after another
+        [--vref V]                                        # bench pin instead of the on-array VREF (schematic only)
 ```
 
 `compare` answers "not built yet" (exit 2) until its issue lands. The offset row holds the rms of the Monte Carlo
@@ -138,7 +140,9 @@ caught in `tests/test_layout.py`.
 - the layout: leaf cells (16T cell, row and column periphery) drawn and routed with chimla.layout's templates and
   router, one `chimla_<sa>` GDS cell per row, and the same router joining the global nets;
 - the sign-off: KLayout DRC on the hierarchical GDS with the kit deck, and Magic extraction of a flat copy plus
-  netgen LVS against `array_netlist()`, then a Magic C extraction.
+  netgen LVS against `array_netlist()`, then a Magic C extraction;
+- VREF comes from the array's own generator (3/5 VDD: five diode-connected pfets, each in its own n-well, and a
+  MOS decap), laid out under the SA column and compared by LVS like every other device.
 
 Files go to `build/tcam/<rows>x<cols>_<sa>/`. `chimla.tcam.fault.plant_ml_sl` draws the ML–SL bridge fault there.
 Measured figures, timings and open points are in `report/tcam.md`. Tests: `tests/test_tcam_layout.py`.

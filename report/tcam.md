@@ -1,37 +1,45 @@
 # NOR TCAM array: schematic and transistor-level pattern test (issue 5)
 
-Status: the schematic (SPICE) array and its write-then-search test work and are measured. The layout is also
-measured (see [Layout and sign-off](#layout-and-sign-off-measured)): DRC 0 on the kit deck, LVS match with sizes,
-Magic C extraction, and walk1 + corners passing on the extracted netlist. The ML–SL short planted in the layout is
-caught by LVS and by the extracted pattern test.
+Status: the 8x8 array with its own VREF generator is laid out whole (DRC 0 on the kit deck, LVS match with sizes
+and pins), and walk1 + the corner words pass on the schematic and on the extracted netlist at tt/27 °C/1.8 V,
+ss/125 °C/1.62 V and ff/−40 °C/1.98 V. The ML–SL short planted in the layout is caught by LVS and by the extracted
+pattern test. The ff failure of the previous session is explained and fixed
+([VREF: cause and fix](#vref-cause-of-the-ff-failure-and-the-fix)); wire R is measured
+([Wire resistance](#wire-resistance-measured)).
 
-All figures below come from `chimla tcam` runs on the schematic netlist: ngspice 45, `libs.tech/combined`
-models, SA sizes from `sizes/<sa>.yaml` as of commit ec2ad82, TCAM sizes from `sizes/tcam_cell.yaml`.
-Every figure is a simulation result. Where an estimate is made by hand, the text says so.
+All figures come from `chimla tcam` runs: ngspice 45, `libs.tech/combined` models, SA sizes from
+`sizes/<sa>.yaml` as of commit bf10bfe, TCAM sizes from `sizes/tcam_cell.yaml` (5466c54). Every figure is a
+simulation or extraction result; where an estimate is made by hand, the text says so.
 
 ## Circuit (`chimla/templates/tcam_*.spice.j2`, sizes in `sizes/tcam_cell.yaml`)
 
 The array uses only `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8`, plus the MIM Ctail inside the dynbias
-SA. Every device is drawn at L = 0.15 µm and W ≥ 0.42 µm (ordinary logic rules). No ideal element is inside any
-subcircuit.
+SA. Every device of the cell and the periphery is drawn at L = 0.15 µm and W ≥ 0.42 µm (ordinary logic rules); the
+VREF generator's diodes are 1/1 µm and its decap 5/5 µm. No ideal element is inside any subcircuit.
 
 | subcircuit | transistors | what it does |
 |---|---|---|
 | `chimla_tcam_cell` | 16 | Two 6T cells (PD 0.84, PG 0.42, PU 0.42 µm) hold Q1 = data·care and Q0 = ¬data·care. A 4T compare stack (0.5 µm): ML–[Q1]–[SLB]–VSS and ML–[Q0]–[SL]–VSS. X means Q1 = Q0 = 0, so the cell never pulls down. The SL devices sit at the bottom so the SL edge does not couple straight onto ML. |
 | `chimla_tcam_row` | 7 | Word-line driver WL = WE·RSEL (NAND2 + inverter) and the clocked ML precharge PMOS (PREB low = precharge). |
 | `chimla_tcam_col` | 28 | SL = SE·S1 and SLB = SE·S0 (NAND2 + inverter each), so both are low whenever SE is low, including during precharge. Write drivers use (WE, D) pull-down stacks plus a data inverter. Bit-line precharge PMOS is on while WE is low. |
-| `chimla_tcam_vref` | 3 | Optional on-array VREF (`--vref-gen`): two identical diode-connected pfets in series. Each sits in its own n-well with body tied to source, so VREF = VDD/2. A 5×5 µm nfet serves as a MOS decap (about 200 fF). |
-| `chimla_tcam_8x8` | 1472 (+ 8 MIM) | 64 cells, 8 row drivers, 8 column drivers, one `chimla_<sa>` per row: INP = ML<r>, INN = VREF, OUTP = MATCH<r>, OUTN = MISS<r>. |
+| `chimla_tcam_vref` | 6 | On-array VREF = 3/5 VDD: five identical diode-connected pfets (`chimla_tcam_vdiode`, W/L 1/1) in series from VSS to VDD, VREF three diodes above VSS. Each sits in its own n-well with body tied to source, so every diode has the same \|Vgs\| and the ratio holds at every corner. A 5×5 µm nfet (`chimla_tcam_vdecap`) is the MOS decap (about 200 fF). |
+| `chimla_tcam_8x8` | 1478 (+ 8 MIM) | 64 cells, 8 row drivers, 8 column drivers, the VREF generator, one `chimla_<sa>` per row: INP = ML<r>, INN = VREF, OUTP = MATCH<r>, OUTN = MISS<r>. |
 
 Array pins: `CLK PREB SE WE VREF RSEL<r> S1_<c> S0_<c> W1_<c> W0_<c> MATCH<r> MISS<r> VDD VSS`. The list comes
 from `chimla.tcam.array.pins(rows, cols)`. An extracted netlist may list the ports in any order, because they are
 matched by name.
 
 VREF modes:
-- **Default: bench-only pin** at the spec's 0.8 V, documented in the bench deck's header.
-- **`--vref-gen`: real on-array generator.** It measured 0.80–0.82 V at 1.62 V, 0.89–0.91 V at 1.8 V and 0.99–1.00 V at 1.98 V at the strobes, across corners.
+- **Default: the on-array generator, 3/5 VDD.** Measured at the strobes (min..max over all searches of walk1 +
+  corners): 1063–1076 mV at tt/27 °C/1.8 V, 957–968 mV at ss/125 °C/1.62 V, 1171–1185 mV at ff/−40 °C/1.98 V
+  (schematic and extracted alike). The ideal is 1080 / 972 / 1188 mV; the 5–15 mV below it is the SAs' strobe
+  kick on the decap. The VREF pin of the array only lets the bench observe it.
+- **`--vref V`: a bench pin instead of the generator**, schematic array only (the generator is left out of the
+  netlist). Used to measure the SA's VREF window below. `--vref-gen` is accepted and is the default.
 
-A pfet-over-nfet divider was tried first and dropped: it moved from 0.66 to 0.89 V over corners, and the dynbias SA fails at 0.675 V (see below).
+Tried and dropped: a pfet-over-nfet divider (0.66–0.89 V over corners; the dynbias SA fails at 0.675 V), and the
+two-diode VDD/2 generator of the previous session (too low at ss/−40 °C and too close to the floor at ff; see
+below).
 
 Clocking: one operation per 10 ns strobe period (100 MHz). Times are fractions of T.
 
@@ -55,72 +63,109 @@ search <key> <expected>    # key: 0 1 X (X masks the column: SL = SLB = 0); expe
 
 The parser checks every expected vector against the stored words. Any row never written must be `-`. A wrong line
 gives one line `chimla: error: pattern <file> line <n>: <why>` and exit 2. The same one-line error and exit 2 apply
-to arrays outside 1..16 × 1..16, an unknown `--sa`, and `--vref` combined with `--vref-gen`. Nothing is written.
+to arrays outside 1..16 × 1..16, an unknown `--sa` or corner, and contradictory options. Nothing is written.
 
 Test patterns in `tests/cases/`:
 - `walk1.txt`: a walking one, 8 writes and 9 searches. The all-zero key is one bit off every row.
 - `corners.txt`: 8 writes (all 0, all 1, all X, both alternating phases, three mixed-X words) and 14 searches. The keys are all 0, all 1, all X, alternating, masked alternating, and one-bit-off neighbours of every stored word with care bits.
-- `tcam_smoke.txt`: a 4-cycle pattern for the planted fault and the generator check.
+- `tcam_smoke.txt`: a 4-cycle pattern for the corner checks in CI (one match and one one-bit-off row per search).
+- `tcam_fault.txt`: a 2-operation pattern for the planted ML0–SL3 short (row 0 must match).
 - `tcam_malformed.txt`: a bad file for the error test.
 
-## Measured: 8x8, walk1 + corners (23 searches, 184 checked row decisions per run), all pass
+## Measured: 8x8 dynbias, walk1 + corners (23 searches, 184 checked row decisions per run), all pass
 
-Margin is defined as in spec/mlsa.yaml: min(V_ML,match − VREF, VREF − V_ML,1-mismatch) at the strobe (CLK edge).
-It is given in units of σ = sqrt(σos² + σn²), with the spec limits as defaults: sqrt(10² + 1²) = 10.05 mV.
-"ML low after kick" is the lowest match-row ML between strobe and read, i.e. after the SA's kickback. "Search delay"
-runs from SE at 50 % until the slowest one-mismatch ML crosses VREF. "CLK-Q" is the slowest row. Energy counts all
-bench sources (VDD, CLK and the control/data sources) over one search cycle, divided by 64 bits.
+Command (from a clean `build/`): `chimla tcam --rows 8 --cols 8 --sa dynbias --pattern tests/cases/walk1.txt
+--pattern tests/cases/corners.txt [--layout] --corner short`. VREF from the on-array generator in every row.
 
-| SA | corner / temp / VDD | VREF | match ML min at strobe | 1-mis ML max | margin | ML low after kick | search delay | CLK-Q | energy / bit / search |
+Margin is defined as in spec/mlsa.yaml: min(V_ML,match − VREF, VREF − V_ML,1-mismatch) at the strobe (CLK edge),
+over every checked row of every search. It is given in units of σ = sqrt(σos² + σn²) with the spec limits
+(σos = 10 mV, σn = 1 mV): σ = 10.05 mV, so 3σ = 30.2 mV. "ML low after kick" is the lowest match-row ML between
+strobe and read. "Search delay" runs from SE at 50 % until the slowest one-mismatch ML crosses VREF. "CLK-Q" is
+the slowest row. Energy counts every bench source (VDD, CLK, control and data) over one search cycle, divided by
+64 bits, mean over the 23 searches.
+
+| netlist | corner / temp / VDD | VREF at strobes | match ML min at strobe | 1-mis ML max | margin (≥ 3σ = 30.2 mV) | ML low after kick | search delay | CLK-Q | energy / bit / search |
 |---|---|---|---|---|---|---|---|---|---|
-| dynbias | tt 27 °C 1.8 V | pin 0.80 | 1893.8 mV | 1.3 mV | 798.7 mV = 79.5 σ | 1440 mV | 169 ps | 598 ps | 18.1 fJ |
-| strongarm | tt 27 °C 1.8 V | pin 0.80 | 1873.7 mV | 1.2 mV | 798.8 mV = 79.5 σ | 1511 mV | 183 ps | 643 ps | 16.2 fJ |
-| doubletail | tt 27 °C 1.8 V | pin 0.80 | 1878.7 mV | 1.5 mV | 798.5 mV = 79.5 σ | 1475 mV | 178 ps | 541 ps | 19.0 fJ |
-| dynbias | ss 125 °C 1.62 V | pin 0.80 | 1703.4 mV | 2.4 mV | 797.6 mV = 79.4 σ | 1315 mV | 258 ps | 582 ps | 14.4 fJ |
-| dynbias | ff −40 °C 1.98 V | pin 0.80 | 2078.5 mV | 2.8 mV | 797.2 mV = 79.3 σ | 1556 mV | 123 ps | 676 ps | 23.5 fJ |
-| dynbias | sf 27 °C 1.8 V | pin 0.80 | 1890.2 mV | 2.6 mV | 797.4 mV = 79.3 σ | 1422 mV | 158 ps | 568 ps | 17.3 fJ |
-| dynbias | fs 27 °C 1.8 V | pin 0.80 | 1895.8 mV | 1.7 mV | 798.3 mV = 79.4 σ | 1481 mV | 183 ps | **1301 ps** | 25.5 fJ |
-| dynbias | tt 27 °C 1.8 V | gen 894–908 mV | 1893.5 mV | 1.2 mV | 894.7 mV = 89.0 σ | 1466 mV | 159 ps | 550 ps | 19.5 fJ |
-| dynbias | ss 125 °C 1.62 V | gen 805–822 mV | 1703.3 mV | 2.4 mV | 805.2 mV = 80.1 σ | 1339 mV | 256 ps | 860 ps | 16.8 fJ |
-| dynbias | ss −40 °C 1.62 V | gen 800–806 mV | 1675.1 mV | 0.0 mV | 800.1 mV = 79.6 σ | 1349 mV | 233 ps | 1126 ps | 17.1 fJ |
-| dynbias | ff −40 °C 1.98 V | gen 985–997 mV | 2078.1 mV | 2.8 mV | 985.2 mV = 98.0 σ | 1584 mV | 107 ps | 322 ps | 22.3 fJ |
-| dynbias | sf 27 °C 1.8 V | gen 894–904 mV | 1889.8 mV | 2.6 mV | 894.3 mV = 89.0 σ | 1443 mV | 148 ps | 483 ps | 18.5 fJ |
-| dynbias | fs 27 °C 1.8 V | gen 888–907 mV | 1878.1 mV | 0.9 mV | 890.4 mV = 88.6 σ | 1546 mV | 185 ps | 447 ps | 21.7 fJ |
+| schematic | tt / 27 °C / 1.80 V | 1067–1076 mV | 1883.6 mV | 1.5 mV | 808.1 mV = 80.4 σ | 1488 mV | 148 ps | 414 ps | 19.7 fJ |
+| schematic | ss / 125 °C / 1.62 V | 959–968 mV | 1695.0 mV | 1.7 mV | 727.7 mV = 72.4 σ | 1369 mV | 235 ps | 570 ps | 16.6 fJ |
+| schematic | ff / −40 °C / 1.98 V | 1175–1185 mV | 2067.7 mV | 1.1 mV | 883.1 mV = 87.9 σ | 1573 mV | 99 ps | 324 ps | 23.2 fJ |
+| extracted (C) | tt / 27 °C / 1.80 V | 1063–1073 mV | 1771.7 mV | 3.8 mV | 706.0 mV = 70.3 σ | 1644 mV | 535 ps | 587 ps | 55.6 fJ |
+| extracted (C) | ss / 125 °C / 1.62 V | 957–966 mV | 1600.1 mV | 112.5 mV | 641.5 mV = 63.8 σ | 1503 mV | 828 ps | 829 ps | 46.4 fJ |
+| extracted (C) | ff / −40 °C / 1.98 V | 1171–1183 mV | 1996.1 mV | 1.0 mV | 822.1 mV = 81.8 σ | 1834 mV | 378 ps | 420 ps | 66.0 fJ |
 
-Also measured: a 16x16 array with dynbias (tt, 27 °C, pin 0.8 V) passes a 4-cycle pattern. Only that run was made at
-16x16.
+Wall time of that command: schematic 6 min 22 s (six ngspice runs, two at a time, 98–138 s each); with
+`--layout` from a clean `build/tcam` 10 min 28 s (layout, DRC, LVS and C extraction about 1.5 min, then six
+extracted runs of 142–188 s each), on the shared machine (load average 9–20).
 
-### What the numbers say
+What the numbers say:
+- **The margin is about VREF, 64–88 σ against the required 3 σ.** Every one-mismatch ML is at 0–113 mV at the
+  strobe (the 113 mV is ss/125 °C on the extracted array, where the wiring C slows the 1-mismatch discharge) and
+  every match ML at 1.60–2.07 V. The smaller side of the margin is match ML − VREF at every corner.
+- **Match MLs sit above VDD at the strobe in the schematic** (PREB release couples through the precharge PMOS's
+  gate–drain C onto ~20 fF); the extracted ML (28 fF) dilutes the kick, so match MLs sit within 30 mV of VDD.
+- **The SA kick on a match ML is 0.3–0.5 V in the schematic, 0.10–0.16 V extracted**, always after the decision
+  and at least 0.38 V above VREF (ff/−40 °C schematic: 1573 mV against 1185 mV).
+- **Energy per bit per search: 17–23 fJ on the schematic, 46–66 fJ extracted.** Extraction adds the switched
+  wiring (SL/SLB 22–32 fF each, ML 28 fF, CLK 69 fF, WL 45 fF; previous session's diagnostic: wiring C, not
+  junctions, makes most of the difference).
+- **CLK-Q and search delay stay well inside the 10 ns cycle**: strobe 2 ns after SE, outputs read 4.8 ns after
+  the strobe. The slowest is ss/125 °C extracted: one-mismatch ML below VREF 828 ps after SE, CLK-Q 829 ps.
 
-- **Margin is not the limit.** With the strobe 2 ns after SE, every one-mismatch ML has fallen to about 0 V (the
-  worst took 0.26 ns, at ss / 125 °C), and every match ML sits above VDD. The margin is therefore about VREF itself, at 80–98 σ
-  against the required 3 σ.
-- **Match MLs sit 70–100 mV above VDD at the strobe.** Releasing PREB couples the precharge PMOS's gate-drain
-  capacitance onto an ML of only about 20 fF. That figure is a hand estimate, with no wiring: 16 compare-device drains
-  about 10 fF, SA input about 8 fF, precharge drain about 1 fF. It is well below the spec's 50 fF.
-- **The SA kickback on a match ML is 0.35–0.5 V.** At the strobe edge, a match ML at about 1.9 V drops to 1.32–1.58 V
-  (the "ML low after kick" column). The SA input pair, strongly on at this common mode, draws its channel charge
-  from a line 2.5× smaller than the 50 fF the compensators were sized for. The drop comes after the decision and
-  stays more than 0.5 V above VREF in every run. The layout's wiring will add ML capacitance and shrink it.
-- **VREF has a floor set by the SA, not by the ML levels.** The "VREF window" the tool prints (about 30 mV to
-  1.85 V) only counts ML levels. On the smoke pattern (dynbias, tt) the miss row, with ML at 0 V, resolves:
+Also measured earlier (previous session, VREF pin 0.8 V): a 16x16 array with dynbias (tt, 27 °C) passes a 4-cycle
+pattern. Not re-run with the generator.
 
-  | VREF | miss row, ML = 0 V |
-  |---|---|
-  | 0.90 V (generator) | in 552 ps |
-  | 0.80 V | in 579 ps |
-  | 0.75 V | in 1.62 ns |
-  | 0.70 V | in 3.38 ns |
-  | 0.675 V | unresolved, both rows wrong |
+## VREF: cause of the ff failure, and the fix
 
-  The input pair needs VREF well above its threshold when INP is at ground. Keep VREF at or above 0.8 V. The VDD/2
-  generator gives at least 0.80 V at 1.62 V.
-- **The slowest case is fs / 27 °C with VREF = 0.8 V: 1.30 ns CLK-Q** on a miss row (slow pfet latch, low VREF overdrive).
-  The generator's 0.9 V brings it to 0.45 ns.
-- **Energy per bit per search is 14–26 fJ, and the SAs dominate it.** This is an inference from the decide bench, not a
-  separate measurement: dynbias there is about 145 fJ per decision, and 8 × 145 fJ / 64 bits = 18 fJ/bit. The
-  array part (ML precharge, SL drivers) is roughly 2–5 fJ/bit.
+The previous session's extracted array failed at ff/−40 °C/1.98 V with VREF = 0.8 V: every miss row (ML at 0 V)
+unresolved, match rows fine. Re-measured on today's SA sizes (walk1, extracted, VREF pin 0.8 V): 57 of 57 miss
+decisions unresolved at the read (4.8 ns after the strobe), match rows decided in ≤ 0.4 ns, ML levels fine (match
+≥ 2005 mV, 1-mismatch ≤ 0.2 mV at the strobe; lowest match ML after the kick 1839 mV). So neither ML margin,
+leakage nor precharge/search timing was the problem: the SA did not decide.
 
+Why (SA internal nodes probed in the extracted and schematic array, smoke pattern, ff/−40 °C/1.98 V, VREF 0.8 V):
+- In a miss row the SA's INP device is off (ML = 0 V); only the VREF-side input device M2 (W/L 2.75/0.4) drains the
+  pre-amp node DIP. OUTN can only rise once DIP has fallen from its precharge (1.98 V, kicked to 2.1–2.2 V by the
+  CLK edge) to about 0.9 V, where M11 lets go. The tail sits at 0.08–0.13 V, so M2 has Vgs ≈ 0.7 V: barely above
+  its threshold at −40 °C.
+- Schematic: DIP fell 0.94 V between 0.2 and 0.8 ns after the strobe, reached 0.92 V at 0.8 ns, CLK-Q 0.94 ns.
+- Extracted: DIP fell only 0.35 V in the same interval (2.7× slower at the same tail voltage, so the same M2
+  current into about 2.7× the node C) and was still at 1.41 V 1.8 ns after the strobe; the latch never fired.
+  The extraction adds to DIP 2.7 fF of wiring plus M2's drain junction (1.11 µm², 6.3 µm perimeter), which the
+  schematic devices (no ad/pd) do not carry.
+- The charge to remove grows with VDD while M2's drive is set by VREF − Vth, fixed at 0.8 V: the high-VDD, cold,
+  fast corner (high VDD, Vth raised by −40 °C) is the worst. ss/−40 °C/1.62 V is next: the same run with VREF
+  0.81 V (what a VDD/2 generator gives there) took 4.2 ns of the 4.8 ns window.
+
+The SA's VREF window on the extracted array (smoke pattern, VREF from a bench pin; miss-row / match-row CLK-Q):
+
+| corner / temp / VDD | 0.80–0.81 V | 0.85 V | 0.90 V | 0.97–0.99 V | 1.03 V | 1.08 V | 1.19 V | 1.25 V | 1.32 V |
+|---|---|---|---|---|---|---|---|---|---|
+| ff / −40 °C / 1.98 V | **unresolved** | 1.96 / 0.40 ns | 0.98 / 0.40 ns | 0.52 / 0.40 ns | | | 0.38 / 0.41 ns | 0.37 / 0.46 ns | **match row → miss** |
+| ff / 125 °C / 1.98 V | | | | | | | | 0.41 / 0.47 ns | |
+| tt / 27 °C / 1.80 V | | | 0.92 / 0.58 ns | | 0.57 / 0.58 ns | 0.54 / 0.59 ns | | | |
+| sf / 27 °C / 1.80 V | | | | | 0.60 / 0.65 ns | | | | |
+| fs / 27 °C / 1.80 V | | | | | 0.57 / 0.54 ns | | | | |
+| ss / 125 °C / 1.62 V | 1.57 / 0.81 ns | | | 0.80 / 0.82 ns | | | | | |
+| ss / −40 °C / 1.62 V | 4.21 / 0.94 ns | | 1.29 / 0.94 ns | 0.92 / 0.95 ns | | 0.84 / 1.00 ns | | | |
+
+- **Floor:** VREF − Vth of the SA's VREF-side device must drive DIP down inside the read window; 0.85 V at ff/−40 °C.
+- **Ceiling:** at 1.32 V (ff/−40 °C) the VREF-side device is so strong that the tail (which settles at 0.36 V)
+  never quenches it: DIP falls almost as fast as DIN (DIP 0.77 V 0.2 ns after the strobe, against 1.53 V at
+  1.19 V) and the match row decided "miss". 1.25 V still decided correctly.
+- **3/5 VDD sits inside the window at every corner measured** and makes the match and miss decisions about equally
+  fast (e.g. 0.38 / 0.41 ns at ff/−40 °C, 0.92 / 0.95 ns at ss/−40 °C). Its distance to the floor is ≥ 0.16 V
+  (ss/−40 °C, at 0.97 V against 4.2 ns at 0.81 V) and to the ceiling 0.06–0.13 V at ff/−40 °C (1.19 V measured
+  good at 1.25 V, bad at 1.32 V). The generator's own mismatch is inside that: with equal currents each diode's
+  Vth offset moves its own |Vgs|, so σ(VREF) = sqrt(3·(2/5)² + 2·(3/5)²) · σVth = 1.10 · 5.9 mV ≈ 6.4 mV (hand
+  estimate from the kit slope 5.856 mV·µm at W·L = 1 µm²; toolchain.md measured up to 2.3× the nominal slope
+  at small devices, so up to ~15 mV; not simulated).
+
+The fix, in the circuit: the generator is now 3/5 VDD (five stacked body-tied diode pfets, each in its own n-well;
+a 2-diode VDD/2 stack gave 0.81 V at 1.62 V and 0.99 V at 1.98 V, too close to the floor at ss/−40 °C), it is
+always part of the array netlist, and it is laid out and signed off with the array. The spec's VREF = 0.8 V
+remains the SA bench condition; inside the array VREF is the generator's. What the SA side could do (not mine to
+change): the miss-row decision depends on the VREF-side device's drive into DIP; a dynbias pre-amp whose DIP
+capacitance is smaller, or sized with VREF = 3/5 VDD as its operating point, would widen the window.
 
 ## Layout and sign-off (measured)
 
@@ -153,6 +198,12 @@ How the layout is built (`chimla/tcam/layout.py`, `leaf.py`, `signoff.py`, `faul
     met3 exit is impossible. The SA netlist, sizes and devices are the same; LVS checks them.
   - Any other SA port found walled in on met1/met2 (flood fill from the cell edge) leaves the cell on a met3 strap,
     kept 0.3 µm clear of the SA's met3. With today's sizes and exits, no port needs one.
+- **VREF generator.** `chimla_tcam_vdiode` (one pfet, its own n-well tapped to its source: `build_leaf(...,
+  tap_nets=...)`) five times and `chimla_tcam_vdecap` (the 5×5 µm nfet) are leaves like the others, placed in
+  columns under the SA column right of the column periphery (`_place_vref`: the shelf height that costs the least
+  array area is chosen; today it adds 2.7 µm of width and 2.3 µm of height). The array router joins the diode
+  chain, VREF to the eight SA INN ports and the decap, and the stack's ends to VDD/VSS. LVS compares all six
+  devices with their bodies, so a diode whose well were tied to the wrong net would fail LVS.
 - **Array.** Leaves sit 4 columns / 3 rows apart (n-well space, routing channels). The same negotiated-congestion
   router joins the global nets: ML/WL along rows, SL/SLB/BL×4 down columns, controls, VDD/VSS. It may not use any
   node a leaf or SA uses for another net.
@@ -163,125 +214,133 @@ How the layout is built (`chimla/tcam/layout.py`, `leaf.py`, `signoff.py`, `faul
 
 | figure (dynbias, sizes of this commit) | value |
 |---|---|
-| 16T cell (leaf bounding box) | 11.04 × 6.44 µm = **71.1 µm²**; cell pitch in the array 12.88 × 12.42 µm (gaps are routing channels) |
-| array 8x8 with periphery and 8 SAs | 123.3 × 110.4 µm = **13 610 µm²** (StrongARM 13 762 µm², double tail 13 813 µm²) |
-| devices | 1472 transistors + 8 MIM, all compared by LVS |
-| KLayout DRC, `sky130A_mr.drc` feol beol offgrid floating_met | **0** (241 rule categories, 0 items; density/fill not run on this non-final tile) |
-| netgen LVS vs `array_netlist(8, 8, sa)` (`sky130A_setup.tcl`) | **Circuits match uniquely**, no property errors, all 63 pins matched |
-| same, `--sa strongarm` / `--sa doubletail` | DRC 0 and LVS match for both |
-| extracted C on ML<r> (wiring, overlap, coupling; junctions are in the device models via ad/as/pd/ps) | 28.0 fF (27.4 fF before the INP exit; the table below gives the tt figures for both builds; the ss/ff rows and the diagnostic runs used the 27.4 fF build) |
-| extracted C on SL/SLB, WL, CLK | 31.6 fF, 44.7 fF, 48 fF |
-| times: build (leaves, SA, array routing) / DRC / extract + LVS / C extraction | ~45 s / 5 s / 3.5 s / 3 s |
+| 16T cell (leaf bounding box) | 11.04 × 6.44 µm = **71.1 µm²**; cell pitch in the array 12.88 × 11.96 µm (gaps are routing channels) |
+| array 8x8 with periphery, 8 SAs and the VREF generator | 126.0 × 112.7 µm = **14 205 µm²** (13 610 µm² before the generator) |
+| VREF generator | five 1/1 µm diode pfets in five n-wells + the 5×5 µm decap, about 11 × 12 µm in two columns under the SA column |
+| devices | 1478 transistors + 8 MIM, all compared by LVS |
+| KLayout DRC, `sky130A_mr.drc` feol beol offgrid floating_met | **0** (density/fill not run on this non-final tile) |
+| netgen LVS vs `array_netlist(8, 8, sa)` (`sky130A_setup.tcl`) | **Circuits match uniquely**, no property errors, 1479 = 1479 devices, all 63 pins matched |
+| same, `--sa strongarm` / `--sa doubletail` | DRC 0 and LVS match for both (tests/test_tcam_layout.py) |
+| extracted C on ML<r> (wiring, overlap, coupling; junctions are in the device models via ad/as/pd/ps) | 28.0–28.2 fF |
+| extracted C on SL / SLB / WL / CLK / SE / VREF | 21.7–21.8 / 31.8 / 44.8 / 68.7 / 53.3 / 54.2 fF |
+| times from a clean `build/tcam`: build (leaves, SA, generator, array routing) / DRC / extract + LVS / C extraction | ~80 s / 6 s / 3.5 s / 3.7 s |
 
-Extraction is C only (Magic `ext2spice cthresh 0` on the flat copy, devices with drawn junction areas). **Wire
-resistance is not in the netlist.** This is a hand estimate, not measured: a 110 µm minimum-width met2 run is about
-0.1 Ω/□ × 110 / 0.14 ≈ 80 Ω, against kΩ-range device on-resistances.
+The simulated extraction is C only (Magic `ext2spice cthresh 0` on the flat copy, devices with drawn junction
+areas). Wire R is measured separately, below.
 
-### Pattern test on the extracted netlist (tt 27 °C 1.8 V, VREF pin 0.8 V, dynbias)
+### Wire resistance (measured)
 
-walk1 + corners (23 searches, 184 row decisions): **all pass**.
+`chimla.tcam.signoff.extract_rc` runs Magic's `extresist` on the same flat copy (22 s) and merges in the C cards of
+the C-only run (extresist books coupling C twice, as chimla.layout.pex notes). `worst_path_ohm` solves each net's
+R network for the largest resistance between any two of its nodes.
 
-| netlist | corner / temp / VDD | match ML min at strobe | 1-mis ML max | margin | ML low after kick | search delay | CLK-Q worst row | energy / bit / search |
-|---|---|---|---|---|---|---|---|---|
-| extracted, walk1 + corners | tt 27 °C 1.8 V | 1771.2 mV | 3.5 mV | 796.5 mV = 79.3 σ | 1640.5 mV | 638 ps | 2694 ps | 67.7 fJ |
-| extracted, walk1 + corners, after the INP exit (ML 28.0 fF; `--layout` run, 1 min 37 s wall) | tt 27 °C 1.8 V | 1771.7 mV | 3.7 mV | 796.3 mV = 79.2 σ | 1641.9 mV | 644 ps | 2490 ps | 66.2 fJ |
-| extracted, walk1 | ss 125 °C 1.62 V | 1615.1 mV | 107.2 mV | 692.8 mV = 68.9 σ | 1511.4 mV | 930 ps | 1557 ps | 52.8 fJ |
-| extracted, walk1 | ff −40 °C 1.98 V | 2004.7 mV | 0.3 mV | (799.7 mV) | 1834.0 mV | 475 ps | **FAIL: all 64 miss decisions unresolved** | 111.9 fJ |
-| extracted, walk1, VREF pin 0.99 V (= VDD/2, what the generator gives) | ff −40 °C 1.98 V | 2004.7 mV | 0.3 mV | 989.7 mV = 98.5 σ | 1835.4 mV | 417 ps | 485 ps | 71.7 fJ |
-| schematic, walk1, VREF pin 0.8 V (re-run, same SA sizes) | ff −40 °C 1.98 V | 2067.8 mV | −0.5 mV | 800.5 mV = 79.7 σ | 1569.0 mV | 129 ps | 921 ps | 29.9 fJ |
-| schematic, walk1, same SA sizes (re-run for comparison) | tt 27 °C 1.8 V | 1883.9 mV | 0.4 mV | 799.6 mV = 79.6 σ | 1482.3 mV | 175 ps | 739 ps | 22.5 fJ |
+| net | metal run (sum of the wire resistors) | largest point-to-point R, contacts included | each device contact |
+|---|---|---|---|
+| ML<r> | 125 Ω (17 resistors) | 1061 Ω | 236 Ω per compare-drain contact; 407 / 654 Ω into the SA's input and dummy gates |
+| SL<c> | 104 Ω | 884 Ω | 109–415 Ω |
+| SLB<c> | 100 Ω | 915 Ω | 119–430 Ω |
+| VREF | 276 Ω | 2245 Ω | 194–1457 Ω |
 
-What the extraction changes:
-- **Wiring C dominates the change.** Two diagnostic runs of walk1 on edited copies of the extracted netlist
-  (build/tcam/exp, not part of the flow) separate the two effects:
+The metal itself is 100–280 Ω per net: 125 Ω × 28 fF = 3.5 ps on ML against a 378–828 ps search delay. The
+largest point-to-point figures are mostly the local contacts (licon + li into each device), which sit in series with
+device on-resistances of several kΩ (a 0.5 µm compare stack).
 
-  | edited copy | energy / bit / search | search delay | CLK-Q worst row |
-  |---|---|---|---|
-  | wiring C removed, junctions kept | 26.6 fJ | 219 ps | 856 ps |
-  | junction areas removed, wiring C kept | 59.3 fJ | 601 ps | 1323 ps |
+Simulated: walk1 on the R+C netlist (`chimla tcam --layout --rc`, or `--netlist build/.../chimla_tcam_8x8_rc.spice`),
+and, to find which R matters, on copies of it in which only some nets keep their resistors (the others' nodes
+merged; a diagnostic, not part of the flow). All pass; margin, energy and VREF barely move; the delays do:
 
-  The switched wiring is SL/SLB (16 × 31.6 fF), ML (8 × 27.4 fF), CLK, SE and WL. It makes up most of the
-  67.7 fJ/bit.
-- **Match MLs sit closer to VDD.** Match MLs reach 1.77 V at the strobe against 1.88 V in the schematic, because
-  27 fF of wiring dilutes the PREB release kick. The SA kickback on a match ML falls from 0.40 V to 0.13 V for the
-  same reason: 1.64 V is the lowest match ML after the kick.
-- **The margin is unchanged: about VREF, 79 σ.** At ss 125 °C 1.62 V the one-mismatch ML still sits at 107 mV at the
-  strobe, which leaves 69 σ.
-- **ff −40 °C 1.98 V with VREF pin 0.8 V fails on the extracted array.** Every miss row (ML at 0 V) stays
-  unresolved, while the match rows decide. The schematic passes at the same point, and the extracted array passes
-  with VREF = 0.99 V (VDD/2). This is the VREF floor described above (the SA needs VREF well above its input
-  pair's threshold when INP is at ground), moved up by the extracted SA wiring. Not analysed further. Until it
-  is, use the VDD/2 generator or a VREF that tracks VDD; the generator itself is not laid out yet.
-- **CLK-Q of the worst row is 2.7 ns** (0.74 ns schematic), still inside the 4.8 ns from strobe to read. The SA's
-  output and internal nodes carry their own extracted wiring here. This has not been analysed further; it is the
-  first thing to look at if the strobe period shrinks.
+| extracted netlist, walk1 | corner / temp / VDD | 1-mis ML max at strobe | margin | search delay | CLK-Q worst row | energy / bit |
+|---|---|---|---|---|---|---|
+| C only (the CI / `--layout` netlist) | tt / 27 °C / 1.80 V | 3.4 mV | 724.5 mV = 72.1 σ | 535 ps | 582 ps | 59.7 fJ |
+| C + all R | tt / 27 °C / 1.80 V | 33.8 mV | 748.0 mV = 74.4 σ | 726 ps | 708 ps | 58.2 fJ |
+| C only | ff / −40 °C / 1.98 V | 0.2 mV | 832.7 mV = 82.9 σ | 378 ps | 409 ps | 71.0 fJ |
+| C + all R | ff / −40 °C / 1.98 V | 6.0 mV | 830.7 mV = 82.7 σ | 542 ps | 507 ps | 69.2 fJ |
+| C only | ss / 125 °C / 1.62 V | 112.5 mV | 659.2 mV = 65.6 σ | 828 ps | 829 ps | 49.7 fJ |
+| C + R of ML, SL, SLB only | ss / 125 °C / 1.62 V | 120.7 mV | 658.8 mV = 65.5 σ | 836 ps | 834 ps | 49.1 fJ |
+| C + R of every net but VDD/VSS | ss / 125 °C / 1.62 V | 144.9 mV | 658.5 mV = 65.5 σ | 865 ps | 864 ps | 49.3 fJ |
+| C + R of VDD/VSS only | ss / 125 °C / 1.62 V | 202.2 mV | 665.2 mV = 66.2 σ | 1003 ps | 980 ps | 48.2 fJ |
+| C + all R | ss / 125 °C / 1.62 V | 240.9 mV | 661.1 mV = 65.8 σ | 1036 ps | 1001 ps | 48.4 fJ |
+
+- **ML and SL wire R does not matter:** +8 ps (1 %) on the search delay and +5 ps on CLK-Q at ss/125 °C, 8 mV on
+  the one-mismatch ML. It stays out of the simulated netlist; `tests/test_tcam_layout.py` holds R_metal·C of every
+  ML/SL/SLB under 1 % of the SE-to-strobe time (measured 3.5 ps on ML).
+- **The supply network's R does:** +175 ps search delay and +151 ps CLK-Q at ss/125 °C from VDD/VSS alone (all R
+  together: +208 / +172 ps; tt +191 / +126 ps; ff +164 / +98 ps). VDD and VSS are drawn by the same grid router as
+  the signals, at signal width: the largest point-to-point R on VDD is 13 kΩ and on VSS 8.3 kΩ (tap and contact
+  resistors included). Every figure still passes with the same margin (the read is 4.8 ns after the strobe), so
+  the verdicts above stand; the C-only delays are optimistic by up to 25 % and the R+C ones are the ones to quote
+  for timing. Wide supply straps are the fix (not done, see What remains).
+- Simulation cost: an R+C walk1 run took 624–702 s against 142–154 s C only, which is why CI simulates C only.
 
 ### Planted layout fault: ML0 shorted to SL3
 
-`chimla.tcam.fault.plant_ml_sl(info, 0, 3)` makes the fault from the clean layout, in a script. It picks a met1
-node of ML0 and one of SL3, each with no metal above, and joins them through a via1/met2/via2 stack and an
-L-shaped met3 bridge. The bridge goes into both GDS copies under `build/tcam/.../fault_ml0_sl3/`, which is never
-committed. Measured:
-- **LVS:** "Netlists do not match" (the top cell also fails pin matching).
-- **Smoke pattern on the extraction of the faulty layout:** row 0 expected a match and got a miss, exit 1.
-- **The same smoke pattern on the clean extraction:** pass.
-
-`tests/test_tcam_layout.py` asserts all of this:
-- dynbias DRC 0 and LVS match, with 8 SA and 64 cell instances and no foundry cells;
-- the extracted smoke pattern passes;
-- the fault is caught by both LVS and the pattern;
-- DRC 0 and LVS match for strongarm and doubletail;
-- bad `--layout` input gives a one-line exit 2.
-
-Measured time, cold (`build/tcam` removed, so three SA copies and three arrays are drawn): **3 min 15 s pinned
-to 2 cores** (`taskset -c 0,1`, machine load average 30–47). With the layouts cached it was 2 min 21 s.
-`tests/test_layout.py` still passes (14 tests, 23 s) with the `input_exits` hook in place.
-
-A failing tool names the step and the cell (`chimla: error: lvs chimla_tcam_8x8: ...`, exit 2). Magic, netgen
-and KLayout logs are kept next to the GDS.
+`chimla.tcam.fault.plant_ml_sl(info, 0, 3)` makes the fault from the clean layout. It picks a met1 node of ML0 and
+one of SL3, each with no metal above, and joins them through a via1/met2/via2 stack and an L-shaped met3 bridge,
+in both GDS copies under `build/tcam/.../fault_ml0_sl3/` (never committed). Measured on this commit's layout (with
+the generator):
+- **LVS:** "Netlists do not match".
+- **`tests/cases/tcam_fault.txt` (write row 0, one search row 0 must match; 3 cycles) on the extraction of the
+  faulty layout:** "row 0: expected match, got miss", exit 1. The clean extraction passes the smoke pattern.
 
 ## Planted fault (schematic)
 
-`--short-ml-sl ROW,COL`, or `chimla.tcam.array.plant_ml_sl_short`, renames net ML<ROW> to SL<COL> inside the array
-subcircuit. The result is a hard short with no element added. Measured on the smoke pattern with ML0–SL3 (tt, 27 °C):
-row 0 expected a match and got a miss. The test fails with exit 1, and `tests/test_tcam.py::test_planted_ml_sl_short_is_caught`
-asserts this. The layout version of this fault, caught by LVS and by the extracted pattern test, is not yet built.
+`--short-ml-sl ROW,COL` (or `chimla.tcam.array.plant_ml_sl_short`) renames net ML<ROW> to SL<COL> inside the array
+subcircuit: a hard short, no element added. On `tcam_fault.txt` (tt, 27 °C): row 0 expected a match and got a miss,
+exit 1.
 
-## Timings (shared 8-vCPU machine, load average 20–40 from other sessions, so wall times are pessimistic)
+## Tests and their time
 
-- One 8x8 pattern run is one ngspice process, with KLU and a maximum step of 200 ps. Against 50 ps, the decisions
-  were identical, ML levels agreed within 12 mV and energy within 3 %, at half the time.
-- Run times: walk1 (17 cycles) took 50–110 s wall and corners (22 cycles) 60–130 s, depending on load. Several
-  patterns run in parallel (`--pattern` repeated, `CHIMLA_JOBS`).
-- `tests/test_tcam.py` (21 tests) took **2 min 3 s** pinned to 2 cores (`taskset -c 0,1`) under that load:
-  - walk1 and corners run side by side: 91 s;
-  - the short and the generator smoke runs side by side: 29 s;
-  - the parser and error tests: about 3 s.
+`tests/test_tcam.py`: walk1 + corners on the schematic at tt (margin, VREF window, kick, energy, delay asserted);
+the smoke pattern on the schematic at ss/125 °C/1.62 V and ff/−40 °C/1.98 V with VREF from the generator, asserted
+at 0.57–0.61 VDD; the schematic short; parser, netlist and bad-input tests.
+`tests/test_tcam_layout.py`: DRC 0 and LVS match (instances of the SA, the cell and the generator leaves
+counted); the smoke pattern on the extraction at tt, ss/125 °C/1.62 V and ff/−40 °C/1.98 V (VREF from the
+extracted generator asserted at 0.57–0.61 VDD); the layout short caught by LVS and by `tcam_fault.txt`; the R+C
+extraction keeps every device and port, and R_metal·C of every ML/SL/SLB stays below 1 % of the 2 ns from SE to
+strobe; DRC/LVS for strongarm and doubletail; bad `--layout`/`--rc` input.
+
+Wall time, measured back to back on the same shared machine (load average 12–15), cold (`build/tcam` removed, so
+three SA copies and three arrays are drawn), pinned to 2 cores (`taskset -c 0,1`, `CHIMLA_JOBS=2`),
+`pytest tests/test_tcam.py tests/test_tcam_layout.py --durations=0`:
+
+| suite | tests | wall | largest items |
+|---|---|---|---|
+| before (4774b7c, exported to /tmp and run with `PYTHONPATH`) | 33 | **9 min 49 s** | walk1 + corners 145 s; dynbias layout + sign-off 122 s; strongarm 94 s and doubletail 87 s one after the other; extracted clean + faulty smoke 72 s; schematic short + generator smoke 62 s |
+| this commit | 36 | **9 min 36 s** | walk1 + corners 148 s; four extracted runs (tt, ss, ff smoke + the 3-cycle fault) 137 s; strongarm and doubletail side by side in two processes 135 s; dynbias layout + sign-off 104 s; schematic short on the 3-cycle fault pattern 24 s; R+C extraction 20 s |
+
+The two extra extracted corner runs and the R+C extraction are paid for by drawing the other two arrays in
+parallel and by the shorter fault pattern. A first version that also ran the schematic smoke at ss and ff took
+9 min 46 s; those two runs were dropped (the extremes are checked on the extraction, the harder case; the
+schematic extremes are in the table above from `--corner short`).
+
+- One 8x8 pattern run is one ngspice process, with KLU and a maximum step of 200 ps.
 - ngspice is linked with OpenMP and used about 1.8 cores per process, even with `OMP_NUM_THREADS=1`.
-- 16x16 with 4 cycles: 4.5 min wall under the same load.
 
-## Command and functions to wire
+## Command
 
 ```
 chimla tcam --rows 8 --cols 8 --sa dynbias --pattern tests/cases/walk1.txt [--pattern tests/cases/corners.txt]
-            [--corner tt --temp 27 --vdd 1.8] [--vref 0.8 | --vref-gen] [--sigma-os 10 --sigma-n 1]
-            [--netlist extracted.spice] [--short-ml-sl 0,3] [--write-netlist tcam_8x8.spice]
+            [--layout [--rc]] [--corner tt --temp 27 --vdd 1.8 | --corner short] [--vref 0.8]
+            [--sigma-os 10 --sigma-n 1] [--netlist extracted.spice] [--short-ml-sl 0,3]
+            [--write-netlist tcam_8x8.spice]
 ```
 
-- The CLI hook is `chimla.tcam.cli.add_parser(sub)`; it sets `fn=cmd_tcam`.
-- Exit codes: 0 pass, 1 wrong row or margin < 3 σ, 2 bad input (raised as `ChimlaError`).
-- Until it is wired, `python -m chimla.tcam.cli tcam ...` behaves the same.
-- `chimla.tcam.array.array_netlist(rows, cols, sa, vref_gen=False)` gives the LVS reference netlist. Use
-  `pins()` and `cell_name()` for the pins and the cell name.
+- Exit codes: 0 pass, 1 wrong row or margin < 3 σ (any corner), 2 bad input: one line
+  `chimla: error: ...` on stderr, nothing written (checked: rows 17, cols 0, a malformed pattern line named with
+  its line number and why, unknown SA, `--corner short` with `--temp`, `--rc` without `--layout`, `--vref` with an
+  extracted netlist; `--write-netlist` is not created in any of them).
+- `chimla.tcam.array.array_netlist(rows, cols, sa)` gives the LVS reference netlist, generator included
+  (`vref_gen=False` leaves it out for a bench pin).
 
 ## What remains
 
-- Layout, not done:
-  - the on-array VREF generator (`--vref-gen`);
-  - wire resistance in the extraction;
-  - Magic DRC as a second opinion on the array;
-  - density/fill;
-  - the 2.7 ns worst-row CLK-Q on the extracted array.
-- The cell is 71 µm² and could shrink. Its pitch in the array (12.9 × 12.4 µm) is mostly routing channel: the
-  leaves route their own nets first, and the array router then uses the 4-column/3-row gaps.
-- Not done: Monte Carlo of the array, selective precharge, and runs at 16x16 beyond the smoke pattern.
+- **Ceiling of the VREF window at ff/−40 °C is 0.06–0.13 V above the generator** (1.25 V good, 1.32 V bad against
+  1.18 V). Comfortable against the generator's ~6 mV mismatch, but it is the tighter side; an SA re-sizing changes
+  both edges, so the VREF sweep above should be re-run after the SA team's new sizes land.
+- **Supply grid:** VDD/VSS are router-width wires (worst point-to-point 13 kΩ / 8.3 kΩ); their R adds up to 25 %
+  to search delay and CLK-Q (ss/125 °C: 828 → 1003 ps). Wide met3/met4 straps with via stacks to every leaf's rails
+  would remove most of it. Not done.
+- Wire R is simulated on walk1 only (`--layout --rc`), not in CI's extracted pattern runs (4× the simulation time).
+- Not done: Magic DRC as a second opinion on the array; density/fill; Monte Carlo of the array (SA offset and the
+  generator's mismatch together); selective precharge; 16x16 beyond the previous session's smoke run.
+- The cell is 71 µm² and could shrink; its pitch in the array is mostly routing channel.
