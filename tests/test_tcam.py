@@ -31,8 +31,8 @@ def test_walk1_and_corner_words_pass_on_8x8(clean_run, spec):
     assert fg.margin_v / fg.sigma_v >= spec.rows["margin"].limit
     lo, hi = fg.vref_window
     assert lo < fg.vref_range[0] <= fg.vref_range[1] < hi
-    # VREF from the on-array generator: 3/5 VDD, within the strobe kick and the stack's leakage
-    assert 0.57 * 1.8 < fg.vref_range[0] <= fg.vref_range[1] < 0.61 * 1.8, fg.vref_range
+    # VREF from the on-array generator: VDD/2, within the strobe kick and the stack's leakage
+    assert 0.48 * 1.8 < fg.vref_range[0] <= fg.vref_range[1] < 0.52 * 1.8, fg.vref_range
     assert fg.v_match_eval_min > fg.vref_range[1]                     # kickback must not cross VREF
     assert 0 < fg.e_bit_j < 100e-15 and 0 < fg.t_ml_s < 1e-9
 

@@ -72,9 +72,9 @@ def test_pattern_passes_on_extracted_array(runs, corner, vdd):
     p = runs[0][corner]
     assert p.returncode == 0, p.stdout + p.stderr
     assert "PASS" in p.stdout and "0 wrong rows" in p.stdout
-    # VREF comes from the extracted generator: 3/5 VDD within the strobe kick
+    # VREF comes from the extracted generator: VDD/2 within the strobe kick
     lo, hi = _vref_mv(p.stdout)
-    assert 0.57 * vdd < lo / 1e3 <= hi / 1e3 < 0.61 * vdd
+    assert 0.48 * vdd < lo / 1e3 <= hi / 1e3 < 0.52 * vdd
 
 
 def test_planted_ml_sl_short_is_caught_by_lvs_and_by_the_pattern(runs):

@@ -10,7 +10,7 @@ from .pattern import check_size
 
 SIZES = ROOT / "sizes" / "tcam_cell.yaml"
 # on-array VREF = VREF_TAP / VREF_STACK * VDD (why this ratio: chimla/templates/tcam_vref.spice.j2)
-VREF_TAP, VREF_STACK = 3, 5
+VREF_TAP, VREF_STACK = 2, 4
 
 
 def vref_node(i: int) -> str:

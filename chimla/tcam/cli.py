@@ -38,7 +38,7 @@ def add_parser(sub):
                    help="drive VREF from a bench pin at this voltage instead of the on-array generator (schematic "
                         "array only; for exploring the SA's VREF window)")
     t.add_argument("--vref-gen", action="store_true",
-                   help="VREF from the on-array generator (3/5 VDD): the default, kept for old command lines")
+                   help="VREF from the on-array generator (VDD/2): the default, kept for old command lines")
     t.add_argument("--sigma-os", type=float, default=None, help="SA offset sigma in mV (default: spec limit)")
     t.add_argument("--sigma-n", type=float, default=None, help="SA noise in mV rms (default: spec limit)")
     t.add_argument("--short-ml-sl", default=None, metavar="ROW,COL",

@@ -11,11 +11,12 @@ XDEC VSS VREF VSS VSS {{ nfet }} W={{ v.DECAP.w }} L={{ v.DECAP.l }}
 .ends chimla_tcam_vdecap
 
 * chimla_tcam_vref: on-array VREF = {{ tap }}/{{ n }} VDD for the row sense amplifiers: {{ n }} identical diodes in
-* series from VSS to VDD, VREF taken {{ tap }} diodes above VSS. Why not VDD/2: a miss row (ML at 0 V) is decided
-* by the SA's VREF-side input device alone, whose overdrive is VREF - Vth; on the extracted array at
-* ff/-40 C/1.98 V that device needs VREF >= 0.85 V to resolve inside the strobe window, at ss/-40 C/1.62 V VDD/2
-* (0.81 V) took 4.2 ns of 4.8 ns, while VREF = 2/3 VDD (1.32 V at 1.98 V) made a match row decide "miss".
-* {{ tap }}/{{ n }} sits inside that window at every corner measured (report/tcam.md).
+* series from VSS to VDD, VREF taken {{ tap }} diodes above VSS. Why VDD/2: the sense amplifiers are
+* characterised for VCM 0.7..1.0 V (spec/mlsa.yaml vcm_range_v); VDD/2 stays inside it at every supply corner
+* (0.81..0.99 V), where 3/5 VDD would reach 1.19 V at 1.98 V. The floor that measurement found: a miss row is
+* decided by the SA's VREF-side input device alone, and on the extracted array at ff/-40 C/1.98 V that device
+* needs VREF >= 0.85 V (VDD/2 gives 0.99 V there); at ss/-40 C/1.62 V VDD/2 (0.81 V) decides in 4.2 ns of the
+* 4.8 ns read window, the tightest corner (report/tcam.md).
 .subckt chimla_tcam_vref VREF VDD VSS
 {% for i in range(n) %}
 XD{{ i }} {{ node(i + 1) }} {{ node(i) }} chimla_tcam_vdiode

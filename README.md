@@ -141,7 +141,7 @@ caught in `tests/test_layout.py`.
   router, one `chimla_<sa>` GDS cell per row, and the same router joining the global nets;
 - the sign-off: KLayout DRC on the hierarchical GDS with the kit deck, and Magic extraction of a flat copy plus
   netgen LVS against `array_netlist()`, then a Magic C extraction;
-- VREF comes from the array's own generator (3/5 VDD: five diode-connected pfets, each in its own n-well, and a
+- VREF comes from the array's own generator (VDD/2: four diode-connected pfets, each in its own n-well, and a
   MOS decap), laid out under the SA column and compared by LVS like every other device.
 
 Files go to `build/tcam/<rows>x<cols>_<sa>/`. `chimla.tcam.fault.plant_ml_sl` draws the ML–SL bridge fault there.

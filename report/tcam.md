@@ -22,7 +22,7 @@ VREF generator's diodes are 1/1 µm and its decap 5/5 µm. No ideal element is i
 | `chimla_tcam_cell` | 16 | Two 6T cells (PD 0.84, PG 0.42, PU 0.42 µm) hold Q1 = data·care and Q0 = ¬data·care. A 4T compare stack (0.5 µm): ML–[Q1]–[SLB]–VSS and ML–[Q0]–[SL]–VSS. X means Q1 = Q0 = 0, so the cell never pulls down. The SL devices sit at the bottom so the SL edge does not couple straight onto ML. |
 | `chimla_tcam_row` | 7 | Word-line driver WL = WE·RSEL (NAND2 + inverter) and the clocked ML precharge PMOS (PREB low = precharge). |
 | `chimla_tcam_col` | 28 | SL = SE·S1 and SLB = SE·S0 (NAND2 + inverter each), so both are low whenever SE is low, including during precharge. Write drivers use (WE, D) pull-down stacks plus a data inverter. Bit-line precharge PMOS is on while WE is low. |
-| `chimla_tcam_vref` | 6 | On-array VREF = 3/5 VDD: five identical diode-connected pfets (`chimla_tcam_vdiode`, W/L 1/1) in series from VSS to VDD, VREF three diodes above VSS. Each sits in its own n-well with body tied to source, so every diode has the same \|Vgs\| and the ratio holds at every corner. A 5×5 µm nfet (`chimla_tcam_vdecap`) is the MOS decap (about 200 fF). |
+| `chimla_tcam_vref` | 6 | On-array VREF = VDD/2: four identical diode-connected pfets (`chimla_tcam_vdiode`, W/L 1/1) in series from VSS to VDD, VREF two diodes above VSS. Each sits in its own n-well with body tied to source, so every diode has the same \|Vgs\| and the ratio holds at every corner. A 5×5 µm nfet (`chimla_tcam_vdecap`) is the MOS decap (about 200 fF). |
 | `chimla_tcam_8x8` | 1478 (+ 8 MIM) | 64 cells, 8 row drivers, 8 column drivers, the VREF generator, one `chimla_<sa>` per row: INP = ML<r>, INN = VREF, OUTP = MATCH<r>, OUTN = MISS<r>. |
 
 Array pins: `CLK PREB SE WE VREF RSEL<r> S1_<c> S0_<c> W1_<c> W0_<c> MATCH<r> MISS<r> VDD VSS`. The list comes
@@ -30,7 +30,7 @@ from `chimla.tcam.array.pins(rows, cols)`. An extracted netlist may list the por
 matched by name.
 
 VREF modes:
-- **Default: the on-array generator, 3/5 VDD.** Measured at the strobes (min..max over all searches of walk1 +
+- **Default: the on-array generator, VDD/2.** Measured at the strobes (min..max over all searches of walk1 +
   corners): 1063–1076 mV at tt/27 °C/1.8 V, 957–968 mV at ss/125 °C/1.62 V, 1171–1185 mV at ff/−40 °C/1.98 V
   (schematic and extracted alike). The ideal is 1080 / 972 / 1188 mV; the 5–15 mV below it is the SAs' strobe
   kick on the decap. The VREF pin of the array only lets the bench observe it.
@@ -160,12 +160,16 @@ The SA's VREF window on the extracted array (smoke pattern, VREF from a bench pi
   estimate from the kit slope 5.856 mV·µm at W·L = 1 µm²; toolchain.md measured up to 2.3× the nominal slope
   at small devices, so up to ~15 mV; not simulated).
 
-The fix, in the circuit: the generator is now 3/5 VDD (five stacked body-tied diode pfets, each in its own n-well;
-a 2-diode VDD/2 stack gave 0.81 V at 1.62 V and 0.99 V at 1.98 V, too close to the floor at ss/−40 °C), it is
-always part of the array netlist, and it is laid out and signed off with the array. The spec's VREF = 0.8 V
-remains the SA bench condition; inside the array VREF is the generator's. What the SA side could do (not mine to
-change): the miss-row decision depends on the VREF-side device's drive into DIP; a dynbias pre-amp whose DIP
-capacitance is smaller, or sized with VREF = 3/5 VDD as its operating point, would widen the window.
+The fix, in the circuit: the generator is on-array, always part of the array netlist, laid out and signed off
+with it, and set to VDD/2 (four stacked body-tied diode pfets, each in its own n-well). Why VDD/2 and not the 3/5
+VDD that sits mid-window: the sense amplifiers are characterised for VCM 0.7..1.0 V (`spec/mlsa.yaml`
+`vcm_range_v`), and 3/5 VDD reaches 1.19 V at 1.98 V, outside it. VDD/2 gives 0.81..0.99 V over the supply
+corners, above the 0.85 V floor at ff/−40 °C/1.98 V (0.99 V there); the tightest corner is ss/−40 °C/1.62 V
+(0.81 V: 4.2 ns of the 4.8 ns window, above), which CI's short corners do not include. Measured with the
+generator on the extracted array (walk1, `--corner short`, 2026-12-16): VREF 883 / 795 / 973 mV and worst
+strobe CLK-Q 919 / 1563 / 535 ps at tt/27 °C/1.8 V, ss/125 °C/1.62 V, ff/−40 °C/1.98 V; 0 wrong rows at all three.
+What the SA side could do: the miss-row decision depends on the VREF-side device's drive into DIP; a pre-amp
+whose DIP capacitance is smaller widens the window.
 
 ## Layout and sign-off (measured)
 
