@@ -32,7 +32,7 @@ WIRE_CP_FF = 1.5             # routing on a pre-amp output node, estimate before
 VD_TARGET = 0.25             # dynamic bias: Di end voltage wanted, below M10/M11 threshold
 # Late compensator width as a fraction of the pair width. Charge balance gives the start value
 # (printed by `chimla size`); the ratio was then trimmed on the ±5 mV transient bench (docs/milestone1.md).
-MD_RATIO = {"strongarm": 0.327, "doubletail": 0.333, "dynbias": 0.236}
+MD_RATIO = {"strongarm": 0.327, "doubletail": 0.309, "dynbias": 0.236}
 MD_L = {"strongarm": PAIR_L, "doubletail": PAIR_L, "dynbias": 0.3}
 # Late compensator (StrongARM, double tail): their pair ends in triode with the drains at ground and keeps
 # drawing charge after the decision; dummies driven by inverted drains return it. The dynamic bias's pair
@@ -41,7 +41,18 @@ MDL_RATIO = {"strongarm": 0.18, "doubletail": 0.18}
 # Second-stage input devices M10/M11 (double tails): their mismatch is referred to the input through the
 # pre-amp gain. The double tail's gain is lower than the dynamic bias's, so its M10 is longer; in the dynamic
 # bias a longer M10 stays on against partly discharged Di nodes and costs energy (measured 204 fJ at 0.6/0.3).
-M10 = {"doubletail": dev(0.6, 0.3), "dynbias": dev(0.5, 0.15)}
+M10 = {"doubletail": dev(0.8, 0.3), "dynbias": dev(0.5, 0.15)}
+# Double tail only (issue: offset 12.7 mV and noise 1.14 mV at ss/125 °C/1.62 V). Measured cause: not M10 but the
+# latch PMOS pair MLP. With the weak second-stage tail (MT2 0.42/0.3) SP sags to ~1.0 V while the outputs rise,
+# so MLP1/MLP2 work as a low-overdrive pair steering MT2's current and their Vth mismatch (pfet 1.0/0.15:
+# 15.1 mV each) reaches the input through a gain of only ~1.9 (dtrip/dVth(MLP) = 0.53 by a 20 mV gate step at
+# ss/125/1.62): 11.8 mV of the 13.4 mV estimated; M1 5.6, M10 3.1, MLN 0.3. Fix: MT2 a switch (1.0/0.15) so SP
+# stays near VDD and the MLP, now narrow and long (0.42/0.3), set the pull-up current at full overdrive
+# (relative current error 2·ΔVth/Vov small); a weaker pre-amp tail M3 (0.7/0.15) lowers the pair's overdrive
+# (higher gm/Id, longer Di integration) and a wider M10 (0.8/0.3) holds the outputs until Di has fallen further.
+# Energy: smaller clock inverter, precharge and KD dummies pay back the wider M10 and MT2 (docs/milestone1.md).
+DT_OVERRIDE = {"MLP": dev(0.42, 0.3), "MT2": dev(1.0, 0.15), "M3": dev(0.7, 0.15), "M4": dev(0.42, 0.15),
+               "MCKP": dev(0.42, 0.15), "MCKN": dev(0.42, 0.15)}
 
 
 @dataclass
@@ -77,6 +88,8 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
     kT = t["physics"]["kT_27c_j"]
     rows = spec.rows
     d = {k: dict(v) for k, v in SHARED.items()}
+    if topology == "doubletail":
+        d.update({k: dict(v) for k, v in DT_OVERRIDE.items() if k in SHARED})
 
     r.say(f"== chimla size: {topology}  (VDD {vdd} V, VREF {vref} V, ML {cml:g} fF, "
           f"{float(c['f_strobe_hz']) / 1e6:g} MHz strobe)")
@@ -106,10 +119,10 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
         cp = cdb(w) + cov * w + cdb(d["MR"]["w"]) + cov * d["MR"]["w"] + cdb(d["MLN"]["w"]) + WIRE_CP_FF
         r.say(f"-- 2. Cp at X = Cdb(M1) + Cgd(M1) + Cdb(MR) + Cgd(MR) + Cs(latch N) + wire")
     else:
-        d["M4"] = dev(0.5, 0.15)
+        d["M4"] = dict(DT_OVERRIDE["M4"]) if topology == "doubletail" else dev(0.5, 0.15)
         # weak latch tail: while Di are still high M10/M11 hold the outputs low against it, and that
         # crowbar current dominated the energy at ff/-40 °C (dynbias 257 fJ at 1.0/0.15, 133 fJ at 0.42/0.3)
-        d["MT2"] = dev(0.42, 0.5 if topology == "dynbias" else 0.3)   # dynbias 0.3: 201 fJ at ff/-40 °C
+        d["MT2"] = dev(0.42, 0.5) if topology == "dynbias" else dict(DT_OVERRIDE["MT2"])  # dynbias 0.3: 201 fJ at ff/-40 °C
         d["M10"] = dict(M10[topology])
         cp = cdb(w) + cov * w + cdb(d["M4"]["w"]) + cov * d["M4"]["w"] + cg(d["M10"]) + WIRE_CP_FF
         r.say(f"-- 2. Cp at Di = Cdb(M1) + Cgd(M1) + Cdb(M4) + Cgd(M4) + Cg(M10) + wire")
@@ -119,7 +132,7 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
     # 3. Tail.
     gain = None
     if topology == "doubletail":
-        d["M3"] = dev(1.0, 0.15)
+        d["M3"] = dict(DT_OVERRIDE["M3"])
     if topology == "dynbias":
         d["M3A"] = dev(1.0, 0.15)
         d["M3B"] = dev(0.5, 0.15)
@@ -177,6 +190,14 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
     second = "MLN" if topology == "strongarm" else "M10"
     s_latch = pair_sigma_mv(d[second]["w"], d[second]["l"], avt)
     s_tot = math.hypot(sp, s_latch / a_pre)
+    s_lp = 0.0
+    if topology == "doubletail":
+        # latch PMOS pair at full overdrive (MT2 a switch): relative current error 2*dVth/(VDD-Vthp), referred to
+        # Di through M10's gm/Id and to the input through A
+        vthp = t["threshold"]["vthp"]
+        s_p = math.sqrt(2) * t["mismatch"]["avt_p_mv_um"] / math.sqrt(d["MLP"]["w"] * d["MLP"]["l"])
+        s_lp = s_p * 2 / (vdd - vthp) / gm_id / a_pre
+        s_tot = math.hypot(s_tot, s_lp)
     if topology == "strongarm":
         how = f"(gm/Id)*(Vth + (1+Cout/Cp)*VDD/2)/2 = {gm_id:.1f}*({vthn} + {1 + c_out / cp:.2f}*{vdd / 2})/2 = {a_pre:.1f}"
     elif gain:
@@ -186,6 +207,10 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
     r.say(f"-- 5. offset: pre-amp integration gain A = {how}")
     r.say(f"   next stage ({second}, {d[second]['w']}/{d[second]['l']}) pair sigma {s_latch:.2f} mV; total = "
           f"sqrt({sp:.2f}^2 + ({s_latch:.2f}/{a_pre:.1f})^2) = {s_tot:.2f} mV")
+    if s_lp:
+        r.say(f"   latch PMOS MLP ({d['MLP']['w']}/{d['MLP']['l']}, pfet pair sigma {s_p:.1f} mV) at Vov = VDD-Vthp:"
+              f" {s_p:.1f}*2/{vdd - vthp:.1f}/{gm_id:.1f}/{a_pre:.1f} = {s_lp:.2f} mV; total {s_tot:.2f} mV"
+              f" (measured share at ss/125/1.62 about 4x this: Vov is lower there)")
     r.checks["offset"] = s_tot
 
     # 6. Noise: integrating pre-amp, sigma^2 = 2kT*gamma / (Cp * (VDD - Vth) * gm/Id) plus reset kT/C.

@@ -32,7 +32,7 @@ The reset noise kT/Cp adds, divided by the pre-amp gain.
 | rival | Cp (fF) | gm/Id (1/V) | integration (mV) | reset kT/Cp ÷ A (mV) | total (mV) |
 |---|---|---|---|---|---|
 | strongarm | 5.20 | 8.0 | 0.362 | 0.092 | 0.37 |
-| doubletail | 6.52 | 8.0 | 0.349 | 0.153 | 0.38 |
+| doubletail | 7.05 | 8.0 | 0.336 | 0.147 | 0.37 |
 | dynbias | 5.60 | 8.0 | 0.377 | 0.028 | 0.38 |
 
 0.38 mV against 1 mV leaves a factor 2.6; the lead paper measured 0.40/0.45 mV in 65 nm with Cp ≈ 12 fF.
@@ -52,8 +52,16 @@ minimum size. For a pair, σ = √2·slope/√(WL)·geom.
     have fallen VDD/2: A = (gm/Id)(Vth + (1 + Cout/Cp)·VDD/2)/2 = 9.7; MLN 0.5/0.15 pair σ 62.5 mV → 6.4 mV;
     total **8.7 mV**.
   - Double tail: A = (VDD − Vth)(gm/Id)/2 = 5.2; M10/M11 at 0.5/0.15 (62.5 mV) would give 13.3 mV, over the
-    limit — so the double tail's M10/M11 are 0.6/0.3 (24.3 mV → 4.7 mV): total **7.4 mV**. (Measured at
-    ss/125 °C/1.62 V it is 12.7 mV: the hand model misses the shared latch NMOS, see the verdicts.)
+    limit — so the double tail's M10/M11 are 0.8/0.3 (18.3 mV → 3.5 mV). The latch PMOS pair MLP adds its
+    current error 2·ΔVth/(VDD − Vthp) referred through M10's gm/Id and A: 0.42/0.3 (pfet pair 23.3 mV) → 0.9 mV;
+    total **6.8 mV**. Why the MLP term: with the first sizes (MT2 0.42/0.3, MLP 1.0/0.15, the shared latch) the
+    double tail measured 12.7 mV at ss/125 °C/1.62 V. A 20 mV gate step on each device, one at a time, moved the
+    trip point by 0.53 × 20 mV for MLP, 0.13 × for M10, 0.005 × for MLN and 1.0 × for M1: weighted by each
+    device's kit σ(Vth) that is MLP 11.8, M1 5.6, M10 3.1, MLN 0.3 mV (rss 13.4 mV). The weak MT2 let SP sag to
+    ~1.0 V while the outputs rise, so the MLP pair steered MT2's current at low overdrive, and the pre-amp gain
+    in front of it was ~1.9, not 5. The double tail's MT2 is now a switch (1.0/0.15) and its MLP narrow and long
+    (0.42/0.3), so the pull-up current is set by the MLP at full overdrive; M3 0.7/0.15 lowers the pair's
+    overdrive (more gain). The hand term is ~4× below the measured MLP share at ss (Vov is lower there).
   - Dynamic bias: A = 2·Ctail/Cp = 31; M10/M11 0.5/0.15 → 2.0 mV; total **6.1 mV**. (A longer M10 here
     stays on against the partly discharged Di nodes and pushed the energy to 204 fJ: measured, rejected.)
 
@@ -69,7 +77,7 @@ t = t_pre + τ·ln(VDD/2 / (A·5 mV)).
 | rival | t_pre (ps) | A | t (ns) |
 |---|---|---|---|
 | strongarm | 121 | 9.7 | 0.15 |
-| doubletail | 152 | 5.2 | 0.19 |
+| doubletail | 164 | 5.2 | 0.20 |
 | dynbias | 130 | 31 | 0.15 |
 
 The square law is optimistic (measured 0.6–0.9 ns at tt); the limit leaves room for the slow corner (ss, 125 °C, 1.62 V) and for the dynamic bias's weak-
@@ -77,14 +85,14 @@ inversion tail, which the square law does not see. Confirmed.
 
 ## Energy per decision — ≤ 200 fJ — confirmed
 
-- Double tail: both Di nodes discharge fully: 2·Cp·VDD² = 2 × 6.52 × 1.8² = 42.3 fJ.
+- Double tail: both Di nodes discharge fully: 2·Cp·VDD² = 2 × 7.05 × 1.8² = 45.7 fJ.
 - Dynamic bias: 2·Cp·VDD² − VDD·Cp·(VD1 + VD2) = 36.3 − 1.8 × 5.60 × 0.5 = 31.2 fJ, with VD1 = VD2 = 0.25 V
   the end voltages Ctail is sized for (below).
 - StrongARM: the two X nodes 2·Cp·VDD² = 33.7 fJ, plus the output that falls.
 - Common: latch outputs and SP (Cout + 1 fF)·VDD² = 22.4 fJ, the clocked gates 18–24 fJ, and the kickback
   compensators' drive 21–31 fJ.
 
-Totals 93 (dynbias) – 114 (doubletail) fJ, about half the limit. The lead paper's 2.8× advantage of the dynamic
+Totals 93 (dynbias) – 111 (strongarm) fJ, 109 for the doubletail, about half the limit. The lead paper's 2.8× advantage of the dynamic
 bias comes from the pre-amp alone; here the shared latch, clock and compensators dilute it. Confirmed; the
 extracted Cp replaces the estimate in the sign-off check.
 
@@ -116,7 +124,7 @@ the circuit resolves it.
    last part as the drains fall. Hand charge balance gives MD ≈ 1.2 µm; a static model cannot see timing, so
    the width was trimmed on the ±5 mV transient bench and centred so the nominal trip point stays within
    ±5 mV from ss/125 °C/1.62 V to ff/−40 °C/1.98 V (the dummies' overlap charge scales with VDD, the pair's
-   channel charge does not): strongarm 0.90/0.40, doubletail 0.92/0.40, dynbias 0.65/0.30.
+   channel charge does not): strongarm 0.90/0.40, doubletail 0.85/0.40, dynbias 0.65/0.30.
 3. The same dummies sit on INN, so the two inputs carry equal capacitance.
 
 Measured (`chimla bench kickback`): uncompensated 37–46 mV at the first try; now 9–15 mV over the short
@@ -128,7 +136,7 @@ Hand: Σ(W + 1.6)(L + 1.6) over the 19–21 transistors / 0.55 utilisation gave 
 That first model counted every device with its own contacts and spacing. The first layouts
 (`report/signoff.md`) measured 71.4 / 79.6 / 91.2 µm² (strongarm / doubletail / dynbias) because rows share
 diffusion and the MIM sits over the devices; the model was recalibrated on them (1.2 µm overhead, 0.70
-utilisation). With the late compensators the hand figure is 88–107 µm² and the layouts measure 98.6 / 109.7 /
+utilisation). With the late compensators the hand figure is 88–105 µm² and the layouts measure 98.6 / 109.7 /
 117.0 µm² (dynbias / strongarm / doubletail). The limit stands.
 
 ## Match versus one-mismatch margin — ≥ 3·sqrt(σos² + σn²) — confirmed
@@ -147,14 +155,15 @@ watch: at 1 ns of search the one-mismatch ML was still at 0.79 V (measured), hen
 | row | brief | in force | hand (strongarm / doubletail / dynbias) | verdict |
 |---|---|---|---|---|
 | input-referred noise | ≤ 1 mV rms | ≤ 1 mV rms | 0.37 / 0.38 / 0.38 mV | confirmed |
-| offset sigma | ≤ 10 mV | ≤ 10 mV | 8.7 / 7.4 / 6.1 mV | confirmed |
-| CLK-Q delay at 5 mV | ≤ 1.5 ns | ≤ 1.5 ns | 0.15 / 0.19 / 0.15 ns | confirmed |
-| energy per decision | ≤ 200 fJ | ≤ 200 fJ | 111 / 114 / 93 fJ | confirmed |
-| kickback on 50 fF ML | ≤ 20 mV | ≤ 20 mV | 66 mV raw; static residual 19 / 18 / 29 mV after compensation | confirmed; resolved by circuit |
-| SA area | ≤ 120 µm² | ≤ 120 µm² | 102 / 107 / 88 µm² | confirmed |
-| margin | ≥ 3 σ | ≥ 3 σ | 92 / 108 / 131 σ | confirmed |
+| offset sigma | ≤ 10 mV | ≤ 10 mV | 8.7 / 6.8 / 6.1 mV | confirmed |
+| CLK-Q delay at 5 mV | ≤ 1.5 ns | ≤ 1.5 ns | 0.15 / 0.20 / 0.15 ns | confirmed |
+| energy per decision | ≤ 200 fJ | ≤ 200 fJ | 111 / 109 / 93 fJ | confirmed |
+| kickback on 50 fF ML | ≤ 20 mV | ≤ 20 mV | 66 mV raw; static residual 19 / 20 / 29 mV after compensation | confirmed; resolved by circuit |
+| SA area | ≤ 120 µm² | ≤ 120 µm² | 102 / 105 / 88 µm² | confirmed |
+| margin | ≥ 3 σ | ≥ 3 σ | 92 / 117 / 131 σ | confirmed |
 
 The hand model is an estimate; the figures that count are measured (`report/schematic.md`). Where they
-disagree it is said there: the double tail measures 12.7 mV offset and 1.17 mV noise at ss/125 °C/1.62 V
-(the hand model gives 7.4 and 0.38), so the double tail as sized does not meet the specification; the limits
-stay.
+disagree it is said there. The double tail first measured 12.7 mV offset and 1.14 mV noise at ss/125 °C/1.62 V
+(the hand model gave 7.4 and 0.38): the latch PMOS pair behind a weak MT2 (see offset above). Resized, it measures
+8.51 mV (30 runs, seed 1; 7.60 mV over 100 runs, seed 1) and 0.69 mV at ss/125 °C/1.62 V, at a cost of 14 fJ at
+ff/−40 °C/1.98 V (188 against 174 fJ); the limits stay.
