@@ -127,6 +127,15 @@ the circuit resolves it.
    channel charge does not): strongarm 0.90/0.40, doubletail 0.85/0.40, dynbias 0.65/0.30.
 3. The same dummies sit on INN, so the two inputs carry equal capacitance.
 
+Is each compensator worth its energy in the double tail? Measured on the current sizes (nominal cell, ΔVin ±5 mV;
+kick / trip point / energy at ss/125 °C/1.62 V, and energy at ff/−40 °C/1.98 V): all in 15.4 mV / +1.3 mV /
+128 fJ, 188 fJ at ff. Without MDL and its inverters: 28.6 mV kick, 156 fJ at ff. Without MD, KD and its inverter:
+37.7 mV, trip +22 mV, 163 fJ. Without MDC: 25.1 mV, trip +11 mV, 182 fJ. Each set alone takes the kick over
+20 mV, so all stay. Without only the INN-side dummies (MD2, MDC2, MDL2; MIP2/MIN2 kept as DIP's load, since
+without them the Di loads differ and the trip moves +17 mV) the ML kick is unchanged and ff energy falls by
+10 fJ, but VREF then takes the pair's full kick: an array decision, not made here. With every compensator
+removed the double tail draws 110 fJ at ff and kicks 56–61 mV.
+
 Measured (`chimla bench kickback`): uncompensated 37–46 mV at the first try; now 9–15 mV over the short
 corners (`report/schematic.md`).
 
