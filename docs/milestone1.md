@@ -134,7 +134,7 @@ kick / trip point / energy at ss/125 °C/1.62 V, and energy at ff/−40 °C/1.98
 20 mV, so all stay. Without only the INN-side dummies (MD2, MDC2, MDL2; MIP2/MIN2 kept as DIP's load, since
 without them the Di loads differ and the trip moves +17 mV) the ML kick is unchanged and ff energy falls by
 10 fJ, but VREF then takes the pair's full kick: an array decision, not made here. With every compensator
-removed the double tail draws 110 fJ at ff and kicks 56–61 mV.
+removed the double tail (first sizes) drew 110 fJ at ff and kicked 56–61 mV.
 
 Measured (`chimla bench kickback`): uncompensated 37–46 mV at the first try; now 9–15 mV over the short
 corners (`report/schematic.md`).
