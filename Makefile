@@ -3,9 +3,10 @@ PY      ?= .venv/bin/python
 CHIMLA  ?= .venv/bin/chimla
 RUNS    ?= 200
 SEED    ?= 1
+CORNER  ?= tt
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: venv size bench test mc signoff clean
+.PHONY: venv size bench test mc signoff compare perf clean
 
 venv: .venv/.done
 .venv/.done: pyproject.toml
@@ -24,7 +25,13 @@ test: venv
 	$(PY) -m pytest -q
 
 mc: venv
-	$(CHIMLA) bench offset --topology all --runs $(RUNS) --seed $(SEED)
+	$(CHIMLA) mc --runs $(RUNS) --seed $(SEED) --corner $(CORNER)
+
+compare: venv
+	$(CHIMLA) compare --out report/
+
+perf: venv
+	$(PY) scripts/bench_perf.py --out report/perf.md
 
 signoff: venv
 	$(CHIMLA) layout --topology all --signoff

@@ -43,13 +43,25 @@ def measure(topology: str, spec: Spec, cond: H.Conditions, runs: int, seed: int,
     r.notes.update(slope_ps_dec=d["slope_ps_dec"], offset_sigma_mv=o["sigma_mv"], offset_mean_mv=o["mean_mv"],
                    runs=runs, seed=seed, vref_kick_mv=k["vref_mv"], margin_mv=m["margin_mv"],
                    noise_mean_mv=n["mean_mv"] if n else float("nan"))
+    # the curves behind the figures, for the compare report's plots (kept so a cached result can draw them)
+    r.notes.update(delay_points=d["points"], energy_points=e["points"], offset_samples_mv=o["samples_mv"],
+                   offset_clipped=len(o["clipped"]), noise_points=n["points"] if n else [],
+                   noise_fit_r2=n["fit_r2"] if n else float("nan"))
     return r
 
 
 def run(spec: Spec, conds, topologies=TOPOLOGIES, runs=30, seed=1, short=True, areas=None,
         cells: dict | None = None) -> list[Result]:
     """cells: topology -> netlist text replacing the schematic (the extracted layout)."""
-    tasks = [(t, c) for t in topologies for c in conds]
+    results = run_tasks(spec, [(t, c) for t in topologies for c in conds], runs, seed, short, cells)
+    for r in results:
+        if areas and r.topology in areas:
+            r.figures["area"] = areas[r.topology]
+    return results
+
+
+def run_tasks(spec: Spec, tasks, runs=30, seed=1, short=True, cells: dict | None = None) -> list[Result]:
+    """Measure (topology, Conditions) pairs in parallel, in input order, with progress on stderr."""
     done = 0
     t0 = time.monotonic()
 
@@ -63,11 +75,7 @@ def run(spec: Spec, conds, topologies=TOPOLOGIES, runs=30, seed=1, short=True, a
         return res
 
     with ThreadPoolExecutor(max_workers=workers()) as pool:
-        results = list(pool.map(one, tasks))
-    for r in results:
-        if areas and r.topology in areas:
-            r.figures["area"] = areas[r.topology]
-    return results
+        return list(pool.map(one, tasks))
 
 
 def verdicts(spec: Spec, results: list[Result]) -> dict:

@@ -7,7 +7,6 @@ from . import TOPOLOGIES, ROOT
 from .errors import ChimlaError
 
 DEFAULT_SPEC = ROOT / "spec" / "mlsa.yaml"
-NOT_BUILT = {"compare": "issue 6"}
 BENCHES = ("decide", "noise", "offset", "delay", "energy", "kickback", "vcm", "margin")
 
 
@@ -122,6 +121,15 @@ def cmd_check(args):
             cells = {t: layout.extracted_netlist(t) for t in tops}
     results = check.run(sp, conds, tops, runs=args.runs, seed=args.seed, areas=areas, cells=cells)
     text, ok = check.table(sp, results)
+    vcm_md = ""
+    if args.vcm:
+        from . import compare, report, results as store
+        from .benches import noise
+        vcms = {t: store.record("vcm", t, "schematic", sp, report.TT,
+                                lambda t=t: noise.measure_vcm(t, sp, report.TT, short=True)) for t in tops}
+        vcm_md = compare.vcm_text(sp, vcms)
+        text += "\n\n" + vcm_md
+        vcm_md = "\n## Noise over the VCM range\n\n```\n" + vcm_md + "\n```\n"
     print(check.detail(sp, results))
     print()
     print(text)
@@ -130,9 +138,29 @@ def cmd_check(args):
         path = Path(args.report)
         try:
             path.write_text(check.markdown(sp, results, f"{args.view.capitalize()} figures against the specification",
-                                           args.view))
+                                           args.view) + vcm_md)
         except OSError as e:
             raise ChimlaError(f"cannot write {path}: {e.strerror}") from None
+    return 0 if ok else 1
+
+
+def cmd_compare(args):
+    from . import report, spec as specmod
+    if args.runs <= 0:
+        raise ChimlaError(f"--runs must be positive, got {args.runs}")
+    sp = specmod.load(args.spec)
+    return report.run(sp, args.out, args.corner, args.runs, args.seed, rerun=not args.cached_only)
+
+
+def cmd_mc(args):
+    from . import corners, mc, spec as specmod
+    if args.runs <= 0:
+        raise ChimlaError(f"--runs must be positive, got {args.runs}")
+    sp = specmod.load(args.spec)
+    conds = corners.parse(args.corner, None, None, sp)
+    recs = [r for c in conds for r in mc.run(sp, c, args.runs, args.seed, _topologies(args.topology))]
+    text, ok = mc.table(sp, recs)
+    print(text)
     return 0 if ok else 1
 
 
@@ -164,16 +192,30 @@ def main(argv=None) -> int:
     c.add_argument("--report", default=None, help="also write the tables as markdown to this file")
     c.add_argument("--view", choices=("schematic", "extracted"), default="schematic",
                    help="simulate the schematic netlists or the extracted layouts (PEX)")
+    c.add_argument("--vcm", action="store_true",
+                   help="add the noise row's VCM condition (noise over vcm_range_v at tt, schematic; cached)")
     c.add_argument("--spec", default=str(DEFAULT_SPEC))
     c.set_defaults(fn=cmd_check)
+    m = sub.add_parser("compare", help="head-to-head report: schematic and extracted figures, verdict, plots")
+    m.add_argument("--out", default=str(ROOT / "report"), help="folder for compare.md/.json, plots, datasheets")
+    m.add_argument("--corner", default="short", help="'short' (tt, ss/125/1.62, ff/-40/1.98) or 'all'")
+    m.add_argument("--runs", type=int, default=30, help="Monte Carlo runs per corner in the check")
+    m.add_argument("--seed", type=int, default=1)
+    m.add_argument("--cached-only", action="store_true",
+                   help="re-run nothing: report stale or absent results as missing")
+    m.add_argument("--spec", default=str(DEFAULT_SPEC))
+    m.set_defaults(fn=cmd_compare)
+    mc = sub.add_parser("mc", help="mismatch Monte Carlo, schematic and extracted, offset and margin (make mc)")
+    mc.add_argument("--topology", default="all")
+    mc.add_argument("--corner", default="tt")
+    mc.add_argument("--runs", type=int, default=200)
+    mc.add_argument("--seed", type=int, default=1)
+    mc.add_argument("--spec", default=str(DEFAULT_SPEC))
+    mc.set_defaults(fn=cmd_mc)
     from .layout.cli import add_parser as add_layout
     from .tcam.cli import add_parser as add_tcam
     add_layout(sub)
     add_tcam(sub)
-    for name, issue in NOT_BUILT.items():
-        n = sub.add_parser(name, help=f"not built yet ({issue})")
-        n.add_argument("rest", nargs=argparse.REMAINDER)
-        n.set_defaults(fn=lambda a, name=name, issue=issue: _not_built(name, issue))
     args = p.parse_args(argv)
     try:
         return args.fn(args)
@@ -183,11 +225,6 @@ def main(argv=None) -> int:
     except KeyboardInterrupt:
         print("chimla: interrupted", file=sys.stderr)
         return 130
-
-
-def _not_built(name, issue):
-    print(f"chimla: '{name}' is not built yet ({issue})", file=sys.stderr)
-    return 2
 
 
 if __name__ == "__main__":

@@ -15,3 +15,14 @@ def pytest_collection_modifyitems(config, items):
 @pytest.fixture(scope="session")
 def spec():
     return specmod.load(ROOT / "spec" / "mlsa.yaml")
+
+
+@pytest.fixture(scope="session")
+def short_results(spec):
+    """Every rival at CI's short corners (schematic, 30 MC runs, seed 1), through the result store: the check
+    test and the compare test share one simulation, and a record is reused only while its netlist is current."""
+    from chimla import TOPOLOGIES, corners, layout, results
+    res = results.measure(spec, [(t, c) for t in TOPOLOGIES for c in corners.SHORT], "schematic", 30, 1)
+    for r in res:
+        r.figures["area"] = layout.area_um2(r.topology)
+    return res

@@ -9,10 +9,9 @@ RUNS, SEED = 30, 1
 
 
 @pytest.fixture(scope="module")
-def results(spec):
-    from chimla import layout
-    areas = {t: layout.area_um2(t) for t in TOPOLOGIES}
-    res = check.run(spec, list(corners.SHORT), TOPOLOGIES, runs=RUNS, seed=SEED, areas=areas)
+def results(spec, short_results):
+    res = short_results
+    assert {(r.notes["runs"], r.notes["seed"]) for r in res} == {(RUNS, SEED)}
     text, ok = check.table(spec, res)
     print("\n" + check.detail(spec, res) + "\n\n" + text)
     return res
