@@ -21,7 +21,7 @@ def _sizes(topology: str) -> list[str]:
     data = yaml.safe_load((ROOT / "sizes" / f"{topology}.yaml").read_text())
     out = ["| device | W µm | L µm | nf |", "|---|---|---|---|"]
     for name, d in sorted(data["devices"].items()):
-        out.append(f"| {name} | {d.get('w', '')} | {d.get('l', '')} | {d.get('nf', 'MIM' if 'nf' not in d else '')} |")
+        out.append(f"| {name} | {d.get('w', '')} | {d.get('l', '')} | {d.get('nf', 'MIM, W × L side')} |")
     return out
 
 

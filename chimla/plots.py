@@ -54,16 +54,20 @@ def cdf(results, out: Path) -> Path:
     return _save(fig, out / "cdf.png")
 
 
-def energy(results, out: Path) -> Path:
-    fig, ax = plt.subplots(figsize=SIZE)
+def _tt_curves(results, ax, points, label):
+    """One line per rival and view at tt: points(result) -> [(x, y)], label(result) -> str."""
     for view in results:
         for top in TOPOLOGIES:
             r = _tt(results, view, top)
-            if not r:
-                continue
-            pts = sorted(r.notes["energy_points"])
-            ax.plot([p[0] for p in pts], [p[1] for p in pts], STYLE[view], marker=".", color=COLOR[top],
-                    label=f"{top} {view}")
+            pts = sorted(points(r)) if r else []
+            if pts:
+                ax.plot([p[0] for p in pts], [p[1] for p in pts], STYLE[view], marker=".", color=COLOR[top],
+                        label=f"{top} {view}{label(r)}")
+
+
+def energy(results, out: Path) -> Path:
+    fig, ax = plt.subplots(figsize=SIZE)
+    _tt_curves(results, ax, lambda r: r.notes["energy_points"], lambda r: "")
     ax.set(xscale="symlog", xlabel="ΔVin (mV)", ylabel="energy per decision (fJ)", title="energy vs ΔVin, tt")
     ax.grid(alpha=0.3)
     return _save(fig, out / "energy.png")
@@ -71,16 +75,8 @@ def energy(results, out: Path) -> Path:
 
 def delay(results, out: Path) -> Path:
     fig, ax = plt.subplots(figsize=SIZE)
-    for view in results:
-        for top in TOPOLOGIES:
-            r = _tt(results, view, top)
-            if not r:
-                continue
-            pts = sorted((dv, t) for dv, t in r.notes["delay_points"] if dv > 0 and math.isfinite(t))
-            if not pts:
-                continue
-            ax.plot([p[0] for p in pts], [p[1] for p in pts], STYLE[view], marker=".", color=COLOR[top],
-                    label=f"{top} {view}: {r.notes['slope_ps_dec']:.0f} ps/dec")
+    _tt_curves(results, ax, lambda r: [(dv, t) for dv, t in r.notes["delay_points"] if dv > 0 and math.isfinite(t)],
+               lambda r: f": {r.notes['slope_ps_dec']:.0f} ps/dec")
     ax.set(xscale="log", xlabel="ΔVin (mV)", ylabel="CLK-Q delay (ns)", title="delay vs ΔVin, tt (fitted ps/decade)")
     ax.grid(alpha=0.3, which="both")
     return _save(fig, out / "delay.png")
