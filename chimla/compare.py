@@ -166,7 +166,7 @@ def verdict_text(spec: Spec, v: dict) -> str:
                 parts.append(f"{name} {b['value']:.3g} {b['unit']} at {b['corner']}, {by}")
             else:
                 parts.append(f"{name} not measured ({b['why']})")
-        lines.append(f"  {top} fails: " + "; ".join(parts))
+        lines.append(f"  {top} does not meet: " + "; ".join(parts))
     return "\n".join(lines)
 
 

@@ -54,7 +54,7 @@ def test_planted_failing_row_removes_the_winner(spec, row):
     assert cell.passed == spec.rows[row].passes(cell.worst)           # the verdict is the spec's, not the code's
     assert v["winner"] == "strongarm" and "dynbias" not in v["passing"]
     assert row in v["failing"]["dynbias"] and v["failing"]["dynbias"][row]["beyond"] > 0
-    assert "dynbias fails" in compare.verdict_text(spec, v)
+    assert "dynbias does not meet" in compare.verdict_text(spec, v)
 
 
 def test_area_over_limit_and_vcm_fail_are_rows_too(spec):
