@@ -171,7 +171,7 @@ def verdict_text(spec: Spec, v: dict) -> str:
 
 
 def _fmt(x):
-    return "—" if math.isnan(x) else ("inf" if math.isinf(x) else f"{x:.3g}")
+    return "—" if math.isnan(x) else (f"{x}" if math.isinf(x) else f"{x:.3g}")
 
 
 def _verd(c: Cell) -> str:

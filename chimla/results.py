@@ -61,8 +61,8 @@ def _path(kind: str, topology: str, view: str, cond: H.Conditions, **params) -> 
 
 
 def _plain(x):
-    if isinstance(x, (np.floating, np.integer)):
-        return x.item()
+    if isinstance(x, np.generic):
+        return _plain(x.item())
     if isinstance(x, float) and not math.isfinite(x):
         return str(x)                       # JSON has no inf/nan: keep them readable and reversible
     if isinstance(x, dict):
