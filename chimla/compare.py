@@ -270,6 +270,7 @@ def vcm_text(spec: Spec, vcms: dict) -> str:
             continue
         pts = sorted(rec["points"], key=lambda p: p["vcm"])
         ok = all(row.passes(p["sigma_mv"]) and math.isfinite(p["sigma_mv"]) for p in pts)
-        lines.append(f"{top:10s} {rec['corner']:14s} " + "  ".join(f"{p['vcm']:.2f} V: {_fmt(p['sigma_mv'])} mV"
-                                                                  for p in pts) + f"  {'PASS' if ok else 'FAIL'}")
+        lines.append(f"{top:10s} {rec['corner']:14s} " + "  ".join(
+            f"{p['vcm']:.2f} V: {_fmt(p['sigma_mv'])} mV (R² {_fmt(p['fit_r2'])}, {p['unresolved']} unresolved)"
+            for p in pts) + f"  {'PASS' if ok else 'FAIL'}")
     return "\n".join(lines)

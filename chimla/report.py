@@ -99,6 +99,11 @@ def _offset_samples(g: dict) -> dict:
     return out
 
 
+def _vcm_timing(g: dict) -> str:
+    p = next((r["points"][0] for r in g["vcm"].values() if isinstance(r, dict)), None)
+    return f"{p['period_s'] * 1e9:g} ns and read {p['window_ns']:.2f} ns after CLK" if p else "(not measured)"
+
+
 def markdown(spec: Spec, g: dict, a: dict, text: str, wall_s: float) -> str:
     runs = sorted({(r.notes["runs"], r.notes["seed"]) for res in g["by_view"].values() for r in res
                    if not isinstance(r, Missing)})
@@ -116,9 +121,12 @@ def markdown(spec: Spec, g: dict, a: dict, text: str, wall_s: float) -> str:
         lines += ["```", compare.verdict_text(spec, v), "```", ""]
     lines += ["## Every row, schematic and extracted (tt and worst corner)", "", "```", text.split("\n\n")[0], "```",
               "", "Notes:", "", *[f"- {n}" for n in compare.notes_text(spec, a["table"]).splitlines()], "",
-              "What the VCM row measures: the short-form noise bench (CDF fit over strobes) with VREF at each VCM of "
-              "`vcm_range_v` and the ML swept around it, at tt on the schematic; `inf` means more than 5 % of the "
-              "strobes did not resolve inside the bench's decision window at that common mode, so no σ exists.", "",
+              "What the VCM row measures: the short-form noise bench (device-noise sources, CDF fit over the "
+              "strobes) with VREF at each VCM of `vcm_range_v` and the ML swept around it, at tt on the schematic, "
+              f"strobed every {_vcm_timing(g)}. `inf` means more than 5 % of the strobes had not "
+              "resolved by then: at that common mode the rival is too slow for the window, so it is a speed failure "
+              "of the noise row's condition, not a noise figure. A low fit R² marks a σ to trust less.", "",
+              "```", compare.vcm_text(spec, g["vcm"]), "```", "",
               "## Against the lead paper (65 nm)", "", "```", compare.paper_text(a["paper"]), "```", "",
               "## Plots", "", "![CDF](cdf.png) ![energy](energy.png)", "", "![delay](delay.png) ![vcm](vcm.png)", "",
               "![offset](offset_hist.png)", "", "Layouts: " + " ".join(f"![{t}](layout_{t}.png)" for t in TOPOLOGIES),

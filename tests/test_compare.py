@@ -27,7 +27,8 @@ def _synthetic(spec, scale=0.5):
 
 
 def _vcm(spec, sigma):
-    return {t: dict(corner=TT.tag, points=[dict(vcm=v, sigma_mv=sigma) for v in spec.conditions["vcm_range_v"]])
+    return {t: dict(corner=TT.tag, points=[dict(vcm=v, sigma_mv=sigma, fit_r2=0.99, unresolved=0, period_s=3e-9,
+                                                 window_ns=1.4) for v in spec.conditions["vcm_range_v"]])
             for t in TOPOLOGIES}
 
 
