@@ -161,7 +161,7 @@ def verdict_text(spec: Spec, v: dict) -> str:
         for key, b in bad.items():
             name = _title(spec, key)
             if b["status"] == "FAIL":
-                by = "unresolved/unmeasurable" if not math.isfinite(b["beyond"]) else \
+                by = "no valid figure (a wrong or no decision)" if not math.isfinite(b["beyond"]) else \
                     f"by {b['beyond']:.3g} {b['unit']} ({b['beyond_pct']:.0f} %)"
                 parts.append(f"{name} {b['value']:.3g} {b['unit']} at {b['corner']}, {by}")
             else:

@@ -31,17 +31,49 @@ chimla size --topology {strongarm,doubletail,dynbias,all} --spec spec/mlsa.yaml 
 chimla bench {decide,noise,offset,delay,energy,kickback,vcm,margin} --topology T --corner C [--temp T] [--vdd V]
         # C: tt ss ff sf fs ... one corner; 'all' = 5 processes x (-40, 27, 125 °C) x (1.62, 1.8, 1.98 V),
         # run in parallel with progress, worst case marked; 'short' = CI's tt, ss/125/1.62, ff/-40/1.98
-chimla bench offset --topology all --runs 200 --seed 1                            # mismatch MC (make mc RUNS=200)
-chimla check [--view schematic|extracted] [--report report/schematic.md]        # every row, every rival, PASS/FAIL
+chimla bench offset --topology all --runs 200 --seed 1                            # one-view mismatch MC
+chimla mc [--runs 200] [--seed 1] [--corner tt]     # make mc RUNS=200 SEED=1: schematic AND extracted, offset + margin
+chimla check [--view schematic|extracted] [--report report/schematic.md] [--vcm] # every row, every rival, PASS/FAIL
+chimla compare --out report/ [--corner short|all] [--runs 30] [--cached-only]   # make compare: the head-to-head
 chimla layout --topology T [--signoff]                                           # make signoff
 chimla tcam --rows 8 --cols 8 --sa dynbias --pattern tests/cases/walk1.txt [--layout]
 ```
 
-`compare` answers "not built yet" (exit 2) until its issue lands. The offset row holds the rms of the Monte Carlo
+The offset row holds the rms of the Monte Carlo
 trip points about VREF, sqrt(σ² + μ²), so a systematic offset counts; the kickback row the peak ML excursion
 at ΔVin = ±5 mV while the ML floats. `report/schematic.md` holds the measured table.
 Bad input (unknown topology or corner, temperature outside −40..125 °C, malformed or incomplete spec, no
 `PDK_ROOT`/`sky130A`) gives one line on stderr and exit code 2; nothing is written.
+
+## The head-to-head (`chimla compare`, issue 6)
+
+`chimla compare --out report/` is the one command that regenerates the committed report: `report/compare.md`
+(verdict, every row from the schematic and from the extracted layout at tt and at the worst corner, with the
+brief's figure and the limit in force from `spec/mlsa.yaml`, PASS/FAIL, area; the lead paper's 65 nm figures
+beside SKY130's), `report/compare.json` (the same, machine-readable), the plots `cdf.png` (decision counts vs
+ΔVin with the Gaussian CDF fit), `energy.png`, `delay.png` (log ΔVin axis, fitted ps/decade), `vcm.png` (noise vs
+VCM), `offset_hist.png` (MC trip points, schematic and extracted) and `report/datasheet_<rival>.md` (pins, sizes
+from `sizes/<t>.yaml`, conditions, figures per corner, area, DRC/LVS status). The verdict is the smallest rival
+meeting every row at every measured corner after extraction; otherwise each failing or unmeasured row with its
+distance to the limit. Exit 0 when there is a winner after extraction, 1 when there is none, 2 on bad input
+(`--out` not writable: one line, nothing written; all files are made in a scratch folder and moved in at the end).
+
+Corners: CI's short set (tt, ss/125 °C/1.62 V, ff/−40 °C/1.98 V) by default, `--corner all` for the 45. Results are
+kept in `build/results/<view>/<rival>/` with their provenance (hash of the cell netlist text — the schematic from
+the sizes, or the PEX netlist of the current layout — of the spec file, of the bench code and templates, and the
+bench parameters; ngspice version and date). A record whose hash no longer matches is stale: it is re-measured,
+or with `--cached-only` reported as missing (and the rows it feeds count as not met); it is never reused.
+`make mc RUNS=N SEED=S` (`chimla mc`) runs the mismatch MC of all three rivals, schematic and extracted, in
+ngspice processes of 50 runs each (2 at a time with `CHIMLA_JOBS=2`), with a progress bar on stderr, and the
+offset+noise margin; compare uses its records for the offset and margin rows and the histograms when they hold
+more runs than the check's 30.
+
+What it does not measure: device noise in the extracted view (the PEX devices are `X0..Xn`, so the noise bench
+cannot attach its sources; the extracted noise row and the extracted margin carry the schematic σn, marked `*`);
+the VCM condition is measured at tt on the schematic only (`chimla check --vcm` adds it to the check table).
+
+Measured on this machine (8 cores shared with three other engineers, `CHIMLA_JOBS=2`):
+TIMINGS
 
 ## Layout of the repository
 
