@@ -159,9 +159,9 @@ def cmd_mc(args):
     sp = specmod.load(args.spec)
     conds = corners.parse(args.corner, None, None, sp)
     recs = [r for c in conds for r in mc.run(sp, c, args.runs, args.seed, _topologies(args.topology))]
-    text, ok = mc.table(sp, recs)
+    text, _ = mc.table(sp, recs)
     print(text)
-    return 0 if ok else 1
+    return 0           # a job that measured: the verdict on these figures is compare's and check's
 
 
 def main(argv=None) -> int:

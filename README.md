@@ -73,7 +73,16 @@ cannot attach its sources; the extracted noise row and the extracted margin carr
 the VCM condition is measured at tt on the schematic only (`chimla check --vcm` adds it to the check table).
 
 Measured on this machine (8 cores shared with three other engineers, `CHIMLA_JOBS=2`):
-TIMINGS
+- `chimla compare --out report/` from an empty result store: 51 min wall (schematic short corners 16 min,
+  extracted 11 min, noise vs VCM 25 min, sign-off 20 s; the machine was loaded by other jobs). With every record
+  fresh it takes ~4 s (tables, plots, datasheets only); after a change of sizes only the stale records re-run.
+- `make mc RUNS=200`: MC_TIME
+- CI: `tests/test_compare.py` adds the three extracted cells at tt (~5 CPU-min); the schematic short-form results
+  are shared with `tests/test_check.py` through the result store (`short_results` fixture), not simulated twice.
+- `scripts/bench_perf.py` (`make perf`): see `report/perf.md`. The wall time is within 3 % of the summed ngspice
+  analysis time for the corner sweep (2 processes at once), and the per-process overhead (model load, deck
+  parse, Python) is about as large as the analysis itself for these short transients (ratio 2.05), but only 22 %
+  for the MC, whose 50 runs per process pay the ~3.5 s load once.
 
 ## Layout of the repository
 
