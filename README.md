@@ -79,10 +79,10 @@ Measured on this machine (8 cores shared with three other engineers, `CHIMLA_JOB
 - `make mc RUNS=200`: MC_TIME
 - CI: `tests/test_compare.py` adds the three extracted cells at tt (~5 CPU-min); the schematic short-form results
   are shared with `tests/test_check.py` through the result store (`short_results` fixture), not simulated twice.
-- `scripts/bench_perf.py` (`make perf`): see `report/perf.md`. The wall time is within 3 % of the summed ngspice
-  analysis time for the corner sweep (2 processes at once), and the per-process overhead (model load, deck
-  parse, Python) is about as large as the analysis itself for these short transients (ratio 2.05), but only 22 %
-  for the MC, whose 50 runs per process pay the ~3.5 s load once.
+- `scripts/bench_perf.py` (`make perf`, output in `report/perf.md`), dynbias: 45-corner transient sweep 707 s wall
+  in 90 ngspice processes against 685 s of summed ngspice analysis time (2 at once, so 343 s would be pure
+  analysis: load and setup of ~15 s processes double it); 200-run MC 105 s wall in 4 processes against 169 s of
+  analysis (ratio 0.62 against the ideal 0.5: the model load is paid once per 50 runs).
 
 ## Layout of the repository
 
