@@ -92,7 +92,9 @@ def vcm(recs: dict, limit: float, out: Path) -> Path:
         ax.plot([x for x, _ in pts], ys, "o-", color=COLOR[top], label=top)
         for x, y in pts:
             if not math.isfinite(y):
-                ax.annotate("unresolved", (x, limit), color=COLOR[top], fontsize=7, rotation=90)
+                k = TOPOLOGIES.index(top)       # side by side: two rivals may both fail at one VCM
+                ax.annotate(f"{top}: unresolved", (x + 0.008 * k, limit * 1.05), color=COLOR[top], fontsize=6,
+                            rotation=90)
     ax.axhline(limit, color="k", lw=0.8, ls=":", label="limit")
     ax.set(xlabel="VCM = VREF (V)", ylabel="noise σ (mV rms)", title="noise vs common mode, tt, schematic")
     ax.grid(alpha=0.3)
