@@ -76,7 +76,9 @@ Measured on this machine (8 cores shared with three other engineers, `CHIMLA_JOB
 - `chimla compare --out report/` from an empty result store: 51 min wall (schematic short corners 16 min,
   extracted 11 min, noise vs VCM 25 min, sign-off 20 s; the machine was loaded by other jobs). With every record
   fresh it takes ~4 s (tables, plots, datasheets only); after a change of sizes only the stale records re-run.
-- `make mc RUNS=200`: MC_TIME
+- `make mc RUNS=200` (three rivals, schematic and extracted, 24 ngspice processes of 50 runs): 12.4 min wall at
+  load ~6 (an extracted cell runs ~2-3x slower than its schematic: the PEX R network); an earlier run under load ~12-25 took 53 min
+  for five of the six sets.
 - CI: `tests/test_compare.py` adds the three extracted cells at tt (~5 CPU-min); the schematic short-form results
   are shared with `tests/test_check.py` through the result store (`short_results` fixture), not simulated twice.
 - `scripts/bench_perf.py` (`make perf`, output in `report/perf.md`), dynbias: 45-corner transient sweep 707 s wall
