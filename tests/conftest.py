@@ -26,3 +26,13 @@ def short_results(spec):
     for r in res:
         r.figures["area"] = layout.area_um2(r.topology)
     return res
+
+
+@pytest.fixture(scope="session")
+def extracted_results(spec):
+    """The same short corners simulated on the extracted layouts (PEX), through the same result store."""
+    from chimla import TOPOLOGIES, corners, layout, results
+    res = results.measure(spec, [(t, c) for t in TOPOLOGIES for c in corners.SHORT], "extracted", 30, 1)
+    for r in res:
+        r.figures["area"] = layout.area_um2(r.topology)
+    return res

@@ -58,14 +58,10 @@ def test_planted_half_width_input_fails_offset(spec):
 # ---- the same table from the extracted layouts (issue 4: every row checked again after extraction) ----------
 
 @pytest.fixture(scope="module")
-def extracted(spec):
-    from chimla import layout
-    areas = {t: layout.area_um2(t) for t in TOPOLOGIES}
-    cells = {t: layout.extracted_netlist(t) for t in TOPOLOGIES}
-    res = check.run(spec, list(corners.SHORT), TOPOLOGIES, runs=RUNS, seed=SEED, areas=areas, cells=cells)
-    text, ok = check.table(spec, res)
-    print("\nextracted view\n" + check.detail(spec, res) + "\n\n" + text)
-    return res
+def extracted(spec, extracted_results):
+    text, ok = check.table(spec, extracted_results)
+    print("\nextracted view\n" + check.detail(spec, extracted_results) + "\n\n" + text)
+    return extracted_results
 
 
 @pytest.mark.parametrize("topology", TOPOLOGIES)
