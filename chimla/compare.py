@@ -55,8 +55,9 @@ def build(spec: Spec, by_view: dict, areas: dict, vcm: dict | None = None, mc: d
     """by_view: view -> list of check.Result or results.Missing; vcm: topology -> vcm record (schematic, tt);
     mc: (view, topology, corner tag) -> fresh `make mc` record, used for offset and margin when it has more runs.
 
-    The extracted view has no noise of its own (device noise cannot be attached to the PEX devices): it carries
-    the schematic's noise at the same corner, marked, and its margin is recomputed with that σn."""
+    The extracted view measures its own noise (the noise bench attaches its device sources to the PEX devices
+    too); a record without it carries the schematic's noise at the same corner, marked, and its margin is
+    recomputed with that σn."""
     vcm, mc = vcm or {}, mc or {}
     t = Table(rows=check.ORDER + (VCM_ROW,))
     sch_noise = {(r.topology, r.cond.tag): r.figures.get("noise", math.nan)
@@ -76,7 +77,7 @@ def build(spec: Spec, by_view: dict, areas: dict, vcm: dict | None = None, mc: d
                 sig_os, changed = r.notes["offset_sigma_mv"], False
                 if view == "extracted" and "noise" not in f:
                     f["noise"] = sch_noise.get((top, r.cond.tag), math.nan)
-                    notes["noise"] = "schematic σn (PEX carries no device noise)"
+                    notes["noise"] = "schematic σn (this record has no extracted noise)"
                     changed = True
                 rec = mc.get((view, top, r.cond.tag))
                 if rec and rec["runs"] > r.notes["runs"]:
