@@ -79,7 +79,8 @@ Measured on this machine (8 cores shared with three other engineers, `CHIMLA_JOB
 - `make mc RUNS=200` (three rivals, schematic and extracted, 24 ngspice processes of 50 runs): 12.4 min wall at
   load ~6 (an extracted cell runs ~2-3x slower than its schematic: the PEX R network); an earlier run under load ~12-25 took 53 min
   for five of the six sets.
-- CI: `tests/test_compare.py` adds the three extracted cells at tt (~5 CPU-min); the schematic short-form results
+- CI: `tests/test_compare.py` adds the three extracted cells at tt (measured: 5.6 min wall at CHIMLA_JOBS=2,
+  12.3 CPU-min with ngspice, most of it the 30-run extracted MC); the schematic short-form results
   are shared with `tests/test_check.py` through the result store (`short_results` fixture), not simulated twice.
 - `scripts/bench_perf.py` (`make perf`, output in `report/perf.md`), dynbias: 45-corner transient sweep 707 s wall
   in 90 ngspice processes against 685 s of summed ngspice analysis time (2 at once, so 343 s would be pure
