@@ -32,12 +32,27 @@ WIRE_CP_FF = 1.5             # routing on a pre-amp output node, estimate before
 VD_TARGET = 0.25             # dynamic bias: Di end voltage wanted, below M10/M11 threshold
 # Late compensator width as a fraction of the pair width. Charge balance gives the start value
 # (printed by `chimla size`); the ratio was then trimmed on the ±5 mV transient bench (docs/milestone1.md).
-MD_RATIO = {"strongarm": 0.327, "doubletail": 0.333, "dynbias": 0.236}
-MD_L = {"strongarm": PAIR_L, "doubletail": PAIR_L, "dynbias": 0.3}
+MD_RATIO = {"strongarm": 0.164, "doubletail": 0.333, "dynbias": 0.236}
+MD_L = {"strongarm": 1.5, "doubletail": PAIR_L, "dynbias": 0.3}
 # Late compensator (StrongARM, double tail): their pair ends in triode with the drains at ground and keeps
 # drawing charge after the decision; dummies driven by inverted drains return it. The dynamic bias's pair
 # quenches, so it needs none. Width as a fraction of the pair width, trimmed like MD.
-MDL_RATIO = {"strongarm": 0.18, "doubletail": 0.18}
+MDL_RATIO = {"doubletail": 0.18}
+# StrongARM after extraction (docs/milestone1.md §"StrongARM after extraction"). Measured on the extracted
+# cell at tt/27 °C/1.8 V: 218 fJ (ff/-40 °C/1.98 V ~261) against 200, trip point -11.8 mV. The switched wiring
+# cost most of it (+96 fJ over the schematic), and the compensators' own nets most of that: DNB/DPB of the
+# late compensator +27 fJ, CLKB +10 (+19 once re-routed), KD +16. So the StrongARM keeps one compensator net:
+#  - no late compensator (MIP/MIN inverters, MDL): KD's slow rise takes over the late share;
+#  - KD is CLK through one always-on long NMOS, MKR (gate VDD), instead of the CLK->CLKB->KD inverters: no CLKB
+#    net, no crowbar, and KD swings only to VDD - Vth; the MD channels vanish at KD ~ VREF - Vth anyway. The
+#    RC of MKR's channel into MD's gate area times the return to the drains' fall;
+#  - MD long and narrow (0.45/1.5): its channel charge scales with VREF - Vth like the pair's, its overlap
+#    charge with VDD; the narrower MD the smaller the trip-point spread between 1.62 and 1.98 V;
+#  - MDC at minimum length: at the clock edge it overshot the ML before the pair's channel formed.
+# MKR L and the MD area were trimmed on the EXTRACTED cell (±5 mV transient, tt/27/1.8, ss/125/1.62,
+# ff/-40/1.98): trip +2.3 / -1.7 / -4.2 mV (ss/tt/ff), kick 19.2 / 18.7 / 17.5 mV.
+STRONGARM = {"MKR": dev(0.42, 1.0), "MDC": dev(0.42, 0.15)}
+STRONGARM_DROP = ("MCKP", "MCKN", "MKP", "MKN")
 # Second-stage input devices M10/M11 (double tails): their mismatch is referred to the input through the
 # pre-amp gain. The double tail's gain is lower than the dynamic bias's, so its M10 is longer; in the dynamic
 # bias a longer M10 stays on against partly discharged Di nodes and costs energy (measured 204 fJ at 0.6/0.3).
@@ -77,6 +92,10 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
     kT = t["physics"]["kT_27c_j"]
     rows = spec.rows
     d = {k: dict(v) for k, v in SHARED.items()}
+    if topology == "strongarm":
+        d.update({k: dict(v) for k, v in STRONGARM.items()})
+        for k in STRONGARM_DROP:
+            del d[k]
 
     r.say(f"== chimla size: {topology}  (VDD {vdd} V, VREF {vref} V, ML {cml:g} fF, "
           f"{float(c['f_strobe_hz']) / 1e6:g} MHz strobe)")
@@ -224,7 +243,8 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
         e_pre = 2 * cp * vdd ** 2 - vdd * cp * (2 * VD_TARGET)
         r.say(f"-- 8. energy: pre-amp 2*Cp*VDD^2 - VDD*Cp*(VD1+VD2) = {2 * cp * vdd ** 2:.1f} - {vdd}*{cp:.2f}*{2 * VD_TARGET}"
               f" = {e_pre:.1f} fJ")
-    e_kd = (2 * cg(d["MD"]) + cg(d["MKN"]) + cg(d["MKP"])) * vdd ** 2
+    drv = ("MKR",) if "MKR" in d else ("MKN", "MKP")
+    e_kd = (2 * cg(d["MD"]) + sum(cg(d[k]) for k in drv)) * vdd ** 2
     e = e_pre + e_latch + e_clk + e_kd
     r.say(f"   + latch (Cout+SP) {e_latch:.1f} + clock gates {e_clk:.1f} + compensator drive {e_kd:.1f} = {e:.1f} fJ")
     r.checks["energy"] = e

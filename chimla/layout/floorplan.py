@@ -19,13 +19,16 @@ share one short band right above, so the input tree spans two gate rows only.
 FLOORPLANS = {
     "strongarm": {
         "latch_swap": True,
-        "mirror": [("INP", "INN"), ("XN", "XP"), ("OUTN", "OUTP"), ("DNB", "DPB")],
+        "mirror": [("INP", "INN"), ("XN", "XP"), ("OUTN", "OUTP")],
+        # CLK crossed XP only (0.43 fF against 0.03 on XN after extraction: -5 mV of trip point): here every
+        # other signal also pays to cross or run beside XN/XP/INP/INN, and CLK keeps off both
+        "beside_cost": 8.0,
+        "quiet_cross_cost": 10.0,
         "bands": [
             {"kind": "n", "center": ("M3", "TAIL"), "pairs": [("MD1", "MD2"), ("M1", "M2")], "outward": {"M1": "d"}},
-            {"kind": "n", "pairs": [("MDC1", "MDC2"), ("MDL1", "MDL2")]},
-            {"kind": "n", "center": "LATCH", "pairs": [("MIN1", "MIN2")], "singles": ["MCKN", "MKN"]},
-            {"kind": "p", "center": "LATCH", "pairs": [("MR2", "MR1"), ("MR4", "MR3"), ("MIP1", "MIP2")],
-             "singles": ["MCKP", "MKP"]},
+            {"kind": "n", "center": ("MKR", "KD"), "pairs": [("MDC1", "MDC2")]},
+            {"kind": "n", "center": "LATCH"},
+            {"kind": "p", "center": "LATCH", "pairs": [("MR2", "MR1"), ("MR4", "MR3")]},
         ],
     },
     "doubletail": {

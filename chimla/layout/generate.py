@@ -331,6 +331,8 @@ def generate(topology: str, devices: dict | None = None, out_dir=None, input_exi
     router.axis, router.mirror = axis, FLOORPLANS[topology]["mirror"]
     router.quiet = {n for pr in FLOORPLANS[topology]["mirror"] for n in pr} - set(LATCH_INTERNAL)
     router.sensitive = {"INP", "INN"}
+    router.beside_cost = FLOORPLANS[topology].get("beside_cost", router.beside_cost)
+    router.quiet_cross_cost = FLOORPLANS[topology].get("quiet_cross_cost", router.quiet_cross_cost)
     router.core = (min(pl.col for pl in placed + taps), bands[0]["row0"],
                    max(pl.col + pl.dev.ncols - 1 for pl in placed + taps), bands[-1]["grow"])
     # the gate poly of an input device runs up its pad column from the diffusion to the gate row: a signal wire

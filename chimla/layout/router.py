@@ -29,6 +29,7 @@ class Router:
         self.quiet = set()                     # sensitive nets: other signals pay to run beside them
         self.shields = {"VSS", "VDD"}          # nets welcome beside the quiet ones
         self.beside_cost = 3.0
+        self.quiet_cross_cost = 0.0            # a floorplan may also charge crossing a quiet wire (0: free)
         # the inputs (floating match line, reference): every other signal pays to run beside or across them,
         # and they pay to pass other signals, so the wiring couples them to little but the supplies
         self.sensitive = set()
@@ -159,6 +160,9 @@ class Router:
                     if self._quiet_nodes and any((m[0], m[1] + dc, m[2] + dr) in self._quiet_nodes
                                                  for dc, dr in ((1, 0), (-1, 0), (0, 1), (0, -1))):
                         cost += self.beside_cost
+                    if self.quiet_cross_cost and self._quiet_nodes and any(
+                            (lay, m[1], m[2]) in self._quiet_nodes for lay in (m[0] - 1, m[0] + 1)):
+                        cost += self.quiet_cross_cost
                     core = self.core
                     if core and not (core[0] <= m[1] <= core[2] and core[1] <= m[2] <= core[3]):
                         cost += self.outside_cost

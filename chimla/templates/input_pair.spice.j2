@@ -3,10 +3,16 @@
    match line. MD1/MD2 are dummies with gate on the inputs and source+drain on KD; KD is CLKB inverted by a
    deliberately slow inverter (MKP/MKN), so the dummies' channels vanish, and hand the charge back, over the
    same ~200 ps in which the pair takes it. Sizes come from the charge balance in sizing.py. #}
+{% if d.MKR is defined %}
+{# KD as CLK through an always-on long NMOS (StrongARM): the channel resistance and MD's gate charge delay KD's
+   rise; KD stops near VDD - Vth, well past the VREF - Vth at which the MD channels vanish. #}
+XMKR KD VDD CLK VSS {{ nfet }} {{ mos(d.MKR) }}
+{% else %}
 XMCKP CLKB CLK VDD VDD {{ pfet }} {{ mos(d.MCKP) }}
 XMCKN CLKB CLK VSS VSS {{ nfet }} {{ mos(d.MCKN) }}
 XMKP KD CLKB VDD VDD {{ pfet }} {{ mos(d.MKP) }}
 XMKN KD CLKB VSS VSS {{ nfet }} {{ mos(d.MKN) }}
+{% endif %}
 XM1 {{ dn }} INP {{ tail }} VSS {{ nfet }} {{ mos(d.M1) }}
 XM2 {{ dp }} INN {{ tail }} VSS {{ nfet }} {{ mos(d.M1) }}
 XMD1 KD INP KD VSS {{ nfet }} {{ mos(d.MD) }}
