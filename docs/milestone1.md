@@ -116,11 +116,76 @@ the circuit resolves it.
    last part as the drains fall. Hand charge balance gives MD ≈ 1.2 µm; a static model cannot see timing, so
    the width was trimmed on the ±5 mV transient bench and centred so the nominal trip point stays within
    ±5 mV from ss/125 °C/1.62 V to ff/−40 °C/1.98 V (the dummies' overlap charge scales with VDD, the pair's
-   channel charge does not): strongarm 0.90/0.40, doubletail 0.92/0.40, dynbias 0.65/0.30.
+   channel charge does not): doubletail 0.92/0.40, dynbias 0.65/0.30. The StrongARM was re-trimmed on its
+   extracted layout with a cheaper compensator set (§"StrongARM after extraction" below).
 3. The same dummies sit on INN, so the two inputs carry equal capacitance.
 
 Measured (`chimla bench kickback`): uncompensated 37–46 mV at the first try; now 9–15 mV over the short
 corners (`report/schematic.md`).
+
+### StrongARM after extraction
+
+Measured by the lead on the first extracted StrongARM (tt/27 °C/1.8 V): 218 fJ (ff/−40 °C/1.98 V ≈ 261 fJ)
+against 200, trip point −11.8 mV (schematic −0.1): the extracted cell failed energy, offset and delay. The
+energy split (extracted caps kept on one net at a time, 119 fJ without any): CLK +31, X +39, DNB/DPB +27,
+KD +16, OUTP/OUTN +15, CLKB +10, TAIL +5 fJ. Everything above the schematic is C·VDD² of switched wiring,
+and the kick compensators' own nets (DNB/DPB, CLKB, KD) were a third of it. The trip point came from the
+layout: CLK and KD crossed the XP wire only (0.78 + 0.31 fF against 0.12 + 0 fF on XN), so XP started
+each evaluation kicked up and the INP side won.
+
+What changed (StrongARM only; the other rivals keep their circuits and layouts):
+
+1. **No late compensator.** MIP/MIN and MDL go, and with them DNB/DPB (15 fJ in the schematic, 27 fJ of
+   wiring). The KD dummies take the late share: KD rises slowly enough to return charge while the drains fall.
+2. **KD from one always-on long NMOS, MKR 0.42/1.0 (gate VDD, CLK → KD),** instead of CLK → CLKB → KD
+   inverters: no CLKB net (its re-routed wiring alone measured +19 fJ), no crowbar in a deliberately slow
+   inverter, and KD rises only to VDD − Vth, past the VREF − Vth ≈ 0.3 V at which the MD channels vanish.
+   Four devices become one.
+3. **MD long and narrow, 0.45/1.5.** The pair's late charge is mostly channel charge, which scales with
+   VREF − Vth; a dummy's overlap charge scales with VDD. A wide MD (0.6/1.3) returned too much at 1.98 V and
+   too little at 1.62 V (trip point spread 7 mV between ss and ff); the narrow one is closer to the pair.
+4. **MDC at minimum length (0.42/0.15):** at 0.30 and more it overshot the ML within the clock edge, before
+   the pair's channel had formed (+16 mV spike in the extracted cell).
+5. **Layout** (`chimla/layout/floorplan.py`, StrongARM entry; the router options default to the old
+   behaviour for the other rivals): MKR on the axis of the second band with KD on the axis column, so KD
+   reaches MD1/MD2 symmetrically; a floorplan may now charge signals for crossing quiet wires
+   (`quiet_cross_cost`, with a higher `beside_cost`): CLK and KD now cross neither X wire (XP/XN coupling to
+   CLK+KD below 0.05 fF each, from 1.09/0.12). Total switched wiring C: CLK 5.5, X 2.2/2.4, KD 2.0,
+   OUTP/OUTN 2.6/2.4, TAIL 2.0 fF; no CLKB, DNB, DPB.
+
+The static charge balance (`chimla size`, step 4) gives MD ≈ 0.74 µm at L 1.5 and a 22 mV residual: it
+cannot see that MKR stops KD near VDD − Vth nor the timing. MKR's length and MD's area were trimmed on the
+extracted cell at the three CI corners, ±5 mV transient: nominal trip point +2.3 / −1.7 / −4.2 mV
+(ss/125 °C/1.62 V, tt/27 °C/1.8 V, ff/−40 °C/1.98 V), kick 19.2 / 18.7 / 17.5 mV.
+
+Measured on the extracted cell (`chimla check --topology strongarm --view extracted`, 30 mismatch runs from
+seed 1, `<corner>_mm`; the check does not run the noise bench on an extracted cell):
+
+| corner | offset √(σ²+μ²) (σ/μ) | delay | energy | kickback | area | margin |
+|---|---|---|---|---|---|---|
+| tt/27 °C/1.8 V | 7.93 (7.03/−3.68) mV | 1.21 ns | 138 fJ | 18.7 mV | 116.5 µm² | 111 σ |
+| ss/125 °C/1.62 V | 8.17 (8.17/+0.15) mV | 1.27 ns | 120 fJ | 19.2 mV | 116.5 µm² | 64 σ |
+| ff/−40 °C/1.98 V | 9.05 (6.57/−6.23) mV | 1.27 ns | 163 fJ | 17.5 mV | 116.5 µm² | 122 σ |
+
+Every measured row passes after extraction; the margins are thin on kickback (19.2 of 20 mV, ss), offset
+(9.05 of 10 mV, ff: the extracted cell's trip point sits 4–6 mV lower than the schematic's at every corner)
+and area (116.5 of 120 µm²). 
+
+The schematic of the same sizes does **not** meet the specification (measured with `check.measure`, 30 runs
+from seed 1; the noise bench needed retries, see below):
+
+| corner | noise | offset √(σ²+μ²) (σ/μ) | delay | energy | kickback | margin |
+|---|---|---|---|---|---|---|
+| tt/27 °C/1.8 V | 0.41 mV | 8.14 (7.11/+3.98) mV | 0.68 ns | 88 fJ | 21.3 mV | 110 σ |
+| ss/125 °C/1.62 V | 0.71 mV | **12.4** (8.31/+9.15) mV | **wrong decision at +5 mV** | 78 fJ | **21.6 mV** | 68 σ |
+| ff/−40 °C/1.98 V | 0.40 mV | 6.84 (6.59/+1.80) mV | 0.58 ns | 97 fJ | **20.5 mV** | 121 σ |
+
+Without the 2–3 fF of wiring per switched node and the larger drawn diffusions, the schematic's X nodes fall
+sooner, so less of the pair's charge has been returned at the decision (trip point 4–7 mV higher than
+extracted) and the kick ends 2–3 mV larger. The compensators were trimmed where the cell is built (extracted);
+one trim cannot centre both views with this compensator set. Open: the noise bench (`trnoise` sources) stopped
+with "timestep too small" at the MR1 sense source in about half of the tt runs of this cell (the inverter-driven
+KD variant too, so not MKR's); a retry passes. It did not with the previous StrongARM in 2 of 2 runs.
 
 ## Sense-amplifier area — ≤ 120 µm² — confirmed
 
@@ -128,8 +193,9 @@ Hand: Σ(W + 1.6)(L + 1.6) over the 19–21 transistors / 0.55 utilisation gave 
 That first model counted every device with its own contacts and spacing. The first layouts
 (`report/signoff.md`) measured 71.4 / 79.6 / 91.2 µm² (strongarm / doubletail / dynbias) because rows share
 diffusion and the MIM sits over the devices; the model was recalibrated on them (1.2 µm overhead, 0.70
-utilisation). With the late compensators the hand figure is 88–107 µm² and the layouts measure 98.6 / 109.7 /
-117.0 µm² (dynbias / strongarm / doubletail). The limit stands.
+utilisation). With the late compensators the hand figure is 88–107 µm² and the layouts measure 98.6 / 117.0 µm²
+(dynbias / doubletail); the StrongARM, re-done after extraction with fewer but longer dummies, measures
+116.5 µm² (hand 75: the model counts MD's 1.5 µm length as area, not the band it widens). The limit stands.
 
 ## Match versus one-mismatch margin — ≥ 3·sqrt(σos² + σn²) — confirmed
 
@@ -149,9 +215,9 @@ watch: at 1 ns of search the one-mismatch ML was still at 0.79 V (measured), hen
 | input-referred noise | ≤ 1 mV rms | ≤ 1 mV rms | 0.37 / 0.38 / 0.38 mV | confirmed |
 | offset sigma | ≤ 10 mV | ≤ 10 mV | 8.7 / 7.4 / 6.1 mV | confirmed |
 | CLK-Q delay at 5 mV | ≤ 1.5 ns | ≤ 1.5 ns | 0.15 / 0.19 / 0.15 ns | confirmed |
-| energy per decision | ≤ 200 fJ | ≤ 200 fJ | 111 / 114 / 93 fJ | confirmed |
-| kickback on 50 fF ML | ≤ 20 mV | ≤ 20 mV | 66 mV raw; static residual 19 / 18 / 29 mV after compensation | confirmed; resolved by circuit |
-| SA area | ≤ 120 µm² | ≤ 120 µm² | 102 / 107 / 88 µm² | confirmed |
+| energy per decision | ≤ 200 fJ | ≤ 200 fJ | 121 / 114 / 93 fJ | confirmed |
+| kickback on 50 fF ML | ≤ 20 mV | ≤ 20 mV | 66 mV raw; static residual 22 / 18 / 29 mV after compensation (strongarm trimmed on its extracted cell: 19 mV measured) | confirmed; resolved by circuit |
+| SA area | ≤ 120 µm² | ≤ 120 µm² | 75 / 107 / 88 µm² | confirmed |
 | margin | ≥ 3 σ | ≥ 3 σ | 92 / 108 / 131 σ | confirmed |
 
 The hand model is an estimate; the figures that count are measured (`report/schematic.md`). Where they
