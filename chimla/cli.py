@@ -117,13 +117,14 @@ def cmd_check(args):
     sp = specmod.load(args.spec)
     conds = corners.parse(args.corner, None, None, sp) if args.corner != "short" else list(corners.SHORT)
     tops = _topologies(args.topology)
-    areas, cells = None, None
+    from . import results as store
+    # through the result store: a figure measured from the same netlist, spec and bench code (by the tests or
+    # by compare) is reused, anything stale is measured again
+    results = store.measure(sp, [(t, c) for t in tops for c in conds], args.view, args.runs, args.seed)
     if not args.no_layout or args.view == "extracted":
         from . import layout
-        areas = {t: layout.area_um2(t) for t in tops}
-        if args.view == "extracted":
-            cells = {t: layout.extracted_netlist(t) for t in tops}
-    results = check.run(sp, conds, tops, runs=args.runs, seed=args.seed, areas=areas, cells=cells)
+        for r in results:
+            r.figures["area"] = layout.area_um2(r.topology)
     text, ok = check.table(sp, results)
     vcm_md = ""
     if args.vcm:

@@ -388,6 +388,24 @@ def _form(short, nt, seed, strobes, n_points, period, sigma_guess) -> dict:
     return f
 
 
+RETRIES = 3
+
+
+def _run_noisy(deck: str, name: str) -> tuple:
+    """The noisy transient, run again when ngspice stops on "Timestep too small".
+
+    The trnoise samples are new at every run (ngspice 45 does not seed them), and an unlucky sample can meet a
+    fast edge inside a B-source's exp(pwl(ln Id)) and collapse the step; the next run draws other samples. Any
+    other failure, or the same one RETRIES times in a row, is an error. The attempts are recorded."""
+    for k in range(1, RETRIES + 1):
+        try:
+            _, folder = run(deck, name, timeout=3600)
+            return folder, k
+        except ChimlaError as e:
+            if "Timestep too small" not in str(e) or k == RETRIES:
+                raise
+
+
 def _one(topology, spec, cond, vinn, devices, form, only, cell=None) -> dict:
     """Trip search, then the noisy interleaved sweep, then the fit: one operating point."""
     devices = devices or netlist.load_sizes(topology)
@@ -398,7 +416,7 @@ def _one(topology, spec, cond, vinn, devices, form, only, cell=None) -> dict:
     dvs = list(np.linspace(-SPAN, SPAN, form["n_points"]) * form["sigma_guess"])
     deck, meta = _deck(topology, devices, spec, cond, vinn, trip, dvs, form, only, cell)
     name = f"noise_{topology}_{cond.tag}_vinn{vinn:g}_s{form['seed']}_{hashlib.md5(deck.encode()).hexdigest()[:6]}"
-    _, folder = run(deck, name, timeout=3600)
+    folder, attempts = _run_noisy(deck, name)
     data = np.loadtxt(folder / "strobes.txt", skiprows=1)
     t, d = data[:, 0], data[:, 1] - data[:, 2]
     idx = np.searchsorted(t, meta["t_dec"] + meta["period"] * np.arange(meta["n_cycles"]) - 1e-13)
@@ -415,7 +433,7 @@ def _one(topology, spec, cond, vinn, devices, form, only, cell=None) -> dict:
                points=[dict(dvin_mv=float(x * 1e3), positive=int(a), n=int(b)) for x, a, b in zip(dv, ks, ns)],
                seed=form["seed"], nt_s=form["nt"], period_s=meta["period"], strobes_per_point=form["n_cycles"],
                window_ns=(meta["t_dec"] - meta["t_eval"]) * 1e9, noisy_devices=meta["devices"],
-               limit_mv=row.limit, sim_s=float((folder / "wall_s").read_text()))
+               limit_mv=row.limit, sim_s=float((folder / "wall_s").read_text()), attempts=attempts)
     if unresolved > MAX_UNRESOLVED * len(dec):
         # No decision inside the window (which the short form makes about the delay limit): σ has no meaning,
         # and the row fails rather than reporting a fit of the few strobes that did resolve.
