@@ -29,6 +29,7 @@ Pins: `CLK INP(ML) INN(VREF) OUTP OUTN VDD VSS`. No ideal element is in a cell: 
 ```
 chimla size --topology {strongarm,doubletail,dynbias,all} --spec spec/mlsa.yaml   # hand analysis, writes sizes/<t>.yaml
 chimla bench {decide,noise,offset,delay,energy,kickback,vcm,margin} --topology T --corner C [--temp T] [--vdd V]
+        [--view schematic|extracted]   # extracted: the PEX netlist of the current layout, every bench incl. noise
         # C: tt ss ff sf fs ... one corner; 'all' = 5 processes x (-40, 27, 125 °C) x (1.62, 1.8, 1.98 V),
         # run in parallel with progress, worst case marked; 'short' = CI's tt, ss/125/1.62, ff/-40/1.98
 chimla bench offset --topology all --runs 200 --seed 1                            # one-view mismatch MC
