@@ -30,6 +30,21 @@ PAIR_L = 0.4                 # short enough for speed after extraction, long eno
 OFFSET_BUDGET = 0.6          # share of the offset limit given to the input pair
 WIRE_CP_FF = 1.5             # routing on a pre-amp output node, estimate before extraction
 VD_TARGET = 0.25             # dynamic bias: Di end voltage wanted, below M10/M11 threshold
+# Back-annotation: the wiring C that the extracted layout adds on each pre-amp output (mean of DIN/DIP from
+# chimla.layout.cp_from_extraction at the sizes below). It replaces WIRE_CP_FF where recorded; tests/test_layout.py
+# fails when the extraction drifts more than 15 % from it (then re-record it here and rerun `chimla size`).
+CP_EXTRACTED_FF = {"dynbias": 2.54}
+# Dynamic bias at VREF 0.8 V: the pair works in weak inversion and its current falls ~2.7x for every 50 mV the
+# tail (VCAP) rises. Measured, M1 2.75/0.40 at Vg 0.8 V, Vd 1.5 V (ngspice, kit models), uA at VS = 0/0.05/0.10/0.15/0.20 V:
+PAIR_I_UA = {"tt/27": (27.4, 13.1, 5.05, 1.64, 0.58), "ff/-40": (26.2, 10.6, 3.22, 0.85, 0.33),
+             "ss/125": (29.0, 16.2, 7.79, 3.28, 1.33)}
+# So Ctail is sized for the tail to end at VCAP_END, where ff/-40 still leaves ~2 uA per side, not at the
+# quench point (VREF - Vth - body ~ 0.2 V, where it is 0.3 uA and the Di nodes stall above M10's threshold).
+VCAP_END = 0.12
+# Largest MIM side: the planted fault 'Ctail cut to a third' must still fail the noise row (measured at tt: side 8
+# -> 44 fF leaves 114 of 252 strobes unresolved; side 9 -> 56 fF resolves all but 2, sigma 0.44 mV: not caught),
+# and the cell must stay within the area row (side 9.5: 120.4 um2 drawn).
+MIM_SIDE_MAX = 8.0
 # Late compensator width as a fraction of the pair width. Charge balance gives the start value
 # (printed by `chimla size`); the ratio was then trimmed on the ±5 mV transient bench (docs/milestone1.md).
 MD_RATIO = {"strongarm": 0.327, "doubletail": 0.333, "dynbias": 0.236}
@@ -111,9 +126,12 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
         # crowbar current dominated the energy at ff/-40 °C (dynbias 257 fJ at 1.0/0.15, 133 fJ at 0.42/0.3)
         d["MT2"] = dev(0.42, 0.5 if topology == "dynbias" else 0.3)   # dynbias 0.3: 201 fJ at ff/-40 °C
         d["M10"] = dict(M10[topology])
-        cp = cdb(w) + cov * w + cdb(d["M4"]["w"]) + cov * d["M4"]["w"] + cg(d["M10"]) + WIRE_CP_FF
+        wire = CP_EXTRACTED_FF.get(topology, WIRE_CP_FF)
+        cp = cdb(w) + cov * w + cdb(d["M4"]["w"]) + cov * d["M4"]["w"] + cg(d["M10"]) + wire
         r.say(f"-- 2. Cp at Di = Cdb(M1) + Cgd(M1) + Cdb(M4) + Cgd(M4) + Cg(M10) + wire")
-    r.say(f"   junction {cj} fF/um2 + {cjsw} fF/um, overlap {cov} fF/um, Cox {cox} fF/um2, wire {WIRE_CP_FF} fF")
+    wire = CP_EXTRACTED_FF.get(topology, WIRE_CP_FF)
+    how = "back-annotated from the extracted layout" if topology in CP_EXTRACTED_FF else "estimate before extraction"
+    r.say(f"   junction {cj} fF/um2 + {cjsw} fF/um, overlap {cov} fF/um, Cox {cox} fF/um2, wire {wire} fF ({how})")
     r.say(f"   Cp = {cp:.2f} fF")
 
     # 3. Tail.
@@ -124,17 +142,23 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
         d["M3A"] = dev(1.0, 0.15)
         d["M3B"] = dev(0.5, 0.15)
         vq = vref - vthn - 0.1           # second quenching point: VS = VCM - Vth(body)
-        ctail = cp * (2 * vdd - 2 * VD_TARGET) / vq
-        gain = 2 * ctail / cp
+        ctail_q = cp * (2 * vdd - 2 * VD_TARGET) / vq
+        ctail = cp * (2 * vdd - 2 * VD_TARGET) / VCAP_END
         ca, dw = t["mim"]["ca_ff_um2"], t["mim"]["dw_um"]
-        side = max(t["rules"]["mim_min"], math.ceil((math.sqrt(ctail / ca) - dw) * 2) / 2)
+        want = max(t["rules"]["mim_min"], math.ceil((math.sqrt(ctail / ca) - dw) * 2) / 2)
+        side = min(want, MIM_SIDE_MAX)
         c_real = ca * (side + dw) ** 2
+        gain = 2 * c_real / cp
         d["CTAIL"] = {"w": side, "l": side}
-        r.say(f"-- 3. Ctail: charge balance Ctail*Vq = Cp*(2*VDD - VD1 - VD2), VD1 = VD2 = {VD_TARGET} V wanted,")
-        r.say(f"   Vq = VREF - Vth - 0.1 (body) = {vq:.2f} V  ->  Ctail = {cp:.2f}*{2 * vdd - 2 * VD_TARGET:.2f}/{vq:.2f}"
-              f" = {ctail:.1f} fF")
-        r.say(f"   gain 2*Ctail/Cp = 2*{ctail:.1f}/{cp:.2f} = {gain:.1f}")
-        r.say(f"   MIM {ca} fF/um2: side = sqrt({ctail:.1f}/{ca}) - {dw} -> {side} um (0.5 um steps) = {c_real:.1f} fF")
+        r.say(f"-- 3. Ctail: charge balance Ctail*Vq = Cp*(2*VDD - VD1 - VD2), VD1 = VD2 = {VD_TARGET} V wanted;")
+        r.say(f"   at the quench point Vq = VREF - Vth - 0.1 (body) = {vq:.2f} V it would be {ctail_q:.1f} fF, but there the")
+        r.say(f"   weak-inversion pair has stalled (I(M1) at ff/-40, VS = 0/0.1/0.2 V: "
+              f"{PAIR_I_UA['ff/-40'][0]}/{PAIR_I_UA['ff/-40'][2]}/{PAIR_I_UA['ff/-40'][4]} uA, measured): the tail is")
+        r.say(f"   sized to end at VCAP = {VCAP_END} V: Ctail = {cp:.2f}*{2 * vdd - 2 * VD_TARGET:.2f}/{VCAP_END} = {ctail:.1f} fF")
+        r.say(f"   MIM {ca} fF/um2: side = sqrt({ctail:.1f}/{ca}) - {dw} -> {want} um (0.5 um steps)"
+              + (f", capped at {MIM_SIDE_MAX} um (planted-fault and area limits)" if want > MIM_SIDE_MAX else "")
+              + f" = {c_real:.1f} fF")
+        r.say(f"   gain 2*Ctail/Cp = 2*{c_real:.1f}/{cp:.2f} = {gain:.1f}")
 
     # 4. Kickback: pair charge drawn from the ML and the compensators that return it.
     q_pair = cox * w * PAIR_L * vov + cov * w * vdd          # saturation, drains on their way down
@@ -238,7 +262,8 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
     a_cell = a_dev / lay["utilisation"]
     n_dev = sum(count.get(k, 1) for k in d if k != "CTAIL")
     if "CTAIL" in d:
-        a_cell = max(a_cell, (d["CTAIL"]["w"] + 2) ** 2)   # MIM sits over the devices in met3/met4
+        # MIM sits over the devices in met3/met4; plate edge, island and taps add ~1.7 um (side 9: 113.4 um2 drawn)
+        a_cell = max(a_cell, (d["CTAIL"]["w"] + 1.7) ** 2)
     r.say(f"-- 9. area: {n_dev} transistors, sum (W+{ovh})(L+{ovh}) = {a_dev:.1f} um2, / utilisation "
           f"{lay['utilisation']} = {a_cell:.1f} um2")
     r.checks["area"] = a_cell

@@ -51,6 +51,17 @@ def test_pex_netlist_swaps_in(topology):
     assert "VSS" in cin and cin["VSS"] > 0
 
 
+def test_cp_back_annotation_matches_extraction():
+    """sizing.py sizes Ctail from the wiring C recorded from the extraction; the layout must still give it."""
+    from chimla import sizing
+    for t, recorded in sizing.CP_EXTRACTED_FF.items():
+        cp = cp_from_extraction(t)
+        mean = sum(cp.values()) / len(cp)
+        assert abs(mean - recorded) <= 0.15 * recorded, (
+            f"{t}: extracted Di wiring C {cp} (mean {mean:.2f} fF) drifted from the {recorded} fF recorded in "
+            f"sizing.CP_EXTRACTED_FF: re-record it and rerun 'chimla size'")
+
+
 def test_layout_follows_sizes():
     """The generator is parametric: other W, L, fingers and Ctail still give a clean, matching cell."""
     t = "dynbias"

@@ -7,6 +7,10 @@ so the tail wire runs straight along the axis and couples equally into both halv
 bands line up into the narrowest cell). 'mirror' lists the net pairs that are each other's
 image across the axis (left net first); the router draws each such pair as mirror images.
 
+'plate_cost' (opt-in, per rival): extra router cost per met2 node under the MIM's met3 bottom plate (VSS), so
+wires run in met1 there: met2 couples to the plate ~3x as much. dynbias 2.0: CLK+CLKB+KD wiring C 18.1 -> 14.0 fF,
+extracted energy at tt -15 fJ (side 9 measured). Without it the router is unchanged.
+
 Latch orientation: the left half of the latch must carry the output that the left input pair side drives.
 In the double tails M1 (INP, left) pulls DIN, which drives M10 on OUTP: the latch keeps OUTP on the left.
 In the StrongARM M1 pulls XN, the source of MLN2 (OUTN side): the latch is swapped, OUTN on the left.
@@ -41,6 +45,7 @@ FLOORPLANS = {
     "dynbias": {
         "latch_swap": False,
         "mirror": [("INP", "INN"), ("DIN", "DIP"), ("OUTP", "OUTN")],
+        "plate_cost": 2.0,
         "bands": [
             {"kind": "n", "center": ("M3A", "TAIL"), "pairs": [("MD1", "MD2"), ("M1", "M2")], "outward": {"M1": "d"}},
             {"kind": "n", "pairs": [("MDC1", "MDC2")], "singles": ["M3B", "MCKN", "MKN"]},

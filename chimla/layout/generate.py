@@ -294,6 +294,7 @@ def generate(topology: str, devices: dict | None = None, out_dir=None, input_exi
             raise ChimlaError(f"layout {topology}: one MIM per cell is drawn, netlist has {len(parsed.mims)}")
         name, ctop, cbot, w, l = parsed.mims[0]
         plate, island, cols, rows = draw_mim(sh["top"], w, l, cols, rows)
+        mim_box = sh["top"].rects["met3"][0]        # draw_mim's first met3 box: the bottom plate
         met3 = {(c, r) for _, c, r in plate} | {island[1:]}
         groups.setdefault(cbot, []).append(set(plate))
         groups.setdefault(ctop, []).append({island})
@@ -331,6 +332,10 @@ def generate(topology: str, devices: dict | None = None, out_dir=None, input_exi
     router.axis, router.mirror = axis, FLOORPLANS[topology]["mirror"]
     router.quiet = {n for pr in FLOORPLANS[topology]["mirror"] for n in pr} - set(LATCH_INTERNAL)
     router.sensitive = {"INP", "INN"}
+    if mim and FLOORPLANS[topology].get("plate_cost"):
+        router.plate_cost = FLOORPLANS[topology]["plate_cost"]
+        router.under_plate = {(c, r) for c in range(cols) for r in range(rows)
+                              if mim_box[0] <= c * P <= mim_box[2] and mim_box[1] <= r * P <= mim_box[3]}
     router.core = (min(pl.col for pl in placed + taps), bands[0]["row0"],
                    max(pl.col + pl.dev.ncols - 1 for pl in placed + taps), bands[-1]["grow"])
     # the gate poly of an input device runs up its pad column from the diffusion to the gate row: a signal wire

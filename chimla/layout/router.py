@@ -40,6 +40,10 @@ class Router:
         self.over_gate_cost = 10.0
         self._sense_nodes = set()
         self._loud_nodes = set()
+        # opt-in (floorplan 'plate_cost'): (col, row) under the MIM's met3 plate, where met2 pays extra per node
+        # (met2 couples to the plate ~3x as much as met1 does); empty = off
+        self.under_plate = set()
+        self.plate_cost = 0.0
 
     def inside(self, node):
         l, c, r = node
@@ -156,6 +160,8 @@ class Router:
                     if win and not (win[0] <= m[1] <= win[2] and win[1] <= m[2] <= win[3]):
                         continue
                     cost = step * (1.0 + history[m]) * (1.0 + pres * usage[m])
+                    if m[0] == 1 and self.plate_cost and (m[1], m[2]) in self.under_plate:
+                        cost += self.plate_cost
                     if self._quiet_nodes and any((m[0], m[1] + dc, m[2] + dr) in self._quiet_nodes
                                                  for dc, dr in ((1, 0), (-1, 0), (0, 1), (0, -1))):
                         cost += self.beside_cost
