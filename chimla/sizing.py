@@ -33,7 +33,7 @@ VD_TARGET = 0.25             # dynamic bias: Di end voltage wanted, below M10/M1
 # Back-annotation: the wiring C that the extracted layout adds on each pre-amp output (mean of DIN/DIP from
 # chimla.layout.cp_from_extraction at the sizes below). It replaces WIRE_CP_FF where recorded; tests/test_layout.py
 # fails when the extraction drifts more than 15 % from it (then re-record it here and rerun `chimla size`).
-CP_EXTRACTED_FF = {"dynbias": 2.54}
+CP_EXTRACTED_FF = {"dynbias": 2.60}
 # Dynamic bias at VREF 0.8 V: the pair works in weak inversion and its current falls ~2.7x for every 50 mV the
 # tail (VCAP) rises. Measured, M1 2.75/0.40 at Vg 0.8 V, Vd 1.5 V (ngspice, kit models), uA at VS = 0/0.05/0.10/0.15/0.20 V:
 PAIR_I_UA = {"tt/27": (27.4, 13.1, 5.05, 1.64, 0.58), "ff/-40": (26.2, 10.6, 3.22, 0.85, 0.33),
@@ -41,10 +41,13 @@ PAIR_I_UA = {"tt/27": (27.4, 13.1, 5.05, 1.64, 0.58), "ff/-40": (26.2, 10.6, 3.2
 # So Ctail is sized for the tail to end at VCAP_END, where ff/-40 still leaves ~2 uA per side, not at the
 # quench point (VREF - Vth - body ~ 0.2 V, where it is 0.3 uA and the Di nodes stall above M10's threshold).
 VCAP_END = 0.12
-# Largest MIM side: the planted fault 'Ctail cut to a third' must still fail the noise row (measured at tt: side 8
-# -> 44 fF leaves 114 of 252 strobes unresolved; side 9 -> 56 fF resolves all but 2, sigma 0.44 mV: not caught),
-# and the cell must stay within the area row (side 9.5: 120.4 um2 drawn).
-MIM_SIDE_MAX = 8.0
+# Largest MIM side, measured limits: (1) the schematic at ss/125 C/1.62 V: a bigger Ctail keeps the pair on longer,
+# it draws more charge from the ML than the compensators (trimmed at side 6.5) return -> nominal trip / kick
+# +3.4 mV / 14.8 mV at side 6.5, +4.4 / 16.8 at 7.0, +5.0 / 18.6 at 7.5, and at side 8 the MC offset (30 runs,
+# seed 1) is 11.5 mV, kick 20.2 mV, delay row inf; (2) the planted fault 'Ctail cut to a third' must still fail
+# the noise row (tt: side 8 -> 44 fF leaves 114/252 strobes unresolved; side 9 -> 56 fF is not caught);
+# (3) area (side 9.5 draws 120.4 um2).
+MIM_SIDE_MAX = 7.0
 # Late compensator width as a fraction of the pair width. Charge balance gives the start value
 # (printed by `chimla size`); the ratio was then trimmed on the ±5 mV transient bench (docs/milestone1.md).
 MD_RATIO = {"strongarm": 0.327, "doubletail": 0.333, "dynbias": 0.236}
@@ -156,7 +159,7 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
               f"{PAIR_I_UA['ff/-40'][0]}/{PAIR_I_UA['ff/-40'][2]}/{PAIR_I_UA['ff/-40'][4]} uA, measured): the tail is")
         r.say(f"   sized to end at VCAP = {VCAP_END} V: Ctail = {cp:.2f}*{2 * vdd - 2 * VD_TARGET:.2f}/{VCAP_END} = {ctail:.1f} fF")
         r.say(f"   MIM {ca} fF/um2: side = sqrt({ctail:.1f}/{ca}) - {dw} -> {want} um (0.5 um steps)"
-              + (f", capped at {MIM_SIDE_MAX} um (planted-fault and area limits)" if want > MIM_SIDE_MAX else "")
+              + (f", capped at {MIM_SIDE_MAX} um (schematic kick/offset at ss, planted fault, area)" if want > MIM_SIDE_MAX else "")
               + f" = {c_real:.1f} fF")
         r.say(f"   gain 2*Ctail/Cp = 2*{c_real:.1f}/{cp:.2f} = {gain:.1f}")
 
