@@ -98,7 +98,11 @@ def _bench_one(args, sp, topology, cond, procs=None):
         return r["value"], f"CLK-Q {r['value']:.3f} ns at 5 mV, slope {r['slope_ps_dec']:.0f} ps/decade"
     if b == "energy":
         r = energy.measure(topology, sp, cond, short=not args.full, cell=cell)
-        return r["value"], f"energy {r['value']:.1f} fJ at 5 mV (max over ΔVin {r['worst_fj']:.1f} fJ)"
+        text = f"energy {r['value']:.1f} fJ at 5 mV (max over ΔVin {r['worst_fj']:.1f} fJ)"
+        if cell is not None:                  # the brief's formulas with Cp from the extraction
+            from . import cp_check
+            text += "\n" + cp_check.text(cp_check.preamp(topology, sp, cond))
+        return r["value"], text
     if b == "kickback":
         r = kickback.measure(topology, sp, cond, short=not args.full, cell=cell)
         return r["value"], (f"ML kick {r['value']:.1f} mV at ±5 mV (any ΔVin {r['ml_any_dvin_mv']:.1f}), "

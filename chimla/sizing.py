@@ -92,6 +92,7 @@ DT_OVERRIDE = {"MLP": dev(0.42, 0.3), "MT2": dev(1.0, 0.15), "M3": dev(0.7, 0.15
 class Report:
     lines: list = field(default_factory=list)
     checks: dict = field(default_factory=dict)      # spec row -> (hand value, passes)
+    cp_device_ff: float = math.nan                  # Cp without wiring: what the extraction's wiring C adds to
 
     def say(self, text=""):
         self.lines.append(text)
@@ -168,6 +169,7 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
     how = "back-annotated from the extracted layout" if topology in CP_EXTRACTED_FF else "estimate before extraction"
     r.say(f"   junction {cj} fF/um2 + {cjsw} fF/um, overlap {cov} fF/um, Cox {cox} fF/um2, wire {wire} fF ({how})")
     r.say(f"   Cp = {cp:.2f} fF")
+    r.cp_device_ff = cp - (WIRE_CP_FF if topology == "strongarm" else wire)
 
     # 3. Tail.
     gain = None

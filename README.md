@@ -158,6 +158,11 @@ against the schematic netlist; `pex.py` extracts C and R (flattened) and renames
 with the schematic's pin order. A tool missing, failing or timing out gives `chimla: error: <step> <cell>: <why>`
 (exit 2, no verdict).
 
+`chimla bench energy --view extracted` also prints the brief's arithmetic with Cp from the extraction
+(`chimla/cp_check.py`): Cp = the devices' own C (hand formula) + the wiring C Magic extracts on XN/XP or DIN/DIP;
+2·Cp·VDD² (double tail, StrongARM X nodes) or 2·Cp·VDD² − VDD·Cp·(VD1+VD2) (dynamic bias, VD1/VD2 read from the
+extracted transient at the end of evaluation) beside the measured energy per decision, and 2·Ctail/Cp.
+
 For the benches: `chimla.layout.extracted_netlist(topology)` (PEX subckt text), `cp_from_extraction(topology)`
 (extracted C in fF on XN/XP or DIN/DIP; junction and gate C stay in the device models), `couplings(topology,
 net)` (extracted C from one net to each other net, e.g. INP to DIN for the kickback balance),
