@@ -115,11 +115,11 @@ def test_unwritable_out_is_one_line_exit_2(tmp_path, capsys):
     assert len(err) == 1 and err[0].startswith("chimla: error: cannot write to --out")
 
 
-def test_compare_on_the_short_form(spec, short_results):
+def test_compare_on_the_short_form(spec, short_results, extracted_results):
     """CI: the check's schematic figures (reused, not re-simulated) and the extracted cells at tt, as the
     compare table; every extracted row at tt is measured and its verdict is the spec row's."""
     from chimla import layout
-    ext = results.measure(spec, [(t, TT) for t in TOPOLOGIES], "extracted", 30, 1)
+    ext = extracted_results
     areas = {t: layout.area_um2(t) for t in TOPOLOGIES}
     by_view = {"schematic": short_results, "extracted": ext}
     table = compare.build(spec, by_view, areas)
