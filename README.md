@@ -71,9 +71,10 @@ ngspice processes of 50 runs each (2 at a time with `CHIMLA_JOBS=2`), with a pro
 offset+noise margin; compare uses its records for the offset and margin rows and the histograms when they hold
 more runs than the check's 30.
 
-What it does not measure: device noise in the extracted view (the PEX devices are `X0..Xn`, so the noise bench
-cannot attach its sources; the extracted noise row and the extracted margin carry the schematic σn, marked `*`);
-the VCM condition is measured at tt on the schematic only (`chimla check --vcm` adds it to the check table).
+The extracted view measures its own noise: the noise bench attaches its device sources to the PEX devices too
+(they are told apart by their nets, not their names). The VCM condition is measured at tt on the schematic only
+(`chimla check --vcm` adds it to the check table); at VCM 0.7 V no rival decides inside the noise bench's 1.4 ns
+window (a speed limit of the NMOS pair near threshold, reported as unresolved, not as a noise figure).
 
 Measured on this machine (8 cores shared with three other engineers, `CHIMLA_JOBS=2`):
 - `chimla compare --out report/` from an empty result store: 51 min wall (schematic short corners 16 min,
@@ -82,9 +83,11 @@ Measured on this machine (8 cores shared with three other engineers, `CHIMLA_JOB
 - `make mc RUNS=200` (three rivals, schematic and extracted, 24 ngspice processes of 50 runs): 12.4 min wall at
   load ~6 (an extracted cell runs ~2-3x slower than its schematic: the PEX R network); an earlier run under load ~12-25 took 53 min
   for five of the six sets.
-- CI: `tests/test_compare.py` adds the three extracted cells at tt (measured: 5.6 min wall at CHIMLA_JOBS=2,
-  12.3 CPU-min with ngspice, most of it the 30-run extracted MC); the schematic short-form results
-  are shared with `tests/test_check.py` through the result store (`short_results` fixture), not simulated twice.
+- CI: the extracted cells at tt, every row (10-run MC, noise on the PEX devices), shared by `tests/test_check.py`
+  and `tests/test_compare.py` through the result store (`extracted_results` fixture); the schematic short-form
+  results likewise (`short_results`). A PEX transient costs ~3 s against ~0.3 s for the schematic (Magic's R
+  network), so the extracted extremes and the 30/200-run MC are left to `chimla check --view extracted`,
+  `chimla compare` and `make mc`.
 - `scripts/bench_perf.py` (`make perf`, output in `report/perf.md`), dynbias: 45-corner transient sweep 707 s wall
   in 90 ngspice processes against 685 s of summed ngspice analysis time (2 at once, so 343 s would be pure
   analysis: load and setup of ~15 s processes double it); 200-run MC 105 s wall in 4 processes against 169 s of
