@@ -30,15 +30,16 @@ from `chimla.tcam.array.pins(rows, cols)`. An extracted netlist may list the por
 matched by name.
 
 VREF modes:
-- **Default: the on-array generator, VDD/2.** Measured at the strobes (min..max over all searches of walk1 +
-  corners): 1063–1076 mV at tt/27 °C/1.8 V, 957–968 mV at ss/125 °C/1.62 V, 1171–1185 mV at ff/−40 °C/1.98 V
-  (schematic and extracted alike). The ideal is 1080 / 972 / 1188 mV; the 5–15 mV below it is the SAs' strobe
-  kick on the decap. The VREF pin of the array only lets the bench observe it.
+- **Default: the on-array generator, VDD/2.** Measured at the strobes on the extracted array (walk1, dynbias SA
+  at Ctail side 6.5, 2026-12-16): 883–884 mV at tt/27 °C/1.8 V, 795 mV at ss/125 °C/1.62 V, 973–975 mV at
+  ff/−40 °C/1.98 V; the ideal is 900 / 810 / 990 mV, the 15 mV below it is the SAs' strobe kick on the decap.
+  The figures further down that quote a 3/5 VDD generator (1063–1185 mV) are from the run before this change.
+  The VREF pin of the array only lets the bench observe it.
 - **`--vref V`: a bench pin instead of the generator**, schematic array only (the generator is left out of the
   netlist). Used to measure the SA's VREF window below. `--vref-gen` is accepted and is the default.
 
-Tried and dropped: a pfet-over-nfet divider (0.66–0.89 V over corners; the dynbias SA fails at 0.675 V), and the
-two-diode VDD/2 generator of the previous session (too low at ss/−40 °C and too close to the floor at ff; see
+Tried and dropped: a pfet-over-nfet divider (0.66–0.89 V over corners; the dynbias SA fails at 0.675 V), and a
+3/5 VDD generator (mid-window, but 1.19 V at 1.98 V, outside the SA's characterised VCM range 0.7..1.0 V; see
 below).
 
 Clocking: one operation per 10 ns strobe period (100 MHz). Times are fractions of T.
