@@ -40,7 +40,9 @@ def test_static_check_trnoise_sources_match_dot_noise():
 @pytest.mark.parametrize("topology", TOPOLOGIES)
 def test_short_noise_within_limit_at_tt(topology, spec, short_tt):
     r = short_tt[topology]
-    assert r["unresolved"] == 0
+    # a strobe that lands within ~0.1 mV of the trip point may still be metastable 1.4 ns after CLK (the short
+    # form's window): the bench's own rule allows MAX_UNRESOLVED of them before σ loses its meaning
+    assert r["unresolved"] <= noise.MAX_UNRESOLVED * (r["n_strobes"] + r["unresolved"]), r["note"]
     assert r["fit_r2"] > 0.9, f"poor CDF fit: {r['points']}"
     # a real measurement: the sweep spans several σ, both tails are reached
     assert r["points"][0]["positive"] / r["points"][0]["n"] < 0.2
