@@ -20,15 +20,9 @@ Written by `chimla compare`. Sizes: `sizes/strongarm.yaml`; limits: `spec/mlsa.y
 |---|---|---|---|
 | M1 | 2.75 | 0.4 | 1 |
 | M3 | 1.0 | 0.15 | 1 |
-| MCKN | 0.5 | 0.15 | 1 |
-| MCKP | 1.0 | 0.15 | 1 |
-| MD | 0.9 | 0.4 | 1 |
-| MDC | 0.42 | 0.3 | 1 |
-| MDL | 0.49 | 0.4 | 1 |
-| MIN | 0.42 | 0.15 | 1 |
-| MIP | 0.42 | 0.15 | 1 |
-| MKN | 0.5 | 0.15 | 1 |
-| MKP | 1.0 | 0.15 | 1 |
+| MD | 0.45 | 1.5 | 1 |
+| MDC | 0.42 | 0.15 | 1 |
+| MKR | 0.42 | 1.0 | 1 |
 | MLN | 0.5 | 0.15 | 1 |
 | MLP | 1.0 | 0.15 | 1 |
 | MR | 0.5 | 0.15 | 1 |
@@ -41,32 +35,29 @@ VDD 1.8 V ±10 %, strobe 100 MHz, ML 50 fF floating, VREF 0.8 V, VCM range 0.7�
 
 | row | limit (brief) | schematic | extracted |
 |---|---|---|---|
-| input-referred noise | ≤ 1 mV rms (1) | 0.648 [0.547] ss_125C_1.62V **PASS** | 0.648 [0.547] ss_125C_1.62V **PASS** |
-| offset sigma | ≤ 10 mV (10) | 9.86 [6.82] ss_125C_1.62V **PASS** | 14.8 [13] ff_-40C_1.98V **FAIL** |
-| CLK-Q delay at 5 mV | ≤ 1.5 ns (1.5) | 0.811 [0.712] ss_125C_1.62V **PASS** | inf [inf] tt_27C_1.8V **FAIL** |
-| energy per decision | ≤ 200 fJ (200) | 144 [122] ff_-40C_1.98V **PASS** | 261 [218] ff_-40C_1.98V **FAIL** |
-| kickback on the match line | ≤ 20 mV (20) | 14.2 [11.3] ss_125C_1.62V **PASS** | 14.6 [11.8] ss_125C_1.62V **PASS** |
-| sense-amplifier area | ≤ 120 µm² (120) | 110 [110] layout **PASS** | 110 [110] layout **PASS** |
-| match versus one-mismatch margin | ≥ 3 sigma (3) | 67.5 [115] ss_125C_1.62V **PASS** | 65.8 [119] ss_125C_1.62V **PASS** |
-| noise over VCM 0.7-1 V | ≤ 1 mV rms (1) | inf [—] VCM 0.70 V **FAIL** | inf [—] VCM 0.70 V **FAIL** |
+| input-referred noise | ≤ 1 mV rms (1) | 0.689 [0.456] ss_125C_1.62V **PASS** | — [—]  **n/m** |
+| offset sigma | ≤ 10 mV (10) | 12.4 [8.14] ss_125C_1.62V **FAIL** | — [—]  **n/m** |
+| CLK-Q delay at 5 mV | ≤ 1.5 ns (1.5) | inf [0.679] ss_125C_1.62V **FAIL** | — [—]  **n/m** |
+| energy per decision | ≤ 200 fJ (200) | 97.3 [88.1] ff_-40C_1.98V **PASS** | — [—]  **n/m** |
+| kickback on the match line | ≤ 20 mV (20) | 21.6 [21.3] ss_125C_1.62V **FAIL** | — [—]  **n/m** |
+| sense-amplifier area | ≤ 120 µm² (120) | 116 [116] layout **PASS** | 116 [116] layout **PASS** |
+| match versus one-mismatch margin | ≥ 3 sigma (3) | 68.2 [110] ss_125C_1.62V **PASS** | — [—]  **n/m** |
+| noise over VCM 0.7-1 V | ≤ 1 mV rms (1) | — [—]  **n/m** | — [—]  **n/m** |
 
 ## Every corner
 
 | view | corner | noise | offset | delay | energy | kickback | margin | ps/dec |
 |---|---|---|---|---|---|---|---|---|
-| schematic | tt_27C_1.8V | 0.547 | 7.72 | 0.712 | 122 | 11.3 | 106 | -208 |
-| schematic | ss_125C_1.62V | 0.648 | 9.86 | 0.811 | 110 | 14.2 | 67.5 | -143 |
-| schematic | ff_-40C_1.98V | 0.313 | 7.13 | 0.724 | 144 | 8.99 | 116 | -133 |
-| extracted | tt_27C_1.8V | — | 12.6 | inf | 218 | 11.8 | 111 | -190 |
-| extracted | ss_125C_1.62V | — | 12.3 | inf | 187 | 14.6 | 66 | -194 |
-| extracted | ff_-40C_1.98V | — | 14.8 | inf | 261 | 12 | 123 | -182 |
+| schematic | tt_27C_1.8V | 0.456 | 8.14 | 0.679 | 88.1 | 21.3 | 110 | -117 |
+| schematic | ss_125C_1.62V | 0.689 | 12.4 | inf | 78.3 | 21.6 | 68.2 | -80.5 |
+| schematic | ff_-40C_1.98V | 0.275 | 6.84 | 0.582 | 97.3 | 20.5 | 121 | -149 |
 
 ## Area and sign-off
 
-Cell bounding box 109.7 µm² (limit ≤ 120 µm²).
+Cell bounding box 116.5 µm² (limit ≤ 120 µm²).
 
-KLayout DRC 0, Magic DRC 0, LVS match: **clean**.
+Sign-off: not run.
 
-Specification status — schematic: fails noise_vcm; extracted: fails offset, delay, energy, noise_vcm.
+Specification status — schematic: fails offset, delay, kickback, noise_vcm; extracted: fails noise, offset, delay, energy, kickback, margin, noise_vcm.
 
 ![layout](layout_strongarm.png)
