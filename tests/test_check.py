@@ -17,12 +17,24 @@ def results(spec, short_results):
     return res
 
 
+def _unmeasured(spec, mine) -> list:
+    return [key for (t, key), (val, tag, ok) in check.verdicts(spec, mine).items() if ok is None]
+
+
+def _winners(spec, results) -> tuple[list, dict]:
+    """Rivals meeting every row over the results' corners, and each other rival's failing rows."""
+    v = check.verdicts(spec, results)
+    passing = [t for t in TOPOLOGIES if all(ok for (tt, key), (val, tag, ok) in v.items() if tt == t)]
+    failing = {t: {key: (round(val, 3), tag) for (tt, key), (val, tag, ok) in v.items() if tt == t and not ok}
+               for t in TOPOLOGIES if t not in passing}
+    return passing, failing
+
+
 @pytest.mark.parametrize("topology", TOPOLOGIES)
 def test_every_row_measured_at_every_short_corner(topology, spec, results):
     mine = [r for r in results if r.topology == topology]
     assert len(mine) == len(corners.SHORT)
-    v = check.verdicts(spec, mine)
-    missing = [key for (t, key), (val, tag, ok) in v.items() if ok is None]
+    missing = _unmeasured(spec, mine)
     assert not missing, f"{topology}: rows not measured: {missing}"
 
 
@@ -31,10 +43,7 @@ def test_the_head_to_head_has_a_winner(spec, results):
 
     A rival that fails a row is reported by the table (FAIL, with the worst corner), not hidden; this test
     fails when no rival meets the specification, i.e. when the question has no answer."""
-    v = check.verdicts(spec, results)
-    passing = [t for t in TOPOLOGIES if all(ok for (tt, key), (val, tag, ok) in v.items() if tt == t)]
-    failing = {t: {key: (round(val, 3), tag) for (tt, key), (val, tag, ok) in v.items() if tt == t and not ok}
-               for t in TOPOLOGIES if t not in passing}
+    passing, failing = _winners(spec, results)
     print("meet every row:", passing, " fail:", failing)
     assert passing, f"no rival meets the specification: {failing}"
 
@@ -68,17 +77,13 @@ def extracted(spec, extracted_results):
 def test_every_row_measured_after_extraction(topology, spec, extracted):
     mine = [r for r in extracted if r.topology == topology]
     assert [r.cond.tag for r in mine] == [corners.SHORT[0].tag]
-    v = check.verdicts(spec, mine)
-    missing = [key for (t, key), (val, tag, ok) in v.items() if ok is None]
+    missing = _unmeasured(spec, mine)
     assert not missing, f"{topology} extracted: rows not measured: {missing}"
 
 
 def test_a_rival_meets_every_row_after_extraction(spec, extracted):
     """The brief's bar: the laid-out block meets its figures after parasitic extraction (here at tt; the
     extremes in report/compare.md). The smallest such rival is the product's answer."""
-    v = check.verdicts(spec, extracted)
-    passing = [t for t in TOPOLOGIES if all(ok for (tt, key), (val, tag, ok) in v.items() if tt == t)]
-    failing = {t: {key: (round(val, 3), tag) for (tt, key), (val, tag, ok) in v.items() if tt == t and not ok}
-               for t in TOPOLOGIES if t not in passing}
+    passing, failing = _winners(spec, extracted)
     print("extracted, meet every row:", passing, " fail:", failing)
     assert passing, f"no rival meets the specification after extraction: {failing}"

@@ -9,6 +9,23 @@ from .tools import magic
 PORTS = ("CLK", "INP", "INN", "OUTP", "OUTN", "VDD", "VSS")
 
 
+def rc_extraction(ext_dir: str, out: str) -> str:
+    """Magic Tcl after the cell is loaded and `extract path` set: devices and the R network from extresist,
+    written as `out` (its C cards are the doubled ones of magic#550: callers take C from a C-only run)."""
+    return f"""extract do resistance
+extract all
+ext2sim labels on
+ext2sim -p {ext_dir}
+extresist tolerance 10
+extresist all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice rthresh 0
+ext2spice extresist on
+ext2spice -p {ext_dir} -o {out}
+"""
+
+
 def extract_pex(gds: Path, cell: str, timeout: float = 300) -> Path:
     """Two Magic extractions of the flattened cell, merged: devices and the R network from `extresist`, and
     the C cards from a plain capacitance extraction. Magic 8.3's extresist re-books every coupling cap as two
@@ -31,18 +48,7 @@ extract all
 ext2spice lvs
 ext2spice cthresh 0
 ext2spice -p extpex -o {conly.name}
-extract do resistance
-extract all
-ext2sim labels on
-ext2sim -p extpex
-extresist tolerance 10
-extresist all
-ext2spice lvs
-ext2spice cthresh 0
-ext2spice rthresh 0
-ext2spice extresist on
-ext2spice -p extpex -o {rc.name}
-"""
+{rc_extraction("extpex", rc.name)}"""
     magic(script, gds.parent, "pex", cell, timeout)
     for f in (rc, conly):
         if not f.is_file():

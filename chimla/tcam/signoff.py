@@ -10,7 +10,7 @@ from pathlib import Path
 
 from ..errors import ChimlaError
 from ..layout import drc as kdrc
-from ..layout.pex import _value
+from ..layout.pex import _value, rc_extraction
 from ..layout.tools import kit_file, magic, run
 from . import array
 
@@ -99,18 +99,7 @@ def extract_rc(flat_gds: Path, cell: str, pins: list) -> Path:
 load {cell}
 select top cell
 extract path {d.name}
-extract do resistance
-extract all
-ext2sim labels on
-ext2sim -p {d.name}
-extresist tolerance 10
-extresist all
-ext2spice lvs
-ext2spice cthresh 0
-ext2spice rthresh 0
-ext2spice extresist on
-ext2spice -p {d.name} -o {rc.name}
-"""
+{rc_extraction(d.name, rc.name)}"""
     magic(script, flat_gds.parent, "rc", cell, 3600)
     if not rc.is_file():
         raise ChimlaError(f"rc {cell}: Magic wrote no netlist")
