@@ -407,8 +407,45 @@ def _run_noisy(deck: str, name: str) -> tuple:
 
 
 def _one(topology, spec, cond, vinn, devices, form, only, cell=None) -> dict:
-    """Trip search, then the noisy interleaved sweep, then the fit: one operating point."""
+    """One operating point; when the short form's window is shorter than the cell's delay there (low VCM, slow
+    corner, extracted wiring), the point is measured again with a period long enough to let it decide."""
     devices = devices or netlist.load_sizes(topology)
+    out = _one_period(topology, spec, cond, vinn, devices, form, only, cell)
+    spec_period = 1.0 / float(spec.conditions["f_strobe_hz"])
+    if math.isfinite(out["sigma_mv"]) or not form["period"] or form["period"] >= spec_period:
+        return out
+    t_d = _noiseless_delay(topology, devices, spec, cond, vinn, cell)
+    period = _window_period(t_d, form["period"], spec_period)
+    first = dict(period_s=out["period_s"], note=out["note"], wall_s=out["wall_s"])
+    out = _one_period(topology, spec, cond, vinn, devices, {**form, "period": period}, only, cell)
+    out.update(first_window=first, noiseless_delay_ns=t_d * 1e9, wall_s=out["wall_s"] + first["wall_s"])
+    out["note"] = (f"re-run at a {period * 1e9:g} ns period (noiseless CLK-Q {t_d * 1e9:.2f} ns at ±0.1 mV): "
+                   + first["note"] + ("; " + out["note"] if out["note"] else ""))
+    return out
+
+
+def _noiseless_delay(topology, devices, spec, cond, vinn, cell) -> float:
+    """CLK-Q at ΔVin = ±0.1 mV about this VREF in the spec's own cycle (harness); inf when either is unresolved."""
+    cases = [H.Case(vinn + s * 1e-4, vinn, f"{s * 0.1:+g} mV") for s in (1, -1)]
+    deck = H.deck(topology, devices, spec, cond, cases, f"noise window {topology} {cond.tag} vinn={vinn:g}",
+                  cell=cell)
+    [waves] = H.simulate([(deck, cases)], spec, [f"noise_window_{topology}_{cond.tag}_"
+                                                 f"{hashlib.md5(deck.encode()).hexdigest()[:6]}"])
+    t = [H.clk_q_delay(w) for w in waves]
+    return max(t) if all(math.isfinite(x) for x in t) else math.inf
+
+
+def _window_period(t_delay: float, short: float, spec_period: float) -> float:
+    """The shortest period (0.5 ns steps) whose decision window holds the delay with 25 % margin; never shorter
+    than the short form's, never longer than the spec's own (beyond that the cell misses the spec's window)."""
+    if not math.isfinite(t_delay):
+        return spec_period
+    need = 2 * (1.25 * t_delay + 0.1e-9)
+    return min(spec_period, max(short, math.ceil(need / 0.5e-9 - 1e-9) * 0.5e-9))
+
+
+def _one_period(topology, spec, cond, vinn, devices, form, only, cell=None) -> dict:
+    """Trip search, then the noisy interleaved sweep, then the fit, at the form's period."""
     t0 = time.monotonic()
     periods = [form["period"]] + ([None] if form["period"] and form.get("spec_trip", True) else [])
     trips = _trip(topology, devices, spec, cond, vinn, form, periods, cell)

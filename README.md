@@ -73,8 +73,11 @@ more runs than the check's 30.
 
 The extracted view measures its own noise: the noise bench attaches its device sources to the PEX devices too
 (they are told apart by their nets, not their names). The VCM condition is measured at tt on the schematic only
-(`chimla check --vcm` adds it to the check table); at VCM 0.7 V no rival decides inside the noise bench's 1.4 ns
-window (a speed limit of the NMOS pair near threshold, reported as unresolved, not as a noise figure).
+(`chimla check --vcm` adds it to the check table). The short noise form strobes every 3 ns (a 1.4 ns decision
+window) to keep CI short; where a cell is slower than that (VCM 0.7 V, where the NMOS pair sits near threshold:
+noiseless CLK-Q 1.4–3.2 ns at tt), the point is measured again at the shortest period whose window holds 1.25×
+the noiseless CLK-Q at ±0.1 mV, never longer than the spec's 10 ns; the record says so. Only a cell that misses
+the spec's own 4.9 ns window is reported unresolved (σ = inf, a FAIL).
 
 Measured on this machine (8 cores shared with three other engineers, `CHIMLA_JOBS=2`):
 - `chimla compare --out report/` from an empty result store: 51 min wall (schematic short corners 16 min,
