@@ -70,3 +70,12 @@ def test_planted_fault_ctail_third_pushes_noise_over_limit(spec, short_tt):
         # measured at tt: with a third of Ctail the pre-amp quenches before DIN/DIP release the latch, so the
         # strobes stay unresolved (no σ can be fitted); the noise row fails on that, and the note says why
         assert bad["unresolved"] > 0 and "unresolved" in bad["note"]
+
+
+def test_window_period_holds_the_delay_within_the_spec_period():
+    # a cell slower than the 1.4 ns short window gets a period whose window holds 1.25x its CLK-Q
+    p = noise._window_period(3.19e-9, 3e-9, 10e-9)
+    assert p / 2 - 0.1e-9 >= 1.25 * 3.19e-9 and p <= 10e-9
+    assert noise._window_period(0.5e-9, 3e-9, 10e-9) == 3e-9           # never shorter than the short form's
+    assert noise._window_period(math.inf, 3e-9, 10e-9) == 10e-9        # unresolved: the spec's own window
+    assert noise._window_period(6e-9, 3e-9, 10e-9) == 10e-9
