@@ -307,11 +307,11 @@ def _spec_conditions() -> dict:
 
 # ---- the ΔVin sweep ----------------------------------------------------------------------------------------
 
-def _timing(spec: Spec, n_cycles: int, period: float | None, nt: float) -> dict:
+def _timing(spec: Spec, n_cycles: int, period: float | None, nt: float, phase: float = 0.3137) -> dict:
     period = period or 1.0 / float(spec.conditions["f_strobe_hz"])
     # Clock and switch edges off the trnoise grid: an edge breakpoint on top of a trnoise breakpoint
     # makes ngspice 45 collapse the step ("Timestep too small" at the first coincident edge).
-    t_eval = 2e-9 + 0.3137 * nt
+    t_eval = 2e-9 + phase * nt
     t_dec = t_eval + period / 2 - 0.1e-9          # as harness.decision: just before the reset edge, each cycle
     return dict(period=period, t_eval=t_eval, t_open=t_eval - 0.1e-9, t_float=0.1e-9 + period / 2,
                 t_edge=H.T_EDGE, t_high=period / 2 - H.T_EDGE, t_dec=t_dec, t_step=5e-12, t_lin=50e-12,
@@ -341,11 +341,12 @@ def _trip(topology, devices, spec, cond, vinn, form, periods, cell=None) -> list
     return [float(next(ln.split()[1] for ln in out.splitlines() if ln.startswith("TRIP "))) for out, _ in outs]
 
 
-def _deck(topology, devices, spec, cond, vinn, trip, dvs, form, only=None, cell=None) -> tuple[str, dict]:
+def _deck(topology, devices, spec, cond, vinn, trip, dvs, form, only=None, cell=None,
+          phase: float = 0.3137) -> tuple[str, dict]:
     c = spec.conditions
     cell, devs = noisy_cell(topology, devices, cond, form["nt"], only, cell)
     n_cycles = N_WARM + form["n_cycles"] * len(dvs)
-    tim = _timing(spec, n_cycles, form["period"], form["nt"])
+    tim = _timing(spec, n_cycles, form["period"], form["nt"], phase)
     sched = [len(dvs) // 2] * N_WARM + _schedule(len(dvs), n_cycles - N_WARM)
     pwl, t_ramp = [], 10e-12
     for k, j in enumerate(sched):
@@ -388,21 +389,25 @@ def _form(short, nt, seed, strobes, n_points, period, sigma_guess) -> dict:
     return f
 
 
-RETRIES = 3
+# Clock-edge phases against the trnoise grid, one per attempt (fractions of NT, none near 0 or 1).
+PHASES = (0.3137, 0.6421, 0.1789)
 
 
-def _run_noisy(deck: str, name: str) -> tuple:
-    """The noisy transient, run again when ngspice stops on "Timestep too small".
+def _run_noisy(make_deck, name: str) -> tuple:
+    """The noisy transient, run again with the clock edges at another phase of the trnoise grid when ngspice
+    stops on "Timestep too small".
 
-    The trnoise samples are new at every run (ngspice 45 does not seed them), and an unlucky sample can meet a
-    fast edge inside a B-source's exp(pwl(ln Id)) and collapse the step; the next run draws other samples. Any
-    other failure, or the same one RETRIES times in a row, is an error. The attempts are recorded."""
-    for k in range(1, RETRIES + 1):
+    An edge that meets a trnoise breakpoint inside a B-source's exp(pwl(ln Id)) can collapse the step; the
+    failure repeats at the same time point for the same deck, so a retry moves the edges by a fraction of NT
+    (a shift of picoseconds in the strobe timing, nothing the figure can see). Any other failure, or a failure
+    at every phase, is an error. The attempts are recorded."""
+    for k, phase in enumerate(PHASES, start=1):
+        deck, meta = make_deck(phase)
         try:
-            _, folder = run(deck, name, timeout=3600)
-            return folder, k
+            _, folder = run(deck, f"{name}_{hashlib.md5(deck.encode()).hexdigest()[:6]}", timeout=3600)
+            return folder, meta, k
         except ChimlaError as e:
-            if "Timestep too small" not in str(e) or k == RETRIES:
+            if "Timestep too small" not in str(e) or k == len(PHASES):
                 raise
 
 
@@ -451,9 +456,9 @@ def _one_period(topology, spec, cond, vinn, devices, form, only, cell=None) -> d
     trips = _trip(topology, devices, spec, cond, vinn, form, periods, cell)
     trip, trip_spec = trips[0], (trips[1] if len(trips) > 1 else trips[0] if not form["period"] else None)
     dvs = list(np.linspace(-SPAN, SPAN, form["n_points"]) * form["sigma_guess"])
-    deck, meta = _deck(topology, devices, spec, cond, vinn, trip, dvs, form, only, cell)
-    name = f"noise_{topology}_{cond.tag}_vinn{vinn:g}_s{form['seed']}_{hashlib.md5(deck.encode()).hexdigest()[:6]}"
-    folder, attempts = _run_noisy(deck, name)
+    name = f"noise_{topology}_{cond.tag}_vinn{vinn:g}_s{form['seed']}"
+    folder, meta, attempts = _run_noisy(
+        lambda ph: _deck(topology, devices, spec, cond, vinn, trip, dvs, form, only, cell, ph), name)
     data = np.loadtxt(folder / "strobes.txt", skiprows=1)
     t, d = data[:, 0], data[:, 1] - data[:, 2]
     idx = np.searchsorted(t, meta["t_dec"] + meta["period"] * np.arange(meta["n_cycles"]) - 1e-13)
