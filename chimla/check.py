@@ -46,7 +46,7 @@ def measure(topology: str, spec: Spec, cond: H.Conditions, runs: int, seed: int,
     # the curves behind the figures, for the compare report's plots (kept so a cached result can draw them)
     r.notes.update(delay_points=d["points"], energy_points=e["points"], offset_samples_mv=o["samples_mv"],
                    offset_clipped=len(o["clipped"]), noise_points=n["points"] if n else [],
-                   noise_fit_r2=n["fit_r2"] if n else float("nan"))
+                   noise_fit_r2=n["fit_r2"] if n else float("nan"), noise_record=n)
     return r
 
 

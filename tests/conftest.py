@@ -30,12 +30,11 @@ def short_results(spec):
 
 @pytest.fixture(scope="session")
 def extracted_results(spec):
-    """The extracted layouts (PEX) at tt, every row, through the same result store. Why tt only and 10 MC runs in
-    CI: a PEX transient (Magic's R network, ~150 resistors) costs ~3 s against ~0.3 s for the schematic, so the
-    30-run Monte Carlo at three corners alone would take ~2 CPU-hours. The extremes and larger runs are
-    `chimla check --view extracted` and `make mc` (report/compare.md)."""
+    """The extracted layouts (PEX, Magic R+C) at CI's three short corners, every row, through the same result
+    store. The MC is 10 runs per corner (not 30): a PEX transient (Magic's R network, ~100-150 resistors) costs
+    ~3 s against ~0.3 s for the schematic. Larger runs are `make mc` (report/compare.md)."""
     from chimla import TOPOLOGIES, corners, layout, results
-    res = results.measure(spec, [(t, corners.SHORT[0]) for t in TOPOLOGIES], "extracted", PEX_RUNS, 1)
+    res = results.measure(spec, [(t, c) for t in TOPOLOGIES for c in corners.SHORT], "extracted", PEX_RUNS, 1)
     for r in res:
         r.figures["area"] = layout.area_um2(r.topology)
     return res

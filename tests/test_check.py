@@ -64,7 +64,7 @@ def test_planted_half_width_input_fails_offset(spec):
     assert not spec.rows["offset"].passes(r["value"]), f"half-width M2 not caught: offset {r['value']:.2f} mV"
 
 
-# ---- the same table from the extracted layouts at tt (issue 4: every row checked again after extraction) -----
+# ---- the same table from the extracted layouts at the short corners (issue 4: every row checked again) -------
 
 @pytest.fixture(scope="module")
 def extracted(spec, extracted_results):
@@ -76,14 +76,14 @@ def extracted(spec, extracted_results):
 @pytest.mark.parametrize("topology", TOPOLOGIES)
 def test_every_row_measured_after_extraction(topology, spec, extracted):
     mine = [r for r in extracted if r.topology == topology]
-    assert [r.cond.tag for r in mine] == [corners.SHORT[0].tag]
+    assert [r.cond.tag for r in mine] == [c.tag for c in corners.SHORT]
     missing = _unmeasured(spec, mine)
     assert not missing, f"{topology} extracted: rows not measured: {missing}"
 
 
 def test_a_rival_meets_every_row_after_extraction(spec, extracted):
-    """The brief's bar: the laid-out block meets its figures after parasitic extraction (here at tt; the
-    extremes in report/compare.md). The smallest such rival is the product's answer."""
+    """The brief's bar: the laid-out block meets its figures after parasitic extraction, at tt and both
+    extremes. The smallest such rival is the product's answer."""
     passing, failing = _winners(spec, extracted)
     print("extracted, meet every row:", passing, " fail:", failing)
     assert passing, f"no rival meets the specification after extraction: {failing}"

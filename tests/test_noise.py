@@ -1,12 +1,10 @@
 """Noise bench: the device-noise sources agree with .noise, σ is measured (not injected), and Ctail/3 is caught."""
 import math
-from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
 from chimla import TOPOLOGIES, faults, netlist
 from chimla.benches import harness, noise
-from chimla.ngspice import workers
 
 TT = harness.Conditions("tt", 27.0, 1.8)
 # Static check tolerance on the in-band rms ratio (transient / .noise). The Welch estimate of a band power
@@ -17,9 +15,12 @@ STATIC_TOL = 0.15
 
 
 @pytest.fixture(scope="module")
-def short_tt(spec):
-    with ThreadPoolExecutor(max_workers=workers()) as pool:
-        return dict(zip(TOPOLOGIES, pool.map(lambda t: noise.measure(t, spec, TT), TOPOLOGIES)))
+def short_tt(spec, short_results):
+    """The short-form noise record each rival's tt check measured (the same call, shared, not run twice)."""
+    recs = {r.topology: r.notes["noise_record"] for r in short_results if r.cond.tag == TT.tag}
+    assert set(recs) == set(TOPOLOGIES) and all(recs[t]["topology"] == t and recs[t]["vinn"] == spec.conditions[
+        "vref_v"] for t in TOPOLOGIES)
+    return recs
 
 
 def test_signed_off_cell_is_untouched():
