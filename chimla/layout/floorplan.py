@@ -11,6 +11,13 @@ image across the axis (left net first); the router draws each such pair as mirro
 wires run in met1 there: met2 couples to the plate ~3x as much. dynbias 2.0: CLK+CLKB+KD wiring C 18.1 -> 14.0 fF,
 extracted energy at tt -15 fJ (side 9 measured). Without it the router is unchanged.
 
+'taps' (opt-in, per band): 'left' (default) a tap at the band's left end, plus one at the right end of a long
+band; 'both' a tap at each end, mirror images across the axis; 'none' no tap, the band's bodies reach the taps of
+the next band. StrongARM: with the input band's one tap at the left, M2's body reached VSS through ~4.8 kOhm of
+p-well against ~0.9 kOhm for M1 (Magic R extraction); the body bounce at the CLK edge then moved the extracted
+trip point by -2.2 mV (tt/27/1.8) away from the schematic. Its input pair now takes its body from the mirrored
+taps of the band above, which also frees the two tap columns the input band set the cell width with.
+
 Latch orientation: the left half of the latch must carry the output that the left input pair side drives.
 In the double tails M1 (INP, left) pulls DIN, which drives M10 on OUTP: the latch keeps OUTP on the left.
 In the StrongARM M1 pulls XN, the source of MLN2 (OUTN side): the latch is swapped, OUTN on the left.
@@ -29,10 +36,11 @@ FLOORPLANS = {
         "beside_cost": 8.0,
         "quiet_cross_cost": 10.0,
         "bands": [
-            {"kind": "n", "center": ("M3", "TAIL"), "pairs": [("MD1", "MD2"), ("M1", "M2")], "outward": {"M1": "d"}},
-            {"kind": "n", "center": ("MKR", "KD"), "pairs": [("MDC1", "MDC2")]},
-            {"kind": "n", "center": "LATCH"},
-            {"kind": "p", "center": "LATCH", "pairs": [("MR2", "MR1"), ("MR4", "MR3")]},
+            {"kind": "n", "center": ("M3", "TAIL"), "pairs": [("MD1", "MD2"), ("M1", "M2")], "outward": {"M1": "d"},
+             "taps": "none"},
+            {"kind": "n", "center": ("MKR", "KD"), "pairs": [("MDC1", "MDC2")], "taps": "both"},
+            {"kind": "n", "center": "LATCH", "taps": "both"},
+            {"kind": "p", "center": "LATCH", "pairs": [("MR2", "MR1"), ("MR4", "MR3")], "taps": "both"},
         ],
     },
     "doubletail": {

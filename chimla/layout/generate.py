@@ -153,18 +153,29 @@ def place(parsed: Parsed, topology: str):
     if missing or dup:
         raise ChimlaError(f"layout chimla_{topology}: floorplan leaves out {sorted(missing)} / repeats {sorted(dup)}")
     # one axis for all bands, far enough right that every band's tap fits at the left margin
-    axis = max(margin + gap - min(c for _, c, _ in cols) for cols in local)
+    tap_mode = [band.get("taps", "left") for band in fp["bands"]]
+    axis = max(margin + (0 if mode == "none" else gap) - min(c for _, c, _ in cols)
+               for cols, mode in zip(local, tap_mode))
     placed, taps = [], []
     ncols = 0
     for bi, cols in enumerate(local):
         lo = min(c for _, c, _ in cols) + axis
         hi = max(c + d.ncols - 1 for d, c, _ in cols) + axis
         net = "VSS" if bands[bi]["kind"] == "n" else "VDD"
-        # a tap at the left end, and one at the right end of a long band (latch-up, Magic LU.2/LU.3: 15 µm)
-        taps.append(Placed(Tap(f"TAP{bi}L", bands[bi]["kind"], net), lo - gap, bi, "top"))
-        if (hi - lo + gap) * P > rule("tap_reach"):
-            taps.append(Placed(Tap(f"TAP{bi}R", bands[bi]["kind"], net), hi + gap, bi, "top"))
-            hi += gap
+        mode = tap_mode[bi]
+        if mode != "none":
+            # a tap at the left end, and one at the right end of a long band (latch-up, Magic LU.2/LU.3: 15 µm);
+            # 'both': the right one always, at the mirror image of the left one, so the bodies of mirrored
+            # devices see the same substrate resistance to their taps
+            taps.append(Placed(Tap(f"TAP{bi}L", bands[bi]["kind"], net), lo - gap, bi, "top"))
+            if mode == "both":
+                if 2 * axis - (lo - gap) < hi + gap:
+                    raise ChimlaError(f"layout chimla_{topology}: band {bi} has no room for its mirrored tap")
+                taps.append(Placed(Tap(f"TAP{bi}R", bands[bi]["kind"], net), 2 * axis - (lo - gap), bi, "top"))
+                hi = max(hi, 2 * axis - (lo - gap))
+            elif (hi - lo + gap) * P > rule("tap_reach"):
+                taps.append(Placed(Tap(f"TAP{bi}R", bands[bi]["kind"], net), hi + gap, bi, "top"))
+                hi += gap
         for dev, c, cell in cols:
             placed.append(Placed(dev, c + axis, bi, cell))
         ncols = max(ncols, hi)
