@@ -50,8 +50,8 @@ VCAP_END = 0.12
 MIM_SIDE_MAX = 7.0
 # Late compensator width as a fraction of the pair width. Charge balance gives the start value
 # (printed by `chimla size`); the ratio was then trimmed on the ±5 mV transient bench (docs/milestone1.md).
-MD_RATIO = {"strongarm": 0.164, "doubletail": 0.309, "dynbias": 0.236}
-MD_L = {"strongarm": 1.5, "doubletail": PAIR_L, "dynbias": 0.3}
+MD_RATIO = {"strongarm": 0.182, "doubletail": 0.309, "dynbias": 0.236}
+MD_L = {"strongarm": 1.9, "doubletail": PAIR_L, "dynbias": 0.3}
 # Late compensator (StrongARM, double tail): their pair ends in triode with the drains at ground and keeps
 # drawing charge after the decision; dummies driven by inverted drains return it. The dynamic bias's pair
 # quenches, so it needs none. Width as a fraction of the pair width, trimmed like MD.
@@ -69,8 +69,8 @@ MDL_RATIO = {"doubletail": 0.18}
 #  - MDC at minimum length: at the clock edge it overshot the ML before the pair's channel formed.
 # MKR L and the MD area were trimmed on the EXTRACTED cell (±5 mV transient, tt/27/1.8, ss/125/1.62,
 # ff/-40/1.98): trip +2.3 / -1.7 / -4.2 mV (ss/tt/ff), kick 19.2 / 18.7 / 17.5 mV.
-STRONGARM = {"MKR": dev(0.42, 1.0), "MDC": dev(0.42, 0.15)}
-STRONGARM_DROP = ("MCKP", "MCKN", "MKP", "MKN")
+STRONGARM = {"MKR": dev(0.42, 0.5), "MLN": dev(1.0, 0.15)}
+STRONGARM_DROP = ("MCKP", "MCKN", "MKP", "MKN", "MDC")
 # Second-stage input devices M10/M11 (double tails): their mismatch is referred to the input through the
 # pre-amp gain. The double tail's gain is lower than the dynamic bias's, so its M10 is longer; in the dynamic
 # bias a longer M10 stays on against partly discharged Di nodes and costs energy (measured 204 fJ at 0.6/0.3).
@@ -208,7 +208,7 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
     md_w = max(t["rules"]["w_min"], round(MD_RATIO[topology] * w, 2))
     d["MD"] = dev(md_w, MD_L[topology])
     q_md = cox * md_w * MD_L[topology] * (vref - vthn) + 2 * cov * md_w * vdd
-    q_mdc = cox * d["MDC"]["w"] * d["MDC"]["l"] * (vref - vthn) + 2 * cov * d["MDC"]["w"] * vdd
+    q_mdc = (cox * d["MDC"]["w"] * d["MDC"]["l"] * (vref - vthn) + 2 * cov * d["MDC"]["w"] * vdd) if "MDC" in d else 0.0
     q_mdl = 0.0
     if topology in MDL_RATIO:
         d["MIP"], d["MIN"] = dev(0.42, 0.15), dev(0.42, 0.15)
@@ -221,7 +221,7 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
     r.say(f"-- 4. kickback on a floating {cml:g} fF ML")
     r.say(f"   pair charge Q = Cox*W*L*Vov + Cov*W*VDD = {cox}*{w}*{PAIR_L}*{vov:.2f} + {cov}*{w}*{vdd} = {q_pair:.2f} fC;"
           f" {end_how}  -> {kick_raw:.1f} mV uncompensated")
-    r.say(f"   MDC on CLK returns {q_mdc:.2f} fC; MD on KD (W={md_w}, L={MD_L[topology]}) returns {q_md:.2f} fC"
+    r.say((f"   MDC on CLK returns {q_mdc:.2f} fC; " if "MDC" in d else "   ") + f"MD on KD (W={md_w}, L={MD_L[topology]}) returns {q_md:.2f} fC"
           + (f"; MDL on the inverted drains (W={d['MDL']['w']}, L={PAIR_L}) returns {q_mdl:.2f} fC late" if q_mdl else ""))
     r.say(f"   charge-balance width for MD = {w_bal:.2f} um; trimmed ratio {MD_RATIO[topology]} x W = {md_w} um")
     r.say(f"   worst static residual {kick_res:.1f} mV (the compensators' timing adds to the peak: see the bench)")
@@ -284,7 +284,7 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
 
     # 8. Energy per decision.
     c_clk = sum(cg(d[k]) for k in d if k in ("M3", "M3A", "MR", "M4", "MCKP", "MCKN")) \
-        + (2 * cg(d["MR"]) if "MR" in d else 0) + 2 * cov * d["MDC"]["w"] * 2
+        + (2 * cg(d["MR"]) if "MR" in d else 0) + (2 * cov * d["MDC"]["w"] * 2 if "MDC" in d else 0)
     e_clk = c_clk * vdd ** 2
     e_latch = (c_out + 1.0) * vdd ** 2
     if topology == "strongarm":

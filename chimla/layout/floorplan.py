@@ -35,10 +35,12 @@ FLOORPLANS = {
         # other signal also pays to cross or run beside XN/XP/INP/INN, and CLK keeps off both
         "beside_cost": 8.0,
         "quiet_cross_cost": 10.0,
+        "shields": ("VSS",),
+        "quiet_extra": ("OUTP", "OUTN"),
         "bands": [
             {"kind": "n", "center": ("M3", "TAIL"), "pairs": [("MD1", "MD2"), ("M1", "M2")], "outward": {"M1": "d"},
              "taps": "none"},
-            {"kind": "n", "center": ("MKR", "KD"), "pairs": [("MDC1", "MDC2")], "taps": "both"},
+            {"kind": "n", "center": ("MKR", "CLK"), "taps": "both"},
             {"kind": "n", "center": "LATCH", "taps": "both"},
             {"kind": "p", "center": "LATCH", "pairs": [("MR2", "MR1"), ("MR4", "MR3")], "taps": "both"},
         ],

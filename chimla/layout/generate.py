@@ -154,8 +154,12 @@ def place(parsed: Parsed, topology: str):
         raise ChimlaError(f"layout chimla_{topology}: floorplan leaves out {sorted(missing)} / repeats {sorted(dup)}")
     # one axis for all bands, far enough right that every band's tap fits at the left margin
     tap_mode = [band.get("taps", "left") for band in fp["bands"]]
-    axis = max(margin + (0 if mode == "none" else gap) - min(c for _, c, _ in cols)
-               for cols, mode in zip(local, tap_mode))
+    def need(cols, mode):       # columns left of the axis that a band needs, its taps included
+        left = -min(c for _, c, _ in cols)
+        if mode == "both":
+            left = max(left, max(c + d.ncols - 1 for d, c, _ in cols))
+        return margin + (0 if mode == "none" else gap) + left
+    axis = max(need(cols, mode) for cols, mode in zip(local, tap_mode))
     placed, taps = [], []
     ncols = 0
     for bi, cols in enumerate(local):
@@ -163,17 +167,19 @@ def place(parsed: Parsed, topology: str):
         hi = max(c + d.ncols - 1 for d, c, _ in cols) + axis
         net = "VSS" if bands[bi]["kind"] == "n" else "VDD"
         mode = tap_mode[bi]
-        if mode != "none":
-            # a tap at the left end, and one at the right end of a long band (latch-up, Magic LU.2/LU.3: 15 µm);
-            # 'both': the right one always, at the mirror image of the left one, so the bodies of mirrored
-            # devices see the same substrate resistance to their taps
+        if mode == "both":
+            # a tap at each end, mirror images across the axis, so the bodies of mirrored devices see the same
+            # substrate resistance to their taps
+            reach = max(axis - lo, hi - axis) + gap
+            if axis - reach < margin:
+                raise ChimlaError(f"layout chimla_{topology}: band {bi} has no room for its mirrored taps")
+            taps.append(Placed(Tap(f"TAP{bi}L", bands[bi]["kind"], net), axis - reach, bi, "top"))
+            taps.append(Placed(Tap(f"TAP{bi}R", bands[bi]["kind"], net), axis + reach, bi, "top"))
+            hi = max(hi, axis + reach)
+        elif mode != "none":
+            # a tap at the left end, and one at the right end of a long band (latch-up, Magic LU.2/LU.3: 15 µm)
             taps.append(Placed(Tap(f"TAP{bi}L", bands[bi]["kind"], net), lo - gap, bi, "top"))
-            if mode == "both":
-                if 2 * axis - (lo - gap) < hi + gap:
-                    raise ChimlaError(f"layout chimla_{topology}: band {bi} has no room for its mirrored tap")
-                taps.append(Placed(Tap(f"TAP{bi}R", bands[bi]["kind"], net), 2 * axis - (lo - gap), bi, "top"))
-                hi = max(hi, 2 * axis - (lo - gap))
-            elif (hi - lo + gap) * P > rule("tap_reach"):
+            if (hi - lo + gap) * P > rule("tap_reach"):
                 taps.append(Placed(Tap(f"TAP{bi}R", bands[bi]["kind"], net), hi + gap, bi, "top"))
                 hi += gap
         for dev, c, cell in cols:
@@ -342,6 +348,8 @@ def generate(topology: str, devices: dict | None = None, out_dir=None, input_exi
     router.owner.update(reserve)
     router.axis, router.mirror = axis, FLOORPLANS[topology]["mirror"]
     router.quiet = {n for pr in FLOORPLANS[topology]["mirror"] for n in pr} - set(LATCH_INTERNAL)
+    router.quiet |= set(FLOORPLANS[topology].get("quiet_extra", ()))
+    router.shields = set(FLOORPLANS[topology].get("shields", router.shields))
     router.sensitive = {"INP", "INN"}
     router.beside_cost = FLOORPLANS[topology].get("beside_cost", router.beside_cost)
     router.quiet_cross_cost = FLOORPLANS[topology].get("quiet_cross_cost", router.quiet_cross_cost)

@@ -17,8 +17,10 @@ XM1 {{ dn }} INP {{ tail }} VSS {{ nfet }} {{ mos(d.M1) }}
 XM2 {{ dp }} INN {{ tail }} VSS {{ nfet }} {{ mos(d.M1) }}
 XMD1 KD INP KD VSS {{ nfet }} {{ mos(d.MD) }}
 XMD2 KD INN KD VSS {{ nfet }} {{ mos(d.MD) }}
+{% if d.MDC is defined %}
 XMDC1 CLK INP CLK VSS {{ nfet }} {{ mos(d.MDC) }}
 XMDC2 CLK INN CLK VSS {{ nfet }} {{ mos(d.MDC) }}
+{% endif %}
 {% if d.MDL is defined %}
 {# Late compensator: the pair's last charge is drawn as its drain falls to ground (Miller, then triode).
    Inverters on the drains rise with that fall and empty the MDL dummies' channels on the same input. #}
