@@ -28,6 +28,9 @@ SHARED = {
 }
 PAIR_L = 0.4                 # short enough for speed after extraction, long enough that geom(L) stays ~1.15
 OFFSET_BUDGET = 0.6          # share of the offset limit given to the input pair
+# StrongARM: its latch NMOS (1.0/0.15, STRONGARM below) now takes a small share, so the pair gets more of the limit
+# and comes out narrower, which is what keeps its kickback down (charge drawn from the ML ~ W)
+OFFSET_BUDGET_TOP = {"strongarm": 0.66}
 WIRE_CP_FF = 1.5             # routing on a pre-amp output node, estimate before extraction
 VD_TARGET = 0.25             # dynamic bias: Di end voltage wanted, below M10/M11 threshold
 # Back-annotation: the wiring C that the extracted layout adds on each pre-amp output (mean of DIN/DIP from
@@ -50,8 +53,8 @@ VCAP_END = 0.12
 MIM_SIDE_MAX = 7.0
 # Late compensator width as a fraction of the pair width. Charge balance gives the start value
 # (printed by `chimla size`); the ratio was then trimmed on the ±5 mV transient bench (docs/milestone1.md).
-MD_RATIO = {"strongarm": 0.182, "doubletail": 0.309, "dynbias": 0.236}
-MD_L = {"strongarm": 1.9, "doubletail": PAIR_L, "dynbias": 0.3}
+MD_RATIO = {"strongarm": 0.2, "doubletail": 0.309, "dynbias": 0.236}
+MD_L = {"strongarm": 1.7, "doubletail": PAIR_L, "dynbias": 0.3}
 # Late compensator (StrongARM, double tail): their pair ends in triode with the drains at ground and keeps
 # drawing charge after the decision; dummies driven by inverted drains return it. The dynamic bias's pair
 # quenches, so it needs none. Width as a fraction of the pair width, trimmed like MD.
@@ -69,7 +72,7 @@ MDL_RATIO = {"doubletail": 0.18}
 #  - MDC at minimum length: at the clock edge it overshot the ML before the pair's channel formed.
 # MKR L and the MD area were trimmed on the EXTRACTED cell (±5 mV transient, tt/27/1.8, ss/125/1.62,
 # ff/-40/1.98): trip +2.3 / -1.7 / -4.2 mV (ss/tt/ff), kick 19.2 / 18.7 / 17.5 mV.
-STRONGARM = {"MKR": dev(0.42, 0.5), "MLN": dev(1.0, 0.15)}
+STRONGARM = {"MKR": dev(0.42, 0.55), "MLN": dev(1.0, 0.15)}
 STRONGARM_DROP = ("MCKP", "MCKN", "MKP", "MKN", "MDC")
 # Second-stage input devices M10/M11 (double tails): their mismatch is referred to the input through the
 # pre-amp gain. The double tail's gain is lower than the dynamic bias's, so its M10 is longer; in the dynamic
@@ -133,8 +136,9 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
           f"{float(c['f_strobe_hz']) / 1e6:g} MHz strobe)")
 
     # 1. Input pair from the offset budget.
-    budget = OFFSET_BUDGET * rows["offset"].limit
-    r.say(f"-- 1. input pair (offset budget {OFFSET_BUDGET:g} x {rows['offset'].limit:g} mV = {budget:.2f} mV)")
+    share = OFFSET_BUDGET_TOP.get(topology, OFFSET_BUDGET)
+    budget = share * rows["offset"].limit
+    r.say(f"-- 1. input pair (offset budget {share:g} x {rows['offset'].limit:g} mV = {budget:.2f} mV)")
     r.say(f"   sigma_pair = sqrt(2) * AVT / sqrt(W*L) * geom(W,L),  AVT = {avt} mV*um (kit nfet_01v8)")
     w = 0.42
     while pair_sigma_mv(w, PAIR_L, avt) > budget:
