@@ -54,7 +54,7 @@ MIM_SIDE_MAX = 7.0
 # Late compensator width as a fraction of the pair width. Charge balance gives the start value
 # (printed by `chimla size`); the ratio was then trimmed on the ±5 mV transient bench (docs/milestone1.md).
 MD_RATIO = {"strongarm": 0.2, "doubletail": 0.309, "dynbias": 0.236}
-MD_L = {"strongarm": 1.7, "doubletail": PAIR_L, "dynbias": 0.3}
+MD_L = {"strongarm": 1.8, "doubletail": PAIR_L, "dynbias": 0.3}
 # Late compensator (StrongARM, double tail): their pair ends in triode with the drains at ground and keeps
 # drawing charge after the decision; dummies driven by inverted drains return it. The dynamic bias's pair
 # quenches, so it needs none. Width as a fraction of the pair width, trimmed like MD.
@@ -72,7 +72,7 @@ MDL_RATIO = {"doubletail": 0.18}
 #  - MDC at minimum length: at the clock edge it overshot the ML before the pair's channel formed.
 # MKR L and the MD area were trimmed on the EXTRACTED cell (±5 mV transient, tt/27/1.8, ss/125/1.62,
 # ff/-40/1.98): trip +2.3 / -1.7 / -4.2 mV (ss/tt/ff), kick 19.2 / 18.7 / 17.5 mV.
-STRONGARM = {"MKR": dev(0.42, 0.55), "MLN": dev(1.0, 0.15)}
+STRONGARM = {"MKR": dev(0.42, 0.6), "MLN": dev(1.0, 0.15)}
 STRONGARM_DROP = ("MCKP", "MCKN", "MKP", "MKN", "MDC")
 # Second-stage input devices M10/M11 (double tails): their mismatch is referred to the input through the
 # pre-amp gain. The double tail's gain is lower than the dynamic bias's, so its M10 is longer; in the dynamic
