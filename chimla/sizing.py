@@ -72,7 +72,7 @@ MDL_RATIO = {"doubletail": 0.18}
 #  - MDC at minimum length: at the clock edge it overshot the ML before the pair's channel formed.
 # MKR L and the MD area were trimmed on the EXTRACTED cell (±5 mV transient, tt/27/1.8, ss/125/1.62,
 # ff/-40/1.98): trip +2.3 / -1.7 / -4.2 mV (ss/tt/ff), kick 19.2 / 18.7 / 17.5 mV.
-STRONGARM = {"MKR": dev(0.42, 0.6), "MLN": dev(1.0, 0.15)}
+STRONGARM = {"MKR": dev(0.42, 0.45), "MLN": dev(0.75, 0.15)}
 STRONGARM_DROP = ("MCKP", "MCKN", "MKP", "MKN", "MDC")
 # Second-stage input devices M10/M11 (double tails): their mismatch is referred to the input through the
 # pre-amp gain. The double tail's gain is lower than the dynamic bias's, so its M10 is longer; in the dynamic
@@ -156,7 +156,9 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
     cdb = lambda wd: cj * wd * ext + cjsw * (2 * ext + wd)
     cg = lambda dd: cox * dd["w"] * dd["l"] + 2 * cov * dd["w"]
     if topology == "strongarm":
-        d["M3"] = dev(1.0, 0.15)
+        # tail switch 2.0 wide: the pair's sources reach ground sooner, which the extracted cell's delay needs
+        # (ss/125/1.62: the noise bench's 1.5 ns window left 9 % of strobes unresolved at 1.0/0.15)
+        d["M3"] = dev(2.0, 0.15)
         d["MR"] = dev(0.5, 0.15)
         cp = cdb(w) + cov * w + cdb(d["MR"]["w"]) + cov * d["MR"]["w"] + cdb(d["MLN"]["w"]) + WIRE_CP_FF
         r.say(f"-- 2. Cp at X = Cdb(M1) + Cgd(M1) + Cdb(MR) + Cgd(MR) + Cs(latch N) + wire")
