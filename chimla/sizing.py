@@ -63,15 +63,24 @@ MDL_RATIO = {"doubletail": 0.18}
 # cell at tt/27 °C/1.8 V: 218 fJ (ff/-40 °C/1.98 V ~261) against 200, trip point -11.8 mV. The switched wiring
 # cost most of it (+96 fJ over the schematic), and the compensators' own nets most of that: DNB/DPB of the
 # late compensator +27 fJ, CLKB +10 (+19 once re-routed), KD +16. So the StrongARM keeps one compensator net:
-#  - no late compensator (MIP/MIN inverters, MDL): KD's slow rise takes over the late share;
-#  - KD is CLK through one always-on long NMOS, MKR (gate VDD), instead of the CLK->CLKB->KD inverters: no CLKB
+#  - no late compensator (MIP/MIN inverters, MDL): MD on KD also returns the late share;
+#  - KD is CLK through one always-on NMOS, MKR (gate VDD), instead of the CLK->CLKB->KD inverters: no CLKB
 #    net, no crowbar, and KD swings only to VDD - Vth; the MD channels vanish at KD ~ VREF - Vth anyway. The
 #    RC of MKR's channel into MD's gate area times the return to the drains' fall;
-#  - MD long and narrow (0.45/1.5): its channel charge scales with VREF - Vth like the pair's, its overlap
-#    charge with VDD; the narrower MD the smaller the trip-point spread between 1.62 and 1.98 V;
-#  - MDC at minimum length: at the clock edge it overshot the ML before the pair's channel formed.
-# MKR L and the MD area were trimmed on the EXTRACTED cell (±5 mV transient, tt/27/1.8, ss/125/1.62,
-# ff/-40/1.98): trip +2.3 / -1.7 / -4.2 mV (ss/tt/ff), kick 19.2 / 18.7 / 17.5 mV.
+#  - MD long and narrow: its channel charge scales with VREF - Vth like the pair's, its overlap charge with VDD.
+# Schematic and layout now agree (the previous trim, MKR 0.42/1.0, MD 0.45/1.5, MDC 0.42/0.15, was made on the
+# extracted cell and left the schematic at +9 mV trip at ss/125/1.62 and kick 20.5-21.6 mV). The extracted-only
+# part of the trip was layout asymmetry, measured by ablating the PEX netlist (tt/27/1.8): the input band's one
+# tap sat at the left, so M2's body reached VSS through ~4.8 kOhm of p-well against ~0.9 for M1 (-2.2 mV), and
+# CLK, VDD coupled more to one of OUTP/OUTN and XN/XP (-2.5 mV more). The floorplan now gives mirrored taps and
+# keeps VDD and CLK off the X/OUT wires (layout/floorplan.py); the residual schematic-to-extracted trip shift is
+# -1 to -2 mV, from common-mode wiring C (KD, X and OUT), not from asymmetry. Then, trimmed on the SCHEMATIC and
+# checked on the extracted cell (±5 mV transient, tt/27/1.8, ss/125/1.62, ff/-40/1.98):
+#  - MDC dropped: at the CLK edge it overshot the ML at ff/-40/1.98 (it returns overlap charge ~ VDD);
+#  - MKR short (0.42/0.45): with the long MKR, KD lagged the pair at ss/125/1.62 most (trip +8.5 mV there, +1.1
+#    at ff); a faster KD makes the trip nearly corner-independent, and MD's area sets its level and the late kick;
+#  - a narrower pair (OFFSET_BUDGET_TOP 0.66: 2.5/0.4) draws less charge, and a wider latch NMOS (0.75/0.15) pays
+#    the offset back: the latch NMOS took ~half of sigma at 0.5/0.15.
 STRONGARM = {"MKR": dev(0.42, 0.45), "MLN": dev(0.75, 0.15)}
 STRONGARM_DROP = ("MCKP", "MCKN", "MKP", "MKN", "MDC")
 # Second-stage input devices M10/M11 (double tails): their mismatch is referred to the input through the
