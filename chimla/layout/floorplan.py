@@ -14,9 +14,14 @@ extracted energy at tt -15 fJ (side 9 measured). Without it the router is unchan
 'taps' (opt-in, per band): 'left' (default) a tap at the band's left end, plus one at the right end of a long
 band; 'both' a tap at each end, mirror images across the axis; 'none' no tap, the band's bodies reach the taps of
 the next band. StrongARM: with the input band's one tap at the left, M2's body reached VSS through ~4.8 kOhm of
-p-well against ~0.9 kOhm for M1 (Magic R extraction); the body bounce at the CLK edge then moved the extracted
-trip point by -2.2 mV (tt/27/1.8) away from the schematic. Its input pair now takes its body from the mirrored
-taps of the band above, which also frees the two tap columns the input band set the cell width with.
+p-well against ~0.9 kOhm for M1 (Magic R extraction), and the body bounce at the CLK edge moved the extracted trip
+point by -2.2 mV (tt/27/1.8) away from the schematic. Its input pair now takes its body from the mirrored taps of
+the band above (2.27 kOhm each), which also frees the two tap columns that set the cell width.
+'shields' / 'quiet_extra' (opt-in): the nets welcome beside the quiet ones (default VSS and VDD), and nets made
+quiet besides the mirrored ones. StrongARM: VDD beside XP only (0.41 fF against 0.16 on XN) and CLK beside OUTP
+more than OUTN (0.54 against 0.44 fF) moved the extracted trip by another -2.5 mV; with VSS the only shield and
+OUTP/OUTN quiet, every X/OUT coupling mirrors within 0.08 fF.
+'center' may name a third element 'middle': an even-finger device centred on the axis with that net in the middle.
 
 Latch orientation: the left half of the latch must carry the output that the left input pair side drives.
 In the double tails M1 (INP, left) pulls DIN, which drives M10 on OUTP: the latch keeps OUTP on the left.
