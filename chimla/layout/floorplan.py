@@ -21,7 +21,6 @@ the band above (2.27 kOhm each), which also frees the two tap columns that set t
 quiet besides the mirrored ones. StrongARM: VDD beside XP only (0.41 fF against 0.16 on XN) and CLK beside OUTP
 more than OUTN (0.54 against 0.44 fF) moved the extracted trip by another -2.5 mV; with VSS the only shield and
 OUTP/OUTN quiet, every X/OUT coupling mirrors within 0.08 fF.
-'center' may name a third element 'middle': an even-finger device centred on the axis with that net in the middle.
 
 Latch orientation: the left half of the latch must carry the output that the left input pair side drives.
 In the double tails M1 (INP, left) pulls DIN, which drives M10 on OUTP: the latch keeps OUTP on the left.

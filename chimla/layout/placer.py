@@ -92,23 +92,13 @@ def place_band(band, devs, latch, swap, mirror_net, split=0):
     elif center is not None:
         # a single device whose axis net (the pair's tail) lands on the axis column; the pairs keep clear of
         # it on both sides as if it were as wide to the left as to the right
-        name, net = center[:2]
+        name, net = center
         dev = devs[name]
-        if len(center) > 2 and center[2] == "middle":
-            # an even-finger device centred on the axis, `net` on its middle terminal: its outer terminals (the
-            # same net) sit at mirror-image columns, so that net's wiring couples alike into both halves
-            if dev.nf % 2 or not _face(dev, dev.nf // 2, net):
-                raise ChimlaError(f"layout: centre device {name} needs an even finger count and {net} in the middle")
-            dev.gate_right = False
-            col = -(dev.nf // 2) * dev.k
-            out.append((dev, col, "top"))
-            left = Side(col, -1)
-        else:
-            if not _face(dev, 0, net):
-                raise ChimlaError(f"layout: centre device {name} has no terminal on {net}")
-            dev.gate_right = False          # with one-column gates the pad sits on the axis too
-            out.append((dev, 0, "top"))
-            left = Side(-(dev.ncols - 1), -1)
+        if not _face(dev, 0, net):
+            raise ChimlaError(f"layout: centre device {name} has no terminal on {net}")
+        dev.gate_right = False          # with one-column gates the pad sits on the axis too
+        out.append((dev, 0, "top"))
+        left = Side(-(dev.ncols - 1), -1)
     pairs = band.get("pairs", [])
     outward = band.get("outward", {})          # left device -> terminal key ('d' or 's') on its outer side
     for i, (ln, rn) in enumerate(pairs):
