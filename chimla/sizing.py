@@ -28,6 +28,9 @@ SHARED = {
 }
 PAIR_L = 0.4                 # short enough for speed after extraction, long enough that geom(L) stays ~1.15
 OFFSET_BUDGET = 0.6          # share of the offset limit given to the input pair
+# StrongARM: its latch NMOS (1.0/0.15, STRONGARM below) now takes a small share, so the pair gets more of the limit
+# and comes out narrower, which is what keeps its kickback down (charge drawn from the ML ~ W)
+OFFSET_BUDGET_TOP = {"strongarm": 0.66}
 WIRE_CP_FF = 1.5             # routing on a pre-amp output node, estimate before extraction
 VD_TARGET = 0.25             # dynamic bias: Di end voltage wanted, below M10/M11 threshold
 # Back-annotation: the wiring C that the extracted layout adds on each pre-amp output (mean of DIN/DIP from
@@ -50,8 +53,8 @@ VCAP_END = 0.12
 MIM_SIDE_MAX = 7.0
 # Late compensator width as a fraction of the pair width. Charge balance gives the start value
 # (printed by `chimla size`); the ratio was then trimmed on the ±5 mV transient bench (docs/milestone1.md).
-MD_RATIO = {"strongarm": 0.164, "doubletail": 0.309, "dynbias": 0.236}
-MD_L = {"strongarm": 1.5, "doubletail": PAIR_L, "dynbias": 0.3}
+MD_RATIO = {"strongarm": 0.2, "doubletail": 0.309, "dynbias": 0.236}
+MD_L = {"strongarm": 1.8, "doubletail": PAIR_L, "dynbias": 0.3}
 # Late compensator (StrongARM, double tail): their pair ends in triode with the drains at ground and keeps
 # drawing charge after the decision; dummies driven by inverted drains return it. The dynamic bias's pair
 # quenches, so it needs none. Width as a fraction of the pair width, trimmed like MD.
@@ -60,17 +63,26 @@ MDL_RATIO = {"doubletail": 0.18}
 # cell at tt/27 °C/1.8 V: 218 fJ (ff/-40 °C/1.98 V ~261) against 200, trip point -11.8 mV. The switched wiring
 # cost most of it (+96 fJ over the schematic), and the compensators' own nets most of that: DNB/DPB of the
 # late compensator +27 fJ, CLKB +10 (+19 once re-routed), KD +16. So the StrongARM keeps one compensator net:
-#  - no late compensator (MIP/MIN inverters, MDL): KD's slow rise takes over the late share;
-#  - KD is CLK through one always-on long NMOS, MKR (gate VDD), instead of the CLK->CLKB->KD inverters: no CLKB
+#  - no late compensator (MIP/MIN inverters, MDL): MD on KD also returns the late share;
+#  - KD is CLK through one always-on NMOS, MKR (gate VDD), instead of the CLK->CLKB->KD inverters: no CLKB
 #    net, no crowbar, and KD swings only to VDD - Vth; the MD channels vanish at KD ~ VREF - Vth anyway. The
 #    RC of MKR's channel into MD's gate area times the return to the drains' fall;
-#  - MD long and narrow (0.45/1.5): its channel charge scales with VREF - Vth like the pair's, its overlap
-#    charge with VDD; the narrower MD the smaller the trip-point spread between 1.62 and 1.98 V;
-#  - MDC at minimum length: at the clock edge it overshot the ML before the pair's channel formed.
-# MKR L and the MD area were trimmed on the EXTRACTED cell (±5 mV transient, tt/27/1.8, ss/125/1.62,
-# ff/-40/1.98): trip +2.3 / -1.7 / -4.2 mV (ss/tt/ff), kick 19.2 / 18.7 / 17.5 mV.
-STRONGARM = {"MKR": dev(0.42, 1.0), "MDC": dev(0.42, 0.15)}
-STRONGARM_DROP = ("MCKP", "MCKN", "MKP", "MKN")
+#  - MD long and narrow: its channel charge scales with VREF - Vth like the pair's, its overlap charge with VDD.
+# Schematic and layout now agree (the previous trim, MKR 0.42/1.0, MD 0.45/1.5, MDC 0.42/0.15, was made on the
+# extracted cell and left the schematic at +9 mV trip at ss/125/1.62 and kick 20.5-21.6 mV). The extracted-only
+# part of the trip was layout asymmetry, measured by ablating the PEX netlist (tt/27/1.8): the input band's one
+# tap sat at the left, so M2's body reached VSS through ~4.8 kOhm of p-well against ~0.9 for M1 (-2.2 mV), and
+# CLK, VDD coupled more to one of OUTP/OUTN and XN/XP (-2.5 mV more). The floorplan now gives mirrored taps and
+# keeps VDD and CLK off the X/OUT wires (layout/floorplan.py); the residual schematic-to-extracted trip shift is
+# -1 to -2 mV, from common-mode wiring C (KD, X and OUT), not from asymmetry. Then, trimmed on the SCHEMATIC and
+# checked on the extracted cell (±5 mV transient, tt/27/1.8, ss/125/1.62, ff/-40/1.98):
+#  - MDC dropped: at the CLK edge it overshot the ML at ff/-40/1.98 (it returns overlap charge ~ VDD);
+#  - MKR short (0.42/0.45): with the long MKR, KD lagged the pair at ss/125/1.62 most (trip +8.5 mV there, +1.1
+#    at ff); a faster KD makes the trip nearly corner-independent, and MD's area sets its level and the late kick;
+#  - a narrower pair (OFFSET_BUDGET_TOP 0.66: 2.5/0.4) draws less charge, and a wider latch NMOS (0.75/0.15) pays
+#    the offset back: the latch NMOS took ~half of sigma at 0.5/0.15.
+STRONGARM = {"MKR": dev(0.42, 0.45), "MLN": dev(0.75, 0.15)}
+STRONGARM_DROP = ("MCKP", "MCKN", "MKP", "MKN", "MDC")
 # Second-stage input devices M10/M11 (double tails): their mismatch is referred to the input through the
 # pre-amp gain. The double tail's gain is lower than the dynamic bias's, so its M10 is longer; in the dynamic
 # bias a longer M10 stays on against partly discharged Di nodes and costs energy (measured 204 fJ at 0.6/0.3).
@@ -133,8 +145,9 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
           f"{float(c['f_strobe_hz']) / 1e6:g} MHz strobe)")
 
     # 1. Input pair from the offset budget.
-    budget = OFFSET_BUDGET * rows["offset"].limit
-    r.say(f"-- 1. input pair (offset budget {OFFSET_BUDGET:g} x {rows['offset'].limit:g} mV = {budget:.2f} mV)")
+    share = OFFSET_BUDGET_TOP.get(topology, OFFSET_BUDGET)
+    budget = share * rows["offset"].limit
+    r.say(f"-- 1. input pair (offset budget {share:g} x {rows['offset'].limit:g} mV = {budget:.2f} mV)")
     r.say(f"   sigma_pair = sqrt(2) * AVT / sqrt(W*L) * geom(W,L),  AVT = {avt} mV*um (kit nfet_01v8)")
     w = 0.42
     while pair_sigma_mv(w, PAIR_L, avt) > budget:
@@ -152,7 +165,9 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
     cdb = lambda wd: cj * wd * ext + cjsw * (2 * ext + wd)
     cg = lambda dd: cox * dd["w"] * dd["l"] + 2 * cov * dd["w"]
     if topology == "strongarm":
-        d["M3"] = dev(1.0, 0.15)
+        # tail switch 2.0 wide: the pair's sources reach ground sooner, which the extracted cell's delay needs
+        # (ss/125/1.62: the noise bench's 1.5 ns window left 9 % of strobes unresolved at 1.0/0.15)
+        d["M3"] = dev(2.0, 0.15)
         d["MR"] = dev(0.5, 0.15)
         cp = cdb(w) + cov * w + cdb(d["MR"]["w"]) + cov * d["MR"]["w"] + cdb(d["MLN"]["w"]) + WIRE_CP_FF
         r.say(f"-- 2. Cp at X = Cdb(M1) + Cgd(M1) + Cdb(MR) + Cgd(MR) + Cs(latch N) + wire")
@@ -208,7 +223,7 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
     md_w = max(t["rules"]["w_min"], round(MD_RATIO[topology] * w, 2))
     d["MD"] = dev(md_w, MD_L[topology])
     q_md = cox * md_w * MD_L[topology] * (vref - vthn) + 2 * cov * md_w * vdd
-    q_mdc = cox * d["MDC"]["w"] * d["MDC"]["l"] * (vref - vthn) + 2 * cov * d["MDC"]["w"] * vdd
+    q_mdc = (cox * d["MDC"]["w"] * d["MDC"]["l"] * (vref - vthn) + 2 * cov * d["MDC"]["w"] * vdd) if "MDC" in d else 0.0
     q_mdl = 0.0
     if topology in MDL_RATIO:
         d["MIP"], d["MIN"] = dev(0.42, 0.15), dev(0.42, 0.15)
@@ -221,7 +236,7 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
     r.say(f"-- 4. kickback on a floating {cml:g} fF ML")
     r.say(f"   pair charge Q = Cox*W*L*Vov + Cov*W*VDD = {cox}*{w}*{PAIR_L}*{vov:.2f} + {cov}*{w}*{vdd} = {q_pair:.2f} fC;"
           f" {end_how}  -> {kick_raw:.1f} mV uncompensated")
-    r.say(f"   MDC on CLK returns {q_mdc:.2f} fC; MD on KD (W={md_w}, L={MD_L[topology]}) returns {q_md:.2f} fC"
+    r.say((f"   MDC on CLK returns {q_mdc:.2f} fC; " if "MDC" in d else "   ") + f"MD on KD (W={md_w}, L={MD_L[topology]}) returns {q_md:.2f} fC"
           + (f"; MDL on the inverted drains (W={d['MDL']['w']}, L={PAIR_L}) returns {q_mdl:.2f} fC late" if q_mdl else ""))
     r.say(f"   charge-balance width for MD = {w_bal:.2f} um; trimmed ratio {MD_RATIO[topology]} x W = {md_w} um")
     r.say(f"   worst static residual {kick_res:.1f} mV (the compensators' timing adds to the peak: see the bench)")
@@ -284,7 +299,7 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
 
     # 8. Energy per decision.
     c_clk = sum(cg(d[k]) for k in d if k in ("M3", "M3A", "MR", "M4", "MCKP", "MCKN")) \
-        + (2 * cg(d["MR"]) if "MR" in d else 0) + 2 * cov * d["MDC"]["w"] * 2
+        + (2 * cg(d["MR"]) if "MR" in d else 0) + (2 * cov * d["MDC"]["w"] * 2 if "MDC" in d else 0)
     e_clk = c_clk * vdd ** 2
     e_latch = (c_out + 1.0) * vdd ** 2
     if topology == "strongarm":

@@ -153,18 +153,35 @@ def place(parsed: Parsed, topology: str):
     if missing or dup:
         raise ChimlaError(f"layout chimla_{topology}: floorplan leaves out {sorted(missing)} / repeats {sorted(dup)}")
     # one axis for all bands, far enough right that every band's tap fits at the left margin
-    axis = max(margin + gap - min(c for _, c, _ in cols) for cols in local)
+    tap_mode = [band.get("taps", "left") for band in fp["bands"]]
+    def need(cols, mode):       # columns left of the axis that a band needs, its taps included
+        left = -min(c for _, c, _ in cols)
+        if mode == "both":
+            left = max(left, max(c + d.ncols - 1 for d, c, _ in cols))
+        return margin + (0 if mode == "none" else gap) + left
+    axis = max(need(cols, mode) for cols, mode in zip(local, tap_mode))
     placed, taps = [], []
     ncols = 0
     for bi, cols in enumerate(local):
         lo = min(c for _, c, _ in cols) + axis
         hi = max(c + d.ncols - 1 for d, c, _ in cols) + axis
         net = "VSS" if bands[bi]["kind"] == "n" else "VDD"
-        # a tap at the left end, and one at the right end of a long band (latch-up, Magic LU.2/LU.3: 15 µm)
-        taps.append(Placed(Tap(f"TAP{bi}L", bands[bi]["kind"], net), lo - gap, bi, "top"))
-        if (hi - lo + gap) * P > rule("tap_reach"):
-            taps.append(Placed(Tap(f"TAP{bi}R", bands[bi]["kind"], net), hi + gap, bi, "top"))
-            hi += gap
+        mode = tap_mode[bi]
+        if mode == "both":
+            # a tap at each end, mirror images across the axis, so the bodies of mirrored devices see the same
+            # substrate resistance to their taps
+            reach = max(axis - lo, hi - axis) + gap
+            if axis - reach < margin:
+                raise ChimlaError(f"layout chimla_{topology}: band {bi} has no room for its mirrored taps")
+            taps.append(Placed(Tap(f"TAP{bi}L", bands[bi]["kind"], net), axis - reach, bi, "top"))
+            taps.append(Placed(Tap(f"TAP{bi}R", bands[bi]["kind"], net), axis + reach, bi, "top"))
+            hi = max(hi, axis + reach)
+        elif mode != "none":
+            # a tap at the left end, and one at the right end of a long band (latch-up, Magic LU.2/LU.3: 15 µm)
+            taps.append(Placed(Tap(f"TAP{bi}L", bands[bi]["kind"], net), lo - gap, bi, "top"))
+            if (hi - lo + gap) * P > rule("tap_reach"):
+                taps.append(Placed(Tap(f"TAP{bi}R", bands[bi]["kind"], net), hi + gap, bi, "top"))
+                hi += gap
         for dev, c, cell in cols:
             placed.append(Placed(dev, c + axis, bi, cell))
         ncols = max(ncols, hi)
@@ -331,6 +348,8 @@ def generate(topology: str, devices: dict | None = None, out_dir=None, input_exi
     router.owner.update(reserve)
     router.axis, router.mirror = axis, FLOORPLANS[topology]["mirror"]
     router.quiet = {n for pr in FLOORPLANS[topology]["mirror"] for n in pr} - set(LATCH_INTERNAL)
+    router.quiet |= set(FLOORPLANS[topology].get("quiet_extra", ()))
+    router.shields = set(FLOORPLANS[topology].get("shields", router.shields))
     router.sensitive = {"INP", "INN"}
     router.beside_cost = FLOORPLANS[topology].get("beside_cost", router.beside_cost)
     router.quiet_cross_cost = FLOORPLANS[topology].get("quiet_cross_cost", router.quiet_cross_cost)
