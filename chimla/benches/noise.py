@@ -153,8 +153,15 @@ def _net(node: str) -> str:
 
 
 def is_noisy(dev: Dev, only=None) -> bool:
+    """Devices that get a noise source. Left out: MOS capacitors (d = s), the clock inverters, and the reset
+    PMOS switches (gate CLK, one side on VDD). A reset switch is off through evaluation, when the decision is
+    made, and carries current only while it recharges its node in reset, which completes; its source there
+    adds nothing to σ but makes the step control fragile: the B-source riding on its recharge spike stopped
+    ngspice on "Timestep too small" at every clock phase tried (StrongARM, ff/-40 °C/1.98 V)."""
     d, g, s = _net(dev.d), _net(dev.g), _net(dev.s)
     if d == s or ({d, s} & CLOCK_NETS and g in CLOCK_GATES):
+        return False
+    if dev.geom.kind == "pfet" and g == "CLK" and "VDD" in {d, s}:
         return False
     return only is None or dev.name in only
 
