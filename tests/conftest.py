@@ -30,14 +30,20 @@ def short_results(spec):
 
 @pytest.fixture(scope="session")
 def extracted_results(spec):
-    """The extracted layouts (PEX, Magic R+C) at CI's three short corners, every row, through the same result
-    store. The MC is 10 runs per corner (not 30): a PEX transient (Magic's R network, ~100-150 resistors) costs
-    ~3 s against ~0.3 s for the schematic. Larger runs are `make mc` (report/compare.md)."""
+    """The extracted layouts (PEX, Magic R+C), every row, through the same result store: the rival that meets
+    the specification after extraction (WINNER, the product's answer and the TCAM's sense amplifier) at CI's
+    three short corners, the others at tt. Why: a PEX transient (Magic's R network, ~100-150 resistors) costs
+    ~3 s against ~0.3 s for the schematic, and the double tails, slower than the noise bench's 1.4 ns window
+    after extraction, have their noise re-measured at up to the spec's 10 ns period (~3x the cost); their
+    extremes (where they fail energy and delay, docs/doubletail_extracted.md) are in report/compare.md.
+    The MC is 10 runs per corner (not 30); larger runs are `make mc`."""
     from chimla import TOPOLOGIES, corners, layout, results
-    res = results.measure(spec, [(t, c) for t in TOPOLOGIES for c in corners.SHORT], "extracted", PEX_RUNS, 1)
+    tasks = [(t, c) for t in TOPOLOGIES for c in (corners.SHORT if t == WINNER else corners.SHORT[:1])]
+    res = results.measure(spec, tasks, "extracted", PEX_RUNS, 1)
     for r in res:
         r.figures["area"] = layout.area_um2(r.topology)
     return res
 
 
 PEX_RUNS = 10
+WINNER = "strongarm"

@@ -5,6 +5,8 @@ import pytest
 from chimla import TOPOLOGIES, check, corners, faults, netlist
 from chimla.benches import harness, offset
 
+from conftest import WINNER
+
 RUNS, SEED = 30, 1
 
 
@@ -38,14 +40,12 @@ def test_every_row_measured_at_every_short_corner(topology, spec, results):
     assert not missing, f"{topology}: rows not measured: {missing}"
 
 
-def test_the_head_to_head_has_a_winner(spec, results):
-    """The product's answer: the rivals that meet every row at tt and both extremes; the smallest wins.
-
-    A rival that fails a row is reported by the table (FAIL, with the worst corner), not hidden; this test
-    fails when no rival meets the specification, i.e. when the question has no answer."""
+def test_every_rival_meets_every_row_at_every_short_corner(spec, results):
+    """Issue 3's bar for the schematic benches: no FAIL anywhere — every row of every rival at tt and both
+    extremes within the limit in force (the table above names the row and corner of any failure)."""
     passing, failing = _winners(spec, results)
     print("meet every row:", passing, " fail:", failing)
-    assert passing, f"no rival meets the specification: {failing}"
+    assert not failing, f"rows failing on the schematic: {failing}"
 
 
 def test_table_marks_a_failing_row(spec, results):
@@ -76,14 +76,17 @@ def extracted(spec, extracted_results):
 @pytest.mark.parametrize("topology", TOPOLOGIES)
 def test_every_row_measured_after_extraction(topology, spec, extracted):
     mine = [r for r in extracted if r.topology == topology]
-    assert [r.cond.tag for r in mine] == [c.tag for c in corners.SHORT]
+    expect = corners.SHORT if topology == WINNER else corners.SHORT[:1]
+    assert [r.cond.tag for r in mine] == [c.tag for c in expect]
     missing = _unmeasured(spec, mine)
     assert not missing, f"{topology} extracted: rows not measured: {missing}"
 
 
-def test_a_rival_meets_every_row_after_extraction(spec, extracted):
+def test_the_winner_meets_every_row_after_extraction(spec, extracted):
     """The brief's bar: the laid-out block meets its figures after parasitic extraction, at tt and both
-    extremes. The smallest such rival is the product's answer."""
+    extremes. The smallest such rival is the product's answer; the others' failing rows are printed."""
     passing, failing = _winners(spec, extracted)
     print("extracted, meet every row:", passing, " fail:", failing)
-    assert passing, f"no rival meets the specification after extraction: {failing}"
+    assert WINNER in passing, f"{WINNER} fails after extraction: {failing.get(WINNER)}"
+    mine = {r.cond.tag for r in extracted if r.topology == WINNER}
+    assert mine == {c.tag for c in corners.SHORT}

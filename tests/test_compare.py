@@ -116,8 +116,9 @@ def test_unwritable_out_is_one_line_exit_2(tmp_path, capsys):
 
 
 def test_compare_on_the_short_form(spec, short_results, extracted_results):
-    """CI: the check's schematic figures (reused, not re-simulated) and the extracted cells at tt, as the
-    compare table; every extracted row at tt is measured and its verdict is the spec row's."""
+    """CI: the check's schematic figures (reused, not re-simulated) and the extracted cells (the winner at the
+    three short corners, the others at tt), as the compare table; every row is measured and its verdict is
+    the spec row's."""
     from chimla import layout
     ext = extracted_results
     areas = {t: layout.area_um2(t) for t in TOPOLOGIES}

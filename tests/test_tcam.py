@@ -9,7 +9,7 @@ from chimla.errors import ChimlaError
 from chimla.tcam import array, bench, pattern
 
 CASES = ROOT / "tests" / "cases"
-SA = "dynbias"
+SA = "strongarm"                      # the winner after extraction drives the array
 
 
 @pytest.fixture(scope="module")

@@ -12,6 +12,8 @@ from chimla.tcam import layout as tl
 
 SMOKE = str(ROOT / "tests" / "cases" / "tcam_smoke.txt")
 FAULT = str(ROOT / "tests" / "cases" / "tcam_fault.txt")
+SA = "strongarm"                      # the winner after extraction (report/compare.md) drives the array
+OTHERS = ("doubletail", "dynbias")
 EXTREMES = {"ss": ["--corner", "ss", "--temp", "125", "--vdd", "1.62"],
             "ff": ["--corner", "ff", "--temp", "-40", "--vdd", "1.98"]}
 
@@ -23,8 +25,8 @@ def _tcam(*args):
 
 @pytest.fixture(scope="module")
 def clean():
-    info = tl.current(8, 8, "dynbias")
-    return info, tl.signoff(8, 8, "dynbias", info)
+    info = tl.current(8, 8, SA)
+    return info, tl.signoff(8, 8, SA, info)
 
 
 @pytest.fixture(scope="module")
@@ -51,7 +53,7 @@ def test_array_layout_is_drc_clean_and_lvs_matches(clean):
     ly.read(info["gds"])
     top = ly.cell(info["cell"])
     names = [i.cell.name for i in top.each_inst()]
-    assert names.count("chimla_dynbias") == 8 and names.count("chimla_tcam_cell") == 64
+    assert names.count(f"chimla_{SA}") == 8 and names.count("chimla_tcam_cell") == 64
     assert names.count("chimla_tcam_vdiode") == array.VREF_STACK and names.count("chimla_tcam_vdecap") == 1
     assert not any(n.startswith(("sky130_fd_sc", "sky130_fd_bd")) for n in (c.name for c in ly.each_cell()))
     # every pin of the schematic is a port of the extraction
@@ -117,12 +119,12 @@ def _other_sa_signoff(sa):
 def other_sas():
     # the two arrays are drawn (single-threaded Python routing) and signed off in two processes side by side
     from concurrent.futures import ProcessPoolExecutor
-    sas = ("strongarm", "doubletail")
+    sas = OTHERS
     with ProcessPoolExecutor(2) as ex:
         return dict(zip(sas, ex.map(_other_sa_signoff, sas)))
 
 
-@pytest.mark.parametrize("sa", ["strongarm", "doubletail"])
+@pytest.mark.parametrize("sa", OTHERS)
 def test_other_sense_amplifiers_lay_out_and_match(other_sas, sa):
     rules, lvs = other_sas[sa]
     assert rules["drc"] == 0, rules["drc_rules"]

@@ -17,7 +17,8 @@ def add_parser(sub):
     t = sub.add_parser("tcam", help="NOR TCAM array: write-then-search pattern test at transistor level")
     t.add_argument("--rows", type=int, default=8, help="1..16 (default 8)")
     t.add_argument("--cols", type=int, default=8, help="1..16 (default 8)")
-    t.add_argument("--sa", default="dynbias", help=f"sense amplifier: {', '.join(TOPOLOGIES)}")
+    t.add_argument("--sa", default="strongarm",
+                   help=f"sense amplifier: {', '.join(TOPOLOGIES)} (default: the winner after extraction)")
     t.add_argument("--pattern", action="append", required=True,
                    help="pattern file (format in chimla/tcam/pattern.py); repeat to run several in parallel")
     t.add_argument("--netlist", default=None,

@@ -36,8 +36,8 @@ chimla bench offset --topology all --runs 200 --seed 1                          
 chimla mc [--runs 200] [--seed 1] [--corner tt]     # make mc RUNS=200 SEED=1: schematic AND extracted, offset + margin
 chimla check [--view schematic|extracted] [--report report/schematic.md] [--vcm] # every row, every rival, PASS/FAIL
 chimla compare --out report/ [--corner short|all] [--runs 30] [--cached-only]   # make compare: the head-to-head
-chimla layout --topology T [--signoff]                                           # make signoff
-chimla tcam --rows 8 --cols 8 --sa dynbias --pattern tests/cases/walk1.txt [--layout]
+chimla layout --topology T [--signoff [--runs 30] [--no-figures]]              # make signoff
+chimla tcam --rows 8 --cols 8 --sa strongarm --pattern tests/cases/walk1.txt [--layout]
         [--corner C --temp T --vdd V | --corner short]   # 'short' = tt, ss/125/1.62, ff/-40/1.98 one after another
         [--vref V]                                        # bench pin instead of the on-array VREF (schematic only)
 ```
@@ -86,11 +86,14 @@ Measured on this machine (8 cores shared with three other engineers, `CHIMLA_JOB
 - `make mc RUNS=200` (three rivals, schematic and extracted, 24 ngspice processes of 50 runs): 12.4 min wall at
   load ~6 (an extracted cell runs ~2-3x slower than its schematic: the PEX R network); an earlier run under load ~12-25 took 53 min
   for five of the six sets.
-- CI: the extracted cells at tt, every row (10-run MC, noise on the PEX devices), shared by `tests/test_check.py`
-  and `tests/test_compare.py` through the result store (`extracted_results` fixture); the schematic short-form
-  results likewise (`short_results`). A PEX transient costs ~3 s against ~0.3 s for the schematic (Magic's R
-  network), so the extracted extremes and the 30/200-run MC are left to `chimla check --view extracted`,
-  `chimla compare` and `make mc`.
+- CI (`make test`): the schematic of every rival at tt, ss/125 °C/1.62 V and ff/−40 °C/1.98 V (30-run MC) must
+  show no FAIL; the extracted cell of the winner (the StrongARM) at the same three corners and the two double tails
+  at tt (10-run MC, noise on the PEX devices), every row measured; the winner must meet every row after
+  extraction, the others' failing rows are printed. Shared by `tests/test_check.py`, `tests/test_noise.py` and
+  `tests/test_compare.py` through the result store (`short_results`, `extracted_results` fixtures). A PEX
+  transient costs ~3 s against ~0.3 s for the schematic (Magic's R network), and the double tails, slower than the
+  noise window after extraction, have their noise re-measured at longer periods; their extremes and the 30/200-run
+  MC are left to `make signoff`, `chimla compare` and `make mc`.
 - `scripts/bench_perf.py` (`make perf`, output in `report/perf.md`), dynbias: 45-corner transient sweep 707 s wall
   in 90 ngspice processes against 685 s of summed ngspice analysis time (2 at once, so 343 s would be pure
   analysis: load and setup of ~15 s processes double it); 200-run MC 105 s wall in 4 processes against 169 s of
@@ -179,8 +182,10 @@ Devices in the extracted netlist carry their drawn junction areas (`ad/as/pd/ps`
 usual estimate (0.29 µm of diffusion beside each outer finger, `netlist.mos`), which netgen ignores in LVS.
 
 Measured on this machine (`make signoff`): KLayout DRC 0 and Magic DRC 0 for all three, LVS "Circuits match
-uniquely" without property errors for all three; areas in `report/signoff.md` (109.7 / 117.0 / 98.6 µm² for
-strongarm / doubletail / dynbias against 120 µm² at the time of writing); `tests/test_layout.py` runs in 25-45 s. 36 random size
+uniquely" without property errors for all three; areas in `report/signoff.md` (111.9 / 117.0 / 98.6 µm² for
+strongarm / doubletail / dynbias against 120 µm²). `make signoff` then prints every spec row of each rival from
+the extracted netlist beside the schematic's (short corners, tt and the worst corner named; `--runs`, `--seed`,
+`--no-figures` for the sign-off views only) and writes that table into `report/signoff.md`; `tests/test_layout.py` runs in 25-45 s. 36 random size
 sets (W 0.42-2 µm per finger, L 0.15-1 µm, 1-3 fingers, Ctail 3-8 µm a side) all came out DRC-clean in both
 tools and LVS-matched.
 
@@ -191,7 +196,7 @@ caught in `tests/test_layout.py`.
 
 ## TCAM array layout (`chimla tcam ... --layout`, issue 5)
 
-`chimla tcam --rows 8 --cols 8 --sa dynbias --pattern tests/cases/walk1.txt --layout` lays out the array
+`chimla tcam --rows 8 --cols 8 --sa strongarm --pattern tests/cases/walk1.txt --layout` lays out the array
 (`chimla/tcam/layout.py`, `leaf.py`), signs it off (`signoff.py`), and runs the patterns on the extraction:
 - the layout: leaf cells (16T cell, row and column periphery) drawn and routed with chimla.layout's templates and
   router, one `chimla_<sa>` GDS cell per row, and the same router joining the global nets;
