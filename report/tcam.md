@@ -1,5 +1,25 @@
 # NOR TCAM array: schematic and transistor-level pattern test (issue 5)
 
+## The array with the winner: StrongARM (measured 2026-12-16, sizes of this commit)
+
+The StrongARM is the only rival that meets every row after extraction (report/compare.md, report/signoff.md), so
+it is the array's sense amplifier (`chimla tcam` default `--sa strongarm`). Command:
+`chimla tcam --rows 8 --cols 8 --sa strongarm --pattern tests/cases/walk1.txt --layout --corner short`.
+
+Layout: 126.0 x 110.4 µm = 13915 µm² (cell 71.1 µm²), KLayout DRC 0 (feol beol offgrid floating_met), LVS
+"Circuits match uniquely", extracted ML C 26.7 fF. On the extracted array (R+C), on-array VDD/2 VREF:
+
+| corner | walk1 (9 searches) | VREF at strobes mV | ML match min / one-mismatch max mV | margin | search energy fJ/bit | SE→ML ps | strobe CLK-Q ps | ngspice s |
+|---|---|---|---|---|---|---|---|---|
+| tt/27 °C/1.8 V | 0 wrong rows | 891 | 1788 / 3.3 | 887 mV = 88σ | 53.6 | 617 | 395 | 250 |
+| ss/125 °C/1.62 V | 0 wrong rows | 800–802 | 1615 / 130 | 670 mV = 67σ | 44.5 | 974 | 733 | 213 |
+| ff/−40 °C/1.98 V | 0 wrong rows | 981–982 | 2002 / 0.1 | 981 mV = 98σ | 63.5 | 436 | 217 | 200 |
+
+σ here is the spec's limits (sqrt(10² + 1²) mV), not the SA's measured figures: a conservative bound.
+The sections below were measured with the dynamic-bias SA (the array's SA before the extracted figures chose the
+winner) and are kept as they were measured; the array, periphery and generator are the same.
+
+
 Status: the 8x8 array with its own VREF generator is laid out whole (DRC 0 on the kit deck, LVS match with sizes
 and pins), and walk1 + the corner words pass on the schematic and on the extracted netlist at tt/27 °C/1.8 V,
 ss/125 °C/1.62 V and ff/−40 °C/1.98 V. The ML–SL short planted in the layout is caught by LVS and by the extracted
