@@ -158,7 +158,10 @@ def cmd_compare(args):
     if args.runs <= 0:
         raise ChimlaError(f"--runs must be positive, got {args.runs}")
     sp = specmod.load(args.spec)
-    return report.run(sp, args.out, args.corner, args.runs, args.seed, rerun=not args.cached_only)
+    if args.pex_runs <= 0:
+        raise ChimlaError(f"--pex-runs must be positive, got {args.pex_runs}")
+    return report.run(sp, args.out, args.corner, args.runs, args.seed, rerun=not args.cached_only,
+                      pex_runs=args.pex_runs)
 
 
 def cmd_mc(args):
@@ -210,7 +213,9 @@ def main(argv=None) -> int:
     m = sub.add_parser("compare", help="head-to-head report: schematic and extracted figures, verdict, plots")
     m.add_argument("--out", default=str(ROOT / "report"), help="folder for compare.md/.json, plots, datasheets")
     m.add_argument("--corner", default="short", help="'short' (tt, ss/125/1.62, ff/-40/1.98) or 'all'")
-    m.add_argument("--runs", type=int, default=30, help="Monte Carlo runs per corner in the check")
+    m.add_argument("--runs", type=int, default=30, help="Monte Carlo runs per corner in the schematic check")
+    m.add_argument("--pex-runs", type=int, default=10,
+                   help="Monte Carlo runs per corner in the extracted check (a PEX transient costs ~10x)")
     m.add_argument("--seed", type=int, default=1)
     m.add_argument("--cached-only", action="store_true",
                    help="re-run nothing: report stale or absent results as missing")

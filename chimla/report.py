@@ -36,7 +36,8 @@ def _stage(msg, t0):
 
 
 def gather(spec: Spec, conds, runs: int, seed: int, rerun: bool = True, views=compare.VIEWS,
-           vcm: bool = True, signoff: bool = True) -> dict:
+           vcm: bool = True, signoff: bool = True, pex_runs: int | None = None) -> dict:
+    """runs: the check's MC size on the schematic; pex_runs (default: runs) on the extracted cells."""
     t0 = time.monotonic()
     from . import layout
     areas = {t: layout.area_um2(t) for t in TOPOLOGIES}
@@ -44,7 +45,8 @@ def gather(spec: Spec, conds, runs: int, seed: int, rerun: bool = True, views=co
     by_view = {}
     for view in views:
         _stage(f"{view} figures", t0)
-        by_view[view] = results.measure(spec, tasks, view, runs, seed, rerun=rerun)
+        n = pex_runs if view == "extracted" and pex_runs else runs
+        by_view[view] = results.measure(spec, tasks, view, n, seed, rerun=rerun)
     vcms = {}
     if vcm:
         for t in TOPOLOGIES:
@@ -166,11 +168,11 @@ def write(spec: Spec, out: Path, g: dict, a: dict, text: str, wall_s: float) -> 
         shutil.rmtree(tmp, ignore_errors=True)
 
 
-def run(spec: Spec, out, corner="short", runs=30, seed=1, rerun=True) -> int:
+def run(spec: Spec, out, corner="short", runs=30, seed=1, rerun=True, pex_runs=10) -> int:
     t0 = time.monotonic()
     out = writable_out(out)                         # fail before an hour of simulation, not after
     conds = list(corners.SHORT) if corner == "short" else corners.parse(corner, None, None, spec)
-    g = gather(spec, conds, runs, seed, rerun)
+    g = gather(spec, conds, runs, seed, rerun, pex_runs=pex_runs)
     a = analyse(spec, g)
     text = terminal(spec, a)
     print(text)

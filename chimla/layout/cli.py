@@ -9,7 +9,9 @@ def add_parser(sub):
     p.add_argument("--signoff", action="store_true",
                    help="KLayout DRC (sky130A_mr, full), Magic DRC, Magic+netgen LVS, PEX netlist, and every "
                         "spec row from the extracted netlist beside the schematic's (short corners)")
-    p.add_argument("--runs", type=int, default=30, help="MC runs of the offset row in both views (default 30)")
+    p.add_argument("--runs", type=int, default=30, help="MC runs of the schematic's offset row (default 30)")
+    p.add_argument("--pex-runs", type=int, default=10,
+                   help="MC runs of the extracted offset row (default 10: a PEX transient costs ~10x)")
     p.add_argument("--seed", type=int, default=1, help="MC seed (default 1)")
     p.add_argument("--no-figures", action="store_true",
                    help="sign-off views only: skip the spec rows (DRC, LVS, area, PEX netlist)")
@@ -46,26 +48,26 @@ def cmd_layout(args) -> int:
         rows.append((t, r, lvs_txt, verdict))
     figures = ""
     if args.signoff and not args.no_figures:
-        figures, fig_ok = _figures(tops, args.runs, args.seed)
+        figures, fig_ok = _figures(tops, args.runs, args.pex_runs, args.seed)
         print(figures)
         bad += not fig_ok
     if args.signoff and args.topology == "all":
-        _write_report(rows, limit, figures, args.runs, args.seed)
+        _write_report(rows, limit, figures, (args.runs, args.pex_runs), args.seed)
     return 1 if bad else 0
 
 
-def _figures(tops, runs, seed) -> tuple[str, bool]:
+def _figures(tops, runs, pex_runs, seed) -> tuple[str, bool]:
     """Every spec row at the short corners, schematic beside extracted, through the result store (a figure
     measured from the same netlists and bench code is reused; anything stale is measured again)."""
     from .. import compare, corners, results
     from ..spec import load as load_spec
     from . import area_um2
     sp = load_spec(ROOT / "spec" / "mlsa.yaml")
-    if runs <= 0:
+    if runs <= 0 or pex_runs <= 0:
         from ..errors import ChimlaError
-        raise ChimlaError(f"layout: --runs must be positive, got {runs}")
+        raise ChimlaError(f"layout: --runs and --pex-runs must be positive, got {runs} and {pex_runs}")
     tasks = [(t, c) for t in tops for c in corners.SHORT]
-    by_view = {v: results.measure(sp, tasks, v, runs, seed) for v in compare.VIEWS}
+    by_view = {v: results.measure(sp, tasks, v, n, seed) for v, n in zip(compare.VIEWS, (runs, pex_runs))}
     t = compare.build(sp, by_view, {x: area_um2(x) for x in tops})
     t.rows = tuple(r for r in t.rows if r != compare.VCM_ROW)      # the VCM condition is compare's
     ok = all(c.passed for (_, _, k), c in t.cells.items() if k != compare.VCM_ROW)
@@ -76,7 +78,7 @@ def _area_limit(load_spec) -> float:
     return float(load_spec(ROOT / "spec" / "mlsa.yaml").rows["area"].limit)
 
 
-def _write_report(rows, limit, figures="", runs=30, seed=1):
+def _write_report(rows, limit, figures="", runs=(30, 10), seed=1):
     lines = ["# Sign-off of the three rivals", "",
              "Written by `chimla layout --topology all --signoff` (`make signoff`).", "",
              "| rival | KLayout DRC (sky130A_mr, feol+beol+offgrid+floating_met) | Magic DRC | LVS (netgen) "
@@ -87,8 +89,8 @@ def _write_report(rows, limit, figures="", runs=30, seed=1):
     if figures:
         from .. import corners
         lines += ["", "## Every spec row, schematic beside extracted", "",
-                  f"Short corners {', '.join(c.tag for c in corners.SHORT)}; offset from kit mismatch, {runs} runs "
-                  f"from seed {seed} in both views; noise from the device-noise method on each view's own devices. "
+                  f"Short corners {', '.join(c.tag for c in corners.SHORT)}; offset from kit mismatch, {runs[0]} runs "
+                  f"(schematic) and {runs[1]} runs (extracted) from seed {seed}; noise from the device-noise method on each view's own devices. "
                   "'worst' is the worst of the three corners, named beside it.", "", "```", figures, "```"]
     (ROOT / "report").mkdir(exist_ok=True)
     (ROOT / "report" / "signoff.md").write_text("\n".join(lines) + "\n")

@@ -35,7 +35,7 @@ chimla bench {decide,noise,offset,delay,energy,kickback,vcm,margin} --topology T
 chimla bench offset --topology all --runs 200 --seed 1                            # one-view mismatch MC
 chimla mc [--runs 200] [--seed 1] [--corner tt]     # make mc RUNS=200 SEED=1: schematic AND extracted, offset + margin
 chimla check [--view schematic|extracted] [--report report/schematic.md] [--vcm] # every row, every rival, PASS/FAIL
-chimla compare --out report/ [--corner short|all] [--runs 30] [--cached-only]   # make compare: the head-to-head
+chimla compare --out report/ [--corner short|all] [--runs 30] [--pex-runs 10] [--cached-only]   # make compare
 chimla layout --topology T [--signoff [--runs 30] [--no-figures]]              # make signoff
 chimla tcam --rows 8 --cols 8 --sa strongarm --pattern tests/cases/walk1.txt [--layout]
         [--corner C --temp T --vdd V | --corner short]   # 'short' = tt, ss/125/1.62, ff/-40/1.98 one after another
