@@ -427,6 +427,11 @@ def _one(topology, spec, cond, vinn, devices, form, only, cell=None) -> dict:
     if math.isfinite(out["sigma_mv"]) or not form["period"] or form["period"] >= spec_period:
         return out
     t_d = _noiseless_delay(topology, devices, spec, cond, vinn, cell)
+    if not math.isfinite(t_d):
+        # no decision in the spec's own cycle even without noise: the row fails as measured, no longer window
+        out["note"] += "; no noiseless decision at ±0.1 mV within the spec's cycle either"
+        out["noiseless_delay_ns"] = math.inf
+        return out
     period = _window_period(t_d, form["period"], spec_period)
     first = dict(period_s=out["period_s"], note=out["note"], wall_s=out["wall_s"])
     out = _one_period(topology, spec, cond, vinn, devices, {**form, "period": period}, only, cell)

@@ -3,7 +3,7 @@ build/tcam/<r>x<c>_<sa>/fault_ml<row>_sl<col>/ (never committed). Both GDS copie
 copy and the extraction copy show the same fault.
 
 The bridge lands on a met1 node of each net that has no metal above it (met2 and met3 free), through a
-via1/met2/via2 stack, so it joins exactly those two nets and nothing else.
+via1/met2/via2 stack, or on a met2 node with met3 free above (via2), so it joins exactly those two nets.
 """
 import json
 import shutil
@@ -22,8 +22,14 @@ def plant_ml_sl(info: dict, row: int, col: int) -> dict:
 
     def spot(net, near=None):
         nodes = [tuple(n) for n in info["routes"].get(net, [])]
+        own = set(nodes)
+        near4 = ((1, 0), (-1, 0), (0, 1), (0, -1))
         free = [n for n in nodes if n[0] == 0 and (1, n[1], n[2]) not in used
-                and not any((1, n[1] + dc, n[2] + dr) in used for dc, dr in ((1, 0), (-1, 0), (0, 1), (0, -1)))]
+                and not any((1, n[1] + dc, n[2] + dr) in used for dc, dr in near4)]
+        # a net routed on met2 (the ML beside some SAs' wiring): land on its met2 where met3 is free and no
+        # other net's met2 is next door (the via2 pad must keep its spacing)
+        free += [n for n in nodes if n[0] == 1 and (2, n[1], n[2]) not in used
+                 and not any((1, n[1] + dc, n[2] + dr) in used - own for dc, dr in near4)]
         if not free:
             raise ChimlaError(f"fault {info['cell']}: no free spot above {net} for the short")
         if near is not None:
@@ -45,7 +51,8 @@ def plant_ml_sl(info: dict, row: int, col: int) -> dict:
         L = lambda name: ly.layer(*lay[name])                              # noqa: E731
         for n in (a, b):
             x, y = n[1] * P, n[2] * P
-            top.shapes(L("via1")).insert(kdb.Box(um(x - 0.075), um(y - 0.075), um(x + 0.075), um(y + 0.075)))
+            if n[0] == 0:
+                top.shapes(L("via1")).insert(kdb.Box(um(x - 0.075), um(y - 0.075), um(x + 0.075), um(y + 0.075)))
             top.shapes(L("met2")).insert(kdb.Box(um(x - 0.185), um(y - 0.185), um(x + 0.185), um(y + 0.185)))
             top.shapes(L("via2")).insert(kdb.Box(um(x - 0.1), um(y - 0.1), um(x + 0.1), um(y + 0.1)))
         (x1, y1), (x2, y2) = (a[1] * P, a[2] * P), (b[1] * P, b[2] * P)

@@ -76,8 +76,9 @@ The extracted view measures its own noise: the noise bench attaches its device s
 (`chimla check --vcm` adds it to the check table). The short noise form strobes every 3 ns (a 1.4 ns decision
 window) to keep CI short; where a cell is slower than that (VCM 0.7 V, where the NMOS pair sits near threshold:
 noiseless CLK-Q 1.4–3.2 ns at tt), the point is measured again at the shortest period whose window holds 1.25×
-the noiseless CLK-Q at ±0.1 mV, never longer than the spec's 10 ns; the record says so. Only a cell that misses
-the spec's own 4.9 ns window is reported unresolved (σ = inf, a FAIL).
+the noiseless CLK-Q at ±0.1 mV, never longer than the spec's 10 ns; the record says so. A cell that gives no
+noiseless decision at ±0.1 mV inside the spec's own cycle is not re-run: it is reported unresolved (σ = inf, a
+FAIL; the planted Ctail/3 fault lands here).
 
 Measured on this machine (8 cores shared with three other engineers, `CHIMLA_JOBS=2`):
 - `chimla compare --out report/` from an empty result store: 51 min wall (schematic short corners 16 min,
