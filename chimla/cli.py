@@ -134,8 +134,7 @@ def cmd_check(args):
     if args.vcm:
         from . import compare, report, results as store
         from .benches import noise
-        vcms = {t: store.record("vcm", t, "schematic", sp, report.TT,
-                                lambda t=t: noise.measure_vcm(t, sp, report.TT, short=True)) for t in tops}
+        vcms = {t: report.vcm_record(sp, t) for t in tops}
         vcm_md = compare.vcm_text(sp, vcms)
         text += "\n\n" + vcm_md
         vcm_md = "\n## Noise over the VCM range\n\n```\n" + vcm_md + "\n```\n"

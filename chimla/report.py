@@ -35,6 +35,21 @@ def _stage(msg, t0):
     print(f"compare: {msg} ({time.monotonic() - t0:.0f} s)", file=sys.stderr, flush=True)
 
 
+def vcm_points(spec: Spec) -> list[float]:
+    """The noise row's VCM condition in the compare report: both ends of vcm_range_v and VREF between them.
+    (The bench's own short form puts the middle point at the centre of the range, 0.85 V; there the noise
+    transient of the StrongARM of 2026-12-16 stopped ngspice on "Timestep too small" at every clock phase in
+    two runs, so the report takes the nominal VREF, which the check's noise row measures too.)"""
+    lo, hi = (float(x) for x in spec.conditions["vcm_range_v"])
+    return [lo, float(spec.conditions["vref_v"]), hi]
+
+
+def vcm_record(spec: Spec, topology: str, rerun: bool = True):
+    return results.record("vcm", topology, "schematic", spec, TT,
+                          lambda: noise.measure_vcm(topology, spec, TT, short=True, vcms=vcm_points(spec)),
+                          rerun=rerun, points="ends+vref")
+
+
 def gather(spec: Spec, conds, runs: int, seed: int, rerun: bool = True, views=compare.VIEWS,
            vcm: bool = True, signoff: bool = True, pex_runs: int | None = None) -> dict:
     """runs: the check's MC size on the schematic; pex_runs (default: runs) on the extracted cells."""
@@ -51,8 +66,7 @@ def gather(spec: Spec, conds, runs: int, seed: int, rerun: bool = True, views=co
     if vcm:
         for t in TOPOLOGIES:
             _stage(f"noise vs VCM {t}", t0)
-            vcms[t] = results.record("vcm", t, "schematic", spec, TT,
-                                     lambda t=t: noise.measure_vcm(t, spec, TT, short=True), rerun=rerun)
+            vcms[t] = vcm_record(spec, t, rerun)
     mc = {}
     for view in views:
         for t in TOPOLOGIES:
