@@ -396,8 +396,10 @@ def _form(short, nt, seed, strobes, n_points, period, sigma_guess) -> dict:
     return f
 
 
-# Clock-edge phases against the trnoise grid, one per attempt (fractions of NT, none near 0 or 1).
-PHASES = (0.3137, 0.6421, 0.1789)
+# Clock-edge phases against the trnoise grid, one per attempt (fractions of NT, none near 0 or 1). Eight: on the
+# StrongARM of 2026-12-16 (extracted, ss/125/1.62) three attempts in a row stopped on "Timestep too small" at
+# different time points and nodes, so the failure is a chance per strobe, not a fixed coincidence.
+PHASES = (0.3137, 0.6421, 0.1789, 0.8263, 0.4711, 0.2377, 0.7519, 0.5563)
 
 
 def _run_noisy(make_deck, name: str) -> tuple:
