@@ -132,8 +132,7 @@ def cmd_check(args):
     text, ok = check.table(sp, results)
     vcm_md = ""
     if args.vcm:
-        from . import compare, report, results as store
-        from .benches import noise
+        from . import compare, report
         vcms = {t: report.vcm_record(sp, t) for t in tops}
         vcm_md = compare.vcm_text(sp, vcms)
         text += "\n\n" + vcm_md

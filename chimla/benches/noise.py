@@ -103,6 +103,10 @@ DEV_PEX = re.compile(r"^(X\S+) (\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__(nfet|pfet
 SHORT = dict(n_points=7, n_cycles=36, nt=20e-12, period=3e-9, seed=1, sigma_guess=0.7e-3, spec_trip=False)
 LONG = dict(n_points=11, n_cycles=150, nt=10e-12, period=None, seed=1, sigma_guess=0.7e-3)
 MAX_UNRESOLVED = 0.05                       # above this share of unresolved strobes σ is reported as inf
+# Clock-edge phases against the trnoise grid, one per attempt (fractions of NT, none near 0 or 1). Eight: on the
+# StrongARM of 2026-12-16 (extracted, ss/125/1.62) three attempts in a row stopped on "Timestep too small" at
+# different time points and nodes, so the failure is a chance per strobe, not a fixed coincidence.
+PHASES = (0.3137, 0.6421, 0.1789, 0.8263, 0.4711, 0.2377, 0.7519, 0.5563)
 N_WARM = 2                                  # strobes dropped at the start: the first follows a DC reset, not a periodic one
 SPAN = 2.2                                  # sweep ±SPAN·sigma_guess around the noiseless trip point
 
@@ -314,7 +318,7 @@ def _spec_conditions() -> dict:
 
 # ---- the ΔVin sweep ----------------------------------------------------------------------------------------
 
-def _timing(spec: Spec, n_cycles: int, period: float | None, nt: float, phase: float = 0.3137) -> dict:
+def _timing(spec: Spec, n_cycles: int, period: float | None, nt: float, phase: float = PHASES[0]) -> dict:
     period = period or 1.0 / float(spec.conditions["f_strobe_hz"])
     # Clock and switch edges off the trnoise grid: an edge breakpoint on top of a trnoise breakpoint
     # makes ngspice 45 collapse the step ("Timestep too small" at the first coincident edge).
@@ -349,7 +353,7 @@ def _trip(topology, devices, spec, cond, vinn, form, periods, cell=None) -> list
 
 
 def _deck(topology, devices, spec, cond, vinn, trip, dvs, form, only=None, cell=None,
-          phase: float = 0.3137) -> tuple[str, dict]:
+          phase: float = PHASES[0]) -> tuple[str, dict]:
     c = spec.conditions
     cell, devs = noisy_cell(topology, devices, cond, form["nt"], only, cell)
     n_cycles = N_WARM + form["n_cycles"] * len(dvs)
@@ -394,12 +398,6 @@ def _form(short, nt, seed, strobes, n_points, period, sigma_guess) -> dict:
     f.update({k: v for k, v in dict(nt=nt, seed=seed, n_cycles=strobes, n_points=n_points, period=period,
                                     sigma_guess=sigma_guess).items() if v is not None})
     return f
-
-
-# Clock-edge phases against the trnoise grid, one per attempt (fractions of NT, none near 0 or 1). Eight: on the
-# StrongARM of 2026-12-16 (extracted, ss/125/1.62) three attempts in a row stopped on "Timestep too small" at
-# different time points and nodes, so the failure is a chance per strobe, not a fixed coincidence.
-PHASES = (0.3137, 0.6421, 0.1789, 0.8263, 0.4711, 0.2377, 0.7519, 0.5563)
 
 
 def _run_noisy(make_deck, name: str) -> tuple:

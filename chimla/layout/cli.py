@@ -27,6 +27,8 @@ def cmd_layout(args) -> int:
         tops = list(TOPOLOGIES) if args.topology == "all" else [check_topology(args.topology)]
     except ChimlaError as e:
         raise ChimlaError(f"layout {args.topology}: {e}") from None
+    if args.signoff and not args.no_figures and (args.runs <= 0 or args.pex_runs <= 0):
+        raise ChimlaError(f"layout: --runs and --pex-runs must be positive, got {args.runs} and {args.pex_runs}")
     limit = _area_limit(load_spec)
     rows, bad = [], 0
     for t in tops:
@@ -63,9 +65,6 @@ def _figures(tops, runs, pex_runs, seed) -> tuple[str, bool]:
     from ..spec import load as load_spec
     from . import area_um2
     sp = load_spec(ROOT / "spec" / "mlsa.yaml")
-    if runs <= 0 or pex_runs <= 0:
-        from ..errors import ChimlaError
-        raise ChimlaError(f"layout: --runs and --pex-runs must be positive, got {runs} and {pex_runs}")
     tasks = [(t, c) for t in tops for c in corners.SHORT]
     by_view = {v: results.measure(sp, tasks, v, n, seed) for v, n in zip(compare.VIEWS, (runs, pex_runs))}
     t = compare.build(sp, by_view, {x: area_um2(x) for x in tops})

@@ -22,14 +22,14 @@ def plant_ml_sl(info: dict, row: int, col: int) -> dict:
 
     def spot(net, near=None):
         nodes = [tuple(n) for n in info["routes"].get(net, [])]
-        own = set(nodes)
+        others = used - set(nodes)
         near4 = ((1, 0), (-1, 0), (0, 1), (0, -1))
         free = [n for n in nodes if n[0] == 0 and (1, n[1], n[2]) not in used
                 and not any((1, n[1] + dc, n[2] + dr) in used for dc, dr in near4)]
         # a net routed on met2 (the ML beside some SAs' wiring): land on its met2 where met3 is free and no
         # other net's met2 is next door (the via2 pad must keep its spacing)
         free += [n for n in nodes if n[0] == 1 and (2, n[1], n[2]) not in used
-                 and not any((1, n[1] + dc, n[2] + dr) in used - own for dc, dr in near4)]
+                 and not any((1, n[1] + dc, n[2] + dr) in others for dc, dr in near4)]
         if not free:
             raise ChimlaError(f"fault {info['cell']}: no free spot above {net} for the short")
         if near is not None:
