@@ -32,7 +32,7 @@ OFFSET_BUDGET = 0.6          # share of the offset limit given to the input pair
 # and comes out narrower, which is what keeps its kickback down (charge drawn from the ML ~ W)
 OFFSET_BUDGET_TOP = {"strongarm": 0.66}
 WIRE_CP_FF = 1.5             # routing on a pre-amp output node, estimate before extraction
-VD_TARGET = 0.25             # dynamic bias: Di end voltage wanted, below M10/M11 threshold
+VD_TARGET = 0.25             # dynamic bias: Di end voltage wanted (the tail sizing's charge balance)
 # Back-annotation: the wiring C that the extracted layout adds on each pre-amp output (mean of DIN/DIP from
 # chimla.layout.cp_from_extraction at the sizes below). It replaces WIRE_CP_FF where recorded; tests/test_layout.py
 # fails when the extraction drifts more than 15 % from it (then re-record it here and rerun `chimla size`).
@@ -50,10 +50,15 @@ VCAP_END = 0.12
 # seed 1) is 11.5 mV, kick 20.2 mV, delay row inf; (2) the planted fault 'Ctail cut to a third' must still fail
 # the noise row (tt: side 8 -> 44 fF leaves 114/252 strobes unresolved; side 9 -> 56 fF is not caught);
 # (3) area (side 9.5 draws 120.4 um2).
+# With the Di-enabled PMOS second stage (DB_SECOND below) limit (2) is the one that binds, and more tightly: the
+# latch now fires once Di are ~0.6 V below VDD, so a third of Ctail still decides, only late. Schematic, tt/27/1.8,
+# +-0.1 mV, Ctail/3 of side 7 (4.04 um, 35 fF): no decision in the 5 ns evaluation (Di quench at 1.10/1.19 V, M10
+# too weak to fire the latch) -> the noise row fails; of side 7.5 (4.33 um, 40 fF): decides at 4.2 ns; of side
+# 8 (4.62 um, 46 fF): 3.3 ns. Side 7 is the largest MIM whose Ctail/3 the noise row still catches.
 MIM_SIDE_MAX = 7.0
 # Late compensator width as a fraction of the pair width. Charge balance gives the start value
 # (printed by `chimla size`); the ratio was then trimmed on the ±5 mV transient bench (docs/milestone1.md).
-MD_RATIO = {"strongarm": 0.2, "doubletail": 0.309, "dynbias": 0.236}
+MD_RATIO = {"strongarm": 0.2, "doubletail": 0.309, "dynbias": 0.309}
 MD_L = {"strongarm": 1.8, "doubletail": PAIR_L, "dynbias": 0.3}
 # Late compensator (StrongARM, double tail): their pair ends in triode with the drains at ground and keeps
 # drawing charge after the decision; dummies driven by inverted drains return it. The dynamic bias's pair
@@ -86,7 +91,24 @@ STRONGARM_DROP = ("MCKP", "MCKN", "MKP", "MKN", "MDC")
 # Second-stage input devices M10/M11 (double tails): their mismatch is referred to the input through the
 # pre-amp gain. The double tail's gain is lower than the dynamic bias's, so its M10 is longer; in the dynamic
 # bias a longer M10 stays on against partly discharged Di nodes and costs energy (measured 204 fJ at 0.6/0.3).
-M10 = {"doubletail": dev(0.8, 0.3), "dynbias": dev(0.5, 0.15)}
+M10 = {"doubletail": dev(0.8, 0.3), "dynbias": dev(1.5, 0.15)}
+# Dynamic bias second stage (templates/dynbias.spice.j2). Its pre-amp leaves Di part-way (VD1/VD2, the paper's
+# quench), and extraction adds ~70 % to the Di capacitance, so Di stalled at 0.6-0.8 V: with Di-gated NMOS
+# holding the outputs low (the double tail's M10/M11) that stall was a crowbar against the latch PMOS for the rest
+# of evaluation (~70 fJ at ff/-40 °C/1.98 V, docs/dynbias_extracted.md) and the slow release was the delay. Now:
+#  - M10/M11 are PMOS gated by DIN/DIP, each feeding one latch PMOS source (SPP/SPN): they enable the latch once
+#    Di is |Vtp| below VDD, and nothing holds against the latch when Di stops part-way;
+#  - M12/M13 reset the outputs low on CLKB (the paper's "M12 & M13 reset the latch"); no CLKB latch tail (MT2);
+#  - M10 1.5/0.15: short pfets have the lowest |Vth| (W=1 at Vsg 0.7 V: 3.3 uA at L=0.15, 0.1 uA at L=0.25), so
+#    the latch fires ~0.6 V below VDD; the width sets where a third of Ctail leaves the latch (see MIM_SIDE_MAX):
+#    at 1.0 the Ctail/3 schematic still decided at 4.8 ns, at 1.5 it stays undecided (tt/27/1.8, +-0.1 mV);
+#  - KD from CLK through the always-on MKR, as in the StrongARM: no CLKB->KD inverter, CLKB drives only M3B,
+#    M12, M13, so its inverter is minimum size. Measured on the extracted cell: -15 to -20 fJ per decision.
+#    MD (0.85/0.3) trimmed on the +-5 mV transient with MKR: trip +3/+5/-1 mV, kick 17/16/19 mV (tt, ss/125/1.62,
+#    ff/-40/1.98; schematic, floating 50 fF ML).
+DB_SECOND = {"M12": dev(0.42, 0.15), "M4": dev(0.42, 0.15), "MKR": dev(0.42, 0.3),
+             "MCKP": dev(0.42, 0.15), "MCKN": dev(0.42, 0.15)}
+DB_DROP = ("MKP", "MKN")
 # Double tail only (issue: offset 12.7 mV and noise 1.14 mV at ss/125 °C/1.62 V). Measured cause: not M10 but the
 # latch PMOS pair MLP. With the weak second-stage tail (MT2 0.42/0.3) SP sags to ~1.0 V while the outputs rise,
 # so MLP1/MLP2 work as a low-overdrive pair steering MT2's current and their Vth mismatch (pfet 1.0/0.15:
@@ -140,6 +162,10 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
         d.update({k: dict(v) for k, v in STRONGARM.items()})
         for k in STRONGARM_DROP:
             del d[k]
+    if topology == "dynbias":
+        d.update({k: dict(v) for k, v in DB_SECOND.items()})
+        for k in DB_DROP:
+            del d[k]
 
     r.say(f"== chimla size: {topology}  (VDD {vdd} V, VREF {vref} V, ML {cml:g} fF, "
           f"{float(c['f_strobe_hz']) / 1e6:g} MHz strobe)")
@@ -172,10 +198,9 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
         cp = cdb(w) + cov * w + cdb(d["MR"]["w"]) + cov * d["MR"]["w"] + cdb(d["MLN"]["w"]) + WIRE_CP_FF
         r.say(f"-- 2. Cp at X = Cdb(M1) + Cgd(M1) + Cdb(MR) + Cgd(MR) + Cs(latch N) + wire")
     else:
-        d["M4"] = dict(DT_OVERRIDE["M4"]) if topology == "doubletail" else dev(0.5, 0.15)
-        # weak latch tail: while Di are still high M10/M11 hold the outputs low against it, and that
-        # crowbar current dominated the energy at ff/-40 °C (dynbias 257 fJ at 1.0/0.15, 133 fJ at 0.42/0.3)
-        d["MT2"] = dev(0.42, 0.5) if topology == "dynbias" else dict(DT_OVERRIDE["MT2"])  # dynbias 0.3: 201 fJ at ff/-40 °C
+        if topology == "doubletail":
+            d["M4"] = dict(DT_OVERRIDE["M4"])
+            d["MT2"] = dict(DT_OVERRIDE["MT2"])
         d["M10"] = dict(M10[topology])
         wire = CP_EXTRACTED_FF.get(topology, WIRE_CP_FF)
         cp = cdb(w) + cov * w + cdb(d["M4"]["w"]) + cov * d["M4"]["w"] + cg(d["M10"]) + wire
@@ -208,7 +233,7 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
               f"{PAIR_I_UA['ff/-40'][0]}/{PAIR_I_UA['ff/-40'][2]}/{PAIR_I_UA['ff/-40'][4]} uA, measured): the tail is")
         r.say(f"   sized to end at VCAP = {VCAP_END} V: Ctail = {cp:.2f}*{2 * vdd - 2 * VD_TARGET:.2f}/{VCAP_END} = {ctail:.1f} fF")
         r.say(f"   MIM {ca} fF/um2: side = sqrt({ctail:.1f}/{ca}) - {dw} -> {want} um (0.5 um steps)"
-              + (f", capped at {MIM_SIDE_MAX} um (schematic kick/offset at ss, planted fault, area)" if want > MIM_SIDE_MAX else "")
+              + (f", capped at {MIM_SIDE_MAX} um (the planted fault Ctail/3 must still fail the noise row, see MIM_SIDE_MAX)" if want > MIM_SIDE_MAX else "")
               + f" = {c_real:.1f} fF")
         r.say(f"   gain 2*Ctail/Cp = 2*{c_real:.1f}/{cp:.2f} = {gain:.1f}")
 
@@ -251,7 +276,9 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
     else:
         a_pre = gain if gain else (vdd - vthn) * gm_id / 2
     second = "MLN" if topology == "strongarm" else "M10"
-    s_latch = pair_sigma_mv(d[second]["w"], d[second]["l"], avt)
+    # dynamic bias: M10/M11 are pfets (the Di-enabled latch supply)
+    s_latch = pair_sigma_mv(d[second]["w"], d[second]["l"],
+                            t["mismatch"]["avt_p_mv_um"] if topology == "dynbias" else avt)
     s_tot = math.hypot(sp, s_latch / a_pre)
     s_lp = 0.0
     if topology == "doubletail":
@@ -321,7 +348,7 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
     # 9. Area: device count and pitch.
     lay = t["layout"]
     ovh = lay["device_pitch_overhead_um"]
-    count = {"M1": 2, "MD": 2, "MDC": 2, "MLP": 2, "MLN": 2, "M4": 2, "M10": 2, "MR": 4, "MDL": 2, "MIP": 2,
+    count = {"M1": 2, "MD": 2, "MDC": 2, "MLP": 2, "MLN": 2, "M4": 2, "M10": 2, "M12": 2, "MR": 4, "MDL": 2, "MIP": 2,
              "MIN": 2}
     a_dev = sum(count.get(k, 1) * (v["w"] + ovh) * (v["l"] + ovh) for k, v in d.items() if k != "CTAIL")
     a_cell = a_dev / lay["utilisation"]

@@ -61,13 +61,22 @@ FLOORPLANS = {
     },
     "dynbias": {
         "latch_swap": False,
-        "mirror": [("INP", "INN"), ("DIN", "DIP"), ("OUTP", "OUTN")],
+        # SPP/SPN: the latch PMOS sources, one per side, each fed by its Di-gated M10/M11 (dynbias.spice.j2)
+        "mirror": [("INP", "INN"), ("DIN", "DIP"), ("OUTP", "OUTN"), ("SPP", "SPN")],
         "plate_cost": 2.0,
+        # The pre-amp's speed after extraction hangs on VCAP: every 36 mV it starts higher divides the weak-inversion
+        # pair current by e (tt). With KD free to run beside them, KD-TAIL and KD-VCAP took 0.44 + 0.45 fF and
+        # the KD edge lifted VCAP by ~15 mV; TAIL and VCAP are kept quiet like the differential nets, VSS the
+        # only welcome neighbour (as the StrongARM's X/OUT nets).
+        "quiet_extra": ("TAIL", "VCAP", "OUTP", "OUTN"),
+        "shields": ("VSS",),
+        "beside_cost": 8.0,
+        "quiet_cross_cost": 10.0,
         "bands": [
             {"kind": "n", "center": ("M3A", "TAIL"), "pairs": [("MD1", "MD2"), ("M1", "M2")], "outward": {"M1": "d"}},
-            {"kind": "n", "pairs": [("MDC1", "MDC2")], "singles": ["M3B", "MCKN", "MKN"]},
-            {"kind": "n", "center": "LATCH", "pairs": [("M10", "M11")]},
-            {"kind": "p", "center": "LATCH", "pairs": [("M4", "M5")], "singles": ["MT2", "MCKP", "MKP"]},
+            {"kind": "n", "pairs": [("MDC1", "MDC2")], "singles": ["M3B", "MCKN", "MKR"]},
+            {"kind": "n", "center": "LATCH", "pairs": [("M12", "M13")]},
+            {"kind": "p", "center": "LATCH", "pairs": [("M10", "M11"), ("M4", "M5")], "singles": ["MCKP"]},
         ],
     },
 }

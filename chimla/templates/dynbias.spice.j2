@@ -1,10 +1,24 @@
 * chimla_dynbias: dynamic-bias double-tail MLSA (lead paper Fig. 2). The pre-amp tail charges CTAIL (MIM)
 * through M3A; M3B empties it during reset. The pair quenches at VS = min(Vinp-Vth1, Vinn-Vth2), then max.
-{% include "latch.spice.j2" %}
+* Second stage: the pre-amp leaves DIN/DIP part-way down (VD1/VD2), so the latch is enabled by PMOS that Di turn
+* on once they have fallen |Vtp| below VDD (M10/M11, each feeding one latch PMOS source), and the outputs are
+* reset low by clocked NMOS (M12/M13 on CLKB, as M12/M13 of the lead paper reset its latch): nothing on the
+* output holds against the latch while Di sit part-way, so no current flows once it has decided.
+{% with split_sp=True %}{% include "latch.spice.j2" %}{% endwith %}
 .subckt chimla_dynbias CLK INP INN OUTP OUTN VDD VSS
 XM3A TAIL CLK VCAP VSS {{ nfet }} {{ mos(d.M3A) }}
 XM3B VCAP CLKB VSS VSS {{ nfet }} {{ mos(d.M3B) }}
 XCTAIL VCAP VSS {{ mim }} W={{ d.CTAIL.w }} L={{ d.CTAIL.l }}
+{% if d.MKR is defined %}
+XMCKP CLKB CLK VDD VDD {{ pfet }} {{ mos(d.MCKP) }}
+XMCKN CLKB CLK VSS VSS {{ nfet }} {{ mos(d.MCKN) }}
+{% endif %}
 {% with dn="DIN", dp="DIP", tail="TAIL" %}{% include "input_pair.spice.j2" %}{% endwith %}
-{% include "second_stage.spice.j2" %}
+XM4 DIN CLK VDD VDD {{ pfet }} {{ mos(d.M4) }}
+XM5 DIP CLK VDD VDD {{ pfet }} {{ mos(d.M4) }}
+XM10 SPP DIN VDD VDD {{ pfet }} {{ mos(d.M10) }}
+XM11 SPN DIP VDD VDD {{ pfet }} {{ mos(d.M10) }}
+XLATCH OUTP OUTN SPP SPN VSS VSS VDD VSS chimla_latch
+XM12 OUTP CLKB VSS VSS {{ nfet }} {{ mos(d.M12) }}
+XM13 OUTN CLKB VSS VSS {{ nfet }} {{ mos(d.M12) }}
 .ends chimla_dynbias
