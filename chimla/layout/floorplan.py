@@ -69,6 +69,10 @@ FLOORPLANS = {
         # the KD edge lifted VCAP by ~15 mV; TAIL and VCAP are kept quiet like the differential nets, VSS the
         # only welcome neighbour (as the StrongARM's X/OUT nets).
         "quiet_extra": ("TAIL", "VCAP", "OUTP", "OUTN"),
+        # the MIM centred on the axis, its top-plate island on the axis above it: with the island at the plate's
+        # lower right, beside M2's drain, VCAP coupled 0.77 fF into DIP and 0.15 into DIN, and the extracted trip
+        # sat at -3/-7 mV (tt, ff/-40/1.98); centred: +1/-3 mV
+        "mim_on_axis": True,
         "shields": ("VSS",),
         "beside_cost": 8.0,
         "quiet_cross_cost": 10.0,

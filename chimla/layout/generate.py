@@ -190,11 +190,17 @@ def place(parsed: Parsed, topology: str):
 
 
 # ---- MIM capacitor: met3 bottom plate, capm, via3 array, met4 top plate out to a met3 island ---------------
-def draw_mim(sh, w, l, cols, rows):
-    """Place the MIM over the devices at the lower left. Returns (plate nodes for via2, island node, cols)."""
+def draw_mim(sh, w, l, cols, rows, axis=None):
+    """Place the MIM over the devices at the lower left. Returns (plate nodes for via2, island node, cols).
+
+    axis (a floorplan's 'mim_on_axis'): the plate centred on the mirror axis and the top plate's island on the
+    axis above it, so the top-plate net couples alike into both halves of the cell."""
     P = pitch()
     margin = layout_tech()["grid"]["margin"]
     c_v2 = margin                                          # via2 column of the bottom plate, left of capm
+    if axis is not None:
+        half = w / 2 + rule("m3_plate_enc") + rule("capm_via2") + rule("via2") / 2
+        c_v2 = max(margin, math.floor((axis * P - half) / P + 1e-9))
     x_v2 = c_v2 * P
     px0 = x_v2 - rule("via2") / 2 - rule("m3_via2_enc")
     cx0 = snap(max(x_v2 + rule("via2") / 2 + rule("capm_via2"), px0 + rule("m3_plate_enc")))
@@ -222,15 +228,20 @@ def draw_mim(sh, w, l, cols, rows):
     # the top plate leaves the capm on met4 and comes down on a met3 island 1.2 µm clear of the bottom plate,
     # low beside the tail devices: at mid-height the strap ran past the right input's gate row (INN-VCAP 0.14 fF
     # against INP-VCAP 0.02)
-    ci = math.ceil((px1 + rule("m3_plate_space") + 0.25) / P - 1e-9)
-    ri = math.ceil((cy0 + 0.25) / P - 1e-9)
-    xi, yi = ci * P, ri * P
-    sh.box("met4", cx1 - 1.0, yi - 0.25, xi + 0.25, yi + 0.25)
+    if axis is None:
+        ci = math.ceil((px1 + rule("m3_plate_space") + 0.25) / P - 1e-9)
+        ri = math.ceil((cy0 + 0.25) / P - 1e-9)
+        xi, yi = ci * P, ri * P
+        sh.box("met4", cx1 - 1.0, yi - 0.25, xi + 0.25, yi + 0.25)
+    else:
+        ci, ri = axis, math.ceil((py1 + rule("m3_plate_space") + 0.25) / P - 1e-9)
+        xi, yi = ci * P, ri * P
+        sh.box("met4", xi - 0.25, cy1 - 1.0, xi + 0.25, yi + 0.25)
     sh.square("via3", xi, yi, v3)
     sh.square("met3", xi, yi, 0.5)
     if not plate:
         raise ChimlaError("layout: MIM bottom plate has no room for a via2")
-    return plate, (2, ci, ri), max(cols, ci + margin + 1), max(rows, math.ceil((py1 + 0.2) / P) + 1)
+    return plate, (2, ci, ri), max(cols, ci + margin + 1), max(rows, math.ceil((py1 + 0.2) / P) + 1, ri + margin + 1)
 
 
 # ---- 4.-6. route, draw, export ------------------------------------------------------------------------------
@@ -310,7 +321,8 @@ def generate(topology: str, devices: dict | None = None, out_dir=None, input_exi
         if len(parsed.mims) > 1:
             raise ChimlaError(f"layout {topology}: one MIM per cell is drawn, netlist has {len(parsed.mims)}")
         name, ctop, cbot, w, l = parsed.mims[0]
-        plate, island, cols, rows = draw_mim(sh["top"], w, l, cols, rows)
+        plate, island, cols, rows = draw_mim(sh["top"], w, l, cols, rows,
+                                             axis if FLOORPLANS[topology].get("mim_on_axis") else None)
         mim_box = sh["top"].rects["met3"][0]        # draw_mim's first met3 box: the bottom plate
         met3 = {(c, r) for _, c, r in plate} | {island[1:]}
         groups.setdefault(cbot, []).append(set(plate))
