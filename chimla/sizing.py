@@ -58,7 +58,7 @@ VCAP_END = 0.12
 MIM_SIDE_MAX = 7.0
 # Late compensator width as a fraction of the pair width. Charge balance gives the start value
 # (printed by `chimla size`); the ratio was then trimmed on the ±5 mV transient bench (docs/milestone1.md).
-MD_RATIO = {"strongarm": 0.2, "doubletail": 0.309, "dynbias": 0.309}
+MD_RATIO = {"strongarm": 0.2, "doubletail": 0.309, "dynbias": 0.345}
 MD_L = {"strongarm": 1.8, "doubletail": PAIR_L, "dynbias": 0.3}
 # Late compensator (StrongARM, double tail): their pair ends in triode with the drains at ground and keeps
 # drawing charge after the decision; dummies driven by inverted drains return it. The dynamic bias's pair
@@ -104,9 +104,11 @@ M10 = {"doubletail": dev(0.8, 0.3), "dynbias": dev(1.5, 0.15)}
 #    at 1.0 the Ctail/3 schematic still decided at 4.8 ns, at 1.5 it stays undecided (tt/27/1.8, +-0.1 mV);
 #  - KD from CLK through the always-on MKR, as in the StrongARM: no CLKB->KD inverter, CLKB drives only M3B,
 #    M12, M13, so its inverter is minimum size. Measured on the extracted cell: -15 to -20 fJ per decision.
-#    MD (0.85/0.3) trimmed on the +-5 mV transient with MKR: trip +3/+5/-1 mV, kick 17/16/19 mV (tt, ss/125/1.62,
-#    ff/-40/1.98; schematic, floating 50 fF ML).
-DB_SECOND = {"M12": dev(0.42, 0.15), "M4": dev(0.42, 0.15), "MKR": dev(0.42, 0.3),
+#    MKR long (0.42/0.6): KD's edge then lags CLK's, and the MD/MDC return no longer overshoots the ML at the CLK
+#    edge after extraction (kick 21.9 -> 19.3 mV at ff/-40/1.98 against MKR 0.42/0.3); MD (0.95/0.3) trimmed on
+#    the +-5 mV transient: trip +1/+5/-3 mV, kick 14/14/16 mV (tt, ss/125/1.62, ff/-40/1.98; schematic, floating
+#    50 fF ML).
+DB_SECOND = {"M12": dev(0.42, 0.15), "M4": dev(0.42, 0.15), "MKR": dev(0.42, 0.6),
              "MCKP": dev(0.42, 0.15), "MCKN": dev(0.42, 0.15)}
 DB_DROP = ("MKP", "MKN")
 # Double tail only (issue: offset 12.7 mV and noise 1.14 mV at ss/125 °C/1.62 V). Measured cause: not M10 but the
