@@ -218,7 +218,11 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
     if topology == "doubletail":
         d["M3"] = dict(DT_OVERRIDE["M3"])
     if topology == "dynbias":
-        d["M3A"] = dev(1.0, 0.15)
+        # tail switch narrow: at 1.0 its channel charge and the pair's first strong-inversion burst set the
+        # ML trip apart across corners (+1.7/+5.2/-2.8 mV at tt, ss/125/1.62, ff/-40/1.98, floating ML: +5 mV at ss
+        # was a wrong decision in the delay row); at 0.6: +1.3/+3.8/-2.8 (0.42: +0.8/+2.8/-2.8, but the extracted
+        # kick at ff rose to 21.5 mV)
+        d["M3A"] = dev(0.6, 0.15)
         d["M3B"] = dev(0.5, 0.15)
         vq = vref - vthn - 0.1           # second quenching point: VS = VCM - Vth(body)
         ctail_q = cp * (2 * vdd - 2 * VD_TARGET) / vq
