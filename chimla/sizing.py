@@ -36,7 +36,7 @@ VD_TARGET = 0.25             # dynamic bias: Di end voltage wanted (the tail siz
 # Back-annotation: the wiring C that the extracted layout adds on each pre-amp output (mean of DIN/DIP from
 # chimla.layout.cp_from_extraction at the sizes below). It replaces WIRE_CP_FF where recorded; tests/test_layout.py
 # fails when the extraction drifts more than 15 % from it (then re-record it here and rerun `chimla size`).
-CP_EXTRACTED_FF = {"dynbias": 2.43}
+CP_EXTRACTED_FF = {"dynbias": 2.41}
 # Dynamic bias at VREF 0.8 V: the pair works in weak inversion and its current falls ~2.7x for every 50 mV the
 # tail (VCAP) rises. Measured, M1 2.75/0.40 at Vg 0.8 V, Vd 1.5 V (ngspice, kit models), uA at VS = 0/0.05/0.10/0.15/0.20 V:
 PAIR_I_UA = {"tt/27": (27.4, 13.1, 5.05, 1.64, 0.58), "ff/-40": (26.2, 10.6, 3.22, 0.85, 0.33),
@@ -51,11 +51,12 @@ VCAP_END = 0.12
 # the noise row (tt: side 8 -> 44 fF leaves 114/252 strobes unresolved; side 9 -> 56 fF is not caught);
 # (3) area (side 9.5 draws 120.4 um2).
 # With the Di-enabled PMOS second stage (DB_SECOND below) limit (2) is the one that binds, and more tightly: the
-# latch now fires once Di are ~0.6 V below VDD, so a third of Ctail still decides, only late. Schematic, tt/27/1.8,
-# +-0.1 mV, Ctail/3 of side 7 (4.04 um, 35 fF): no decision in the 5 ns evaluation (Di quench at 1.10/1.19 V, M10
-# too weak to fire the latch) -> the noise row fails; of side 7.5 (4.33 um, 40 fF): decides at 4.2 ns; of side
-# 8 (4.62 um, 46 fF): 3.3 ns. Side 7 is the largest MIM whose Ctail/3 the noise row still catches.
-MIM_SIDE_MAX = 7.0
+# latch fires once Di are ~0.6 V below VDD, so a third of Ctail still decides, only late. Schematic, tt/27/1.8,
+# +-0.1 mV, M3A 0.6/0.15: Ctail/3 of side 6.5 (3.75 um, 30 fF) and of 6.75 (3.9 um, 33 fF): no decision in the
+# 5 ns evaluation (Di quench at ~1.1/1.2 V, M10 too weak to fire the latch) -> the noise row fails; of side 7
+# (4.04 um, 35 fF): decides at 4.6 ns and the noise bench measures sigma 0.59 mV, a pass. Side 6.5 keeps ~4 fF
+# between the fault and that edge.
+MIM_SIDE_MAX = 6.5
 # Late compensator width as a fraction of the pair width. Charge balance gives the start value
 # (printed by `chimla size`); the ratio was then trimmed on the ±5 mV transient bench (docs/milestone1.md).
 MD_RATIO = {"strongarm": 0.2, "doubletail": 0.309, "dynbias": 0.345}
