@@ -36,7 +36,7 @@ VD_TARGET = 0.25             # dynamic bias: Di end voltage wanted (the tail siz
 # Back-annotation: the wiring C that the extracted layout adds on each pre-amp output (mean of DIN/DIP from
 # chimla.layout.cp_from_extraction at the sizes below). It replaces WIRE_CP_FF where recorded; tests/test_layout.py
 # fails when the extraction drifts more than 15 % from it (then re-record it here and rerun `chimla size`).
-CP_EXTRACTED_FF = {"dynbias": 2.41}
+CP_EXTRACTED_FF = {"dynbias": 2.50}
 # Dynamic bias at VREF 0.8 V: the pair works in weak inversion and its current falls ~2.7x for every 50 mV the
 # tail (VCAP) rises. Measured, M1 2.75/0.40 at Vg 0.8 V, Vd 1.5 V (ngspice, kit models), uA at VS = 0/0.05/0.10/0.15/0.20 V:
 PAIR_I_UA = {"tt/27": (27.4, 13.1, 5.05, 1.64, 0.58), "ff/-40": (26.2, 10.6, 3.22, 0.85, 0.33),

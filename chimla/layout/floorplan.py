@@ -63,7 +63,11 @@ FLOORPLANS = {
         "latch_swap": False,
         # SPP/SPN: the latch PMOS sources, one per side, each fed by its Di-gated M10/M11 (dynbias.spice.j2)
         "mirror": [("INP", "INN"), ("DIN", "DIP"), ("OUTP", "OUTN"), ("SPP", "SPN")],
-        "plate_cost": 2.0,
+        # plate 1.0 / beside 5.0: of twelve (plate, beside, cross) settings tried at MIM side 6.5 the one whose
+        # clock couplings into DIN/DIP, SPP/SPN and OUTP/OUTN cancel best (CLK 0.11/0.24 fF against CLKB
+        # 0.03/0.22 on DIN/DIP: the rising and the falling edge inject opposite charge); at 2.0/8.0 CLK alone took
+        # 0.11/0.30 fF and KD 0.01/0.10, and the extracted trip sat at -7/-5/-10 mV (tt, ss, ff MC means)
+        "plate_cost": 1.0,
         # The pre-amp's speed after extraction hangs on VCAP: every 36 mV it starts higher divides the weak-inversion
         # pair current by e (tt). With KD free to run beside them, KD-TAIL and KD-VCAP took 0.44 + 0.45 fF and
         # the KD edge lifted VCAP by ~15 mV; TAIL and VCAP are kept quiet like the differential nets, VSS the
@@ -74,10 +78,12 @@ FLOORPLANS = {
         # sat at -3/-7 mV (tt, ff/-40/1.98); centred: +1/-3 mV
         "mim_on_axis": True,
         "shields": ("VSS",),
-        "beside_cost": 8.0,
+        "beside_cost": 5.0,
         "quiet_cross_cost": 10.0,
         "bands": [
-            {"kind": "n", "center": ("M3A", "TAIL"), "pairs": [("MD1", "MD2"), ("M1", "M2")], "outward": {"M1": "d"}},
+            # mirrored taps under the pair, as in the StrongARM: both bodies see the same p-well resistance
+            {"kind": "n", "center": ("M3A", "TAIL"), "pairs": [("MD1", "MD2"), ("M1", "M2")], "outward": {"M1": "d"},
+             "taps": "both"},
             {"kind": "n", "pairs": [("MDC1", "MDC2")], "singles": ["M3B", "MCKN", "MKR"]},
             {"kind": "n", "center": "LATCH", "pairs": [("M12", "M13")]},
             {"kind": "p", "center": "LATCH", "pairs": [("M10", "M11"), ("M4", "M5")], "singles": ["MCKP"]},

@@ -20,7 +20,9 @@ one fixed specification? Three rivals, all on `sky130_fd_pr__nfet_01v8` / `pfet_
 | `dynbias` | dynamic bias: the pre-amp tail charges a MIM Ctail until the pair quenches (Fig. 2) | `chimla/templates/dynbias.spice.j2` |
 
 All three share `latch.spice.j2` (the latch stage) and `input_pair.spice.j2` (the input pair with its
-kickback compensators, see `docs/milestone1.md` §kickback); the double tails share `second_stage.spice.j2`.
+kickback compensators, see `docs/milestone1.md` §kickback); the double tail takes its second stage from
+`second_stage.spice.j2`; the dynamic bias has its own (Di-gated PMOS feeding the latch's two PMOS sources, outputs
+reset on CLKB: `docs/dynbias_extracted.md`), so its `chimla_latch` has one PMOS source per side.
 Pins: `CLK INP(ML) INN(VREF) OUTP OUTN VDD VSS`. No ideal element is in a cell: Ctail is
 `sky130_fd_pr__cap_mim_m3_1`. Ideal sources, the ML precharge switch and the 50 fF ML live in the benches only.
 
@@ -184,7 +186,7 @@ usual estimate (0.29 µm of diffusion beside each outer finger, `netlist.mos`), 
 
 Measured on this machine (`make signoff`): KLayout DRC 0 and Magic DRC 0 for all three, LVS "Circuits match
 uniquely" without property errors for all three; areas in `report/signoff.md` (111.9 / 117.0 / 98.6 µm² for
-strongarm / doubletail / dynbias against 120 µm²). `make signoff` then prints every spec row of each rival from
+strongarm / doubletail / dynbias against 120 µm²; dynbias 110.2 µm² since its PMOS second stage, branch h-db3). `make signoff` then prints every spec row of each rival from
 the extracted netlist beside the schematic's (short corners, tt and the worst corner named; `--runs`, `--seed`,
 `--no-figures` for the sign-off views only) and writes that table into `report/signoff.md`; `tests/test_layout.py` runs in 25-45 s. 36 random size
 sets (W 0.42-2 µm per finger, L 0.15-1 µm, 1-3 fingers, Ctail 3-8 µm a side) all came out DRC-clean in both
