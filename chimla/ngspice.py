@@ -33,7 +33,11 @@ def run(deck: str, name: str, timeout: float = 1800.0) -> tuple[str, Path]:
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     (folder / "deck.cir").write_text(deck)
-    shutil.copy(spinit(), folder / ".spiceinit")
+    # One thread: ngspice 45 otherwise runs its BSIM4 loads on 2 OpenMP threads that spin-wait at each
+    # barrier. Nothing to gain on cells of ~20 devices (same waves, more CPU), and with CHIMLA_JOBS
+    # processes on as many cores the spinners starve each other: two sweep decks pinned to 2 cores took
+    # > 200 s each against 4 s alone.
+    (folder / ".spiceinit").write_text(spinit().read_text() + "\nset num_threads=1\n")
     t0 = time.monotonic()
     try:
         proc = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, capture_output=True, text=True,
