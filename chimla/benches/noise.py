@@ -10,8 +10,12 @@ strongly in the dynamic-bias pre-amp) and a source frozen at one bias would be w
 
 * Form: a B-source across drain and source, i_n = u(t)·sqrt(S_i(Id)/(2·NT)), u a unit `trnoise(1 NT 0 0)`
   voltage (one-sided PSD 2·NT V²/Hz), Id sensed by a 0 V source in series with the drain. The B-source sits
-  between the outer drain node and the source, so the sense source reads the device current only and the noise
-  current never feeds back into its own size.
+  between the outer drain node and the source, so the sense source reads the device current only. The sensed
+  current is low-passed (τ = 10 ps) before S_i is taken from it: the drain current also holds the displacement
+  current of the drain's own capacitance, which the noise current drives, and without a state in that path
+  ngspice stopped on "Timestep too small" (every attempt on the StrongARM at VCM 0.85 V, trouble with the
+  sense branch of M2; about one attempt in two on the extracted StrongARM at ss/125/1.62), see
+  noise_sources.spice.j2.
 * S_i(Id): the textbook limits are 2q·Id (weak inversion) and 4kT·γ·gm (strong); the blend used here is the
   kit's own. Per device geometry, corner and temperature one small ngspice run (`noise_cal.cir.j2`, cached)
   sweeps the gate in saturation and reads the `.noise` channel term (BSIM4 tnoimod=1) against Id; the
@@ -84,6 +88,10 @@ from . import harness as H
 
 Q = 1.602176634e-19
 I0 = 1e-9                       # floor on |Id| inside sqrt(): keeps ln() finite; its noise (18 fA/√Hz) is nil
+# The current sense is low-passed (noise_sources.spice.j2 says why): RS turns amperes into volts of order one
+# (100 µA -> 1 V) and TAU_SENSE = RS·CNS is the sense's time constant.
+RS = 1e4
+TAU_SENSE = 10e-12
 # The CLK -> CLKB -> KD inverters: told by their nets, so the rule holds in the extracted netlist too,
 # where Magic numbers the devices X0, X1, ... and splits a net into sub-nodes NET.tK / NET.nK.
 CLOCK_NETS = {"CLKB", "KD"}
@@ -103,10 +111,10 @@ DEV_PEX = re.compile(r"^(X\S+) (\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__(nfet|pfet
 SHORT = dict(n_points=7, n_cycles=36, nt=20e-12, period=3e-9, seed=1, sigma_guess=0.7e-3, spec_trip=False)
 LONG = dict(n_points=11, n_cycles=150, nt=10e-12, period=None, seed=1, sigma_guess=0.7e-3)
 MAX_UNRESOLVED = 0.05                       # above this share of unresolved strobes σ is reported as inf
-# Clock-edge phases against the trnoise grid, one per attempt (fractions of NT, none near 0 or 1). Eight: on the
-# StrongARM of 2026-12-16 (extracted, ss/125/1.62) three attempts in a row stopped on "Timestep too small" at
-# different time points and nodes, so the failure is a chance per strobe, not a fixed coincidence.
-PHASES = (0.3137, 0.6421, 0.1789, 0.8263, 0.4711, 0.2377, 0.7519, 0.5563)
+# Clock-edge phases against the trnoise grid, one per attempt (fractions of NT, none near 0 or 1). With the
+# filtered current sense no retry is needed in the normal case (the record's `attempts` says so); the second and
+# third phase are a safety net, not the fix.
+PHASES = (0.3137, 0.6421, 0.1789)
 N_WARM = 2                                  # strobes dropped at the start: the first follows a DC reset, not a periodic one
 SPAN = 2.2                                  # sweep ±SPAN·sigma_guess around the noiseless trip point
 
@@ -242,7 +250,8 @@ def noisy_cell(topology: str, devices: dict, cond: H.Conditions, nt: float = 10e
         rest = lines[dev.line][len(m.group(1)) + 1 + len(dev.d):]
         c = cal[dev.geom]
         block = netlist.render("noise_sources.spice.j2", n=dev.name, d=dev.d, s=dev.s, nt=nt, i0=I0,
-                               pts=list(zip(c["x"], c["y"])), lnk=-math.log(2 * nt)).rstrip("\n")
+                               rs=RS, tau=TAU_SENSE, lnrs=math.log(RS), pts=list(zip(c["x"], c["y"])),
+                               lnk=-math.log(2 * nt)).rstrip("\n")
         lines[dev.line] = f"{dev.name} NSD_{dev.name}{rest}\n{block}"
     return "\n".join(lines) + "\n", devs
 
@@ -402,12 +411,11 @@ def _form(short, nt, seed, strobes, n_points, period, sigma_guess) -> dict:
 
 def _run_noisy(make_deck, name: str) -> tuple:
     """The noisy transient, run again with the clock edges at another phase of the trnoise grid when ngspice
-    stops on "Timestep too small".
+    stops on "Timestep too small" (a shift of picoseconds in the strobe timing, nothing the figure can see).
 
-    An edge that meets a trnoise breakpoint inside a B-source's exp(pwl(ln Id)) can collapse the step; the
-    failure repeats at the same time point for the same deck, so a retry moves the edges by a fraction of NT
-    (a shift of picoseconds in the strobe timing, nothing the figure can see). Any other failure, or a failure
-    at every phase, is an error. The attempts are recorded."""
+    Since the current sense is filtered this is a safety net: before, the loop through the unfiltered sense made
+    the failure a chance per strobe. Any other failure, or a failure at every phase, is an error naming the
+    deck's folder. The attempts are recorded."""
     for k, phase in enumerate(PHASES, start=1):
         deck, meta = make_deck(phase)
         try:
@@ -528,8 +536,9 @@ def measure(topology: str, spec: Spec, cond: H.Conditions, short: bool = True, d
 
 
 def measure_vcm(topology: str, spec: Spec, cond: H.Conditions, short: bool = True, devices: dict | None = None,
-                vcms=None, **kw) -> dict:
+                vcms=None, known: dict | None = None, **kw) -> dict:
     """Noise versus common mode: VREF (INN) at each VCM of the spec range, the ML (INP) swept around it.
+    `known`: VCM -> a record of this very measurement already made (the check's noise row at VREF), reused.
     The VCM points run in parallel threads (each its own ngspice processes; CHIMLA_JOBS bounds them)."""
     _check(topology, cond)
     form = _form(short, kw.get("nt"), kw.get("seed"), kw.get("strobes"), kw.get("n_points"), kw.get("period"),
@@ -537,9 +546,12 @@ def measure_vcm(topology: str, spec: Spec, cond: H.Conditions, short: bool = Tru
     lo, hi = (float(x) for x in spec.conditions["vcm_range_v"])
     vcms = list(vcms) if vcms is not None else list(np.linspace(lo, hi, 3 if short else 7))
     devices = devices or netlist.load_sizes(topology)
-    with ThreadPoolExecutor(max_workers=workers()) as pool:
-        pts = list(pool.map(lambda v: _one(topology, spec, cond, float(v), devices, form, None, kw.get("cell")),
-                            vcms))
+    known = {round(float(v), 6): r for v, r in (known or {}).items()}
+    todo = [v for v in vcms if round(float(v), 6) not in known]
+    with ThreadPoolExecutor(max_workers=max(1, len(todo))) as pool:
+        got = dict(zip(todo, pool.map(lambda v: _one(topology, spec, cond, float(v), devices, form, None,
+                                                     kw.get("cell")), todo)))
+    pts = [dict(known[round(float(v), 6)], reused=True) if v not in got else got[v] for v in vcms]
     for v, r in zip(vcms, pts):
         r["vcm"] = float(v)
     worst = max(pts, key=lambda r: r["sigma_mv"])
@@ -550,10 +562,18 @@ def measure_vcm(topology: str, spec: Spec, cond: H.Conditions, short: bool = Tru
                 n_strobes=sum(r["n_strobes"] for r in pts), wall_s=max(r["wall_s"] for r in pts))
 
 
-def nt_check(topology: str, spec: Spec, cond: H.Conditions, short: bool = True, **kw) -> dict:
-    """σ at NT and at NT/2 (same seed, different noise samples): they must agree within their standard errors."""
+def nt_check(topology: str, spec: Spec, cond: H.Conditions, short: bool = True, base: dict | None = None,
+             **kw) -> dict:
+    """σ at NT and at NT/2 (same seed, different noise samples): they must agree within their standard errors.
+    `base`: the record at NT already measured with the same form (the check's noise row), reused."""
     nt = kw.pop("nt", None) or (SHORT if short else LONG)["nt"]
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        a, b = pool.map(lambda x: measure(topology, spec, cond, short=short, nt=x, **kw), (nt, nt / 2))
+    if base is not None:
+        if base["nt_s"] != nt or base["topology"] != topology:
+            raise ChimlaError(f"nt_check: the record given is {base['topology']} at NT = {base['nt_s']:g} s, "
+                              f"not {topology} at {nt:g} s")
+        a, b = base, measure(topology, spec, cond, short=short, nt=nt / 2, **kw)
+    else:
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            a, b = pool.map(lambda x: measure(topology, spec, cond, short=short, nt=x, **kw), (nt, nt / 2))
     z = abs(a["sigma_mv"] - b["sigma_mv"]) / math.hypot(a["sigma_err_mv"], b["sigma_err_mv"])
     return dict(nt=a, nt_half=b, z=z)
