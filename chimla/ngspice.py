@@ -2,6 +2,7 @@
 import os
 import shutil
 import subprocess
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -24,6 +25,21 @@ def workers() -> int:
     return max(1, min(4, (os.cpu_count() or 2)))
 
 
+_slots: threading.BoundedSemaphore | None = None
+_slots_lock = threading.Lock()
+
+
+def _slot() -> threading.BoundedSemaphore:
+    """CHIMLA_JOBS is a cap on ngspice processes per chimla process, however the benches nest their thread
+    pools (a check worker whose margin bench runs two decks, noise points beside rivals): callers may start
+    more threads than that, only this many simulate at once."""
+    global _slots
+    with _slots_lock:
+        if _slots is None:
+            _slots = threading.BoundedSemaphore(workers())
+        return _slots
+
+
 def run(deck: str, name: str, timeout: float = 1800.0) -> tuple[str, Path]:
     """Run one deck in batch mode in build/runs/<name>-p<pid>/; return (stdout, folder)."""
     if shutil.which("ngspice") is None:
@@ -38,12 +54,13 @@ def run(deck: str, name: str, timeout: float = 1800.0) -> tuple[str, Path]:
     # processes on as many cores the spinners starve each other: two sweep decks pinned to 2 cores took
     # > 200 s each against 4 s alone.
     (folder / ".spiceinit").write_text(spinit().read_text() + "\nset num_threads=1\n")
-    t0 = time.monotonic()
-    try:
-        proc = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, capture_output=True, text=True,
-                              timeout=timeout, env={**os.environ, "OMP_NUM_THREADS": "1"})
-    except subprocess.TimeoutExpired:
-        raise ChimlaError(f"ngspice timed out after {timeout:.0f} s in {folder}") from None
+    with _slot():
+        t0 = time.monotonic()
+        try:
+            proc = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, capture_output=True, text=True,
+                                  timeout=timeout, env={**os.environ, "OMP_NUM_THREADS": "1"})
+        except subprocess.TimeoutExpired:
+            raise ChimlaError(f"ngspice timed out after {timeout:.0f} s in {folder}") from None
     out = proc.stdout + proc.stderr
     (folder / "ngspice.log").write_text(out)
     (folder / "wall_s").write_text(f"{time.monotonic() - t0:.3f}\n")

@@ -9,6 +9,7 @@ import shutil
 import sys
 import tempfile
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import ROOT, TOPOLOGIES, compare, corners, datasheet, plots, results
@@ -36,18 +37,25 @@ def _stage(msg, t0):
 
 
 def vcm_points(spec: Spec) -> list[float]:
-    """The noise row's VCM condition in the compare report: both ends of vcm_range_v and VREF between them.
-    (The bench's own short form puts the middle point at the centre of the range, 0.85 V; there the noise
-    transient of the StrongARM of 2026-12-16 stopped ngspice on "Timestep too small" at every clock phase in
-    two runs, so the report takes the nominal VREF, which the check's noise row measures too.)"""
+    """The noise row's VCM condition: both ends of vcm_range_v, its centre and the nominal VREF."""
     lo, hi = (float(x) for x in spec.conditions["vcm_range_v"])
-    return [lo, float(spec.conditions["vref_v"]), hi]
+    return sorted({lo, round((lo + hi) / 2, 6), float(spec.conditions["vref_v"]), hi})
 
 
 def vcm_record(spec: Spec, topology: str, rerun: bool = True):
-    return results.record("vcm", topology, "schematic", spec, TT,
-                          lambda: noise.measure_vcm(topology, spec, TT, short=True, vcms=vcm_points(spec)),
-                          rerun=rerun, points="ends+vref")
+    """Noise over VCM at tt on the schematic, through the result store. The VREF point is the check's own tt
+    noise record when a fresh one is stored (the same call: measured once, not twice)."""
+    def make():
+        chk = results.fresh_check(topology, "schematic", spec, TT)
+        known = {float(spec.conditions["vref_v"]): chk.notes["noise_record"]} if chk else {}
+        return noise.measure_vcm(topology, spec, TT, short=True, vcms=vcm_points(spec), known=known)
+    return results.record("vcm", topology, "schematic", spec, TT, make, rerun=rerun, points="ends+mid+vref")
+
+
+def vcm_records(spec: Spec, topologies=TOPOLOGIES, rerun: bool = True) -> dict:
+    """vcm_record of several rivals side by side (CHIMLA_JOBS still bounds the ngspice processes)."""
+    with ThreadPoolExecutor(max_workers=len(topologies)) as pool:
+        return dict(zip(topologies, pool.map(lambda t: vcm_record(spec, t, rerun), topologies)))
 
 
 def gather(spec: Spec, conds, runs: int, seed: int, rerun: bool = True, views=compare.VIEWS,
@@ -64,9 +72,8 @@ def gather(spec: Spec, conds, runs: int, seed: int, rerun: bool = True, views=co
         by_view[view] = results.measure(spec, tasks, view, n, seed, rerun=rerun)
     vcms = {}
     if vcm:
-        for t in TOPOLOGIES:
-            _stage(f"noise vs VCM {t}", t0)
-            vcms[t] = vcm_record(spec, t, rerun)
+        _stage("noise vs VCM", t0)
+        vcms = vcm_records(spec, TOPOLOGIES, rerun)
     mc = {}
     for view in views:
         for t in TOPOLOGIES:

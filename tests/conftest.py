@@ -38,11 +38,22 @@ def extracted_results(spec):
     extremes (where they fail energy and delay, docs/doubletail_extracted.md) are in report/compare.md.
     The MC is 10 runs per corner (not 30); larger runs are `make mc`."""
     from chimla import TOPOLOGIES, corners, layout, results
-    tasks = [(t, c) for t in TOPOLOGIES for c in (corners.SHORT if t == WINNER else corners.SHORT[:1])]
+    # the double tails first: after extraction they are slower than the short noise window and re-measure it at
+    # a longer period (the longest jobs here), so they should not start last and leave a core idle at the end
+    tasks = [(t, c) for t in sorted(TOPOLOGIES, key=lambda t: t == WINNER)
+             for c in (corners.SHORT if t == WINNER else corners.SHORT[:1])]
     res = results.measure(spec, tasks, "extracted", PEX_RUNS, 1)
     for r in res:
         r.figures["area"] = layout.area_um2(r.topology)
     return res
+
+
+@pytest.fixture(scope="session")
+def vcm_results(spec, short_results):
+    """Noise over the VCM range (both ends, the centre, VREF) of every rival at tt on the schematic, through the
+    result store; the VREF point is the check's own tt noise record (short_results), not a second run."""
+    from chimla import TOPOLOGIES, report
+    return report.vcm_records(spec, TOPOLOGIES)
 
 
 PEX_RUNS = 10

@@ -115,24 +115,22 @@ def test_unwritable_out_is_one_line_exit_2(tmp_path, capsys):
     assert len(err) == 1 and err[0].startswith("chimla: error: cannot write to --out")
 
 
-def test_compare_on_the_short_form(spec, short_results, extracted_results):
-    """CI: the check's schematic figures (reused, not re-simulated) and the extracted cells (the winner at the
-    three short corners, the others at tt), as the compare table; every row is measured and its verdict is
-    the spec row's."""
+def test_compare_on_the_short_form(spec, short_results, extracted_results, vcm_results):
+    """CI: the check's schematic figures (reused, not re-simulated), the extracted cells (the winner at the
+    three short corners, the others at tt) and the noise over VCM, as the compare table; every row, the VCM
+    condition included, is measured and its verdict is the spec row's."""
     from chimla import layout
     ext = extracted_results
     areas = {t: layout.area_um2(t) for t in TOPOLOGIES}
     by_view = {"schematic": short_results, "extracted": ext}
-    table = compare.build(spec, by_view, areas)
+    table = compare.build(spec, by_view, areas, vcm_results)
     verdicts = {v: compare.verdict(spec, table, v) for v in by_view}
     print("\n" + compare.text_table(spec, table) + "\n\n" + compare.notes_text(spec, table) + "\n\n"
           + compare.paper_text(compare.paper(by_view)) + "\n\n"
           + "\n".join(compare.verdict_text(spec, v) for v in verdicts.values()))
     for (view, top, key), c in table.cells.items():
-        if key == compare.VCM_ROW:
-            continue                               # not in the short form: too slow for CI
         assert c.passed is not None, f"{view} {top} {key}: not measured ({c.note})"
-        row = spec.rows[key]
+        row = spec.rows["noise" if key == compare.VCM_ROW else key]
         assert c.passed == (row.passes(c.worst) and math.isfinite(c.worst)), f"{view} {top} {key}"
     sch_ok = {t for t in TOPOLOGIES if all(table.cells[("schematic", t, k)].passed for k in check.ORDER)}
     assert set(verdicts["schematic"]["passing"]) <= sch_ok

@@ -1,5 +1,6 @@
 """Noise bench: the device-noise sources agree with .noise, σ is measured (not injected), and Ctail/3 is caught."""
 import math
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
@@ -23,6 +24,20 @@ def short_tt(spec, short_results):
     return recs
 
 
+@pytest.fixture(scope="module")
+def side(spec, short_tt):
+    """This module's own simulations (the static check, σ at NT/2, the Ctail/3 fault) started together: three
+    independent ngspice chains that would otherwise leave a core idle one after another (CHIMLA_JOBS still caps
+    the processes). Each test takes its own result, so a failure is reported by the test it belongs to."""
+    pool = ThreadPoolExecutor(max_workers=3)
+    yield dict(
+        static=pool.submit(noise.static_check, TT, t_run=1.0e-6),
+        nt=pool.submit(noise.nt_check, "doubletail", spec, TT, base=short_tt["doubletail"]),
+        ctail=pool.submit(noise.measure, "dynbias", spec, TT,
+                          devices=faults.ctail_third(netlist.load_sizes("dynbias"))))
+    pool.shutdown(wait=True)
+
+
 def test_signed_off_cell_is_untouched():
     # the bench copy adds sources; the cell the benches and LVS read stays the plain one
     for t in TOPOLOGIES:
@@ -30,8 +45,10 @@ def test_signed_off_cell_is_untouched():
         assert "trnoise" not in plain and "VNS_" not in plain and "BN_" not in plain
 
 
-def test_static_check_trnoise_sources_match_dot_noise():
-    r = noise.static_check(TT, t_run=1.0e-6)
+def test_static_check_trnoise_sources_match_dot_noise(side):
+    r = side["static"].result()
+    print(f"\nstatic check doubletail tt: transient {r['rms_tran_uv']:.1f} µV rms, .noise {r['rms_noise_uv']:.1f} µV "
+          f"rms in {r['band_hz'][0]:.0e}..{r['band_hz'][1]:.0e} Hz, ratio {r['ratio']:.3f} (tolerance ±{STATIC_TOL})")
     assert 1.1 < r["v_din"] < 1.3, "the static bias search did not put the pre-amp in its live region"
     assert abs(r["ratio"] - 1) <= STATIC_TOL, (
         f"transient {r['rms_tran_uv']:.0f} µV rms against .noise {r['rms_noise_uv']:.0f} µV rms "
@@ -53,15 +70,19 @@ def test_short_noise_within_limit_at_tt(topology, spec, short_tt):
         f"(seed {r['seed']}) > {spec.rows['noise'].limit} mV")
 
 
-def test_halving_nt_keeps_sigma(spec):
-    r = noise.nt_check("doubletail", spec, TT)
+def test_halving_nt_keeps_sigma(side):
+    # the NT arm is the check's own tt record of the same bench (reused); only NT/2 is simulated here
+    r = side["nt"].result()
+    print(f"\ndoubletail tt: σ {r['nt']['sigma_mv']:.3f} ± {r['nt']['sigma_err_mv']:.3f} mV at NT = "
+          f"{r['nt']['nt_s']:g} s, {r['nt_half']['sigma_mv']:.3f} ± {r['nt_half']['sigma_err_mv']:.3f} mV at NT/2, "
+          f"z = {r['z']:.2f}")
     assert r["z"] < 3, (f"σ {r['nt']['sigma_mv']:.3f} ± {r['nt']['sigma_err_mv']:.3f} at NT = {r['nt']['nt_s']:g} s, "
                         f"{r['nt_half']['sigma_mv']:.3f} ± {r['nt_half']['sigma_err_mv']:.3f} at NT/2")
 
 
-def test_planted_fault_ctail_third_pushes_noise_over_limit(spec, short_tt):
+def test_planted_fault_ctail_third_pushes_noise_over_limit(spec, short_tt, side):
     nominal = short_tt["dynbias"]
-    bad = noise.measure("dynbias", spec, TT, devices=faults.ctail_third(netlist.load_sizes("dynbias")))
+    bad = side["ctail"].result()
     assert not bad["passes"] and bad["sigma_mv"] > spec.rows["noise"].limit, bad.get("note")
     if math.isfinite(bad["sigma_mv"]):
         # it is the fault that raises σ, not the spread of the estimate

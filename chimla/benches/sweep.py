@@ -16,13 +16,22 @@ _lock = threading.Lock()
 _key_locks: dict = {}
 
 
-def run(topology: str, spec: Spec, cond: H.Conditions, short=True, devices=None, cell=None) -> list[H.Wave]:
+def _deck(topology, spec, cond, short, devices, cell):
     devices = devices or netlist.load_sizes(topology)
     dvins = DVINS_SHORT if short else DVINS_FULL
     vref = float(spec.conditions["vref_v"])
     cases = [H.Case(vref + dv, vref, f"{dv * 1e3:+g} mV") for dv in dvins]
     deck = H.deck(topology, devices, spec, cond, cases, f"sweep {topology} {cond.tag}", cell=cell)
-    key = hashlib.sha1(deck.encode()).hexdigest()[:12]
+    return deck, cases, hashlib.sha1(deck.encode()).hexdigest()[:12]
+
+
+def cached(topology: str, spec: Spec, cond: H.Conditions, short=True, devices=None, cell=None):
+    """The sweep's waves when this process has already simulated them, else None."""
+    return _cache.get(_deck(topology, spec, cond, short, devices, cell)[2])
+
+
+def run(topology: str, spec: Spec, cond: H.Conditions, short=True, devices=None, cell=None) -> list[H.Wave]:
+    deck, cases, key = _deck(topology, spec, cond, short, devices, cell)
     with _lock:
         key_lock = _key_locks.setdefault(key, threading.Lock())
     with key_lock:                    # delay, energy and kickback of one corner share one simulation
