@@ -23,11 +23,12 @@ def test_noise_within_limit_over_the_vcm_range(topology, spec, vcm_results):
     for p in pts:
         where = f"{topology} VCM {p['vcm']:.2f} V"
         assert math.isfinite(p["sigma_mv"]), f"{where}: {p['note']}"
+        assert p["sigma_mv"] <= limit, (f"{where}: σ = {p['sigma_mv']:.3f} ± {p['sigma_err_mv']:.3f} mV over "
+                                        f"{p['n_strobes']} strobes (seed {p['seed']}, fit R² {p['fit_r2']:.2f}) "
+                                        f"> {limit} mV")
         assert p["unresolved"] <= noise.MAX_UNRESOLVED * (p["n_strobes"] + p["unresolved"]), f"{where}: {p['note']}"
         assert p["fit_r2"] > 0.9, f"{where}: poor CDF fit {p['points']}"
         # the sweep reaches both tails: σ is measured, not read off a flat or a step
         assert p["points"][0]["positive"] / p["points"][0]["n"] < 0.2, f"{where}: {p['points']}"
         assert p["points"][-1]["positive"] / p["points"][-1]["n"] > 0.8, f"{where}: {p['points']}"
-        assert p["sigma_mv"] <= limit, (f"{where}: σ = {p['sigma_mv']:.3f} ± {p['sigma_err_mv']:.3f} mV over "
-                                        f"{p['n_strobes']} strobes (seed {p['seed']}) > {limit} mV")
     assert rec["passes"] and rec["worst_sigma_mv"] <= limit

@@ -72,8 +72,13 @@ offset+noise margin; compare uses its records for the offset and margin rows and
 more runs than the check's 30.
 
 The extracted view measures its own noise: the noise bench attaches its device sources to the PEX devices too
-(they are told apart by their nets, not their names). The VCM condition is measured at tt on the schematic only
-(`chimla check --vcm` adds it to the check table). The short noise form strobes every 3 ns (a 1.4 ns decision
+(they are told apart by their nets, not their names). The VCM condition is measured at tt on the schematic: VREF
+at both ends of `vcm_range_v`, its centre and the nominal VREF (0.7, 0.8, 0.85, 1.0 V; the VREF point is the check's
+own tt noise record, not a second run), in CI (`tests/test_vcm.py`), in `chimla compare` and with
+`chimla check --vcm`. Each device's current sense is low-passed (10 ps) before its noise density is taken from
+it: unfiltered, the sense (which also carries the drain's displacement current) closed a loop with no state in it
+and ngspice stopped on "Timestep too small" (every attempt on the StrongARM at VCM 0.85 V; 2 of 3 runs of one
+StrongARM deck at tt/VREF), see `chimla/templates/noise_sources.spice.j2`. The short noise form strobes every 3 ns (a 1.4 ns decision
 window) to keep CI short; where a cell is slower than that (VCM 0.7 V, where the NMOS pair sits near threshold:
 noiseless CLK-Q 1.4–3.2 ns at tt), the point is measured again at the shortest period whose window holds 1.25×
 the noiseless CLK-Q at ±0.1 mV, never longer than the spec's 10 ns; the record says so. A cell that gives no
@@ -87,18 +92,48 @@ Measured on this machine (8 cores shared with three other engineers, `CHIMLA_JOB
 - `make mc RUNS=200` (three rivals, schematic and extracted, 24 ngspice processes of 50 runs): 12.4 min wall at
   load ~6 (an extracted cell runs ~2-3x slower than its schematic: the PEX R network); an earlier run under load ~12-25 took 53 min
   for five of the six sets.
-- CI (`make test`): the schematic of every rival at tt, ss/125 °C/1.62 V and ff/−40 °C/1.98 V (30-run MC) must
-  show no FAIL; the extracted cell of the winner (the StrongARM) at the same three corners and the two double tails
-  at tt (10-run MC, noise on the PEX devices), every row measured; the winner must meet every row after
-  extraction, the others' failing rows are printed. Shared by `tests/test_check.py`, `tests/test_noise.py` and
-  `tests/test_compare.py` through the result store (`short_results`, `extracted_results` fixtures). A PEX
-  transient costs ~3 s against ~0.3 s for the schematic (Magic's R network), and the double tails, slower than the
-  noise window after extraction, have their noise re-measured at longer periods; their extremes and the 30/200-run
-  MC are left to `make signoff`, `chimla compare` and `make mc`.
 - `scripts/bench_perf.py` (`make perf`, output in `report/perf.md`), dynbias: 45-corner transient sweep 707 s wall
   in 90 ngspice processes against 685 s of summed ngspice analysis time (2 at once, so 343 s would be pure
   analysis: load and setup of ~15 s processes double it); 200-run MC 105 s wall in 4 processes against 169 s of
   analysis (ratio 0.62 against the ideal 0.5: the model load is paid once per 50 runs).
+
+## CI (`.ci/run` → `make test`)
+
+`.ci/run` installs ngspice, magic, netgen-lvs, klayout (and python3-venv) when missing, builds the venv and runs
+`make test` with `CHIMLA_JOBS` = the cores it may use. What it holds:
+- the schematic of every rival at tt, ss/125 °C/1.62 V and ff/−40 °C/1.98 V (30-run MC, seed 1): no FAIL;
+  noise over VCM (0.7, 0.8, 0.85, 1.0 V) at tt for every rival within the noise limit; the half-width input
+  (offset) and Ctail/3 (noise) faults must FAIL; the static `.noise` check (±15 %) and σ at NT/2 (z < 3);
+- the extracted cell of the winner (the StrongARM) at the same three corners and the two double tails at tt
+  (10-run MC, noise on the PEX devices), every row measured; the winner must meet every row after extraction;
+- DRC (KLayout full deck + Magic) and LVS of the three cells, four planted layout faults, the 8x8 TCAM (schematic,
+  layout, extraction at the three corners, ML–SL fault).
+The check, noise, VCM and compare tests share one simulation per case through the result store (`short_results`,
+`extracted_results`, `vcm_results` fixtures in `tests/conftest.py`).
+
+Measured cold (empty `build/`), `CHIMLA_JOBS=2 taskset -c 6,7` (2 of the 8 cores, which other engineers' jobs
+were also using, load 5-7), `/usr/bin/time -v`:
+
+| tree | tests | wall | CPU (user+sys, pytest and children) |
+|---|---|---|---|
+| 310b5c1 + one ngspice thread | 104 | 24.9 min | 38.9 CPU-min |
+| this README's (VCM added) | 107 (2 fail, below) | 27.9 min | 49.8 CPU-min |
+
+The two failures are real: the double tails' schematics miss the noise limit at VCM 1.0 V (tt, 252 strobes,
+seed 1: doubletail 1.31 ± 0.16 mV, dynbias 4.2 ± 1.4 mV with R² 0.71, σ wider than the ±1.5 mV sweep); the
+StrongARM holds 0.32 / 0.48 / 0.54 / 0.79 mV at 0.7 / 0.8 / 0.85 / 1.0 V. CI stays red on them until the double
+tails are re-designed (or no longer held to the spec on the schematic).
+
+On 2 cores of its own the suite needs at least CPU/2 ≈ 25 min plus the single-threaded layout steps (~4 min), so
+~28 min. Where it goes (44 min of ngspice time): the noise bench ~73 % (trip searches, calibration and the static
+check included; the VCM points ~10 min), the offset MC ~11 %, sweeps, margin and kick ~10 %, the TCAM ~6 %; the
+layout and TCAM-layout tests ~5 min wall, mostly one core. ngspice runs one thread per process
+(`set num_threads=1` in each run's `.spiceinit`): its default two OpenMP threads spin at every barrier, and with
+as many processes as cores they starve each other (two sweep decks pinned to 2 cores: > 200 s each against 4 s
+alone), so the 310b5c1 tree as it was cannot be timed on 2 cores. Room: an extracted double-tail corner costs
+~5 CPU-min (its noise is re-measured at a longer period), so holding both double tails at the two extracted
+extremes too adds ~20 CPU-min, ~10 min on 2 cores: ~38 min of the 60. Halving the noise strobes (36 → 18 per
+point) would save ~10 CPU-min at a √2 larger standard error of σ (±0.065 → ±0.09 mV at tt); not done.
 
 ## Layout of the repository
 
@@ -114,7 +149,8 @@ Measured on this machine (8 cores shared with three other engineers, `CHIMLA_JOB
 
 Python 3.11 with numpy, scipy, jinja2, pyyaml; batch ngspice 45 with `libs.tech/combined/sky130.lib.spice`
 (loads in ~3.5 s, against 15–48 s for the ngspice one). Each ngspice process batches all cases of a bench in
-one `.control` block; processes run in parallel (`CHIMLA_JOBS`, default min(4, cores)).
+one `.control` block; processes run in parallel (`CHIMLA_JOBS`, default min(4, cores), a cap per chimla process),
+each on one thread.
 
 ## Layout and sign-off (`chimla layout`, issue 4)
 
