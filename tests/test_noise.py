@@ -25,16 +25,19 @@ def short_tt(spec, short_results):
 
 
 @pytest.fixture(scope="module")
-def side(spec, short_tt):
+def side(request, spec, short_tt):
     """This module's own simulations (the static check, σ at NT/2, the Ctail/3 fault) started together: three
     independent ngspice chains that would otherwise leave a core idle one after another (CHIMLA_JOBS still caps
-    the processes). Each test takes its own result, so a failure is reported by the test it belongs to."""
-    pool = ThreadPoolExecutor(max_workers=3)
-    yield dict(
-        static=pool.submit(noise.static_check, TT, t_run=1.0e-6),
-        nt=pool.submit(noise.nt_check, "doubletail", spec, TT, base=short_tt["doubletail"]),
-        ctail=pool.submit(noise.measure, "dynbias", spec, TT,
-                          devices=faults.ctail_third(netlist.load_sizes("dynbias"))))
+    the processes). Only the selected tests' jobs start; each test takes its own result, so a failure is
+    reported by the test it belongs to."""
+    jobs = dict(
+        test_static_check_trnoise_sources_match_dot_noise=lambda: noise.static_check(TT, t_run=1.0e-6),
+        test_halving_nt_keeps_sigma=lambda: noise.nt_check("doubletail", spec, TT, base=short_tt["doubletail"]),
+        test_planted_fault_ctail_third_pushes_noise_over_limit=lambda: noise.measure(
+            "dynbias", spec, TT, devices=faults.ctail_third(netlist.load_sizes("dynbias"))))
+    selected = {item.originalname for item in request.session.items}
+    pool = ThreadPoolExecutor(max_workers=len(jobs))
+    yield {name: pool.submit(job) for name, job in jobs.items() if name in selected}
     pool.shutdown(wait=True)
 
 
@@ -46,7 +49,7 @@ def test_signed_off_cell_is_untouched():
 
 
 def test_static_check_trnoise_sources_match_dot_noise(side):
-    r = side["static"].result()
+    r = side["test_static_check_trnoise_sources_match_dot_noise"].result()
     print(f"\nstatic check doubletail tt: transient {r['rms_tran_uv']:.1f} µV rms, .noise {r['rms_noise_uv']:.1f} µV "
           f"rms in {r['band_hz'][0]:.0e}..{r['band_hz'][1]:.0e} Hz, ratio {r['ratio']:.3f} (tolerance ±{STATIC_TOL})")
     assert 1.1 < r["v_din"] < 1.3, "the static bias search did not put the pre-amp in its live region"
@@ -72,7 +75,7 @@ def test_short_noise_within_limit_at_tt(topology, spec, short_tt):
 
 def test_halving_nt_keeps_sigma(side):
     # the NT arm is the check's own tt record of the same bench (reused); only NT/2 is simulated here
-    r = side["nt"].result()
+    r = side["test_halving_nt_keeps_sigma"].result()
     print(f"\ndoubletail tt: σ {r['nt']['sigma_mv']:.3f} ± {r['nt']['sigma_err_mv']:.3f} mV at NT = "
           f"{r['nt']['nt_s']:g} s, {r['nt_half']['sigma_mv']:.3f} ± {r['nt_half']['sigma_err_mv']:.3f} mV at NT/2, "
           f"z = {r['z']:.2f}")
@@ -82,7 +85,7 @@ def test_halving_nt_keeps_sigma(side):
 
 def test_planted_fault_ctail_third_pushes_noise_over_limit(spec, short_tt, side):
     nominal = short_tt["dynbias"]
-    bad = side["ctail"].result()
+    bad = side["test_planted_fault_ctail_third_pushes_noise_over_limit"].result()
     assert not bad["passes"] and bad["sigma_mv"] > spec.rows["noise"].limit, bad.get("note")
     if math.isfinite(bad["sigma_mv"]):
         # it is the fault that raises σ, not the spread of the estimate
