@@ -117,6 +117,7 @@ MAX_UNRESOLVED = 0.05                       # above this share of unresolved str
 PHASES = (0.3137, 0.6421, 0.1789)
 N_WARM = 2                                  # strobes dropped at the start: the first follows a DC reset, not a periodic one
 SPAN = 2.2                                  # sweep ±SPAN·sigma_guess around the noiseless trip point
+MIN_SPAN = 1.5                              # a fit is trusted when the sweep reaches ±MIN_SPAN·σ (7 % .. 93 %)
 
 
 @dataclass(frozen=True)
@@ -427,9 +428,31 @@ def _run_noisy(make_deck, name: str) -> tuple:
 
 
 def _one(topology, spec, cond, vinn, devices, form, only, cell=None) -> dict:
+    """One operating point (see _one_window); a σ the ΔVin sweep cannot hold (the sweep reaches less than
+    ±MIN_SPAN σ, so the CDF is fitted from its middle only) is measured once more with the sweep scaled to it.
+    With the default σ guess that happens only above ~1 mV, where the row fails anyway: the re-run gives the
+    failing figure, and its distance to the limit, instead of an extrapolation."""
+    devices = devices or netlist.load_sizes(topology)
+    out = _one_window(topology, spec, cond, vinn, devices, form, only, cell)
+    sigma, guess = out["sigma_mv"] * 1e-3, form["sigma_guess"]
+    if not math.isfinite(sigma) or sigma * MIN_SPAN <= SPAN * guess:
+        return out
+    first = {k: out[k] for k in ("sigma_mv", "sigma_err_mv", "fit_r2", "points", "note", "wall_s")}
+    wide = {**form, "sigma_guess": sigma, "period": form["period"] and out["period_s"]}
+    again = _one_period(topology, spec, cond, vinn, devices, wide, only, cell)
+    for k in ("first_window", "noiseless_delay_ns"):
+        if k in out:
+            again[k] = out[k]
+    again.update(narrow_sweep=first, wall_s=again["wall_s"] + first["wall_s"])
+    again["note"] = (f"re-run with the sweep widened to ±{SPAN * sigma * 1e3:.2f} mV (σ {first['sigma_mv']:.2f} mV, "
+                     f"R² {first['fit_r2']:.2f}, from a ±{SPAN * guess * 1e3:.2f} mV sweep)"
+                     + ("; " + first["note"] if first["note"] else "") + ("; " + again["note"] if again["note"] else ""))
+    return again
+
+
+def _one_window(topology, spec, cond, vinn, devices, form, only, cell=None) -> dict:
     """One operating point; when the short form's window is shorter than the cell's delay there (low VCM, slow
     corner, extracted wiring), the point is measured again with a period long enough to let it decide."""
-    devices = devices or netlist.load_sizes(topology)
     out = _one_period(topology, spec, cond, vinn, devices, form, only, cell)
     spec_period = 1.0 / float(spec.conditions["f_strobe_hz"])
     if math.isfinite(out["sigma_mv"]) or not form["period"] or form["period"] >= spec_period:
