@@ -83,7 +83,9 @@ window) to keep CI short; where a cell is slower than that (VCM 0.7 V, where the
 noiseless CLK-Q 1.4–3.2 ns at tt), the point is measured again at the shortest period whose window holds 1.25×
 the noiseless CLK-Q at ±0.1 mV, never longer than the spec's 10 ns; the record says so. A cell that gives no
 noiseless decision at ±0.1 mV inside the spec's own cycle is not re-run: it is reported unresolved (σ = inf, a
-FAIL; the planted Ctail/3 fault lands here).
+FAIL; the planted Ctail/3 fault lands here). A σ the ±1.54 mV sweep cannot hold (beyond ±1.5 σ, i.e. above ~1 mV,
+where the row fails anyway) is measured once more with the sweep scaled to it, so a failing figure is measured,
+not extrapolated from the middle of the CDF.
 
 Measured on this machine (8 cores shared with three other engineers, `CHIMLA_JOBS=2`):
 - `chimla compare --out report/` from an empty result store: 51 min wall (schematic short corners 16 min,
@@ -112,20 +114,23 @@ The check, noise, VCM and compare tests share one simulation per case through th
 `extracted_results`, `vcm_results` fixtures in `tests/conftest.py`).
 
 Measured cold (empty `build/`), `CHIMLA_JOBS=2 taskset -c 6,7` (2 of the 8 cores, which other engineers' jobs
-were also using, load 5-7), `/usr/bin/time -v`:
+were also using), `/usr/bin/time -v` (CPU = user+sys of pytest and its children; it too grows with the load: aa6f49a and
+ba08020 run the same simulations):
 
-| tree | tests | wall | CPU (user+sys, pytest and children) |
-|---|---|---|---|
-| 310b5c1 + one ngspice thread | 104 | 24.9 min | 38.9 CPU-min |
-| this README's (VCM added) | 107 (2 fail, below) | 27.9 min | 49.8 CPU-min |
+| tree | tests | load | wall | CPU |
+|---|---|---|---|---|
+| 310b5c1 + one ngspice thread | 104 | 5-7 | 24.9 min | 38.9 CPU-min |
+| aa6f49a (VCM added) | 107 | 5-7 | 27.9 min | 49.8 CPU-min |
+| ba08020 | 107 | 2.6-5 | 22.3 min | 40.0 CPU-min |
+| 2999992 (failing σ re-measured on a wider sweep) | 107 | 6-9 | 27.0 min | 48.2 CPU-min |
 
-The two failures are real: the double tails' schematics miss the noise limit at VCM 1.0 V (tt, 252 strobes,
-seed 1: doubletail 1.31 ± 0.16 mV, dynbias 4.2 ± 1.4 mV with R² 0.71, σ wider than the ±1.5 mV sweep); the
-StrongARM holds 0.32 / 0.48 / 0.54 / 0.79 mV at 0.7 / 0.8 / 0.85 / 1.0 V. CI stays red on them until the double
-tails are re-designed (or no longer held to the spec on the schematic).
+The two failures (`tests/test_vcm.py`) are real: the double tails' schematics miss the noise limit at VCM 1.0 V
+(tt, 252 strobes, seed 1, last run: doubletail 1.20 ± 0.14 mV, dynbias 2.84 ± 0.36 mV, both R² 0.99 on the
+widened sweep); the StrongARM holds 0.39 / 0.48 / 0.63 / 0.62 mV at 0.7 / 0.8 / 0.85 / 1.0 V. CI stays red on
+them until the double tails are re-designed (or no longer held to the spec on the schematic).
 
-On 2 cores of its own the suite needs at least CPU/2 ≈ 25 min plus the single-threaded layout steps (~4 min), so
-~28 min. Where it goes (44 min of ngspice time): the noise bench ~73 % (trip searches, calibration and the static
+On 2 cores of its own the suite needs about CPU/2 ≈ 20-25 min plus the single-threaded layout steps (~4 min), so
+~25-29 min. Where it goes (aa6f49a, 44 min of ngspice time): the noise bench ~73 % (trip searches, calibration and the static
 check included; the VCM points ~10 min), the offset MC ~11 %, sweeps, margin and kick ~10 %, the TCAM ~6 %; the
 layout and TCAM-layout tests ~5 min wall, mostly one core. ngspice runs one thread per process
 (`set num_threads=1` in each run's `.spiceinit`): its default two OpenMP threads spin at every barrier, and with
