@@ -51,12 +51,17 @@ FLOORPLANS = {
     },
     "doubletail": {
         "latch_swap": False,
-        "mirror": [("INP", "INN"), ("DIN", "DIP"), ("OUTP", "OUTN"), ("DNB", "DPB")],
+        "mirror": [("INP", "INN"), ("DIN", "DIP"), ("OUTP", "OUTN")],
+        "beside_cost": 8.0,
+        "quiet_cross_cost": 10.0,
+        "shields": ("VSS",),
+        "quiet_extra": ("OUTP", "OUTN"),
         "bands": [
-            {"kind": "n", "center": ("M3", "TAIL"), "pairs": [("MD1", "MD2"), ("M1", "M2")], "outward": {"M1": "d"}},
-            {"kind": "n", "pairs": [("MDC1", "MDC2"), ("MDL1", "MDL2")], "singles": ["MCKN", "MKN"]},
-            {"kind": "n", "center": "LATCH", "pairs": [("M10", "M11"), ("MIN1", "MIN2")]},
-            {"kind": "p", "center": "LATCH", "pairs": [("M4", "M5"), ("MIP1", "MIP2")], "singles": ["MT2", "MCKP", "MKP"]},
+            {"kind": "n", "center": ("M3", "TAIL"), "pairs": [("MD1", "MD2"), ("M1", "M2")], "outward": {"M1": "d"},
+             "taps": "both"},
+            {"kind": "p", "pairs": [("MDP1", "MDP2"), ("M6", "M7"), ("M4", "M5")], "taps": "both"},
+            {"kind": "n", "center": "LATCH", "pairs": [("M10", "M11")], "singles": ["MKR", "MCKN"], "taps": "both"},
+            {"kind": "p", "center": "LATCH", "singles": ["MT2", "MCKP"], "taps": "both"},
         ],
     },
     "dynbias": {
