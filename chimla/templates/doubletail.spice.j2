@@ -14,9 +14,11 @@ XM3 TAIL CLK VSS VSS {{ nfet }} {{ mos(d.M3) }}
    is when M6/M7 lift SP above INP + |Vthp|; the PMOS dummies' channels then form and return that charge. #}
 XM4 DIN CLK VDD VDD {{ pfet }} {{ mos(d.M4) }}
 XM5 DIP CLK VDD VDD {{ pfet }} {{ mos(d.M4) }}
+{% if d.MT2 is defined %}
 XMCKP CLKB CLK VDD VDD {{ pfet }} {{ mos(d.MCKP) }}
 XMCKN CLKB CLK VSS VSS {{ nfet }} {{ mos(d.MCKN) }}
 XMT2 SP CLKB VDD VDD {{ pfet }} {{ mos(d.MT2) }}
+{% endif %}
 XM6 SP DIN VDD VDD {{ pfet }} {{ mos(d.M6) }}
 XM7 SP DIP VDD VDD {{ pfet }} {{ mos(d.M6) }}
 XMDP1 SP INP SP VDD {{ pfet }} {{ mos(d.MDP) }}
