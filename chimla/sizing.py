@@ -53,12 +53,12 @@ VCAP_END = 0.12
 MIM_SIDE_MAX = 7.0
 # Late compensator width as a fraction of the pair width. Charge balance gives the start value
 # (printed by `chimla size`); the ratio was then trimmed on the ±5 mV transient bench (docs/milestone1.md).
-MD_RATIO = {"strongarm": 0.2, "doubletail": 0.309, "dynbias": 0.236}
-MD_L = {"strongarm": 1.8, "doubletail": PAIR_L, "dynbias": 0.3}
+MD_RATIO = {"strongarm": 0.2, "doubletail": 0.455, "dynbias": 0.236}
+MD_L = {"strongarm": 1.8, "doubletail": 0.5, "dynbias": 0.3}
 # Late compensator (StrongARM, double tail): their pair ends in triode with the drains at ground and keeps
 # drawing charge after the decision; dummies driven by inverted drains return it. The dynamic bias's pair
 # quenches, so it needs none. Width as a fraction of the pair width, trimmed like MD.
-MDL_RATIO = {"doubletail": 0.18}
+MDL_RATIO = {}
 # StrongARM after extraction (docs/milestone1.md §"StrongARM after extraction"). Measured on the extracted
 # cell at tt/27 °C/1.8 V: 218 fJ (ff/-40 °C/1.98 V ~261) against 200, trip point -11.8 mV. The switched wiring
 # cost most of it (+96 fJ over the schematic), and the compensators' own nets most of that: DNB/DPB of the
@@ -86,7 +86,7 @@ STRONGARM_DROP = ("MCKP", "MCKN", "MKP", "MKN", "MDC")
 # Second-stage input devices M10/M11 (double tails): their mismatch is referred to the input through the
 # pre-amp gain. The double tail's gain is lower than the dynamic bias's, so its M10 is longer; in the dynamic
 # bias a longer M10 stays on against partly discharged Di nodes and costs energy (measured 204 fJ at 0.6/0.3).
-M10 = {"doubletail": dev(0.8, 0.3), "dynbias": dev(0.5, 0.15)}
+M10 = {"doubletail": dev(1.0, 0.3), "dynbias": dev(0.5, 0.15)}
 # Double tail only (issue: offset 12.7 mV and noise 1.14 mV at ss/125 °C/1.62 V). Measured cause: not M10 but the
 # latch PMOS pair MLP. With the weak second-stage tail (MT2 0.42/0.3) SP sags to ~1.0 V while the outputs rise,
 # so MLP1/MLP2 work as a low-overdrive pair steering MT2's current and their Vth mismatch (pfet 1.0/0.15:
@@ -96,8 +96,25 @@ M10 = {"doubletail": dev(0.8, 0.3), "dynbias": dev(0.5, 0.15)}
 # (relative current error 2·ΔVth/Vov small); a weaker pre-amp tail M3 (0.7/0.15) lowers the pair's overdrive
 # (higher gm/Id, longer Di integration) and a wider M10 (0.8/0.3) holds the outputs until Di has fallen further.
 # Energy: smaller clock inverter, precharge and KD dummies pay back the wider M10 and MT2 (docs/milestone1.md).
-DT_OVERRIDE = {"MLP": dev(0.42, 0.3), "MT2": dev(1.0, 0.15), "M3": dev(0.7, 0.15), "M4": dev(0.42, 0.15),
+DT_OVERRIDE = {"MLP": dev(0.42, 0.15), "MT2": dev(0.42, 0.3), "M3": dev(0.5, 0.15), "M4": dev(0.42, 0.15),
                "MCKP": dev(0.42, 0.15), "MCKN": dev(0.42, 0.15)}
+# Double tail after extraction (docs/doubletail_extracted.md, h-dt3). The switched wiring of the CLKB tail, the KD
+# inverter and the DNB/DPB late compensator doubled the energy after extraction (356 fJ at ff/-40/1.98). Now:
+#  - KD is CLK through one always-on NMOS (MKR, as in the StrongARM): no KD inverter, no KD crowbar;
+#  - the latch tail is a weak clocked MT2 (0.42/0.3) in parallel with M6/M7, PMOS gated by DIN/DIP into SP. MT2
+#    alone lifts SP to ~1.2 V early, so the outputs integrate the M10/M11 imbalance while Di fall, and being weak it
+#    keeps the crowbar through M10/M11 small; M6/M7 take SP to VDD as Di fall, so the latch PMOS regenerate at full
+#    overdrive. Without MT2 the offset at ss/125/1.62 is 11-28 mV whatever the latch/M10 sizes (schematic, 20 runs:
+#    the latch PMOS steer at a few tens of mV of overdrive while SP creeps up behind Di); an NMOS follower from CLK
+#    lifts SP to 0.78 V only at ss and does not help;
+#  - the late compensator is two PMOS dummies on SP (MDP): SP reaches INP + |Vthp| as the pair's drains reach
+#    ground, so their channels form while the pair's triode channel does, with no inverter and no extra net.
+# Offset is the weak point of these sizes: 100-run MC (seed 1) gives 8.6 / 11.9 / 6.8 mV rms at tt / ss / ff on the
+# schematic (30 runs: 6.2 / 7.9 / 6.1, a lucky draw) and 10.0 mV at ss after extraction; the CLKB-tail sizes before
+# gave 6.9 / 7.6 / 7.6 (schematic) and 8.0 (extracted, ss). A weaker pre-amp tail M3 0.5/0.15 or M10 1.0/0.3 buys it
+# back (ss 9.8 / 8.1 mV schematic) at +5 / +20 fJ at ff, and energy is the row this topology still fails.
+DT_DROP = ("MKP", "MKN", "MDC")
+DT_EXTRA = {"MKR": dev(0.42, 0.3), "M6": dev(0.6, 0.15), "MDP": dev(1.0, 0.8)}
 
 
 @dataclass
@@ -136,6 +153,9 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
     d = {k: dict(v) for k, v in SHARED.items()}
     if topology == "doubletail":
         d.update({k: dict(v) for k, v in DT_OVERRIDE.items() if k in SHARED})
+        d.update({k: dict(v) for k, v in DT_EXTRA.items()})
+        for k in DT_DROP:
+            del d[k]
     if topology == "strongarm":
         d.update({k: dict(v) for k, v in STRONGARM.items()})
         for k in STRONGARM_DROP:
@@ -179,7 +199,10 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
         d["M10"] = dict(M10[topology])
         wire = CP_EXTRACTED_FF.get(topology, WIRE_CP_FF)
         cp = cdb(w) + cov * w + cdb(d["M4"]["w"]) + cov * d["M4"]["w"] + cg(d["M10"]) + wire
-        r.say(f"-- 2. Cp at Di = Cdb(M1) + Cgd(M1) + Cdb(M4) + Cgd(M4) + Cg(M10) + wire")
+        if "M6" in d:
+            cp += cg(d["M6"])
+        r.say(f"-- 2. Cp at Di = Cdb(M1) + Cgd(M1) + Cdb(M4) + Cgd(M4) + Cg(M10)" + (" + Cg(M6)" if "M6" in d else "")
+              + " + wire")
     wire = CP_EXTRACTED_FF.get(topology, WIRE_CP_FF)
     how = "back-annotated from the extracted layout" if topology in CP_EXTRACTED_FF else "estimate before extraction"
     r.say(f"   junction {cj} fF/um2 + {cjsw} fF/um, overlap {cov} fF/um, Cox {cox} fF/um2, wire {wire} fF ({how})")
@@ -225,10 +248,10 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
     q_md = cox * md_w * MD_L[topology] * (vref - vthn) + 2 * cov * md_w * vdd
     q_mdc = (cox * d["MDC"]["w"] * d["MDC"]["l"] * (vref - vthn) + 2 * cov * d["MDC"]["w"] * vdd) if "MDC" in d else 0.0
     q_mdl = 0.0
-    if topology in MDL_RATIO:
-        d["MIP"], d["MIN"] = dev(0.42, 0.15), dev(0.42, 0.15)
-        d["MDL"] = dev(max(t["rules"]["w_min"], round(MDL_RATIO[topology] * w, 2)), PAIR_L)
-        q_mdl = cox * d["MDL"]["w"] * PAIR_L * (vref - vthn) + 2 * cov * d["MDL"]["w"] * vdd
+    if "MDP" in d:
+        # PMOS dummies on SP: channel under a gate at VREF once SP passes VREF + |Vthp|, plus the overlap of that swing
+        vthp = t["threshold"]["vthp"]
+        q_mdl = (cox * d["MDP"]["w"] * d["MDP"]["l"] + 2 * cov * d["MDP"]["w"]) * (vdd - vref - vthp)
     w_bal = (q_end - q_mdc - q_mdl) / (cox * MD_L[topology] * (vref - vthn) + 2 * cov * vdd)
     c_in = cml + cg(d["M1"])
     kick_raw = max(q_pair, q_end) / c_in * 1e3
@@ -237,7 +260,8 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
     r.say(f"   pair charge Q = Cox*W*L*Vov + Cov*W*VDD = {cox}*{w}*{PAIR_L}*{vov:.2f} + {cov}*{w}*{vdd} = {q_pair:.2f} fC;"
           f" {end_how}  -> {kick_raw:.1f} mV uncompensated")
     r.say((f"   MDC on CLK returns {q_mdc:.2f} fC; " if "MDC" in d else "   ") + f"MD on KD (W={md_w}, L={MD_L[topology]}) returns {q_md:.2f} fC"
-          + (f"; MDL on the inverted drains (W={d['MDL']['w']}, L={PAIR_L}) returns {q_mdl:.2f} fC late" if q_mdl else ""))
+          + (f"; MDP on SP (W={d['MDP']['w']}, L={d['MDP']['l']}) returns (Cox*W*L + 2*Cov*W)*(VDD-VREF-|Vthp|)"
+             f" = {q_mdl:.2f} fC late" if q_mdl else ""))
     r.say(f"   charge-balance width for MD = {w_bal:.2f} um; trimmed ratio {MD_RATIO[topology]} x W = {md_w} um")
     r.say(f"   worst static residual {kick_res:.1f} mV (the compensators' timing adds to the peak: see the bench)")
 
@@ -314,15 +338,18 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
               f" = {e_pre:.1f} fJ")
     drv = ("MKR",) if "MKR" in d else ("MKN", "MKP")
     e_kd = (2 * cg(d["MD"]) + sum(cg(d[k]) for k in drv)) * vdd ** 2
-    e = e_pre + e_latch + e_clk + e_kd
-    r.say(f"   + latch (Cout+SP) {e_latch:.1f} + clock gates {e_clk:.1f} + compensator drive {e_kd:.1f} = {e:.1f} fJ")
+    # SP swings from ~|Vthp| to VDD each decision (M6/M7 and MDP drains/gates, the latch PMOS sources)
+    e_sp = (2 * cdb(d["M6"]["w"]) + 2 * cg(d["MDP"]) + 2 * cdb(d["MLP"]["w"])) * vdd * (vdd - t["threshold"]["vthp"]) \
+        if "M6" in d else 0.0
+    e = e_pre + e_latch + e_clk + e_kd + e_sp
+    r.say(f"   + latch (Cout+SP) {e_latch:.1f} + clock gates {e_clk:.1f} + compensator drive {e_kd:.1f}"
+          + (f" + SP (M6/M7, MDP, latch sources) {e_sp:.1f}" if e_sp else "") + f" = {e:.1f} fJ")
     r.checks["energy"] = e
 
     # 9. Area: device count and pitch.
     lay = t["layout"]
     ovh = lay["device_pitch_overhead_um"]
-    count = {"M1": 2, "MD": 2, "MDC": 2, "MLP": 2, "MLN": 2, "M4": 2, "M10": 2, "MR": 4, "MDL": 2, "MIP": 2,
-             "MIN": 2}
+    count = {"M1": 2, "MD": 2, "MDC": 2, "MLP": 2, "MLN": 2, "M4": 2, "M10": 2, "MR": 4, "M6": 2, "MDP": 2}
     a_dev = sum(count.get(k, 1) * (v["w"] + ovh) * (v["l"] + ovh) for k, v in d.items() if k != "CTAIL")
     a_cell = a_dev / lay["utilisation"]
     n_dev = sum(count.get(k, 1) for k in d if k != "CTAIL")

@@ -134,7 +134,7 @@ def place(parsed: Parsed, topology: str):
             hi_o = max([o[1] for o in others] + [0])
             best = min(range(len(band.get("singles", [])) + 1),
                        key=lambda k: (max(hi_o, trial(band, k)[1]) - min(lo_o, trial(band, k)[0]), k))
-            splits[bi] = band.get("split", best)      # a floorplan may fix the side (opt-in)
+            splits[bi] = best
     used = []
     for bi, band in enumerate(fp["bands"]):
         kind = band["kind"]
