@@ -87,15 +87,10 @@ STRONGARM_DROP = ("MCKP", "MCKN", "MKP", "MKN", "MDC")
 # pre-amp gain. The double tail's gain is lower than the dynamic bias's, so its M10 is longer; in the dynamic
 # bias a longer M10 stays on against partly discharged Di nodes and costs energy (measured 204 fJ at 0.6/0.3).
 M10 = {"doubletail": dev(1.0, 0.3), "dynbias": dev(0.5, 0.15)}
-# Double tail only (issue: offset 12.7 mV and noise 1.14 mV at ss/125 °C/1.62 V). Measured cause: not M10 but the
-# latch PMOS pair MLP. With the weak second-stage tail (MT2 0.42/0.3) SP sags to ~1.0 V while the outputs rise,
-# so MLP1/MLP2 work as a low-overdrive pair steering MT2's current and their Vth mismatch (pfet 1.0/0.15:
-# 15.1 mV each) reaches the input through a gain of only ~1.9 (dtrip/dVth(MLP) = 0.53 by a 20 mV gate step at
-# ss/125/1.62): 11.8 mV of the 13.4 mV estimated; M1 5.6, M10 3.1, MLN 0.3. Fix: MT2 a switch (1.0/0.15) so SP
-# stays near VDD and the MLP, now narrow and long (0.42/0.3), set the pull-up current at full overdrive
-# (relative current error 2·ΔVth/Vov small); a weaker pre-amp tail M3 (0.7/0.15) lowers the pair's overdrive
-# (higher gm/Id, longer Di integration) and a wider M10 (0.8/0.3) holds the outputs until Di has fallen further.
-# Energy: smaller clock inverter, precharge and KD dummies pay back the wider M10 and MT2 (docs/milestone1.md).
+# Double tail, earlier session (issue: offset 12.7 mV and noise 1.14 mV at ss/125 °C/1.62 V): the cause was the
+# latch PMOS pair MLP steering the current of a weak latch tail at low overdrive (SP sagging to ~1.0 V), its
+# mismatch reaching the input through a gain of ~1.9; MT2 was made a switch (1.0/0.15) fed by a CLKB inverter.
+# That tail's crowbar through M10/M11 and its clock wiring then cost most of the extracted energy (below).
 DT_OVERRIDE = {"MLP": dev(0.42, 0.15), "MT2": dev(0.42, 0.3), "M3": dev(0.5, 0.15), "M4": dev(0.42, 0.15),
                "MCKP": dev(0.42, 0.15), "MCKN": dev(0.42, 0.15)}
 # Double tail after extraction (docs/doubletail_extracted.md, h-dt3). The switched wiring of the CLKB tail, the KD
@@ -109,10 +104,10 @@ DT_OVERRIDE = {"MLP": dev(0.42, 0.15), "MT2": dev(0.42, 0.3), "M3": dev(0.5, 0.1
 #    lifts SP to 0.78 V only at ss and does not help;
 #  - the late compensator is two PMOS dummies on SP (MDP): SP reaches INP + |Vthp| as the pair's drains reach
 #    ground, so their channels form while the pair's triode channel does, with no inverter and no extra net.
-# Offset is the weak point of these sizes: 100-run MC (seed 1) gives 8.6 / 11.9 / 6.8 mV rms at tt / ss / ff on the
-# schematic (30 runs: 6.2 / 7.9 / 6.1, a lucky draw) and 10.0 mV at ss after extraction; the CLKB-tail sizes before
-# gave 6.9 / 7.6 / 7.6 (schematic) and 8.0 (extracted, ss). A weaker pre-amp tail M3 0.5/0.15 or M10 1.0/0.3 buys it
-# back (ss 9.8 / 8.1 mV schematic) at +5 / +20 fJ at ff, and energy is the row this topology still fails.
+# Offset and noise at ss/125/1.62 set M3 and M10: with M3 0.7/0.15 and M10 0.6/0.3 the check (30 runs, seed 1)
+# measured 11.1 mV and 1.41 mV there (100 runs: 11.9 mV); a weaker pre-amp tail (M3 0.5/0.15: lower pair
+# overdrive, higher gm/Id, longer integration) and a larger M10 (1.0/0.3: its mismatch referred through that gain)
+# bring them to 8.4 mV and 0.69 mV (100 runs: 8.1 mV) for +22 fJ at ff/-40/1.98 on the schematic.
 DT_DROP = ("MKP", "MKN", "MDC")
 DT_EXTRA = {"MKR": dev(0.42, 0.3), "M6": dev(0.6, 0.15), "MDP": dev(1.0, 0.8)}
 

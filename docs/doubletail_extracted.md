@@ -1,9 +1,108 @@
-# Double tail after extraction: why it fails, and what was tried (h-dt2)
+# Double tail after extraction (h-dt3): a new second stage, and what it still misses
+
+Commit of this note: branch h-dt3. Sizes in sizes/doubletail.yaml (written by `chimla size`), layout from
+chimla/layout/floorplan.py. DRC 0 (KLayout sky130A_mr full deck) and 0 (Magic), netgen "Circuits match uniquely"
+without property errors, area 119.0 µm² (limit 120). **The extracted cell still fails three rows: energy, delay at
+ss/125/1.62 and kickback at ff/-40/1.98.** The schematic meets every row at the three short corners.
+
+## What changed in the cell (doubletail.spice.j2)
+
+| before (h-dt2) | now | why |
+|---|---|---|
+| KD = CLK through two inverters (MCKP/MCKN → CLKB → MKP/MKN) | KD = CLK through one always-on NMOS MKR 0.42/0.3 (as the StrongARM) | no KD inverter, its crowbar and its net |
+| late compensator: inverters MIP/MIN on DIN/DIP driving DNB/DPB, dummies MDL | PMOS dummies MDP 1.0/0.8 on SP, gates INP/INN | SP rises when the pair's drains reach ground, i.e. when the pair's triode charge is drawn; no inverter, no DNB/DPB net |
+| early compensator MDC on CLK + MD 0.85/0.4 on KD | MD 1.25/0.5 on KD only | MDC returned its charge before TAIL fell (spike) |
+| latch tail MT2 1.0/0.15 from CLKB (a switch) | weak MT2 0.42/0.3 from CLKB **plus** M6/M7 0.6/0.15, PMOS gated by DIN/DIP, VDD → SP | see below |
+| M3 0.7/0.15, M10 0.8/0.3, MLP 0.42/0.3 | M3 0.5/0.15, M10 1.0/0.3, MLP 0.42/0.15 | offset and noise at ss (below); latch speed |
+
+Second stage: with M6/M7 alone (the lead's variant, no CLKB at all) SP rises only as Di fall below VDD-|Vthp|;
+the latch PMOS then steer the current at a few tens of mV of overdrive and their mismatch dominates. Measured
+(schematic, 20 runs seed 1, ss/125/1.62): 28 mV at M10 0.42/0.2, MLP 0.9/0.15, M6 1.0; 15-16 mV with M10 1.0/0.3,
+or MLP 0.9/0.5, or M6 2.0; 7.9 mV only with all three, and then CLK-Q 1.39/2.04 ns (tt/ss) on the schematic. An
+NMOS follower from CLK onto SP (no inverter) lifts SP to 0.78 V at ss only: 19-21 mV. The weak MT2 lifts SP to
+~1.2 V at the CLK edge, so the outputs integrate the M10/M11 current difference while Di fall, and M6/M7 take SP
+to VDD for the regeneration. MT2 as a PMOS pass from CLK with its gate at VSS (no CLKB inverter) gives the same
+waveforms and −6 fJ on the schematic, but the three layouts tried with it came out asymmetric (extracted trip −3 to
+−14 mV); not kept.
+
+Offset needs larger samples than the check's: with M3 0.7/0.15, M10 0.6/0.3 the check (30 runs, seed 1) gave
+8.6/11.1/7.2 mV and noise 1.41 mV at ss; 100 runs gave 8.6/11.9/6.8 mV (tt/ss/ff). The same CLKB-tail cell of
+h-dt2 gives 6.9/7.6/7.6 mV at 100 runs (schematic) and 8.0 mV at ss extracted (100 runs; 12.0 at 10 runs). M3
+0.5/0.15 (lower pair overdrive, longer integration) and M10 1.0/0.3 bring ss to 8.1 mV at 100 runs.
+
+## Sign-off tables (chimla check, seed 1)
+
+Schematic, 30 runs (`chimla check --view schematic --corner short --runs 30 --topology doubletail`):
+
+| corner | noise mV | offset mV (σ/μ) | delay ns | energy fJ | kick mV | area µm² | margin σ |
+|---|---|---|---|---|---|---|---|
+| tt/27/1.8 | 0.466 | 7.36 (7.36/+0.24) | 0.752 | 129 | 14.8 | 119 | 106 |
+| ss/125/1.62 | 0.694 | 8.40 (8.39/+0.25) | 0.944 | 110 | 12.6 | 119 | 66.8 |
+| ff/−40/1.98 | 0.394 | 6.75 (6.64/−1.19) | 0.662 | 161 | 19.5 | 119 | 120 |
+
+Extracted (Magic R+C), 10 runs (`chimla check --view extracted --corner short --runs 10 --topology doubletail`):
+
+| corner | noise mV | offset mV (σ/μ) | delay ns | energy fJ | kick mV | area µm² | margin σ |
+|---|---|---|---|---|---|---|---|
+| tt/27/1.8 | 0.444 | 5.64 (4.26/−3.69) | **1.41** | **225** | 18.3 | 119 | 181 |
+| ss/125/1.62 | 0.652 | 5.34 (4.64/−2.66) | **1.65** | 184 | 12.9 | 119 | 113 |
+| ff/−40/1.98 | 0.197 | 7.65 (4.46/−6.21) | **1.42** | **291** | **24.0** | 119 | 179 |
+
+Bold: fails (delay 1.41 and 1.42 pass, 1.65 fails; energy 184 passes). Against h-dt2's extracted cell: noise
+inf → 0.20-0.65 mV, offset 9.9/12.0/10.0 → 5.6/5.3/7.7 mV (10 runs), margin 0 → ≥113 σ, delay 1.75/1.8/inf →
+1.41/1.65/1.42 ns, energy 283/228/356 → 225/184/291 fJ, kickback 12.5/14.0/12.4 → 18.3/12.9/24.0 mV (worse).
+The extracted trip point sits 2-6 mV below the schematic's (μ −3.7/−2.7/−6.2): coupling asymmetries of the
+routed cell (KD–DIN 0.34 fF against KD–DIP 0.01, CLK–DIN 0.31 against 0.39, SP–DIN/DIP 0.19/0.21).
+
+## Where the extracted energy goes (sizes of M3 0.7 / M10 0.6, C-only extraction, ff/−40/1.98, ±5 mV)
+
+Measured by deleting the extracted C cards of one net at a time (254 fJ with all of them):
+
+| wiring C removed on | energy fJ | saved |
+|---|---|---|
+| every net | 149 | 105 |
+| DIN, DIP (3.0 fF each) | 208 | 46 |
+| CLK (6.4 fF) | 222 | 33 |
+| OUTP, OUTN (2.4 fF each) | 239 | 15 |
+| SP (4.0 fF) | 241 | 13 |
+| KD (3.4 fF) | 243 | 11 |
+| CLKB (1.7 fF) | 244 | 10 |
+| TAIL (1.8 fF) | 250 | 4 |
+
+The Di wiring costs twice its C·VDD²: it slows the Di fall, and the weak MT2's current flows through the latch
+PMOS into M10/M11 for that much longer. The cell without any wiring C (149 fJ) is already 75 % of the limit at
+ff; the wiring of this floorplan (~28 fF switched) adds ~105-130 fJ. With MT2 weaker (0.42/1.0) the extracted
+energy drops by 21 fJ at ff but the offset at ss rises to 17.8 mV (10 runs): the second stage needs that current.
+
+## Variants tried this session (none kept unless said)
+
+Schematic, ±5 mV, energy tt/ss/ff fJ; delay at ±5 mV; offset rms, 20 runs seed 1 unless said.
+
+| variant | energy | kick mV | delay ns | offset mV | note |
+|---|---|---|---|---|---|
+| no CLKB: M6/M7 only, MKR+MD (or MDC), no late compensator | 71-98 | 38-48 | — | — | trip +14..+22 mV: the pair's Miller (−19 mV) and late triode charge (−15 mV) stay |
+| same + PMOS dummies on SP (MDP) | 93-112 | 14-19 | 0.67/0.91/0.49 | 16/28 (tt/ss) | extracted (own layout): 150-158/130-137/176-183 fJ, delay 1.1/1.3/0.9, offset 12.9/24.4/6.4 (10 runs) |
+| SP = NAND(DIN, DIP) (SP held low in reset) | +8-10 | same | +0.15 ns | — | slower, dearer |
+| NMOS dummies on SP (overlap only: SP idles at ~0.35 V) | +9-10 | 24-27 | 1.41/1.95/0.91 | — | SP load slows the latch |
+| PMOS dummies across OUTP/OUTN | +38 at ff | −7 | — | — | they conduct between the outputs after the decision |
+| PMOS dummies from each input to each output (4) | +6-7 | −2 | +0.1-0.15 | — | too little charge for the load they add |
+| MDC on CLK instead of MD on KD | — | 21-23 | — | — | +22 mV spike at the CLK edge, before TAIL falls |
+| latch NMOS sources on DIP/DIN instead of VSS | 700/434/1129 | — | — | — | static path VDD–M4–Di–MLN–OUT–M10 in reset |
+| MKR drawn as a mirrored pair (2 × 0.42/0.6) | +18 extracted | — | — | — | more KD wire; trip unchanged |
+| router beside_cost 20/40 | — | — | — | — | KD–DIP stays 0.18-0.20 fF: it comes from placement (MKR a single at one band end) |
+
+What would come next: (1) a floorplan whose clock and Di wires are short — the device-only cell is 149 fJ, so
+≤200 fJ at ff leaves ~13 fF of switched wiring for CLK, KD, SP, DIN/DIP, OUTP/OUTN together (today ~28 fF);
+(2) SP lifted without the CLKB inverter (MT2 as a pass from CLK, gate VSS) once the layout keeps SP and CLK
+symmetric; (3) the ff kickback is the early spike of MD (KD fast at ff/−40): MKR 0.42/0.6 brings it to 17.2 mV on
+the extracted M3 0.7 / M10 0.6 cell, but the ss trip rises to +4.8 mV and the ss delay to 1.77 ns.
+
+## Previous session (h-dt2): the CLKB-tail double tail
 
 Measured on the sizes and layout of commit c584985 (sizes/doubletail.yaml unchanged). Nothing in this note
 changes the design; it records the measurements, so the next attempt starts from them.
 
-## Sign-off tables (chimla check, seed 1)
+### Sign-off tables (chimla check, seed 1)
 
 Schematic, 30 runs:
 
@@ -21,7 +120,7 @@ Extracted, 10 runs (DRC 0/0, LVS unique match):
 | ss/125/1.62 | inf | 12.0 (11.69/+2.71) | 1.8 | 228 | 14.0 | 117 | 0 |
 | ff/−40/1.98 | inf | 10.0 (8.85/−4.75) | inf | 356 | 12.4 | 117 | 0 |
 
-## Where the energy goes (C-only extraction, ±5 mV sweep, no mismatch)
+### Where the energy goes (C-only extraction, ±5 mV sweep, no mismatch)
 
 | netlist | tt fJ | ss fJ | ff fJ | delay tt/ss/ff ns |
 |---|---|---|---|---|
@@ -40,7 +139,7 @@ Extracted, 10 runs (DRC 0/0, LVS unique match):
 - So no single measure reaches the limit. The energy row needs the compensation made nearly free *and* the
   core's wiring cut by more than half, and each has to be done without changing the kick balance.
 
-## Things tried that did not help enough (none kept)
+### Things tried that did not help enough (none kept)
 
 Schematic, ±5 mV sweep, energy tt/ss/ff fJ, kick tt/ss/ff mV:
 
@@ -62,7 +161,7 @@ Laid out and extracted (C only):
 | precharge PMOS band right above the pair | 157 | 293/240/363 | an extra band: area fails and the wiring does not shrink |
 | M1 as 2 fingers | 109.5 | 310/255/383 | −6 fJ in the schematic, but the router's wiring went up |
 
-## The other failing rows
+### The other failing rows
 
 - The trip point moves with extraction (mean −0.7 / +2.7 / −4.75 mV at tt/ss/ff) because wiring couples the
   switching nets onto the floating INP (CLK 0.12 fF, KD 0.05, DIN 0.07, …) and onto one side of the
