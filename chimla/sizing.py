@@ -109,7 +109,7 @@ DT_OVERRIDE = {"MLP": dev(0.42, 0.15), "MT2": dev(0.42, 0.3), "M3": dev(0.5, 0.1
 # overdrive, higher gm/Id, longer integration) and a larger M10 (1.0/0.3: its mismatch referred through that gain)
 # bring them to 8.4 mV and 0.69 mV (100 runs: 8.1 mV) for +22 fJ at ff/-40/1.98 on the schematic.
 DT_DROP = ("MKP", "MKN", "MDC")
-DT_EXTRA = {"MKR": dev(0.42, 0.3), "M6": dev(0.6, 0.15), "MDP": dev(1.0, 0.8)}
+DT_EXTRA = {"MKR": dev(0.42, 0.6), "M6": dev(0.6, 0.15), "MDP": dev(1.0, 0.8)}
 
 
 @dataclass
