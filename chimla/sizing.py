@@ -95,7 +95,9 @@ DT_OVERRIDE = {"MLP": dev(0.42, 0.15), "MT2": dev(0.42, 0.3), "M3": dev(0.5, 0.1
                "MCKP": dev(0.42, 0.15), "MCKN": dev(0.42, 0.15)}
 # Double tail after extraction (docs/doubletail_extracted.md, h-dt3). The switched wiring of the CLKB tail, the KD
 # inverter and the DNB/DPB late compensator doubled the energy after extraction (356 fJ at ff/-40/1.98). Now:
-#  - KD is CLK through one always-on NMOS (MKR, as in the StrongARM): no KD inverter, no KD crowbar;
+#  - KD is CLK through one always-on NMOS (MKR, as in the StrongARM): no KD inverter, no KD crowbar. MKR is long
+#    (0.42/0.6): with 0.42/0.3 KD rose ahead of TAIL at ff/-40/1.98 and MD's return made a 24 mV spike on the
+#    extracted ML (16.7 mV now);
 #  - the latch tail is a weak clocked MT2 (0.42/0.3) in parallel with M6/M7, PMOS gated by DIN/DIP into SP. MT2
 #    alone lifts SP to ~1.2 V early, so the outputs integrate the M10/M11 imbalance while Di fall, and being weak it
 #    keeps the crowbar through M10/M11 small; M6/M7 take SP to VDD as Di fall, so the latch PMOS regenerate at full

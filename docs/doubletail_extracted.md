@@ -2,14 +2,15 @@
 
 Commit of this note: branch h-dt3. Sizes in sizes/doubletail.yaml (written by `chimla size`), layout from
 chimla/layout/floorplan.py. DRC 0 (KLayout sky130A_mr full deck) and 0 (Magic), netgen "Circuits match uniquely"
-without property errors, area 119.0 µm² (limit 120). **The extracted cell still fails three rows: energy, delay at
-ss/125/1.62 and kickback at ff/-40/1.98.** The schematic meets every row at the three short corners.
+without property errors, area 119.0 µm² (limit 120). **The extracted cell still fails two rows: energy (226 / 185 /
+290 fJ at tt / ss / ff) and the delay at ss/125/1.62 (1.62 ns).** The schematic meets every row at the three short
+corners.
 
 ## What changed in the cell (doubletail.spice.j2)
 
 | before (h-dt2) | now | why |
 |---|---|---|
-| KD = CLK through two inverters (MCKP/MCKN → CLKB → MKP/MKN) | KD = CLK through one always-on NMOS MKR 0.42/0.3 (as the StrongARM) | no KD inverter, its crowbar and its net |
+| KD = CLK through two inverters (MCKP/MCKN → CLKB → MKP/MKN) | KD = CLK through one always-on NMOS MKR 0.42/0.6 (as the StrongARM) | no KD inverter, its crowbar and its net; long, so KD does not lead TAIL at ff/−40 (0.42/0.3: 24.0 mV extracted kick at ff) |
 | late compensator: inverters MIP/MIN on DIN/DIP driving DNB/DPB, dummies MDL | PMOS dummies MDP 1.0/0.8 on SP, gates INP/INN | SP rises when the pair's drains reach ground, i.e. when the pair's triode charge is drawn; no inverter, no DNB/DPB net |
 | early compensator MDC on CLK + MD 0.85/0.4 on KD | MD 1.25/0.5 on KD only | MDC returned its charge before TAIL fell (spike) |
 | latch tail MT2 1.0/0.15 from CLKB (a switch) | weak MT2 0.42/0.3 from CLKB **plus** M6/M7 0.6/0.15, PMOS gated by DIN/DIP, VDD → SP | see below |
@@ -28,7 +29,8 @@ waveforms and −6 fJ on the schematic, but the three layouts tried with it came
 Offset needs larger samples than the check's: with M3 0.7/0.15, M10 0.6/0.3 the check (30 runs, seed 1) gave
 8.6/11.1/7.2 mV and noise 1.41 mV at ss; 100 runs gave 8.6/11.9/6.8 mV (tt/ss/ff). The same CLKB-tail cell of
 h-dt2 gives 6.9/7.6/7.6 mV at 100 runs (schematic) and 8.0 mV at ss extracted (100 runs; 12.0 at 10 runs). M3
-0.5/0.15 (lower pair overdrive, longer integration) and M10 1.0/0.3 bring ss to 8.1 mV at 100 runs.
+0.5/0.15 (lower pair overdrive, longer integration) and M10 1.0/0.3 bring ss to 8.1 mV at 100 runs (MKR 0.42/0.3);
+with the final MKR 0.42/0.6 KD lags more at ss and the trip moves by +3 mV there (below).
 
 ## Sign-off tables (chimla check, seed 1)
 
@@ -36,23 +38,29 @@ Schematic, 30 runs (`chimla check --view schematic --corner short --runs 30 --to
 
 | corner | noise mV | offset mV (σ/μ) | delay ns | energy fJ | kick mV | area µm² | margin σ |
 |---|---|---|---|---|---|---|---|
-| tt/27/1.8 | 0.466 | 7.36 (7.36/+0.24) | 0.752 | 129 | 14.8 | 119 | 106 |
-| ss/125/1.62 | 0.694 | 8.40 (8.39/+0.25) | 0.944 | 110 | 12.6 | 119 | 66.8 |
-| ff/−40/1.98 | 0.394 | 6.75 (6.64/−1.19) | 0.662 | 161 | 19.5 | 119 | 120 |
+| tt/27/1.8 | 0.488 | 7.66 (7.44/+1.82) | 0.757 | 131 | 11.1 | 119 | 105 |
+| ss/125/1.62 | 0.778 | 9.28 (8.61/+3.47) | 1.04 | 112 | 13.0 | 119 | 65.1 |
+| ff/−40/1.98 | 0.392 | 6.71 (6.71/−0.08) | 0.649 | 163 | 12.7 | 119 | 119 |
 
 Extracted (Magic R+C), 10 runs (`chimla check --view extracted --corner short --runs 10 --topology doubletail`):
 
 | corner | noise mV | offset mV (σ/μ) | delay ns | energy fJ | kick mV | area µm² | margin σ |
 |---|---|---|---|---|---|---|---|
-| tt/27/1.8 | 0.444 | 5.64 (4.26/−3.69) | **1.41** | **225** | 18.3 | 119 | 181 |
-| ss/125/1.62 | 0.652 | 5.34 (4.64/−2.66) | **1.65** | 184 | 12.9 | 119 | 113 |
-| ff/−40/1.98 | 0.197 | 7.65 (4.46/−6.21) | **1.42** | **291** | **24.0** | 119 | 179 |
+| tt/27/1.8 | 0.405 | 4.91 (4.30/−2.38) | 1.37 | **226** | 11.6 | 119 | 180 |
+| ss/125/1.62 | 0.578 | 4.93 (4.93/−0.16) | **1.62** | 185 | 9.65 | 119 | 107 |
+| ff/−40/1.98 | 0.389 | 6.80 (4.38/−5.20) | 1.33 | **290** | 16.7 | 119 | 182 |
 
-Bold: fails (delay 1.41 and 1.42 pass, 1.65 fails; energy 184 passes). Against h-dt2's extracted cell: noise
-inf → 0.20-0.65 mV, offset 9.9/12.0/10.0 → 5.6/5.3/7.7 mV (10 runs), margin 0 → ≥113 σ, delay 1.75/1.8/inf →
-1.41/1.65/1.42 ns, energy 283/228/356 → 225/184/291 fJ, kickback 12.5/14.0/12.4 → 18.3/12.9/24.0 mV (worse).
-The extracted trip point sits 2-6 mV below the schematic's (μ −3.7/−2.7/−6.2): coupling asymmetries of the
-routed cell (KD–DIN 0.34 fF against KD–DIP 0.01, CLK–DIN 0.31 against 0.39, SP–DIN/DIP 0.19/0.21).
+Bold: fails. Against h-dt2's extracted cell: noise inf → 0.39-0.58 mV, offset 9.9/12.0/10.0 → 4.9/4.9/6.8 mV
+(10 runs), margin 0 → ≥107 σ, delay 1.75/1.8/inf → 1.37/1.62/1.33 ns, energy 283/228/356 → 226/185/290 fJ,
+kickback 12.5/14.0/12.4 → 11.6/9.7/16.7 mV. The extracted trip point sits 2-5 mV below the schematic's: coupling
+asymmetries of the routed cell (KD–DIN 0.34 fF against KD–DIP 0.01, CLK–DIN 0.31 against 0.39, SP–DIN/DIP
+0.19/0.21). The offset at ss/125/1.62 has the least margin on the schematic. With 100 runs (seed 1, one ngspice process per
+corner, so other draws than the check's): 6.83 / 8.60 / 6.16 mV rms on the schematic (μ +0.9 / +2.9 / −1.2) and
+7.33 mV at ss after extraction (σ 7.12, μ +1.74).
+
+Two trims measured on the way (same layout family): M10 0.6/0.3, M3 0.7/0.15 gave 199/166/251 fJ and 1.09/1.39/
+1.03 ns extracted but failed the schematic at ss (offset 11.1 mV, noise 1.41 mV, 30 runs); MD 1.35/0.5 with MKR
+0.42/0.6 moved the extracted trip at ff to −7.3 mV, and the −5 mV case then decided wrong there (delay inf).
 
 ## Where the extracted energy goes (sizes of M3 0.7 / M10 0.6, C-only extraction, ff/−40/1.98, ±5 mV)
 
@@ -94,8 +102,10 @@ Schematic, ±5 mV, energy tt/ss/ff fJ; delay at ±5 mV; offset rms, 20 runs seed
 What would come next: (1) a floorplan whose clock and Di wires are short — the device-only cell is 149 fJ, so
 ≤200 fJ at ff leaves ~13 fF of switched wiring for CLK, KD, SP, DIN/DIP, OUTP/OUTN together (today ~28 fF);
 (2) SP lifted without the CLKB inverter (MT2 as a pass from CLK, gate VSS) once the layout keeps SP and CLK
-symmetric; (3) the ff kickback is the early spike of MD (KD fast at ff/−40): MKR 0.42/0.6 brings it to 17.2 mV on
-the extracted M3 0.7 / M10 0.6 cell, but the ss trip rises to +4.8 mV and the ss delay to 1.77 ns.
+symmetric; (3) the ss delay: the weak tail M3 0.5/0.15 and M10 1.0/0.3 that the ss offset and noise need make Di
+fall slowly there (0.8 V after 1 ns); with M3 0.7 / M10 0.6 the extracted ss delay was 1.39 ns but the schematic
+failed offset and noise at ss. Both rows pull M3 and M10 in opposite directions; a larger pair gain at lower
+current (longer pair, same W·L) is the untried way out.
 
 ## Previous session (h-dt2): the CLKB-tail double tail
 
