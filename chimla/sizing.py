@@ -61,10 +61,9 @@ MIM_SIDE_MAX = 6.5
 # (printed by `chimla size`); the ratio was then trimmed on the ±5 mV transient bench (docs/milestone1.md).
 MD_RATIO = {"strongarm": 0.2, "doubletail": 0.455, "dynbias": 0.345}
 MD_L = {"strongarm": 1.8, "doubletail": 0.5, "dynbias": 0.3}
-# Late compensator (StrongARM, double tail): their pair ends in triode with the drains at ground and keeps
-# drawing charge after the decision; dummies driven by inverted drains return it. The dynamic bias's pair
-# quenches, so it needs none. Width as a fraction of the pair width, trimmed like MD.
-MDL_RATIO = {}
+# Late compensator: the StrongARM's and the double tail's pairs end in triode with the drains at ground and keep
+# drawing charge after the decision. The StrongARM's MD on KD returns that share too; the double tail returns it
+# with PMOS dummies on SP (DT_EXTRA below). The dynamic bias's pair quenches, so it needs none.
 # StrongARM after extraction (docs/milestone1.md §"StrongARM after extraction"). Measured on the extracted
 # cell at tt/27 °C/1.8 V: 218 fJ (ff/-40 °C/1.98 V ~261) against 200, trip point -11.8 mV. The switched wiring
 # cost most of it (+96 fJ over the schematic), and the compensators' own nets most of that: DNB/DPB of the
