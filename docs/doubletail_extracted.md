@@ -42,6 +42,9 @@ Schematic, 30 runs (`chimla check --view schematic --corner short --runs 30 --to
 | ss/125/1.62 | 0.778 | 9.28 (8.61/+3.47) | 1.04 | 112 | 13.0 | 119 | 65.1 |
 | ff/−40/1.98 | 0.392 | 6.71 (6.71/−0.08) | 0.649 | 163 | 12.7 | 119 | 119 |
 
+Noise repeats only within its error (ngspice's trnoise cannot be seeded): a second run of the same check gave
+0.491 / 0.811 / 0.284 mV; every other figure was the same.
+
 Extracted (Magic R+C), 10 runs (`chimla check --view extracted --corner short --runs 10 --topology doubletail`):
 
 | corner | noise mV | offset mV (σ/μ) | delay ns | energy fJ | kick mV | area µm² | margin σ |
@@ -49,6 +52,8 @@ Extracted (Magic R+C), 10 runs (`chimla check --view extracted --corner short --
 | tt/27/1.8 | 0.405 | 4.91 (4.30/−2.38) | 1.37 | **226** | 11.6 | 119 | 180 |
 | ss/125/1.62 | 0.578 | 4.93 (4.93/−0.16) | **1.62** | 185 | 9.65 | 119 | 107 |
 | ff/−40/1.98 | 0.389 | 6.80 (4.38/−5.20) | 1.33 | **290** | 16.7 | 119 | 182 |
+
+(After merging main the same check gave noise 0.386 / 0.644 / 0.310 mV and every other figure unchanged.)
 
 Bold: fails. Against h-dt2's extracted cell: noise inf → 0.39-0.58 mV, offset 9.9/12.0/10.0 → 4.9/4.9/6.8 mV
 (10 runs), margin 0 → ≥107 σ, delay 1.75/1.8/inf → 1.37/1.62/1.33 ns, energy 283/228/356 → 226/185/290 fJ,
