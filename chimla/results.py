@@ -29,7 +29,7 @@ VIEWS = ("schematic", "extracted")
 # extracted view, the layout drawn from it), so a template edit that leaves one rival's netlist unchanged does
 # not throw away that rival's records.
 _CELL_TEMPLATES = {"strongarm.spice.j2", "doubletail.spice.j2", "dynbias.spice.j2", "input_pair.spice.j2",
-                   "latch.spice.j2", "second_stage.spice.j2"}
+                   "latch.spice.j2"}
 _CODE = [ROOT / "chimla" / "check.py", *sorted((ROOT / "chimla" / "benches").glob("*.py")),
          *sorted(p for p in (ROOT / "chimla" / "templates").glob("*.j2") if p.name not in _CELL_TEMPLATES)]
 

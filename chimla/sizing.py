@@ -115,7 +115,7 @@ DB_DROP = ("MKP", "MKN")
 # latch PMOS pair MLP steering the current of a weak latch tail at low overdrive (SP sagging to ~1.0 V), its
 # mismatch reaching the input through a gain of ~1.9; MT2 was made a switch (1.0/0.15) fed by a CLKB inverter.
 # That tail's crowbar through M10/M11 and its clock wiring then cost most of the extracted energy (below).
-DT_OVERRIDE = {"MLP": dev(0.42, 0.15), "MT2": dev(0.42, 0.3), "M3": dev(0.5, 0.15), "M4": dev(0.42, 0.15),
+DT_OVERRIDE = {"MLP": dev(0.42, 0.15), "MT2": dev(0.42, 0.3), "M3": dev(0.42, 0.25), "M4": dev(0.42, 0.15),
                "MCKP": dev(0.42, 0.15), "MCKN": dev(0.42, 0.15)}
 # Double tail after extraction (docs/doubletail_extracted.md, h-dt3). The switched wiring of the CLKB tail, the KD
 # inverter and the DNB/DPB late compensator doubled the energy after extraction (356 fJ at ff/-40/1.98). Now:
@@ -134,6 +134,10 @@ DT_OVERRIDE = {"MLP": dev(0.42, 0.15), "MT2": dev(0.42, 0.3), "M3": dev(0.5, 0.1
 # measured 11.1 mV and 1.41 mV there (100 runs: 11.9 mV); a weaker pre-amp tail (M3 0.5/0.15: lower pair
 # overdrive, higher gm/Id, longer integration) and a larger M10 (1.0/0.3: its mismatch referred through that gain)
 # bring them to 8.4 mV and 0.69 mV (100 runs: 8.1 mV) for +22 fJ at ff/-40/1.98 on the schematic.
+# The VCM condition then set M3 once more: at VCM 1.0 V the pair has more overdrive and the tail, not the pair,
+# sets how long Di take to fall, so the integration is shortest there: noise at tt (252 strobes, seed 1) 1.13-1.21
+# mV at M3 0.5/0.15, 0.88 mV at 0.42/0.15, 0.78 mV at 0.42/0.25 (0.41/0.59 mV at 0.7/0.85 V). 0.42/0.25 keeps the
+# short corners (schematic, 30 runs seed 1: ss noise 0.69 mV, offset 7.7 mV, delay 1.12 ns; ff 173 fJ).
 DT_DROP = ("MKP", "MKN", "MDC")
 DT_EXTRA = {"MKR": dev(0.42, 0.6), "M6": dev(0.6, 0.15), "MDP": dev(1.0, 0.8)}
 

@@ -4,7 +4,6 @@
 .subckt chimla_doubletail CLK INP INN OUTP OUTN VDD VSS
 XM3 TAIL CLK VSS VSS {{ nfet }} {{ mos(d.M3) }}
 {% with dn="DIN", dp="DIP", tail="TAIL" %}{% include "input_pair.spice.j2" %}{% endwith %}
-{% if d.M6 is defined %}
 {# Latch tail: a weak clocked PMOS MT2 plus two PMOS gated by the Di nodes (M6/M7 in parallel into SP).
    MT2 alone lifts SP to ~1.2 V early, so the outputs start integrating the M10/M11 imbalance while Di fall
    (speed, and the pre-amp gain in front of the latch's mismatch); being weak it keeps the crowbar through
@@ -14,11 +13,9 @@ XM3 TAIL CLK VSS VSS {{ nfet }} {{ mos(d.M3) }}
    is when M6/M7 lift SP above INP + |Vthp|; the PMOS dummies' channels then form and return that charge. #}
 XM4 DIN CLK VDD VDD {{ pfet }} {{ mos(d.M4) }}
 XM5 DIP CLK VDD VDD {{ pfet }} {{ mos(d.M4) }}
-{% if d.MT2 is defined %}
 XMCKP CLKB CLK VDD VDD {{ pfet }} {{ mos(d.MCKP) }}
 XMCKN CLKB CLK VSS VSS {{ nfet }} {{ mos(d.MCKN) }}
 XMT2 SP CLKB VDD VDD {{ pfet }} {{ mos(d.MT2) }}
-{% endif %}
 XM6 SP DIN VDD VDD {{ pfet }} {{ mos(d.M6) }}
 XM7 SP DIP VDD VDD {{ pfet }} {{ mos(d.M6) }}
 XMDP1 SP INP SP VDD {{ pfet }} {{ mos(d.MDP) }}
@@ -26,7 +23,4 @@ XMDP2 SP INN SP VDD {{ pfet }} {{ mos(d.MDP) }}
 XLATCH OUTP OUTN SP VSS VSS VDD VSS chimla_latch
 XM10 OUTP DIN VSS VSS {{ nfet }} {{ mos(d.M10) }}
 XM11 OUTN DIP VSS VSS {{ nfet }} {{ mos(d.M10) }}
-{% else %}
-{% include "second_stage.spice.j2" %}
-{% endif %}
 .ends chimla_doubletail

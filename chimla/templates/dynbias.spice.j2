@@ -9,10 +9,8 @@
 XM3A TAIL CLK VCAP VSS {{ nfet }} {{ mos(d.M3A) }}
 XM3B VCAP CLKB VSS VSS {{ nfet }} {{ mos(d.M3B) }}
 XCTAIL VCAP VSS {{ mim }} W={{ d.CTAIL.w }} L={{ d.CTAIL.l }}
-{% if d.MKR is defined %}
 XMCKP CLKB CLK VDD VDD {{ pfet }} {{ mos(d.MCKP) }}
 XMCKN CLKB CLK VSS VSS {{ nfet }} {{ mos(d.MCKN) }}
-{% endif %}
 {% with dn="DIN", dp="DIP", tail="TAIL" %}{% include "input_pair.spice.j2" %}{% endwith %}
 XM4 DIN CLK VDD VDD {{ pfet }} {{ mos(d.M4) }}
 XM5 DIP CLK VDD VDD {{ pfet }} {{ mos(d.M4) }}
