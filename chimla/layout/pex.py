@@ -74,6 +74,10 @@ def merge_caps(rc_text: str, c_text: str, cell: str) -> str:
         for n in l.split()[1:3]:
             if n not in nodes and n != "0":
                 raise ChimlaError(f"pex {cell}: node {n} of the C extraction is absent from the RC netlist")
+    # Magic writes the C cards in hash order, which changes from run to run: sorted and renumbered, the same
+    # layout gives the same text, so the result store (keyed on it) still holds after a layout rebuild.
+    cards = sorted((*sorted(l.split()[1:3]), l.split()[3]) for l in caps)
+    caps = [f"C{k} {a} {b} {v}" for k, (a, b, v) in enumerate(cards)]
     end = next(i for i, l in enumerate(body) if l.lower().startswith(".ends"))
     return "\n".join(body[:end] + caps + body[end:]) + "\n"
 
