@@ -222,7 +222,8 @@ def paper(by_view: dict) -> list[dict]:
         ratio = e_dt / e_db if e_db else math.nan
         rows.append(dict(view=view, figure="energy ratio double tail / dynamic bias", paper=PAPER["energy_ratio"],
                          sky130=ratio, agrees=_agrees(ratio, ratio > 1.5),
-                         note=f"{e_dt:.0f} / {e_db:.0f} fJ at 5 mV"))
+                         note=f"{e_dt:.0f} / {e_db:.0f} fJ at 5 mV; above 1.5 counts as agreeing: a clear saving, not the "
+                              "paper's factor"))
         for top in ("doubletail", "dynbias"):
             if view == "schematic":
                 n = fig(view, top, "noise")

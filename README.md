@@ -19,12 +19,38 @@ one fixed specification? Three rivals, all on `sky130_fd_pr__nfet_01v8` / `pfet_
 | `doubletail` | double tail: pre-amp hard-switched by CLK (lead paper Fig. 1) | `chimla/templates/doubletail.spice.j2` |
 | `dynbias` | dynamic bias: the pre-amp tail charges a MIM Ctail until the pair quenches (Fig. 2) | `chimla/templates/dynbias.spice.j2` |
 
-All three share `latch.spice.j2` (the latch stage) and `input_pair.spice.j2` (the input pair with its
-kickback compensators, see `docs/milestone1.md` §kickback); the double tail takes its second stage from
-`second_stage.spice.j2`; the dynamic bias has its own (Di-gated PMOS feeding the latch's two PMOS sources, outputs
-reset on CLKB: `docs/dynbias_extracted.md`), so its `chimla_latch` has one PMOS source per side.
+All three share `latch.spice.j2` (the latch stage: the same cross-coupled pair; the dynamic bias draws it with one
+PMOS source per side) and `input_pair.spice.j2` (the input pair with its kickback compensator MD, whose KD node
+is CLK through an always-on long NMOS, see `docs/milestone1.md` §kickback). Each double tail has its own second
+stage: the double tail's latch tail is a weak CLKB PMOS plus two Di-gated PMOS into SP, with PMOS dummies on SP
+as its late kick compensator (`docs/doubletail_extracted.md`); the dynamic bias's latch is enabled by Di-gated
+PMOS into each PMOS source and reset on CLKB (`docs/dynbias_extracted.md`), so nothing holds against the latch
+while its Di stop part-way.
 Pins: `CLK INP(ML) INN(VREF) OUTP OUTN VDD VSS`. No ideal element is in a cell: Ctail is
 `sky130_fd_pr__cap_mim_m3_1`. Ideal sources, the ML precharge switch and the 50 fF ML live in the benches only.
+
+## The answer today (`report/compare.md`, measured 2026-12-16)
+
+**The StrongARM (111.9 µm²) is the smallest rival that meets every row after extraction**, at tt/27 °C/1.8 V,
+ss/125 °C/1.62 V and ff/−40 °C/1.98 V (kit mismatch; offset from 200-run MC at tt and 10-run MC at the extremes,
+seed 1; noise from the device-noise method on the PEX devices). On the schematic all three meet every row and the
+dynamic bias (110.2 µm²) would win by 1.6 µm²; after extraction the two double tails each fail rows:
+
+| extracted, worst of the three corners | limit (brief) | StrongARM | double tail | dynamic bias |
+|---|---|---|---|---|
+| noise, mV rms | 1 (1) | 0.46 | 0.60 | 0.68 |
+| offset, mV (rms of trip points) | 10 (10) | 7.23 | 6.39 | **10.1** (ff) |
+| CLK-Q at 5 mV, ns | 1.5 (1.5) | 1.14 | **1.85** (ss) | **3.51 at tt, no decision at ff** |
+| energy, fJ | 200 (200) | 160 | **295** (ff) | 159 |
+| kickback, mV | 20 (20) | 17.0 | 18.3 | 19.7 |
+| area, µm² | 120 (120) | 111.9 | 119.0 | 110.2 |
+| margin, σ | ≥ 3 (3) | 87.6 | 97.9 | 102 |
+
+Why, and what was tried: `docs/doubletail_extracted.md` (the switched wiring, ~28 fF against the ~13 fF that 200 fJ
+at 1.98 V leaves, and the weak CLKB tail's crowbar slowed by the Di wiring) and `docs/dynbias_extracted.md` (the
+extracted Di wiring, 2.4–2.6 fF against ~5.8 fF of device C, slows the quench-limited pre-amp; a larger Ctail would
+fix the delay but then Ctail cut to a third still decides, slowly, at schematic noise, and the brief's planted fault
+must fail the noise row). The 8x8 TCAM is driven by the StrongARM (`report/tcam.md`).
 
 ## Commands
 
@@ -89,13 +115,14 @@ FAIL; the planted Ctail/3 fault lands here). A σ the ±1.54 mV sweep cannot hol
 where the row fails anyway) is measured once more with the sweep scaled to it, so a failing figure is measured,
 not extrapolated from the middle of the CDF.
 
-Measured on this machine (8 cores shared with three other engineers, `CHIMLA_JOBS=2`):
-- `chimla compare --out report/` from an empty result store: 51 min wall (schematic short corners 16 min,
-  extracted 11 min, noise vs VCM 25 min, sign-off 20 s; the machine was loaded by other jobs). With every record
-  fresh it takes ~4 s (tables, plots, datasheets only); after a change of sizes only the stale records re-run.
-- `make mc RUNS=200` (three rivals, schematic and extracted, 24 ngspice processes of 50 runs): 12.4 min wall at
-  load ~6 (an extracted cell runs ~2-3x slower than its schematic: the PEX R network); an earlier run under load ~12-25 took 53 min
-  for five of the six sets.
+Measured on this machine (8 cores, other engineers' jobs beside):
+- `chimla compare --out report/` from an empty result store: 18.8 min wall at `CHIMLA_JOBS=3` beside a cold CI run
+  (51 min at `CHIMLA_JOBS=2` under heavier load in an earlier session). With every record fresh it takes ~2 s
+  (tables, plots, datasheets only); after a change of sizes only the stale records re-run; a layout rebuild keeps
+  the extracted records (the PEX text is deterministic: C cards sorted).
+- `make mc RUNS=200` (three rivals, schematic and extracted, 24 ngspice processes of 50 runs): 3.0 min wall at
+  `CHIMLA_JOBS=6`, 280 s at `CHIMLA_JOBS=4` beside a compare run (12.4 min at load ~6 and `CHIMLA_JOBS=2` before
+  ngspice ran one thread per process).
 - `scripts/bench_perf.py` (`make perf`, output in `report/perf.md`), dynbias: 45-corner transient sweep 707 s wall
   in 90 ngspice processes against 685 s of summed ngspice analysis time (2 at once, so 343 s would be pure
   analysis: load and setup of ~15 s processes double it); 200-run MC 105 s wall in 4 processes against 169 s of
@@ -126,10 +153,12 @@ ba08020 run the same simulations):
 | ba08020 | 107 | 2.6-5 | 22.3 min | 40.0 CPU-min |
 | 2999992 (failing σ re-measured on a wider sweep) | 107 | 6-9 | 27.0 min | 48.2 CPU-min |
 
-The two failures (`tests/test_vcm.py`) are real: the double tails' schematics miss the noise limit at VCM 1.0 V
-(tt, 252 strobes, seed 1, last run: doubletail 1.20 ± 0.14 mV, dynbias 2.84 ± 0.36 mV, both R² 0.99 on the
-widened sweep); the StrongARM holds 0.39 / 0.48 / 0.63 / 0.62 mV at 0.7 / 0.8 / 0.85 / 1.0 V. CI stays red on
-them until the double tails are re-designed (or no longer held to the spec on the schematic).
+The VCM test failed on the double tails' earlier schematics (VCM 1.0 V: doubletail 1.20 ± 0.14 mV, dynbias
+2.84 ± 0.36 mV); both were re-designed (doubletail pre-amp tail M3 0.42/0.25; dynbias PMOS-enabled second stage)
+and now hold 0.41 / 0.48 / 0.54 / 0.83 mV and 0.35 / 0.46 / 0.47 / 0.42 mV at 0.7 / 0.8 / 0.85 / 1.0 V (StrongARM
+0.46 / 0.47 / 0.46 / 0.71 mV; tt, schematic, 252 strobes per point). A cold `bash .ci/run` in a fresh clone of
+00c29d6 on this machine (8 cores, `CHIMLA_JOBS=8`, a `chimla compare` running beside it): 107 passed in 18.5 min,
+18.9 min for the whole script.
 
 On 2 cores of its own the suite needs about CPU/2 ≈ 20-25 min plus the single-threaded layout steps (~4 min), so
 ~25-29 min. Where it goes (aa6f49a, 44 min of ngspice time): the noise bench ~73 % (trip searches, calibration and the static
@@ -226,8 +255,8 @@ Devices in the extracted netlist carry their drawn junction areas (`ad/as/pd/ps`
 usual estimate (0.29 µm of diffusion beside each outer finger, `netlist.mos`), which netgen ignores in LVS.
 
 Measured on this machine (`make signoff`): KLayout DRC 0 and Magic DRC 0 for all three, LVS "Circuits match
-uniquely" without property errors for all three; areas in `report/signoff.md` (111.9 / 117.0 / 98.6 µm² for
-strongarm / doubletail / dynbias against 120 µm²; dynbias 110.2 µm² since its PMOS second stage, branch h-db3). `make signoff` then prints every spec row of each rival from
+uniquely" without property errors for all three; areas in `report/signoff.md` (111.9 / 119.0 / 110.2 µm² for
+strongarm / doubletail / dynbias against 120 µm²). `make signoff` then prints every spec row of each rival from
 the extracted netlist beside the schematic's (short corners, tt and the worst corner named; `--runs`, `--seed`,
 `--no-figures` for the sign-off views only) and writes that table into `report/signoff.md`; `tests/test_layout.py` runs in 25-45 s. 36 random size
 sets (W 0.42-2 µm per finger, L 0.15-1 µm, 1-3 fingers, Ctail 3-8 µm a side) all came out DRC-clean in both

@@ -1,21 +1,17 @@
 # Head to head: which MLSA is the smallest that meets the specification
 
-Written by `chimla compare --out report/` (regenerate with that one command). Limits: `spec/mlsa.yaml` only. Corners: schematic: ff_-40C_1.98V, ss_125C_1.62V, tt_27C_1.8V; extracted: ff_-40C_1.98V, ss_125C_1.62V, tt_27C_1.8V. Offset in the check: 30 runs from seed 1. This run took 0.0 min (cached results are reused only while their netlist, spec and bench code are unchanged).
+Written by `chimla compare --out report/` (regenerate with that one command). Limits: `spec/mlsa.yaml` only. Corners: schematic: ff_-40C_1.98V, ss_125C_1.62V, tt_27C_1.8V; extracted: ff_-40C_1.98V, ss_125C_1.62V, tt_27C_1.8V. Offset in the check: 10 runs from seed 1, 30 runs from seed 1; `make mc` records used where larger: extracted doubletail 200 runs seed 1 at tt_27C_1.8V, extracted dynbias 200 runs seed 1 at tt_27C_1.8V, extracted strongarm 200 runs seed 1 at tt_27C_1.8V, schematic doubletail 200 runs seed 1 at tt_27C_1.8V, schematic dynbias 200 runs seed 1 at tt_27C_1.8V, schematic strongarm 200 runs seed 1 at tt_27C_1.8V. This run took 0.0 min (cached results are reused only while their netlist, spec and bench code are unchanged).
 
 ## Verdict
 
 ```
-schematic: no rival meets the specification at every corner
-  strongarm does not meet: offset sigma 12.4 mV at ss_125C_1.62V, by 2.36 mV (24 %); CLK-Q delay at 5 mV inf ns at ss_125C_1.62V, no valid figure (a wrong or no decision); kickback on the match line 21.6 mV at ss_125C_1.62V, by 1.65 mV (8 %); noise over VCM 0.7-1 V not measured (no result)
-  doubletail does not meet: noise over VCM 0.7-1 V not measured (no result)
-  dynbias does not meet: noise over VCM 0.7-1 V not measured (no result)
+schematic: dynbias wins (110.2 µm², 1.6 µm² smaller than strongarm)
 ```
 
 ```
-extracted: no rival meets the specification at every corner
-  strongarm does not meet: input-referred noise not measured (no result); offset sigma not measured (no result); CLK-Q delay at 5 mV not measured (no result); energy per decision not measured (no result); kickback on the match line not measured (no result); match versus one-mismatch margin not measured (no result); noise over VCM 0.7-1 V not measured (no result)
-  doubletail does not meet: input-referred noise not measured (no result); offset sigma not measured (no result); CLK-Q delay at 5 mV not measured (no result); energy per decision not measured (no result); kickback on the match line not measured (no result); match versus one-mismatch margin not measured (no result); noise over VCM 0.7-1 V not measured (no result)
-  dynbias does not meet: input-referred noise not measured (no result); offset sigma not measured (no result); CLK-Q delay at 5 mV not measured (no result); energy per decision not measured (no result); kickback on the match line not measured (no result); match versus one-mismatch margin not measured (no result); noise over VCM 0.7-1 V not measured (no result)
+extracted: strongarm wins (111.9 µm², the only rival that meets every row)
+  doubletail does not meet: CLK-Q delay at 5 mV 1.85 ns at ss_125C_1.62V, by 0.347 ns (23 %); energy per decision 295 fJ at ff_-40C_1.98V, by 94.5 fJ (47 %)
+  dynbias does not meet: offset sigma 10.1 mV at ff_-40C_1.98V, by 0.0677 mV (1 %); CLK-Q delay at 5 mV inf ns at ff_-40C_1.98V, no valid figure (a wrong or no decision)
 ```
 
 ## Every row, schematic and extracted (tt and worst corner)
@@ -23,90 +19,69 @@ extracted: no rival meets the specification at every corner
 ```
 rival      row                               brief    in force |  sch tt sch worst corner              |  ext tt ext worst corner             
 ----------------------------------------------------------------------------------------------------------------------------------------------
-strongarm  input-referred noise                  1  ≤ 1 mV rms |   0.456     0.689 ss_125C_1.62V  PASS |       —         —                n/m  *
-strongarm  offset sigma                         10     ≤ 10 mV |    8.14      12.4 ss_125C_1.62V  FAIL |       —         —                n/m  *
-strongarm  CLK-Q delay at 5 mV                 1.5    ≤ 1.5 ns |   0.679       inf ss_125C_1.62V  FAIL |       —         —                n/m  *
-strongarm  energy per decision                 200    ≤ 200 fJ |    88.1      97.3 ff_-40C_1.98V  PASS |       —         —                n/m  *
-strongarm  kickback on the match line           20     ≤ 20 mV |    21.3      21.6 ss_125C_1.62V  FAIL |       —         —                n/m  *
-strongarm  sense-amplifier area                120   ≤ 120 µm² |     116       116 layout         PASS |     116       116 layout         PASS
-strongarm  match versus one-mismatch margin      3   ≥ 3 sigma |     110      68.2 ss_125C_1.62V  PASS |       —         —                n/m  *
-strongarm  noise over VCM 0.7-1 V                1  ≤ 1 mV rms |       —         —                n/m  |       —         —                n/m  *
-doubletail input-referred noise                  1  ≤ 1 mV rms |   0.621     0.766 ss_125C_1.62V  PASS |       —         —                n/m  *
-doubletail offset sigma                         10     ≤ 10 mV |    7.45      8.51 ss_125C_1.62V  PASS |       —         —                n/m  *
-doubletail CLK-Q delay at 5 mV                 1.5    ≤ 1.5 ns |   0.757      1.01 ss_125C_1.62V  PASS |       —         —                n/m  *
-doubletail energy per decision                 200    ≤ 200 fJ |     152       188 ff_-40C_1.98V  PASS |       —         —                n/m  *
-doubletail kickback on the match line           20     ≤ 20 mV |    12.4      15.4 ss_125C_1.62V  PASS |       —         —                n/m  *
-doubletail sense-amplifier area                120   ≤ 120 µm² |     117       117 layout         PASS |     117       117 layout         PASS
-doubletail match versus one-mismatch margin      3   ≥ 3 sigma |     105      69.6 ss_125C_1.62V  PASS |       —         —                n/m  *
-doubletail noise over VCM 0.7-1 V                1  ≤ 1 mV rms |       —         —                n/m  |       —         —                n/m  *
-dynbias    input-referred noise                  1  ≤ 1 mV rms |   0.495     0.824 ss_125C_1.62V  PASS |       —         —                n/m  *
-dynbias    offset sigma                         10     ≤ 10 mV |    6.01      9.64 ss_125C_1.62V  PASS |       —         —                n/m  *
-dynbias    CLK-Q delay at 5 mV                 1.5    ≤ 1.5 ns |     0.9      1.22 ss_125C_1.62V  PASS |       —         —                n/m  *
-dynbias    energy per decision                 200    ≤ 200 fJ |     116       160 ff_-40C_1.98V  PASS |       —         —                n/m  *
-dynbias    kickback on the match line           20     ≤ 20 mV |    13.8      16.8 ss_125C_1.62V  PASS |       —         —                n/m  *
-dynbias    sense-amplifier area                120   ≤ 120 µm² |    98.6      98.6 layout         PASS |    98.6      98.6 layout         PASS
-dynbias    match versus one-mismatch margin      3   ≥ 3 sigma |     140      82.8 ss_125C_1.62V  PASS |       —         —                n/m  *
-dynbias    noise over VCM 0.7-1 V                1  ≤ 1 mV rms |       —         —                n/m  |       —         —                n/m  *
+strongarm  input-referred noise                  1  ≤ 1 mV rms |   0.469     0.556 ss_125C_1.62V  PASS |   0.401     0.459 ss_125C_1.62V  PASS
+strongarm  offset sigma                         10     ≤ 10 mV |    6.26      8.37 ss_125C_1.62V  PASS |    7.23      7.23 tt_27C_1.8V    PASS *
+strongarm  CLK-Q delay at 5 mV                 1.5    ≤ 1.5 ns |   0.611     0.645 ss_125C_1.62V  PASS |    1.13      1.14 ff_-40C_1.98V  PASS
+strongarm  energy per decision                 200    ≤ 200 fJ |    88.5      99.5 ff_-40C_1.98V  PASS |     138       160 ff_-40C_1.98V  PASS
+strongarm  kickback on the match line           20     ≤ 20 mV |    14.1      16.1 ff_-40C_1.98V  PASS |    15.9        17 ff_-40C_1.98V  PASS
+strongarm  sense-amplifier area                120   ≤ 120 µm² |     112       112 layout         PASS |     112       112 layout         PASS
+strongarm  match versus one-mismatch margin      3   ≥ 3 sigma |     128      70.3 ss_125C_1.62V  PASS |     118      87.6 ss_125C_1.62V  PASS
+strongarm  noise over VCM 0.7-1 V                1  ≤ 1 mV rms |       —     0.706 VCM 1.00 V     PASS |       —     0.706 VCM 1.00 V     PASS *
+doubletail input-referred noise                  1  ≤ 1 mV rms |   0.477      0.55 ss_125C_1.62V  PASS |   0.393       0.6 ss_125C_1.62V  PASS
+doubletail offset sigma                         10     ≤ 10 mV |    6.47      7.74 ss_125C_1.62V  PASS |    6.39      6.39 tt_27C_1.8V    PASS *
+doubletail CLK-Q delay at 5 mV                 1.5    ≤ 1.5 ns |   0.882      1.12 ss_125C_1.62V  PASS |    1.55      1.85 ss_125C_1.62V  FAIL
+doubletail energy per decision                 200    ≤ 200 fJ |     139       173 ff_-40C_1.98V  PASS |     229       295 ff_-40C_1.98V  FAIL
+doubletail kickback on the match line           20     ≤ 20 mV |      11      13.8 ff_-40C_1.98V  PASS |    12.6      18.3 ff_-40C_1.98V  PASS
+doubletail sense-amplifier area                120   ≤ 120 µm² |     119       119 layout         PASS |     119       119 layout         PASS
+doubletail match versus one-mismatch margin      3   ≥ 3 sigma |     121      72.5 ss_125C_1.62V  PASS |     126      97.9 ss_125C_1.62V  PASS
+doubletail noise over VCM 0.7-1 V                1  ≤ 1 mV rms |       —     0.826 VCM 1.00 V     PASS |       —     0.826 VCM 1.00 V     PASS *
+dynbias    input-referred noise                  1  ≤ 1 mV rms |   0.459     0.558 ss_125C_1.62V  PASS |   0.488     0.675 ss_125C_1.62V  PASS
+dynbias    offset sigma                         10     ≤ 10 mV |    5.83      7.22 ff_-40C_1.98V  PASS |    6.66      10.1 ff_-40C_1.98V  FAIL *
+dynbias    CLK-Q delay at 5 mV                 1.5    ≤ 1.5 ns |    1.11       1.2 ff_-40C_1.98V  PASS |    3.51       inf ff_-40C_1.98V  FAIL
+dynbias    energy per decision                 200    ≤ 200 fJ |    91.8       103 ff_-40C_1.98V  PASS |     147       159 ff_-40C_1.98V  PASS
+dynbias    kickback on the match line           20     ≤ 20 mV |    14.7      17.1 ff_-40C_1.98V  PASS |    17.5      19.7 ff_-40C_1.98V  PASS
+dynbias    sense-amplifier area                120   ≤ 120 µm² |     110       110 layout         PASS |     110       110 layout         PASS
+dynbias    match versus one-mismatch margin      3   ≥ 3 sigma |     136      99.3 ss_125C_1.62V  PASS |     133       102 ss_125C_1.62V  PASS
+dynbias    noise over VCM 0.7-1 V                1  ≤ 1 mV rms |       —      0.47 VCM 0.85 V     PASS |       —      0.47 VCM 0.85 V     PASS *
 ```
 
 Notes:
 
-- schematic strongarm noise over VCM 0.7-1 V: not measured
-- schematic doubletail noise over VCM 0.7-1 V: not measured
-- schematic dynbias noise over VCM 0.7-1 V: not measured
-- extracted strongarm input-referred noise: not measured
-- extracted strongarm offset sigma: not measured
-- extracted strongarm CLK-Q delay at 5 mV: not measured
-- extracted strongarm energy per decision: not measured
-- extracted strongarm kickback on the match line: not measured
-- extracted strongarm match versus one-mismatch margin: not measured
-- extracted strongarm noise over VCM 0.7-1 V: not measured
-- extracted doubletail input-referred noise: not measured
-- extracted doubletail offset sigma: not measured
-- extracted doubletail CLK-Q delay at 5 mV: not measured
-- extracted doubletail energy per decision: not measured
-- extracted doubletail kickback on the match line: not measured
-- extracted doubletail match versus one-mismatch margin: not measured
-- extracted doubletail noise over VCM 0.7-1 V: not measured
-- extracted dynbias input-referred noise: not measured
-- extracted dynbias offset sigma: not measured
-- extracted dynbias CLK-Q delay at 5 mV: not measured
-- extracted dynbias energy per decision: not measured
-- extracted dynbias kickback on the match line: not measured
-- extracted dynbias match versus one-mismatch margin: not measured
-- extracted dynbias noise over VCM 0.7-1 V: not measured
-- missing: extracted strongarm tt_27C_1.8V: not measured
-- missing: extracted strongarm ss_125C_1.62V: not measured
-- missing: extracted strongarm ff_-40C_1.98V: not measured
-- missing: extracted doubletail tt_27C_1.8V: not measured
-- missing: extracted doubletail ss_125C_1.62V: not measured
-- missing: extracted doubletail ff_-40C_1.98V: not measured
-- missing: extracted dynbias tt_27C_1.8V: not measured
-- missing: extracted dynbias ss_125C_1.62V: not measured
-- missing: extracted dynbias ff_-40C_1.98V: not measured
+- schematic strongarm offset sigma: MC 200 runs at tt_27C_1.8V
+- schematic strongarm noise over VCM 0.7-1 V: schematic, tt
+- schematic doubletail offset sigma: MC 200 runs at tt_27C_1.8V
+- schematic doubletail noise over VCM 0.7-1 V: schematic, tt
+- schematic dynbias offset sigma: MC 200 runs at tt_27C_1.8V
+- schematic dynbias noise over VCM 0.7-1 V: schematic, tt
+- extracted strongarm offset sigma: MC 200 runs at tt_27C_1.8V
+- extracted strongarm noise over VCM 0.7-1 V: schematic, tt
+- extracted doubletail offset sigma: MC 200 runs at tt_27C_1.8V
+- extracted doubletail noise over VCM 0.7-1 V: schematic, tt
+- extracted dynbias offset sigma: MC 200 runs at tt_27C_1.8V
+- extracted dynbias noise over VCM 0.7-1 V: schematic, tt
 
-What the VCM row measures: the short-form noise bench (device-noise sources, CDF fit over the strobes) with VREF at each VCM of `vcm_range_v` and the ML swept around it, at tt on the schematic, strobed every (not measured). `inf` means more than 5 % of the strobes had not resolved by then: at that common mode the rival is too slow for the window, so it is a speed failure of the noise row's condition, not a noise figure. A low fit R² marks a σ to trust less.
+What the VCM row measures: the short-form noise bench (device-noise sources, CDF fit over the strobes) with VREF at each VCM of `vcm_range_v` and the ML swept around it, at tt on the schematic, strobed every 5 ns and read 2.40 ns after CLK. `inf` means more than 5 % of the strobes had not resolved by then: at that common mode the rival is too slow for the window, so it is a speed failure of the noise row's condition, not a noise figure. A low fit R² marks a σ to trust less.
 
 ```
 noise over VCM 0.7 - 1 V (condition of the noise row, ≤ 1 mV rms; 'inf' = strobes unresolved in the bench window)
-strongarm  not measured: not measured
-doubletail not measured: not measured
-dynbias    not measured: not measured
+strongarm  tt             0.70 V: 0.457 mV (R² 0.991, 2 unresolved)  0.80 V: 0.469 mV (R² 0.995, 0 unresolved)  0.85 V: 0.458 mV (R² 0.973, 0 unresolved)  1.00 V: 0.706 mV (R² 0.985, 0 unresolved)  PASS
+doubletail tt             0.70 V: 0.408 mV (R² 0.995, 0 unresolved)  0.80 V: 0.477 mV (R² 0.997, 0 unresolved)  0.85 V: 0.539 mV (R² 0.998, 0 unresolved)  1.00 V: 0.826 mV (R² 0.988, 0 unresolved)  PASS
+dynbias    tt             0.70 V: 0.351 mV (R² 0.998, 0 unresolved)  0.80 V: 0.459 mV (R² 0.989, 0 unresolved)  0.85 V: 0.47 mV (R² 0.997, 0 unresolved)  1.00 V: 0.416 mV (R² 0.996, 0 unresolved)  PASS
 ```
 
 ## Against the lead paper (65 nm)
 
 ```
 view       figure                                     65 nm paper   SKY130  agrees
-schematic  energy ratio double tail / dynamic bias            2.8     1.31  no  (152 / 116 fJ at 5 mV)
-schematic  noise doubletail (mV rms)                          0.4    0.621  no  (within 25 % counts as agreeing)
-schematic  delay slope doubletail (ps/decade)                 -75     -212  no  (fit over +0.1..100 mV)
-schematic  noise dynbias (mV rms)                            0.45    0.495  yes  (within 25 % counts as agreeing)
-schematic  delay slope dynbias (ps/decade)                    -85     -202  no  (fit over +0.1..100 mV)
-schematic  noise dynamic bias / double tail                  1.12    0.797  no  (paper: dynamic bias slightly noisier)
-extracted  energy ratio double tail / dynamic bias            2.8        —  n/m  (nan / nan fJ at 5 mV)
-extracted  delay slope doubletail (ps/decade)                 -75        —  n/m  (fit over +0.1..100 mV)
-extracted  delay slope dynbias (ps/decade)                    -85        —  n/m  (fit over +0.1..100 mV)
+schematic  energy ratio double tail / dynamic bias            2.8     1.51  yes  (139 / 92 fJ at 5 mV; above 1.5 counts as agreeing: a clear saving, not the paper's factor)
+schematic  noise doubletail (mV rms)                          0.4    0.477  yes  (within 25 % counts as agreeing)
+schematic  delay slope doubletail (ps/decade)                 -75     -164  no  (fit over +0.1..100 mV)
+schematic  noise dynbias (mV rms)                            0.45    0.459  yes  (within 25 % counts as agreeing)
+schematic  delay slope dynbias (ps/decade)                    -85     -272  no  (fit over +0.1..100 mV)
+schematic  noise dynamic bias / double tail                  1.12    0.963  no  (paper: dynamic bias slightly noisier)
+extracted  energy ratio double tail / dynamic bias            2.8     1.56  yes  (229 / 147 fJ at 5 mV; above 1.5 counts as agreeing: a clear saving, not the paper's factor)
+extracted  delay slope doubletail (ps/decade)                 -75     -246  no  (fit over +0.1..100 mV)
+extracted  delay slope dynbias (ps/decade)                    -85     -729  no  (fit over +0.1..100 mV)
 ```
 
 ## Plots

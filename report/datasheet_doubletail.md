@@ -19,21 +19,18 @@ Written by `chimla compare`. Sizes: `sizes/doubletail.yaml`; limits: `spec/mlsa.
 | device | W µm | L µm | nf |
 |---|---|---|---|
 | M1 | 2.75 | 0.4 | 1 |
-| M10 | 0.8 | 0.3 | 1 |
-| M3 | 0.7 | 0.15 | 1 |
+| M10 | 1.0 | 0.3 | 1 |
+| M3 | 0.42 | 0.25 | 1 |
 | M4 | 0.42 | 0.15 | 1 |
+| M6 | 0.6 | 0.15 | 1 |
 | MCKN | 0.42 | 0.15 | 1 |
 | MCKP | 0.42 | 0.15 | 1 |
-| MD | 0.85 | 0.4 | 1 |
-| MDC | 0.42 | 0.3 | 1 |
-| MDL | 0.49 | 0.4 | 1 |
-| MIN | 0.42 | 0.15 | 1 |
-| MIP | 0.42 | 0.15 | 1 |
-| MKN | 0.5 | 0.15 | 1 |
-| MKP | 1.0 | 0.15 | 1 |
+| MD | 1.25 | 0.5 | 1 |
+| MDP | 1.0 | 0.8 | 1 |
+| MKR | 0.42 | 0.6 | 1 |
 | MLN | 0.5 | 0.15 | 1 |
-| MLP | 0.42 | 0.3 | 1 |
-| MT2 | 1.0 | 0.15 | 1 |
+| MLP | 0.42 | 0.15 | 1 |
+| MT2 | 0.42 | 0.3 | 1 |
 
 ## Conditions
 
@@ -43,29 +40,32 @@ VDD 1.8 V ±10 %, strobe 100 MHz, ML 50 fF floating, VREF 0.8 V, VCM range 0.7�
 
 | row | limit (brief) | schematic | extracted |
 |---|---|---|---|
-| input-referred noise | ≤ 1 mV rms (1) | 0.766 [0.621] ss_125C_1.62V **PASS** | — [—]  **n/m** |
-| offset sigma | ≤ 10 mV (10) | 8.51 [7.45] ss_125C_1.62V **PASS** | — [—]  **n/m** |
-| CLK-Q delay at 5 mV | ≤ 1.5 ns (1.5) | 1.01 [0.757] ss_125C_1.62V **PASS** | — [—]  **n/m** |
-| energy per decision | ≤ 200 fJ (200) | 188 [152] ff_-40C_1.98V **PASS** | — [—]  **n/m** |
-| kickback on the match line | ≤ 20 mV (20) | 15.4 [12.4] ss_125C_1.62V **PASS** | — [—]  **n/m** |
-| sense-amplifier area | ≤ 120 µm² (120) | 117 [117] layout **PASS** | 117 [117] layout **PASS** |
-| match versus one-mismatch margin | ≥ 3 sigma (3) | 69.6 [105] ss_125C_1.62V **PASS** | — [—]  **n/m** |
-| noise over VCM 0.7-1 V | ≤ 1 mV rms (1) | — [—]  **n/m** | — [—]  **n/m** |
+| input-referred noise | ≤ 1 mV rms (1) | 0.55 [0.477] ss_125C_1.62V **PASS** | 0.6 [0.393] ss_125C_1.62V **PASS** |
+| offset sigma | ≤ 10 mV (10) | 7.74 [6.47] ss_125C_1.62V **PASS** | 6.39 [6.39] tt_27C_1.8V **PASS** |
+| CLK-Q delay at 5 mV | ≤ 1.5 ns (1.5) | 1.12 [0.882] ss_125C_1.62V **PASS** | 1.85 [1.55] ss_125C_1.62V **FAIL** |
+| energy per decision | ≤ 200 fJ (200) | 173 [139] ff_-40C_1.98V **PASS** | 295 [229] ff_-40C_1.98V **FAIL** |
+| kickback on the match line | ≤ 20 mV (20) | 13.8 [11] ff_-40C_1.98V **PASS** | 18.3 [12.6] ff_-40C_1.98V **PASS** |
+| sense-amplifier area | ≤ 120 µm² (120) | 119 [119] layout **PASS** | 119 [119] layout **PASS** |
+| match versus one-mismatch margin | ≥ 3 sigma (3) | 72.5 [121] ss_125C_1.62V **PASS** | 97.9 [126] ss_125C_1.62V **PASS** |
+| noise over VCM 0.7-1 V | ≤ 1 mV rms (1) | 0.826 [—] VCM 1.00 V **PASS** | 0.826 [—] VCM 1.00 V **PASS** |
 
 ## Every corner
 
 | view | corner | noise | offset | delay | energy | kickback | margin | ps/dec |
 |---|---|---|---|---|---|---|---|---|
-| schematic | tt_27C_1.8V | 0.621 | 7.45 | 0.757 | 152 | 12.4 | 105 | -212 |
-| schematic | ss_125C_1.62V | 0.766 | 8.51 | 1.01 | 128 | 15.4 | 69.6 | -267 |
-| schematic | ff_-40C_1.98V | 0.501 | 7.45 | 0.717 | 188 | 9.26 | 114 | -104 |
+| schematic | tt_27C_1.8V | 0.477 | 7.08 | 0.882 | 139 | 11 | 110 | -164 |
+| schematic | ss_125C_1.62V | 0.55 | 7.74 | 1.12 | 118 | 12.7 | 72.5 | -235 |
+| schematic | ff_-40C_1.98V | 0.421 | 6.7 | 0.762 | 173 | 13.8 | 121 | -121 |
+| extracted | tt_27C_1.8V | 0.393 | 5.32 | 1.55 | 229 | 12.6 | 156 | -246 |
+| extracted | ss_125C_1.62V | 0.6 | 5.52 | 1.85 | 188 | 9.11 | 97.9 | -344 |
+| extracted | ff_-40C_1.98V | 0.261 | 6.14 | 1.46 | 295 | 18.3 | 166 | -198 |
 
 ## Area and sign-off
 
-Cell bounding box 117.0 µm² (limit ≤ 120 µm²).
+Cell bounding box 119.0 µm² (limit ≤ 120 µm²).
 
-Sign-off: not run.
+KLayout DRC 0, Magic DRC 0, LVS match: **clean**.
 
-Specification status — schematic: fails noise_vcm; extracted: fails noise, offset, delay, energy, kickback, margin, noise_vcm.
+Specification status — schematic: meets every row; extracted: fails delay, energy.
 
 ![layout](layout_doubletail.png)

@@ -18,21 +18,20 @@ Written by `chimla compare`. Sizes: `sizes/dynbias.yaml`; limits: `spec/mlsa.yam
 
 | device | W µm | L µm | nf |
 |---|---|---|---|
-| CTAIL | 7.0 | 7.0 | MIM, W × L side |
+| CTAIL | 6.5 | 6.5 | MIM, W × L side |
 | M1 | 2.75 | 0.4 | 1 |
-| M10 | 0.5 | 0.15 | 1 |
-| M3A | 1.0 | 0.15 | 1 |
+| M10 | 1.5 | 0.15 | 1 |
+| M12 | 0.42 | 0.15 | 1 |
+| M3A | 0.6 | 0.15 | 1 |
 | M3B | 0.5 | 0.15 | 1 |
-| M4 | 0.5 | 0.15 | 1 |
-| MCKN | 0.5 | 0.15 | 1 |
-| MCKP | 1.0 | 0.15 | 1 |
-| MD | 0.65 | 0.3 | 1 |
+| M4 | 0.42 | 0.15 | 1 |
+| MCKN | 0.42 | 0.15 | 1 |
+| MCKP | 0.42 | 0.15 | 1 |
+| MD | 0.95 | 0.3 | 1 |
 | MDC | 0.42 | 0.3 | 1 |
-| MKN | 0.5 | 0.15 | 1 |
-| MKP | 1.0 | 0.15 | 1 |
+| MKR | 0.42 | 0.6 | 1 |
 | MLN | 0.5 | 0.15 | 1 |
 | MLP | 1.0 | 0.15 | 1 |
-| MT2 | 0.42 | 0.5 | 1 |
 
 ## Conditions
 
@@ -42,29 +41,32 @@ VDD 1.8 V ±10 %, strobe 100 MHz, ML 50 fF floating, VREF 0.8 V, VCM range 0.7�
 
 | row | limit (brief) | schematic | extracted |
 |---|---|---|---|
-| input-referred noise | ≤ 1 mV rms (1) | 0.824 [0.495] ss_125C_1.62V **PASS** | — [—]  **n/m** |
-| offset sigma | ≤ 10 mV (10) | 9.64 [6.01] ss_125C_1.62V **PASS** | — [—]  **n/m** |
-| CLK-Q delay at 5 mV | ≤ 1.5 ns (1.5) | 1.22 [0.9] ss_125C_1.62V **PASS** | — [—]  **n/m** |
-| energy per decision | ≤ 200 fJ (200) | 160 [116] ff_-40C_1.98V **PASS** | — [—]  **n/m** |
-| kickback on the match line | ≤ 20 mV (20) | 16.8 [13.8] ss_125C_1.62V **PASS** | — [—]  **n/m** |
-| sense-amplifier area | ≤ 120 µm² (120) | 98.6 [98.6] layout **PASS** | 98.6 [98.6] layout **PASS** |
-| match versus one-mismatch margin | ≥ 3 sigma (3) | 82.8 [140] ss_125C_1.62V **PASS** | — [—]  **n/m** |
-| noise over VCM 0.7-1 V | ≤ 1 mV rms (1) | — [—]  **n/m** | — [—]  **n/m** |
+| input-referred noise | ≤ 1 mV rms (1) | 0.558 [0.459] ss_125C_1.62V **PASS** | 0.675 [0.488] ss_125C_1.62V **PASS** |
+| offset sigma | ≤ 10 mV (10) | 7.22 [5.83] ff_-40C_1.98V **PASS** | 10.1 [6.66] ff_-40C_1.98V **FAIL** |
+| CLK-Q delay at 5 mV | ≤ 1.5 ns (1.5) | 1.2 [1.11] ff_-40C_1.98V **PASS** | inf [3.51] ff_-40C_1.98V **FAIL** |
+| energy per decision | ≤ 200 fJ (200) | 103 [91.8] ff_-40C_1.98V **PASS** | 159 [147] ff_-40C_1.98V **PASS** |
+| kickback on the match line | ≤ 20 mV (20) | 17.1 [14.7] ff_-40C_1.98V **PASS** | 19.7 [17.5] ff_-40C_1.98V **PASS** |
+| sense-amplifier area | ≤ 120 µm² (120) | 110 [110] layout **PASS** | 110 [110] layout **PASS** |
+| match versus one-mismatch margin | ≥ 3 sigma (3) | 99.3 [136] ss_125C_1.62V **PASS** | 102 [133] ss_125C_1.62V **PASS** |
+| noise over VCM 0.7-1 V | ≤ 1 mV rms (1) | 0.47 [—] VCM 0.85 V **PASS** | 0.47 [—] VCM 0.85 V **PASS** |
 
 ## Every corner
 
 | view | corner | noise | offset | delay | energy | kickback | margin | ps/dec |
 |---|---|---|---|---|---|---|---|---|
-| schematic | tt_27C_1.8V | 0.495 | 6.01 | 0.9 | 116 | 13.8 | 140 | -202 |
-| schematic | ss_125C_1.62V | 0.824 | 9.64 | 1.22 | 95 | 16.8 | 82.8 | -124 |
-| schematic | ff_-40C_1.98V | 0.293 | 5.35 | 1.01 | 160 | 11 | 160 | -202 |
+| schematic | tt_27C_1.8V | 0.459 | 5.84 | 1.11 | 91.8 | 14.7 | 135 | -272 |
+| schematic | ss_125C_1.62V | 0.558 | 6.37 | 1.12 | 83.2 | 12.5 | 99.3 | -176 |
+| schematic | ff_-40C_1.98V | 0.295 | 7.22 | 1.2 | 103 | 17.1 | 138 | -236 |
+| extracted | tt_27C_1.8V | 0.488 | 7 | 3.51 | 147 | 17.5 | 144 | -729 |
+| extracted | ss_125C_1.62V | 0.675 | 5.67 | 2.36 | 129 | 15.7 | 102 | -541 |
+| extracted | ff_-40C_1.98V | 0.324 | 10.1 | inf | 159 | 19.7 | 149 | -809 |
 
 ## Area and sign-off
 
-Cell bounding box 98.6 µm² (limit ≤ 120 µm²).
+Cell bounding box 110.2 µm² (limit ≤ 120 µm²).
 
-Sign-off: not run.
+KLayout DRC 0, Magic DRC 0, LVS match: **clean**.
 
-Specification status — schematic: fails noise_vcm; extracted: fails noise, offset, delay, energy, kickback, margin, noise_vcm.
+Specification status — schematic: meets every row; extracted: fails offset, delay.
 
 ![layout](layout_dynbias.png)

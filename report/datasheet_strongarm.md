@@ -18,12 +18,11 @@ Written by `chimla compare`. Sizes: `sizes/strongarm.yaml`; limits: `spec/mlsa.y
 
 | device | W µm | L µm | nf |
 |---|---|---|---|
-| M1 | 2.75 | 0.4 | 1 |
-| M3 | 1.0 | 0.15 | 1 |
-| MD | 0.45 | 1.5 | 1 |
-| MDC | 0.42 | 0.15 | 1 |
-| MKR | 0.42 | 1.0 | 1 |
-| MLN | 0.5 | 0.15 | 1 |
+| M1 | 2.5 | 0.4 | 1 |
+| M3 | 2.0 | 0.15 | 1 |
+| MD | 0.5 | 1.8 | 1 |
+| MKR | 0.42 | 0.45 | 1 |
+| MLN | 0.75 | 0.15 | 1 |
 | MLP | 1.0 | 0.15 | 1 |
 | MR | 0.5 | 0.15 | 1 |
 
@@ -35,29 +34,32 @@ VDD 1.8 V ±10 %, strobe 100 MHz, ML 50 fF floating, VREF 0.8 V, VCM range 0.7�
 
 | row | limit (brief) | schematic | extracted |
 |---|---|---|---|
-| input-referred noise | ≤ 1 mV rms (1) | 0.689 [0.456] ss_125C_1.62V **PASS** | — [—]  **n/m** |
-| offset sigma | ≤ 10 mV (10) | 12.4 [8.14] ss_125C_1.62V **FAIL** | — [—]  **n/m** |
-| CLK-Q delay at 5 mV | ≤ 1.5 ns (1.5) | inf [0.679] ss_125C_1.62V **FAIL** | — [—]  **n/m** |
-| energy per decision | ≤ 200 fJ (200) | 97.3 [88.1] ff_-40C_1.98V **PASS** | — [—]  **n/m** |
-| kickback on the match line | ≤ 20 mV (20) | 21.6 [21.3] ss_125C_1.62V **FAIL** | — [—]  **n/m** |
-| sense-amplifier area | ≤ 120 µm² (120) | 116 [116] layout **PASS** | 116 [116] layout **PASS** |
-| match versus one-mismatch margin | ≥ 3 sigma (3) | 68.2 [110] ss_125C_1.62V **PASS** | — [—]  **n/m** |
-| noise over VCM 0.7-1 V | ≤ 1 mV rms (1) | — [—]  **n/m** | — [—]  **n/m** |
+| input-referred noise | ≤ 1 mV rms (1) | 0.556 [0.469] ss_125C_1.62V **PASS** | 0.459 [0.401] ss_125C_1.62V **PASS** |
+| offset sigma | ≤ 10 mV (10) | 8.37 [6.26] ss_125C_1.62V **PASS** | 7.23 [7.23] tt_27C_1.8V **PASS** |
+| CLK-Q delay at 5 mV | ≤ 1.5 ns (1.5) | 0.645 [0.611] ss_125C_1.62V **PASS** | 1.14 [1.13] ff_-40C_1.98V **PASS** |
+| energy per decision | ≤ 200 fJ (200) | 99.5 [88.5] ff_-40C_1.98V **PASS** | 160 [138] ff_-40C_1.98V **PASS** |
+| kickback on the match line | ≤ 20 mV (20) | 16.1 [14.1] ff_-40C_1.98V **PASS** | 17 [15.9] ff_-40C_1.98V **PASS** |
+| sense-amplifier area | ≤ 120 µm² (120) | 112 [112] layout **PASS** | 112 [112] layout **PASS** |
+| match versus one-mismatch margin | ≥ 3 sigma (3) | 70.3 [128] ss_125C_1.62V **PASS** | 87.6 [118] ss_125C_1.62V **PASS** |
+| noise over VCM 0.7-1 V | ≤ 1 mV rms (1) | 0.706 [—] VCM 1.00 V **PASS** | 0.706 [—] VCM 1.00 V **PASS** |
 
 ## Every corner
 
 | view | corner | noise | offset | delay | energy | kickback | margin | ps/dec |
 |---|---|---|---|---|---|---|---|---|
-| schematic | tt_27C_1.8V | 0.456 | 8.14 | 0.679 | 88.1 | 21.3 | 110 | -117 |
-| schematic | ss_125C_1.62V | 0.689 | 12.4 | inf | 78.3 | 21.6 | 68.2 | -80.5 |
-| schematic | ff_-40C_1.98V | 0.275 | 6.84 | 0.582 | 97.3 | 20.5 | 121 | -149 |
+| schematic | tt_27C_1.8V | 0.469 | 7.11 | 0.611 | 88.5 | 14.1 | 111 | -126 |
+| schematic | ss_125C_1.62V | 0.556 | 8.37 | 0.645 | 80.7 | 11.6 | 70.3 | -124 |
+| schematic | ff_-40C_1.98V | 0.32 | 6.84 | 0.587 | 99.5 | 16.1 | 118 | -127 |
+| extracted | tt_27C_1.8V | 0.401 | 6.49 | 1.13 | 138 | 15.9 | 145 | -202 |
+| extracted | ss_125C_1.62V | 0.459 | 6.47 | 1.09 | 120 | 13.5 | 87.6 | -221 |
+| extracted | ff_-40C_1.98V | 0.364 | 6.57 | 1.14 | 160 | 17 | 153 | -208 |
 
 ## Area and sign-off
 
-Cell bounding box 116.5 µm² (limit ≤ 120 µm²).
+Cell bounding box 111.9 µm² (limit ≤ 120 µm²).
 
-Sign-off: not run.
+KLayout DRC 0, Magic DRC 0, LVS match: **clean**.
 
-Specification status — schematic: fails offset, delay, kickback, noise_vcm; extracted: fails noise, offset, delay, energy, kickback, margin, noise_vcm.
+Specification status — schematic: meets every row; extracted: meets every row.
 
 ![layout](layout_strongarm.png)
