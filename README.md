@@ -123,10 +123,13 @@ Measured on this machine (8 cores, other engineers' jobs beside):
 - `make mc RUNS=200` (three rivals, schematic and extracted, 24 ngspice processes of 50 runs): 3.0 min wall at
   `CHIMLA_JOBS=6`, 280 s at `CHIMLA_JOBS=4` beside a compare run (12.4 min at load ~6 and `CHIMLA_JOBS=2` before
   ngspice ran one thread per process).
-- `scripts/bench_perf.py` (`make perf`, output in `report/perf.md`), dynbias: 45-corner transient sweep 707 s wall
-  in 90 ngspice processes against 685 s of summed ngspice analysis time (2 at once, so 343 s would be pure
-  analysis: load and setup of ~15 s processes double it); 200-run MC 105 s wall in 4 processes against 169 s of
-  analysis (ratio 0.62 against the ideal 0.5: the model load is paid once per 50 runs).
+- `scripts/bench_perf.py` (`make perf`, output in `report/perf.md`; `CHIMLA_JOBS=2`), dynbias: 45-corner transient
+  sweep 176 s wall in 90 ngspice processes (a sweep and a VREF-kick deck per corner) against 102 s of summed
+  ngspice analysis time: at 2 at once, 51 s would be pure analysis, so model load and setup (~3.8 s a process
+  against ~1.1 s of analysis) are now most of it, and a process per corner is the floor (a process corner is a
+  model section: changing it reloads the models); 200-run MC 46 s wall in 4 processes against 76 s of analysis
+  (ratio 0.60 against the ideal 0.5: the load is paid once per 50 runs). Before ngspice ran one thread per process
+  the same sweep took 707 s wall against 685 s of analysis (its two OpenMP threads spun at every barrier).
 
 ## CI (`.ci/run` → `make test`)
 
