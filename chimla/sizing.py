@@ -23,7 +23,6 @@ def dev(w, l, nf=1):
 SHARED = {
     "MLP": dev(1.0, 0.15), "MLN": dev(0.5, 0.15),          # the one latch stage of all three
     "MCKP": dev(1.0, 0.15), "MCKN": dev(0.5, 0.15),        # CLK -> CLKB
-    "MKP": dev(1.0, 0.15), "MKN": dev(0.5, 0.15),          # CLKB -> KD, drives the late kick compensator
     "MDC": dev(0.42, 0.30),                                # early kick compensator on CLK (minimum width)
 }
 PAIR_L = 0.4                 # short enough for speed after extraction, long enough that geom(L) stays ~1.15
@@ -87,10 +86,10 @@ MD_L = {"strongarm": 1.8, "doubletail": 0.5, "dynbias": 0.3}
 #  - a narrower pair (OFFSET_BUDGET_TOP 0.66: 2.5/0.4) draws less charge, and a wider latch NMOS (0.75/0.15) pays
 #    the offset back: the latch NMOS took ~half of sigma at 0.5/0.15.
 STRONGARM = {"MKR": dev(0.42, 0.45), "MLN": dev(0.75, 0.15)}
-STRONGARM_DROP = ("MCKP", "MCKN", "MKP", "MKN", "MDC")
+STRONGARM_DROP = ("MCKP", "MCKN", "MDC")
 # Second-stage input devices M10/M11 (double tails): their mismatch is referred to the input through the
-# pre-amp gain. The double tail's gain is lower than the dynamic bias's, so its M10 is longer; in the dynamic
-# bias a longer M10 stays on against partly discharged Di nodes and costs energy (measured 204 fJ at 0.6/0.3).
+# pre-amp gain. Double tail: NMOS holding the outputs low until Di fall (longer: the lower pre-amp gain);
+# dynamic bias: PMOS that Di turn on, each feeding one latch PMOS source (see DB_SECOND).
 M10 = {"doubletail": dev(1.0, 0.3), "dynbias": dev(1.5, 0.15)}
 # Dynamic bias second stage (templates/dynbias.spice.j2). Its pre-amp leaves Di part-way (VD1/VD2, the paper's
 # quench), and extraction adds ~70 % to the Di capacitance, so Di stalled at 0.6-0.8 V: with Di-gated NMOS
@@ -110,7 +109,6 @@ M10 = {"doubletail": dev(1.0, 0.3), "dynbias": dev(1.5, 0.15)}
 #    50 fF ML).
 DB_SECOND = {"M12": dev(0.42, 0.15), "M4": dev(0.42, 0.15), "MKR": dev(0.42, 0.6),
              "MCKP": dev(0.42, 0.15), "MCKN": dev(0.42, 0.15)}
-DB_DROP = ("MKP", "MKN")
 # Double tail, earlier session (issue: offset 12.7 mV and noise 1.14 mV at ss/125 °C/1.62 V): the cause was the
 # latch PMOS pair MLP steering the current of a weak latch tail at low overdrive (SP sagging to ~1.0 V), its
 # mismatch reaching the input through a gain of ~1.9; MT2 was made a switch (1.0/0.15) fed by a CLKB inverter.
@@ -138,7 +136,7 @@ DT_OVERRIDE = {"MLP": dev(0.42, 0.15), "MT2": dev(0.42, 0.3), "M3": dev(0.42, 0.
 # sets how long Di take to fall, so the integration is shortest there: noise at tt (252 strobes, seed 1) 1.13-1.21
 # mV at M3 0.5/0.15, 0.88 mV at 0.42/0.15, 0.78 mV at 0.42/0.25 (0.41/0.59 mV at 0.7/0.85 V). 0.42/0.25 keeps the
 # short corners (schematic, 30 runs seed 1: ss noise 0.69 mV, offset 7.7 mV, delay 1.12 ns; ff 173 fJ).
-DT_DROP = ("MKP", "MKN", "MDC")
+DT_DROP = ("MDC",)
 DT_EXTRA = {"MKR": dev(0.42, 0.6), "M6": dev(0.6, 0.15), "MDP": dev(1.0, 0.8)}
 
 
@@ -187,8 +185,6 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
             del d[k]
     if topology == "dynbias":
         d.update({k: dict(v) for k, v in DB_SECOND.items()})
-        for k in DB_DROP:
-            del d[k]
 
     r.say(f"== chimla size: {topology}  (VDD {vdd} V, VREF {vref} V, ML {cml:g} fF, "
           f"{float(c['f_strobe_hz']) / 1e6:g} MHz strobe)")
@@ -370,8 +366,7 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
         e_pre = 2 * cp * vdd ** 2 - vdd * cp * (2 * VD_TARGET)
         r.say(f"-- 8. energy: pre-amp 2*Cp*VDD^2 - VDD*Cp*(VD1+VD2) = {2 * cp * vdd ** 2:.1f} - {vdd}*{cp:.2f}*{2 * VD_TARGET}"
               f" = {e_pre:.1f} fJ")
-    drv = ("MKR",) if "MKR" in d else ("MKN", "MKP")
-    e_kd = (2 * cg(d["MD"]) + sum(cg(d[k]) for k in drv)) * vdd ** 2
+    e_kd = (2 * cg(d["MD"]) + cg(d["MKR"])) * vdd ** 2
     # SP swings from ~|Vthp| to VDD each decision (M6/M7 and MDP drains/gates, the latch PMOS sources)
     e_sp = (2 * cdb(d["M6"]["w"]) + 2 * cg(d["MDP"]) + 2 * cdb(d["MLP"]["w"])) * vdd * (vdd - t["threshold"]["vthp"]) \
         if "M6" in d else 0.0
