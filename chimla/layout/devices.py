@@ -25,6 +25,8 @@ class Mos:
     flip: bool = False        # drain on the left (mirror image)
     gate_right: bool = False  # gate contacts on the column right of each gate (left otherwise)
     pins: list = field(default_factory=list)
+    top_pin: str = ""         # 'd' or 's' (opt-in, floorplan 'top_pins'): that terminal's contact sits at the top
+                              # of its li strap, the grid row below the gate row, instead of on the S/D row
 
     def __post_init__(self):
         for what, v in (("W", self.w), ("L", self.l)):
@@ -79,8 +81,12 @@ class Mos:
                 sh.square("licon", x, y0 + m * rule("licon_pitch"), lic)
             top = max(y0 + (n_lic - 1) * rule("licon_pitch") + lic / 2 + rule("li_ext"), y0 + 0.17)
             sh.box("li", x - lic / 2, y0 - 0.17, x + lic / 2, top)
-            sh.square("mcon", x, y0, rule("mcon"))
-            pins.append((nets[i], (0, col0 + i * self.k, row0)))
+            r = 0
+            if self.top_pin and nets[i] == self.nets[self.top_pin]:
+                # a tall device's drain leaves from the top of its strap: its wire starts near the next band
+                r = max(0, int(math.floor((top - y0 - rule("mcon") / 2) / P + 1e-9)))
+            sh.square("mcon", x, y0 + r * P, rule("mcon"))
+            pins.append((nets[i], (0, col0 + i * self.k, row0 + r)))
         pad_x = lic / 2 + rule("poly_licon_x")
         pad_y = lic / 2 + rule("poly_licon_y")
         xgs = []

@@ -118,6 +118,11 @@ def place(parsed: Parsed, topology: str):
             if n not in parsed.top:
                 raise ChimlaError(f"layout chimla_{topology}: floorplan names {n}, absent from the netlist")
     swap = fp.get("latch_swap", False)
+    for band in fp["bands"]:
+        # opt-in: a pair's terminal contacted at the top of its strap (both mirror images alike)
+        for ln, rn in band.get("pairs", []):
+            if ln in band.get("top_pins", {}):
+                parsed.top[ln].top_pin = parsed.top[rn].top_pin = band["top_pins"][ln]
 
     def trial(band, split):
         cols = place_band(band, parsed.top, parsed.latch, swap, mirror_net, split)
@@ -134,7 +139,7 @@ def place(parsed: Parsed, topology: str):
             hi_o = max([o[1] for o in others] + [0])
             best = min(range(len(band.get("singles", [])) + 1),
                        key=lambda k: (max(hi_o, trial(band, k)[1]) - min(lo_o, trial(band, k)[0]), k))
-            splits[bi] = best
+            splits[bi] = band.get("split", best)      # a floorplan may fix how many singles go left
     used = []
     for bi, band in enumerate(fp["bands"]):
         kind = band["kind"]
