@@ -58,7 +58,7 @@ VCAP_END = 0.12
 MIM_SIDE_MAX = 6.5
 # Late compensator width as a fraction of the pair width. Charge balance gives the start value
 # (printed by `chimla size`); the ratio was then trimmed on the ±5 mV transient bench (docs/milestone1.md).
-MD_RATIO = {"strongarm": 0.2, "doubletail": 0.455, "dynbias": 0.345}
+MD_RATIO = {"strongarm": 0.2, "doubletail": 0.545, "dynbias": 0.345}
 MD_L = {"strongarm": 1.8, "doubletail": 0.5, "dynbias": 0.3}
 # Late compensator: the StrongARM's and the double tail's pairs end in triode with the drains at ground and keep
 # drawing charge after the decision. The StrongARM's MD on KD returns that share too; the double tail returns it
@@ -90,7 +90,7 @@ STRONGARM_DROP = ("MCKP", "MCKN", "MDC")
 # Second-stage input devices M10/M11 (double tails): their mismatch is referred to the input through the
 # pre-amp gain. Double tail: NMOS holding the outputs low until Di fall (longer: the lower pre-amp gain);
 # dynamic bias: PMOS that Di turn on, each feeding one latch PMOS source (see DB_SECOND).
-M10 = {"doubletail": dev(1.0, 0.3), "dynbias": dev(1.5, 0.15)}
+M10 = {"doubletail": dev(0.42, 0.2), "dynbias": dev(1.5, 0.15)}
 # Dynamic bias second stage (templates/dynbias.spice.j2). Its pre-amp leaves Di part-way (VD1/VD2, the paper's
 # quench), and extraction adds ~70 % to the Di capacitance, so Di stalled at 0.6-0.8 V: with Di-gated NMOS
 # holding the outputs low (the double tail's M10/M11) that stall was a crowbar against the latch PMOS for the rest
@@ -113,31 +113,29 @@ DB_SECOND = {"M12": dev(0.42, 0.15), "M4": dev(0.42, 0.15), "MKR": dev(0.42, 0.6
 # latch PMOS pair MLP steering the current of a weak latch tail at low overdrive (SP sagging to ~1.0 V), its
 # mismatch reaching the input through a gain of ~1.9; MT2 was made a switch (1.0/0.15) fed by a CLKB inverter.
 # That tail's crowbar through M10/M11 and its clock wiring then cost most of the extracted energy (below).
-DT_OVERRIDE = {"MLP": dev(0.42, 0.15), "MT2": dev(0.42, 0.3), "M3": dev(0.42, 0.25), "M4": dev(0.42, 0.15),
-               "MCKP": dev(0.42, 0.15), "MCKN": dev(0.42, 0.15)}
-# Double tail after extraction (docs/doubletail_extracted.md, h-dt3). The switched wiring of the CLKB tail, the KD
-# inverter and the DNB/DPB late compensator doubled the energy after extraction (356 fJ at ff/-40/1.98). Now:
-#  - KD is CLK through one always-on NMOS (MKR, as in the StrongARM): no KD inverter, no KD crowbar. MKR is long
-#    (0.42/0.6): with 0.42/0.3 KD rose ahead of TAIL at ff/-40/1.98 and MD's return made a 24 mV spike on the
-#    extracted ML (16.7 mV now);
-#  - the latch tail is a weak clocked MT2 (0.42/0.3) in parallel with M6/M7, PMOS gated by DIN/DIP into SP. MT2
-#    alone lifts SP to ~1.2 V early, so the outputs integrate the M10/M11 imbalance while Di fall, and being weak it
-#    keeps the crowbar through M10/M11 small; M6/M7 take SP to VDD as Di fall, so the latch PMOS regenerate at full
-#    overdrive. Without MT2 the offset at ss/125/1.62 is 11-28 mV whatever the latch/M10 sizes (schematic, 20 runs:
-#    the latch PMOS steer at a few tens of mV of overdrive while SP creeps up behind Di); an NMOS follower from CLK
-#    lifts SP to 0.78 V only at ss and does not help;
-#  - the late compensator is two PMOS dummies on SP (MDP): SP reaches INP + |Vthp| as the pair's drains reach
-#    ground, so their channels form while the pair's triode channel does, with no inverter and no extra net.
-# Offset and noise at ss/125/1.62 set M3 and M10: with M3 0.7/0.15 and M10 0.6/0.3 the check (30 runs, seed 1)
-# measured 11.1 mV and 1.41 mV there (100 runs: 11.9 mV); a weaker pre-amp tail (M3 0.5/0.15: lower pair
-# overdrive, higher gm/Id, longer integration) and a larger M10 (1.0/0.3: its mismatch referred through that gain)
-# bring them to 8.4 mV and 0.69 mV (100 runs: 8.1 mV) for +22 fJ at ff/-40/1.98 on the schematic.
-# The VCM condition then set M3 once more: at VCM 1.0 V the pair has more overdrive and the tail, not the pair,
-# sets how long Di take to fall, so the integration is shortest there: noise at tt (252 strobes, seed 1) 1.13-1.21
-# mV at M3 0.5/0.15, 0.88 mV at 0.42/0.15, 0.78 mV at 0.42/0.25 (0.41/0.59 mV at 0.7/0.85 V). 0.42/0.25 keeps the
-# short corners (schematic, 30 runs seed 1: ss noise 0.69 mV, offset 7.7 mV, delay 1.12 ns; ff 173 fJ).
-DT_DROP = ("MDC",)
-DT_EXTRA = {"MKR": dev(0.42, 0.6), "M6": dev(0.6, 0.15), "MDP": dev(1.0, 0.8)}
+DT_OVERRIDE = {"MLP": dev(0.42, 0.15), "M3": dev(0.7, 0.2), "M4": dev(0.42, 0.15)}
+# Double tail after extraction (docs/doubletail_extracted.md). h-dt3 dropped the KD inverter (KD is CLK through
+# the always-on MKR 0.42/0.6, as in the StrongARM; at 0.42/0.45 the extracted kick at ff/-40/1.98 reaches 21 mV) and
+# the DNB/DPB late compensator (PMOS dummies MDP on the latch sources instead). h-dt4 then measured where the energy
+# went, per supply branch (0 V ammeters, schematic, ff/-40/1.98, +5 mV): of 169 fJ, the weak clocked latch tail MT2
+# drew 57 (its crowbar MT2 -> SP -> latch PMOS -> M10/M11 lasts until Di fall below Vthn), M4/M5 52 (Di), M6/M7 23,
+# KD 20; after extraction the Di wiring stretched that crowbar (Di wiring 9.5 fJ per fF against 4 for C*VDD^2 alone).
+# So the second stage now has no clocked tail at all:
+#  - each latch PMOS source has its own Di-gated PMOS (M6: DIN -> SPP, M7: DIP -> SPN; the latch's split_sp form,
+#    as the dynamic bias draws it); M10/M11 still hold the outputs low until their Di fall, and reset them. The
+#    side whose Di falls first lifts its own latch PMOS source first: the Di difference becomes a current
+#    difference into the outputs at full PMOS overdrive, which the common SP of h-dt3 (one supply, steered by the
+#    latch PMOS at low overdrive) could not do without MT2 (11-28 mV at ss there). Schematic, 20 runs seed 1,
+#    ss/125/1.62: 7.5 mV; energy 139/118/173 -> 93/84/106 fJ (tt/ss/ff, +-5 mV) at the h-dt3 pre-amp;
+#  - no MT2, no CLKB inverter (MCKP/MCKN): no CLKB net, and CLK reaches M3, M4/M5 and MKR only;
+#  - M6 1.0/0.15 and M10 0.42/0.2 (schematic ss delay 1.14 -> 1.01 ns: M10 holds less, M6 drives more);
+#  - M3 0.7/0.2 (was 0.42/0.25): the extracted ss delay needs the faster pre-amp (1.71 -> 1.41 ns with the layout of
+#    floorplan.py); it pulls the trip point positive, which MD 1.5/0.5 (ratio 0.545) returns. The VCM condition
+#    still holds: noise at tt 0.47/0.49/0.76 mV at VCM 0.7/0.85/1.0 V (0.78 mV at 1.0 V with h-dt3's 0.42/0.25);
+#  - MDP (1.0/0.8) stays the late compensator, one on each latch source: SPP/SPN reach INP + |Vthp| as the pair's
+#    drains reach ground.
+DT_DROP = ("MDC", "MCKP", "MCKN")
+DT_EXTRA = {"MKR": dev(0.42, 0.6), "M6": dev(1.0, 0.15), "MDP": dev(1.0, 0.8)}
 
 
 @dataclass
@@ -219,7 +217,6 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
     else:
         if topology == "doubletail":
             d["M4"] = dict(DT_OVERRIDE["M4"])
-            d["MT2"] = dict(DT_OVERRIDE["MT2"])
         d["M10"] = dict(M10[topology])
         wire = CP_EXTRACTED_FF.get(topology, WIRE_CP_FF)
         cp = cdb(w) + cov * w + cdb(d["M4"]["w"]) + cov * d["M4"]["w"] + cg(d["M10"]) + wire
@@ -302,19 +299,12 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
         a_pre = gm_id * (vthn + (1 + c_out / cp) * vdd / 2) / 2
     else:
         a_pre = gain if gain else (vdd - vthn) * gm_id / 2
-    second = "MLN" if topology == "strongarm" else "M10"
-    # dynamic bias: M10/M11 are pfets (the Di-enabled latch supply)
+    second = {"strongarm": "MLN", "doubletail": "M6"}.get(topology, "M10")
+    # double tail: M6/M7, dynamic bias: M10/M11 are pfets (the Di-enabled latch supplies)
     s_latch = pair_sigma_mv(d[second]["w"], d[second]["l"],
-                            t["mismatch"]["avt_p_mv_um"] if topology == "dynbias" else avt)
+                            avt if topology == "strongarm" else t["mismatch"]["avt_p_mv_um"])
     s_tot = math.hypot(sp, s_latch / a_pre)
     s_lp = 0.0
-    if topology == "doubletail":
-        # latch PMOS pair at full overdrive (MT2 a switch): relative current error 2*dVth/(VDD-Vthp), referred to
-        # Di through M10's gm/Id and to the input through A
-        vthp = t["threshold"]["vthp"]
-        s_p = math.sqrt(2) * t["mismatch"]["avt_p_mv_um"] / math.sqrt(d["MLP"]["w"] * d["MLP"]["l"])
-        s_lp = s_p * 2 / (vdd - vthp) / gm_id / a_pre
-        s_tot = math.hypot(s_tot, s_lp)
     if topology == "strongarm":
         how = f"(gm/Id)*(Vth + (1+Cout/Cp)*VDD/2)/2 = {gm_id:.1f}*({vthn} + {1 + c_out / cp:.2f}*{vdd / 2})/2 = {a_pre:.1f}"
     elif gain:
@@ -367,12 +357,12 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
         r.say(f"-- 8. energy: pre-amp 2*Cp*VDD^2 - VDD*Cp*(VD1+VD2) = {2 * cp * vdd ** 2:.1f} - {vdd}*{cp:.2f}*{2 * VD_TARGET}"
               f" = {e_pre:.1f} fJ")
     e_kd = (2 * cg(d["MD"]) + cg(d["MKR"])) * vdd ** 2
-    # SP swings from ~|Vthp| to VDD each decision (M6/M7 and MDP drains/gates, the latch PMOS sources)
+    # SPP/SPN swing from ~|Vthp| to VDD each decision (M6/M7 drains, MDP gates, the latch PMOS sources)
     e_sp = (2 * cdb(d["M6"]["w"]) + 2 * cg(d["MDP"]) + 2 * cdb(d["MLP"]["w"])) * vdd * (vdd - t["threshold"]["vthp"]) \
         if "M6" in d else 0.0
     e = e_pre + e_latch + e_clk + e_kd + e_sp
     r.say(f"   + latch (Cout+SP) {e_latch:.1f} + clock gates {e_clk:.1f} + compensator drive {e_kd:.1f}"
-          + (f" + SP (M6/M7, MDP, latch sources) {e_sp:.1f}" if e_sp else "") + f" = {e:.1f} fJ")
+          + (f" + SPP/SPN (M6/M7, MDP, latch sources) {e_sp:.1f}" if e_sp else "") + f" = {e:.1f} fJ")
     r.checks["energy"] = e
 
     # 9. Area: device count and pitch.

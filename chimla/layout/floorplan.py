@@ -22,6 +22,11 @@ quiet besides the mirrored ones. StrongARM: VDD beside XP only (0.41 fF against 
 more than OUTN (0.54 against 0.44 fF) moved the extracted trip by another -2.5 mV; with VSS the only shield and
 OUTP/OUTN quiet, every X/OUT coupling mirrors within 0.08 fF.
 
+'split' (opt-in, per band): how many of the band's singles go left of the mirrored part; without it the
+generator chooses by width. 'top_pins' (opt-in, per band): {left device of a pair: 'd' or 's'}: that terminal of
+both mirror images is contacted at the top of its li strap (the grid row below the gate row) instead of on the S/D
+row, so a tall device's drain wire starts next to the band above. Without either key nothing changes.
+
 Latch orientation: the left half of the latch must carry the output that the left input pair side drives.
 In the double tails M1 (INP, left) pulls DIN, which drives M10 on OUTP: the latch keeps OUTP on the left.
 In the StrongARM M1 pulls XN, the source of MLN2 (OUTN side): the latch is swapped, OUTN on the left.
@@ -51,17 +56,25 @@ FLOORPLANS = {
     },
     "doubletail": {
         "latch_swap": False,
-        "mirror": [("INP", "INN"), ("DIN", "DIP"), ("OUTP", "OUTN")],
+        # SPP/SPN: the latch PMOS sources, one per side, each fed by its Di-gated M6/M7 (doubletail.spice.j2)
+        "mirror": [("INP", "INN"), ("DIN", "DIP"), ("OUTP", "OUTN"), ("SPP", "SPN")],
         "beside_cost": 8.0,
         "quiet_cross_cost": 10.0,
         "shields": ("VSS",),
         "quiet_extra": ("OUTP", "OUTN"),
         "bands": [
+            # the pair's drains leave from the top of their straps ('top_pins'): DIN/DIP start next to the band
+            # above instead of climbing the 2.75 um pair from its S/D row. Extracted nominal trip -1.5/+1.3/-4.6
+            # -> -0.7/+1.3/-3.4 mV at tt/ss/ff (at -4.6 the -5 mV delay case was 0.4 mV from deciding wrong);
+            # ff kick 16.8 -> 18.0 mV, delay and energy unchanged
             {"kind": "n", "center": ("M3", "TAIL"), "pairs": [("MD1", "MD2"), ("M1", "M2")], "outward": {"M1": "d"},
-             "taps": "both"},
+             "top_pins": {"M1": "d"}, "taps": "both"},
             {"kind": "p", "pairs": [("MDP1", "MDP2"), ("M6", "M7"), ("M4", "M5")], "taps": "both"},
-            {"kind": "n", "center": "LATCH", "pairs": [("M10", "M11")], "singles": ["MKR", "MCKN"], "taps": "both"},
-            {"kind": "p", "center": "LATCH", "singles": ["MT2", "MCKP"], "taps": "both"},
+            # MKR, the one single, on the left (split 1; the width heuristic puts it right): on the right KD and
+            # SPN ran beside DIP's wire and the extracted trip sat at -1.7/+0.5/-4.2 mV (tt/ss/ff)
+            {"kind": "n", "center": "LATCH", "pairs": [("M10", "M11")], "singles": ["MKR"], "split": 1,
+             "taps": "both"},
+            {"kind": "p", "center": "LATCH", "taps": "both"},
         ],
     },
     "dynbias": {

@@ -1,26 +1,25 @@
 * chimla_doubletail: double-tail latch MLSA (lead paper Fig. 1). Pre-amp tail M3 hard-switched by CLK;
 * DIN/DIP discharge fully each decision (2·Cp·VDD² per decision).
-{% include "latch.spice.j2" %}
+* Second stage: each latch PMOS source has its own Di-gated PMOS (M6: DIN -> SPP, OUTP side; M7: DIP -> SPN),
+* and M10/M11 hold the outputs low until their Di fall; no clocked latch tail, no CLKB.
+{% with split_sp=True %}{% include "latch.spice.j2" %}{% endwith %}
 .subckt chimla_doubletail CLK INP INN OUTP OUTN VDD VSS
 XM3 TAIL CLK VSS VSS {{ nfet }} {{ mos(d.M3) }}
 {% with dn="DIN", dp="DIP", tail="TAIL" %}{% include "input_pair.spice.j2" %}{% endwith %}
-{# Latch tail: a weak clocked PMOS MT2 plus two PMOS gated by the Di nodes (M6/M7 in parallel into SP).
-   MT2 alone lifts SP to ~1.2 V early, so the outputs start integrating the M10/M11 imbalance while Di fall
-   (speed, and the pre-amp gain in front of the latch's mismatch); being weak it keeps the crowbar through
-   M10/M11 small. M6/M7 take SP to VDD as the first Di falls, so the latch PMOS regenerate at full overdrive
-   (their mismatch stays small at ss/125/1.62) and the SP edge comes late in the decision.
-   MDP: late kick compensator on that edge. The pair's triode charge is drawn as its drains reach ground, which
-   is when M6/M7 lift SP above INP + |Vthp|; the PMOS dummies' channels then form and return that charge. #}
+{# The side whose Di falls first turns its PMOS on first: its latch PMOS source rises first and its output leaves
+   ground while M10/M11 still hold both, so the pre-amp's Di difference becomes a current difference into the two
+   outputs at full latch-PMOS overdrive. The weak clocked tail MT2 (CLK or CLKB PMOS into one common SP) that this
+   replaces conducted from the CLK edge until Di fell through M10/M11's threshold: that crowbar was most of the
+   energy after extraction (docs/doubletail_extracted.md).
+   MDP1/MDP2: late kick compensator. The pair's triode charge is drawn as its drains reach ground, which is when
+   M6/M7 lift SPP/SPN above INP + |Vthp|; the PMOS dummies' channels then form and return that charge. #}
 XM4 DIN CLK VDD VDD {{ pfet }} {{ mos(d.M4) }}
 XM5 DIP CLK VDD VDD {{ pfet }} {{ mos(d.M4) }}
-XMCKP CLKB CLK VDD VDD {{ pfet }} {{ mos(d.MCKP) }}
-XMCKN CLKB CLK VSS VSS {{ nfet }} {{ mos(d.MCKN) }}
-XMT2 SP CLKB VDD VDD {{ pfet }} {{ mos(d.MT2) }}
-XM6 SP DIN VDD VDD {{ pfet }} {{ mos(d.M6) }}
-XM7 SP DIP VDD VDD {{ pfet }} {{ mos(d.M6) }}
-XMDP1 SP INP SP VDD {{ pfet }} {{ mos(d.MDP) }}
-XMDP2 SP INN SP VDD {{ pfet }} {{ mos(d.MDP) }}
-XLATCH OUTP OUTN SP VSS VSS VDD VSS chimla_latch
+XM6 SPP DIN VDD VDD {{ pfet }} {{ mos(d.M6) }}
+XM7 SPN DIP VDD VDD {{ pfet }} {{ mos(d.M6) }}
+XMDP1 SPP INP SPP VDD {{ pfet }} {{ mos(d.MDP) }}
+XMDP2 SPN INN SPN VDD {{ pfet }} {{ mos(d.MDP) }}
+XLATCH OUTP OUTN SPP SPN VSS VSS VDD VSS chimla_latch
 XM10 OUTP DIN VSS VSS {{ nfet }} {{ mos(d.M10) }}
 XM11 OUTN DIP VSS VSS {{ nfet }} {{ mos(d.M10) }}
 .ends chimla_doubletail
