@@ -66,7 +66,11 @@ class _Faults:
     @staticmethod
     def poly_space(kdb, ly, top, info):
         poly = kdb.Region(top.begin_shapes_rec(_lay(ly, "poly"))).merged()
-        pairs = list(poly.space_check(400).each())          # dbu: pairs closer than 0.4 µm
+        pairs = []
+        for reach in (400, 600, 800):      # dbu: the nearest poly pairs first (0.4 µm); a sparser cell looks further
+            pairs = list(poly.space_check(reach).each())
+            if pairs:
+                break
         if not pairs:
             raise ChimlaError(f"fault {info['cell']}: no poly pair near enough to cut the spacing")
         keep = (kdb.Region(top.begin_shapes_rec(_lay(ly, "diff")))
