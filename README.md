@@ -19,13 +19,14 @@ one fixed specification? Three rivals, all on `sky130_fd_pr__nfet_01v8` / `pfet_
 | `doubletail` | double tail: pre-amp hard-switched by CLK (lead paper Fig. 1) | `chimla/templates/doubletail.spice.j2` |
 | `dynbias` | dynamic bias: the pre-amp tail charges a MIM Ctail until the pair quenches (Fig. 2) | `chimla/templates/dynbias.spice.j2` |
 
-All three share `latch.spice.j2` (the latch stage: the same cross-coupled pair; the dynamic bias draws it with one
-PMOS source per side) and `input_pair.spice.j2` (the input pair with its kickback compensator MD, whose KD node
-is CLK through an always-on long NMOS, see `docs/milestone1.md` §kickback). Each double tail has its own second
-stage: the double tail's latch tail is a weak CLKB PMOS plus two Di-gated PMOS into SP, with PMOS dummies on SP
-as its late kick compensator (`docs/doubletail_extracted.md`); the dynamic bias's latch is enabled by Di-gated
-PMOS into each PMOS source and reset on CLKB (`docs/dynbias_extracted.md`), so nothing holds against the latch
-while its Di stop part-way.
+All three share `latch.spice.j2` (the latch stage: the same cross-coupled pair; the two double tails draw it with
+one PMOS source per side) and `input_pair.spice.j2` (the input pair with its kickback compensator MD, whose KD node
+is CLK through an always-on long NMOS, see `docs/milestone1.md` §kickback). In both double tails each latch PMOS
+source is fed by its own Di-gated PMOS, with no clocked latch tail. The double tail's outputs are held low and
+reset by Di-gated NMOS (M10/M11) and PMOS dummies on the latch sources are its late kick compensator
+(`docs/doubletail_extracted.md`: the weak clocked tail this replaced drew most of the extracted energy). The
+dynamic bias resets its outputs on CLKB (`docs/dynbias_extracted.md`), so nothing holds against the latch while
+its Di stop part-way.
 Pins: `CLK INP(ML) INN(VREF) OUTP OUTN VDD VSS`. No ideal element is in a cell: Ctail is
 `sky130_fd_pr__cap_mim_m3_1`. Ideal sources, the ML precharge switch and the 50 fF ML live in the benches only.
 
