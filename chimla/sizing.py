@@ -87,9 +87,10 @@ MD_L = {"strongarm": 1.8, "doubletail": 0.5, "dynbias": 0.3}
 #    the offset back: the latch NMOS took ~half of sigma at 0.5/0.15.
 STRONGARM = {"MKR": dev(0.42, 0.45), "MLN": dev(0.75, 0.15)}
 STRONGARM_DROP = ("MCKP", "MCKN", "MDC")
-# Second-stage input devices M10/M11 (double tails): their mismatch is referred to the input through the
-# pre-amp gain. Double tail: NMOS holding the outputs low until Di fall (longer: the lower pre-amp gain);
-# dynamic bias: PMOS that Di turn on, each feeding one latch PMOS source (see DB_SECOND).
+# Second-stage devices M10/M11 (double tails). Double tail: NMOS holding the outputs low until Di fall and resetting
+# them; its Di-gated PMOS into the latch sources are M6/M7 (DT_EXTRA), and M10/M11 are small: a +10 mV gate offset
+# on M10 moves the trip by less than the bisection step (0.2 mV) at ss/125/1.62, on M6 by +0.98 mV. Dynamic bias:
+# PMOS that Di turn on, each feeding one latch PMOS source (see DB_SECOND).
 M10 = {"doubletail": dev(0.42, 0.2), "dynbias": dev(1.5, 0.15)}
 # Dynamic bias second stage (templates/dynbias.spice.j2). Its pre-amp leaves Di part-way (VD1/VD2, the paper's
 # quench), and extraction adds ~70 % to the Di capacitance, so Di stalled at 0.6-0.8 V: with Di-gated NMOS
@@ -119,18 +120,18 @@ DT_OVERRIDE = {"MLP": dev(0.42, 0.15), "M3": dev(0.7, 0.2), "M4": dev(0.42, 0.15
 # the DNB/DPB late compensator (PMOS dummies MDP on the latch sources instead). h-dt4 then measured where the energy
 # went, per supply branch (0 V ammeters, schematic, ff/-40/1.98, +5 mV): of 169 fJ, the weak clocked latch tail MT2
 # drew 57 (its crowbar MT2 -> SP -> latch PMOS -> M10/M11 lasts until Di fall below Vthn), M4/M5 52 (Di), M6/M7 23,
-# KD 20; after extraction the Di wiring stretched that crowbar (Di wiring 9.5 fJ per fF against 4 for C*VDD^2 alone).
+# KD 20; after extraction the Di wiring stretched that crowbar (Di wiring 10.6 fJ per fF against 3.9 for C*VDD^2).
 # So the second stage now has no clocked tail at all:
 #  - each latch PMOS source has its own Di-gated PMOS (M6: DIN -> SPP, M7: DIP -> SPN; the latch's split_sp form,
 #    as the dynamic bias draws it); M10/M11 still hold the outputs low until their Di fall, and reset them. The
 #    side whose Di falls first lifts its own latch PMOS source first: the Di difference becomes a current
 #    difference into the outputs at full PMOS overdrive, which the common SP of h-dt3 (one supply, steered by the
 #    latch PMOS at low overdrive) could not do without MT2 (11-28 mV at ss there). Schematic, 20 runs seed 1,
-#    ss/125/1.62: 7.5 mV; energy 139/118/173 -> 93/84/106 fJ (tt/ss/ff, +-5 mV) at the h-dt3 pre-amp;
+#    ss/125/1.62: 7.5 mV; energy 139/118/173 -> 93/84/106 fJ (tt/ss/ff, +-5 mV) at the h-dt3 pre-amp, M10 0.6/0.25;
 #  - no MT2, no CLKB inverter (MCKP/MCKN): no CLKB net, and CLK reaches M3, M4/M5 and MKR only;
 #  - M6 1.0/0.15 and M10 0.42/0.2 (schematic ss delay 1.14 -> 1.01 ns: M10 holds less, M6 drives more);
-#  - M3 0.7/0.2 (was 0.42/0.25): the extracted ss delay needs the faster pre-amp (1.71 -> 1.41 ns with the layout of
-#    floorplan.py); it pulls the trip point positive, which MD 1.5/0.5 (ratio 0.545) returns. The VCM condition
+#  - M3 0.7/0.2 (was 0.42/0.25): the extracted ss delay needs the faster pre-amp (1.71 -> 1.40 ns on the floorplan
+#    of floorplan.py); it pulls the trip point positive, which MD 1.5/0.5 (ratio 0.545) returns. The VCM condition
 #    still holds: noise at tt 0.47/0.49/0.76 mV at VCM 0.7/0.85/1.0 V (0.78 mV at 1.0 V with h-dt3's 0.42/0.25);
 #  - MDP (1.0/0.8) stays the late compensator, one on each latch source: SPP/SPN reach INP + |Vthp| as the pair's
 #    drains reach ground.
