@@ -129,7 +129,7 @@ def markdown(spec: Spec, results: list[Result], title: str, view: str) -> str:
     out = [f"# {title}", "",
            f"Written by `chimla check` ({view} netlists). Corners: {', '.join(conds)}. Offset: kit mismatch "
            f"(`<corner>_mm`), {', '.join(f'{n} runs from seed {s}' for n, s in runs)}, bisection to 0.2 mV. "
-           "Noise: device-noise sources checked against `.noise`, Gaussian CDF fit (`chimla bench noise`).",
+           "Noise: device-noise sources checked against `.noise`, Gaussian CDF fit by binomial likelihood, re-measured with 3x the strobes near the limit (`chimla bench noise`).",
            "", "## Verdict per row (worst corner)", "", "```", text, "```", "",
            "## Every corner", "", "```", detail(spec, results), "```", "",
            f"Overall: {'every row passes' if ok else 'at least one row FAILS'}.", ""]

@@ -2,7 +2,9 @@
 import math
 from concurrent.futures import ThreadPoolExecutor
 
+import numpy as np
 import pytest
+from scipy import special
 
 from chimla import TOPOLOGIES, faults, netlist
 from chimla.benches import harness, noise
@@ -95,6 +97,34 @@ def test_planted_fault_ctail_third_pushes_noise_over_limit(spec, short_tt, side)
         # measured at tt: with a third of Ctail the pre-amp quenches before DIN/DIP release the latch, so the
         # strobes stay unresolved (no σ can be fitted); the noise row fails on that, and the note says why
         assert bad["unresolved"] > 0 and "unresolved" in bad["note"]
+
+
+def test_cdf_fit_is_unbiased_and_its_error_is_honest():
+    # synthetic decision counts of the short form's sweep (7 points × 36 strobes, ±2.2 × 0.7 mV) at a known σ:
+    # the fit's mean must sit on σ and its stated error must predict the spread of repeated fits (a fit that
+    # reads low, or an error that is too small, makes the NT/2 check and the limit check fail by chance)
+    rng = np.random.default_rng(7)
+    dv = np.linspace(-noise.SPAN, noise.SPAN, 7) * 0.7e-3
+    for sigma in (0.4e-3, 0.8e-3):
+        fits = []
+        for _ in range(300):
+            p = special.ndtr((dv - rng.uniform(-0.2e-3, 0.2e-3)) / sigma)
+            fits.append(noise.fit_cdf(dv, rng.binomial(36, p), np.full(7, 36), 0.7e-3))
+        s = np.array([f["sigma"] for f in fits])
+        err = np.array([f["sigma_err"] for f in fits])
+        assert abs(s.mean() / sigma - 1) < 0.03, f"σ {sigma * 1e3:g} mV read {s.mean() * 1e3:.3f} mV on average"
+        assert 0.8 < s.std() / err.mean() < 1.25, f"spread {s.std() * 1e3:.3f} mV, stated {err.mean() * 1e3:.3f} mV"
+
+
+def test_pooled_runs_add_their_counts(spec):
+    rec = dict(points=[dict(dvin_mv=x, positive=k, n=36) for x, k in zip((-1.0, 0.0, 1.0), (2, 18, 34))],
+               n_strobes=108, unresolved=0, strobes_per_point=36, sim_s=1.0, attempts=1, window_ns=1.4, note="")
+    more = dict(rec, points=[dict(p, positive=p["positive"] * 3, n=108) for p in rec["points"]], n_strobes=324,
+                strobes_per_point=108)
+    pooled = noise._pool(noise._fit_record(dict(rec), spec, 0.7e-3), noise._fit_record(more, spec, 0.7e-3), spec,
+                         0.7e-3)
+    assert [p["n"] for p in pooled["points"]] == [144] * 3 and pooled["n_strobes"] == 432
+    assert pooled["sigma_err_mv"] < 0.6 * noise._fit_record(dict(rec), spec, 0.7e-3)["sigma_err_mv"]
 
 
 def test_window_period_holds_the_delay_within_the_spec_period():

@@ -55,14 +55,16 @@ Noise sweep (measure): two ngspice processes in a row.
    reset), so the ΔVin points are interleaved strobe by strobe and share one periodic history. A noiseless test
    with the previous strobe at ±20 mV moved the trip by < 0.03 mV in all three rivals, so the interleaving adds
    no memory error. The first N_WARM strobes are dropped; the outputs are sampled just before each reset edge.
-scipy fits a Gaussian CDF to the fraction of positive decisions (OUTP high) against ΔVin = V(ML) - V(VREF):
+scipy fits a Gaussian CDF to the decision counts (OUTP high) against ΔVin = V(ML) - V(VREF) by binomial likelihood:
 σ is the input-referred noise, the fitted mean the residual offset in the bench's periodic regime.
 
 Seeds: ngspice 45 draws the trnoise samples from a stream that neither `setseed`, `.option seed` nor `set
 rndseed` (tried in .spiceinit, before and after `reset`) makes repeatable: two runs of the same deck give
 different strobes. `seed` is passed to `setseed` and recorded, but a result is reproducible only within its
-statistical error (sigma_err_mv, which from 7 points tends to be optimistic: two runs of one deck gave
-0.55 ± 0.08 and 0.85 ± 0.10 mV). Tests hold σ against the limit with that spread in mind.
+statistical error, sigma_err_mv (binomial likelihood, Fisher information: eight repeats of the short form on
+the double tail at tt read 0.50-0.65 mV at stated errors of 0.06, a spread of 0.05). A σ within MARGINAL
+errors of the limit is measured again with EXTRA times the strobes and pooled (_settle), so a verdict near the
+limit does not rest on one short run.
 
 Gaps a user should know: noise of devices in triode at zero current (reset switches) is not injected (see
 above); `trip_spec_period_mv` (long form) is the noiseless offset at the spec's own 10 ns period.
@@ -92,8 +94,10 @@ I0 = 1e-9                       # floor on |Id| inside sqrt(): keeps ln() finite
 # (100 µA -> 1 V) and TAU_SENSE = RS·CNS is the sense's time constant.
 RS = 1e4
 TAU_SENSE = 10e-12
-# The CLK -> CLKB -> KD inverters: told by their nets, so the rule holds in the extracted netlist too,
-# where Magic numbers the devices X0, X1, ... and splits a net into sub-nodes NET.tK / NET.nK.
+# Clock devices: the CLK -> CLKB inverter (gate CLK, drain CLKB), and any clocked device between CLKB or KD and
+# a clock. MKR (gate VDD, CLK -> KD) is not one of them and keeps its source, which is harmless: it only
+# charges KD's compensator. Told by nets, so the rule holds in the extracted netlist too, where Magic numbers
+# the devices X0, X1, ... and splits a net into sub-nodes NET.tK / NET.nK.
 CLOCK_NETS = {"CLKB", "KD"}
 CLOCK_GATES = {"CLK", "CLKB"}
 DEV = re.compile(r"^(X\S+) (\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__(nfet|pfet)_01v8) W=(\S+) L=(\S+) nf=(\S+)\b.*$")
@@ -118,6 +122,8 @@ PHASES = (0.3137, 0.6421, 0.1789)
 N_WARM = 2                                  # strobes dropped at the start: the first follows a DC reset, not a periodic one
 SPAN = 2.2                                  # sweep ±SPAN·sigma_guess around the noiseless trip point
 MIN_SPAN = 1.5                              # a fit is trusted when the sweep reaches ±MIN_SPAN·σ (7 % .. 93 %)
+MARGINAL = 2.0                              # σ closer to the limit than this many errors is measured again ...
+EXTRA = 3                                   # ... with this many times the strobes, and the counts pooled
 
 
 @dataclass(frozen=True)
@@ -385,22 +391,41 @@ def _deck(topology, devices, spec, cond, vinn, trip, dvs, form, only=None, cell=
 
 
 def fit_cdf(dv: np.ndarray, k: np.ndarray, n: np.ndarray, sigma0: float) -> dict:
-    """Gaussian CDF through the fraction of positive decisions, weighted by the binomial variance."""
-    p = k / n
-    pe = (k + 0.5) / (n + 1.0)
-    err = np.sqrt(pe * (1 - pe) / n)
-    mu0 = dv[np.argmin(np.abs(p - 0.5))]
+    """Gaussian CDF through the decision counts by binomial maximum likelihood (probit), errors from the Fisher
+    information.
 
-    def cdf(x, mu, s):
-        return 0.5 * (1 + special.erf((x - mu) / (abs(s) * math.sqrt(2))))
-    (mu, s), cov = optimize.curve_fit(cdf, dv, p, p0=(mu0, sigma0), sigma=err, absolute_sigma=True, maxfev=20000)
-    s = abs(s)
-    res = p - cdf(dv, mu, s)
-    ss_tot = np.sum((p - p.mean()) ** 2)
+    Why not least squares on k/n: weighting each point by the binomial variance of its own observed fraction
+    gives the 0/n and n/n points of the tails (and any point near them) a tiny error bar, so a sweep whose 2-3
+    points in the transition happen to fall steep pulls σ down. On 7 points × 36 strobes at σ = 0.5 mV
+    (synthetic counts, 3000 pairs) that fit read 0.459 mean with a long low tail (1.2 % below 0.3 mV); the
+    likelihood reads 0.490 mean, 0.1 % below 0.3 mV, and its error predicts the spread (tests/test_noise.py)."""
+    dv, k, n = (np.asarray(x, dtype=float) for x in (dv, k, n))
+    scale = max(float(sigma0), 1e-12)
+    x = dv / scale                                   # work in units of the guess: the optimiser sees O(1) numbers
+
+    def nll(th):
+        p = np.clip(special.ndtr((x - th[0]) / math.exp(th[1])), 1e-15, 1 - 1e-15)
+        return -float(np.sum(k * np.log(p) + (n - k) * np.log1p(-p)))
+    p_obs = k / n
+    mu0 = x[int(np.argmin(np.abs(p_obs - 0.5)))]
+    best = min((optimize.minimize(nll, (mu0, math.log(s0)), method="Nelder-Mead",
+                                  options=dict(xatol=1e-7, fatol=1e-9, maxiter=4000))
+                for s0 in (0.3, 1.0, 3.0)), key=lambda r: r.fun)
+    mu, s = best.x[0] * scale, math.exp(best.x[1]) * scale
+    z = (dv - mu) / s
+    p = np.clip(special.ndtr(z), 1e-15, 1 - 1e-15)
+    w = n * (np.exp(-0.5 * z * z) / math.sqrt(2 * math.pi)) ** 2 / (p * (1 - p))
+    info = np.array([[w.sum(), (w * z).sum()], [(w * z).sum(), (w * z * z).sum()]]) / s ** 2
+    try:
+        cov = np.linalg.inv(info)
+    except np.linalg.LinAlgError:
+        cov = np.full((2, 2), np.inf)
+    res = p_obs - p
+    ss_tot = np.sum((p_obs - p_obs.mean()) ** 2)
     r2 = 1 - np.sum(res ** 2) / ss_tot if ss_tot > 0 else float("nan")
-    chi2 = float(np.sum((res / err) ** 2) / max(len(dv) - 2, 1))
-    return dict(mu=float(mu), sigma=float(s), mu_err=float(math.sqrt(cov[0, 0])),
-                sigma_err=float(math.sqrt(cov[1, 1])), r2=float(r2), chi2_red=chi2)
+    chi2 = float(np.sum(res ** 2 / (p * (1 - p) / n)) / max(len(dv) - 2, 1))
+    return dict(mu=float(mu), sigma=float(s), mu_err=float(math.sqrt(abs(cov[0, 0]))),
+                sigma_err=float(math.sqrt(abs(cov[1, 1]))), r2=float(r2), chi2_red=chi2)
 
 
 def _form(short, nt, seed, strobes, n_points, period, sigma_guess) -> dict:
@@ -436,7 +461,8 @@ def _one(topology, spec, cond, vinn, devices, form, only, cell=None) -> dict:
     out = _one_window(topology, spec, cond, vinn, devices, form, only, cell)
     sigma, guess = out["sigma_mv"] * 1e-3, form["sigma_guess"]
     if not math.isfinite(sigma) or sigma * MIN_SPAN <= SPAN * guess:
-        return out
+        return _settle(out, topology, spec, cond, vinn, devices, {**form, "period": form["period"] and
+                                                                   out["period_s"]}, only, cell)
     first = {k: out[k] for k in ("sigma_mv", "sigma_err_mv", "fit_r2", "points", "note", "wall_s")}
     wide = {**form, "sigma_guess": sigma, "period": form["period"] and out["period_s"]}
     again = _one_period(topology, spec, cond, vinn, devices, wide, only, cell)
@@ -447,7 +473,27 @@ def _one(topology, spec, cond, vinn, devices, form, only, cell=None) -> dict:
     again["note"] = (f"re-run with the sweep widened to ±{SPAN * sigma * 1e3:.2f} mV (σ {first['sigma_mv']:.2f} mV, "
                      f"R² {first['fit_r2']:.2f}, from a ±{SPAN * guess * 1e3:.2f} mV sweep)"
                      + ("; " + first["note"] if first["note"] else "") + ("; " + again["note"] if again["note"] else ""))
-    return again
+    return _settle(again, topology, spec, cond, vinn, devices, wide, only, cell)
+
+
+def _settle(out, topology, spec, cond, vinn, devices, form, only, cell) -> dict:
+    """A σ within MARGINAL standard errors of the limit is not yet a verdict: the same sweep is run again with
+    EXTRA times the strobes and the counts pooled (a sequential test: only the cases near the limit pay for it).
+    The short form's error is ~12 % of σ, so at 0.9 mV against a 1.0 mV limit one run in five would land on
+    either side; pooled, the error is half that."""
+    limit = spec.rows["noise"].limit
+    if not math.isfinite(out["sigma_mv"]) or abs(out["sigma_mv"] - limit) >= MARGINAL * out["sigma_err_mv"]:
+        return out
+    more = _one_period(topology, spec, cond, vinn, devices, {**form, "n_cycles": EXTRA * form["n_cycles"]}, only,
+                       cell)
+    pooled = _pool(out, more, spec, form["sigma_guess"])
+    first = {k: out[k] for k in ("sigma_mv", "sigma_err_mv", "fit_r2", "n_strobes", "wall_s")}
+    pooled.update({k: out[k] for k in ("first_window", "noiseless_delay_ns", "narrow_sweep") if k in out},
+                  first_run=first, wall_s=out["wall_s"] + more["wall_s"])
+    notes = [out["note"], more["note"] if more["note"] != out["note"] else "", pooled["note"]]
+    pooled["note"] = "; ".join([f"σ {out['sigma_mv']:.3f} ± {out['sigma_err_mv']:.3f} mV near the {limit:g} mV "
+                                f"limit: pooled with a run of {EXTRA}x the strobes"] + [n for n in notes if n])
+    return pooled
 
 
 def _one_window(topology, spec, cond, vinn, devices, form, only, cell=None) -> dict:
@@ -510,29 +556,51 @@ def _one_period(topology, spec, cond, vinn, devices, form, only, cell=None) -> d
     ks = np.array([int(np.sum(dec[sched == j] > 0.2)) for j in range(len(dvs))])
     ns = np.array([int(np.sum((sched == j) & (np.abs(dec) > 0.2))) for j in range(len(dvs))])
     dv = trip + np.array(dvs)
-    row = spec.rows["noise"]
-    unresolved = int(len(dec) - ns.sum())
     out = dict(topology=topology, corner=cond.corner, temp=cond.temp, vdd=cond.vdd, vinn=vinn,
                trip_mv=trip * 1e3, trip_spec_period_mv=None if trip_spec is None else trip_spec * 1e3,
-               n_strobes=int(ns.sum()), unresolved=unresolved,
+               n_strobes=int(ns.sum()), unresolved=int(len(dec) - ns.sum()),
                points=[dict(dvin_mv=float(x * 1e3), positive=int(a), n=int(b)) for x, a, b in zip(dv, ks, ns)],
                seed=form["seed"], nt_s=form["nt"], period_s=meta["period"], strobes_per_point=form["n_cycles"],
                window_ns=(meta["t_dec"] - meta["t_eval"]) * 1e9, noisy_devices=meta["devices"],
-               limit_mv=row.limit, sim_s=float((folder / "wall_s").read_text()), attempts=attempts)
-    if unresolved > MAX_UNRESOLVED * len(dec):
+               limit_mv=spec.rows["noise"].limit, sim_s=float((folder / "wall_s").read_text()), attempts=attempts)
+    _fit_record(out, spec, form["sigma_guess"])
+    out["wall_s"] = time.monotonic() - t0
+    return out
+
+
+def _fit_record(out: dict, spec: Spec, sigma_guess: float) -> dict:
+    """σ, mean and fit quality from the record's decision counts (in place)."""
+    dv = np.array([p["dvin_mv"] for p in out["points"]]) * 1e-3
+    ks = np.array([p["positive"] for p in out["points"]])
+    ns = np.array([p["n"] for p in out["points"]])
+    total = out["n_strobes"] + out["unresolved"]
+    if out["unresolved"] > MAX_UNRESOLVED * total:
         # No decision inside the window (which the short form makes about the delay limit): σ has no meaning,
         # and the row fails rather than reporting a fit of the few strobes that did resolve.
         out.update(sigma_mv=math.inf, sigma_err_mv=math.inf, mean_mv=math.nan, mean_err_mv=math.nan,
                    fit_r2=math.nan, chi2_red=math.nan, passes=False,
-                   note=f"{unresolved} of {len(dec)} strobes unresolved {out['window_ns']:.2f} ns after CLK")
-    else:
-        m = ns > 0
-        f = fit_cdf(dv[m], ks[m], ns[m], form["sigma_guess"])
-        out.update(sigma_mv=f["sigma"] * 1e3, sigma_err_mv=f["sigma_err"] * 1e3, mean_mv=f["mu"] * 1e3,
-                   mean_err_mv=f["mu_err"] * 1e3, fit_r2=f["r2"], chi2_red=f["chi2_red"],
-                   passes=row.passes(f["sigma"] * 1e3), note="")
-    out["wall_s"] = time.monotonic() - t0
+                   note=f"{out['unresolved']} of {total} strobes unresolved {out['window_ns']:.2f} ns after CLK")
+        return out
+    m = ns > 0
+    f = fit_cdf(dv[m], ks[m], ns[m], sigma_guess)
+    out.update(sigma_mv=f["sigma"] * 1e3, sigma_err_mv=f["sigma_err"] * 1e3, mean_mv=f["mu"] * 1e3,
+               mean_err_mv=f["mu_err"] * 1e3, fit_r2=f["r2"], chi2_red=f["chi2_red"],
+               passes=spec.rows["noise"].passes(f["sigma"] * 1e3), note="")
     return out
+
+
+def _pool(first: dict, more: dict, spec: Spec, sigma_guess: float) -> dict:
+    """One record from two runs of the same sweep: the counts at each ΔVin added, the CDF fitted again."""
+    pts = {}
+    for p in first["points"] + more["points"]:
+        q = pts.setdefault(round(p["dvin_mv"], 9), dict(dvin_mv=p["dvin_mv"], positive=0, n=0))
+        q["positive"] += p["positive"]
+        q["n"] += p["n"]
+    out = dict(more, points=sorted(pts.values(), key=lambda p: p["dvin_mv"]),
+               n_strobes=first["n_strobes"] + more["n_strobes"], unresolved=first["unresolved"] + more["unresolved"],
+               strobes_per_point=first["strobes_per_point"] + more["strobes_per_point"],
+               sim_s=first["sim_s"] + more["sim_s"], attempts=max(first["attempts"], more["attempts"]))
+    return _fit_record(out, spec, sigma_guess)
 
 
 def _check(topology, cond):

@@ -113,7 +113,11 @@ the noiseless CLK-Q at ±0.1 mV, never longer than the spec's 10 ns; the record 
 noiseless decision at ±0.1 mV inside the spec's own cycle is not re-run: it is reported unresolved (σ = inf, a
 FAIL; the planted Ctail/3 fault lands here). A σ the ±1.54 mV sweep cannot hold (beyond ±1.5 σ, i.e. above ~1 mV,
 where the row fails anyway) is measured once more with the sweep scaled to it, so a failing figure is measured,
-not extrapolated from the middle of the CDF.
+not extrapolated from the middle of the CDF. The CDF is fitted to the decision counts by binomial likelihood
+(least squares on the fractions read σ ~8 % low on synthetic counts of the short form, with a long low tail that
+failed the NT/2 check in CI once: 0.600 against 0.268 mV); a σ within two of its standard errors of the limit
+is measured again with three times the strobes and the counts pooled, so a verdict near the limit does not rest
+on one short run (the short form's error is ~12 % of σ).
 
 Measured on this machine (8 cores, other engineers' jobs beside):
 - `chimla compare --out report/` from an empty result store: 18.8 min wall at `CHIMLA_JOBS=3` beside a cold CI run
