@@ -38,13 +38,13 @@ dynamic bias (110.2 µm²) would win by 1.6 µm²; after extraction the two doub
 
 | extracted, worst of the three corners | limit (brief) | StrongARM | double tail | dynamic bias |
 |---|---|---|---|---|
-| noise, mV rms | 1 (1) | 0.46 | 0.60 | 0.68 |
+| noise, mV rms | 1 (1) | 0.52 | 0.63 | 0.80 |
 | offset, mV (rms of trip points) | 10 (10) | 7.23 | 6.39 | **10.1** (ff) |
 | CLK-Q at 5 mV, ns | 1.5 (1.5) | 1.14 | **1.85** (ss) | **3.51 at tt, no decision at ff** |
 | energy, fJ | 200 (200) | 160 | **295** (ff) | 159 |
 | kickback, mV | 20 (20) | 17.0 | 18.3 | 19.7 |
 | area, µm² | 120 (120) | 111.9 | 119.0 | 110.2 |
-| margin, σ | ≥ 3 (3) | 87.6 | 97.9 | 102 |
+| margin, σ | ≥ 3 (3) | 87.6 | 97.8 | 102 |
 
 Why, and what was tried: `docs/doubletail_extracted.md` (the switched wiring, ~28 fF against the ~13 fF that 200 fJ
 at 1.98 V leaves, and the weak CLKB tail's crowbar slowed by the Di wiring) and `docs/dynbias_extracted.md` (the
@@ -159,11 +159,12 @@ ba08020 run the same simulations):
 | aa6f49a (VCM added) | 107 | 5-7 | 27.9 min | 49.8 CPU-min |
 | ba08020 | 107 | 2.6-5 | 22.3 min | 40.0 CPU-min |
 | 2999992 (failing σ re-measured on a wider sweep) | 107 | 6-9 | 27.0 min | 48.2 CPU-min |
+| 3f7a097 (likelihood fit, σ near the limit pooled over 3x the strobes), `bash .ci/run` in a fresh clone | 109 | 5-8 | 31.0 min | 50.9 CPU-min |
 
 The VCM test failed on the double tails' earlier schematics (VCM 1.0 V: doubletail 1.20 ± 0.14 mV, dynbias
 2.84 ± 0.36 mV); both were re-designed (doubletail pre-amp tail M3 0.42/0.25; dynbias PMOS-enabled second stage)
-and now hold 0.41 / 0.48 / 0.54 / 0.83 mV and 0.35 / 0.46 / 0.47 / 0.42 mV at 0.7 / 0.8 / 0.85 / 1.0 V (StrongARM
-0.46 / 0.47 / 0.46 / 0.71 mV; tt, schematic, 252 strobes per point). A cold `bash .ci/run` in a fresh clone of
+and now hold 0.47 / 0.48 / 0.50 / 0.85 mV and 0.43 / 0.49 / 0.56 / 0.61 mV at 0.7 / 0.8 / 0.85 / 1.0 V (StrongARM
+0.46 / 0.44 / 0.59 / 0.82 mV; tt, schematic, 252 strobes per point, likelihood fit; report/compare.md). A cold `bash .ci/run` in a fresh clone of
 00c29d6 on this machine (8 cores, `CHIMLA_JOBS=8`, a `chimla compare` running beside it): 107 passed in 18.5 min,
 18.9 min for the whole script.
 

@@ -15,25 +15,25 @@ Short corners tt_27C_1.8V, ss_125C_1.62V, ff_-40C_1.98V; offset from kit mismatc
 ```
 rival      row                               brief    in force |  sch tt sch worst corner              |  ext tt ext worst corner             
 ----------------------------------------------------------------------------------------------------------------------------------------------
-strongarm  input-referred noise                  1  ≤ 1 mV rms |   0.469     0.556 ss_125C_1.62V  PASS |   0.401     0.459 ss_125C_1.62V  PASS
+strongarm  input-referred noise                  1  ≤ 1 mV rms |   0.493     0.529 ss_125C_1.62V  PASS |    0.33     0.519 ss_125C_1.62V  PASS
 strongarm  offset sigma                         10     ≤ 10 mV |    7.11      8.37 ss_125C_1.62V  PASS |    6.49      6.57 ff_-40C_1.98V  PASS
 strongarm  CLK-Q delay at 5 mV                 1.5    ≤ 1.5 ns |   0.611     0.645 ss_125C_1.62V  PASS |    1.13      1.14 ff_-40C_1.98V  PASS
 strongarm  energy per decision                 200    ≤ 200 fJ |    88.5      99.5 ff_-40C_1.98V  PASS |     138       160 ff_-40C_1.98V  PASS
 strongarm  kickback on the match line           20     ≤ 20 mV |    14.1      16.1 ff_-40C_1.98V  PASS |    15.9        17 ff_-40C_1.98V  PASS
 strongarm  sense-amplifier area                120   ≤ 120 µm² |     112       112 layout         PASS |     112       112 layout         PASS
-strongarm  match versus one-mismatch margin      3   ≥ 3 sigma |     111      70.3 ss_125C_1.62V  PASS |     145      87.6 ss_125C_1.62V  PASS
-doubletail input-referred noise                  1  ≤ 1 mV rms |   0.477      0.55 ss_125C_1.62V  PASS |   0.393       0.6 ss_125C_1.62V  PASS
+strongarm  match versus one-mismatch margin      3   ≥ 3 sigma |     111      70.3 ss_125C_1.62V  PASS |     146      87.6 ss_125C_1.62V  PASS
+doubletail input-referred noise                  1  ≤ 1 mV rms |   0.512     0.723 ss_125C_1.62V  PASS |   0.436     0.632 ss_125C_1.62V  PASS
 doubletail offset sigma                         10     ≤ 10 mV |    7.08      7.74 ss_125C_1.62V  PASS |    5.32      6.14 ff_-40C_1.98V  PASS
 doubletail CLK-Q delay at 5 mV                 1.5    ≤ 1.5 ns |   0.882      1.12 ss_125C_1.62V  PASS |    1.55      1.85 ss_125C_1.62V  FAIL
 doubletail energy per decision                 200    ≤ 200 fJ |     139       173 ff_-40C_1.98V  PASS |     229       295 ff_-40C_1.98V  FAIL
 doubletail kickback on the match line           20     ≤ 20 mV |      11      13.8 ff_-40C_1.98V  PASS |    12.6      18.3 ff_-40C_1.98V  PASS
 doubletail sense-amplifier area                120   ≤ 120 µm² |     119       119 layout         PASS |     119       119 layout         PASS
-doubletail match versus one-mismatch margin      3   ≥ 3 sigma |     110      72.5 ss_125C_1.62V  PASS |     156      97.9 ss_125C_1.62V  PASS
-dynbias    input-referred noise                  1  ≤ 1 mV rms |   0.459     0.558 ss_125C_1.62V  PASS |   0.488     0.675 ss_125C_1.62V  PASS
+doubletail match versus one-mismatch margin      3   ≥ 3 sigma |     110      72.4 ss_125C_1.62V  PASS |     156      97.8 ss_125C_1.62V  PASS
+dynbias    input-referred noise                  1  ≤ 1 mV rms |   0.574     0.673 ss_125C_1.62V  PASS |   0.583     0.804 ss_125C_1.62V  PASS
 dynbias    offset sigma                         10     ≤ 10 mV |    5.84      7.22 ff_-40C_1.98V  PASS |       7      10.1 ff_-40C_1.98V  FAIL
 dynbias    CLK-Q delay at 5 mV                 1.5    ≤ 1.5 ns |    1.11       1.2 ff_-40C_1.98V  PASS |    3.51       inf ff_-40C_1.98V  FAIL
 dynbias    energy per decision                 200    ≤ 200 fJ |    91.8       103 ff_-40C_1.98V  PASS |     147       159 ff_-40C_1.98V  PASS
 dynbias    kickback on the match line           20     ≤ 20 mV |    14.7      17.1 ff_-40C_1.98V  PASS |    17.5      19.7 ff_-40C_1.98V  PASS
 dynbias    sense-amplifier area                120   ≤ 120 µm² |     110       110 layout         PASS |     110       110 layout         PASS
-dynbias    match versus one-mismatch margin      3   ≥ 3 sigma |     135      99.3 ss_125C_1.62V  PASS |     144       102 ss_125C_1.62V  PASS
+dynbias    match versus one-mismatch margin      3   ≥ 3 sigma |     134      99.1 ss_125C_1.62V  PASS |     144       102 ss_125C_1.62V  PASS
 ```
