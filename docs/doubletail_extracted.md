@@ -1,6 +1,6 @@
 # Double tail after extraction (h-dt4): a second stage without a clocked tail, and every row met
 
-Commit of this note: branch h-dt4 (design in commit f763922, layout options in 882ea5e). Sizes in
+Commit of this note: branch h-dt4 (design in commit f763922, layout options in 882ea5e, main merged in 146381c). Sizes in
 sizes/doubletail.yaml (written by `chimla size`), layout from chimla/layout/floorplan.py. DRC 0 (KLayout sky130A_mr
 full deck) and 0 (Magic), netgen "Circuits match uniquely" without property errors, area 113.7 µm² (limit 120).
 **The extracted cell now meets every spec row at tt/27/1.8, ss/125/1.62 and ff/−40/1.98** (energy 158 / 138 / 189 fJ,
@@ -76,6 +76,11 @@ Extracted (Magic R+C), 10 runs (`chimla check --view extracted --corner short --
 | tt/27/1.8 | 0.452 | 5.61 (5.07/−2.40) | 1.15 | 158 | 13.1 | 114 | 152 |
 | ss/125/1.62 | 0.613 | 5.13 (5.11/−0.45) | 1.41 | 138 | 9.58 | 114 | 100 |
 | ff/−40/1.98 | 0.395 | 7.20 (5.12/−5.06) | 1.06 | 189 | 18.0 | 114 | 156 |
+
+After merging main (commit ce89eec: the noise row fitted by binomial likelihood) the same two checks gave noise
+0.651 / 0.615 / 0.493 mV (schematic) and 0.498 / 0.642 / 0.393 mV (extracted) at tt/ss/ff, every other figure the
+same; the VCM bench 0.450 / 0.642 / 0.713 mV at 0.7 / 0.85 / 1.0 V. (Noise repeats only within its error: trnoise
+cannot be seeded.)
 
 Against main's extracted cell (same check): energy 229/188/295 → 158/138/189 fJ, delay 1.55/1.85/1.46 →
 1.15/1.41/1.06 ns (main's tt delay, 1.55 ns, failed too), noise 0.47/0.49/0.29 → 0.45/0.61/0.40 mV, offset
