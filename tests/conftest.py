@@ -30,18 +30,19 @@ def short_results(spec):
 
 @pytest.fixture(scope="session")
 def extracted_results(spec):
-    """The extracted layouts (PEX, Magic R+C), every row, through the same result store: the rival that meets
-    the specification after extraction (WINNER, the product's answer and the TCAM's sense amplifier) at CI's
-    three short corners, the others at tt. Why: a PEX transient (Magic's R network, ~100-150 resistors) costs
-    ~3 s against ~0.3 s for the schematic, and the double tails, slower than the noise bench's 1.4 ns window
-    after extraction, have their noise re-measured at up to the spec's 10 ns period (~3x the cost); their
-    extremes (where they fail energy and delay, docs/doubletail_extracted.md) are in report/compare.md.
-    The MC is 10 runs per corner (not 30); larger runs are `make mc`."""
+    """The extracted layouts (PEX, Magic R+C), every row, through the same result store: the rivals that meet
+    the specification after extraction (SIGNED: the StrongARM, the product's answer and the TCAM's sense
+    amplifier, and the double tail) at CI's three short corners, the dynamic bias at tt. Why not all nine: a
+    PEX transient (Magic's R network, ~100-150 resistors) costs ~3 s against ~0.3 s for the schematic, and the
+    dynamic bias, slower than the noise bench's 1.4 ns window after extraction, has its noise re-measured at up
+    to the spec's 10 ns period (~3x the cost); its extremes (where it fails delay and offset,
+    docs/dynbias_extracted.md) are in report/compare.md. The MC is 10 runs per corner (not 30); larger runs are
+    `make mc`."""
     from chimla import TOPOLOGIES, corners, layout, results
-    # the double tails first: after extraction they are slower than the short noise window and re-measure it at
-    # a longer period (the longest jobs here), so they should not start last and leave a core idle at the end
-    tasks = [(t, c) for t in sorted(TOPOLOGIES, key=lambda t: t == WINNER)
-             for c in (corners.SHORT if t == WINNER else corners.SHORT[:1])]
+    # the dynamic bias first: after extraction it is slower than the short noise window and re-measures it at a
+    # longer period (the longest job here), so it should not start last and leave a core idle at the end
+    tasks = [(t, c) for t in sorted(TOPOLOGIES, key=lambda t: t in SIGNED)
+             for c in (corners.SHORT if t in SIGNED else corners.SHORT[:1])]
     res = results.measure(spec, tasks, "extracted", PEX_RUNS, 1)
     for r in res:
         r.figures["area"] = layout.area_um2(r.topology)
@@ -58,3 +59,5 @@ def vcm_results(spec, short_results):
 
 PEX_RUNS = 10
 WINNER = "strongarm"
+# the rivals whose laid-out cell meets every row after extraction at the three short corners (report/compare.md)
+SIGNED = ("strongarm", "doubletail")

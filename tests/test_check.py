@@ -5,7 +5,7 @@ import pytest
 from chimla import TOPOLOGIES, check, corners, faults, netlist
 from chimla.benches import harness, offset
 
-from conftest import WINNER
+from conftest import SIGNED, WINNER
 
 RUNS, SEED = 30, 1
 
@@ -76,17 +76,19 @@ def extracted(spec, extracted_results):
 @pytest.mark.parametrize("topology", TOPOLOGIES)
 def test_every_row_measured_after_extraction(topology, spec, extracted):
     mine = [r for r in extracted if r.topology == topology]
-    expect = corners.SHORT if topology == WINNER else corners.SHORT[:1]
+    expect = corners.SHORT if topology in SIGNED else corners.SHORT[:1]
     assert [r.cond.tag for r in mine] == [c.tag for c in expect]
     missing = _unmeasured(spec, mine)
     assert not missing, f"{topology} extracted: rows not measured: {missing}"
 
 
-def test_the_winner_meets_every_row_after_extraction(spec, extracted):
+@pytest.mark.parametrize("topology", SIGNED)
+def test_signed_off_rival_meets_every_row_after_extraction(topology, spec, extracted):
     """The brief's bar: the laid-out block meets its figures after parasitic extraction, at tt and both
-    extremes. The smallest such rival is the product's answer; the others' failing rows are printed."""
+    extremes. The smallest such rival (WINNER) is the product's answer; the others' failing rows are printed."""
     passing, failing = _winners(spec, extracted)
     print("extracted, meet every row:", passing, " fail:", failing)
-    assert WINNER in passing, f"{WINNER} fails after extraction: {failing.get(WINNER)}"
-    mine = {r.cond.tag for r in extracted if r.topology == WINNER}
+    assert topology in passing, f"{topology} fails after extraction: {failing.get(topology)}"
+    mine = {r.cond.tag for r in extracted if r.topology == topology}
     assert mine == {c.tag for c in corners.SHORT}
+    assert WINNER in SIGNED

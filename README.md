@@ -34,24 +34,27 @@ Pins: `CLK INP(ML) INN(VREF) OUTP OUTN VDD VSS`. No ideal element is in a cell: 
 
 **The StrongARM (111.9 µm²) is the smallest rival that meets every row after extraction**, at tt/27 °C/1.8 V,
 ss/125 °C/1.62 V and ff/−40 °C/1.98 V (kit mismatch; offset from 200-run MC at tt and 10-run MC at the extremes,
-seed 1; noise from the device-noise method on the PEX devices). On the schematic all three meet every row and the
-dynamic bias (110.2 µm²) would win by 1.6 µm²; after extraction the two double tails each fail rows:
+seed 1; noise from the device-noise method on the PEX devices). The double tail (113.7 µm²) meets every row after
+extraction too and comes second by 1.8 µm². On the schematic all three meet every row and the dynamic bias
+(110.2 µm²) would win by 1.6 µm²; after extraction it fails two rows:
 
 | extracted, worst of the three corners | limit (brief) | StrongARM | double tail | dynamic bias |
 |---|---|---|---|---|
-| noise, mV rms | 1 (1) | 0.52 | 0.63 | 0.80 |
-| offset, mV (rms of trip points) | 10 (10) | 7.23 | 6.39 | **10.1** (ff) |
-| CLK-Q at 5 mV, ns | 1.5 (1.5) | 1.14 | **1.85** (ss) | **3.51 at tt, no decision at ff** |
-| energy, fJ | 200 (200) | 160 | **295** (ff) | 159 |
-| kickback, mV | 20 (20) | 17.0 | 18.3 | 19.7 |
-| area, µm² | 120 (120) | 111.9 | 119.0 | 110.2 |
-| margin, σ | ≥ 3 (3) | 87.6 | 97.8 | 102 |
+| noise, mV rms | 1 (1) | 0.52 | 0.57 | 0.80 |
+| offset, mV (rms of trip points) | 10 (10) | 7.23 | 7.20 | **10.1** (ff) |
+| CLK-Q at 5 mV, ns | 1.5 (1.5) | 1.14 | 1.41 (ss) | **3.51 at tt, no decision at ff** |
+| energy, fJ | 200 (200) | 160 | 189 (ff) | 159 |
+| kickback, mV | 20 (20) | 17.0 | 18.0 | 19.7 |
+| area, µm² | 120 (120) | 111.9 | 113.7 | 110.2 |
+| margin, σ | ≥ 3 (3) | 87.6 | 100 | 102 |
 
-Why, and what was tried: `docs/doubletail_extracted.md` (the switched wiring, ~28 fF against the ~13 fF that 200 fJ
-at 1.98 V leaves, and the weak CLKB tail's crowbar slowed by the Di wiring) and `docs/dynbias_extracted.md` (the
-extracted Di wiring, 2.4–2.6 fF against ~5.8 fF of device C, slows the quench-limited pre-amp; a larger Ctail would
-fix the delay but then Ctail cut to a third still decides, slowly, at schematic noise, and the brief's planted fault
-must fail the noise row). The 8x8 TCAM is driven by the StrongARM (`report/tcam.md`).
+Why, and what was tried: `docs/doubletail_extracted.md` (the weak clocked latch tail fought M10/M11 until Di fell,
+so every fF on Di cost ~10.6 fJ at ff instead of C·VDD²; with one Di-gated PMOS per latch source and no clocked
+tail the extracted energy went 229/188/295 → 158/138/189 fJ and the delay 1.55/1.85/1.46 → 1.15/1.41/1.06 ns) and
+`docs/dynbias_extracted.md` (the extracted Di wiring, 2.4–2.6 fF against ~5.8 fF of device C, slows the
+quench-limited pre-amp; a larger Ctail would fix the delay but then Ctail cut to a third still decides, slowly, at
+schematic noise, and the brief's planted fault must fail the noise row; the lead paper's quench regime and a
+shorter Di were measured too and close neither). The 8x8 TCAM is driven by the StrongARM (`report/tcam.md`).
 
 ## Commands
 
@@ -143,8 +146,9 @@ Measured on this machine (8 cores, other engineers' jobs beside):
 - the schematic of every rival at tt, ss/125 °C/1.62 V and ff/−40 °C/1.98 V (30-run MC, seed 1): no FAIL;
   noise over VCM (0.7, 0.8, 0.85, 1.0 V) at tt for every rival within the noise limit; the half-width input
   (offset) and Ctail/3 (noise) faults must FAIL; the static `.noise` check (±15 %) and σ at NT/2 (z < 3);
-- the extracted cell of the winner (the StrongARM) at the same three corners and the two double tails at tt
-  (10-run MC, noise on the PEX devices), every row measured; the winner must meet every row after extraction;
+- the extracted cells of the StrongARM (the winner) and the double tail at the same three corners and the
+  dynamic bias at tt (10-run MC, noise on the PEX devices), every row measured; the StrongARM and the double tail
+  must meet every row after extraction (`SIGNED` in `tests/conftest.py`);
 - DRC (KLayout full deck + Magic) and LVS of the three cells, four planted layout faults, the 8x8 TCAM (schematic,
   layout, extraction at the three corners, ML–SL fault).
 The check, noise, VCM and compare tests share one simulation per case through the result store (`short_results`,
@@ -164,8 +168,9 @@ ba08020 run the same simulations):
 
 The VCM test failed on the double tails' earlier schematics (VCM 1.0 V: doubletail 1.20 ± 0.14 mV, dynbias
 2.84 ± 0.36 mV); both were re-designed (doubletail pre-amp tail M3 0.42/0.25; dynbias PMOS-enabled second stage)
-and now hold 0.47 / 0.48 / 0.50 / 0.85 mV and 0.43 / 0.49 / 0.56 / 0.61 mV at 0.7 / 0.8 / 0.85 / 1.0 V (StrongARM
-0.46 / 0.44 / 0.59 / 0.82 mV; tt, schematic, 252 strobes per point, likelihood fit; report/compare.md). A cold `bash .ci/run` in a fresh clone of
+and now hold 0.34 / 0.53 / 0.65 / 0.66 mV (the double tail of docs/doubletail_extracted.md, h-dt4) and 0.37 / 0.54 /
+0.46 / 0.56 mV at 0.7 / 0.8 / 0.85 / 1.0 V (StrongARM 0.38 / 0.55 / 0.57 / 0.76 mV; tt, schematic, 252 strobes per
+point, likelihood fit; report/compare.md). A cold `bash .ci/run` in a fresh clone of
 00c29d6 on this machine (8 cores, `CHIMLA_JOBS=8`, a `chimla compare` running beside it): 107 passed in 18.5 min,
 18.9 min for the whole script.
 
@@ -175,9 +180,9 @@ check included; the VCM points ~10 min), the offset MC ~11 %, sweeps, margin and
 layout and TCAM-layout tests ~5 min wall, mostly one core. ngspice runs one thread per process
 (`set num_threads=1` in each run's `.spiceinit`): its default two OpenMP threads spin at every barrier, and with
 as many processes as cores they starve each other (two sweep decks pinned to 2 cores: > 200 s each against 4 s
-alone), so the 310b5c1 tree as it was cannot be timed on 2 cores. Room: an extracted double-tail corner costs
-~5 CPU-min (its noise is re-measured at a longer period), so holding both double tails at the two extracted
-extremes too adds ~20 CPU-min, ~10 min on 2 cores: ~38 min of the 60. Halving the noise strobes (36 → 18 per
+alone), so the 310b5c1 tree as it was cannot be timed on 2 cores. Room: an extracted dynamic-bias corner costs
+~5 CPU-min (its noise is re-measured at a longer period); holding it at the two extracted extremes too would add
+~10 CPU-min, ~5 min on 2 cores, to hold figures it fails. Halving the noise strobes (36 → 18 per
 point) would save ~10 CPU-min at a √2 larger standard error of σ (±0.065 → ±0.09 mV at tt); not done.
 
 ## Layout of the repository

@@ -1,6 +1,6 @@
 # Head to head: which MLSA is the smallest that meets the specification
 
-Written by `chimla compare --out report/` (regenerate with that one command). Limits: `spec/mlsa.yaml` only. Corners: schematic: ff_-40C_1.98V, ss_125C_1.62V, tt_27C_1.8V; extracted: ff_-40C_1.98V, ss_125C_1.62V, tt_27C_1.8V. Offset in the check: 10 runs from seed 1, 30 runs from seed 1; `make mc` records used where larger: extracted doubletail 200 runs seed 1 at tt_27C_1.8V, extracted dynbias 200 runs seed 1 at tt_27C_1.8V, extracted strongarm 200 runs seed 1 at tt_27C_1.8V, schematic doubletail 200 runs seed 1 at tt_27C_1.8V, schematic dynbias 200 runs seed 1 at tt_27C_1.8V, schematic strongarm 200 runs seed 1 at tt_27C_1.8V. This run took 15.4 min (cached results are reused only while their netlist, spec and bench code are unchanged).
+Written by `chimla compare --out report/` (regenerate with that one command). Limits: `spec/mlsa.yaml` only. Corners: schematic: ff_-40C_1.98V, ss_125C_1.62V, tt_27C_1.8V; extracted: ff_-40C_1.98V, ss_125C_1.62V, tt_27C_1.8V. Offset in the check: 10 runs from seed 1, 30 runs from seed 1; `make mc` records used where larger: extracted doubletail 200 runs seed 1 at tt_27C_1.8V, extracted dynbias 200 runs seed 1 at tt_27C_1.8V, extracted strongarm 200 runs seed 1 at tt_27C_1.8V, schematic doubletail 200 runs seed 1 at tt_27C_1.8V, schematic dynbias 200 runs seed 1 at tt_27C_1.8V, schematic strongarm 200 runs seed 1 at tt_27C_1.8V. This run took 3.4 min (cached results are reused only while their netlist, spec and bench code are unchanged).
 
 ## Verdict
 
@@ -9,8 +9,7 @@ schematic: dynbias wins (110.2 µm², 1.6 µm² smaller than strongarm)
 ```
 
 ```
-extracted: strongarm wins (111.9 µm², the only rival that meets every row)
-  doubletail does not meet: CLK-Q delay at 5 mV 1.85 ns at ss_125C_1.62V, by 0.347 ns (23 %); energy per decision 295 fJ at ff_-40C_1.98V, by 94.5 fJ (47 %)
+extracted: strongarm wins (111.9 µm², 1.8 µm² smaller than doubletail)
   dynbias does not meet: offset sigma 10.1 mV at ff_-40C_1.98V, by 0.0677 mV (1 %); CLK-Q delay at 5 mV inf ns at ff_-40C_1.98V, no valid figure (a wrong or no decision)
 ```
 
@@ -19,30 +18,30 @@ extracted: strongarm wins (111.9 µm², the only rival that meets every row)
 ```
 rival      row                               brief    in force |  sch tt sch worst corner              |  ext tt ext worst corner             
 ----------------------------------------------------------------------------------------------------------------------------------------------
-strongarm  input-referred noise                  1  ≤ 1 mV rms |   0.493     0.529 ss_125C_1.62V  PASS |    0.33     0.519 ss_125C_1.62V  PASS
+strongarm  input-referred noise                  1  ≤ 1 mV rms |   0.554     0.607 ss_125C_1.62V  PASS |    0.33     0.519 ss_125C_1.62V  PASS
 strongarm  offset sigma                         10     ≤ 10 mV |    6.26      8.37 ss_125C_1.62V  PASS |    7.23      7.23 tt_27C_1.8V    PASS *
 strongarm  CLK-Q delay at 5 mV                 1.5    ≤ 1.5 ns |   0.611     0.645 ss_125C_1.62V  PASS |    1.13      1.14 ff_-40C_1.98V  PASS
 strongarm  energy per decision                 200    ≤ 200 fJ |    88.5      99.5 ff_-40C_1.98V  PASS |     138       160 ff_-40C_1.98V  PASS
 strongarm  kickback on the match line           20     ≤ 20 mV |    14.1      16.1 ff_-40C_1.98V  PASS |    15.9        17 ff_-40C_1.98V  PASS
 strongarm  sense-amplifier area                120   ≤ 120 µm² |     112       112 layout         PASS |     112       112 layout         PASS
-strongarm  match versus one-mismatch margin      3   ≥ 3 sigma |     128      70.3 ss_125C_1.62V  PASS |     118      87.6 ss_125C_1.62V  PASS
-strongarm  noise over VCM 0.7-1 V                1  ≤ 1 mV rms |       —     0.823 VCM 1.00 V     PASS |       —     0.823 VCM 1.00 V     PASS *
-doubletail input-referred noise                  1  ≤ 1 mV rms |   0.512     0.723 ss_125C_1.62V  PASS |   0.436     0.632 ss_125C_1.62V  PASS
-doubletail offset sigma                         10     ≤ 10 mV |    6.47      7.74 ss_125C_1.62V  PASS |    6.39      6.39 tt_27C_1.8V    PASS *
-doubletail CLK-Q delay at 5 mV                 1.5    ≤ 1.5 ns |   0.882      1.12 ss_125C_1.62V  PASS |    1.55      1.85 ss_125C_1.62V  FAIL
-doubletail energy per decision                 200    ≤ 200 fJ |     139       173 ff_-40C_1.98V  PASS |     229       295 ff_-40C_1.98V  FAIL
-doubletail kickback on the match line           20     ≤ 20 mV |      11      13.8 ff_-40C_1.98V  PASS |    12.6      18.3 ff_-40C_1.98V  PASS
-doubletail sense-amplifier area                120   ≤ 120 µm² |     119       119 layout         PASS |     119       119 layout         PASS
-doubletail match versus one-mismatch margin      3   ≥ 3 sigma |     121      72.4 ss_125C_1.62V  PASS |     126      97.8 ss_125C_1.62V  PASS
-doubletail noise over VCM 0.7-1 V                1  ≤ 1 mV rms |       —     0.845 VCM 1.00 V     PASS |       —     0.845 VCM 1.00 V     PASS *
-dynbias    input-referred noise                  1  ≤ 1 mV rms |   0.574     0.673 ss_125C_1.62V  PASS |   0.583     0.804 ss_125C_1.62V  PASS
+strongarm  match versus one-mismatch margin      3   ≥ 3 sigma |     128      70.2 ss_125C_1.62V  PASS |     118      87.6 ss_125C_1.62V  PASS
+strongarm  noise over VCM 0.7-1 V                1  ≤ 1 mV rms |       —     0.757 VCM 1.00 V     PASS |       —     0.757 VCM 1.00 V     PASS *
+doubletail input-referred noise                  1  ≤ 1 mV rms |   0.531     0.661 ss_125C_1.62V  PASS |    0.45     0.566 ss_125C_1.62V  PASS
+doubletail offset sigma                         10     ≤ 10 mV |    5.66       8.1 ss_125C_1.62V  PASS |    5.56       7.2 ff_-40C_1.98V  PASS *
+doubletail CLK-Q delay at 5 mV                 1.5    ≤ 1.5 ns |   0.591     0.921 ss_125C_1.62V  PASS |    1.15      1.41 ss_125C_1.62V  PASS
+doubletail energy per decision                 200    ≤ 200 fJ |    97.1       112 ff_-40C_1.98V  PASS |     158       189 ff_-40C_1.98V  PASS
+doubletail kickback on the match line           20     ≤ 20 mV |    8.02      13.1 ff_-40C_1.98V  PASS |    13.1        18 ff_-40C_1.98V  PASS
+doubletail sense-amplifier area                120   ≤ 120 µm² |     114       114 layout         PASS |     114       114 layout         PASS
+doubletail match versus one-mismatch margin      3   ≥ 3 sigma |     138      84.2 ss_125C_1.62V  PASS |     142       100 ss_125C_1.62V  PASS
+doubletail noise over VCM 0.7-1 V                1  ≤ 1 mV rms |       —     0.655 VCM 1.00 V     PASS |       —     0.655 VCM 1.00 V     PASS *
+dynbias    input-referred noise                  1  ≤ 1 mV rms |   0.544     0.821 ss_125C_1.62V  PASS |   0.583     0.804 ss_125C_1.62V  PASS
 dynbias    offset sigma                         10     ≤ 10 mV |    5.83      7.22 ff_-40C_1.98V  PASS |    6.66      10.1 ff_-40C_1.98V  FAIL *
 dynbias    CLK-Q delay at 5 mV                 1.5    ≤ 1.5 ns |    1.11       1.2 ff_-40C_1.98V  PASS |    3.51       inf ff_-40C_1.98V  FAIL
 dynbias    energy per decision                 200    ≤ 200 fJ |    91.8       103 ff_-40C_1.98V  PASS |     147       159 ff_-40C_1.98V  PASS
 dynbias    kickback on the match line           20     ≤ 20 mV |    14.7      17.1 ff_-40C_1.98V  PASS |    17.5      19.7 ff_-40C_1.98V  PASS
 dynbias    sense-amplifier area                120   ≤ 120 µm² |     110       110 layout         PASS |     110       110 layout         PASS
-dynbias    match versus one-mismatch margin      3   ≥ 3 sigma |     136      99.1 ss_125C_1.62V  PASS |     133       102 ss_125C_1.62V  PASS
-dynbias    noise over VCM 0.7-1 V                1  ≤ 1 mV rms |       —     0.606 VCM 1.00 V     PASS |       —     0.606 VCM 1.00 V     PASS *
+dynbias    match versus one-mismatch margin      3   ≥ 3 sigma |     136      98.8 ss_125C_1.62V  PASS |     133       102 ss_125C_1.62V  PASS
+dynbias    noise over VCM 0.7-1 V                1  ≤ 1 mV rms |       —     0.557 VCM 1.00 V     PASS |       —     0.557 VCM 1.00 V     PASS *
 ```
 
 Notes:
@@ -64,23 +63,23 @@ What the VCM row measures: the short-form noise bench (device-noise sources, CDF
 
 ```
 noise over VCM 0.7 - 1 V (condition of the noise row, ≤ 1 mV rms; 'inf' = strobes unresolved in the bench window)
-strongarm  tt             0.70 V: 0.456 mV (R² 0.998, 0 unresolved)  0.80 V: 0.441 mV (R² 0.992, 0 unresolved)  0.85 V: 0.591 mV (R² 0.989, 0 unresolved)  1.00 V: 0.823 mV (R² 0.983, 0 unresolved)  PASS
-doubletail tt             0.70 V: 0.466 mV (R² 0.992, 0 unresolved)  0.80 V: 0.477 mV (R² 0.995, 0 unresolved)  0.85 V: 0.498 mV (R² 0.991, 0 unresolved)  1.00 V: 0.845 mV (R² 0.992, 0 unresolved)  PASS
-dynbias    tt             0.70 V: 0.425 mV (R² 0.999, 0 unresolved)  0.80 V: 0.493 mV (R² 0.988, 0 unresolved)  0.85 V: 0.555 mV (R² 0.997, 0 unresolved)  1.00 V: 0.606 mV (R² 0.985, 0 unresolved)  PASS
+strongarm  tt             0.70 V: 0.377 mV (R² 1, 0 unresolved)  0.80 V: 0.554 mV (R² 0.977, 0 unresolved)  0.85 V: 0.567 mV (R² 0.988, 0 unresolved)  1.00 V: 0.757 mV (R² 0.979, 0 unresolved)  PASS
+doubletail tt             0.70 V: 0.34 mV (R² 0.999, 0 unresolved)  0.80 V: 0.531 mV (R² 0.985, 0 unresolved)  0.85 V: 0.65 mV (R² 0.98, 0 unresolved)  1.00 V: 0.655 mV (R² 0.997, 0 unresolved)  PASS
+dynbias    tt             0.70 V: 0.369 mV (R² 0.995, 0 unresolved)  0.80 V: 0.544 mV (R² 0.99, 0 unresolved)  0.85 V: 0.456 mV (R² 0.994, 0 unresolved)  1.00 V: 0.557 mV (R² 0.995, 0 unresolved)  PASS
 ```
 
 ## Against the lead paper (65 nm)
 
 ```
 view       figure                                     65 nm paper   SKY130  agrees
-schematic  energy ratio double tail / dynamic bias            2.8     1.51  yes  (139 / 92 fJ at 5 mV; above 1.5 counts as agreeing: a clear saving, not the paper's factor)
-schematic  noise doubletail (mV rms)                          0.4    0.512  no  (within 25 % counts as agreeing)
-schematic  delay slope doubletail (ps/decade)                 -75     -164  no  (fit over +0.1..100 mV)
-schematic  noise dynbias (mV rms)                            0.45    0.574  no  (within 25 % counts as agreeing)
+schematic  energy ratio double tail / dynamic bias            2.8     1.06  no  (97 / 92 fJ at 5 mV; above 1.5 counts as agreeing: a clear saving, not the paper's factor)
+schematic  noise doubletail (mV rms)                          0.4    0.531  no  (within 25 % counts as agreeing)
+schematic  delay slope doubletail (ps/decade)                 -75     -144  no  (fit over +0.1..100 mV)
+schematic  noise dynbias (mV rms)                            0.45    0.544  yes  (within 25 % counts as agreeing)
 schematic  delay slope dynbias (ps/decade)                    -85     -272  no  (fit over +0.1..100 mV)
-schematic  noise dynamic bias / double tail                  1.12     1.12  yes  (paper: dynamic bias slightly noisier)
-extracted  energy ratio double tail / dynamic bias            2.8     1.56  yes  (229 / 147 fJ at 5 mV; above 1.5 counts as agreeing: a clear saving, not the paper's factor)
-extracted  delay slope doubletail (ps/decade)                 -75     -246  no  (fit over +0.1..100 mV)
+schematic  noise dynamic bias / double tail                  1.12     1.02  yes  (paper: dynamic bias slightly noisier)
+extracted  energy ratio double tail / dynamic bias            2.8     1.07  no  (158 / 147 fJ at 5 mV; above 1.5 counts as agreeing: a clear saving, not the paper's factor)
+extracted  delay slope doubletail (ps/decade)                 -75     -225  no  (fit over +0.1..100 mV)
 extracted  delay slope dynbias (ps/decade)                    -85     -729  no  (fit over +0.1..100 mV)
 ```
 

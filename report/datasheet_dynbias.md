@@ -41,22 +41,22 @@ VDD 1.8 V ±10 %, strobe 100 MHz, ML 50 fF floating, VREF 0.8 V, VCM range 0.7�
 
 | row | limit (brief) | schematic | extracted |
 |---|---|---|---|
-| input-referred noise | ≤ 1 mV rms (1) | 0.673 [0.574] ss_125C_1.62V **PASS** | 0.804 [0.583] ss_125C_1.62V **PASS** |
+| input-referred noise | ≤ 1 mV rms (1) | 0.821 [0.544] ss_125C_1.62V **PASS** | 0.804 [0.583] ss_125C_1.62V **PASS** |
 | offset sigma | ≤ 10 mV (10) | 7.22 [5.83] ff_-40C_1.98V **PASS** | 10.1 [6.66] ff_-40C_1.98V **FAIL** |
 | CLK-Q delay at 5 mV | ≤ 1.5 ns (1.5) | 1.2 [1.11] ff_-40C_1.98V **PASS** | inf [3.51] ff_-40C_1.98V **FAIL** |
 | energy per decision | ≤ 200 fJ (200) | 103 [91.8] ff_-40C_1.98V **PASS** | 159 [147] ff_-40C_1.98V **PASS** |
 | kickback on the match line | ≤ 20 mV (20) | 17.1 [14.7] ff_-40C_1.98V **PASS** | 19.7 [17.5] ff_-40C_1.98V **PASS** |
 | sense-amplifier area | ≤ 120 µm² (120) | 110 [110] layout **PASS** | 110 [110] layout **PASS** |
-| match versus one-mismatch margin | ≥ 3 sigma (3) | 99.1 [136] ss_125C_1.62V **PASS** | 102 [133] ss_125C_1.62V **PASS** |
-| noise over VCM 0.7-1 V | ≤ 1 mV rms (1) | 0.606 [—] VCM 1.00 V **PASS** | 0.606 [—] VCM 1.00 V **PASS** |
+| match versus one-mismatch margin | ≥ 3 sigma (3) | 98.8 [136] ss_125C_1.62V **PASS** | 102 [133] ss_125C_1.62V **PASS** |
+| noise over VCM 0.7-1 V | ≤ 1 mV rms (1) | 0.557 [—] VCM 1.00 V **PASS** | 0.557 [—] VCM 1.00 V **PASS** |
 
 ## Every corner
 
 | view | corner | noise | offset | delay | energy | kickback | margin | ps/dec |
 |---|---|---|---|---|---|---|---|---|
-| schematic | tt_27C_1.8V | 0.574 | 5.84 | 1.11 | 91.8 | 14.7 | 134 | -272 |
-| schematic | ss_125C_1.62V | 0.673 | 6.37 | 1.12 | 83.2 | 12.5 | 99.1 | -176 |
-| schematic | ff_-40C_1.98V | 0.375 | 7.22 | 1.2 | 103 | 17.1 | 138 | -236 |
+| schematic | tt_27C_1.8V | 0.544 | 5.84 | 1.11 | 91.8 | 14.7 | 134 | -272 |
+| schematic | ss_125C_1.62V | 0.821 | 6.37 | 1.12 | 83.2 | 12.5 | 98.8 | -176 |
+| schematic | ff_-40C_1.98V | 0.393 | 7.22 | 1.2 | 103 | 17.1 | 138 | -236 |
 | extracted | tt_27C_1.8V | 0.583 | 7 | 3.51 | 147 | 17.5 | 144 | -729 |
 | extracted | ss_125C_1.62V | 0.804 | 5.67 | 2.36 | 129 | 15.7 | 102 | -541 |
 | extracted | ff_-40C_1.98V | 0.395 | 10.1 | inf | 159 | 19.7 | 148 | -809 |

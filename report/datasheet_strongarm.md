@@ -34,22 +34,22 @@ VDD 1.8 V ±10 %, strobe 100 MHz, ML 50 fF floating, VREF 0.8 V, VCM range 0.7�
 
 | row | limit (brief) | schematic | extracted |
 |---|---|---|---|
-| input-referred noise | ≤ 1 mV rms (1) | 0.529 [0.493] ss_125C_1.62V **PASS** | 0.519 [0.33] ss_125C_1.62V **PASS** |
+| input-referred noise | ≤ 1 mV rms (1) | 0.607 [0.554] ss_125C_1.62V **PASS** | 0.519 [0.33] ss_125C_1.62V **PASS** |
 | offset sigma | ≤ 10 mV (10) | 8.37 [6.26] ss_125C_1.62V **PASS** | 7.23 [7.23] tt_27C_1.8V **PASS** |
 | CLK-Q delay at 5 mV | ≤ 1.5 ns (1.5) | 0.645 [0.611] ss_125C_1.62V **PASS** | 1.14 [1.13] ff_-40C_1.98V **PASS** |
 | energy per decision | ≤ 200 fJ (200) | 99.5 [88.5] ff_-40C_1.98V **PASS** | 160 [138] ff_-40C_1.98V **PASS** |
 | kickback on the match line | ≤ 20 mV (20) | 16.1 [14.1] ff_-40C_1.98V **PASS** | 17 [15.9] ff_-40C_1.98V **PASS** |
 | sense-amplifier area | ≤ 120 µm² (120) | 112 [112] layout **PASS** | 112 [112] layout **PASS** |
-| match versus one-mismatch margin | ≥ 3 sigma (3) | 70.3 [128] ss_125C_1.62V **PASS** | 87.6 [118] ss_125C_1.62V **PASS** |
-| noise over VCM 0.7-1 V | ≤ 1 mV rms (1) | 0.823 [—] VCM 1.00 V **PASS** | 0.823 [—] VCM 1.00 V **PASS** |
+| match versus one-mismatch margin | ≥ 3 sigma (3) | 70.2 [128] ss_125C_1.62V **PASS** | 87.6 [118] ss_125C_1.62V **PASS** |
+| noise over VCM 0.7-1 V | ≤ 1 mV rms (1) | 0.757 [—] VCM 1.00 V **PASS** | 0.757 [—] VCM 1.00 V **PASS** |
 
 ## Every corner
 
 | view | corner | noise | offset | delay | energy | kickback | margin | ps/dec |
 |---|---|---|---|---|---|---|---|---|
-| schematic | tt_27C_1.8V | 0.493 | 7.11 | 0.611 | 88.5 | 14.1 | 111 | -126 |
-| schematic | ss_125C_1.62V | 0.529 | 8.37 | 0.645 | 80.7 | 11.6 | 70.3 | -124 |
-| schematic | ff_-40C_1.98V | 0.359 | 6.84 | 0.587 | 99.5 | 16.1 | 118 | -127 |
+| schematic | tt_27C_1.8V | 0.554 | 7.11 | 0.611 | 88.5 | 14.1 | 111 | -126 |
+| schematic | ss_125C_1.62V | 0.607 | 8.37 | 0.645 | 80.7 | 11.6 | 70.2 | -124 |
+| schematic | ff_-40C_1.98V | 0.37 | 6.84 | 0.587 | 99.5 | 16.1 | 118 | -127 |
 | extracted | tt_27C_1.8V | 0.33 | 6.49 | 1.13 | 138 | 15.9 | 146 | -202 |
 | extracted | ss_125C_1.62V | 0.519 | 6.47 | 1.09 | 120 | 13.5 | 87.6 | -221 |
 | extracted | ff_-40C_1.98V | 0.318 | 6.57 | 1.14 | 160 | 17 | 153 | -208 |

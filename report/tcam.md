@@ -2,8 +2,8 @@
 
 ## The array with the winner: StrongARM (measured 2026-12-16, sizes of this commit)
 
-The StrongARM is the only rival that meets every row after extraction (report/compare.md, report/signoff.md), so
-it is the array's sense amplifier (`chimla tcam` default `--sa strongarm`). Command:
+The StrongARM is the smallest rival that meets every row after extraction (report/compare.md, report/signoff.md;
+the double tail, 1.8 µm² larger, meets them too since 2026-12-16 h-dt4), so it is the array's sense amplifier (`chimla tcam` default `--sa strongarm`). Command:
 `chimla tcam --rows 8 --cols 8 --sa strongarm --pattern tests/cases/walk1.txt --layout --corner short`.
 
 Layout: 126.0 x 110.4 µm = 13915 µm² (cell 71.1 µm²), KLayout DRC 0 (feol beol offgrid floating_met), LVS
