@@ -165,6 +165,7 @@ ba08020 run the same simulations):
 | ba08020 | 107 | 2.6-5 | 22.3 min | 40.0 CPU-min |
 | 2999992 (failing σ re-measured on a wider sweep) | 107 | 6-9 | 27.0 min | 48.2 CPU-min |
 | 3f7a097 (likelihood fit, σ near the limit pooled over 3x the strobes), `bash .ci/run` in a fresh clone | 109 | 5-8 | 31.0 min | 50.9 CPU-min |
+| 61053a3 (double tail of h-dt4, held after extraction at the three corners), `bash .ci/run` in a fresh clone | 110 | 1.7-2 | 27.5 min | 47.4 CPU-min |
 
 The VCM test failed on the double tails' earlier schematics (VCM 1.0 V: doubletail 1.20 ± 0.14 mV, dynbias
 2.84 ± 0.36 mV); both were re-designed (doubletail pre-amp tail M3 0.42/0.25; dynbias PMOS-enabled second stage)
