@@ -305,7 +305,6 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
     s_latch = pair_sigma_mv(d[second]["w"], d[second]["l"],
                             avt if topology == "strongarm" else t["mismatch"]["avt_p_mv_um"])
     s_tot = math.hypot(sp, s_latch / a_pre)
-    s_lp = 0.0
     if topology == "strongarm":
         how = f"(gm/Id)*(Vth + (1+Cout/Cp)*VDD/2)/2 = {gm_id:.1f}*({vthn} + {1 + c_out / cp:.2f}*{vdd / 2})/2 = {a_pre:.1f}"
     elif gain:
@@ -315,10 +314,6 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
     r.say(f"-- 5. offset: pre-amp integration gain A = {how}")
     r.say(f"   next stage ({second}, {d[second]['w']}/{d[second]['l']}) pair sigma {s_latch:.2f} mV; total = "
           f"sqrt({sp:.2f}^2 + ({s_latch:.2f}/{a_pre:.1f})^2) = {s_tot:.2f} mV")
-    if s_lp:
-        r.say(f"   latch PMOS MLP ({d['MLP']['w']}/{d['MLP']['l']}, pfet pair sigma {s_p:.1f} mV) at Vov = VDD-Vthp:"
-              f" {s_p:.1f}*2/{vdd - vthp:.1f}/{gm_id:.1f}/{a_pre:.1f} = {s_lp:.2f} mV; total {s_tot:.2f} mV"
-              f" (measured share at ss/125/1.62 about 4x this: Vov is lower there)")
     r.checks["offset"] = s_tot
 
     # 6. Noise: integrating pre-amp, sigma^2 = 2kT*gamma / (Cp * (VDD - Vth) * gm/Id) plus reset kT/C.

@@ -130,16 +130,18 @@ def place(parsed: Parsed, topology: str):
         hi = max(c + d.ncols - 1 for d, c, _ in cols)
         return lo, hi
 
-    # split each band's singles between the sides: a few greedy rounds on the widest extent
-    splits = [0] * len(fp["bands"])
+    # split each band's singles between the sides: a few greedy rounds on the widest extent; a floorplan may fix
+    # how many singles of a band go left ('split'), and that band is then left out of the search
+    splits = [band.get("split", 0) for band in fp["bands"]]
     for _ in range(3):
         for bi, band in enumerate(fp["bands"]):
+            if "split" in band:
+                continue
             others = [trial(b, splits[j]) for j, b in enumerate(fp["bands"]) if j != bi]
             lo_o = min([o[0] for o in others] + [0])
             hi_o = max([o[1] for o in others] + [0])
-            best = min(range(len(band.get("singles", [])) + 1),
-                       key=lambda k: (max(hi_o, trial(band, k)[1]) - min(lo_o, trial(band, k)[0]), k))
-            splits[bi] = band.get("split", best)      # a floorplan may fix how many singles go left
+            splits[bi] = min(range(len(band.get("singles", [])) + 1),
+                             key=lambda k: (max(hi_o, trial(band, k)[1]) - min(lo_o, trial(band, k)[0]), k))
     used = []
     for bi, band in enumerate(fp["bands"]):
         kind = band["kind"]
