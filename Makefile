@@ -6,7 +6,7 @@ SEED    ?= 1
 CORNER  ?= tt
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: venv size bench test mc signoff compare perf clean
+.PHONY: venv size bench test unmet mc signoff compare perf clean
 
 venv: .venv/.done
 .venv/.done: pyproject.toml
@@ -21,8 +21,12 @@ size: venv
 bench: venv
 	$(CHIMLA) bench decide --topology all
 
+# -rA: every test's printed tables in the log; the JUnit report tells `chimla unmet` which brief items passed
 test: venv
-	$(PY) -m pytest -q
+	$(PY) -m pytest -q -rA --junitxml=build/junit.xml
+
+unmet: venv
+	$(CHIMLA) unmet
 
 mc: venv
 	$(CHIMLA) mc --runs $(RUNS) --seed $(SEED) --corner $(CORNER)

@@ -133,8 +133,8 @@ def cmd_check(args):
     vcm_md = ""
     if args.vcm:
         from . import compare, report
-        vcms = {t: report.vcm_record(sp, t) for t in tops}
-        vcm_md = compare.vcm_text(sp, vcms)
+        vcms = {t: report.vcm_record(sp, t, view=args.view) for t in tops}
+        vcm_md = compare.vcm_text(sp, vcms, args.view)
         text += "\n\n" + vcm_md
         vcm_md = "\n## Noise over the VCM range\n\n```\n" + vcm_md + "\n```\n"
     print(check.detail(sp, results))
@@ -174,6 +174,18 @@ def cmd_mc(args):
     return 0           # a job that measured: the verdict on these figures is compare's and check's
 
 
+def cmd_unmet(args):
+    from pathlib import Path
+    from . import spec as specmod, unmet
+    sp = specmod.load(args.spec)
+    rows = unmet.run(sp, Path(args.junit))
+    for line in rows:
+        print(line)
+    print(f"chimla unmet: {len(rows)} item(s) not met" if rows else "chimla unmet: empty: every figure met, every "
+          "item of the brief built and proven", file=sys.stderr)
+    return 1 if rows and args.strict else 0
+
+
 def main(argv=None) -> int:
     p = argparse.ArgumentParser(prog="chimla", description="SKY130 match-line sense amplifiers, head to head")
     sub = p.add_subparsers(dest="cmd", required=True)
@@ -205,7 +217,7 @@ def main(argv=None) -> int:
     c.add_argument("--view", choices=("schematic", "extracted"), default="schematic",
                    help="simulate the schematic netlists or the extracted layouts (PEX)")
     c.add_argument("--vcm", action="store_true",
-                   help="add the noise row's VCM condition (noise over vcm_range_v at tt, schematic; cached)")
+                   help="add the noise row's VCM condition (noise over vcm_range_v at tt in --view; cached)")
     c.add_argument("--spec", default=str(DEFAULT_SPEC))
     c.set_defaults(fn=cmd_check)
     m = sub.add_parser("compare", help="head-to-head report: schematic and extracted figures, verdict, plots")
@@ -226,6 +238,12 @@ def main(argv=None) -> int:
     mc.add_argument("--seed", type=int, default=1)
     mc.add_argument("--spec", default=str(DEFAULT_SPEC))
     mc.set_defaults(fn=cmd_mc)
+    u = sub.add_parser("unmet", help="the one list of what is not met: figures, ledger, items of the brief")
+    u.add_argument("--junit", default=str(ROOT / "build" / "junit.xml"),
+                   help="pytest's JUnit report of the run whose tests prove the brief's items (make test writes it)")
+    u.add_argument("--strict", action="store_true", help="exit 1 when the list is not empty (a release gate)")
+    u.add_argument("--spec", default=str(DEFAULT_SPEC))
+    u.set_defaults(fn=cmd_unmet)
     from .layout.cli import add_parser as add_layout
     from .tcam.cli import add_parser as add_tcam
     add_layout(sub)

@@ -52,7 +52,7 @@ def _cell(spec: Spec, key: str, vals: list[tuple[float, str]], note="") -> Cell:
 
 
 def build(spec: Spec, by_view: dict, areas: dict, vcm: dict | None = None, mc: dict | None = None) -> Table:
-    """by_view: view -> list of check.Result or results.Missing; vcm: topology -> vcm record (schematic, tt);
+    """by_view: view -> list of check.Result or results.Missing; vcm: view -> topology -> vcm record (tt);
     mc: (view, topology, corner tag) -> fresh `make mc` record, used for offset and margin when it has more runs.
 
     The extracted view measures its own noise (the noise bench attaches its device sources to the PEX devices
@@ -99,12 +99,12 @@ def build(spec: Spec, by_view: dict, areas: dict, vcm: dict | None = None, mc: d
                     c.passed = None                          # a corner missing: the row is not shown to hold
                     c.note = f"{len(lost)} corner(s) missing"
                 t.cells[(view, top, key)] = c
-            v = vcm.get(top)
+            v = vcm.get(view, {}).get(top)
             if v is None or isinstance(v, Missing):
                 t.cells[(view, top, VCM_ROW)] = Cell(note=v.why if v else "not measured")
             else:
                 pts = [(p["sigma_mv"], f"VCM {p['vcm']:.2f} V") for p in v["points"]]
-                c = _cell(spec, VCM_ROW, pts, f"schematic, {v['corner']}")
+                c = _cell(spec, VCM_ROW, pts, f"{view}, {v['corner']}")
                 c.tt = math.nan
                 t.cells[(view, top, VCM_ROW)] = c
     return t
@@ -261,10 +261,10 @@ def to_json(spec: Spec, t: Table, verdicts: dict, paper_rows, extra: dict) -> di
     return dict(rows=rows, corners=t.corners, missing=t.missing, verdicts=verdicts, paper=paper_rows, **extra)
 
 
-def vcm_text(spec: Spec, vcms: dict) -> str:
+def vcm_text(spec: Spec, vcms: dict, view: str = "schematic") -> str:
     """The noise row's VCM condition, one line per rival: σ at each VCM of vcm_range_v against the noise limit."""
     row = spec.rows["noise"]
-    lines = [f"noise over VCM {' - '.join(f'{v:g}' for v in spec.conditions['vcm_range_v'])} V "
+    lines = [f"noise over VCM {' - '.join(f'{v:g}' for v in spec.conditions['vcm_range_v'])} V, {view} "
              f"(condition of the noise row, {row.limit_text()}; 'inf' = strobes unresolved in the bench window)"]
     for top, rec in vcms.items():
         if isinstance(rec, Missing):

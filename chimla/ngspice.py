@@ -1,4 +1,5 @@
 """Batch ngspice: write a deck into a run folder, run it, and fail loudly on simulator errors."""
+import itertools
 import os
 import shutil
 import subprocess
@@ -25,6 +26,7 @@ def workers() -> int:
     return max(1, min(4, (os.cpu_count() or 2)))
 
 
+_serial = itertools.count()
 _slots: threading.BoundedSemaphore | None = None
 _slots_lock = threading.Lock()
 
@@ -41,10 +43,12 @@ def _slot() -> threading.BoundedSemaphore:
 
 
 def run(deck: str, name: str, timeout: float = 1800.0) -> tuple[str, Path]:
-    """Run one deck in batch mode in build/runs/<name>-p<pid>/; return (stdout, folder)."""
+    """Run one deck in batch mode in build/runs/<name>-p<pid>-<n>/; return (stdout, folder)."""
     if shutil.which("ngspice") is None:
         raise ChimlaError("ngspice is not on PATH")
-    folder = RUNS / f"{name}-p{os.getpid()}"      # concurrent chimla processes never share a folder
+    # one folder per run: neither two chimla processes (pid) nor two threads of one process (n, e.g. the
+    # schematic and the extracted margin deck of one rival and corner) ever write into the same folder
+    folder = RUNS / f"{name}-p{os.getpid()}-{next(_serial)}"
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)

@@ -15,13 +15,20 @@ def tech() -> dict:
         return yaml.safe_load(f)
 
 
+KIT = "sky130A"          # the one process this project is drawn and characterised in (tech/)
+
+
 def pdk_root() -> Path:
+    kit = os.environ.get("PDK", KIT)
+    if kit != KIT:
+        raise ChimlaError(f"kit '{kit}' (PDK) is not supported: Chimla's sizes, layout rules and models are {KIT}'s")
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise ChimlaError("PDK_ROOT is not set: point it at the folder that holds sky130A")
+        raise ChimlaError(f"PDK_ROOT is not set: point it at the folder that holds {KIT}")
     path = Path(root)
-    if not (path / "sky130A").is_dir():
-        raise ChimlaError(f"no sky130A under PDK_ROOT={root}")
+    if not (path / KIT).is_dir():
+        held = sorted(p.name for p in path.iterdir() if p.is_dir()) if path.is_dir() else []
+        raise ChimlaError(f"no {KIT} under PDK_ROOT={root}" + (f" (it holds {', '.join(held)})" if held else ""))
     return path
 
 

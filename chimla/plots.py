@@ -82,21 +82,25 @@ def delay(results, out: Path) -> Path:
     return _save(fig, out / "delay.png")
 
 
-def vcm(recs: dict, limit: float, out: Path) -> Path:
+def vcm(by_view: dict, limit: float, out: Path) -> Path:
+    """by_view: view -> {topology: vcm record}; the schematic solid, the extracted layout dashed."""
     fig, ax = plt.subplots(figsize=SIZE)
-    for top, rec in recs.items():
-        if not isinstance(rec, dict):
-            continue
-        pts = sorted((p["vcm"], p["sigma_mv"]) for p in rec["points"])
-        ys = [y if math.isfinite(y) else np.nan for _, y in pts]
-        ax.plot([x for x, _ in pts], ys, "o-", color=COLOR[top], label=top)
-        for x, y in pts:
-            if not math.isfinite(y):
-                k = TOPOLOGIES.index(top)       # side by side: two rivals may both fail at one VCM
-                ax.annotate(f"{top}: unresolved", (x + 0.008 * k, limit * 1.05), color=COLOR[top], fontsize=6,
-                            rotation=90)
+    for view, recs in by_view.items():
+        for top, rec in recs.items():
+            if not isinstance(rec, dict):
+                continue
+            pts = sorted((p["vcm"], p["sigma_mv"]) for p in rec["points"])
+            ys = [y if math.isfinite(y) else np.nan for _, y in pts]
+            ax.plot([x for x, _ in pts], ys, "o-" if view == "schematic" else "s--", color=COLOR[top],
+                    label=f"{top} {view}")
+            for x, y in pts:
+                if not math.isfinite(y):
+                    k = TOPOLOGIES.index(top)       # side by side: two rivals may both fail at one VCM
+                    ax.annotate(f"{top} {view[:3]}: unresolved", (x + 0.008 * k, limit * 1.05), color=COLOR[top],
+                                fontsize=6, rotation=90)
     ax.axhline(limit, color="k", lw=0.8, ls=":", label="limit")
-    ax.set(xlabel="VCM = VREF (V)", ylabel="noise σ (mV rms)", title="noise vs common mode, tt, schematic")
+    ax.set(xlabel="VCM = VREF (V)", ylabel="noise σ (mV rms)", title="noise vs common mode, tt")
+    ax.legend(fontsize=6)
     ax.grid(alpha=0.3)
     return _save(fig, out / "vcm.png")
 

@@ -42,20 +42,22 @@ def vcm_points(spec: Spec) -> list[float]:
     return sorted({lo, round((lo + hi) / 2, 6), float(spec.conditions["vref_v"]), hi})
 
 
-def vcm_record(spec: Spec, topology: str, rerun: bool = True):
-    """Noise over VCM at tt on the schematic, through the result store. The VREF point is the check's own tt
-    noise record when a fresh one is stored (the same call: measured once, not twice)."""
+def vcm_record(spec: Spec, topology: str, rerun: bool = True, view: str = "schematic"):
+    """Noise over VCM at tt in one view (the schematic, or the PEX netlist of the current layout), through the
+    result store. The VREF point is the check's own tt noise record of that view when a fresh one is stored
+    (the same call: measured once, not twice)."""
     def make():
-        chk = results.fresh_check(topology, "schematic", spec, TT)
+        chk = results.fresh_check(topology, view, spec, TT)
         known = {float(spec.conditions["vref_v"]): chk.notes["noise_record"]} if chk else {}
-        return noise.measure_vcm(topology, spec, TT, short=True, vcms=vcm_points(spec), known=known)
-    return results.record("vcm", topology, "schematic", spec, TT, make, rerun=rerun, points="ends+mid+vref")
+        cell = results.cell_text(topology, view) if view == "extracted" else None
+        return noise.measure_vcm(topology, spec, TT, short=True, vcms=vcm_points(spec), known=known, cell=cell)
+    return results.record("vcm", topology, view, spec, TT, make, rerun=rerun, points="ends+mid+vref")
 
 
-def vcm_records(spec: Spec, topologies=TOPOLOGIES, rerun: bool = True) -> dict:
+def vcm_records(spec: Spec, topologies=TOPOLOGIES, rerun: bool = True, view: str = "schematic") -> dict:
     """vcm_record of several rivals side by side (CHIMLA_JOBS still bounds the ngspice processes)."""
     with ThreadPoolExecutor(max_workers=len(topologies)) as pool:
-        return dict(zip(topologies, pool.map(lambda t: vcm_record(spec, t, rerun), topologies)))
+        return dict(zip(topologies, pool.map(lambda t: vcm_record(spec, t, rerun, view), topologies)))
 
 
 def gather(spec: Spec, conds, runs: int, seed: int, rerun: bool = True, views=compare.VIEWS,
@@ -72,8 +74,9 @@ def gather(spec: Spec, conds, runs: int, seed: int, rerun: bool = True, views=co
         by_view[view] = results.measure(spec, tasks, view, n, seed, rerun=rerun)
     vcms = {}
     if vcm:
-        _stage("noise vs VCM", t0)
-        vcms = vcm_records(spec, TOPOLOGIES, rerun)
+        for view in views:
+            _stage(f"noise vs VCM, {view}", t0)
+            vcms[view] = vcm_records(spec, TOPOLOGIES, rerun, view)
     mc = {}
     for view in views:
         for t in TOPOLOGIES:
@@ -100,8 +103,8 @@ def analyse(spec: Spec, g: dict) -> dict:
 def terminal(spec: Spec, a: dict) -> str:
     parts = [compare.text_table(spec, a["table"]), "", "* " + compare.notes_text(spec, a["table"]).replace(
         "\n", "\n* "), "", compare.paper_text(a["paper"]), ""]
-    if a.get("vcm"):
-        parts += [compare.vcm_text(spec, a["vcm"]), ""]
+    for view, recs in (a.get("vcm") or {}).items():
+        parts += [compare.vcm_text(spec, recs, view), ""]
     parts += [compare.verdict_text(spec, v) for v in a["verdicts"].values()]
     return "\n".join(parts)
 
@@ -123,7 +126,7 @@ def _offset_samples(g: dict) -> dict:
 
 
 def _vcm_timing(g: dict) -> str:
-    p = next((r["points"][0] for r in g["vcm"].values() if isinstance(r, dict)), None)
+    p = next((r["points"][0] for recs in g["vcm"].values() for r in recs.values() if isinstance(r, dict)), None)
     return f"{p['period_s'] * 1e9:g} ns and read {p['window_ns']:.2f} ns after CLK" if p else "(not measured)"
 
 
@@ -145,11 +148,11 @@ def markdown(spec: Spec, g: dict, a: dict, text: str, wall_s: float) -> str:
     lines += ["## Every row, schematic and extracted (tt and worst corner)", "", "```", text.split("\n\n")[0], "```",
               "", "Notes:", "", *[f"- {n}" for n in compare.notes_text(spec, a["table"]).splitlines()], "",
               "What the VCM row measures: the short-form noise bench (device-noise sources, CDF fit over the "
-              "strobes) with VREF at each VCM of `vcm_range_v` and the ML swept around it, at tt on the schematic, "
+              "strobes) with VREF at each VCM of `vcm_range_v` and the ML swept around it, at tt in both views, "
               f"strobed every {_vcm_timing(g)}. `inf` means more than 5 % of the strobes had not "
               "resolved by then: at that common mode the rival is too slow for the window, so it is a speed failure "
               "of the noise row's condition, not a noise figure. A low fit R² marks a σ to trust less.", "",
-              "```", compare.vcm_text(spec, g["vcm"]), "```", "",
+              "```", "\n\n".join(compare.vcm_text(spec, recs, view) for view, recs in g["vcm"].items()), "```", "",
               "## Against the lead paper (65 nm)", "", "```", compare.paper_text(a["paper"]), "```", "",
               "## Plots", "", "![CDF](cdf.png) ![energy](energy.png)", "", "![delay](delay.png) ![vcm](vcm.png)", "",
               "![offset](offset_hist.png)", "", "Layouts: " + " ".join(f"![{t}](layout_{t}.png)" for t in TOPOLOGIES),

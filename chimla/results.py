@@ -6,7 +6,9 @@ from sizes/<t>.yaml, or the PEX text of the current layout), the spec file, the 
 the bench parameters. When any of them changes the record is stale: it is re-measured, or, with
 `rerun=False`, reported missing with the reason; it is never silently reused.
 """
+import dataclasses
 import hashlib
+import inspect
 import json
 import math
 import os
@@ -30,7 +32,7 @@ VIEWS = ("schematic", "extracted")
 # not throw away that rival's records.
 _CELL_TEMPLATES = {"strongarm.spice.j2", "doubletail.spice.j2", "dynbias.spice.j2", "input_pair.spice.j2",
                    "latch.spice.j2"}
-_CODE = [ROOT / "chimla" / "check.py", *sorted((ROOT / "chimla" / "benches").glob("*.py")),
+_CODE = [*sorted((ROOT / "chimla" / "benches").glob("*.py")),
          *sorted(p for p in (ROOT / "chimla" / "templates").glob("*.j2") if p.name not in _CELL_TEMPLATES)]
 
 
@@ -52,12 +54,20 @@ def _sha(*parts: str) -> str:
 
 
 def code_sha() -> str:
-    return _sha(*(p.read_text() for p in _CODE))
+    # check.measure is the bench composition a record holds; the rest of check.py (tables, verdicts) only reads
+    # records, so editing a gate does not throw away an hour of simulation
+    return _sha(inspect.getsource(check.measure), *(p.read_text() for p in _CODE))
 
 
 def key(kind: str, topology: str, view: str, cell: str, spec: Spec, cond: H.Conditions, **params) -> str:
-    return _sha(kind, topology, view, cell, Path(spec.path).read_text(), code_sha(), cond.tag,
-                json.dumps(params, sort_keys=True))
+    return _sha(kind, topology, view, cell, spec_text(spec), code_sha(), cond.tag, json.dumps(params, sort_keys=True))
+
+
+def spec_text(spec: Spec) -> str:
+    """What of the spec a measurement depends on: its conditions and rows (the noise bench re-measures near a
+    limit), not its comments, nor its `ci` plan (the runs and seed of a record are in its own key)."""
+    return json.dumps(dict(conditions=spec.conditions, rows={k: dataclasses.asdict(r) for k, r in spec.rows.items()}),
+                      sort_keys=True)
 
 
 def _path(kind: str, topology: str, view: str, cond: H.Conditions, **params) -> Path:

@@ -10,6 +10,7 @@ ROW_FIELDS = ("title", "brief_limit", "limit", "unit", "sense", "conditions", "v
 CONDITION_FIELDS = ("vdd_v", "vdd_tolerance", "f_strobe_hz", "c_ml_f", "vref_v", "vcm_range_v",
                     "dvin_delay_v", "c_load_f", "temp_c", "t_search_s", "cells_per_row")
 ROWS = ("noise", "offset", "delay", "energy", "kickback", "area", "margin")
+VIEWS = ("schematic", "extracted")
 
 
 @dataclass(frozen=True)
@@ -37,6 +38,10 @@ class Spec:
     path: Path
     conditions: dict
     rows: dict
+    ci: dict = None
+
+    def mc_runs(self, view: str) -> int:
+        return int(self.ci["mc_runs"][view])
 
     @property
     def vdd(self) -> float:
@@ -84,4 +89,17 @@ def load(path) -> Spec:
     extra = set(data["rows"]) - set(ROWS)
     if extra:
         raise ChimlaError(f"spec file {path}: unknown rows {sorted(extra)}")
-    return Spec(path, cond, rows)
+    return Spec(path, cond, rows, _ci(path, data.get("ci")))
+
+
+def _ci(path, ci) -> dict:
+    """What CI measures: the MC runs per view and the seed (tests/conftest.py and `chimla unmet` read them here)."""
+    if not isinstance(ci, dict):
+        raise ChimlaError(f"spec file {path} needs a 'ci' mapping (mc_runs per view, seed)")
+    runs = ci.get("mc_runs")
+    if not isinstance(runs, dict) or set(runs) != set(VIEWS) or not all(
+            isinstance(v, int) and not isinstance(v, bool) and v > 0 for v in runs.values()):
+        raise ChimlaError(f"spec file {path}: ci.mc_runs must give a positive run count for each of {', '.join(VIEWS)}")
+    if not isinstance(ci.get("seed"), int) or isinstance(ci.get("seed"), bool):
+        raise ChimlaError(f"spec file {path}: ci.seed must be an integer")
+    return ci

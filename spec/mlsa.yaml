@@ -15,6 +15,11 @@ conditions:
   cells_per_row: 8               # NOR row of 16T cells on the ML (margin row)
   c_load_f: 2.0e-15              # bench-only load on each of OUTP/OUTN: the next latch's input
   temp_c: 27
+ci:                              # what CI holds (tests/conftest.py, chimla unmet): every rival, both views, the
+  mc_runs:                       # short corners; a PEX transient costs ~10x a schematic one, hence fewer runs
+    schematic: 30
+    extracted: 10
+  seed: 1
 rows:
   noise:
     title: input-referred noise

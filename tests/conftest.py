@@ -17,47 +17,55 @@ def spec():
     return specmod.load(ROOT / "spec" / "mlsa.yaml")
 
 
-@pytest.fixture(scope="session")
-def short_results(spec):
-    """Every rival at CI's short corners (schematic, 30 MC runs, seed 1), through the result store: the check
-    test and the compare test share one simulation, and a record is reused only while its netlist is current."""
+def _measure(spec, view):
+    """Every rival at CI's short corners in one view, every row, through the result store (a record is reused
+    only while its netlist, spec and bench code are current). The MC size and seed are the spec's `ci` plan."""
     from chimla import TOPOLOGIES, corners, layout, results
-    res = results.measure(spec, [(t, c) for t in TOPOLOGIES for c in corners.SHORT], "schematic", 30, 1)
+    # the dynamic bias first: after extraction it is slower than the short noise window and re-measures its
+    # noise at a longer period (the longest job here), so it should not start last and leave a core idle
+    tasks = [(t, c) for t in sorted(TOPOLOGIES, key=lambda t: t != "dynbias") for c in corners.SHORT]
+    res = results.measure(spec, tasks, view, spec.mc_runs(view), spec.ci["seed"])
     for r in res:
         r.figures["area"] = layout.area_um2(r.topology)
     return res
+
+
+@pytest.fixture(scope="session")
+def short_results(spec):
+    """The schematic of every rival at the short corners: the check, noise, compare and ledger tests share it."""
+    return _measure(spec, "schematic")
 
 
 @pytest.fixture(scope="session")
 def extracted_results(spec):
-    """The extracted layouts (PEX, Magic R+C), every row, through the same result store: the rivals that meet
-    the specification after extraction (SIGNED: the StrongARM, the product's answer and the TCAM's sense
-    amplifier, and the double tail) at CI's three short corners, the dynamic bias at tt. Why not all nine: a
-    PEX transient (Magic's R network, ~100-150 resistors) costs ~3 s against ~0.3 s for the schematic, and the
-    dynamic bias, slower than the noise bench's 1.4 ns window after extraction, has its noise re-measured at up
-    to the spec's 10 ns period (~3x the cost); its extremes (where it fails delay and offset,
-    docs/dynbias_extracted.md) are in report/compare.md. The MC is 10 runs per corner (not 30); larger runs are
-    `make mc`."""
-    from chimla import TOPOLOGIES, corners, layout, results
-    # the dynamic bias first: after extraction it is slower than the short noise window and re-measures it at a
-    # longer period (the longest job here), so it should not start last and leave a core idle at the end
-    tasks = [(t, c) for t in sorted(TOPOLOGIES, key=lambda t: t in SIGNED)
-             for c in (corners.SHORT if t in SIGNED else corners.SHORT[:1])]
-    res = results.measure(spec, tasks, "extracted", PEX_RUNS, 1)
-    for r in res:
-        r.figures["area"] = layout.area_um2(r.topology)
-    return res
+    """The extracted layouts (PEX, Magic R+C, noise on the PEX devices) of every rival at the same corners: no
+    rival is held at fewer corners than another."""
+    return _measure(spec, "extracted")
+
+
+def _vcm(spec, view):
+    from chimla import TOPOLOGIES, report
+    return report.vcm_records(spec, TOPOLOGIES, view=view)
 
 
 @pytest.fixture(scope="session")
-def vcm_results(spec, short_results):
-    """Noise over the VCM range (both ends, the centre, VREF) of every rival at tt on the schematic, through the
-    result store; the VREF point is the check's own tt noise record (short_results), not a second run."""
-    from chimla import TOPOLOGIES, report
-    return report.vcm_records(spec, TOPOLOGIES)
+def vcm_schematic(spec, short_results):
+    """Noise over the VCM range at tt on the schematic; the VREF point is the check's own tt record, reused."""
+    return _vcm(spec, "schematic")
 
 
-PEX_RUNS = 10
-WINNER = "strongarm"
-# the rivals whose laid-out cell meets every row after extraction at the three short corners (report/compare.md)
-SIGNED = ("strongarm", "doubletail")
+@pytest.fixture(scope="session")
+def vcm_extracted(spec, extracted_results):
+    """The same on the extracted layouts."""
+    return _vcm(spec, "extracted")
+
+
+@pytest.fixture(scope="session")
+def vcm_results(vcm_schematic, vcm_extracted):
+    return {"schematic": vcm_schematic, "extracted": vcm_extracted}
+
+
+@pytest.fixture(scope="session")
+def areas():
+    from chimla import TOPOLOGIES, layout
+    return {t: layout.area_um2(t) for t in TOPOLOGIES}

@@ -27,9 +27,10 @@ def _synthetic(spec, scale=0.5):
 
 
 def _vcm(spec, sigma):
-    return {t: dict(corner=TT.tag, points=[dict(vcm=v, sigma_mv=sigma, fit_r2=0.99, unresolved=0, period_s=3e-9,
-                                                 window_ns=1.4) for v in spec.conditions["vcm_range_v"]])
-            for t in TOPOLOGIES}
+    return {view: {t: dict(corner=TT.tag, points=[dict(vcm=v, sigma_mv=sigma, fit_r2=0.99, unresolved=0,
+                                                       period_s=3e-9, window_ns=1.4)
+                                                  for v in spec.conditions["vcm_range_v"]])
+                   for t in TOPOLOGIES} for view in compare.VIEWS}
 
 
 def _verdict(spec, by_view, vcm_sigma=0.5):

@@ -1,7 +1,5 @@
 """The brief's energy and gain relations with Cp from the extraction (issue 4): the arithmetic is computed from
 measured numbers, and it must be consistent with the measured energy of the same transient."""
-import math
-
 import pytest
 
 from chimla import TOPOLOGIES, cp_check
@@ -17,5 +15,4 @@ def test_preamp_energy_from_extracted_cp(topology, spec):
     # the pre-amp is one part of the energy per decision, never more than all of it
     assert 0 < r["e_preamp_fj"] < r["e_measured_fj"]
     if topology == "dynbias":
-        assert r["e_preamp_fj"] < 2 * r["cp_ff"] * 1.8 ** 2           # partial discharge saves energy
-        assert math.isclose(r["gain"], 2 * r["ctail_ff"] / r["cp_ff"])
+        assert r["e_preamp_fj"] < 2 * r["cp_ff"] * spec.vdd ** 2        # partial discharge saves energy

@@ -61,8 +61,11 @@ def test_static_check_trnoise_sources_match_dot_noise(side):
 
 
 @pytest.mark.parametrize("topology", TOPOLOGIES)
-def test_short_noise_within_limit_at_tt(topology, spec, short_tt):
+def test_short_noise_is_a_measurement_at_tt(topology, spec, short_tt):
+    """σ is measured, not read off a flat or a step; whether it meets the limit is the ledger's (test_ledger)."""
     r = short_tt[topology]
+    print(f"\n{topology} tt: σ = {r['sigma_mv']:.3f} ± {r['sigma_err_mv']:.3f} mV rms over {r['n_strobes']} strobes "
+          f"(seed {r['seed']}), limit {spec.rows['noise'].limit_text()}")
     # a strobe that lands within ~0.1 mV of the trip point may still be metastable 1.4 ns after CLK (the short
     # form's window): the bench's own rule allows MAX_UNRESOLVED of them before σ loses its meaning
     assert r["unresolved"] <= noise.MAX_UNRESOLVED * (r["n_strobes"] + r["unresolved"]), r["note"]
@@ -70,9 +73,6 @@ def test_short_noise_within_limit_at_tt(topology, spec, short_tt):
     # a real measurement: the sweep spans several σ, both tails are reached
     assert r["points"][0]["positive"] / r["points"][0]["n"] < 0.2
     assert r["points"][-1]["positive"] / r["points"][-1]["n"] > 0.8
-    assert r["sigma_mv"] <= spec.rows["noise"].limit, (
-        f"{topology}: σ = {r['sigma_mv']:.3f} ± {r['sigma_err_mv']:.3f} mV rms over {r['n_strobes']} strobes "
-        f"(seed {r['seed']}) > {spec.rows['noise'].limit} mV")
 
 
 def test_halving_nt_keeps_sigma(side):

@@ -51,9 +51,18 @@ def test_cli_bad_input_one_line_exit_2(argv, needle, tmp_path):
     assert sorted(p.name for p in (ROOT / "sizes").glob("*")) == before
 
 
-def test_missing_pdk_is_one_line(tmp_path):
+@pytest.mark.parametrize("how", ["PDK_ROOT", "PDK"])
+def test_wrong_kit_is_one_line_exit_2(how, tmp_path):
+    """A kit that is not on this machine: the made-up name `nokit`, as a PDK_ROOT holding only nokit/ or as
+    PDK=nokit. One line, exit 2, nothing written."""
     import os
-    env = {**os.environ, "PDK_ROOT": str(tmp_path)}
-    p = subprocess.run([sys.executable, "-m", "chimla.cli", "bench", "decide", "--topology", "dynbias"],
-                       cwd=ROOT, capture_output=True, text=True, env=env)
-    assert p.returncode == 2 and "no sky130A" in p.stderr and "Traceback" not in p.stderr
+    (tmp_path / "nokit").mkdir()
+    env = {**os.environ, "PDK_ROOT": str(tmp_path)} if how == "PDK_ROOT" else {**os.environ, "PDK": "nokit"}
+    before = sorted(p.name for p in (ROOT / "sizes").glob("*"))
+    for argv in (["bench", "decide", "--topology", "dynbias"], ["layout", "--topology", "strongarm"]):
+        p = subprocess.run([sys.executable, "-m", "chimla.cli", *argv], cwd=ROOT, capture_output=True, text=True,
+                           env=env)
+        lines = p.stderr.strip().splitlines()
+        assert p.returncode == 2 and len(lines) == 1 and "Traceback" not in p.stderr, p.stderr
+        assert "nokit" in lines[0] and ("no sky130A" in lines[0] or "not supported" in lines[0]), lines[0]
+    assert sorted(p.name for p in (ROOT / "sizes").glob("*")) == before

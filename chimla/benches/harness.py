@@ -3,6 +3,7 @@
 Timing (100 MHz strobe): the ML switch opens at t_open, CLK rises at t_eval (evaluate), falls at
 t_eval + T/2 (reset) and the run ends one full period after t_eval so the reset energy is counted.
 """
+import hashlib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -64,6 +65,12 @@ def deck(topology: str, devices: dict, spec: Spec, cond: Conditions, cases: list
         cell=cell if cell is not None else netlist.cell_netlist(topology, devices), topology=topology,
         vdd=cond.vdd, vref=c["vref_v"], c_ml=c["c_ml_f"], c_load=c["c_load_f"], extra=extra,
         cases=cases, **{**timing(spec), **more})
+
+
+def view_tag(cell: str | None) -> str:
+    """A run-folder tag for the cell simulated: 'sch' for the schematic from the sizes, else a hash of the text
+    given (an extracted or a faulted netlist), so two views of one rival and corner never share a name."""
+    return "sch" if cell is None else "cell" + hashlib.sha1(cell.encode()).hexdigest()[:8]
 
 
 def load_waves(folder: Path, cases: list[Case], tim: dict) -> list[Wave]:

@@ -33,7 +33,7 @@ def vref_kick(topology, spec, cond, devices=None, cell=None) -> float:
                   vref_node="VREFSRC",
                   extra=f"* bench-only VREF generator: Thevenin resistance and a VREF line as long as the ML\n"
                         f"RVREF VREFSRC INN {R_VREF:g}\nCVREF INN 0 {spec.conditions['c_ml_f']}")
-    [waves] = H.simulate([(deck, cases)], spec, [f"vrefkick_{topology}_{cond.tag}"])
+    [waves] = H.simulate([(deck, cases)], spec, [f"vrefkick_{topology}_{cond.tag}_{H.view_tag(cell)}"])
     out = 0.0
     for w in waves:
         k0 = np.searchsorted(w.t, w.timing["t_eval"])

@@ -29,7 +29,7 @@ def measure(topology: str, spec: Spec, cond: H.Conditions, sigma_os_mv: float, s
                       template="bench_margin.cir.j2", t_open=t_search - 0.1e-9, t_search=t_search,
                       cells=cells, mismatch=mismatch, stack=STACK, vml0=cond.vdd)
         jobs.append((deck, [case]))
-        names.append(f"margin_{label}_{topology}_{cond.tag}")
+        names.append(f"margin_{label}_{topology}_{cond.tag}_{H.view_tag(cell)}")
     (wm,), (wx,) = H.simulate(jobs, spec, names)
     k = lambda w: np.searchsorted(w.t, tim["t_eval"])
     v_match, v_mis = float(wm.inp[k(wm)]), float(wx.inp[k(wx)])

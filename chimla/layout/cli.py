@@ -29,6 +29,8 @@ def cmd_layout(args) -> int:
         raise ChimlaError(f"layout {args.topology}: {e}") from None
     if args.signoff and not args.no_figures and (args.runs <= 0 or args.pex_runs <= 0):
         raise ChimlaError(f"layout: --runs and --pex-runs must be positive, got {args.runs} and {args.pex_runs}")
+    from ..pdk import pdk_root
+    pdk_root()                  # the kit first: no GDS or PNG drawn for a kit that is not here
     limit = _area_limit(load_spec)
     rows, bad = [], 0
     for t in tops:

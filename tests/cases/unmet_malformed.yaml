@@ -1,0 +1,3 @@
+unmet:
+  - rival: strongarm
+    view: [extracted

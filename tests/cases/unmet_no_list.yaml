@@ -1,0 +1,2 @@
+# a ledger without its list
+rows: []
