@@ -18,9 +18,18 @@ EXTREMES = {"ss": ["--corner", "ss", "--temp", "125", "--vdd", "1.62"],
             "ff": ["--corner", "ff", "--temp", "-40", "--vdd", "1.98"]}
 
 
+# a hang guard, not a limit: one pattern run on the extracted 8x8 array took 44-66 s here (ngspice 8x8 C-only
+# extraction, two runs beside other sessions' simulations, load average 6-7)
+PATTERN_GUARD_S = 3600
+
+
 def _tcam(*args):
-    return subprocess.run([sys.executable, "-m", "chimla.tcam.cli", "tcam", *args], capture_output=True, text=True,
-                          cwd=ROOT, timeout=900)
+    try:
+        return subprocess.run([sys.executable, "-m", "chimla.tcam.cli", "tcam", *args], capture_output=True,
+                              text=True, cwd=ROOT, timeout=PATTERN_GUARD_S)
+    except subprocess.TimeoutExpired:
+        pytest.fail(f"chimla tcam {' '.join(args)} timed out after {PATTERN_GUARD_S} s (hang guard: a pattern run "
+                    "on the extracted 8x8 array takes about a minute)")
 
 
 @pytest.fixture(scope="module")

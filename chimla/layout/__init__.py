@@ -2,14 +2,15 @@
 
 Public entry points (the benches and the CLI use only these):
     build(topology)               -> dict   lay out the cell from sizes/<topology>.yaml, write GDS + PNG
-    signoff(topology)             -> dict   KLayout DRC count, Magic DRC count, netgen LVS verdict, area
+    signoff(topology)             -> dict   KLayout DRC count, Magic DRC count, netgen LVS verdict, area, clean
+    is_clean(...)                 -> bool   the verdict from those figures and the spec's area row
     extracted_netlist(topology)   -> str    PEX subckt chimla_<topology> with the schematic's pins, C and R
     cp_from_extraction(topology)  -> dict   extracted C (fF) on the pre-amp output nodes
     area_um2(topology)            -> float  bounding box of the cell
     couplings(topology, net)      -> dict   extracted C (fF) from one net to every other net
 """
 import hashlib
-import json
+import math
 from pathlib import Path
 
 from .. import ROOT
@@ -23,31 +24,54 @@ def _netlist(topology: str) -> str:
     return cell_netlist(check_topology(topology), load_sizes(topology))
 
 
-def build(topology: str, png: bool = True) -> dict:
-    from .generate import generate
+def _root(topology: str, root) -> Path:
+    from .generate import BUILD
+    return Path(root) if root is not None else BUILD / topology
+
+
+def build(topology: str, png: bool = True, root=None) -> dict:
+    """Draw the cell into a folder of this process's own and publish it under build/layout/<t>/<key>/ (see
+    cache.py); root replaces build/layout/<t>."""
+    from .cache import file_sha, publish, staging
+    from .generate import generate, layout_key
     text = _netlist(topology)
-    info = generate(topology)
+    root, k = _root(topology, root), layout_key(text)
+    tmp = staging(root, k)
+    info = generate(topology, out_dir=tmp)
     info["netlist_sha"] = hashlib.sha256(text.encode()).hexdigest()
-    Path(info["gds"]).with_suffix(".json").write_text(json.dumps(info, indent=1))
+    info["key"] = k
+    info["gds_sha256"] = file_sha(info["gds"])
+    info = publish(tmp, root / k, info, f"chimla_{topology}.json", f"chimla_{topology}")
     if png:
         from .png import render_png
         info["png"] = str(render_png(Path(info["gds"]), ROOT / "report" / f"layout_{topology}.png", info["cell"]))
     return info
 
 
-def current(topology: str) -> dict:
-    """The layout info, rebuilt when the sizes (hence the netlist) changed since it was drawn."""
-    from .generate import build_dir
-    js = build_dir(check_topology(topology)) / f"chimla_{topology}.json"
-    sha = hashlib.sha256(_netlist(topology).encode()).hexdigest()
-    if js.is_file():
-        info = json.loads(js.read_text())
-        if info.get("netlist_sha") == sha and Path(info["gds"]).is_file():
-            return info
-    return build(topology, png=False)
+def current(topology: str, root=None) -> dict:
+    """The layout info, rebuilt when the sizes (hence the netlist) or the generator changed since it was drawn."""
+    from .cache import cached
+    from .generate import layout_key
+    info = cached(_root(topology, root) / layout_key(_netlist(topology)), f"chimla_{topology}.json", "gds")
+    return info if info is not None else build(topology, png=False, root=root)
+
+
+def is_clean(klayout_drc: int, magic_drc: int, lvs: dict, area_um2: float, area_row) -> bool:
+    """The one sign-off verdict: no DRC item in either tool, LVS matching uniquely with every pin paired and no
+    property error, and an area that is a number meeting the spec row (Row.passes: limit included)."""
+    return (klayout_drc == 0 and magic_drc == 0
+            and bool(lvs.get("match")) and bool(lvs.get("unique")) and bool(lvs.get("pins_match"))
+            and not lvs.get("property_errors", True)
+            and math.isfinite(area_um2) and area_um2 > 0 and area_row.passes(area_um2))
+
+
+def area_row():
+    from ..spec import load
+    return load(ROOT / "spec" / "mlsa.yaml").rows["area"]
 
 
 def signoff(topology: str, magic_drc: bool = True) -> dict:
+    """DRC, LVS and the verdict of the current layout; the tools work in this process's own folder."""
     from . import drc, lvs
     info = current(topology)
     gds, cell = Path(info["gds"]), info["cell"]
@@ -60,24 +84,27 @@ def signoff(topology: str, magic_drc: bool = True) -> dict:
         res["magic_drc_rules"] = dict(m)
     spice = lvs.extract_lvs(gds, cell)
     res["lvs"] = lvs.netgen_lvs(spice, cell, _netlist(topology))
-    res["clean"] = res["drc"] == 0 and res["lvs"]["match"] and res.get("magic_drc", 0) == 0
+    res["clean"] = is_clean(res["drc"], res.get("magic_drc", 0), res["lvs"], res["area_um2"], area_row())
     return res
 
 
-def _pex_path(topology: str) -> Path:
+def _pex_path(topology: str, root=None) -> Path:
+    """The PEX netlist beside the published GDS: extracted once per layout (in this process's folder) and put
+    there in one step; the same GDS gives the same text, so a race between two jobs only writes it twice."""
+    from .cache import put
     from .pex import extract_pex
-    info = current(topology)
+    info = current(topology, root)
     gds = Path(info["gds"])
     out = gds.parent / f"{info['cell']}_pex.spice"
-    if not out.is_file() or out.stat().st_mtime < gds.stat().st_mtime:
-        extract_pex(gds, info["cell"])
+    if not out.is_file():
+        put(extract_pex(gds, info["cell"]), out)
     return out
 
 
-def extracted_netlist(topology: str) -> str:
+def extracted_netlist(topology: str, root=None) -> str:
     """The PEX subckt: same name chimla_<topology>, pins CLK INP INN OUTP OUTN VDD VSS; W/L in µm like the
     schematic (the benches' `.option scale=1u` applies), parasitic C and R from Magic."""
-    return _pex_path(topology).read_text()
+    return _pex_path(topology, root).read_text()
 
 
 def cp_from_extraction(topology: str) -> dict:

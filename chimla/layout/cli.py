@@ -39,10 +39,11 @@ def cmd_layout(args) -> int:
         r = signoff(t)
         extracted_netlist(t)
         lv = r["lvs"]
-        verdict = "clean" if r["clean"] and info["area_um2"] <= limit else "NOT CLEAN"
+        verdict = "clean" if r["clean"] else "NOT CLEAN"
         bad += verdict != "clean"
         lvs_txt = ("match uniquely, no property errors" if lv["match"] else
-                   "property errors" if lv["property_errors"] else "MISMATCH")
+                   "property errors" if lv["property_errors"] else
+                   "PIN MISMATCH" if lv["unique"] and not lv["pins_match"] else "MISMATCH")
         print(f"{t:10s} DRC {r['drc']} (KLayout sky130A_mr) / {r['magic_drc']} (Magic)  LVS {lvs_txt}  "
               f"area {r['area_um2']:.1f} µm²  -> {verdict}")
         for rule, n in sorted({**r["drc_rules"], **r["magic_drc_rules"]}.items()):

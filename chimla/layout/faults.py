@@ -1,18 +1,22 @@
-"""Planted faults, made from the clean layout into build/layout/<t>/faults/<fault>/ (never committed).
+"""Planted faults, made from the clean layout into <its folder>/p<pid>/faults/<fault>[_<params>]/ (never
+committed; one folder per process, see cache.py).
 
-    poly_space   a poly shape pushed to 0.15 µm from its neighbour (rule poly.2: 0.21)   -> DRC error
+    poly_space   a poly shape pushed to `space` µm (0.15) from its neighbour (poly.2: 0.21) -> DRC error
     short        OUTP joined to OUTN through a met3 bridge                               -> LVS mismatch
     open         one met1/met2 segment of INP cut                                        -> LVS mismatch
-    width        the M3 (tail) diffusion 0.1 µm wider than the schematic's W              -> LVS property error
+    width        device `device` (M3, the tail) drawn `extra` µm (0.1) wider than its W  -> LVS property error
 """
 import json
 import shutil
 from pathlib import Path
 
 from ..errors import ChimlaError
+from .cache import workdir
+from .generate import gds_options
 from .tech import layout_tech, pitch, rule
 
 FAULTS = ("poly_space", "short", "open", "width")
+PARAMS = {"poly_space": {"space": 0.15}, "width": {"device": "M3", "extra": 0.1}}
 
 
 def _load(info):
@@ -33,17 +37,20 @@ def _um(kdb, x1, y1, x2, y2):
     return kdb.Box(round(x1 * 1000), round(y1 * 1000), round(x2 * 1000), round(y2 * 1000))
 
 
-def plant(info: dict, fault: str) -> Path:
+def plant(info: dict, fault: str, **params) -> Path:
     if fault not in FAULTS:
         raise ChimlaError(f"fault: unknown fault '{fault}': choose one of {', '.join(FAULTS)}")
+    unknown = set(params) - set(PARAMS.get(fault, {}))
+    if unknown:
+        raise ChimlaError(f"fault {fault}: no parameter {', '.join(sorted(unknown))}")
     kdb, ly, top = _load(info)
-    getattr(_Faults, fault)(kdb, ly, top, info)
-    d = Path(info["gds"]).parent / "faults" / fault
+    getattr(_Faults, fault)(kdb, ly, top, info, **{**PARAMS.get(fault, {}), **params})
+    d = workdir(Path(info["gds"]).parent) / "faults" / "_".join([fault, *(f"{params[k]}" for k in sorted(params))])
     if d.exists():
         shutil.rmtree(d)
     d.mkdir(parents=True)
     out = d / Path(info["gds"]).name
-    ly.write(str(out))
+    ly.write(str(out), gds_options())
     return out
 
 
@@ -64,25 +71,27 @@ def _toward(kdb, a, b, gap):
 
 class _Faults:
     @staticmethod
-    def poly_space(kdb, ly, top, info):
+    def poly_space(kdb, ly, top, info, space):
+        gap = round(space * 1000)
+        if gap <= 0 or gap % 5:
+            raise ChimlaError(f"fault {info['cell']}: poly space {space} µm is not a positive multiple of 5 nm")
         poly = kdb.Region(top.begin_shapes_rec(_lay(ly, "poly"))).merged()
-        pairs = []
-        for reach in (400, 600, 800):      # dbu: the nearest poly pairs first (0.4 µm); a sparser cell looks further
-            pairs = list(poly.space_check(reach).each())
-            if pairs:
-                break
-        if not pairs:
-            raise ChimlaError(f"fault {info['cell']}: no poly pair near enough to cut the spacing")
         keep = (kdb.Region(top.begin_shapes_rec(_lay(ly, "diff")))
                 + kdb.Region(top.begin_shapes_rec(_lay(ly, "licon"))))
-        for ep in pairs:        # filler kept clear of diffusion and contacts: only poly.2 fires
-            free = (kdb.Region(_toward(kdb, ep.first, ep.second, 150)) - keep.sized(100)).merged()
-            pieces = sorted((p.bbox() for p in free.each()), key=lambda b: -b.area())
-            if pieces and pieces[0].height() >= 150 and pieces[0].width() >= 150:
-                box = pieces[0]
+        box = None
+        # dbu: the nearest poly pairs first (0.4 µm); a sparser cell looks further. Filler kept clear of
+        # diffusion and contacts and at least a poly width (0.15) thick, so that only poly.2 can fire
+        for reach in (400, 600, 800):
+            for ep in poly.space_check(reach).each():
+                if box is None and gap < ep.first.distance_abs(ep.second.p1):
+                    free = (kdb.Region(_toward(kdb, ep.first, ep.second, gap)) - keep.sized(100)).merged()
+                    pieces = sorted((p.bbox() for p in free.each()), key=lambda b: -b.area())
+                    if pieces and pieces[0].height() >= 150 and pieces[0].width() >= 150:
+                        box = pieces[0]
+            if box is not None:
                 break
-        else:
-            raise ChimlaError(f"fault {info['cell']}: no clear poly pair for the spacing cut")
+        if box is None:
+            raise ChimlaError(f"fault {info['cell']}: no clear poly pair for a {space} µm spacing")
         top.shapes(_lay(ly, "poly")).insert(box)
 
     @staticmethod
@@ -126,19 +135,21 @@ class _Faults:
         top.shapes(layer).insert(reg)
 
     @staticmethod
-    def width(kdb, ly, top, info):
+    def width(kdb, ly, top, info, device, extra):
         P = pitch()
-        # the tail device has no mirror twin: with a widened input device netgen may pair the halves
-        # the other way round and report a pin swap instead of the property error
-        d = info["devices"]["M3"]
+        # a device with no mirror twin (the tail M3, the keeper MKR): with a widened input device netgen may
+        # pair the halves the other way round and report a pin swap instead of the property error
+        if device not in info["devices"] or info["devices"][device]["cell"] != "top":
+            raise ChimlaError(f"fault {info['cell']}: no device {device} in the top cell")
+        d = info["devices"][device]
         below = rule("licon") / 2 + rule("diff_licon")
         x1 = d["col"] * P - below
         x2 = (d["col"] + d["ncols"] - 1) * P + below
         ytop = d["row0"] * P - below + d["wf"]
-        top.shapes(_lay(ly, "diff")).insert(_um(kdb, x1, ytop - 0.01, x2, ytop + 0.1))
+        top.shapes(_lay(ly, "diff")).insert(_um(kdb, x1, ytop - 0.01, x2, ytop + extra))
         enc = rule("impl_enc")
         impl = "nsdm" if d["kind"] == "n" else "psdm"
-        top.shapes(_lay(ly, impl)).insert(_um(kdb, x1 - enc, ytop, x2 + enc, ytop + 0.1 + enc))
+        top.shapes(_lay(ly, impl)).insert(_um(kdb, x1 - enc, ytop, x2 + enc, ytop + extra + enc))
 
 
 def fault_info(info: dict, gds: Path) -> dict:

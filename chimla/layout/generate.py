@@ -24,12 +24,16 @@ from .tech import Shapes, layout_tech, pitch, rule, snap
 
 PINS = ("CLK", "INP", "INN", "OUTP", "OUTN", "VDD", "VSS")
 BUILD = ROOT / "build" / "layout"
+# what a drawing depends on besides the netlist: a layout is reused only while these are unchanged too
+SOURCES = [*(Path(__file__).parent / f for f in ("generate.py", "router.py", "placer.py", "floorplan.py",
+                                                  "devices.py", "laygo.py", "tech.py")),
+           ROOT / "tech" / "sky130_layout.yaml"]
 
 
-def build_dir(topology: str):
-    d = BUILD / topology
-    d.mkdir(parents=True, exist_ok=True)
-    return d
+def layout_key(text: str, *extra) -> str:
+    """The content address of a drawing: the netlist, the generator's code and technology file, options."""
+    from .cache import key
+    return key(text, *(p.read_bytes() for p in SOURCES), *extra)
 
 
 # ---- 2. instances from the netlist -------------------------------------------------------------------------
@@ -284,7 +288,7 @@ def draw_routes(sh, routes, drawn):
 
 
 def generate(topology: str, devices: dict | None = None, out_dir=None, input_exits: bool = False) -> dict:
-    """Lay out chimla_<topology>; write <out_dir or build/layout/<t>>/chimla_<t>.gds and .json."""
+    """Lay out chimla_<topology>; write <out_dir or build/layout/<t>/p<pid>>/chimla_<t>.gds and .json."""
     check_topology(topology)
     devices = devices if devices is not None else load_sizes(topology)
     text = cell_netlist(topology, devices)
@@ -420,7 +424,10 @@ def generate(topology: str, devices: dict | None = None, out_dir=None, input_exi
         if cand:
             sh["top"].text("met1_label", net, cand[0][1] * P, cand[0][2] * P)
 
-    out_dir = Path(out_dir) if out_dir else build_dir(topology)
+    if out_dir is None:
+        from .cache import workdir
+        out_dir = workdir(BUILD / topology)
+    out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     gds = out_dir / f"chimla_{topology}.gds"
     write_gds(gds, topology, sh)
@@ -492,4 +499,12 @@ def write_gds(path, topology, sh):
         for layer, txt, x, y in s.texts:
             cell.shapes(idx[layer]).insert(kdb.Text(txt, kdb.Trans(round(x * 1000), round(y * 1000))))
     top.insert(kdb.CellInstArray(latch.cell_index(), kdb.Trans()))
-    ly.write(str(path))
+    ly.write(str(path), gds_options())
+
+
+def gds_options():
+    """No time stamps in the GDS header: the same drawing gives the same bytes, whenever and wherever written."""
+    import klayout.db as kdb
+    opt = kdb.SaveLayoutOptions()
+    opt.gds2_write_timestamps = False
+    return opt

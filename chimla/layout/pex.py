@@ -4,7 +4,8 @@ import re
 from pathlib import Path
 
 from ..errors import ChimlaError
-from .tools import magic
+from .cache import own
+from .tools import GUARDS, Guard, magic
 
 PORTS = ("CLK", "INP", "INN", "OUTP", "OUTN", "VDD", "VSS")
 
@@ -26,12 +27,13 @@ ext2spice -p {ext_dir} -o {out}
 """
 
 
-def extract_pex(gds: Path, cell: str, timeout: float = 300) -> Path:
+def extract_pex(gds: Path, cell: str, guard: Guard = GUARDS["magic_cell"]) -> Path:
     """Two Magic extractions of the flattened cell, merged: devices and the R network from `extresist`, and
     the C cards from a plain capacitance extraction. Magic 8.3's extresist re-books every coupling cap as two
     caps to substrate and keeps the original one too (RTimothyEdwards/magic#550): measured here it doubled the
     cell's total C (36 fF against 19 fF on the StrongARM). Each C card lands on the net's named node; the
     resistors then sit between that node and the device terminals."""
+    gds = own(gds, "pex", cell)
     d = gds.parent / "extpex"
     d.mkdir(exist_ok=True)
     rc = gds.parent / f"{cell}_pex_rc.spice"
@@ -49,7 +51,7 @@ ext2spice lvs
 ext2spice cthresh 0
 ext2spice -p extpex -o {conly.name}
 {rc_extraction("extpex", rc.name)}"""
-    magic(script, gds.parent, "pex", cell, timeout)
+    magic(script, gds.parent, "pex", cell, guard)
     for f in (rc, conly):
         if not f.is_file():
             raise ChimlaError(f"pex {cell}: Magic wrote no netlist ({f.name})")

@@ -6,7 +6,8 @@ import yaml
 
 from .. import ROOT
 
-DBU = 0.001          # µm per database unit; every drawn edge sits on the 5 nm manufacturing grid
+DBU = 0.001          # µm per database unit
+GRID = 0.005         # µm: the SKY130 manufacturing grid; every drawn edge sits on it (offgrid rules check it)
 
 
 @lru_cache(maxsize=1)
@@ -25,7 +26,7 @@ def rule(name: str) -> float:
 
 def snap(v: float) -> float:
     """Round to the 5 nm grid (float noise from products of the pitch)."""
-    return round(round(v / 0.005) * 0.005, 4)
+    return round(round(v / GRID) * GRID, 4)
 
 
 class Shapes:

@@ -1,6 +1,6 @@
 """Planted layout fault: ML<row> shorted to SL<col> by a met3 bridge, made from the clean array layout into
-build/tcam/<r>x<c>_<sa>/fault_ml<row>_sl<col>/ (never committed). Both GDS copies get the bridge, so the DRC
-copy and the extraction copy show the same fault.
+<its folder>/p<pid>/fault_ml<row>_sl<col>/ (never committed; one folder per process, chimla/layout/cache.py).
+Both GDS copies get the bridge, so the DRC copy and the extraction copy show the same fault.
 
 The bridge lands on a met1 node of each net that has no metal above it (met2 and met3 free), through a
 via1/met2/via2 stack, or on a met2 node with met3 free above (via2), so it joins exactly those two nets.
@@ -10,6 +10,8 @@ import shutil
 from pathlib import Path
 
 from ..errors import ChimlaError
+from ..layout.cache import workdir
+from ..layout.generate import gds_options
 from ..layout.tech import layout_tech, pitch
 
 
@@ -37,7 +39,7 @@ def plant_ml_sl(info: dict, row: int, col: int) -> dict:
         return free[0]
     a = spot(f"SL{col}")
     b = spot(f"ML{row}", a)
-    d = Path(info["gds"]).parent / f"fault_ml{row}_sl{col}"
+    d = workdir(Path(info["gds"]).parent) / f"fault_ml{row}_sl{col}"
     if d.exists():
         shutil.rmtree(d)
     d.mkdir(parents=True)
@@ -60,7 +62,7 @@ def plant_ml_sl(info: dict, row: int, col: int) -> dict:
         m3.insert(kdb.Box(um(min(x1, x2) - 0.2), um(y1 - 0.2), um(max(x1, x2) + 0.2), um(y1 + 0.2)))
         m3.insert(kdb.Box(um(x2 - 0.2), um(min(y1, y2) - 0.2), um(x2 + 0.2), um(max(y1, y2) + 0.2)))
         path = d / Path(info[key]).name
-        ly.write(str(path))
+        ly.write(str(path), gds_options())
         out[key] = str(path)
     (d / f"{info['cell']}.json").write_text(json.dumps({k: out[k] for k in ("gds", "flat_gds", "cell")}))
     return out

@@ -12,17 +12,18 @@ array router (the same negotiated-congestion grid router) joins each global net'
 rows, SL/SLB and the four bit lines down the columns, controls, supplies. Every node a leaf or SA uses for another
 net is blocked, so array wires never come nearer than the grid pitch to them.
 
-Outputs in build/tcam/<rows>x<cols>_<sa>/: the hierarchical GDS (DRC), a flat copy with only the array's labels
-(extraction; subcell labels like the eight SAs' INP would otherwise name different nets alike), a JSON side file.
+Outputs in build/tcam/<rows>x<cols>_<sa>/<key>/ (drawn in a folder of the job's own and renamed there, see
+chimla/layout/cache.py): the hierarchical GDS (DRC), a flat copy with only the array's labels (extraction; subcell
+labels like the eight SAs' INP would otherwise name different nets alike), the SA cell it instances, a JSON side
+file. Sign-off and the planted fault work in p<pid>/ beside them.
 """
 import hashlib
-import json
 import time
 from pathlib import Path
 
 from .. import ROOT
 from ..errors import ChimlaError
-from ..layout.generate import draw_routes
+from ..layout.generate import draw_routes, gds_options
 from ..layout.router import Router
 from ..layout.tech import Shapes, layout_tech, pitch
 from . import array
@@ -47,35 +48,26 @@ TAP_NETS = {"chimla_tcam_vdiode": {0: "A"}}
 BUILD = ROOT / "build" / "tcam"
 
 
-def build_dir(rows, cols, sa) -> Path:
-    d = BUILD / f"{rows}x{cols}_{sa}"
-    d.mkdir(parents=True, exist_ok=True)
-    return d
+def build_root(rows, cols, sa) -> Path:
+    return BUILD / f"{rows}x{cols}_{sa}"
 
 
 def _sa_sha(sa: str) -> str:
+    """The SA drawing's content address (chimla.layout's key: netlist, generator code) with its input exits."""
+    from ..layout.generate import layout_key
     from ..netlist import cell_netlist, load_sizes
-    return hashlib.sha256((cell_netlist(sa, load_sizes(sa)) + "input_exits").encode()).hexdigest()
+    return layout_key(cell_netlist(sa, load_sizes(sa)), "input_exits")
 
 
-def _sa_info(sa: str, rows: int, cols: int) -> dict:
-    """The SA cell drawn by chimla.layout from today's sizes into this array's own folder: build/layout/<sa>
-    is rebuilt by other runs, and a GDS swapped under the array between reading its JSON and its shapes
-    would join nets."""
+def _sa_info(sa: str, out: Path) -> dict:
+    """The SA cell drawn by chimla.layout from today's sizes into this array's own build folder, so the array
+    and the SA it instances are always published together."""
     from ..layout.generate import generate as sa_generate
-    d = build_dir(rows, cols, sa) / "sa"
-    sha = _sa_sha(sa)
-    js = d / f"chimla_{sa}.json"
-    if js.is_file():
-        info = json.loads(js.read_text())
-        if info.get("netlist_sha") == sha and Path(info["gds"]).is_file():
-            return info
     try:
-        info = sa_generate(sa, out_dir=d, input_exits=True)
+        info = sa_generate(sa, out_dir=out / "sa", input_exits=True)
     except ChimlaError as e:
         raise ChimlaError(f"layout chimla_{sa} (SA for the array): {e}") from None
-    info["netlist_sha"] = sha
-    js.write_text(json.dumps(info))
+    info["netlist_sha"] = _sa_sha(sa)
     return info
 
 
@@ -208,8 +200,14 @@ def _place_vref(leaves: dict, x0: int, height: int) -> list:
     return out
 
 
-def generate(rows: int, cols: int, sa: str, png: Path | None = None) -> dict:
+def generate(rows: int, cols: int, sa: str, png: Path | None = None, root: Path | None = None) -> dict:
+    """Draw the array into a staging folder of this process and publish it as build/tcam/<r>x<c>_<sa>/<key>/
+    (root replaces build/tcam/<r>x<c>_<sa>)."""
+    from ..layout.cache import file_sha, publish, staging
     t0 = time.time()
+    root = Path(root) if root is not None else build_root(rows, cols, sa)
+    akey = _key(rows, cols, sa)
+    stage = staging(root, akey)
     array.pins(rows, cols)
     text = array.array_netlist(rows, cols, sa)
     subs = parse_subckts(text)
@@ -220,7 +218,7 @@ def generate(rows: int, cols: int, sa: str, png: Path | None = None) -> dict:
         devs = [d for d, _ in flat_devices(subs, name)]
         leaves[name] = build_leaf(name, pack_bands(devs, width), subs[name][0], EDGES[name], TAP_NETS.get(name))
     cell, rowp, colp = leaves["chimla_tcam_cell"], leaves["chimla_tcam_row"], leaves["chimla_tcam_col"]
-    sa_info = _sa_info(sa, rows, cols)
+    sa_info = _sa_info(sa, stage)
     sa_cols, sa_rows = sa_info["grid"]
     sa_ports, sa_taken = _sa_access(sa_info)
     sa_pads = _sa_pads(sa_info)
@@ -303,10 +301,9 @@ def generate(rows: int, cols: int, sa: str, png: Path | None = None) -> dict:
         if not cand:
             raise ChimlaError(f"layout {array.cell_name(rows, cols)}: net {net} has no met1 node for its label")
         labels[net] = cand[0]
-    d = build_dir(rows, cols, sa)
     name = array.cell_name(rows, cols)
-    gds = d / f"{name}.gds"
-    flat = d / f"{name}_flat.gds"
+    gds = stage / f"{name}.gds"
+    flat = stage / f"{name}_flat.gds"
     _write(gds, flat, name, top, leaves, insts, labels, sa_info, rows, cols)
     used_all = taken | {n for rt in routes.values() for n in rt[0]} | {n for g in groups.values() for s in g
                                                                          for n in s}
@@ -321,11 +318,12 @@ def generate(rows: int, cols: int, sa: str, png: Path | None = None) -> dict:
             "labels": {k: list(v) for k, v in labels.items()},
             "routes": {n: sorted(map(list, rt[0])) for n, rt in routes.items()},
             "used": sorted(map(list, used_all)),
-            "netlist_sha": _sha(text), "build_s": round(time.time() - t0, 1)}
+            "netlist_sha": _sha(text), "key": akey, "gds_sha256": file_sha(gds),
+            "build_s": round(time.time() - t0, 1)}
+    info = publish(stage, root / akey, info, f"{name}.json", name)
     if png is not None:
         from ..layout.png import render_png
-        info["png"] = str(render_png(gds, png, name, 800, 720))
-    (d / f"{name}.json").write_text(json.dumps(info))
+        info["png"] = str(render_png(Path(info["gds"]), png, name, 800, 720))
     return info
 
 
@@ -366,7 +364,7 @@ def _write(gds, flat, name, top_sh, leaves, insts, labels, sa_info, rows, cols):
                 cell.shapes(idx["met1_pin"]).insert(kdb.Text(net, kdb.Trans(um(x), um(y))))
             cell.shapes(idx["met1_label"]).insert(kdb.Text(net, kdb.Trans(um(x), um(y))))
     label(top)
-    ly.write(str(gds))
+    ly.write(str(gds), gds_options())
     # flat copy: subcell texts dropped (eight SAs each label INP, OUTP...), the array's own labels kept
     top.flatten(-1, True)
     for li in ly.layer_indexes():
@@ -378,7 +376,7 @@ def _write(gds, flat, name, top_sh, leaves, insts, labels, sa_info, rows, cols):
     for ci in [c.cell_index() for c in ly.each_cell() if c.cell_index() != top.cell_index()]:
         if ly.is_valid_cell_index(ci):
             ly.delete_cell(ci)
-    ly.write(str(flat))
+    ly.write(str(flat), gds_options())
 
 
 def _sha(text: str) -> str:
@@ -389,16 +387,17 @@ def _sha(text: str) -> str:
     return h.hexdigest()
 
 
-def current(rows, cols, sa) -> dict:
+def _key(rows, cols, sa) -> str:
+    from ..layout.cache import key
+    return key(_sha(array.array_netlist(rows, cols, sa)), _sa_sha(sa))
+
+
+def current(rows, cols, sa, root: Path | None = None) -> dict:
     """The array layout, rebuilt when the array netlist, the SA layout or this generator changed."""
-    js = build_dir(rows, cols, sa) / f"{array.cell_name(rows, cols)}.json"
-    sha = _sha(array.array_netlist(rows, cols, sa))
-    if js.is_file():
-        info = json.loads(js.read_text())
-        if (info.get("netlist_sha") == sha and info.get("sa_netlist_sha") == _sa_sha(sa)
-                and Path(info["gds"]).is_file() and Path(info["flat_gds"]).is_file()):
-            return info
-    return generate(rows, cols, sa)
+    from ..layout.cache import cached
+    base = Path(root) if root is not None else build_root(rows, cols, sa)
+    info = cached(base / _key(rows, cols, sa), f"{array.cell_name(rows, cols)}.json", "gds", "flat_gds")
+    return info if info is not None else generate(rows, cols, sa, root=root)
 
 
 def signoff(rows: int, cols: int, sa: str, info: dict | None = None, rc: bool = False) -> dict:

@@ -10,17 +10,21 @@ from pathlib import Path
 
 from ..errors import ChimlaError
 from ..layout import drc as kdrc
+from ..layout.cache import own
 from ..layout.pex import _value, rc_extraction
-from ..layout.tools import kit_file, magic, run
+from ..layout.tools import GUARDS, kit_file, magic, run
 from . import array
 
 
 def klayout_drc(info: dict) -> dict:
-    rules = kdrc.klayout_drc(Path(info["gds"]), info["cell"], timeout=1800)
+    rules = kdrc.klayout_drc(Path(info["gds"]), info["cell"], GUARDS["klayout_array"])
     return {"drc": sum(rules.values()), "drc_rules": dict(rules)}
 
 
-def _extract(gds: Path, cell: str, out: Path, step: str, cthresh: bool, timeout: float) -> Path:
+def _extract(gds: Path, cell: str, step: str, cthresh: bool) -> Path:
+    """Magic extraction of the flat copy in this process's folder (chimla/layout/cache.py): <cell>_<step>.spice."""
+    gds = own(gds, step, cell)
+    out = gds.parent / f"{cell}_{'lvs' if step == 'extract' else step}.spice"
     d = gds.parent / f"ext_{step}"
     d.mkdir(exist_ok=True)
     out.unlink(missing_ok=True)
@@ -33,26 +37,27 @@ ext2spice lvs
 {"ext2spice cthresh 0" if cthresh else ""}
 ext2spice -p {d.name} -o {out.name}
 """
-    magic(script, gds.parent, step, cell, timeout)
+    magic(script, gds.parent, step, cell, GUARDS["magic_array"])
     if not out.is_file():
         raise ChimlaError(f"{step} {cell}: Magic wrote no netlist")
     return out
 
 
 def extract_lvs(flat_gds: Path, cell: str) -> Path:
-    return _extract(flat_gds, cell, flat_gds.parent / f"{cell}_lvs.spice", "extract", False, 900)
+    return _extract(flat_gds, cell, "extract", False)
 
 
 def netgen_lvs(layout_spice: Path, info: dict) -> dict:
     cell = info["cell"]
     setup = kit_file("netgen/sky130A_setup.tcl", "lvs", cell)
+    layout_spice = own(layout_spice, "lvs", cell)
     d = layout_spice.parent
     sch = d / f"{cell}_schematic.spice"
     sch.write_text(array.array_netlist(info["rows"], info["cols"], info["sa"]))
     rep = d / f"{layout_spice.stem}.report"
     rep.unlink(missing_ok=True)
     out = run(["netgen", "-batch", "lvs", f"{layout_spice.name} {cell}", f"{sch.name} {cell}", str(setup),
-               rep.name], d, "lvs", cell, 1200, f"{layout_spice.stem}_netgen.log")
+               rep.name], d, "lvs", cell, GUARDS["netgen_array"], f"{layout_spice.stem}_netgen.log")
     if not rep.is_file():
         raise ChimlaError(f"lvs {cell}: netgen wrote no report")
     text = rep.read_text()
@@ -70,7 +75,7 @@ def extract_pex(flat_gds: Path, cell: str, pins: list) -> Path:
     """C-only extraction (every wiring, overlap and coupling cap; devices with ad/as/pd/ps) of the flat array,
     subckt named `cell`. Wire resistance is left out: at 127 µm and minimum met1/met2 the longest ML/SL run is
     well under 100 ohm against kilo-ohm device resistances."""
-    out = _extract(flat_gds, cell, flat_gds.parent / f"{cell}_pex.spice", "pex", True, 1800)
+    out = _extract(flat_gds, cell, "pex", True)
     ports = array.subckt_ports(out.read_text(), cell)
     if ports is None or sorted(p.lower() for p in ports) != sorted(p.lower() for p in pins):
         raise ChimlaError(f"pex {cell}: extracted ports differ from the array's pins")
@@ -90,17 +95,18 @@ def extract_rc(flat_gds: Path, cell: str, pins: list) -> Path:
     """C plus wire R (Magic extresist) of the flat array, merged as chimla.layout.pex does for the SA cells (the
     C cards from the C-only run, because extresist books every coupling cap twice). Used to measure what wire R
     does on ML and SL (report/tcam.md); the pattern flow simulates the C-only netlist."""
+    flat_gds = own(flat_gds, "rc", cell)
     d = flat_gds.parent / "ext_rc"
     d.mkdir(exist_ok=True)
     rc = flat_gds.parent / f"{cell}_rc_raw.spice"
-    conly = _extract(flat_gds, cell, flat_gds.parent / f"{cell}_pex.spice", "pex", True, 1800)
+    conly = _extract(flat_gds, cell, "pex", True)
     rc.unlink(missing_ok=True)
     script = f"""gds read {flat_gds.name}
 load {cell}
 select top cell
 extract path {d.name}
 {rc_extraction(d.name, rc.name)}"""
-    magic(script, flat_gds.parent, "rc", cell, 3600)
+    magic(script, flat_gds.parent, "rc", cell, GUARDS["magic_array_rc"])
     if not rc.is_file():
         raise ChimlaError(f"rc {cell}: Magic wrote no netlist")
     out = flat_gds.parent / f"{cell}_rc.spice"

@@ -213,8 +213,13 @@ chimla layout --topology {strongarm,doubletail,dynbias,all} [--signoff]    # mak
 (`cell_netlist(topology, load_sizes(topology))`: every W, L, nf and the MIM side come from `sizes/<topology>.yaml`),
 and writes `report/layout_<topology>.png`. `--signoff` adds KLayout DRC, Magic DRC, Magic extraction + netgen LVS
 and the PEX netlist, prints one verdict per rival (`clean` only when DRC is 0 in both tools, LVS matches uniquely
-without property errors and the area meets `spec/mlsa.yaml` row `area`), and for `all` writes `report/signoff.md`.
-Every GDS, `.ext`, extracted netlist, log and report goes to `build/layout/<topology>/` (ignored).
+with every pin paired and without property errors, and the area meets `spec/mlsa.yaml` row `area`: one function,
+`chimla.layout.is_clean`), and for `all` writes `report/signoff.md`.
+A layout is drawn in a folder of its job's own and renamed, finished, to `build/layout/<topology>/<key>/` (key:
+hash of the netlist, the generator's code and `tech/sky130_layout.yaml`; the GDS carries no time stamp, so the
+same key gives the same bytes); the PEX netlist is put there once, in one step. Every tool run (DRC, extraction,
+LVS, PEX) and every planted fault works on a copy in `<key>/p<pid>/`, so two jobs at once (pytest beside `chimla
+compare`, two pytest workers) never write one file (`chimla/layout/cache.py`; all under `build/`, ignored).
 
 How the cell is made (`chimla/layout/`):
 
@@ -252,8 +257,19 @@ Sign-off (one small wrapper per job): `drc.py` runs the kit's `sky130A_mr.drc` w
 floating_met on (no rule off, nothing waived) and counts the items of the `.lyrdb`, plus Magic's `drc(full)` as a
 second opinion; `lvs.py` flattens the cell in Magic, `ext2spice lvs`, and runs netgen with `sky130A_setup.tcl`
 against the schematic netlist; `pex.py` extracts C and R (flattened) and renames the subckt to `chimla_<topology>`
-with the schematic's pin order. A tool missing, failing or timing out gives `chimla: error: <step> <cell>: <why>`
-(exit 2, no verdict).
+with the schematic's pin order. A tool missing, failing or hanging gives `chimla: error: <step> <cell>: <why>`
+(exit 2, no verdict). The time limits on the tools are hang guards, never part of a verdict: each sits at least
+10x above the longest run measured here with other jobs beside it (load average 5-8 on 8 cores): KLayout DRC of
+a cell 9 s (guard 600 s), Magic DRC/extraction/PEX of a cell 2.5 s (300 s), netgen on a cell 0.1 s (300 s); on the
+8x8 TCAM array KLayout 14 s (1800 s), Magic extraction 8 s (1800 s), R+C extraction 17 s (1800 s), netgen
+0.4 s (600 s), one pattern run on the extracted array 66 s (3600 s in `tests/test_tcam_layout.py`). The
+message says which: `lvs chimla_x: netgen timed out after 300 s (hang guard: netgen LVS of a rival cell took at
+most 0.1 s)`.
+
+LVS reads netgen 1.5's report for the top cell: `unique` (the graphs match, "Netlists match uniquely"),
+`pins_match` (its pin table pairs every pin by name and ends "Cell pin lists are equivalent."), `property_errors`
+(a W or L past the kit's 1 % tolerance) and the final result; `match` needs all four. netgen pairs pins by name:
+the same pins in another order match, a renamed, dropped or rewired pin does not.
 
 `chimla bench energy --view extracted` also prints the brief's arithmetic with Cp from the extraction
 (`chimla/cp_check.py`): Cp = the devices' own C (hand formula) + the wiring C Magic extracts on XN/XP or DIN/DIP;
@@ -273,14 +289,20 @@ Measured on this machine (`make signoff`): KLayout DRC 0 and Magic DRC 0 for all
 uniquely" without property errors for all three; areas in `report/signoff.md` (111.9 / 119.0 / 110.2 µm² for
 strongarm / doubletail / dynbias against 120 µm²). `make signoff` then prints every spec row of each rival from
 the extracted netlist beside the schematic's (short corners, tt and the worst corner named; `--runs`, `--seed`,
-`--no-figures` for the sign-off views only) and writes that table into `report/signoff.md`; `tests/test_layout.py` runs in 25-45 s. 36 random size
+`--no-figures` for the sign-off views only) and writes that table into `report/signoff.md`; `tests/test_layout.py` (36 tests) took 104 s here beside other jobs (load average 6). 36 random size
 sets (W 0.42-2 µm per finger, L 0.15-1 µm, 1-3 fingers, Ctail 3-8 µm a side) all came out DRC-clean in both
 tools and LVS-matched.
 
-Planted faults (`faults.py`, made from the clean double-tail layout into `build/layout/doubletail/faults/`, never
+Planted faults (`faults.py`, made from the clean double-tail layout into `<key>/p<pid>/faults/`, never
 committed): a poly shape pushed to 0.15 µm from its neighbour (DRC `poly.2`), OUTP shorted to OUTN through a met3
-bridge (LVS mismatch), an INP wire cut (LVS mismatch), M1 drawn 0.1 µm wider (LVS property error). All four are
-caught in `tests/test_layout.py`.
+bridge (LVS mismatch), an INP wire cut (LVS mismatch), the tail M3 drawn 0.1 µm wider (LVS property error). All four
+are caught in `tests/test_layout.py`, and each gate is also tried at its edge there: the poly shape at one 5 nm
+grid step under the kit deck's poly.2 minimum (caught) and at exactly the minimum (DRC clean); the keeper MKR
+(0.42 µm) drawn one grid step wider (1.2 %, past netgen's 1 %: property error); the schematic with one W one grid
+step off (property error where the step exceeds 1 %, a match where it does not), a pin renamed, dropped or
+swapped with another, one device more (each not clean); a KLayout report with one item, Magic DRC 1, an area one
+ulp over the limit or NaN, and each LVS flag (each not clean; zero items and an area equal to the limit are
+clean). The area is checked against the bounding box KLayout reads back from the GDS file.
 
 ## TCAM array layout (`chimla tcam ... --layout`, issue 5)
 
@@ -293,5 +315,7 @@ caught in `tests/test_layout.py`.
 - VREF comes from the array's own generator (VDD/2: four diode-connected pfets, each in its own n-well, and a
   MOS decap), laid out under the SA column and compared by LVS like every other device.
 
-Files go to `build/tcam/<rows>x<cols>_<sa>/`. `chimla.tcam.fault.plant_ml_sl` draws the ML–SL bridge fault there.
+Files go to `build/tcam/<rows>x<cols>_<sa>/<key>/` (the array and the SA cell it instances drawn in the job's own
+folder and renamed there finished, as for the cells); sign-off and `chimla.tcam.fault.plant_ml_sl`'s ML–SL bridge
+fault work in `<key>/p<pid>/`.
 Measured figures, timings and open points are in `report/tcam.md`. Tests: `tests/test_tcam_layout.py`.
