@@ -42,7 +42,12 @@ def _slot() -> threading.BoundedSemaphore:
         return _slots
 
 
-def run(deck: str, name: str, timeout: float = 1800.0) -> tuple[str, Path]:
+# A hang guard, not a limit: no figure depends on it. The longest single ngspice run measured is the
+# extracted dynamic bias's noise deck at 373 s (4 processes on 8 loaded cores, 2026-12-17); 16x that.
+HANG_GUARD_S = 6000.0
+
+
+def run(deck: str, name: str, timeout: float = HANG_GUARD_S) -> tuple[str, Path]:
     """Run one deck in batch mode in build/runs/<name>-p<pid>-<n>/; return (stdout, folder)."""
     if shutil.which("ngspice") is None:
         raise ChimlaError("ngspice is not on PATH")
@@ -64,7 +69,8 @@ def run(deck: str, name: str, timeout: float = 1800.0) -> tuple[str, Path]:
             proc = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, capture_output=True, text=True,
                                   timeout=timeout, env={**os.environ, "OMP_NUM_THREADS": "1"})
         except subprocess.TimeoutExpired:
-            raise ChimlaError(f"ngspice timed out after {timeout:.0f} s in {folder}") from None
+            raise ChimlaError(f"ngspice timed out after {timeout:.0f} s in {folder} (hang guard: the longest run "
+                              f"measured took 373 s)") from None
     out = proc.stdout + proc.stderr
     (folder / "ngspice.log").write_text(out)
     (folder / "wall_s").write_text(f"{time.monotonic() - t0:.3f}\n")

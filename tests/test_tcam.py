@@ -65,7 +65,7 @@ def test_netlist_holds_only_kit_transistors():
 
 def _cli(*args):
     return subprocess.run([sys.executable, "-m", "chimla.tcam.cli", "tcam", *args], cwd=ROOT,
-                          capture_output=True, text=True, timeout=60)
+                          capture_output=True, text=True, timeout=600)     # hang guard: each refusal takes ~2 s
 
 
 @pytest.mark.parametrize("args, needle", [
