@@ -3,7 +3,6 @@
 Rows measured here: noise, offset (MC), delay, energy, kickback, margin; area comes from the layout when
 it exists and is otherwise printed as not measured.
 """
-import math
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -79,23 +78,28 @@ def run_tasks(spec: Spec, tasks, runs=30, seed=1, short=True, cells: dict | None
 
 
 def verdicts(spec: Spec, results: list[Result]) -> dict:
-    """(topology, row) -> (worst value, worst corner tag, passes) over the results' corners."""
+    """(topology, row) -> (worst value, worst corner tag, verdict) over the results' corners. The verdict is
+    Row.judge's: False if a figure at any corner fails the row, None (not measured) if a corner lacks the figure,
+    else True."""
     out = {}
     for t in {r.topology for r in results}:
+        mine = [r for r in results if r.topology == t]
         for key in ORDER:
             row = spec.rows[key]
-            vals = [(r.figures[key], r.cond.tag) for r in results if r.topology == t and key in r.figures]
+            vals = [(r.figures[key], r.cond.tag) for r in mine if key in r.figures]
+            ok = row.judge([r.figures.get(key) for r in mine])
             if not vals:
                 out[(t, key)] = (float("nan"), "not measured", None)
                 continue
-            pick = max if row.sense == "max" else min
-            v, tag = pick(vals, key=lambda x: x[0] if math.isfinite(x[0]) else
-                          (math.inf if row.sense == "max" else -math.inf))
-            out[(t, key)] = (v, tag, row.passes(v) and math.isfinite(v))
+            v, tag = row.worst(vals)
+            if ok is None:
+                tag = f"{len(mine) - len(vals)} corner(s) n/m"
+            out[(t, key)] = (v, tag, ok)
     return out
 
 
 def table(spec: Spec, results: list[Result]) -> tuple[str, bool]:
+    """The verdict per row; ok only when every row of every rival is measured and passes (n/m is no pass)."""
     v = verdicts(spec, results)
     lines = [f"{'rival':10s} {'row':34s} {'brief':>8s} {'in force':>10s} {'measured':>10s} {'unit':7s} "
              f"{'worst corner':18s} verdict"]
@@ -105,7 +109,7 @@ def table(spec: Spec, results: list[Result]) -> tuple[str, bool]:
             row = spec.rows[key]
             val, tag, passed = v[(t, key)]
             verdict = "n/m" if passed is None else ("PASS" if passed else "FAIL")
-            ok &= passed is not False
+            ok &= passed is True
             lines.append(f"{t:10s} {row.title:34s} {row.brief_limit:8g} {row.limit_text():>10s} "
                          f"{val:10.3g} {row.unit:7s} {tag:18s} {verdict}")
     return "\n".join(lines), ok
@@ -132,5 +136,5 @@ def markdown(spec: Spec, results: list[Result], title: str, view: str) -> str:
            "Noise: device-noise sources checked against `.noise`, Gaussian CDF fit by binomial likelihood, re-measured with 3x the strobes near the limit (`chimla bench noise`).",
            "", "## Verdict per row (worst corner)", "", "```", text, "```", "",
            "## Every corner", "", "```", detail(spec, results), "```", "",
-           f"Overall: {'every row passes' if ok else 'at least one row FAILS'}.", ""]
+           f"Overall: {'every row passes' if ok else 'at least one row FAILS or is not measured'}.", ""]
     return "\n".join(out)

@@ -58,10 +58,9 @@ def cmd_bench(args):
         mine = [(c, v, s) for (tt, c), v, s in results if tt == t]
         worst = None
         if row is not None:
-            finite = [(v if math.isfinite(v) else (math.inf if row.sense == "max" else -math.inf), c) for c, v, _ in mine]
-            worst = (max if row.sense == "max" else min)(finite, key=lambda x: x[0])[1]
+            worst = row.worst([(v, c) for c, v, _ in mine])[1]
         for c, v, s in mine:
-            verdict = "" if row is None else ("PASS" if row.passes(v) and math.isfinite(v) else "FAIL")
+            verdict = "" if row is None else ("PASS" if row.met(v) else "FAIL")
             bad += verdict == "FAIL"
             mark = "  <- worst" if len(mine) > 1 and c is worst else ""
             limit = f"  [{row.title} {row.limit_text()}, brief {row.brief_limit:g}] {verdict}" if row else ""

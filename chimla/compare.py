@@ -36,18 +36,16 @@ class Table:
     missing: list = field(default_factory=list)      # human-readable reasons
 
 
-def _finite_key(sense):
-    bad = math.inf if sense == "max" else -math.inf
-    return lambda x: x[0] if math.isfinite(x[0]) else bad
-
-
-def _cell(spec: Spec, key: str, vals: list[tuple[float, str]], note="") -> Cell:
+def _cell(spec: Spec, key: str, vals: list[tuple[float, str]], note="", unmeasured: int = 0) -> Cell:
+    """vals: the measured (figure, corner) pairs; unmeasured: corners of this rival that lack the figure."""
     row = spec.rows["noise" if key == VCM_ROW else key]
+    ok = row.judge([v for v, _ in vals] + [None] * unmeasured)
     if not vals:
         return Cell(passed=None, note=note or "not measured")
     tt = next((v for v, tag in vals if tag.startswith("tt_27C")), math.nan)
-    v, tag = (max if row.sense == "max" else min)(vals, key=_finite_key(row.sense))
-    ok = all(row.passes(x) and math.isfinite(x) for x, _ in vals)
+    v, tag = row.worst(vals)
+    if ok is None:
+        note = "; ".join(x for x in (note, f"not measured at {unmeasured} corner(s)") if x)
     return Cell(tt, v, tag, ok, note)
 
 
@@ -60,8 +58,9 @@ def build(spec: Spec, by_view: dict, areas: dict, vcm: dict | None = None, mc: d
     recomputed with that σn."""
     vcm, mc = vcm or {}, mc or {}
     t = Table(rows=check.ORDER + (VCM_ROW,))
-    sch_noise = {(r.topology, r.cond.tag): r.figures.get("noise", math.nan)
-                 for r in by_view.get("schematic", []) if not isinstance(r, Missing)}
+    # a schematic record without noise gives the extracted view nothing to borrow: that corner stays unmeasured
+    sch_noise = {(r.topology, r.cond.tag): r.figures["noise"]
+                 for r in by_view.get("schematic", []) if not isinstance(r, Missing) and "noise" in r.figures}
     for view, res in by_view.items():
         t.corners[view] = sorted({r.cond.tag for r in res})
         for r in res:
@@ -75,27 +74,31 @@ def build(spec: Spec, by_view: dict, areas: dict, vcm: dict | None = None, mc: d
             for r in mine:
                 f = dict(r.figures)
                 sig_os, changed = r.notes["offset_sigma_mv"], False
-                if view == "extracted" and "noise" not in f:
-                    f["noise"] = sch_noise.get((top, r.cond.tag), math.nan)
+                if view == "extracted" and "noise" not in f and (top, r.cond.tag) in sch_noise:
+                    f["noise"] = sch_noise[(top, r.cond.tag)]
                     notes["noise"] = "schematic σn (this record has no extracted noise)"
                     changed = True
                 rec = mc.get((view, top, r.cond.tag))
                 if rec and rec["runs"] > r.notes["runs"]:
                     f["offset"], sig_os, changed = rec["value"], rec["sigma_mv"], True
                     notes["offset"] = f"MC {rec['runs']} runs at {r.cond.tag}"
-                s = math.hypot(sig_os, f["noise"]) if math.isfinite(f["noise"]) else math.nan
+                s_n = f.get("noise", math.nan)
+                s = math.hypot(sig_os, s_n) if math.isfinite(s_n) else math.nan
                 if changed and math.isfinite(f.get("margin", math.nan)) and math.isfinite(s) and s > 0:
                     f["margin"] = r.notes["margin_mv"] / s        # in the σ of the figures shown beside it
                 for k, v in f.items():
                     figs.setdefault(k, []).append((float(v), r.cond.tag))
             for key in check.ORDER:
-                vals = [x for x in figs.get(key, []) if not math.isnan(x[0])]
+                # NaN and inf stay in: a bench's NaN or inf is a wrong or missing decision, judged FAIL by the row
+                vals = figs.get(key, [])
+                gaps = len(mine) - len(vals)
                 if key == "area":       # a property of the drawn cell, not of a corner
-                    vals = [(areas[top], "layout")] if math.isfinite(areas.get(top, math.nan)) else []
-                c = _cell(spec, key, vals, notes.get(key, ""))
+                    vals = [(float(areas[top]), "layout")] if areas.get(top) is not None else []
+                    gaps = 0
+                c = _cell(spec, key, vals, notes.get(key, ""), gaps)
                 if key == "area":
                     c.tt = c.worst
-                elif lost and c.passed is not None:
+                elif lost and c.passed:
                     c.passed = None                          # a corner missing: the row is not shown to hold
                     c.note = f"{len(lost)} corner(s) missing"
                 t.cells[(view, top, key)] = c
@@ -271,7 +274,7 @@ def vcm_text(spec: Spec, vcms: dict) -> str:
             lines.append(f"{top:10s} not measured: {rec.why}")
             continue
         pts = sorted(rec["points"], key=lambda p: p["vcm"])
-        ok = all(row.passes(p["sigma_mv"]) and math.isfinite(p["sigma_mv"]) for p in pts)
+        ok = row.judge(p["sigma_mv"] for p in pts) is True
         lines.append(f"{top:10s} {rec['corner']:14s} " + "  ".join(
             f"{p['vcm']:.2f} V: {_fmt(p['sigma_mv'])} mV (R² {_fmt(p['fit_r2'])}, {p['unresolved']} unresolved)"
             for p in pts) + f"  {'PASS' if ok else 'FAIL'}")

@@ -67,7 +67,13 @@ def write(spec: Spec, topology: str, table, by_view: dict, signoff: dict | None,
         lines.append("Sign-off: not run.")
     status = []
     for view, v in verdicts.items():
-        ok = topology in v["passing"]
-        status.append(f"{view}: {'meets every row' if ok else 'fails ' + ', '.join(v['failing'][topology])}")
+        if topology in v["passing"]:
+            status.append(f"{view}: meets every row")
+        elif topology in v["failing"]:
+            bad = v["failing"][topology]
+            status.append(f"{view}: does not meet " + ", ".join(
+                f"{k} ({'FAIL' if b['status'] == 'FAIL' else 'not measured'})" for k, b in bad.items()))
+        else:
+            status.append(f"{view}: not measured")
     lines += ["", "Specification status — " + "; ".join(status) + ".", ""]
     return "\n".join(lines)

@@ -59,17 +59,24 @@ def run(spec: Spec, cond: H.Conditions, runs: int, seed: int, topologies=TOPOLOG
     return out
 
 
+def _num(r, key, fmt, width):
+    # a record without the figure prints a dash in its column instead of stopping the table
+    v = r.get(key)
+    return f"{v:{fmt}}" if v is not None else f"{'—':>{width}s}"
+
+
 def table(spec: Spec, recs) -> tuple[str, bool]:
+    """One line per MC record with the offset and margin verdicts (Row.met: NaN, inf or absent is FAIL)."""
     o_row, m_row = spec.rows["offset"], spec.rows["margin"]
     lines = [f"{'view':10s} {'rival':10s} {'corner':14s} {'runs':>5s} {'σ mV':>7s} {'μ mV':>7s} "
              f"{'rms mV':>7s} {'offset ' + o_row.limit_text():>15s} {'margin σ':>9s} {m_row.limit_text():>10s}"]
     ok = True
     for r in recs:
-        po = o_row.passes(r["value"]) and math.isfinite(r["value"])
-        pm = m_row.passes(r["margin_sigma"]) and math.isfinite(r["margin_sigma"])
+        po = o_row.met(r.get("value"))
+        pm = m_row.met(r.get("margin_sigma"))
         ok &= po and pm
-        clip = f"  {len(r['clipped'])} clipped" if r["clipped"] else ""
-        lines.append(f"{r['view']:10s} {r['topology']:10s} {r['corner']:14s} {r['runs']:5d} {r['sigma_mv']:7.2f} "
-                     f"{r['mean_mv']:+7.2f} {r['value']:7.2f} {'PASS' if po else 'FAIL':>15s} "
-                     f"{r['margin_sigma']:9.1f} {'PASS' if pm else 'FAIL':>10s}{clip}")
+        clip = f"  {len(r['clipped'])} clipped" if r.get("clipped") else ""
+        lines.append(f"{r['view']:10s} {r['topology']:10s} {r['corner']:14s} {r['runs']:5d} {_num(r, 'sigma_mv', '7.2f', 7)} "
+                     f"{_num(r, 'mean_mv', '+7.2f', 7)} {_num(r, 'value', '7.2f', 7)} {'PASS' if po else 'FAIL':>15s} "
+                     f"{_num(r, 'margin_sigma', '9.1f', 9)} {'PASS' if pm else 'FAIL':>10s}{clip}")
     return "\n".join(lines), ok

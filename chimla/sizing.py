@@ -196,9 +196,13 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
     w = 0.42
     while pair_sigma_mv(w, PAIR_L, avt) > budget:
         w = round(w + 0.05, 2)
+    w_first = w
     w = math.ceil(w * 4) / 4           # quarter-micron steps keep the layout on grid
     sp = pair_sigma_mv(w, PAIR_L, avt)
-    r.say(f"   L = {PAIR_L} um chosen; smallest W on a 0.25 um step meeting the budget: W = {w} um")
+    # said as it is done: the search runs on 0.05 um steps from 0.42 and then rounds up, so the W it gives can be
+    # a quarter micron above the smallest on-grid W that would meet the budget (the StrongARM's 2.5 vs 2.25)
+    r.say(f"   L = {PAIR_L} um chosen; W from 0.42 um in 0.05 um steps to the first meeting the budget, {w_first} um "
+          f"({pair_sigma_mv(w_first, PAIR_L, avt):.2f} mV), rounded up to the 0.25 um grid: W = {w} um")
     r.say(f"   geom({w},{PAIR_L}) = {geometry(w, PAIR_L):.3f};  sigma_pair = 1.414 * {avt} / sqrt({w * PAIR_L:.3f})"
           f" * {geometry(w, PAIR_L):.3f} = {sp:.2f} mV")
     d["M1"] = dev(w, PAIR_L)
@@ -213,6 +217,9 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
         # (ss/125/1.62: the noise bench's 1.5 ns window left 9 % of strobes unresolved at 1.0/0.15)
         d["M3"] = dev(2.0, 0.15)
         d["MR"] = dev(0.5, 0.15)
+        terms = [(f"Cdb(M1 W={w})", cdb(w)), ("Cgd(M1)", cov * w), (f"Cdb(MR W={d['MR']['w']})", cdb(d["MR"]["w"])),
+                 ("Cgd(MR)", cov * d["MR"]["w"]), (f"Cdb(MLN W={d['MLN']['w']})", cdb(d["MLN"]["w"])),
+                 ("wire", WIRE_CP_FF)]
         cp = cdb(w) + cov * w + cdb(d["MR"]["w"]) + cov * d["MR"]["w"] + cdb(d["MLN"]["w"]) + WIRE_CP_FF
         r.say(f"-- 2. Cp at X = Cdb(M1) + Cgd(M1) + Cdb(MR) + Cgd(MR) + Cs(latch N) + wire")
     else:
@@ -221,13 +228,19 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
         d["M10"] = dict(M10[topology])
         wire = CP_EXTRACTED_FF.get(topology, WIRE_CP_FF)
         cp = cdb(w) + cov * w + cdb(d["M4"]["w"]) + cov * d["M4"]["w"] + cg(d["M10"]) + wire
+        terms = [(f"Cdb(M1 W={w})", cdb(w)), ("Cgd(M1)", cov * w), (f"Cdb(M4 W={d['M4']['w']})", cdb(d["M4"]["w"])),
+                 ("Cgd(M4)", cov * d["M4"]["w"]), (f"Cg(M10 {d['M10']['w']}/{d['M10']['l']})", cg(d["M10"]))]
         if "M6" in d:
             cp += cg(d["M6"])
+            terms.append((f"Cg(M6 {d['M6']['w']}/{d['M6']['l']})", cg(d["M6"])))
+        terms.append(("wire", wire))
         r.say(f"-- 2. Cp at Di = Cdb(M1) + Cgd(M1) + Cdb(M4) + Cgd(M4) + Cg(M10)" + (" + Cg(M6)" if "M6" in d else "")
               + " + wire")
     wire = CP_EXTRACTED_FF.get(topology, WIRE_CP_FF)
     how = "back-annotated from the extracted layout" if topology in CP_EXTRACTED_FF else "estimate before extraction"
     r.say(f"   junction {cj} fF/um2 + {cjsw} fF/um, overlap {cov} fF/um, Cox {cox} fF/um2, wire {wire} fF ({how})")
+    r.say(f"   Cdb = Cj*W*{ext} + Cjsw*(2*{ext} + W) (drain {ext} um long), Cgd = Cov*W, Cg = Cox*W*L + 2*Cov*W:")
+    r.say("   " + " + ".join(f"{name} {v:.3f}" for name, v in terms))
     r.say(f"   Cp = {cp:.2f} fF")
     r.cp_device_ff = cp - (WIRE_CP_FF if topology == "strongarm" else wire)
 
@@ -385,7 +398,7 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
         row = rows[key]
         v = r.checks[key]
         r.say(f"   {row.title:34s} {v:9.2f} {row.unit:7s} limit {row.limit_text():14s} "
-              f"(brief {row.brief_limit:g})  {'PASS' if row.passes(v) else 'FAIL'}")
+              f"(brief {row.brief_limit:g})  {'PASS' if row.met(v) else 'FAIL'}")
     return d, r
 
 

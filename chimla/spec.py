@@ -1,4 +1,6 @@
 """The specification table (spec/mlsa.yaml): loading, validation and checking a figure against a row."""
+import math
+import numbers
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -24,8 +26,39 @@ class Row:
     verdict: str
     reason: str = ""
 
-    def passes(self, value: float) -> bool:
-        return value <= self.limit if self.sense == "max" else value >= self.limit
+    def met(self, value) -> bool:
+        """The one verdict every gate uses. A figure that is absent (None), not a number, NaN or infinite meets
+        no row: the benches return NaN or inf for a wrong or missing decision, and an infinity on the passing
+        side (-inf delay, +inf margin in σ) is no measurement either, only a division by a zero σ or a failed
+        fit. At the limit itself the row holds (≤ / ≥)."""
+        if not isinstance(value, numbers.Real) or isinstance(value, bool):
+            return False
+        v = float(value)
+        if not math.isfinite(v):
+            return False
+        return v <= self.limit if self.sense == "max" else v >= self.limit
+
+    # older name, still called by the benches: it must never disagree with met()
+    passes = met
+
+    def judge(self, values) -> bool | None:
+        """One row over several corners; None stands for a corner where the figure was not measured.
+        False when any measured figure misses the row (a definite failure outranks a gap), None when a corner
+        is unmeasured or there is no corner at all, True only when every corner meets it."""
+        values = list(values)
+        if any(v is not None and not self.met(v) for v in values):
+            return False
+        if not values or any(v is None for v in values):
+            return None
+        return True
+
+    def worst(self, pairs):
+        """The (figure, tag) farthest on the failing side; a non-finite figure ranks beyond every finite one."""
+        bad = math.inf if self.sense == "max" else -math.inf
+        def rank(p):
+            v = p[0]
+            return v if v is not None and math.isfinite(v) else bad
+        return (max if self.sense == "max" else min)(pairs, key=rank)
 
     def limit_text(self) -> str:
         op = "≤" if self.sense == "max" else "≥"

@@ -49,12 +49,19 @@ def test_every_rival_meets_every_row_at_every_short_corner(spec, results):
 
 
 def test_table_marks_a_failing_row(spec, results):
-    # the table must turn a figure beyond its limit into FAIL: plant one in a copy of the results
+    # the table must turn a figure one float step beyond its limit into FAIL, and the limit itself into PASS:
+    # plant both in a copy of the measured results
     import copy
-    bad = copy.deepcopy(results[:1])
-    bad[0].figures["energy"] = spec.rows["energy"].limit * 1.5
-    text, ok = check.table(spec, bad)
-    assert not ok and "FAIL" in text
+    import math
+    row = spec.rows["energy"]
+    for value, word in ((math.nextafter(row.limit, math.inf), "FAIL"), (row.limit, "PASS")):
+        bad = copy.deepcopy(results[:1])
+        bad[0].figures["energy"] = value
+        text, ok = check.table(spec, bad)
+        line = next(ln for ln in text.splitlines() if ln.startswith(bad[0].topology) and row.title in ln)
+        assert line.split()[-1] == word, line
+        if word == "FAIL":
+            assert not ok
 
 
 def test_planted_half_width_input_fails_offset(spec):

@@ -43,27 +43,46 @@ def test_smallest_passing_rival_wins(spec):
     assert v["winner"] == "dynbias" and v["margin_um2"] == pytest.approx(110.0 - 98.6)
 
 
+def _step(row, past: bool):
+    """One float step past the row's limit (past) or one step inside it."""
+    fail_side = math.inf if row.sense == "max" else -math.inf
+    return math.nextafter(row.limit, fail_side if past else -fail_side)
+
+
 @pytest.mark.parametrize("row", [k for k in check.ORDER if k != "area"])
 def test_planted_failing_row_removes_the_winner(spec, row):
-    by_view = _synthetic(spec)
+    """One row of the smallest rival one float step past its limit, at one corner, after extraction: it is not
+    the winner, the next smallest passing rival is. At the limit and one step inside it still wins."""
     limit = spec.rows[row].limit
-    bad = next(r for r in by_view["extracted"] if r.topology == "dynbias" and r.cond.tag.startswith("ss"))
-    bad.figures[row] = limit * 1.2 if spec.rows[row].sense == "max" else limit * 0.8
-    t, v = _verdict(spec, by_view)
-    cell = t.cells[("extracted", "dynbias", row)]
-    assert cell.passed is False and cell.worst_corner == bad.cond.tag
-    assert cell.passed == spec.rows[row].passes(cell.worst)           # the verdict is the spec's, not the code's
-    assert v["winner"] == "strongarm" and "dynbias" not in v["passing"]
-    assert row in v["failing"]["dynbias"] and v["failing"]["dynbias"][row]["beyond"] > 0
-    assert "dynbias does not meet" in compare.verdict_text(spec, v)
+    for value, wins in ((_step(spec.rows[row], past=False), True), (limit, True),
+                        (_step(spec.rows[row], past=True), False)):
+        by_view = _synthetic(spec)
+        bad = next(r for r in by_view["extracted"] if r.topology == "dynbias" and r.cond.tag.startswith("ss"))
+        bad.figures[row] = value
+        t, v = _verdict(spec, by_view)
+        cell = t.cells[("extracted", "dynbias", row)]
+        assert cell.passed is wins and cell.passed == spec.rows[row].met(cell.worst)   # the spec's verdict
+        assert v["winner"] == ("dynbias" if wins else "strongarm")
+        assert ("dynbias" in v["passing"]) is wins
+        if not wins:
+            assert cell.worst == value and cell.worst_corner == bad.cond.tag
+            assert row in v["failing"]["dynbias"] and v["failing"]["dynbias"][row]["beyond"] > 0
+            assert "dynbias does not meet" in compare.verdict_text(spec, v)
 
 
 def test_area_over_limit_and_vcm_fail_are_rows_too(spec):
     by_view = _synthetic(spec)
-    t = compare.build(spec, by_view, {**AREAS, "dynbias": spec.rows["area"].limit + 1}, _vcm(spec, 0.5))
-    assert compare.verdict(spec, t)["winner"] == "strongarm"
-    t, v = _verdict(spec, by_view, vcm_sigma=spec.rows["noise"].limit * 1.1)
+    area = spec.rows["area"]
+    # strongarm (110) would win with dynbias out; put dynbias one step over the area limit and at it
+    t = compare.build(spec, by_view, {**AREAS, "dynbias": _step(area, past=True)}, _vcm(spec, 0.5))
+    v = compare.verdict(spec, t)
+    assert v["winner"] == "strongarm" and v["failing"]["dynbias"]["area"]["status"] == "FAIL"
+    t = compare.build(spec, by_view, {**AREAS, "dynbias": area.limit}, _vcm(spec, 0.5))
+    assert "dynbias" in compare.verdict(spec, t)["passing"]
+    t, v = _verdict(spec, by_view, vcm_sigma=_step(spec.rows["noise"], past=True))
     assert v["winner"] is None and all(compare.VCM_ROW in bad for bad in v["failing"].values())
+    t, v = _verdict(spec, by_view, vcm_sigma=spec.rows["noise"].limit)
+    assert v["winner"] == "dynbias"
 
 
 def test_missing_corner_is_not_a_pass(spec):
@@ -131,6 +150,6 @@ def test_compare_on_the_short_form(spec, short_results, extracted_results, vcm_r
     for (view, top, key), c in table.cells.items():
         assert c.passed is not None, f"{view} {top} {key}: not measured ({c.note})"
         row = spec.rows["noise" if key == compare.VCM_ROW else key]
-        assert c.passed == (row.passes(c.worst) and math.isfinite(c.worst)), f"{view} {top} {key}"
+        assert c.passed == row.met(c.worst), f"{view} {top} {key}"
     sch_ok = {t for t in TOPOLOGIES if all(table.cells[("schematic", t, k)].passed for k in check.ORDER)}
     assert set(verdicts["schematic"]["passing"]) <= sch_ok

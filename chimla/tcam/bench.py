@@ -270,6 +270,9 @@ def figures(results: list[Result], sigma_os: float, sigma_n: float) -> Figures:
     vm = min(match) if match else None
     v1 = max(mis1) if mis1 else None
     window = (v1 + 3 * sigma, vm - 3 * sigma) if vm is not None and v1 is not None else None
-    return Figures(vm, v1, min(margins) if margins else None, sigma, window,
+    # min() keeps or drops a NaN depending on where it sits in the list; a row whose margin is NaN (a waveform
+    # that could not be read) makes the whole margin NaN, which the report then fails
+    worst = (float("nan") if any(np.isnan(margins)) else min(margins)) if margins else None
+    return Figures(vm, v1, worst, sigma, window,
                    float(np.mean(e)) / (s.rows * s.cols), max(tml) if tml else None, float(np.nanmax(tcq)), probed,
                    min(match_eval) if match_eval else None, (min(vrefs), max(vrefs)))

@@ -2,8 +2,9 @@
 
 The lead wires it in with add_parser(sub) on the chimla sub-parser set; the handler raises ChimlaError on bad
 input (main() turns that into one line on stderr and exit code 2) and returns 1 when a row answers wrongly or the
-margin misses 3 sigma.
+margin misses 3 sigma or could not be measured.
 """
+import math
 import sys
 from pathlib import Path
 
@@ -82,6 +83,8 @@ def cmd_tcam(args) -> int:
     sn = (args.sigma_n if args.sigma_n is not None else sp.rows["noise"].limit) * 1e-3
     if sos < 0 or sn < 0:
         raise ChimlaError("sigma values must not be negative")
+    if sos == 0 and sn == 0:
+        raise ChimlaError("--sigma-os and --sigma-n are both 0: the margin is counted in sigma, so one must be positive")
     short = parse_short(args.short_ml_sl)
     pats = [(Path(p).stem, pattern.parse(p, args.rows, args.cols)) for p in args.pattern]
     if args.rc and not args.layout:
@@ -94,13 +97,12 @@ def cmd_tcam(args) -> int:
         if args.netlist is None:
             return 1
     text = array.array_netlist(args.rows, args.cols, args.sa, vref_gen=vref_gen) if args.write_netlist else None
-    k_min = sp.rows["margin"].limit
     rc = 0
     for c in conds:
         s = bench.Setup(args.rows, args.cols, args.sa, c.corner, c.temp, c.vdd, vref,
                         period=1.0 / float(sp.conditions["f_strobe_hz"]), c_load=float(sp.conditions["c_load_f"]),
                         netlist_file=args.netlist, short=short, vref_gen=vref_gen)
-        rc = max(rc, report(bench.run(pats, s), pats, sos, sn, k_min))
+        rc = max(rc, report(bench.run(pats, s), pats, sos, sn, sp.rows["margin"]))
     if len(conds) > 1:
         print(f"chimla tcam: {'PASS' if rc == 0 else 'FAIL'} at " + ", ".join(c.tag for c in conds))
     if text is not None:
@@ -139,7 +141,9 @@ def layout_signoff(rows, cols, sa, rc=False, out=sys.stdout):
     return res["pex"] if res["clean"] else None
 
 
-def report(results, pats, sigma_os, sigma_n, k_min, out=sys.stdout) -> int:
+def report(results, pats, sigma_os, sigma_n, margin_row, out=sys.stdout) -> int:
+    """Print the pattern results and the figures; 0 only when every checked row answered as expected and the
+    margin, in σ, meets the spec's margin row (Row.met: a margin not measured, NaN or infinite is a FAIL)."""
     from .bench import figures
     s = results[0].setup
     src = s.netlist_file or "schematic"
@@ -148,15 +152,19 @@ def report(results, pats, sigma_os, sigma_n, k_min, out=sys.stdout) -> int:
           + (f" PLANTED SHORT ML{s.short[0]}-SL{s.short[1]}" if s.short else ""), file=out)
     bad = 0
     for (name, _), res in zip(pats, results):
+        wrong = 0
         for rec in res.searches:
-            ok = all(e == "-" or e == g for e, g in zip(rec["expected"], rec["got"]))
+            n = sum(e != "-" and e != g for e, g in zip(rec["expected"], rec["got"]))
+            n += max(0, len(rec["expected"]) - len(rec["got"]))     # a row with no answer read is wrong too
+            wrong += n
             print(f"  {name}:{rec['line']:<3d} search {rec['key']}  expected {rec['expected']}  got {rec['got']}  "
-                  f"{'OK' if ok else 'FAIL'}", file=out)
+                  f"{'FAIL' if n else 'OK'}", file=out)
         for f in res.failures:
             print(f"  FAIL {name} {f}", file=out)
-        bad += len(res.failures)
-        print(f"  {name}: {len(res.searches)} searches, {len(res.failures)} wrong rows, ngspice {res.wall_s:.1f} s",
-              file=out)
+        # the failure lines and the rows printed above count the same wrong rows; neither may hide the other
+        wrong = max(wrong, len(res.failures))
+        bad += wrong
+        print(f"  {name}: {len(res.searches)} searches, {wrong} wrong rows, ngspice {res.wall_s:.1f} s", file=out)
     fg = figures(results, sigma_os, sigma_n)
     none = "none in the pattern" if fg.ml_probed else "n/a (the netlist does not name ML<r>)"
     mv = lambda v: none if v is None else f"{v * 1e3:.1f} mV"
@@ -164,12 +172,16 @@ def report(results, pats, sigma_os, sigma_n, k_min, out=sys.stdout) -> int:
     if fg.v_match_eval_min is not None:
         print(f"  match-row ML lowest during evaluation (after the SA kickback): {fg.v_match_eval_min * 1e3:.1f} mV",
               file=out)
-    margin_ok = True
-    if fg.margin_v is not None:
-        k = fg.margin_v / fg.sigma_v
-        margin_ok = k >= k_min
+    need = margin_row.limit_text()
+    if fg.margin_v is None:
+        margin_ok = False
+        print(f"  margin not measured ({none}), need {need}: FAIL", file=out)
+    else:
+        # a zero σ would make any margin infinite sigmas: no figure, so no pass
+        k = fg.margin_v / fg.sigma_v if fg.sigma_v > 0 else math.nan
+        margin_ok = margin_row.met(k)
         print(f"  margin {fg.margin_v * 1e3:.1f} mV = {k:.1f} sigma (sigma = sqrt({sigma_os * 1e3:g}^2 + "
-              f"{sigma_n * 1e3:g}^2) mV = {fg.sigma_v * 1e3:.2f} mV), need >= {k_min:g}: "
+              f"{sigma_n * 1e3:g}^2) mV = {fg.sigma_v * 1e3:.2f} mV), need {need}: "
               f"{'PASS' if margin_ok else 'FAIL'}", file=out)
     if fg.vref_window:
         lo, hi = fg.vref_window

@@ -92,6 +92,11 @@ from `sizes/<t>.yaml`, conditions, figures per corner, area, DRC/LVS status). Th
 meeting every row at every measured corner after extraction; otherwise each failing or unmeasured row with its
 distance to the limit. Exit 0 when there is a winner after extraction, 1 when there is none, 2 on bad input
 (`--out` not writable: one line, nothing written; all files are made in a scratch folder and moved in at the end).
+Every gate asks the spec row one question, `Row.met` in `chimla/spec.py`: `chimla check` (exit 1 when a row fails
+or is not measured, so `--no-layout` leaves area n/m), `chimla compare` and its datasheets, `chimla mc`, the
+hand verdicts of `chimla size` and the `chimla tcam` report. A figure at its limit holds (≤ / ≥), one float step
+past it fails, and NaN, either infinity or a figure missing at any corner is never a pass; a measured failure stays
+FAIL even when another corner is missing. `tests/test_gates.py` holds each row at that edge through each gate.
 
 Corners: CI's short set (tt, ss/125 °C/1.62 V, ff/−40 °C/1.98 V) by default, `--corner all` for the 45. Results are
 kept in `build/results/<view>/<rival>/` with their provenance (hash of the cell netlist text — the schematic from
