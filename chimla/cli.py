@@ -177,7 +177,7 @@ def cmd_unmet(args):
     from pathlib import Path
     from . import spec as specmod, unmet
     sp = specmod.load(args.spec)
-    rows = unmet.run(sp, Path(args.junit))
+    rows = unmet.run(sp, Path(args.junit) if args.junit else None)
     for line in rows:
         print(line)
     print(f"chimla unmet: {len(rows)} item(s) not met" if rows else "chimla unmet: empty: every figure met, every "
@@ -238,8 +238,9 @@ def main(argv=None) -> int:
     mc.add_argument("--spec", default=str(DEFAULT_SPEC))
     mc.set_defaults(fn=cmd_mc)
     u = sub.add_parser("unmet", help="the one list of what is not met: figures, ledger, items of the brief")
-    u.add_argument("--junit", default=str(ROOT / "build" / "junit.xml"),
-                   help="pytest's JUnit report of the run whose tests prove the brief's items (make test writes it)")
+    u.add_argument("--junit", default=None,
+                   help="pytest's JUnit report of the run whose tests prove the brief's items (default "
+                        "build/junit.xml, which make test writes)")
     u.add_argument("--strict", action="store_true", help="exit 1 when the list is not empty (a release gate)")
     u.add_argument("--spec", default=str(DEFAULT_SPEC))
     u.set_defaults(fn=cmd_unmet)

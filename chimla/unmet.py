@@ -299,6 +299,8 @@ def lines(spec: Spec, figures: list[Figure], ledger: list[Entry], items: list[It
     return out
 
 
-def run(spec: Spec, junit: Path = JUNIT, ledger_path: Path = LEDGER, items_path: Path = ITEMS) -> list[str]:
-    ledger, items = load_ledger(ledger_path), load_items(items_path)
+def run(spec: Spec, junit: Path | None = None, ledger_path: Path | None = None,
+        items_path: Path | None = None) -> list[str]:
+    ledger, items = load_ledger(ledger_path or LEDGER), load_items(items_path or ITEMS)
+    junit = junit or JUNIT
     return lines(spec, from_store(spec), ledger, items, junit_outcomes(junit))

@@ -67,10 +67,12 @@ def _plant(results, key, value):
 
 
 def _vcm(spec, sigma=None):
+    """view -> rival -> a VCM record (both views hold the VCM condition)."""
     s = spec.rows["noise"].limit * 0.5 if sigma is None else sigma
-    return {t: dict(corner="tt_27C_1.8V", points=[dict(vcm=v, sigma_mv=s, fit_r2=0.99, unresolved=0, period_s=3e-9,
-                                                      window_ns=1.4) for v in spec.conditions["vcm_range_v"]])
-            for t in TOPOLOGIES}
+    return {view: {t: dict(corner="tt_27C_1.8V", points=[dict(vcm=v, sigma_mv=s, fit_r2=0.99, unresolved=0,
+                                                              period_s=3e-9, window_ns=1.4)
+                                                         for v in spec.conditions["vcm_range_v"]])
+                   for t in TOPOLOGIES} for view in compare.VIEWS}
 
 
 def _edge_view(spec, key, case):
@@ -228,15 +230,17 @@ def test_compare_vcm_row_at_the_edge(spec, case):
     value = _figure(row, case)
     vcm = _vcm(spec)
     if value is MISSING:
-        del vcm[RIVAL]
+        del vcm["extracted"][RIVAL]
     else:
-        vcm[RIVAL]["points"][-1]["sigma_mv"] = value
+        vcm["extracted"][RIVAL]["points"][-1]["sigma_mv"] = value
     expected = CASES[case]
     t = compare.build(spec, {v: _results(spec) for v in compare.VIEWS}, AREAS, vcm)
     assert t.cells[("extracted", RIVAL, compare.VCM_ROW)].passed is expected
+    assert t.cells[("schematic", RIVAL, compare.VCM_ROW)].passed is True          # the other view untouched
     assert compare.verdict(spec, t)["winner"] == (RIVAL if expected else "strongarm")
     if value is not MISSING:
-        assert _line(compare.vcm_text(spec, vcm), RIVAL).split()[-1] == _verdict_word(expected)
+        assert _line(compare.vcm_text(spec, vcm["extracted"], "extracted"), RIVAL).split()[-1] == \
+            _verdict_word(expected)
 
 
 # ---- make mc ----------------------------------------------------------------------------------------------------

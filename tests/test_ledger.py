@@ -148,7 +148,8 @@ def _brief_lists() -> dict:
     out, cur = {}, None
     for line in BRIEF.read_text().splitlines():
         if line.rstrip().endswith(":") and not line.startswith("- "):
-            cur = next((v for k, v in heads.items() if line.startswith(k)), None)
+            # a list's lead-in closes its paragraph: "... The benches also produce:"
+            cur = next((v for k, v in heads.items() if k in line), None)
         elif line.startswith("- ") and cur:
             out[cur] = out.get(cur, 0) + 1
         elif line.strip() and cur and not line.startswith("- "):

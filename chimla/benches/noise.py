@@ -295,7 +295,7 @@ def static_check(cond: H.Conditions | None = None, nt: float = 10e-12, t_run: fl
                           ppd=40, f_lo=band[0] / 2, f_hi=band[1] * 2, nt=nt, t_stop=t_run,
                           vecs=["onoise_spectrum"] + vecs)
     t0 = time.monotonic()
-    out, folder = run(deck, f"noise_static_{topology}_{cond.tag}_s{seed}", timeout=3600)
+    out, folder = run(deck, f"noise_static_{topology}_{cond.tag}_s{seed}")
     wall = time.monotonic() - t0
     vclk = float(next(ln.split()[1] for ln in out.splitlines() if ln.startswith("VCLK ")))
     op = [float(x) for x in next(ln.split()[1:] for ln in out.splitlines() if ln.startswith("OP "))]
@@ -445,7 +445,7 @@ def _run_noisy(make_deck, name: str) -> tuple:
     for k, phase in enumerate(PHASES, start=1):
         deck, meta = make_deck(phase)
         try:
-            _, folder = run(deck, f"{name}_{hashlib.md5(deck.encode()).hexdigest()[:6]}", timeout=3600)
+            _, folder = run(deck, f"{name}_{hashlib.md5(deck.encode()).hexdigest()[:6]}")
             return folder, meta, k
         except ChimlaError as e:
             if "Timestep too small" not in str(e) or k == len(PHASES):
