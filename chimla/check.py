@@ -32,7 +32,7 @@ def measure(topology: str, spec: Spec, cond: H.Conditions, runs: int, seed: int,
     e = energy.measure(topology, spec, cond, short, devices, cell)
     k = kickback.measure(topology, spec, cond, short, devices, cell)
     o = offset.run(topology, spec, cond, runs, seed, devices, cell, tag=tag, procs=1)
-    n = noise.measure(topology, spec, cond, short, devices, cell=cell)
+    n = noise.measure(topology, spec, cond, short, devices, cell=cell, clk_q_s=d["value"] * 1e-9)
     s_n = n["sigma_mv"] if n else float("nan")
     m = margin.measure(topology, spec, cond, o["sigma_mv"], s_n if n else 0.0, devices, cell)
     r.figures.update(delay=d["value"], energy=e["value"], kickback=k["value"], offset=o["value"],

@@ -37,9 +37,11 @@ def _stage(msg, t0):
 
 
 def vcm_points(spec: Spec) -> list[float]:
-    """The noise row's VCM condition: both ends of vcm_range_v, its centre and the nominal VREF."""
+    """The noise row's VCM condition: both ends of vcm_range_v and the nominal VREF. No centre point: at 0.85 V
+    no rival's worst figure was set in either view (2026-12-17, tt: the worst was at 1.0 V, or 0.7 V where the
+    extracted dynamic bias does not decide), and it cost a third of the VCM bench's CI time."""
     lo, hi = (float(x) for x in spec.conditions["vcm_range_v"])
-    return sorted({lo, round((lo + hi) / 2, 6), float(spec.conditions["vref_v"]), hi})
+    return sorted({lo, float(spec.conditions["vref_v"]), hi})
 
 
 def vcm_record(spec: Spec, topology: str, rerun: bool = True, view: str = "schematic"):
@@ -51,7 +53,7 @@ def vcm_record(spec: Spec, topology: str, rerun: bool = True, view: str = "schem
         known = {float(spec.conditions["vref_v"]): chk.notes["noise_record"]} if chk else {}
         cell = results.cell_text(topology, view) if view == "extracted" else None
         return noise.measure_vcm(topology, spec, TT, short=True, vcms=vcm_points(spec), known=known, cell=cell)
-    return results.record("vcm", topology, view, spec, TT, make, rerun=rerun, points="ends+mid+vref")
+    return results.record("vcm", topology, view, spec, TT, make, rerun=rerun, points="ends+vref")
 
 
 def vcm_records(spec: Spec, topologies=TOPOLOGIES, rerun: bool = True, view: str = "schematic") -> dict:

@@ -1,5 +1,5 @@
 """Noise versus common mode (the noise row's VCM condition): ML on INP, VREF on INN, at both ends of the spec's
-VCM range, its centre and the nominal VREF, every rival at tt, on the schematic and on the extracted layout.
+VCM range and the nominal VREF, every rival at tt, on the schematic and on the extracted layout.
 Here: the points are the spec's and each finite σ is a measurement (both tails reached, a good fit); whether
 each meets the noise limit is held by tests/test_ledger.py against spec/unmet.yaml."""
 import math

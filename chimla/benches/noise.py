@@ -124,6 +124,7 @@ SPAN = 2.2                                  # sweep ±SPAN·sigma_guess around t
 MIN_SPAN = 1.5                              # a fit is trusted when the sweep reaches ±MIN_SPAN·σ (7 % .. 93 %)
 MARGINAL = 2.0                              # σ closer to the limit than this many errors is measured again ...
 EXTRA = 3                                   # ... with this many times the strobes, and the counts pooled
+SKIP_SHORT = 1.5                            # CLK-Q at the spec's ΔVin this far beyond the short window: no short run
 
 
 @dataclass(frozen=True)
@@ -452,13 +453,13 @@ def _run_noisy(make_deck, name: str) -> tuple:
                 raise
 
 
-def _one(topology, spec, cond, vinn, devices, form, only, cell=None) -> dict:
+def _one(topology, spec, cond, vinn, devices, form, only, cell=None, clk_q_s=None) -> dict:
     """One operating point (see _one_window); a σ the ΔVin sweep cannot hold (the sweep reaches less than
     ±MIN_SPAN σ, so the CDF is fitted from its middle only) is measured once more with the sweep scaled to it.
     With the default σ guess that happens only above ~1 mV, where the row fails anyway: the re-run gives the
     failing figure, and its distance to the limit, instead of an extrapolation."""
     devices = devices or netlist.load_sizes(topology)
-    out = _one_window(topology, spec, cond, vinn, devices, form, only, cell)
+    out = _one_window(topology, spec, cond, vinn, devices, form, only, cell, clk_q_s)
     sigma, guess = out["sigma_mv"] * 1e-3, form["sigma_guess"]
     if not math.isfinite(sigma) or sigma * MIN_SPAN <= SPAN * guess:
         return _settle(out, topology, spec, cond, vinn, devices, {**form, "period": form["period"] and
@@ -496,21 +497,34 @@ def _settle(out, topology, spec, cond, vinn, devices, form, only, cell) -> dict:
     return pooled
 
 
-def _one_window(topology, spec, cond, vinn, devices, form, only, cell=None) -> dict:
+def _one_window(topology, spec, cond, vinn, devices, form, only, cell=None, clk_q_s=None) -> dict:
     """One operating point; when the short form's window is shorter than the cell's delay there (low VCM, slow
-    corner, extracted wiring), the point is measured again with a period long enough to let it decide."""
-    out = _one_period(topology, spec, cond, vinn, devices, form, only, cell)
+    corner, extracted wiring), the point is measured again with a period long enough to let it decide.
+    clk_q_s: the cell's noiseless CLK-Q at the spec's ΔVin here, when the caller has it (the check measures it
+    first). Half again beyond the short window, every strobe of the noisy sweep (smaller inputs, slower still)
+    stays unresolved (the extracted dynamic bias: 252 of 252 at each short corner), so the short run is not
+    made; a cell nearer the window still gets it, as before."""
     spec_period = 1.0 / float(spec.conditions["f_strobe_hz"])
-    if math.isfinite(out["sigma_mv"]) or not form["period"] or form["period"] >= spec_period:
-        return out
+    short = form["period"] and form["period"] < spec_period
+    if short and clk_q_s is not None and clk_q_s > SKIP_SHORT * (form["period"] / 2 - 0.1e-9):
+        first = dict(period_s=form["period"], wall_s=0.0,
+                     note=f"short {form['period'] * 1e9:g} ns form not run: CLK-Q {clk_q_s * 1e9:.2f} ns at the "
+                          f"spec's ΔVin is beyond its {(form['period'] / 2 - 0.1e-9) * 1e9:.2f} ns window")
+        out = None
+    else:
+        out = _one_period(topology, spec, cond, vinn, devices, form, only, cell)
+        if math.isfinite(out["sigma_mv"]) or not short:
+            return out
+        first = dict(period_s=out["period_s"], note=out["note"], wall_s=out["wall_s"])
     t_d = _noiseless_delay(topology, devices, spec, cond, vinn, cell)
     if not math.isfinite(t_d):
         # no decision in the spec's own cycle even without noise: the row fails as measured, no longer window
+        if out is None:         # the record of what was skipped, as before: the short run's own counts
+            out = _one_period(topology, spec, cond, vinn, devices, form, only, cell)
         out["note"] += "; no noiseless decision at ±0.1 mV within the spec's cycle either"
         out["noiseless_delay_ns"] = math.inf
         return out
     period = _window_period(t_d, form["period"], spec_period)
-    first = dict(period_s=out["period_s"], note=out["note"], wall_s=out["wall_s"])
     out = _one_period(topology, spec, cond, vinn, devices, {**form, "period": period}, only, cell)
     out.update(first_window=first, noiseless_delay_ns=t_d * 1e9, wall_s=out["wall_s"] + first["wall_s"])
     out["note"] = (f"re-run at a {period * 1e9:g} ns period (noiseless CLK-Q {t_d * 1e9:.2f} ns at ±0.1 mV): "
@@ -612,7 +626,7 @@ def _check(topology, cond):
 def measure(topology: str, spec: Spec, cond: H.Conditions, short: bool = True, devices: dict | None = None,
             nt: float | None = None, seed: int | None = None, strobes: int | None = None,
             n_points: int | None = None, period: float | None = None, sigma_guess: float | None = None,
-            vinn: float | None = None, only=None, cell: str | None = None) -> dict:
+            vinn: float | None = None, only=None, cell: str | None = None, clk_q_s: float | None = None) -> dict:
     """Input-referred noise of one rival at one corner: σ and mean of the fitted decision CDF, in mV.
 
     ΔVin = V(ML) - V(VREF), VREF = spec vref_v unless vinn is given. `devices` overrides the sizes (planted
@@ -621,7 +635,7 @@ def measure(topology: str, spec: Spec, cond: H.Conditions, short: bool = True, d
     _check(topology, cond)
     form = _form(short, nt, seed, strobes, n_points, period, sigma_guess)
     vinn = float(spec.conditions["vref_v"]) if vinn is None else vinn
-    r = _one(topology, spec, cond, vinn, devices, form, only, cell)
+    r = _one(topology, spec, cond, vinn, devices, form, only, cell, clk_q_s)
     r.update(short=short, view="schematic" if cell is None else "extracted")
     return r
 

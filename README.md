@@ -56,6 +56,49 @@ quench-limited pre-amp; a larger Ctail would fix the delay but then Ctail cut to
 schematic noise, and the brief's planted fault must fail the noise row; the lead paper's quench regime and a
 shorter Di were measured too and close neither). The 8x8 TCAM is driven by the StrongARM (`report/tcam.md`).
 
+## What is not met (`chimla unmet`, issue 12)
+
+`chimla unmet` (`make unmet`; `.ci/run` prints it at the end of every run, pass or fail) prints one line per item
+not met and nothing else; the list is empty only when every figure is met and every item of the brief is built:
+- every (rival, view, condition, row) CI holds whose figure is beyond its limit, non-finite (no decision) or not
+  measured (absent or stale in the result store): all three rivals, the schematic and the extracted layout, at
+  tt/27 °C/1.8 V, ss/125 °C/1.62 V and ff/−40 °C/1.98 V, the noise row's VCM condition at tt in both views, and
+  the area of each drawn cell; each with its figure, the limit in force, the brief's figure and the distance;
+- the ledger `spec/unmet.yaml`: the figures known not to be met, each with its best figure and the issue working
+  on it. `tests/test_ledger.py` holds it to the measurements both ways (a failing figure not listed fails CI; a
+  listed figure that now passes fails CI until it is removed). An entry may say `out_of_reach` only with an
+  analysis in `docs/` and three recorded attempts (the loader refuses fewer); it stays printed;
+- `spec/brief_items.yaml`: every row, bench, planted fault, array and report item of the brief, named with the
+  tests that prove it (a test checks that each bullet of the brief's lists has an item and that each named test
+  exists); an item not built, or whose tests did not all pass in the last `make test` (`build/junit.xml`), is
+  printed.
+
+Today (`make test` then `chimla unmet`, seed 1, 30-run MC on the schematic, 10-run after extraction):
+
+```
+figure  dynbias    extracted tt_27C_1.8V                 delay    3.511 ns, limit ≤ 1.5 ns (brief 1.5), beyond by 2.011; issue 18
+figure  dynbias    extracted ss_125C_1.62V               delay    2.364 ns, limit ≤ 1.5 ns (brief 1.5), beyond by 0.8642; issue 18
+figure  dynbias    extracted ff_-40C_1.98V               offset   10.07 mV, limit ≤ 10 mV (brief 10), beyond by 0.06773; issue 18
+figure  dynbias    extracted ff_-40C_1.98V               delay    inf: no valid figure (no decision, or none in the window), limit ≤ 1.5 ns (brief 1.5); issue 18
+figure  dynbias    extracted tt_27C_1.8V VCM 0.70 V      noise    inf: no valid figure (no decision, or none in the window), limit ≤ 1 mV (brief 1); issue 18
+brief   tcam-write-and-read              not built; issue 19 (a read of every written word (bit-line precharge, word line, bit-line sense) in the pattern test)
+brief   phase2-selective-precharge       not built (selective precharge of the match lines)
+brief   phase2-16x16                     not built (a 16x16 array)
+brief   phase2-ml-length-sweep           not built (a sweep of ML length against area)
+```
+
+The dynamic bias's extracted extremes are new to CI (it was held at tt only): ss adds a 2.36 ns delay, and the
+extracted VCM condition (new in both views) finds no decision at VCM 0.7 V. No release is cut while the list
+holds a row. `--strict` makes `chimla unmet` exit 1 when the list is not empty.
+
+Every gate has a case one float step past its limit that must fail and one at or inside it that must pass, for
+each row and sense (`tests/test_gates.py` through `Row.met`, `check.table`, `compare.build`/`verdict`,
+`mc.table`, the datasheet and the TCAM report; `tests/test_ledger.py` for the list itself; NaN, both infinities and
+a missing figure are never a pass), and on the layout side (`tests/test_layout.py`): a KLayout report with one
+item, one Magic DRC count, the area one step over 120 µm², one property error (one grid step of W at netgen's
+1 % tolerance), a renamed, dropped or swapped pin, one extra device, and the poly spacing one grid step under the
+kit's `poly.2` (and clean at exactly it).
+
 ## Commands
 
 ```
@@ -67,6 +110,7 @@ chimla bench {decide,noise,offset,delay,energy,kickback,vcm,margin} --topology T
 chimla bench offset --topology all --runs 200 --seed 1                            # one-view mismatch MC
 chimla mc [--runs 200] [--seed 1] [--corner tt]     # make mc RUNS=200 SEED=1: schematic AND extracted, offset + margin
 chimla check [--view schematic|extracted] [--report report/schematic.md] [--vcm] # every row, every rival, PASS/FAIL
+chimla unmet [--junit build/junit.xml] [--strict]   # make unmet: the one list of what is not met (see below)
 chimla compare --out report/ [--corner short|all] [--runs 30] [--pex-runs 10] [--cached-only]   # make compare
 chimla layout --topology T [--signoff [--runs 30] [--no-figures]]              # make signoff
 chimla tcam --rows 8 --cols 8 --sa strongarm --pattern tests/cases/walk1.txt [--layout]
@@ -109,8 +153,9 @@ offset+noise margin; compare uses its records for the offset and margin rows and
 more runs than the check's 30.
 
 The extracted view measures its own noise: the noise bench attaches its device sources to the PEX devices too
-(they are told apart by their nets, not their names). The VCM condition is measured at tt on the schematic: VREF
-at both ends of `vcm_range_v`, its centre and the nominal VREF (0.7, 0.8, 0.85, 1.0 V; the VREF point is the check's
+(they are told apart by their nets, not their names). The VCM condition is measured at tt on the schematic and on the extracted layout: VREF
+at both ends of `vcm_range_v` and the nominal VREF (0.7, 0.8, 1.0 V; the centre 0.85 V was dropped when the extracted
+view joined: it never set a rival's worst figure and cost a third of the bench; the VREF point is the check's
 own tt noise record, not a second run), in CI (`tests/test_vcm.py`), in `chimla compare` and with
 `chimla check --vcm`. Each device's current sense is low-passed (10 ps) before its noise density is taken from
 it: unfiltered, the sense (which also carries the drain's displacement current) closed a loop with no state in it
@@ -144,20 +189,28 @@ Measured on this machine (8 cores, other engineers' jobs beside):
   (ratio 0.60 against the ideal 0.5: the load is paid once per 50 runs). Before ngspice ran one thread per process
   the same sweep took 707 s wall against 685 s of analysis (its two OpenMP threads spun at every barrier).
 
-## CI (`.ci/run` → `make test`)
+## CI (`.ci/run` → `make test`, then `chimla unmet`)
 
-`.ci/run` installs ngspice, magic, netgen-lvs, klayout (and python3-venv) when missing, builds the venv and runs
-`make test` with `CHIMLA_JOBS` = the cores it may use. What it holds:
-- the schematic of every rival at tt, ss/125 °C/1.62 V and ff/−40 °C/1.98 V (30-run MC, seed 1): no FAIL;
-  noise over VCM (0.7, 0.8, 0.85, 1.0 V) at tt for every rival within the noise limit; the half-width input
-  (offset) and Ctail/3 (noise) faults must FAIL; the static `.noise` check (±15 %) and σ at NT/2 (z < 3);
-- the extracted cells of the StrongARM (the winner) and the double tail at the same three corners and the
-  dynamic bias at tt (10-run MC, noise on the PEX devices), every row measured; the StrongARM and the double tail
-  must meet every row after extraction (`SIGNED` in `tests/conftest.py`);
-- DRC (KLayout full deck + Magic) and LVS of the three cells, four planted layout faults, the 8x8 TCAM (schematic,
-  layout, extraction at the three corners, ML–SL fault).
-The check, noise, VCM and compare tests share one simulation per case through the result store (`short_results`,
-`extracted_results`, `vcm_results` fixtures in `tests/conftest.py`).
+`.ci/run` installs ngspice, magic, netgen-lvs, klayout (and python3-venv) when missing, builds the venv, runs
+`make test` (pytest with `-rA`, so every test's printed tables are in the log, and a JUnit report in
+`build/junit.xml`) with `CHIMLA_JOBS` = the cores it may use, and ends by printing `chimla unmet` whatever the
+tests gave; its exit code is the tests'. What it holds:
+- every rival, the schematic AND the extracted layout (Magic R+C, noise on the PEX devices), at tt,
+  ss/125 °C/1.62 V and ff/−40 °C/1.98 V, every row (MC runs per view and the seed from `ci:` in
+  `spec/mlsa.yaml`: 30 and 10, seed 1), and noise over VCM (0.7, 0.8, 1.0 V) at tt in both views; which of
+  these figures fail is held exactly by the ledger (`tests/test_ledger.py`), so no rival is held at fewer corners
+  and no "at least one rival passes" stands in for a row;
+- the half-width input (offset) and Ctail/3 (noise) faults must FAIL; the static `.noise` check (±15 %) and σ at
+  NT/2 (z < 3); the decision and CLK-Q read a second way (own deck, spicelib, `tests/test_decide.py`);
+- DRC (KLayout full deck + Magic) and LVS with pins of the three cells, the planted layout faults at their edges,
+  the 8x8 TCAM (schematic, layout, extraction at the three corners, ML–SL fault);
+- every gate at its edge (`tests/test_gates.py`, `tests/test_ledger.py`, `tests/test_layout.py`).
+The check, noise, VCM, compare and ledger tests share one simulation per case through the result store
+(`short_results`, `extracted_results`, `vcm_schematic`, `vcm_extracted` fixtures in `tests/conftest.py`). A
+record's key hashes the cell netlist, the spec's conditions and rows, the bench modules and templates and
+`check.measure` (not the table and verdict code, so a gate edit re-measures nothing). Hang guards, not limits:
+ngspice 6000 s a run (the longest measured, the extracted dynamic bias's noise deck, 373 s), the layout tools
+as in the sign-off section.
 
 Measured cold (empty `build/`), `CHIMLA_JOBS=2 taskset -c 6,7` (2 of the 8 cores, which other engineers' jobs
 were also using), `/usr/bin/time -v` (CPU = user+sys of pytest and its children; it too grows with the load: aa6f49a and
@@ -193,7 +246,10 @@ point) would save ~10 CPU-min at a √2 larger standard error of σ (±0.065 →
 
 ## Layout of the repository
 
-- `spec/mlsa.yaml` — the one source of limits: the brief's figure, the limit in force, unit, conditions.
+- `spec/mlsa.yaml` — the one source of limits: the brief's figure, the limit in force, unit, conditions, and
+  what CI measures (`ci:` MC runs per view, seed).
+- `spec/unmet.yaml` — the ledger of figures not met; `spec/brief_items.yaml` — the brief's checklist with the
+  tests that prove each item; `chimla/unmet.py` — the list both feed (`chimla unmet`).
 - `tech/sky130.yaml` — every SKY130 number the hand analysis uses (oxide, overlap, mismatch slopes, MIM).
 - `chimla/sizing.py` — hand analysis; `chimla/netlist.py` — templates → SPICE; `chimla/ngspice.py` — batch runs;
   `chimla/benches/` — one module per bench, `harness.py` holds the shared one-cycle transient.
@@ -203,10 +259,13 @@ point) would save ~10 CPU-min at a √2 larger standard error of σ (±0.065 →
 
 ## Stack notes
 
-Python 3.11 with numpy, scipy, jinja2, pyyaml; batch ngspice 45 with `libs.tech/combined/sky130.lib.spice`
+Python 3.11 with numpy, scipy, jinja2, pyyaml, spicelib; batch ngspice 45 with `libs.tech/combined/sky130.lib.spice`
 (loads in ~3.5 s, against 15–48 s for the ngspice one). Each ngspice process batches all cases of a bench in
 one `.control` block; processes run in parallel (`CHIMLA_JOBS`, default min(4, cores), a cap per chimla process),
-each on one thread.
+each on one thread. The benches read ngspice's `wrdata` text (one call per case, no parser needed); spicelib
+(named in the brief) reads ngspice's binary raw file in the decision check (`tests/test_decide.py`), a deck of
+the test's own (`tests/cases/decide_raw.cir.j2`: finer step, gear integration) whose decision and CLK-Q are held
+against the harness's within 10 %.
 
 ## Layout and sign-off (`chimla layout`, issue 4)
 
