@@ -81,16 +81,22 @@ class Spec:
         return float(self.conditions["vdd_v"])
 
 
-def load(path) -> Spec:
+def read_yaml(path, what: str):
+    """A project YAML file (spec, ledger, checklist), or one error line naming it and the line YAML stopped at."""
     path = Path(path)
     if not path.is_file():
-        raise ChimlaError(f"spec file not found: {path}")
+        raise ChimlaError(f"{what} not found: {path}")
     try:
-        data = yaml.safe_load(path.read_text())
+        return yaml.safe_load(path.read_text())
     except yaml.YAMLError as e:
         mark = getattr(e, "problem_mark", None)
         where = f" at line {mark.line + 1}" if mark else ""
-        raise ChimlaError(f"spec file {path} is not valid YAML{where}") from None
+        raise ChimlaError(f"{what} {path} is not valid YAML{where}") from None
+
+
+def load(path) -> Spec:
+    path = Path(path)
+    data = read_yaml(path, "spec file")
     if not isinstance(data, dict) or not isinstance(data.get("rows"), dict) \
             or not isinstance(data.get("conditions"), dict):
         raise ChimlaError(f"spec file {path} needs 'conditions' and 'rows' mappings")

@@ -16,11 +16,9 @@ import xml.etree.ElementTree as ET
 from dataclasses import dataclass
 from pathlib import Path
 
-import yaml
-
 from . import ROOT, TOPOLOGIES
 from .errors import ChimlaError
-from .spec import ROWS, VIEWS, Spec
+from .spec import ROWS, VIEWS, Spec, read_yaml
 
 LEDGER = ROOT / "spec" / "unmet.yaml"
 ITEMS = ROOT / "spec" / "brief_items.yaml"
@@ -127,13 +125,7 @@ class Entry:
 
 def load_ledger(path: Path = LEDGER) -> list[Entry]:
     path = Path(path)
-    if not path.is_file():
-        raise ChimlaError(f"ledger not found: {path}")
-    try:
-        data = yaml.safe_load(path.read_text())
-    except yaml.YAMLError as e:
-        mark = getattr(e, "problem_mark", None)
-        raise ChimlaError(f"ledger {path} is not valid YAML{f' at line {mark.line + 1}' if mark else ''}") from None
+    data = read_yaml(path, "ledger")
     rows = (data or {}).get("unmet")
     if not isinstance(rows, list):
         raise ChimlaError(f"ledger {path} needs an 'unmet' list (empty when everything is met)")
@@ -192,12 +184,7 @@ class Item:
 
 def load_items(path: Path = ITEMS) -> list[Item]:
     path = Path(path)
-    if not path.is_file():
-        raise ChimlaError(f"brief checklist not found: {path}")
-    try:
-        data = yaml.safe_load(path.read_text())
-    except yaml.YAMLError:
-        raise ChimlaError(f"brief checklist {path} is not valid YAML") from None
+    data = read_yaml(path, "brief checklist")
     raw = (data or {}).get("items")
     if not isinstance(raw, list) or not raw:
         raise ChimlaError(f"brief checklist {path} needs an 'items' list")

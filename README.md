@@ -163,7 +163,10 @@ and ngspice stopped on "Timestep too small" (every attempt on the StrongARM at V
 StrongARM deck at tt/VREF), see `chimla/templates/noise_sources.spice.j2`. The short noise form strobes every 3 ns (a 1.4 ns decision
 window) to keep CI short; where a cell is slower than that (VCM 0.7 V, where the NMOS pair sits near threshold:
 noiseless CLK-Q 1.4–3.2 ns at tt), the point is measured again at the shortest period whose window holds 1.25×
-the noiseless CLK-Q at ±0.1 mV, never longer than the spec's 10 ns; the record says so. A cell that gives no
+the noiseless CLK-Q at ±0.1 mV, never longer than the spec's 10 ns; the record says so. When the check's own
+CLK-Q at 5 mV is already 1.5× beyond the short window (the extracted dynamic bias: 2.4–3.5 ns, all 252 strobes
+unresolved in the short form at every corner), the short run is not made and the point goes straight to the
+longer period (5 CPU-min a CI run). A cell that gives no
 noiseless decision at ±0.1 mV inside the spec's own cycle is not re-run: it is reported unresolved (σ = inf, a
 FAIL; the planted Ctail/3 fault lands here). A σ the ±1.54 mV sweep cannot hold (beyond ±1.5 σ, i.e. above ~1 mV,
 where the row fails anyway) is measured once more with the sweep scaled to it, so a failing figure is measured,
