@@ -100,16 +100,17 @@ def test_planted_fault_ctail_third_pushes_noise_over_limit(spec, short_tt, side)
 
 
 def test_cdf_fit_is_unbiased_and_its_error_is_honest():
-    # synthetic decision counts of the short form's sweep (7 points × 36 strobes, ±2.2 × 0.7 mV) at a known σ:
-    # the fit's mean must sit on σ and its stated error must predict the spread of repeated fits (a fit that
+    # synthetic decision counts of the short form's own sweep (its points and strobes, ±2.2 × 0.7 mV) at a known
+    # σ: the fit's mean must sit on σ and its stated error must predict the spread of repeated fits (a fit that
     # reads low, or an error that is too small, makes the NT/2 check and the limit check fail by chance)
     rng = np.random.default_rng(7)
-    dv = np.linspace(-noise.SPAN, noise.SPAN, 7) * 0.7e-3
+    n_pts, n = noise.SHORT["n_points"], noise.SHORT["n_cycles"]
+    dv = np.linspace(-noise.SPAN, noise.SPAN, n_pts) * noise.SHORT["sigma_guess"]
     for sigma in (0.4e-3, 0.8e-3):
         fits = []
         for _ in range(300):
             p = special.ndtr((dv - rng.uniform(-0.2e-3, 0.2e-3)) / sigma)
-            fits.append(noise.fit_cdf(dv, rng.binomial(36, p), np.full(7, 36), 0.7e-3))
+            fits.append(noise.fit_cdf(dv, rng.binomial(n, p), np.full(n_pts, n), noise.SHORT["sigma_guess"]))
         s = np.array([f["sigma"] for f in fits])
         err = np.array([f["sigma_err"] for f in fits])
         assert abs(s.mean() / sigma - 1) < 0.03, f"σ {sigma * 1e3:g} mV read {s.mean() * 1e3:.3f} mV on average"

@@ -117,9 +117,12 @@ def test_wire_r_of_match_and_search_lines_is_measured_and_small(clean):
 
 
 def _other_sa_signoff(sa):
+    # a 2x2 array: each row's SA sits in the same row pitch, beside the same periphery and VREF generator
+    # whatever the row count, so two rows show the other cells fit and match (27 s against 3.9 min for 8x8;
+    # the 8x8 is held with the SA that drives it, above)
     from pathlib import Path
     from chimla.tcam import signoff as so
-    info = tl.current(8, 8, sa)
+    info = tl.current(2, 2, sa)
     rules = so.klayout_drc(info)
     return rules, so.netgen_lvs(so.extract_lvs(Path(info["flat_gds"]), info["cell"]), info)
 
