@@ -141,4 +141,7 @@ def _ci(path, ci) -> dict:
         raise ChimlaError(f"spec file {path}: ci.mc_runs must give a positive run count for each of {', '.join(VIEWS)}")
     if not isinstance(ci.get("seed"), int) or isinstance(ci.get("seed"), bool):
         raise ChimlaError(f"spec file {path}: ci.seed must be an integer")
+    views = ci.get("vcm_views")
+    if not isinstance(views, list) or not views or not set(views) <= set(VIEWS):
+        raise ChimlaError(f"spec file {path}: ci.vcm_views must list some of {', '.join(VIEWS)}")
     return ci

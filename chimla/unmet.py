@@ -36,6 +36,7 @@ class Figure:
     row: str
     value: float | None
     why: str = ""
+    held: bool = True        # False: CI's plan (spec/mlsa.yaml ci:) does not measure it; printed, not ledgered
 
     @property
     def key(self) -> tuple:
@@ -47,8 +48,8 @@ def vcm_condition(corner_tag: str, vcm: float) -> str:
 
 
 def met(spec: Spec, f: Figure) -> bool:
-    """Measured, finite and within the limit in force; anything else is unmet."""
-    return f.value is not None and math.isfinite(f.value) and spec.rows[f.row].passes(f.value)
+    """Measured, finite and within the limit in force (the spec row's own verdict); anything else is unmet."""
+    return spec.rows[f.row].met(f.value)
 
 
 def from_results(spec: Spec, by_view: dict, vcm: dict, areas: dict, conds) -> list[Figure]:
@@ -72,6 +73,11 @@ def from_results(spec: Spec, by_view: dict, vcm: dict, areas: dict, conds) -> li
                     else:
                         out.append(Figure(t, view, c.tag, row, float(r.figures[row])))
             rec = vcm.get(view, {}).get(t)
+            if view not in spec.ci["vcm_views"]:
+                lo, hi = spec.conditions["vcm_range_v"]
+                out.append(Figure(t, view, f"tt VCM {lo:g}-{hi:g} V", "noise", None, "not held by CI (ci.vcm_views "
+                                  "in spec/mlsa.yaml); chimla compare measures it", held=False))
+                continue
             if rec is None or isinstance(rec, Missing):
                 lo, hi = spec.conditions["vcm_range_v"]
                 out.append(Figure(t, view, f"tt VCM {lo:g}-{hi:g} V", "noise", None,
@@ -95,7 +101,7 @@ def from_store(spec: Spec) -> list[Figure]:
     conds = list(corners.SHORT)
     tasks = [(t, c) for t in TOPOLOGIES for c in conds]
     by_view = {v: results.measure(spec, tasks, v, spec.mc_runs(v), spec.ci["seed"], rerun=False) for v in VIEWS}
-    vcm = {v: {t: report.vcm_record(spec, t, rerun=False, view=v) for t in TOPOLOGIES} for v in VIEWS}
+    vcm = {v: {t: report.vcm_record(spec, t, rerun=False, view=v) for t in TOPOLOGIES} for v in spec.ci["vcm_views"]}
     areas = {}
     for t in TOPOLOGIES:
         try:
@@ -163,6 +169,7 @@ def load_ledger(path: Path = LEDGER) -> list[Entry]:
 
 def hold(spec: Spec, figures: list[Figure], ledger: list[Entry]) -> tuple[list[Figure], list[Entry]]:
     """(figures not met and not in the ledger, ledger entries whose figure is now met or not held by CI)."""
+    figures = [f for f in figures if f.held]
     unmet = {f.key for f in figures if not met(spec, f)}
     held = {f.key for f in figures}
     listed = {e.key for e in ledger}
@@ -267,8 +274,8 @@ def lines(spec: Spec, figures: list[Figure], ledger: list[Entry], items: list[It
                f"{_fmt(f.value)}: no valid figure (no decision, or none in the window), limit {row.limit_text()} "
                f"(brief {row.brief_limit:g})")
         out.append(f"figure  {f.rival:10s} {f.view:9s} {f.condition:27s} {f.row:8s} {fig}{tail}")
-    held = {f.key for f in figures}
-    unmet_keys = {f.key for f in figures if not met(spec, f)}
+    held = {f.key for f in figures if f.held}
+    unmet_keys = {f.key for f in figures if f.held and not met(spec, f)}
     for e in ledger:
         if e.key not in held or e.key not in unmet_keys:
             state = "not held by CI" if e.key not in held else "now met"

@@ -20,6 +20,8 @@ ci:                              # what CI holds (tests/conftest.py, chimla unme
     schematic: 30
     extracted: 10
   seed: 1
+  vcm_views: [schematic]         # the noise row's VCM condition in CI: on the extracted layouts it took CI to
+                                 # 58 min on 2 cores; `chimla compare` measures it, `chimla unmet` lists it
 rows:
   noise:
     title: input-referred noise

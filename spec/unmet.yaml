@@ -35,10 +35,3 @@ unmet:
     best: "10.07 mV (σ and μ of 10 runs, seed 1)"
     issue: 18
     note: 0.07 mV over; the same stall as the ff delay
-  - rival: dynbias
-    view: extracted
-    condition: tt_27C_1.8V VCM 0.70 V
-    row: noise
-    best: "inf: strobes unresolved within the spec's 10 ns cycle"
-    issue: 18
-    note: at VCM 0.7 V the pair sits near threshold and the extracted Di wiring stalls the pre-amp (no decision)

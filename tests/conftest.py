@@ -56,13 +56,14 @@ def vcm_schematic(spec, short_results):
 
 @pytest.fixture(scope="session")
 def vcm_extracted(spec, extracted_results):
-    """The same on the extracted layouts."""
-    return _vcm(spec, "extracted")
+    """The same on the extracted layouts, when CI's plan holds it (ci.vcm_views in spec/mlsa.yaml); else {}."""
+    return _vcm(spec, "extracted") if "extracted" in spec.ci["vcm_views"] else {}
 
 
 @pytest.fixture(scope="session")
-def vcm_results(vcm_schematic, vcm_extracted):
-    return {"schematic": vcm_schematic, "extracted": vcm_extracted}
+def vcm_results(spec, vcm_schematic, vcm_extracted):
+    got = {"schematic": vcm_schematic, "extracted": vcm_extracted}
+    return {v: got[v] for v in spec.ci["vcm_views"]}
 
 
 @pytest.fixture(scope="session")

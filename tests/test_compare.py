@@ -149,6 +149,9 @@ def test_compare_on_the_short_form(spec, short_results, extracted_results, vcm_r
           + compare.paper_text(compare.paper(by_view)) + "\n\n"
           + "\n".join(compare.verdict_text(spec, v) for v in verdicts.values()))
     for (view, top, key), c in table.cells.items():
+        if key == compare.VCM_ROW and view not in spec.ci["vcm_views"]:
+            assert c.passed is None                 # not in CI's plan: compare measures it, CI does not
+            continue
         assert c.passed is not None, f"{view} {top} {key}: not measured ({c.note})"
         row = spec.rows["noise" if key == compare.VCM_ROW else key]
         assert c.passed == row.met(c.worst), f"{view} {top} {key}"

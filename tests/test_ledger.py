@@ -29,7 +29,7 @@ def _view_figures(request, spec, view):
     else:
         res = request.getfixturevalue("short_results" if view == "schematic" else "extracted_results")
         by_view, vcm, areas = {view: res}, {view: request.getfixturevalue(f"vcm_{view}")}, {}
-    return [f for f in unmet.from_results(spec, by_view, vcm, areas, corners.SHORT) if f.view == view]
+    return [f for f in unmet.from_results(spec, by_view, vcm, areas, corners.SHORT) if f.view == view and f.held]
 
 
 @pytest.mark.parametrize("view", [*VIEWS, unmet.LAYOUT])
@@ -40,8 +40,10 @@ def test_ledger_holds_exactly_the_unmet_figures(view, request, spec, ledger):
     mine = [e for e in ledger if e.view == view]
     shown = unmet.lines(spec, figs, mine, [], {})
     print(f"\n{view}: {len(figs)} figures held, {len(shown)} not met\n" + "\n".join(shown))
-    # six rows a corner, and the VCM points other than VREF (VCM = VREF is the tt corner's own noise figure)
-    n_cond = len(corners.SHORT) * 6 + len(report.vcm_points(spec)) - 1 if view != unmet.LAYOUT else 1
+    # six rows a corner, and the VCM points other than VREF (VCM = VREF is the tt corner's own noise figure) where
+    # CI's plan holds the VCM condition
+    n_vcm = len(report.vcm_points(spec)) - 1 if view in spec.ci["vcm_views"] else 0
+    n_cond = len(corners.SHORT) * 6 + n_vcm if view != unmet.LAYOUT else 1
     assert len(figs) == len(TOPOLOGIES) * n_cond
     unlisted, stale = unmet.hold(spec, figs, mine)
     assert not unlisted, "unmet and not in spec/unmet.yaml:\n" + "\n".join(
@@ -54,6 +56,7 @@ def test_the_list_reads_back_what_ci_measured(spec, short_results, extracted_res
     """`chimla unmet` reads the result store; it must see exactly the figures the tests held."""
     held = unmet.from_results(spec, {"schematic": short_results, "extracted": extracted_results}, vcm_results,
                               areas, corners.SHORT)
+    assert all(f.why.startswith("not held by CI") for f in held if not f.held)
     stored = unmet.from_store(spec)
     assert [(f.key, f.value) for f in stored] == [(f.key, f.value) for f in held]
 
@@ -102,6 +105,7 @@ def test_missing_records_become_unmeasured_figures(spec):
     ext = [f for f in figs if f.view == "extracted"]
     assert ext and all(f.value is None for f in ext)
     assert len(ext) == len(TOPOLOGIES) * (len(corners.SHORT) * 6 + 1)      # + the VCM record, not measured
+    assert all(f.held == ("extracted" in spec.ci["vcm_views"]) for f in ext if f.condition.startswith("tt VCM"))
     assert len([f for f in figs if f.view == unmet.LAYOUT and f.value is None]) == len(TOPOLOGIES)
 
 

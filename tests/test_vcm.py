@@ -6,12 +6,15 @@ import math
 
 import pytest
 
-from chimla import TOPOLOGIES, report
+from chimla import ROOT, TOPOLOGIES, report
+from chimla import spec as specmod
 from chimla.benches import noise
-from chimla.spec import VIEWS
+
+# the views CI holds the VCM condition in (spec/mlsa.yaml ci.vcm_views); chimla compare measures both
+CI_VIEWS = specmod.load(ROOT / "spec" / "mlsa.yaml").ci["vcm_views"]
 
 
-@pytest.mark.parametrize("view", VIEWS)
+@pytest.mark.parametrize("view", CI_VIEWS)
 @pytest.mark.parametrize("topology", TOPOLOGIES)
 def test_noise_measured_over_the_vcm_range(topology, view, spec, vcm_results):
     rec = vcm_results[view][topology]

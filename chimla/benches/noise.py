@@ -111,10 +111,10 @@ DEV_PEX = re.compile(r"^(X\S+) (\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__(nfet|pfet
 # sweep is centred on the trip found in the same periodic regime, points are interleaved strobe by strobe, and
 # the residual offset at the spec period is reported apart (trip_spec_period_mv, long form). NT = 20 ps keeps the
 # injected noise flat (sinc⁴ > 0.95) to 2.5 GHz, past the pre-amp's ~1/(2·300 ps) noise bandwidth; nt_check
-# halves it. The long form runs the spec period with NT = 10 ps. 24 strobes a point (168 in all): σ to ~14 % at
-# 0.5 mV (Fisher information of this sweep; 11 % with 36), which CI's 60 minutes on 2 cores set once every rival
-# was held in both views (36 strobes: 70 min); a σ near the limit is pooled over 3x the strobes all the same.
-SHORT = dict(n_points=7, n_cycles=24, nt=20e-12, period=3e-9, seed=1, sigma_guess=0.7e-3, spec_trip=False)
+# halves it. The long form runs the spec period with NT = 10 ps. 36 strobes a point (252 in all): σ to ~11 % at
+# 0.5 mV (Fisher information of this sweep). 24 were tried for CI time: σ to ~14 %, and the CI run took as long,
+# since more σ then fell within two errors of the limit and were pooled over 3x the strobes.
+SHORT = dict(n_points=7, n_cycles=36, nt=20e-12, period=3e-9, seed=1, sigma_guess=0.7e-3, spec_trip=False)
 LONG = dict(n_points=11, n_cycles=150, nt=10e-12, period=None, seed=1, sigma_guess=0.7e-3)
 MAX_UNRESOLVED = 0.05                       # above this share of unresolved strobes σ is reported as inf
 # Clock-edge phases against the trnoise grid, one per attempt (fractions of NT, none near 0 or 1). With the
@@ -482,7 +482,7 @@ def _one(topology, spec, cond, vinn, devices, form, only, cell=None, clk_q_s=Non
 def _settle(out, topology, spec, cond, vinn, devices, form, only, cell) -> dict:
     """A σ within MARGINAL standard errors of the limit is not yet a verdict: the same sweep is run again with
     EXTRA times the strobes and the counts pooled (a sequential test: only the cases near the limit pay for it).
-    The short form's error is ~14 % of σ, so at 0.9 mV against a 1.0 mV limit one run in four would land on
+    The short form's error is ~11 % of σ, so at 0.9 mV against a 1.0 mV limit one run in five would land on
     either side; pooled, the error is half that."""
     limit = spec.rows["noise"].limit
     if not math.isfinite(out["sigma_mv"]) or abs(out["sigma_mv"] - limit) >= MARGINAL * out["sigma_err_mv"]:
@@ -504,7 +504,7 @@ def _one_window(topology, spec, cond, vinn, devices, form, only, cell=None, clk_
     corner, extracted wiring), the point is measured again with a period long enough to let it decide.
     clk_q_s: the cell's noiseless CLK-Q at the spec's ΔVin here, when the caller has it (the check measures it
     first). Half again beyond the short window, every strobe of the noisy sweep (smaller inputs, slower still)
-    stays unresolved (the extracted dynamic bias: 252 of 252 at 36 a point, each short corner), so the short run is not
+    stays unresolved (the extracted dynamic bias: 252 of 252 at each short corner), so the short run is not
     made; a cell nearer the window still gets it, as before."""
     spec_period = 1.0 / float(spec.conditions["f_strobe_hz"])
     short = form["period"] and form["period"] < spec_period

@@ -174,7 +174,7 @@ not extrapolated from the middle of the CDF. The CDF is fitted to the decision c
 (least squares on the fractions read σ ~8 % low on synthetic counts of the short form, with a long low tail that
 failed the NT/2 check in CI once: 0.600 against 0.268 mV); a σ within two of its standard errors of the limit
 is measured again with three times the strobes and the counts pooled, so a verdict near the limit does not rest
-on one short run (the short form's error is ~14 % of σ at 24 strobes a point).
+on one short run (the short form's error is ~11 % of σ at 36 strobes a point).
 
 Measured on this machine (8 cores, other engineers' jobs beside):
 - `chimla compare --out report/` from an empty result store: 18.8 min wall at `CHIMLA_JOBS=3` beside a cold CI run
