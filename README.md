@@ -62,8 +62,10 @@ shorter Di were measured too and close neither). The 8x8 TCAM is driven by the S
 not met and nothing else; the list is empty only when every figure is met and every item of the brief is built:
 - every (rival, view, condition, row) CI holds whose figure is beyond its limit, non-finite (no decision) or not
   measured (absent or stale in the result store): all three rivals, the schematic and the extracted layout, at
-  tt/27 °C/1.8 V, ss/125 °C/1.62 V and ff/−40 °C/1.98 V, the noise row's VCM condition at tt in both views, and
-  the area of each drawn cell; each with its figure, the limit in force, the brief's figure and the distance;
+  tt/27 °C/1.8 V, ss/125 °C/1.62 V and ff/−40 °C/1.98 V, the noise row's VCM condition at tt on the schematic,
+  and the area of each drawn cell; each with its figure, the limit in force, the brief's figure and the distance;
+  and, as "not held by CI", what the brief asks for that CI's plan (`ci:` in `spec/mlsa.yaml`) leaves to
+  `chimla compare` (today the VCM condition on the extracted layouts);
 - the ledger `spec/unmet.yaml`: the figures known not to be met, each with its best figure and the issue working
   on it. `tests/test_ledger.py` holds it to the measurements both ways (a failing figure not listed fails CI; a
   listed figure that now passes fails CI until it is removed). An entry may say `out_of_reach` only with an
@@ -73,23 +75,30 @@ not met and nothing else; the list is empty only when every figure is met and ev
   exists); an item not built, or whose tests did not all pass in the last `make test` (`build/junit.xml`), is
   printed.
 
-Today (`make test` then `chimla unmet`, seed 1, 30-run MC on the schematic, 10-run after extraction):
+Today (`.ci/run` in a fresh clone: `make test`, then `chimla unmet`; seed 1, 30-run MC on the schematic, 10-run
+after extraction):
 
 ```
+figure  strongarm  extracted tt VCM 0.7-1 V              noise    not measured: not held by CI (ci.vcm_views in spec/mlsa.yaml); chimla compare measures it
+figure  doubletail extracted tt VCM 0.7-1 V              noise    not measured: not held by CI (ci.vcm_views in spec/mlsa.yaml); chimla compare measures it
 figure  dynbias    extracted tt_27C_1.8V                 delay    3.511 ns, limit ≤ 1.5 ns (brief 1.5), beyond by 2.011; issue 18
 figure  dynbias    extracted ss_125C_1.62V               delay    2.364 ns, limit ≤ 1.5 ns (brief 1.5), beyond by 0.8642; issue 18
 figure  dynbias    extracted ff_-40C_1.98V               offset   10.07 mV, limit ≤ 10 mV (brief 10), beyond by 0.06773; issue 18
 figure  dynbias    extracted ff_-40C_1.98V               delay    inf: no valid figure (no decision, or none in the window), limit ≤ 1.5 ns (brief 1.5); issue 18
-figure  dynbias    extracted tt_27C_1.8V VCM 0.70 V      noise    inf: no valid figure (no decision, or none in the window), limit ≤ 1 mV (brief 1); issue 18
+figure  dynbias    extracted tt VCM 0.7-1 V              noise    not measured: not held by CI (ci.vcm_views in spec/mlsa.yaml); chimla compare measures it
 brief   tcam-write-and-read              not built; issue 19 (a read of every written word (bit-line precharge, word line, bit-line sense) in the pattern test)
 brief   phase2-selective-precharge       not built (selective precharge of the match lines)
 brief   phase2-16x16                     not built (a 16x16 array)
 brief   phase2-ml-length-sweep           not built (a sweep of ML length against area)
 ```
 
-The dynamic bias's extracted extremes are new to CI (it was held at tt only): ss adds a 2.36 ns delay, and the
-extracted VCM condition (new in both views) finds no decision at VCM 0.7 V. No release is cut while the list
-holds a row. `--strict` makes `chimla unmet` exit 1 when the list is not empty.
+The dynamic bias's extracted extremes are new to CI (it was held at tt only): ss adds a 2.36 ns delay. The
+extracted VCM condition is measured by `chimla compare` (this session, tt, 168 strobes a VCM point with the
+24-a-ΔVin form tried then: StrongARM 0.38 / 0.33 / 0.72 mV, double tail 0.47 / 0.50 / 0.67 mV at 0.7 / 0.8 / 1.0 V; the dynamic bias gives no decision
+at 0.7 V and 0.46 / 0.50 mV at 0.8 / 1.0 V) but not held by CI: in both views it took a 2-core CI run to 58 min
+(see the CI section), so `chimla unmet` lists it as not held until CI time allows (`ci.vcm_views` in
+`spec/mlsa.yaml`). No release is cut while the list holds a row. `--strict` makes `chimla unmet` exit 1 when the
+list is not empty.
 
 Every gate has a case one float step past its limit that must fail and one at or inside it that must pass, for
 each row and sense (`tests/test_gates.py` through `Row.met`, `check.table`, `compare.build`/`verdict`,
@@ -200,7 +209,8 @@ Measured on this machine (8 cores, other engineers' jobs beside):
 tests gave; its exit code is the tests'. What it holds:
 - every rival, the schematic AND the extracted layout (Magic R+C, noise on the PEX devices), at tt,
   ss/125 °C/1.62 V and ff/−40 °C/1.98 V, every row (MC runs per view and the seed from `ci:` in
-  `spec/mlsa.yaml`: 30 and 10, seed 1), and noise over VCM (0.7, 0.8, 1.0 V) at tt in both views; which of
+  `spec/mlsa.yaml`: 30 and 10, seed 1), and noise over VCM (0.7, 0.8, 1.0 V) at tt on the schematic (the
+  extracted VCM is `chimla compare`'s: `ci.vcm_views`, listed by `chimla unmet`); which of
   these figures fail is held exactly by the ledger (`tests/test_ledger.py`), so no rival is held at fewer corners
   and no "at least one rival passes" stands in for a row;
 - the half-width input (offset) and Ctail/3 (noise) faults must FAIL; the static `.noise` check (±15 %) and σ at
@@ -227,6 +237,9 @@ ba08020 run the same simulations):
 | 2999992 (failing σ re-measured on a wider sweep) | 107 | 6-9 | 27.0 min | 48.2 CPU-min |
 | 3f7a097 (likelihood fit, σ near the limit pooled over 3x the strobes), `bash .ci/run` in a fresh clone | 109 | 5-8 | 31.0 min | 50.9 CPU-min |
 | 61053a3 (double tail of h-dt4, held after extraction at the three corners), `bash .ci/run` in a fresh clone | 110 | 1.7-2 | 27.5 min | 47.4 CPU-min |
+| 2507ea0 (issue 12: every rival in both views at the three corners, VCM 0.7/0.8/0.85/1.0 V in both views), fresh clone | 408 | 6 | 70.2 min | 121 CPU-min |
+| 83984e7 + 24 strobes a point, VCM without 0.85 V in both views, other SAs on a 2x2 array; stopped at 52 min in `test_tcam` (would end ~58 min) | — | 2-6 | > 52 min | — |
+| 9da3530 (extracted VCM left to compare, 36 strobes), `bash .ci/run` in a fresh clone | 405 | 2 | 56.5 min | 98.6 CPU-min |
 
 The VCM test failed on the double tails' earlier schematics (VCM 1.0 V: doubletail 1.20 ± 0.14 mV, dynbias
 2.84 ± 0.36 mV); both were re-designed (doubletail pre-amp tail M3 0.42/0.25; dynbias PMOS-enabled second stage)
@@ -236,16 +249,18 @@ point, likelihood fit; report/compare.md). A cold `bash .ci/run` in a fresh clon
 00c29d6 on this machine (8 cores, `CHIMLA_JOBS=8`, a `chimla compare` running beside it): 107 passed in 18.5 min,
 18.9 min for the whole script.
 
-On 2 cores of its own the suite needs about CPU/2 ≈ 20-25 min plus the single-threaded layout steps (~4 min), so
-~25-29 min. Where it goes (aa6f49a, 44 min of ngspice time): the noise bench ~73 % (trip searches, calibration and the static
-check included; the VCM points ~10 min), the offset MC ~11 %, sweeps, margin and kick ~10 %, the TCAM ~6 %; the
-layout and TCAM-layout tests ~5 min wall, mostly one core. ngspice runs one thread per process
-(`set num_threads=1` in each run's `.spiceinit`): its default two OpenMP threads spin at every barrier, and with
-as many processes as cores they starve each other (two sweep decks pinned to 2 cores: > 200 s each against 4 s
-alone), so the 310b5c1 tree as it was cannot be timed on 2 cores. Room: an extracted dynamic-bias corner costs
-~5 CPU-min (its noise is re-measured at a longer period); holding it at the two extracted extremes too would add
-~10 CPU-min, ~5 min on 2 cores, to hold figures it fails. Halving the noise strobes (36 → 18 per
-point) would save ~10 CPU-min at a √2 larger standard error of σ (±0.065 → ±0.09 mV at tt); not done.
+Where a 2-core run goes (2507ea0, JUnit times): the schematic checks 9.7 min, the extracted checks 18.8 min (the
+dynamic bias's three corners alone ~9 CPU-min: its noise is measured at an 8.5-9 ns period), noise over VCM in
+both views 21.5 min, the TCAM tests 13 min, noise checks 3.8 min, the rest ~3 min; ngspice's noise decks are
+~65 % of its simulation time. What brought it down: the VCM centre point dropped (it never set a worst figure), the
+short noise run skipped where the check's own CLK-Q is 1.5x beyond its window (the extracted dynamic bias: all 252
+strobes unresolved there, ~5 CPU-min), the other SAs' array sign-off on a 2x2 array (3.9 min → 0.5 min), and the
+extracted VCM left to `chimla compare` (listed by `chimla unmet`). Tried and undone: 24 strobes a point instead of
+36 saved nothing (σ to ±14 %, more figures fell within two errors of the limit and were pooled over 3x the
+strobes). ngspice runs one thread per process (`set num_threads=1` in each run's `.spiceinit`): its default two
+OpenMP threads spin at every barrier, and with as many processes as cores they starve each other. The same
+decks ran 20-30 % slower in one 2-core run than in another on this shared host, so the table's wall times carry
+that spread.
 
 ## Layout of the repository
 
