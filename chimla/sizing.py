@@ -58,7 +58,7 @@ VCAP_END = 0.12
 MIM_SIDE_MAX = 6.5
 # Late compensator width as a fraction of the pair width. Charge balance gives the start value
 # (printed by `chimla size`); the ratio was then trimmed on the ±5 mV transient bench (docs/milestone1.md).
-MD_RATIO = {"strongarm": 0.2, "doubletail": 0.545, "dynbias": 0.345}
+MD_RATIO = {"strongarm": 0.228, "doubletail": 0.545, "dynbias": 0.345}
 MD_L = {"strongarm": 1.8, "doubletail": 0.5, "dynbias": 0.3}
 # Late compensator: the StrongARM's and the double tail's pairs end in triode with the drains at ground and keep
 # drawing charge after the decision. The StrongARM's MD on KD returns that share too; the double tail returns it
@@ -85,8 +85,26 @@ MD_L = {"strongarm": 1.8, "doubletail": 0.5, "dynbias": 0.3}
 #    at ff); a faster KD makes the trip nearly corner-independent, and MD's area sets its level and the late kick;
 #  - a narrower pair (OFFSET_BUDGET_TOP 0.66: 2.5/0.4) draws less charge, and a wider latch NMOS (0.75/0.15) pays
 #    the offset back: the latch NMOS took ~half of sigma at 0.5/0.15.
-STRONGARM = {"MKR": dev(0.42, 0.45), "MLN": dev(0.75, 0.15)}
-STRONGARM_DROP = ("MCKP", "MCKN", "MDC")
+# Periodic operation (issue 13; docs/strongarm_periodic.md). Every figure above was taken on one strobe from the
+# DC operating point. At the 100 MHz strobe the pair recharged TAIL in reset only in weak inversion: 0.59 V before
+# the first strobe after idle, 0.28 V before every later one (tt/27/1.8), so the kick went -14 -> +13 mV and the
+# floating-ML trip point -1.6 -> -7.9 mV between the two. Now (measured on a 4-strobe bench, 10 ns period):
+#  - MRT (pfet 0.42/0.15, gate CLK) sets TAIL to VDD in every reset: pair off, no static path, the pre-strobe
+#    state identical in the first strobe and the steady state. Cost: Ctail*VDD^2 (+18 fJ at tt, +20 at ff), and
+#    TAIL now falls by VDD at the edge, through the pair's gate-source overlap: trip +11/+12/+14 mV and kick
+#    -27/-23/-31 mV (tt, ss/125/1.62, ff/-40/1.98) before the re-trim. Tried instead and measured: a diode NMOS
+#    clamp on TAIL (0.42/0.15) leaves the pair to set TAIL in weak inversion again (0.42 V first, 0.28 V steady,
+#    trip -4.1/-8.1 mV); a reset PMOS to INN (TAIL to VREF) cannot turn on hard enough with its body at VDD (0.80 V
+#    first, 0.36 V steady, trip +0.7/-5.5 mV) and would load VREF;
+#  - MDC back (0.55/0.15 on CLK): it returns overlap charge ~ VDD at the CLK edge, where the TAIL edge now draws it;
+#  - MKS (nfet 1.0/0.15, gate TAIL) holds KD low until TAIL has fallen: with KD free, MD's channel (a ~8 fF
+#    capacitor to KD) returned its charge ahead of the pair at ff/-40/1.98 (+19.5 mV peak 30 ps after the edge);
+#    TAIL is VDD in reset, so MKS also resets KD;
+#  - MKR 0.42/0.4 and MD 0.57/1.8 (ratio 0.228) set the level: schematic trip -1.9/+1.1/+0.3 mV, kick
+#    12.4/14.5/16.7 mV (one strobe from the reset state, +-5 mV, floating 50 fF ML).
+STRONGARM = {"MKR": dev(0.42, 0.4), "MLN": dev(0.75, 0.15), "MRT": dev(0.42, 0.15), "MKS": dev(0.55, 0.15),
+             "MDC": dev(0.55, 0.15)}
+STRONGARM_DROP = ("MCKP", "MCKN")
 # Second-stage devices M10/M11 (double tails). Double tail: NMOS holding the outputs low until Di fall and resetting
 # them; its Di-gated PMOS into the latch sources are M6/M7 (DT_EXTRA), and M10/M11 are small: a +10 mV gate offset
 # on M10 moves the trip by less than the bisection step (0.2 mV) at ss/125/1.62, on M6 by +0.98 mV. Dynamic bias:
@@ -276,12 +294,16 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
 
     # 4. Kickback: pair charge drawn from the ML and the compensators that return it.
     q_pair = cox * w * PAIR_L * vov + cov * w * vdd          # saturation, drains on their way down
+    # StrongARM: TAIL is reset to VDD (MRT), so the source overlap swings VDD too, at the CLK edge
+    q_tail = cov * w * vdd if "MRT" in d else 0.0
+    q_pair += q_tail
     if topology == "dynbias":
         q_end = cov * w * (vdd - VD_TARGET)                     # quenched: channel gone, Miller charge stays
         end_how = f"quenched pair keeps Cov*W*(VDD-VD) = {q_end:.2f} fC"
     else:
-        q_end = cox * w * PAIR_L * (vref - vthn) + cov * w * vdd  # drains and tail at 0: full triode channel
-        end_how = f"triode pair at the end holds Cox*W*L*(VREF-Vth) + Cov*W*VDD = {q_end:.2f} fC"
+        q_end = cox * w * PAIR_L * (vref - vthn) + cov * w * vdd + q_tail  # drains and tail at 0: triode
+        end_how = (f"triode pair at the end holds Cox*W*L*(VREF-Vth) + Cov*W*VDD{' + TAIL' if q_tail else ''}"
+                   f" = {q_end:.2f} fC")
     md_w = max(t["rules"]["w_min"], round(MD_RATIO[topology] * w, 2))
     d["MD"] = dev(md_w, MD_L[topology])
     q_md = cox * md_w * MD_L[topology] * (vref - vthn) + 2 * cov * md_w * vdd
@@ -296,7 +318,11 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
     kick_raw = max(q_pair, q_end) / c_in * 1e3
     kick_res = max(abs(q_end - q_md - q_mdc - q_mdl), abs(q_pair - q_md - q_mdc)) / c_in * 1e3
     r.say(f"-- 4. kickback on a floating {cml:g} fF ML")
-    r.say(f"   pair charge Q = Cox*W*L*Vov + Cov*W*VDD = {cox}*{w}*{PAIR_L}*{vov:.2f} + {cov}*{w}*{vdd} = {q_pair:.2f} fC;"
+    if q_tail:
+        r.say(f"   TAIL reset to VDD: its fall adds the source overlap Cov*W*VDD = {cov}*{w}*{vdd} = {q_tail:.2f} fC"
+              f" ({q_tail / (cml + cg(d['M1'])) * 1e3:.1f} mV) at the CLK edge, which MDC on CLK and MD return")
+    r.say(f"   pair charge Q = Cox*W*L*Vov + Cov*W*VDD{' + TAIL' if q_tail else ''} = {cox}*{w}*{PAIR_L}*{vov:.2f} + "
+          f"{cov}*{w}*{vdd}{f' + {q_tail:.2f}' if q_tail else ''} = {q_pair:.2f} fC;"
           f" {end_how}  -> {kick_raw:.1f} mV uncompensated")
     r.say((f"   MDC on CLK returns {q_mdc:.2f} fC; " if "MDC" in d else "   ") + f"MD on KD (W={md_w}, L={MD_L[topology]}) returns {q_md:.2f} fC"
           + (f"; MDP on SP (W={d['MDP']['w']}, L={d['MDP']['l']}) returns (Cox*W*L + 2*Cov*W)*(VDD-VREF-|Vthp|)"
@@ -351,7 +377,7 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
     r.checks["delay"] = t_q * 1e9
 
     # 8. Energy per decision.
-    c_clk = sum(cg(d[k]) for k in d if k in ("M3", "M3A", "MR", "M4", "MCKP", "MCKN")) \
+    c_clk = sum(cg(d[k]) for k in d if k in ("M3", "M3A", "MR", "M4", "MCKP", "MCKN", "MRT")) \
         + (2 * cg(d["MR"]) if "MR" in d else 0) + (2 * cov * d["MDC"]["w"] * 2 if "MDC" in d else 0)
     e_clk = c_clk * vdd ** 2
     e_latch = (c_out + 1.0) * vdd ** 2
@@ -369,9 +395,18 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
     # SPP/SPN swing from ~|Vthp| to VDD each decision (M6/M7 drains, MDP gates, the latch PMOS sources)
     e_sp = (2 * cdb(d["M6"]["w"]) + 2 * cg(d["MDP"]) + 2 * cdb(d["MLP"]["w"])) * vdd * (vdd - t["threshold"]["vthp"]) \
         if "M6" in d else 0.0
-    e = e_pre + e_latch + e_clk + e_kd + e_sp
+    e_tail = 0.0
+    if "MRT" in d:
+        # TAIL swings VDD each strobe: M3's drain, the pair's sources, MRT's drain, MKS's gate
+        c_tail = cdb(d["M3"]["w"]) + 2 * cdb(w) + cdb(d["MRT"]["w"]) + cg(d["MKS"])
+        e_tail = c_tail * vdd ** 2
+        r.say(f"   TAIL reset: Ctail = Cdb(M3) + 2*Cdb(M1) + Cdb(MRT) + Cg(MKS) = {cdb(d['M3']['w']):.2f} + "
+              f"2*{cdb(w):.2f} + {cdb(d['MRT']['w']):.2f} + {cg(d['MKS']):.2f} = {c_tail:.2f} fF; "
+              f"Ctail*VDD^2 = {e_tail:.1f} fJ")
+    e = e_pre + e_latch + e_clk + e_kd + e_sp + e_tail
     r.say(f"   + latch (Cout+SP) {e_latch:.1f} + clock gates {e_clk:.1f} + compensator drive {e_kd:.1f}"
-          + (f" + SPP/SPN (M6/M7, MDP, latch sources) {e_sp:.1f}" if e_sp else "") + f" = {e:.1f} fJ")
+          + (f" + SPP/SPN (M6/M7, MDP, latch sources) {e_sp:.1f}" if e_sp else "")
+          + (f" + TAIL {e_tail:.1f}" if e_tail else "") + f" = {e:.1f} fJ")
     r.checks["energy"] = e
 
     # 9. Area: device count and pitch.

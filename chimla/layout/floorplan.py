@@ -49,9 +49,10 @@ FLOORPLANS = {
         "bands": [
             {"kind": "n", "center": ("M3", "TAIL"), "pairs": [("MD1", "MD2"), ("M1", "M2")], "outward": {"M1": "d"},
              "taps": "none"},
-            {"kind": "n", "center": ("MKR", "CLK"), "taps": "both"},
+            {"kind": "n", "center": ("MKR", "CLK"), "pairs": [("MDC1", "MDC2")], "singles": ["MKS"], "taps": "both"},
             {"kind": "n", "center": "LATCH", "taps": "both"},
-            {"kind": "p", "center": "LATCH", "pairs": [("MR2", "MR1"), ("MR4", "MR3")], "taps": "both"},
+            {"kind": "p", "center": "LATCH", "pairs": [("MR2", "MR1"), ("MR4", "MR3")], "singles": ["MRT"],
+             "taps": "both"},
         ],
     },
     "doubletail": {
