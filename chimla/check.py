@@ -37,6 +37,13 @@ def measure(topology: str, spec: Spec, cond: H.Conditions, runs: int, seed: int,
     m = margin.measure(topology, spec, cond, o["sigma_mv"], s_n if n else 0.0, devices, cell)
     r.figures.update(delay=d["value"], energy=e["value"], kickback=k["value"], offset=o["value"],
                      margin=m["value"])
+    # periodic operation: each row's figure above is the worse of the first strobe after idle and the steady
+    # state; both are kept, with the evidence that the steady state was reached
+    r.notes["modes"] = {row: {mode: x[mode]["value"] if isinstance(x[mode], dict) else x[mode] for mode in H.MODES}
+                        for row, x in (("delay", d), ("energy", e), ("kickback", k), ("offset", o), ("margin", m))}
+    r.notes["periodic"] = d["periodic"]
+    if n:
+        r.notes["noise_state_gap_mv"] = state_gap_mv(n.get("pre_state_v", {}), d["periodic"])
     if n:
         r.figures["noise"] = n["sigma_mv"]
     r.notes.update(slope_ps_dec=d["slope_ps_dec"], offset_sigma_mv=o["sigma_mv"], offset_mean_mv=o["mean_mv"],
@@ -47,6 +54,15 @@ def measure(topology: str, spec: Spec, cond: H.Conditions, runs: int, seed: int,
                    offset_clipped=len(o["clipped"]), noise_points=n["points"] if n else [],
                    noise_fit_r2=n["fit_r2"] if n else float("nan"), noise_record=n)
     return r
+
+
+def state_gap_mv(noise_pre: dict, periodic: dict) -> float:
+    """How far the noise bench's regime (its own period, steady) starts a strobe from the spec cycle's first and
+    steady strobes: the largest pre-strobe difference on the cell's own nodes, in mV (the ML left out: it sits
+    at each regime's own ΔVin). Small, the noise σ stands for both; the report prints it beside σ."""
+    gaps = [abs(v - periodic[key][n]) for n, v in noise_pre.items() if n != "INP"
+            for key in ("pre_first_v", "pre_steady_v") if n in periodic.get(key, {})]
+    return max(gaps) * 1e3 if gaps else float("nan")
 
 
 def run(spec: Spec, conds, topologies=TOPOLOGIES, runs=30, seed=1, short=True, areas=None,
@@ -125,6 +141,27 @@ def detail(spec: Spec, results: list[Result]) -> str:
     return "\n".join(lines)
 
 
+PERIODIC_ROWS = ("offset", "delay", "energy", "kickback", "margin")
+
+
+def periodic(spec: Spec, results: list[Result]) -> str:
+    """First strobe after idle beside the steady state, per row, and the evidence of steady state: the strobes
+    run, the settle error, the pre-strobe tail (the node whose memory the periodic regime exposes) and the gap
+    between the noise bench's regime and the spec cycle's."""
+    head = " ".join(f"{k + ' 1st/ss':>17s}" for k in PERIODIC_ROWS)
+    lines = [f"{'rival':10s} {'corner':16s} {head}  strobes settle-mV  pre-strobe TAIL 1st/ss V  noise-gap mV"]
+    for r in results:
+        modes = r.notes.get("modes", {})
+        cells = " ".join(f"{modes.get(k, {}).get('first', float('nan')):8.3g}/"
+                         f"{modes.get(k, {}).get('steady', float('nan')):<8.3g}" for k in PERIODIC_ROWS)
+        per = r.notes.get("periodic", {})
+        tail = [per.get(key, {}).get("TAIL", float("nan")) for key in ("pre_first_v", "pre_steady_v")]
+        lines.append(f"{r.topology:10s} {r.cond.tag:16s} {cells}  {per.get('strobes', 0):7d} "
+                     f"{per.get('settle_mv', float('nan')):9.3f}  {tail[0]:10.3f}/{tail[1]:<10.3f}    "
+                     f"{r.notes.get('noise_state_gap_mv', float('nan')):8.1f}")
+    return "\n".join(lines)
+
+
 def markdown(spec: Spec, results: list[Result], title: str, view: str) -> str:
     """The measured table as report/<view>.md: limits beside the brief's figures, corners, seeds, runs."""
     text, ok = table(spec, results)
@@ -136,5 +173,10 @@ def markdown(spec: Spec, results: list[Result], title: str, view: str) -> str:
            "Noise: device-noise sources checked against `.noise`, Gaussian CDF fit by binomial likelihood, re-measured with 3x the strobes near the limit (`chimla bench noise`).",
            "", "## Verdict per row (worst corner)", "", "```", text, "```", "",
            "## Every corner", "", "```", detail(spec, results), "```", "",
+           "## Periodic operation: first strobe after idle and steady state", "",
+           "Each figure above is the worse of the two (the spec's 100 MHz strobe; steady once every cell node's "
+           f"pre-strobe voltage repeats within {H.SETTLE_V * 1e3:g} mV; noise is measured in its own periodic regime, "
+           "whose pre-strobe state is this far from the spec cycle's: noise-gap).", "",
+           "```", periodic(spec, results), "```", "",
            f"Overall: {'every row passes' if ok else 'at least one row FAILS or is not measured'}.", ""]
     return "\n".join(out)

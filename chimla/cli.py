@@ -138,6 +138,8 @@ def cmd_check(args):
         vcm_md = "\n## Noise over the VCM range\n\n```\n" + vcm_md + "\n```\n"
     print(check.detail(sp, results))
     print()
+    print(check.periodic(sp, results))
+    print()
     print(text)
     if args.report:
         from pathlib import Path

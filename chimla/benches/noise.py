@@ -354,9 +354,14 @@ def _schedule(n_points: int, n_strobes: int) -> list[int]:
     return [(k * stride) % n_points for k in range(n_strobes)]
 
 
-def _trip(topology, devices, spec, cond, vinn, form, periods, cell=None) -> list[float]:
-    """Noiseless trip ΔVin of the plain cell in the periodic regime, at each period (None: the spec's)."""
+def _trip(topology, devices, spec, cond, vinn, form, periods, cell=None) -> list[tuple[float, dict]]:
+    """Noiseless trip ΔVin of the plain cell in the periodic regime, at each period (None: the spec's), and the
+    pre-strobe voltages of the cell's own nodes in that regime (harness.state_nodes), which tell whether the
+    noisy run starts each strobe where the spec's cycle does, first strobe or steady."""
     c = spec.conditions
+    devices = devices or netlist.load_sizes(topology)
+    nodes = H.state_nodes(topology, devices, cell)
+    states = [f"v(xdut.{n.lower()})" if n != "INP" else "v(inp)" for n in nodes]
     cell = cell if cell is not None else netlist.cell_netlist(topology, devices)
     jobs = []
     for period in periods:
@@ -364,11 +369,17 @@ def _trip(topology, devices, spec, cond, vinn, form, periods, cell=None) -> list
         jobs.append(netlist.render(
             "noise_trip.cir.j2", title=f"{topology} {cond.tag} trip", lib=pdk.model_lib(), corner=cond.corner,
             temp=cond.temp, cell=cell, topology=topology, vdd=cond.vdd, vinn=vinn, c_ml=c["c_ml_f"],
-            c_load=c["c_load_f"], search=40e-3, n_bisect=13, n_warm=N_WARM,
+            c_load=c["c_load_f"], search=40e-3, n_bisect=13, n_warm=N_WARM, states=states,
+            t_pre=tim["t_eval"] + (N_WARM - 1) * tim["period"],
             t_read=tim["t_dec"] + (N_WARM - 1) * tim["period"], **tim))
     names = [f"noise_trip_{topology}_{cond.tag}_{hashlib.md5(d.encode()).hexdigest()[:6]}" for d in jobs]
     outs = [run(d, n) for d, n in zip(jobs, names)]
-    return [float(next(ln.split()[1] for ln in out.splitlines() if ln.startswith("TRIP "))) for out, _ in outs]
+    got = []
+    for out, _ in outs:
+        trip = float(next(ln.split()[1] for ln in out.splitlines() if ln.startswith("TRIP ")))
+        pre = {nodes[int(ln.split()[1])]: float(ln.split()[2]) for ln in out.splitlines() if ln.startswith("PRE ")}
+        got.append((trip, pre))
+    return got
 
 
 def _deck(topology, devices, spec, cond, vinn, trip, dvs, form, only=None, cell=None,
@@ -535,13 +546,15 @@ def _one_window(topology, spec, cond, vinn, devices, form, only, cell=None, clk_
 
 
 def _noiseless_delay(topology, devices, spec, cond, vinn, cell) -> float:
-    """CLK-Q at ΔVin = ±0.1 mV about this VREF in the spec's own cycle (harness); inf when either is unresolved."""
+    """CLK-Q at ΔVin = ±0.1 mV about this VREF in the spec's own cycle (harness: the worse of the first and the
+    steady strobe); inf when either is unresolved."""
+    devices = devices or netlist.load_sizes(topology)
     cases = [H.Case(vinn + s * 1e-4, vinn, f"{s * 0.1:+g} mV") for s in (1, -1)]
-    deck = H.deck(topology, devices, spec, cond, cases, f"noise window {topology} {cond.tag} vinn={vinn:g}",
-                  cell=cell)
-    [waves] = H.simulate([(deck, cases)], spec, [f"noise_window_{topology}_{cond.tag}_"
-                                                 f"{hashlib.md5(deck.encode()).hexdigest()[:6]}"])
-    t = [H.clk_q_delay(w) for w in waves]
+    make = lambda n: H.deck(topology, devices, spec, cond, cases, f"noise window {topology} {cond.tag} vinn={vinn:g}",
+                            cell=cell, strobes=n)
+    [runs] = H.simulate([(make, cases)], spec, [f"noise_window_{topology}_{cond.tag}_"
+                                                f"{hashlib.md5(make(1).encode()).hexdigest()[:6]}"])
+    t = [H.clk_q_delay(r.wave(m)) for r in runs for m in H.MODES]
     return max(t) if all(math.isfinite(x) for x in t) else math.inf
 
 
@@ -558,7 +571,8 @@ def _one_period(topology, spec, cond, vinn, devices, form, only, cell=None) -> d
     """Trip search, then the noisy interleaved sweep, then the fit, at the form's period."""
     t0 = time.monotonic()
     periods = [form["period"]] + ([None] if form["period"] and form.get("spec_trip", True) else [])
-    trips = _trip(topology, devices, spec, cond, vinn, form, periods, cell)
+    got = _trip(topology, devices, spec, cond, vinn, form, periods, cell)
+    trips = [g[0] for g in got]
     trip, trip_spec = trips[0], (trips[1] if len(trips) > 1 else trips[0] if not form["period"] else None)
     dvs = list(np.linspace(-SPAN, SPAN, form["n_points"]) * form["sigma_guess"])
     name = f"noise_{topology}_{cond.tag}_vinn{vinn:g}_s{form['seed']}"
@@ -574,6 +588,7 @@ def _one_period(topology, spec, cond, vinn, devices, form, only, cell=None) -> d
     dv = trip + np.array(dvs)
     out = dict(topology=topology, corner=cond.corner, temp=cond.temp, vdd=cond.vdd, vinn=vinn,
                trip_mv=trip * 1e3, trip_spec_period_mv=None if trip_spec is None else trip_spec * 1e3,
+               pre_state_v=got[0][1],
                n_strobes=int(ns.sum()), unresolved=int(len(dec) - ns.sum()),
                points=[dict(dvin_mv=float(x * 1e3), positive=int(a), n=int(b)) for x, a, b in zip(dv, ks, ns)],
                seed=form["seed"], nt_s=form["nt"], period_s=meta["period"], strobes_per_point=form["n_cycles"],

@@ -8,7 +8,7 @@ option numdgt=7
 alter VML dc={{ c.vml }}
 alter VREF dc={{ c.vref }}
 tran {{ t_step }} {{ t_stop }}
-wrdata case{{ loop.index0 }}.txt v(clk) v(inp) v(inn) v(outp) v(outn) i(VDD) i(VCLK)
+wrdata case{{ loop.index0 }}.txt v(clk) v(inp) v(inn) v(outp) v(outn) i(VDD) i(VCLK) {{ states }}
 destroy all
 {% endfor %}
 quit

@@ -37,6 +37,14 @@ let kb = kb + 1
 end
 let v0 = ($lo + $hi) / 2
 echo TRIP $&v0
+* the regime's pre-strobe state at the trip: the read strobe's own nodes as its CLK rises
+let vml = {{ vinn }} + v0
+alter VML dc = $&vml
+tran {{ t_step }} {{ t_pre + 0.05e-9 }}
+{% for n in states %}
+meas tran pre{{ loop.index0 }} find {{ n }} at={{ t_pre }}
+echo PRE {{ loop.index0 }} $&pre{{ loop.index0 }}
+{% endfor %}
 quit
 .endc
 .end
