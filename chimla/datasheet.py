@@ -54,6 +54,19 @@ def write(spec: Spec, topology: str, table, by_view: dict, signoff: dict | None,
             lines.append(f"| {view} | {r.cond.tag} | " + " | ".join(
                 _fmt(f.get(k, math.nan)) for k in ("noise", "offset", "delay", "energy", "kickback", "margin"))
                 + f" | {_fmt(r.notes['slope_ps_dec'])} |")
+    lines += ["", "## First strobe after idle / steady state (the figures above are the worse of the two)", "",
+              "| view | corner | offset mV | delay ns | energy fJ | kickback mV | margin σ | strobes | TAIL before "
+              "strobe V |", "|---" * 9 + "|"]
+    for view, res in by_view.items():
+        for r in res:
+            if isinstance(r, Missing) or r.topology != topology:
+                continue
+            m, per = r.notes.get("modes", {}), r.notes.get("periodic", {})
+            pair = lambda k: f"{_fmt(m.get(k, {}).get('first', math.nan))} / {_fmt(m.get(k, {}).get('steady', math.nan))}"
+            tail = " / ".join(_fmt(per.get(k, {}).get("TAIL", math.nan)) for k in ("pre_first_v", "pre_steady_v"))
+            lines.append(f"| {view} | {r.cond.tag} | " + " | ".join(
+                pair(k) for k in ("offset", "delay", "energy", "kickback", "margin"))
+                + f" | {per.get('strobes', '')} | {tail} |")
     area = table.cells.get(("schematic", topology, "area"), Cell()).worst
     lines += ["", "## Area and sign-off", "", f"Cell bounding box {area:.1f} µm² "
               f"(limit {spec.rows['area'].limit_text()}).", ""]

@@ -12,7 +12,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import ROOT, TOPOLOGIES, compare, corners, datasheet, plots, results
+from . import ROOT, TOPOLOGIES, check, compare, corners, datasheet, plots, results
 from .benches import harness as H, noise
 from .errors import ChimlaError
 from .results import Missing
@@ -148,6 +148,15 @@ def markdown(spec: Spec, g: dict, a: dict, text: str, wall_s: float) -> str:
     for v in a["verdicts"].values():
         lines += ["```", compare.verdict_text(spec, v), "```", ""]
     lines += ["## Every row, schematic and extracted (tt and worst corner)", "", "```", text.split("\n\n")[0], "```",
+              "", "## Periodic operation: the first strobe after idle beside the steady state", "",
+              "Every transient bench strobes the cell at the spec's 100 MHz with the ML precharged and floated each "
+              "cycle; each figure above is the worse of the first strobe after idle and the steady state (warm-up "
+              f"strobes counted until every cell node's pre-strobe voltage repeats within "
+              f"{H.SETTLE_V * 1e3:g} mV). noise-gap: how far the noise bench's own periodic regime starts a strobe "
+              "from the spec cycle's (the largest pre-strobe difference on the cell's nodes).", "",
+              *[x for view, res in g["by_view"].items() for x in (
+                  f"{view}:", "", "```", check.periodic(spec, [r for r in res if not isinstance(r, Missing)]),
+                  "```", "")],
               "", "Notes:", "", *[f"- {n}" for n in compare.notes_text(spec, a["table"]).splitlines()], "",
               "What the VCM row measures: the short-form noise bench (device-noise sources, CDF fit over the "
               "strobes) with VREF at each VCM of `vcm_range_v` and the ML swept around it, at tt in both views, "
