@@ -31,7 +31,9 @@ def measure(topology: str, spec: Spec, cond: H.Conditions, runs: int, seed: int,
     d = delay.measure(topology, spec, cond, short, devices, cell)
     e = energy.measure(topology, spec, cond, short, devices, cell)
     k = kickback.measure(topology, spec, cond, short, devices, cell)
-    o = offset.run(topology, spec, cond, runs, seed, devices, cell, tag=tag, procs=1)
+    # the steady bisection warms up as many strobes as the sweep needed to settle this cell here
+    o = offset.run(topology, spec, cond, runs, seed, devices, cell, tag=tag, procs=1,
+                   n_warm=max(offset.N_WARM, d["periodic"]["strobes"] - 1))
     n = noise.measure(topology, spec, cond, short, devices, cell=cell, clk_q_s=d["value"] * 1e-9)
     s_n = n["sigma_mv"] if n else float("nan")
     m = margin.measure(topology, spec, cond, o["sigma_mv"], s_n if n else 0.0, devices, cell)

@@ -14,12 +14,18 @@ def results(spec, short_results):
     res = short_results
     assert {(r.notes["runs"], r.notes["seed"]) for r in res} == {(spec.mc_runs("schematic"), spec.ci["seed"])}
     text, ok = check.table(spec, res)
-    print("\n" + check.detail(spec, res) + "\n\n" + text)
+    print("\n" + check.detail(spec, res) + "\n\n" + check.periodic(spec, res) + "\n\n" + text)
     return res
 
 
 def _unmeasured(spec, mine) -> list:
-    return [key for (t, key), (val, tag, ok) in check.verdicts(spec, mine).items() if ok is None]
+    """Rows without a figure, and periodic rows without both the first-strobe and the steady-state figure."""
+    out = [key for (t, key), (val, tag, ok) in check.verdicts(spec, mine).items() if ok is None]
+    for r in mine:
+        modes = r.notes.get("modes", {})
+        out += [f"{key} {mode} at {r.cond.tag}" for key in check.PERIODIC_ROWS for mode in harness.MODES
+                if mode not in modes.get(key, {})]
+    return out
 
 
 @pytest.mark.parametrize("topology", TOPOLOGIES)
@@ -58,7 +64,8 @@ def test_planted_half_width_input_fails_offset(spec):
 @pytest.fixture(scope="module")
 def extracted(spec, extracted_results):
     text, ok = check.table(spec, extracted_results)
-    print("\nextracted view\n" + check.detail(spec, extracted_results) + "\n\n" + text)
+    print("\nextracted view\n" + check.detail(spec, extracted_results) + "\n\n"
+          + check.periodic(spec, extracted_results) + "\n\n" + text)
     return extracted_results
 
 
