@@ -45,7 +45,7 @@ FLOORPLANS = {
         "beside_cost": 8.0,
         "quiet_cross_cost": 10.0,
         "shields": ("VSS",),
-        "quiet_extra": ("OUTP", "OUTN"),
+        "quiet_extra": ("OUTP", "OUTN", "TAIL"),
         "bands": [
             {"kind": "n", "center": ("M3", "TAIL"), "pairs": [("MD1", "MD2"), ("M1", "M2")], "outward": {"M1": "d"},
              "taps": "none"},
