@@ -58,7 +58,7 @@ VCAP_END = 0.12
 MIM_SIDE_MAX = 6.5
 # Late compensator width as a fraction of the pair width. Charge balance gives the start value
 # (printed by `chimla size`); the ratio was then trimmed on the ±5 mV transient bench (docs/milestone1.md).
-MD_RATIO = {"strongarm": 0.228, "doubletail": 0.545, "dynbias": 0.345}
+MD_RATIO = {"strongarm": 0.248, "doubletail": 0.545, "dynbias": 0.345}
 MD_L = {"strongarm": 1.8, "doubletail": 0.5, "dynbias": 0.3}
 # Late compensator: the StrongARM's and the double tail's pairs end in triode with the drains at ground and keep
 # drawing charge after the decision. The StrongARM's MD on KD returns that share too; the double tail returns it
@@ -102,8 +102,15 @@ MD_L = {"strongarm": 1.8, "doubletail": 0.5, "dynbias": 0.3}
 #    TAIL is VDD in reset, so MKS also resets KD;
 #  - MKR 0.42/0.4 and MD 0.57/1.8 (ratio 0.228) set the level: schematic trip -1.9/+1.1/+0.3 mV, kick
 #    12.4/14.5/16.7 mV (one strobe from the reset state, +-5 mV, floating 50 fF ML).
-STRONGARM = {"MKR": dev(0.42, 0.4), "MLN": dev(0.75, 0.15), "MRT": dev(0.42, 0.15), "MKS": dev(0.55, 0.15),
-             "MDC": dev(0.55, 0.15)}
+#  - after extraction (TAIL 4.95 fF of wiring, KD 3.7) the ff/-40/1.98 energy was 228 fJ and the kick 21.6 mV.
+#    TAIL and KD swing in antiphase (TAIL falls as KD rises, and back in reset), so their 0.86 fF of coupling
+#    cost twice its C*V^2; the floorplan now keeps TAIL quiet (KD 3.7 -> 2.4 fF, TAIL-KD 0.47 fF; 228 -> 215 fJ).
+#    Then less clocked and reset load: M3 2.0 -> 1.5 (-5 fJ at ff, ss CLK-Q +0.1 ns), MR 0.5 -> 0.42 (-2), MKS
+#    0.55 -> 0.42 (-2 on TAIL), MDC 0.55 -> 0.42; its early share moved to MD (0.57 -> 0.62, ratio 0.248), and
+#    MKR 0.4 -> 0.5 long so KD (hence MD's return) lags the TAIL edge a little more: the ff early spike at the
+#    CLK edge +21.6 -> +19.5 mV. Extracted ff 205.7 fJ, still over (docs/strongarm_periodic.md).
+STRONGARM = {"MKR": dev(0.42, 0.5), "MLN": dev(0.75, 0.15), "MRT": dev(0.42, 0.15), "MKS": dev(0.42, 0.15),
+             "MDC": dev(0.42, 0.15)}
 STRONGARM_DROP = ("MCKP", "MCKN")
 # Second-stage devices M10/M11 (double tails). Double tail: NMOS holding the outputs low until Di fall and resetting
 # them; its Di-gated PMOS into the latch sources are M6/M7 (DT_EXTRA), and M10/M11 are small: a +10 mV gate offset
@@ -231,10 +238,12 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
     cdb = lambda wd: cj * wd * ext + cjsw * (2 * ext + wd)
     cg = lambda dd: cox * dd["w"] * dd["l"] + 2 * cov * dd["w"]
     if topology == "strongarm":
-        # tail switch 2.0 wide: the pair's sources reach ground sooner, which the extracted cell's delay needs
+        # tail switch wide (1.5, was 2.0): the pair's sources reach ground sooner, which the extracted cell's delay needs
         # (ss/125/1.62: the noise bench's 1.5 ns window left 9 % of strobes unresolved at 1.0/0.15)
-        d["M3"] = dev(2.0, 0.15)
-        d["MR"] = dev(0.5, 0.15)
+        # 1.5 since the periodic re-trim: 2.0 cost ~5 fJ at ff after extraction, and 1.5 keeps the extracted
+        # CLK-Q at ss/125/1.62 at 1.14 ns (1.25 gave 1.43 ns)
+        d["M3"] = dev(1.5, 0.15)
+        d["MR"] = dev(0.42, 0.15)
         terms = [(f"Cdb(M1 W={w})", cdb(w)), ("Cgd(M1)", cov * w), (f"Cdb(MR W={d['MR']['w']})", cdb(d["MR"]["w"])),
                  ("Cgd(MR)", cov * d["MR"]["w"]), (f"Cdb(MLN W={d['MLN']['w']})", cdb(d["MLN"]["w"])),
                  ("wire", WIRE_CP_FF)]
