@@ -29,12 +29,11 @@ PAIR_L = 0.4                 # short enough for speed after extraction, long eno
 OFFSET_BUDGET = 0.6          # share of the offset limit given to the input pair
 # StrongARM: its latch NMOS (1.0/0.15, STRONGARM below) now takes a small share, so the pair gets more of the limit
 # and comes out narrower, which is what keeps its kickback down (charge drawn from the ML ~ W)
-OFFSET_BUDGET_TOP = {"strongarm": 0.66}
-# Rivals whose pair takes the smallest W on the quarter-micron grid that meets the budget, instead of the first
-# 0.05-step W rounded up (2.27 -> 2.5). StrongARM (periodic re-trim, docs/strongarm_periodic.md): 2.25 um
-# (6.57 mV against 6.60) draws ~10 % less charge from the ML, swings ~10 % less junction on TAIL and X, and lets
-# MD shrink with it: -5 fJ at ff/-40/1.98 after extraction.
-PAIR_GRID_MIN = ("strongarm",)
+# 0.67 since the periodic re-trim (docs/strongarm_periodic.md): at 0.66 the 0.05 um search stopped at 2.27 and the
+# rounding gave 2.5, though 2.25 gives 6.57 mV; at 0.67 (6.7 mV) it stops at 2.22 -> 2.25. The narrower pair draws
+# ~10 % less charge from the ML and swings ~10 % less junction on TAIL and X, and MD shrinks with it: -5 fJ at
+# ff/-40/1.98 after extraction. Measured offset (tt, 10 runs, seed 1): 4.4 mV schematic, 5.6 mV extracted.
+OFFSET_BUDGET_TOP = {"strongarm": 0.67}
 WIRE_CP_FF = 1.5             # routing on a pre-amp output node, estimate before extraction
 VD_TARGET = 0.25             # dynamic bias: Di end voltage wanted (the tail sizing's charge balance)
 # Back-annotation: the wiring C that the extracted layout adds on each pre-amp output (mean of DIN/DIP from
@@ -113,7 +112,7 @@ MD_L = {"strongarm": 1.8, "doubletail": 0.5, "dynbias": 0.3}
 #    Then less clocked and reset load: M3 2.0 -> 1.5 (-5 fJ at ff, ss CLK-Q +0.1 ns), MR 0.5 -> 0.42 (-2), MKS
 #    0.55 -> 0.42 (-2 on TAIL), MDC 0.55 -> 0.42; its early share moved to MD (0.57 -> 0.62, ratio 0.248), and
 #    MKR 0.4 -> 0.5 long so KD (hence MD's return) lags the TAIL edge a little more: the ff early spike at the
-#    CLK edge +21.6 -> +19.5 mV (extracted ff 205.7 fJ). Then the pair at 2.25 (PAIR_GRID_MIN), MD with it
+#    CLK edge +21.6 -> +19.5 mV (extracted ff 205.7 fJ). Then the pair at 2.25 (offset budget 0.67), MD with it
 #    (0.52/1.8, ratio 0.231) and M3 1.35: extracted trip -1.3/-1.3/+1.3 mV, kick 16.1/13.4/19.0 mV, energy
 #    173/148/199 fJ (tt, ss/125/1.62, ff/-40/1.98; docs/strongarm_periodic.md).
 STRONGARM = {"MKR": dev(0.42, 0.5), "MLN": dev(0.75, 0.15), "MRT": dev(0.42, 0.15), "MKS": dev(0.42, 0.15),
@@ -230,17 +229,11 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
         w = round(w + 0.05, 2)
     w_first = w
     w = math.ceil(w * 4) / 4           # quarter-micron steps keep the layout on grid
-    below = math.floor(w_first * 4) / 4
-    on_grid_min = topology in PAIR_GRID_MIN and pair_sigma_mv(below, PAIR_L, avt) <= budget
-    if on_grid_min:
-        w = below
     sp = pair_sigma_mv(w, PAIR_L, avt)
     # said as it is done: the search runs on 0.05 um steps from 0.42 and then rounds up, so the W it gives can be
-    # a quarter micron above the smallest on-grid W that would meet the budget (the StrongARM's 2.5 vs 2.25)
+    # a quarter micron above the smallest on-grid W that would meet the budget (the StrongARM's 2.5 vs 2.25 at 0.66)
     r.say(f"   L = {PAIR_L} um chosen; W from 0.42 um in 0.05 um steps to the first meeting the budget, {w_first} um "
-          f"({pair_sigma_mv(w_first, PAIR_L, avt):.2f} mV), "
-          + (f"and the on-grid {w} um below it also meets it ({pair_sigma_mv(w, PAIR_L, avt):.2f} mV): W = {w} um"
-             if on_grid_min else f"rounded up to the 0.25 um grid: W = {w} um"))
+          f"({pair_sigma_mv(w_first, PAIR_L, avt):.2f} mV), rounded up to the 0.25 um grid: W = {w} um")
     r.say(f"   geom({w},{PAIR_L}) = {geometry(w, PAIR_L):.3f};  sigma_pair = 1.414 * {avt} / sqrt({w * PAIR_L:.3f})"
           f" * {geometry(w, PAIR_L):.3f} = {sp:.2f} mV")
     d["M1"] = dev(w, PAIR_L)
@@ -251,7 +244,7 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
     cdb = lambda wd: cj * wd * ext + cjsw * (2 * ext + wd)
     cg = lambda dd: cox * dd["w"] * dd["l"] + 2 * cov * dd["w"]
     if topology == "strongarm":
-        # tail switch wide (1.5, was 2.0): the pair's sources reach ground sooner, which the extracted cell's delay needs
+        # tail switch wide (1.35, was 2.0): the pair's sources reach ground sooner, which the extracted cell's delay needs
         # (ss/125/1.62: the noise bench's 1.5 ns window left 9 % of strobes unresolved at 1.0/0.15)
         # 1.35 since the periodic re-trim: 2.0 cost ~6 fJ at ff after extraction; 1.35 keeps the extracted
         # CLK-Q at ss/125/1.62 at 1.22 ns (1.25 with the 2.5 pair gave 1.43 ns)
