@@ -45,6 +45,10 @@ FLOORPLANS = {
         "beside_cost": 8.0,
         "quiet_cross_cost": 10.0,
         "shields": ("VSS",),
+        # TAIL quiet too (periodic re-trim): TAIL is reset to VDD, so it falls as KD and CLK rise and rises as they
+        # fall; KD's met1 bus ran under TAIL's met2 along the input band (0.86 fF, charged through ~2*VDD twice a
+        # cycle). Quiet: KD 3.7 -> 2.4 fF, TAIL-KD 0.47 fF, extracted ff/-40/1.98 energy 228 -> 215 fJ; area 116.9.
+        # (TAIL and KD both quiet: 226 fJ, the two no longer repel each other.)
         "quiet_extra": ("OUTP", "OUTN", "TAIL"),
         "bands": [
             {"kind": "n", "center": ("M3", "TAIL"), "pairs": [("MD1", "MD2"), ("M1", "M2")], "outward": {"M1": "d"},
