@@ -58,7 +58,7 @@ VCAP_END = 0.12
 MIM_SIDE_MAX = 6.5
 # Late compensator width as a fraction of the pair width. Charge balance gives the start value
 # (printed by `chimla size`); the ratio was then trimmed on the ±5 mV transient bench (docs/milestone1.md).
-MD_RATIO = {"strongarm": 0.2, "doubletail": 0.545, "dynbias": 0.345}
+MD_RATIO = {"strongarm": 0.2, "doubletail": 0.8, "dynbias": 0.345}
 MD_L = {"strongarm": 1.8, "doubletail": 0.5, "dynbias": 0.3}
 # Late compensator: the StrongARM's and the double tail's pairs end in triode with the drains at ground and keep
 # drawing charge after the decision. The StrongARM's MD on KD returns that share too; the double tail returns it
@@ -135,8 +135,21 @@ DT_OVERRIDE = {"MLP": dev(0.42, 0.15), "M3": dev(0.7, 0.2), "M4": dev(0.42, 0.15
 #    still holds: noise at tt 0.47/0.49/0.76 mV at VCM 0.7/0.85/1.0 V (0.78 mV at 1.0 V with h-dt3's 0.42/0.25);
 #  - MDP (1.0/0.8) stays the late compensator, one on each latch source: SPP/SPN reach INP + |Vthp| as the pair's
 #    drains reach ground.
+# Periodic operation (issue 13; docs/doubletail_periodic.md). At the 100 MHz strobe TAIL floated in reset (the
+# pair recharged it in weak inversion: 0.594 V before the first strobe after idle, 0.289 V before every later one,
+# tt/27/1.8) and so did SPP/SPN, where the late compensator MDP sits (0.386 / 0.655 V, discharged through the
+# latch PMOS into the reset outputs): nominal floating-ML trip +0.4 mV on the first strobe, -6.1 mV in steady state.
+# Now (4-strobe bench, 10 ns period, schematic):
+#  - MRT (pfet 0.42/0.15, gate CLK) sets TAIL to VDD in every reset: the pair off, no static path (Di are at VDD
+#    through M4/M5); TAIL's 1.8 V fall at the edge then pulls the ML down through the pair's source overlap:
+#    trip +12.7..+14 mV at every corner before the re-trim;
+#  - MSR1/MSR2 (nfet 0.42/0.15, gate TAIL) hold SPP/SPN at VSS in reset and let go as TAIL falls, before M6/M7
+#    turn on (no crowbar); a Di-gated reset NMOS (0.42/1.0) instead fought M6/M7 while Di fell: +30 fJ, +0.25 ns;
+#  - MD 2.2/0.5 (ratio 0.8; KD through MKR rises with TAIL's fall) returns the edge charge: an MDC on CLK returned
+#    it ~40 ps ahead of TAIL's fall (+20 mV kick at tt, 25 at ff for the trim that centred the trip).
 DT_DROP = ("MDC", "MCKP", "MCKN")
-DT_EXTRA = {"MKR": dev(0.42, 0.6), "M6": dev(1.0, 0.15), "MDP": dev(1.0, 0.8)}
+DT_EXTRA = {"MKR": dev(0.42, 0.4), "M6": dev(1.0, 0.15), "MDP": dev(1.0, 0.8), "MRT": dev(0.42, 0.15),
+            "MSR": dev(0.42, 0.15), "MKS": dev(0.42, 0.15)}
 
 
 @dataclass
@@ -276,12 +289,16 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
 
     # 4. Kickback: pair charge drawn from the ML and the compensators that return it.
     q_pair = cox * w * PAIR_L * vov + cov * w * vdd          # saturation, drains on their way down
+    # TAIL reset to VDD (MRT): its fall adds the pair's source overlap Cov*W*VDD at the CLK edge
+    q_tail = cov * w * vdd if "MRT" in d else 0.0
+    q_pair += q_tail
     if topology == "dynbias":
         q_end = cov * w * (vdd - VD_TARGET)                     # quenched: channel gone, Miller charge stays
         end_how = f"quenched pair keeps Cov*W*(VDD-VD) = {q_end:.2f} fC"
     else:
-        q_end = cox * w * PAIR_L * (vref - vthn) + cov * w * vdd  # drains and tail at 0: full triode channel
-        end_how = f"triode pair at the end holds Cox*W*L*(VREF-Vth) + Cov*W*VDD = {q_end:.2f} fC"
+        q_end = cox * w * PAIR_L * (vref - vthn) + cov * w * vdd + q_tail  # drains and tail at 0: triode
+        end_how = (f"triode pair at the end holds Cox*W*L*(VREF-Vth) + Cov*W*VDD{' + TAIL' if q_tail else ''}"
+                   f" = {q_end:.2f} fC")
     md_w = max(t["rules"]["w_min"], round(MD_RATIO[topology] * w, 2))
     d["MD"] = dev(md_w, MD_L[topology])
     q_md = cox * md_w * MD_L[topology] * (vref - vthn) + 2 * cov * md_w * vdd
@@ -296,6 +313,9 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
     kick_raw = max(q_pair, q_end) / c_in * 1e3
     kick_res = max(abs(q_end - q_md - q_mdc - q_mdl), abs(q_pair - q_md - q_mdc)) / c_in * 1e3
     r.say(f"-- 4. kickback on a floating {cml:g} fF ML")
+    if q_tail:
+        r.say(f"   TAIL reset to VDD (MRT): its fall adds the source overlap Cov*W*VDD = {cov}*{w}*{vdd} = {q_tail:.2f} fC"
+              f" at the CLK edge, counted in both charges below")
     r.say(f"   pair charge Q = Cox*W*L*Vov + Cov*W*VDD = {cox}*{w}*{PAIR_L}*{vov:.2f} + {cov}*{w}*{vdd} = {q_pair:.2f} fC;"
           f" {end_how}  -> {kick_raw:.1f} mV uncompensated")
     r.say((f"   MDC on CLK returns {q_mdc:.2f} fC; " if "MDC" in d else "   ") + f"MD on KD (W={md_w}, L={MD_L[topology]}) returns {q_md:.2f} fC"
@@ -351,7 +371,7 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
     r.checks["delay"] = t_q * 1e9
 
     # 8. Energy per decision.
-    c_clk = sum(cg(d[k]) for k in d if k in ("M3", "M3A", "MR", "M4", "MCKP", "MCKN")) \
+    c_clk = sum(cg(d[k]) for k in d if k in ("M3", "M3A", "MR", "M4", "MCKP", "MCKN", "MRT")) \
         + (2 * cg(d["MR"]) if "MR" in d else 0) + (2 * cov * d["MDC"]["w"] * 2 if "MDC" in d else 0)
     e_clk = c_clk * vdd ** 2
     e_latch = (c_out + 1.0) * vdd ** 2
@@ -369,15 +389,27 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
     # SPP/SPN swing from ~|Vthp| to VDD each decision (M6/M7 drains, MDP gates, the latch PMOS sources)
     e_sp = (2 * cdb(d["M6"]["w"]) + 2 * cg(d["MDP"]) + 2 * cdb(d["MLP"]["w"])) * vdd * (vdd - t["threshold"]["vthp"]) \
         if "M6" in d else 0.0
-    e = e_pre + e_latch + e_clk + e_kd + e_sp
+    if "MSR" in d:
+        # SPP/SPN start from VSS (MSR), not from ~|Vthp|
+        e_sp *= vdd / (vdd - t["threshold"]["vthp"])
+    e_tail = 0.0
+    if "MRT" in d:
+        # TAIL swings VDD each strobe: M3's drain, the pair's sources, MRT's drain, the MSR gates
+        c_tail = cdb(d["M3"]["w"]) + 2 * cdb(w) + cdb(d["MRT"]["w"]) + (2 * cg(d["MSR"]) if "MSR" in d else 0.0) \
+            + (cg(d["MKS"]) if "MKS" in d else 0.0)
+        e_tail = c_tail * vdd ** 2
+        r.say(f"   TAIL reset: Ctail = Cdb(M3) + 2*Cdb(M1) + Cdb(MRT) + 2*Cg(MSR) + Cg(MKS) = {c_tail:.2f} fF; "
+              f"Ctail*VDD^2 = {e_tail:.1f} fJ")
+    e = e_pre + e_latch + e_clk + e_kd + e_sp + e_tail
     r.say(f"   + latch (Cout+SP) {e_latch:.1f} + clock gates {e_clk:.1f} + compensator drive {e_kd:.1f}"
-          + (f" + SPP/SPN (M6/M7, MDP, latch sources) {e_sp:.1f}" if e_sp else "") + f" = {e:.1f} fJ")
+          + (f" + SPP/SPN (M6/M7, MDP, latch sources) {e_sp:.1f}" if e_sp else "")
+          + (f" + TAIL {e_tail:.1f}" if e_tail else "") + f" = {e:.1f} fJ")
     r.checks["energy"] = e
 
     # 9. Area: device count and pitch.
     lay = t["layout"]
     ovh = lay["device_pitch_overhead_um"]
-    count = {"M1": 2, "MD": 2, "MDC": 2, "MLP": 2, "MLN": 2, "M4": 2, "M10": 2, "M12": 2, "MR": 4, "M6": 2, "MDP": 2}
+    count = {"M1": 2, "MD": 2, "MDC": 2, "MSR": 2, "MLP": 2, "MLN": 2, "M4": 2, "M10": 2, "M12": 2, "MR": 4, "M6": 2, "MDP": 2}
     a_dev = sum(count.get(k, 1) * (v["w"] + ovh) * (v["l"] + ovh) for k, v in d.items() if k != "CTAIL")
     a_cell = a_dev / lay["utilisation"]
     n_dev = sum(count.get(k, 1) for k in d if k != "CTAIL")

@@ -69,11 +69,14 @@ FLOORPLANS = {
             # ff kick 16.8 -> 18.0 mV, delay and energy unchanged
             {"kind": "n", "center": ("M3", "TAIL"), "pairs": [("MD1", "MD2"), ("M1", "M2")], "outward": {"M1": "d"},
              "top_pins": {"M1": "d"}, "taps": "both"},
-            {"kind": "p", "pairs": [("MDP1", "MDP2"), ("M6", "M7"), ("M4", "M5")], "taps": "both"},
+            # MRT (TAIL -> VDD in reset) the one single of the p band right above the tail
+            {"kind": "p", "center": ("MRT", "TAIL"), "pairs": [("MDP1", "MDP2"), ("M6", "M7"), ("M4", "M5")],
+             "taps": "both"},
             # MKR, the one single, on the left (split 1; the width heuristic puts it right): on the right KD and
             # SPN ran beside DIP's wire and the extracted trip sat at -1.7/+0.5/-4.2 mV (tt/ss/ff)
-            {"kind": "n", "center": "LATCH", "pairs": [("M10", "M11")], "singles": ["MKR"], "split": 1,
-             "taps": "both"},
+            # MSR1/MSR2 (SPP/SPN -> VSS while TAIL is high) beside the latch, between the two SP bands
+            {"kind": "n", "center": "LATCH", "pairs": [("M10", "M11"), ("MSR1", "MSR2")], "singles": ["MKR", "MKS"],
+             "split": 1, "taps": "none"},
             {"kind": "p", "center": "LATCH", "taps": "both"},
         ],
     },

@@ -1,10 +1,17 @@
-* chimla_doubletail: double-tail latch MLSA (lead paper Fig. 1). Pre-amp tail M3 hard-switched by CLK;
+* chimla_doubletail: double-tail latch MLSA (lead paper Fig. 1). Pre-amp tail M3 hard-switched by CLK, reset to VDD;
 * DIN/DIP discharge fully each decision (2·Cp·VDD² per decision).
 * Second stage: each latch PMOS source has its own Di-gated PMOS (M6: DIN -> SPP, OUTP side; M7: DIP -> SPN),
 * and M10/M11 hold the outputs low until their Di fall; no clocked latch tail, no CLKB.
 {% with split_sp=True %}{% include "latch.spice.j2" %}{% endwith %}
 .subckt chimla_doubletail CLK INP INN OUTP OUTN VDD VSS
 XM3 TAIL CLK VSS VSS {{ nfet }} {{ mos(d.M3) }}
+* MRT sets TAIL to VDD in every reset (pair off, no static path: Di are at VDD through M4/M5), so every strobe
+* starts from the same state. Without it the pair recharged TAIL in weak inversion: 0.594 V before the first strobe
+* after idle, 0.289 V before every later one (tt/27/1.8), and the floating-ML trip moved +0.4 -> -6.1 mV.
+XMRT TAIL CLK VDD VDD {{ pfet }} {{ mos(d.MRT) }}
+{% if d.MKS is defined %}
+XMKS KD TAIL VSS VSS {{ nfet }} {{ mos(d.MKS) }}
+{% endif %}
 {% with dn="DIN", dp="DIP", tail="TAIL" %}{% include "input_pair.spice.j2" %}{% endwith %}
 {# The side whose Di falls first turns its PMOS on first: its latch PMOS source rises first and its output leaves
    ground while M10/M11 still hold both, so the pre-amp's Di difference becomes a current difference into the two
@@ -22,4 +29,9 @@ XMDP2 SPN INN SPN VDD {{ pfet }} {{ mos(d.MDP) }}
 XLATCH OUTP OUTN SPP SPN VSS VSS VDD VSS chimla_latch
 XM10 OUTP DIN VSS VSS {{ nfet }} {{ mos(d.M10) }}
 XM11 OUTN DIP VSS VSS {{ nfet }} {{ mos(d.M10) }}
+* MSR1/MSR2 hold the latch sources (where MDP sits) at VSS while TAIL is high, i.e. in reset, and let go as TAIL
+* falls, before Di turn M6/M7 on. Without them SPP/SPN floated, discharged through the latch PMOS into the reset
+* outputs: 0.39 V before the first strobe, 0.66 V in steady state, and MDP's timing followed.
+XMSR1 SPP TAIL VSS VSS {{ nfet }} {{ mos(d.MSR) }}
+XMSR2 SPN TAIL VSS VSS {{ nfet }} {{ mos(d.MSR) }}
 .ends chimla_doubletail
