@@ -1,0 +1,125 @@
+# Double tail in periodic operation (issue 13)
+
+Measured on a scratch 4-strobe deck outside the repo: the bench harness of `bench_base.cir.j2` (`harness.deck`,
+CLK at 10 ns period, the 50 fF ML re-precharged in every reset and floated 100 ps before each CLK rise, 2 fF
+loads), nominal (no mismatch). Strobe 0 is the first after idle (from the DC operating point), strobe 3 the steady
+state (every state node repeated within 2 mV between strobes 2 and 3 in every run below). Trip point: the ΔVin
+at which the decision of that strobe flips, from a grid (−20, −12, −7, −5, −2.5, 0, 2.5, 5, 7, 12, 20 mV) refined
+in 0.5 mV steps inside the bracket (±0.25 mV; a bracket 5–8 mV wide is refined in sixths, ±0.4–0.7 mV). CLK-Q,
+energy (`harness.energy`: VDD plus the clock pin's charge drawn from VDD, one period from the edge) and kick (peak
+|ΔV| of the floating ML in evaluation) are the worse of ±5 mV. Corners: tt/27/1.8, ss/125/1.62, ff/−40/1.98.
+
+## Why: TAIL and the latch sources floated in reset
+
+In reset M3 is off and the pair, gates at ~0.8 V and drains held at VDD by M4/M5, is the only path that charges
+TAIL: in weak inversion, so it reaches 0.594 V only after a long idle and 0.289 V after a 5 ns reset (tt). The
+latch PMOS sources SPP/SPN, where the late compensator MDP sits, float too: M6/M7 are off (Di at VDD), the outputs
+are held at 0 by M10/M11 and SPP discharges through the latch PMOS into them, again only in weak inversion (0.386
+V before the first strobe, 0.655 V in steady state). KD is CLK through MKR and is 0 in every reset (defined).
+
+| old cell (schematic / extracted) | trip 0 / 3 mV | CLK-Q 0 / 3 ns | energy 0 / 3 fJ | kick 0 / 3 mV | TAIL before 0 / 3 V | SPP before 0 / 3 V |
+|---|---|---|---|---|---|---|
+| sch tt | +0.38 / **−6.12** | 0.591 / 0.661 | 97.0 / 98.8 | 8.0 / 8.2 | 0.594 / 0.289 | 0.386 / 0.655 |
+| sch ss | +4.12 / −1.88 | 0.921 / 0.780 | 89.7 / 88.0 | 11.3 / 9.5 | 0.617 / 0.348 | 0.407 / 0.550 |
+| sch ff | −2.88 / **−8.12** | 0.522 / 0.491 | 112.0 / 111.4 | 13.1 / 12.8 | 0.489 / 0.250 | 0.415 / 0.701 |
+| ext tt | −0.75 / **−7.42** | 1.151 / 1.150 | 158.1 / 157.2 | 13.1 / 13.8 | 0.594 / 0.279 | 0.386 / 0.702 |
+| ext ss | +1.25 / **−5.25** | 1.412 / **1.691** | 137.6 / 140.0 | 9.6 / 12.1 | 0.609 / 0.335 | 0.407 / 0.604 |
+| ext ff | −3.25 / **−9.08** | 1.056 / 0.944 | 188.6 / 183.6 | 18.0 / 19.0 | 0.489 / 0.242 | 0.415 / 0.741 |
+
+In steady state a −5 mV input is decided as a match at tt and ff (both views) and at ss extracted.
+
+## Candidates for the reset (schematic, before any re-trim)
+
+| candidate | TAIL / SPP before strobe 0 and 3 | trip tt / ss / ff (0 = 3) | kick tt / ss / ff | energy tt / ss / ff | CLK-Q tt / ss / ff |
+|---|---|---|---|---|---|
+| A: MRT (pfet 0.42/0.15, gate CLK) TAIL→VDD | VDD / SPP 0.386 → 0.655 (still floating) | +12.7→+14.0 / +14 / +14 | 19.5 / 18.8 / 19.2 | 111.8 / 100.3 / 126.7 | 0.585 / 0.736 / 0.483 |
+| **B: A + MSR1/2 (nfet 0.42/0.15, gate TAIL) SPP/SPN→VSS** | VDD / 0 V, identical | +14 / +14 / +14 | 18.1 / 17.7 / 17.9 | 122.1 / 108.8 / 138.2 | 0.605 / 0.767 / 0.497 |
+| C: A + MSR gated by its own Di (nfet 0.42/1.0) | VDD / 0 V | > +12 everywhere | 17.9 / 17.4 / 17.8 | 141.4 / 124.2 / 167.9 | 0.862 / 1.018 / 0.773 |
+| A without MDP (SPP then not a compensator node) | VDD / floating | +14 / +14 / +15.3 | 36.9 / 36.0 / 38.9 | 103.4 / 92.6 / 116.4 | 0.573 / 0.719 / 0.476 |
+
+- MRT to VDD turns the pair fully off and draws no static current (Di are at VDD through M4/M5, so the pair has no
+  V_DS); strobe 0 and strobe 3 agree. Its cost is the one of the StrongARM (docs on h-sa, `strongarm_periodic.md`):
+  Ctail·VDD² (+15 fJ at ff) and TAIL's VDD fall at the edge through the pair's source overlap (Cov·W·VDD = 1.24 fC,
+  ~21 mV on the floating ML): trip +14 mV before re-trim.
+- TAIL fixed, SPP still floated (A: 0.386 / 0.655 V): the bracket moved (+12.7 → +14 mV at tt). MSR on TAIL (B)
+  holds SPP/SPN at VSS while TAIL is high and lets go as TAIL falls, ~100 ps before Di turn M6/M7 on: no crowbar,
+  +10 fJ (SPP now swings from 0, not from ~|Vthp|). Gated by the own Di instead (C), the reset NMOS fights M6/M7
+  while Di fall: +30 fJ and +0.25 ns. A defined SPP at VDD is not possible without a static path (latch PMOS →
+  output → M10 to VSS in reset).
+- Dropping MDP (and so the SPP dependence) leaves the late triode charge uncompensated: 37–39 mV of kick; with MD
+  re-trimmed (2.2/0.9: trip −19 mV at tt; 2.2/0.5 with MKR 0.42/1.0: +7.4 / +5.3 mV, kick 22 / 24 mV) no setting was
+  found inside both rows. So MDP stays and SPP/SPN get MSR: B.
+
+## Re-trim of the compensator (on B, schematic; first strobe = steady strobe in every row)
+
+| change on B | trip tt / ss / ff mV | kick tt / ss / ff mV | energy tt / ss / ff fJ | note |
+|---|---|---|---|---|
+| MDC 0.7/0.15 on CLK | +1.25 / +2.75 / +1.25 | 19.8 / 15.5 / **25.3** | 131 / 118 / 148 | returns at the CLK edge, ~40 ps before TAIL falls: +20 mV peak |
+| MDC 1.4/0.15 | −9.9 / −8.3 / −11.6 | 31.9 / 26.7 / 38.3 | 138 / 124 / 154 | |
+| MDC 0.42/0.5 | +0.75 / – / +1.75 | 20.5 / – / 25.6 | 130 / – / 147 | same early peak |
+| MDC 0.42/1.0 | −6.75 / – / −5.25 | 28.6 / – / 33.0 | 133 / – / 153 | |
+| MDC 0.42/1.0, MD 1.0/0.5 | +2.25 / – / +4.25 | 28.3 / – / 31.4 | 128 / – / 146 | |
+| MD 1.5/0.9 | −4.75 / – / −3.75 | 10.1 / – / 17.0 | 132 / – / 148 | no MDC: KD returns with TAIL's fall |
+| MD 2.2/0.5 | +1.75 / **+5.75** / +1.25 | 8.9 / 12.2 / 14.8 | 131 / 119 / 148 | KD (MKR 0.42/0.6) too slow at ss |
+| MD 2.0/0.7, MKR 0.42/0.3 | −10.75 / – / −9.1 | 20.4 / – / 30.5 | 130 / – / 147 | |
+| MD 2.0/0.5, MKR 0.42/0.4 | +2.75 / +2.75 / +3.25 | 13.4 / 8.7 / **21.1** | 128 / 115 / 146 | ff: KD rises before TAIL falls, +21 mV 40 ps after the edge |
+| **MD 2.2/0.5, MKR 0.42/0.4, MKS 0.42/0.15 (gate TAIL)** | **−0.25 / +1.25 / +0.25** | **10.1 / 8.2 / 14.5** | 134 / 120 / 154 | chosen |
+| MD 1.5/0.7, MKR 0.42/0.4, MKS | +2.25 / +2.25 / +4.25 | 10.5 / 7.9 / 14.8 | 132 / 117 / 153 | |
+| chosen + M3 1.0/0.15 | +3.25 / **+8.25** / +2.75 | 9.6 / 15.8 / 12.4 | 137 / 121 / 156 | CLK-Q −30..−80 ps, ss trip off |
+
+- An MDC on CLK (the StrongARM's answer) returns its charge while CLK crosses ~0.3 V, ahead of TAIL's fall through
+  the pair overlap: the trip centres but the kick peaks at +20–25 mV right after the edge. MD on KD returns in
+  step with TAIL's fall, so the double tail takes it from a wider MD instead (2.2/0.5, ratio 0.8).
+- MKR 0.42/0.6 → 0.42/0.4: KD at ss lagged (trip +5.75 mV there against +1.5 at tt/ff); with 0.4 the trip is
+  flat over the corners.
+- MKS (nfet 0.42/0.15, KD → VSS, gate TAIL), as in the StrongARM: with KD free it rose ahead of TAIL's fall at ff
+  (+21 mV peak 40 ps after the edge); MKS holds it until TAIL falls. TAIL is VDD in reset, so it also resets KD.
+
+## The cell now
+
+Devices added: **MRT** pfet 0.42/0.15 (TAIL → VDD, gate CLK), **MSR1/MSR2** nfet 0.42/0.15 (SPP/SPN → VSS, gate
+TAIL), **MKS** nfet 0.42/0.15 (KD → VSS, gate TAIL). Changed: **MD** 1.5/0.5 → 2.2/0.5 (MD_RATIO 0.545 → 0.8),
+**MKR** 0.42/0.6 → 0.42/0.4. MDP 1.0/0.8, M3 0.7/0.2 and the rest unchanged. `sizes/doubletail.yaml` from
+`chimla size` (sizing.py: DT_EXTRA, the TAIL overlap in the kick balance, the TAIL and SPP swing in the energy).
+
+Layout (floorplan.py): MRT is the centre of the PMOS band right above M3 (TAIL straight up the axis), MSR1/MSR2
+the inner pair of the latch NMOS band (next to the latch, between the two SP bands), MKS the right single of that
+band (MKR stays left), and that band has no taps of its own (its bodies reach VSS through the taps of the bands
+around it: the taps were the two columns that set the width once MSR came in). Area 114.7 µm² (old 113.7);
+KLayout DRC 0, Magic DRC 0, netgen unique match. Layouts tried: MRT a single of the PMOS band and MSR outer
+(123.7 µm², 29 columns); with MKS as a second left single 149.4 µm²; MRT on the axis 122.6 µm²; band taps off
+114.7 µm² with MSR outer (extracted: trip −0.25/−1.25/+1.25 mV, CLK-Q 1.30/1.64/1.11 ns, energy 253/215/300 fJ,
+TAIL wiring 6.87 fF); MSR inner (chosen, below: TAIL 6.38, CLK 5.44, KD 4.78 fF); without MKS (kick at ff 24.9 mV
+extracted).
+
+## Figures (nominal, strobe 0 / strobe 3)
+
+| view, corner | trip mV | CLK-Q ns | energy fJ | kick mV |
+|---|---|---|---|---|
+| schematic tt/27/1.8 | −0.25 / −0.25 | 0.645 / 0.645 | 134.2 / 134.2 | 10.1 / 10.1 |
+| schematic ss/125/1.62 | +1.25 / +1.25 | 0.843 / 0.843 | 119.5 / 119.5 | 8.2 / 8.2 |
+| schematic ff/−40/1.98 | +0.25 / +0.25 | 0.523 / 0.523 | 154.3 / 154.2 | 14.5 / 14.5 |
+| extracted tt/27/1.8 | +0.25 / +0.25 | 1.223 / 1.223 | **237.2 / 237.1** | 14.5 / 14.4 |
+| extracted ss/125/1.62 | −0.75 / −0.75 | **1.564 / 1.564** | **202.5 / 202.5** | 13.0 / 12.9 |
+| extracted ff/−40/1.98 | +1.75 / +1.75 | 1.049 / 1.049 | **280.5 / 280.4** | 18.7 / 18.8 |
+
+The cell is history-independent: every node's pre-strobe voltage is the same before strobe 0 and strobe 3 (TAIL
+VDD, SPP/SPN 0, KD 0, Di VDD), and every figure of the two strobes agrees within 0.1 fJ / 0.1 mV. The trip point
+is inside ±1.75 mV at every short corner in both views, the kick ≤ 18.8 mV.
+
+## What is not met
+
+- **Energy after extraction: 237 / 203 / 280 fJ** (tt / ss / ff) against 200 (old cell 158 / 140 / 189). Charge per
+  strobe at ff, +5 mV, steady (fC, VDD + clock pin), old → new extracted: CLK edge 0–0.1 ns 20.7 → 30.2; 0.1–0.3 ns
+  2.9 → 8.7 (KD charged through MKR into the 2.2 µm MD, and MKS holding KD while TAIL falls); evaluation 0.3–2 ns
+  28 → 36 (SPP now rises from 0); reset 41 → 70 (TAIL recharged by VDD: ~13 fF with 6.4 fF of wiring, against 1.9
+  before). The schematic rose 112 → 154 fJ at ff (TAIL +15, SPP reset +10, MD/MKR/MKS +16), the extraction adds
+  126 fJ (77 before). The TAIL reset alone is ~50 fJ at ff after extraction, the compensator drive (KD) ~30 fJ;
+  there is no 80 fJ in the rest of the cell to pay for them. What would: a shorter TAIL (MSR and MKS next to M3
+  instead of across the PMOS band; their drains SPP and KD would then run down instead), a smaller TAIL junction
+  (the pair's sources merged with M3's drain on the axis), and a compensator that needs less KD swing.
+- **CLK-Q after extraction at ss/125/1.62: 1.564 ns** against 1.5 (old 1.41 first / 1.69 steady). TAIL now falls by
+  VDD before the pair conducts (~100 ps more in the extracted cell), SPP starts from 0, and the compensated ML no
+  longer helps the +5 mV case (the old cell's +14 mV kick during integration at ff acted as extra input). A faster
+  M3 (1.0/0.15) gains 30–80 ps on the schematic but moves the ss trip to +8.25 mV; not re-trimmed.
+- Offset MC, noise and margin were not re-run in this session.
