@@ -58,7 +58,7 @@ VCAP_END = 0.12
 MIM_SIDE_MAX = 6.5
 # Late compensator width as a fraction of the pair width. Charge balance gives the start value
 # (printed by `chimla size`); the ratio was then trimmed on the ±5 mV transient bench (docs/milestone1.md).
-MD_RATIO = {"strongarm": 0.2, "doubletail": 0.8, "dynbias": 0.345}
+MD_RATIO = {"strongarm": 0.2, "doubletail": 0.836, "dynbias": 0.345}
 MD_L = {"strongarm": 1.8, "doubletail": 0.5, "dynbias": 0.3}
 # Late compensator: the StrongARM's and the double tail's pairs end in triode with the drains at ground and keep
 # drawing charge after the decision. The StrongARM's MD on KD returns that share too; the double tail returns it
@@ -114,7 +114,7 @@ DB_SECOND = {"M12": dev(0.42, 0.15), "M4": dev(0.42, 0.15), "MKR": dev(0.42, 0.6
 # latch PMOS pair MLP steering the current of a weak latch tail at low overdrive (SP sagging to ~1.0 V), its
 # mismatch reaching the input through a gain of ~1.9; MT2 was made a switch (1.0/0.15) fed by a CLKB inverter.
 # That tail's crowbar through M10/M11 and its clock wiring then cost most of the extracted energy (below).
-DT_OVERRIDE = {"MLP": dev(0.42, 0.15), "M3": dev(0.7, 0.2), "M4": dev(0.42, 0.15)}
+DT_OVERRIDE = {"MLP": dev(0.42, 0.15), "M3": dev(1.0, 0.15), "M4": dev(0.42, 0.15)}
 # Double tail after extraction (docs/doubletail_extracted.md). h-dt3 dropped the KD inverter (KD is CLK through
 # the always-on MKR 0.42/0.6, as in the StrongARM; at 0.42/0.45 the extracted kick at ff/-40/1.98 reaches 21 mV) and
 # the DNB/DPB late compensator (PMOS dummies MDP on the latch sources instead). h-dt4 then measured where the energy
@@ -148,7 +148,7 @@ DT_OVERRIDE = {"MLP": dev(0.42, 0.15), "M3": dev(0.7, 0.2), "M4": dev(0.42, 0.15
 #  - MD 2.2/0.5 (ratio 0.8; KD through MKR rises with TAIL's fall) returns the edge charge: an MDC on CLK returned
 #    it ~40 ps ahead of TAIL's fall (+20 mV kick at tt, 25 at ff for the trim that centred the trip).
 DT_DROP = ("MDC", "MCKP", "MCKN")
-DT_EXTRA = {"MKR": dev(0.42, 0.4), "M6": dev(1.0, 0.15), "MDP": dev(1.0, 0.8), "MRT": dev(0.42, 0.15),
+DT_EXTRA = {"MKR": dev(0.42, 0.3), "M6": dev(1.0, 0.15), "MDP": dev(1.0, 0.8), "MRT": dev(0.42, 0.15),
             "MSR": dev(0.42, 0.15), "MKS": dev(0.42, 0.15)}
 
 
