@@ -58,7 +58,7 @@ VCAP_END = 0.12
 MIM_SIDE_MAX = 6.5
 # Late compensator width as a fraction of the pair width. Charge balance gives the start value
 # (printed by `chimla size`); the ratio was then trimmed on the ±5 mV transient bench (docs/milestone1.md).
-MD_RATIO = {"strongarm": 0.2, "doubletail": 0.836, "dynbias": 0.345}
+MD_RATIO = {"strongarm": 0.2, "doubletail": 0.873, "dynbias": 0.345}
 MD_L = {"strongarm": 1.8, "doubletail": 0.5, "dynbias": 0.3}
 # Late compensator: the StrongARM's and the double tail's pairs end in triode with the drains at ground and keep
 # drawing charge after the decision. The StrongARM's MD on KD returns that share too; the double tail returns it
@@ -149,7 +149,7 @@ DT_OVERRIDE = {"MLP": dev(0.42, 0.15), "M3": dev(1.0, 0.15), "M4": dev(0.42, 0.1
 #    it ~40 ps ahead of TAIL's fall (+20 mV kick at tt, 25 at ff for the trim that centred the trip).
 DT_DROP = ("MDC", "MCKP", "MCKN")
 DT_EXTRA = {"MKR": dev(0.42, 0.3), "M6": dev(1.0, 0.15), "MDP": dev(1.0, 0.8), "MRT": dev(0.42, 0.15),
-            "MSR": dev(0.42, 0.15), "MKS": dev(0.42, 0.15)}
+            "MSR": dev(0.42, 0.15), "MKS": dev(0.84, 0.15, 2)}
 
 
 @dataclass
