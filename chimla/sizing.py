@@ -145,8 +145,16 @@ DT_OVERRIDE = {"MLP": dev(0.42, 0.15), "M3": dev(1.0, 0.15), "M4": dev(0.42, 0.1
 #    trip +12.7..+14 mV at every corner before the re-trim;
 #  - MSR1/MSR2 (nfet 0.42/0.15, gate TAIL) hold SPP/SPN at VSS in reset and let go as TAIL falls, before M6/M7
 #    turn on (no crowbar); a Di-gated reset NMOS (0.42/1.0) instead fought M6/M7 while Di fell: +30 fJ, +0.25 ns;
-#  - MD 2.2/0.5 (ratio 0.8; KD through MKR rises with TAIL's fall) returns the edge charge: an MDC on CLK returned
-#    it ~40 ps ahead of TAIL's fall (+20 mV kick at tt, 25 at ff for the trim that centred the trip).
+#  - MKS (nfet 0.84/0.15, 2 fingers, gate TAIL) holds KD low until TAIL falls (and in reset): with KD free, MD's
+#    channel returned its charge ~40 ps ahead of TAIL's fall (+21 mV kick peak at ff/-40/1.98); at 0.42 wide MKR
+#    still lifted KD by ~0.1 V through the edge (extracted ff kick 21.1 mV, 17.7 at 0.84);
+#  - MD 2.4/0.5 (ratio 0.873) on KD returns the edge charge with TAIL's fall: an MDC on CLK returned it ~40 ps
+#    ahead of it (+20 mV kick at tt, 25 at ff for the trim that centred the trip); MKR 0.42/0.3 (was 0.6): with the
+#    slower KD the trip at ss/125/1.62 sat 4 mV above tt and ff;
+#  - M3 1.0/0.15 (was 0.7/0.2): TAIL now falls by VDD before the pair conducts; the faster tail brings the extracted
+#    CLK-Q at ss/125/1.62 from 1.56 to 1.36 ns.
+# Nominal trip (4-strobe bench, first = steady): schematic -1.25/+1.75/-1.75 mV, extracted -1.25/-0.75/-1.25 mV;
+# kick 9.5/11.4/12.3 and 14.7/11.7/17.7 mV (tt, ss/125/1.62, ff/-40/1.98). Extracted energy 251/213/295 fJ: over.
 DT_DROP = ("MDC", "MCKP", "MCKN")
 DT_EXTRA = {"MKR": dev(0.42, 0.3), "M6": dev(1.0, 0.15), "MDP": dev(1.0, 0.8), "MRT": dev(0.42, 0.15),
             "MSR": dev(0.42, 0.15), "MKS": dev(0.84, 0.15, 2)}

@@ -9,9 +9,9 @@ XM3 TAIL CLK VSS VSS {{ nfet }} {{ mos(d.M3) }}
 * starts from the same state. Without it the pair recharged TAIL in weak inversion: 0.594 V before the first strobe
 * after idle, 0.289 V before every later one (tt/27/1.8), and the floating-ML trip moved +0.4 -> -6.1 mV.
 XMRT TAIL CLK VDD VDD {{ pfet }} {{ mos(d.MRT) }}
-{% if d.MKS is defined %}
+* MKS holds KD low while TAIL is high: through the CLK edge (KD then rises with TAIL's fall, when the pair's source
+* overlap draws its charge, not ~40 ps ahead of it) and in reset (KD defined at VSS).
 XMKS KD TAIL VSS VSS {{ nfet }} {{ mos(d.MKS) }}
-{% endif %}
 {% with dn="DIN", dp="DIP", tail="TAIL" %}{% include "input_pair.spice.j2" %}{% endwith %}
 {# The side whose Di falls first turns its PMOS on first: its latch PMOS source rises first and its output leaves
    ground while M10/M11 still hold both, so the pre-amp's Di difference becomes a current difference into the two
