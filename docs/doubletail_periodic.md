@@ -38,7 +38,7 @@ In steady state a −5 mV input is decided as a match at tt and ff (both views) 
 | A without MDP (SPP then not a compensator node) | VDD / floating | +14 / +14 / +15.3 | 36.9 / 36.0 / 38.9 | 103.4 / 92.6 / 116.4 | 0.573 / 0.719 / 0.476 |
 
 - MRT to VDD turns the pair fully off and draws no static current (Di are at VDD through M4/M5, so the pair has no
-  V_DS); strobe 0 and strobe 3 agree. Its cost is the one of the StrongARM (docs on h-sa, `strongarm_periodic.md`):
+  V_DS); strobe 0 and strobe 3 agree. Its cost is the one of the StrongARM (commit 737c556, `docs/strongarm_periodic.md` on h-sa):
   Ctail·VDD² (+15 fJ at ff) and TAIL's VDD fall at the edge through the pair's source overlap (Cov·W·VDD = 1.24 fC,
   ~21 mV on the floating ML): trip +14 mV before re-trim.
 - TAIL fixed, SPP still floated (A: 0.386 / 0.655 V): the bracket moved (+12.7 → +14 mV at tt). MSR on TAIL (B)
@@ -63,23 +63,32 @@ In steady state a −5 mV input is decided as a match at tt and ff (both views) 
 | MD 2.2/0.5 | +1.75 / **+5.75** / +1.25 | 8.9 / 12.2 / 14.8 | 131 / 119 / 148 | KD (MKR 0.42/0.6) too slow at ss |
 | MD 2.0/0.7, MKR 0.42/0.3 | −10.75 / – / −9.1 | 20.4 / – / 30.5 | 130 / – / 147 | |
 | MD 2.0/0.5, MKR 0.42/0.4 | +2.75 / +2.75 / +3.25 | 13.4 / 8.7 / **21.1** | 128 / 115 / 146 | ff: KD rises before TAIL falls, +21 mV 40 ps after the edge |
-| **MD 2.2/0.5, MKR 0.42/0.4, MKS 0.42/0.15 (gate TAIL)** | **−0.25 / +1.25 / +0.25** | **10.1 / 8.2 / 14.5** | 134 / 120 / 154 | chosen |
-| MD 1.5/0.7, MKR 0.42/0.4, MKS | +2.25 / +2.25 / +4.25 | 10.5 / 7.9 / 14.8 | 132 / 117 / 153 | |
-| chosen + M3 1.0/0.15 | +3.25 / **+8.25** / +2.75 | 9.6 / 15.8 / 12.4 | 137 / 121 / 156 | CLK-Q −30..−80 ps, ss trip off |
+| T2: MD 2.2/0.5, MKR 0.42/0.4, MKS 0.42/0.15 (gate TAIL) | −0.25 / +1.25 / +0.25 | 10.1 / 8.2 / 14.5 | 134 / 120 / 154 | extracted (layout below): trip +0.25 / −0.75 / +1.75, **CLK-Q at ss 1.564 ns**, energy 237 / 203 / 280 fJ |
+| T2 with MD 1.5/0.7 | +2.25 / +2.25 / +4.25 | 10.5 / 7.9 / 14.8 | 132 / 117 / 153 | |
+| T2 + M3 1.0/0.15 | +3.25 / **+8.25** / +2.75 | 9.6 / 15.8 / 12.4 | 137 / 121 / 156 | CLK-Q −30..−80 ps, ss trip off |
+| T2 + M3 1.0/0.15, MD 2.4/0.5, MKR 0.42/0.3 | −1.75 / +0.75 / −2.25 | 11.5 / 9.7 / 15.8 | 138 / 123 / 158 | CLK-Q 0.579 / 0.721 / 0.474 ns |
+| T2 + M3 1.0/0.15, MD 2.3/0.5, MKR 0.42/0.3 | −0.25 / +2.25 / −0.75 | 11.4 / 10.1 / 15.6 | 137 / 122 / 156 | extracted: trip −0.25 / +0.25 / +0.25, CLK-Q 1.06 / 1.33 / 0.89 ns, **kick 21.1 mV at ff** (+20 mV 40 ps after the edge: KD lifted ~0.1 V through MKS) |
+| same + MKS 0.84/0.15 | +0.25 / +3.25 / −0.25 | 9.0 / 12.2 / 11.3 | 142 / 126 / 163 | the wider MKS holds KD through the edge |
+| **final: M3 1.0/0.15, MKR 0.42/0.3, MD 2.4/0.5, MKS 0.84/0.15 (2 fingers)** | **−1.25 / +1.75 / −1.75** | **9.5 / 11.4 / 12.3** | 142 / 126 / 164 | CLK-Q 0.572 / 0.745 / 0.472 ns |
 
 - An MDC on CLK (the StrongARM's answer) returns its charge while CLK crosses ~0.3 V, ahead of TAIL's fall through
   the pair overlap: the trip centres but the kick peaks at +20–25 mV right after the edge. MD on KD returns in
-  step with TAIL's fall, so the double tail takes it from a wider MD instead (2.2/0.5, ratio 0.8).
-- MKR 0.42/0.6 → 0.42/0.4: KD at ss lagged (trip +5.75 mV there against +1.5 at tt/ff); with 0.4 the trip is
-  flat over the corners.
-- MKS (nfet 0.42/0.15, KD → VSS, gate TAIL), as in the StrongARM: with KD free it rose ahead of TAIL's fall at ff
-  (+21 mV peak 40 ps after the edge); MKS holds it until TAIL falls. TAIL is VDD in reset, so it also resets KD.
+  step with TAIL's fall, so the double tail takes it from a wider MD instead (2.4/0.5, ratio 0.873).
+- MKS (KD → VSS, gate TAIL), as in the StrongARM: with KD free it rose ahead of TAIL's fall at ff (+21 mV peak
+  40 ps after the edge); MKS holds it until TAIL falls. TAIL is VDD in reset, so it also resets KD. At 0.42 wide
+  the faster MKR still lifted KD by ~0.1 V through the edge (MD's channel is a ~10 fF capacitor to KD: ~1 fC, the
+  +20 mV peak at ff extracted); at 0.84 (two 0.42 fingers, so the latch band keeps its height) it holds.
+- M3 0.7/0.2 → 1.0/0.15: TAIL now falls by VDD before the pair conducts; the faster switch gives back the extracted
+  CLK-Q at ss (1.564 → 1.33 ns) and moves the trip positive at ss, which MKR 0.42/0.6 → 0.3 (KD faster, most
+  effective at ss) and MD 2.2 → 2.4 return.
+- Sensitivities (schematic): MD +0.1 µm moves the trip −1.5 mV at every corner; MKR L 0.6 → 0.4 −4 mV at ss, ~0 at
+  tt/ff; M3 0.7/0.2 → 1.0/0.15 +3.5 / +7 / +2.5 mV; MKS 0.42 → 0.84 +0.5 / +1 / +0.5 mV.
 
 ## The cell now
 
 Devices added: **MRT** pfet 0.42/0.15 (TAIL → VDD, gate CLK), **MSR1/MSR2** nfet 0.42/0.15 (SPP/SPN → VSS, gate
-TAIL), **MKS** nfet 0.42/0.15 (KD → VSS, gate TAIL). Changed: **MD** 1.5/0.5 → 2.2/0.5 (MD_RATIO 0.545 → 0.8),
-**MKR** 0.42/0.6 → 0.42/0.4. MDP 1.0/0.8, M3 0.7/0.2 and the rest unchanged. `sizes/doubletail.yaml` from
+TAIL), **MKS** nfet 0.84/0.15 as 2 fingers (KD → VSS, gate TAIL). Changed: **MD** 1.5/0.5 → 2.4/0.5 (MD_RATIO
+0.545 → 0.873), **MKR** 0.42/0.6 → 0.42/0.3, **M3** 0.7/0.2 → 1.0/0.15. MDP 1.0/0.8 and the rest unchanged. `sizes/doubletail.yaml` from
 `chimla size` (sizing.py: DT_EXTRA, the TAIL overlap in the kick balance, the TAIL and SPP swing in the energy).
 
 Layout (floorplan.py): MRT is the centre of the PMOS band right above M3 (TAIL straight up the axis), MSR1/MSR2
@@ -88,38 +97,44 @@ band (MKR stays left), and that band has no taps of its own (its bodies reach VS
 around it: the taps were the two columns that set the width once MSR came in). Area 114.7 µm² (old 113.7);
 KLayout DRC 0, Magic DRC 0, netgen unique match. Layouts tried: MRT a single of the PMOS band and MSR outer
 (123.7 µm², 29 columns); with MKS as a second left single 149.4 µm²; MRT on the axis 122.6 µm²; band taps off
-114.7 µm² with MSR outer (extracted: trip −0.25/−1.25/+1.25 mV, CLK-Q 1.30/1.64/1.11 ns, energy 253/215/300 fJ,
-TAIL wiring 6.87 fF); MSR inner (chosen, below: TAIL 6.38, CLK 5.44, KD 4.78 fF); without MKS (kick at ff 24.9 mV
-extracted).
+114.7 µm² with MSR outer (T2 extracted: trip −0.25/−1.25/+1.25 mV, CLK-Q 1.30/1.64/1.11 ns, energy 253/215/300 fJ,
+TAIL wiring 6.87 fF); MSR inner (T2: TAIL 6.38, CLK 5.44, KD 4.78 fF; 237/203/280 fJ); T2 without MKS (kick at ff
+24.9 mV extracted); MKS 0.84/0.15 in one finger made the latch band one row taller (120.2 µm²), in two 114.7 µm².
+Final cell's extracted wiring: TAIL 7.21, CLK 6.10, KD 4.74, DIN/DIP 2.62/2.77, SPP/SPN 2.30/2.38, OUTP/OUTN
+3.03/3.13 fF (old cell: TAIL 1.88, CLK 4.18, KD 3.40).
 
 ## Figures (nominal, strobe 0 / strobe 3)
 
 | view, corner | trip mV | CLK-Q ns | energy fJ | kick mV |
 |---|---|---|---|---|
-| schematic tt/27/1.8 | −0.25 / −0.25 | 0.645 / 0.645 | 134.2 / 134.2 | 10.1 / 10.1 |
-| schematic ss/125/1.62 | +1.25 / +1.25 | 0.843 / 0.843 | 119.5 / 119.5 | 8.2 / 8.2 |
-| schematic ff/−40/1.98 | +0.25 / +0.25 | 0.523 / 0.523 | 154.3 / 154.2 | 14.5 / 14.5 |
-| extracted tt/27/1.8 | +0.25 / +0.25 | 1.223 / 1.223 | **237.2 / 237.1** | 14.5 / 14.4 |
-| extracted ss/125/1.62 | −0.75 / −0.75 | **1.564 / 1.564** | **202.5 / 202.5** | 13.0 / 12.9 |
-| extracted ff/−40/1.98 | +1.75 / +1.75 | 1.049 / 1.049 | **280.5 / 280.4** | 18.7 / 18.8 |
+| schematic tt/27/1.8 | −1.25 / −1.25 | 0.572 / 0.572 | 142.3 / 142.2 | 9.5 / 9.5 |
+| schematic ss/125/1.62 | +1.75 / +1.75 | 0.745 / 0.745 | 125.8 / 125.8 | 11.4 / 11.4 |
+| schematic ff/−40/1.98 | −1.75 / −1.75 | 0.472 / 0.472 | 163.5 / 163.5 | 12.3 / 12.3 |
+| extracted tt/27/1.8 | −1.25 / −1.25 | 1.097 / 1.097 | **251.1 / 251.0** | 14.7 / 14.6 |
+| extracted ss/125/1.62 | −0.75 / −0.75 | 1.359 / 1.359 | **213.4 / 213.3** | 11.7 / 11.7 |
+| extracted ff/−40/1.98 | −1.25 / −1.25 | 0.914 / 0.914 | **295.3 / 295.2** | 17.7 / 17.6 |
+
+The project's benches agree (`chimla bench decide|energy|kickback --corner short`, both views: the same CLK-Q,
+energy and kick to the digit; every ±5 mV decision right in both modes). `tests/test_periodic.py` and
+`tests/test_decide.py -k doubletail`: 4 passed.
 
 The cell is history-independent: every node's pre-strobe voltage is the same before strobe 0 and strobe 3 (TAIL
 VDD, SPP/SPN 0, KD 0, Di VDD), and every figure of the two strobes agrees within 0.1 fJ / 0.1 mV. The trip point
-is inside ±1.75 mV at every short corner in both views, the kick ≤ 18.8 mV.
+is inside ±1.75 mV at every short corner in both views, the kick ≤ 17.7 mV at ±5 mV (22.7 mV at ±100 mV, ff
+extracted: the row is taken at ±5 mV), CLK-Q ≤ 1.36 ns.
 
 ## What is not met
 
-- **Energy after extraction: 237 / 203 / 280 fJ** (tt / ss / ff) against 200 (old cell 158 / 140 / 189). Charge per
-  strobe at ff, +5 mV, steady (fC, VDD + clock pin), old → new extracted: CLK edge 0–0.1 ns 20.7 → 30.2; 0.1–0.3 ns
-  2.9 → 8.7 (KD charged through MKR into the 2.2 µm MD, and MKS holding KD while TAIL falls); evaluation 0.3–2 ns
-  28 → 36 (SPP now rises from 0); reset 41 → 70 (TAIL recharged by VDD: ~13 fF with 6.4 fF of wiring, against 1.9
-  before). The schematic rose 112 → 154 fJ at ff (TAIL +15, SPP reset +10, MD/MKR/MKS +16), the extraction adds
-  126 fJ (77 before). The TAIL reset alone is ~50 fJ at ff after extraction, the compensator drive (KD) ~30 fJ;
-  there is no 80 fJ in the rest of the cell to pay for them. What would: a shorter TAIL (MSR and MKS next to M3
-  instead of across the PMOS band; their drains SPP and KD would then run down instead), a smaller TAIL junction
-  (the pair's sources merged with M3's drain on the axis), and a compensator that needs less KD swing.
-- **CLK-Q after extraction at ss/125/1.62: 1.564 ns** against 1.5 (old 1.41 first / 1.69 steady). TAIL now falls by
-  VDD before the pair conducts (~100 ps more in the extracted cell), SPP starts from 0, and the compensated ML no
-  longer helps the +5 mV case (the old cell's +14 mV kick during integration at ff acted as extra input). A faster
-  M3 (1.0/0.15) gains 30–80 ps on the schematic but moves the ss trip to +8.25 mV; not re-trimmed.
-- Offset MC, noise and margin were not re-run in this session.
+- **Energy after extraction: 251 / 213 / 295 fJ** (tt / ss / ff, ±5 mV; up to 310 fJ over ΔVin at ff) against 200
+  (old cell 158 / 140 / 189). Charge per strobe at ff, +5 mV, steady (fC; VDD + the clock pin), old → new
+  extracted: CLK edge 0–0.1 ns 20.7 → 35.3; 0.1–0.3 ns 2.9 → 7.4 (KD charged through MKR into the wider MD, MKS
+  holding KD while TAIL falls); evaluation 0.3–2 ns 28 → 35 (SPP/SPN now rise from 0); reset 5–10 ns 41 → 74
+  (TAIL recharged from VDD: ~14 fF with 7.2 fF of wiring). The schematic rose 112 → 164 fJ at ff (TAIL +15, SPP
+  reset +10, compensator and M3 +27), the extraction adds 132 fJ (77 before). The TAIL reset alone is ~55 fJ at ff
+  after extraction; there is no 95 fJ in the rest of the cell to pay for it and the compensator. What would cut
+  most: a short TAIL (it now runs from M3 up through the PMOS band to MSR and MKS in the latch band; MKS sits at the
+  far right of that band, so KD also runs across the cell), a smaller TAIL junction (the pair's sources merged with
+  M3's drain on the axis), SPP/SPN reset not to 0, and less KD swing for the same returned charge. None was
+  reached in this session.
+- Offset MC, noise, VCM and margin were not re-run in this session (the trim moved M3, MKR, MD: the noise and
+  offset figures of docs/doubletail_extracted.md are for the old cell).
