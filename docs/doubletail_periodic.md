@@ -136,5 +136,7 @@ extracted: the row is taken at ±5 mV), CLK-Q ≤ 1.36 ns.
   far right of that band, so KD also runs across the cell), a smaller TAIL junction (the pair's sources merged with
   M3's drain on the axis), SPP/SPN reset not to 0, and less KD swing for the same returned charge. None was
   reached in this session.
-- Offset MC, noise, VCM and margin were not re-run in this session (the trim moved M3, MKR, MD: the noise and
-  offset figures of docs/doubletail_extracted.md are for the old cell).
+- Not re-run in this session: VCM, margin, and the larger-sample MC (the figures of docs/doubletail_extracted.md
+  are for the old cell). Quick checks of the final cell (`chimla bench ... --corner short`, seed 1): offset
+  (10 runs, worse of first and steady) schematic 3.82 / 5.39 / 3.82 mV (μ +0.55 / +3.77 / −0.14), extracted 5.94 /
+  6.42 / 5.70 mV (μ −2.89 / −2.44 / −2.73); noise (schematic, short form) 0.623 / 0.771 / 0.430 mV rms.
