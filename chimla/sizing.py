@@ -157,7 +157,7 @@ DT_OVERRIDE = {"MLP": dev(0.42, 0.15), "M3": dev(1.0, 0.15), "M4": dev(0.42, 0.1
 # kick 9.5/11.4/12.3 and 14.7/11.7/17.7 mV (tt, ss/125/1.62, ff/-40/1.98). Extracted energy 251/213/295 fJ: over.
 DT_DROP = ("MDC", "MCKP", "MCKN")
 DT_EXTRA = {"MKR": dev(0.42, 0.3), "M6": dev(1.0, 0.15), "MDP": dev(1.0, 0.8), "MRT": dev(0.42, 0.15),
-            "MSR": dev(0.42, 0.15), "MKS": dev(0.84, 0.15, 2)}
+            "MKS": dev(0.42, 0.15)}
 
 
 @dataclass

@@ -75,7 +75,7 @@ FLOORPLANS = {
             # MKR, the one single, on the left (split 1; the width heuristic puts it right): on the right KD and
             # SPN ran beside DIP's wire and the extracted trip sat at -1.7/+0.5/-4.2 mV (tt/ss/ff)
             # MSR1/MSR2 (SPP/SPN -> VSS while TAIL is high) beside the latch, between the two SP bands
-            {"kind": "n", "center": "LATCH", "pairs": [("MSR1", "MSR2"), ("M10", "M11")], "singles": ["MKR", "MKS"],
+            {"kind": "n", "center": "LATCH", "pairs": [("MKS1", "MKS2"), ("M10", "M11")], "singles": ["MKR"],
              "split": 1, "taps": "none"},
             {"kind": "p", "center": "LATCH", "taps": "both"},
         ],

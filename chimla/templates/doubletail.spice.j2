@@ -11,7 +11,13 @@ XM3 TAIL CLK VSS VSS {{ nfet }} {{ mos(d.M3) }}
 XMRT TAIL CLK VDD VDD {{ pfet }} {{ mos(d.MRT) }}
 * MKS holds KD low while TAIL is high: through the CLK edge (KD then rises with TAIL's fall, when the pair's source
 * overlap draws its charge, not ~40 ps ahead of it) and in reset (KD defined at VSS).
+{% if d.MKS.nf > 1 %}
 XMKS KD TAIL VSS VSS {{ nfet }} {{ mos(d.MKS) }}
+{% else %}
+* two mirrored halves beside the latch
+XMKS1 KD TAIL VSS VSS {{ nfet }} {{ mos(d.MKS) }}
+XMKS2 KD TAIL VSS VSS {{ nfet }} {{ mos(d.MKS) }}
+{% endif %}
 {% with dn="DIN", dp="DIP", tail="TAIL" %}{% include "input_pair.spice.j2" %}{% endwith %}
 {# The side whose Di falls first turns its PMOS on first: its latch PMOS source rises first and its output leaves
    ground while M10/M11 still hold both, so the pre-amp's Di difference becomes a current difference into the two
@@ -32,6 +38,8 @@ XM11 OUTN DIP VSS VSS {{ nfet }} {{ mos(d.M10) }}
 * MSR1/MSR2 hold the latch sources (where MDP sits) at VSS while TAIL is high, i.e. in reset, and let go as TAIL
 * falls, before Di turn M6/M7 on. Without them SPP/SPN floated, discharged through the latch PMOS into the reset
 * outputs: 0.39 V before the first strobe, 0.66 V in steady state, and MDP's timing followed.
+{% if d.MSR is defined %}
 XMSR1 SPP TAIL VSS VSS {{ nfet }} {{ mos(d.MSR) }}
 XMSR2 SPN TAIL VSS VSS {{ nfet }} {{ mos(d.MSR) }}
+{% endif %}
 .ends chimla_doubletail
