@@ -58,7 +58,7 @@ VCAP_END = 0.12
 MIM_SIDE_MAX = 6.5
 # Late compensator width as a fraction of the pair width. Charge balance gives the start value
 # (printed by `chimla size`); the ratio was then trimmed on the ±5 mV transient bench (docs/milestone1.md).
-MD_RATIO = {"strongarm": 0.2, "doubletail": 0.873, "dynbias": 0.345}
+MD_RATIO = {"strongarm": 0.2, "doubletail": 0.836, "dynbias": 0.345}
 MD_L = {"strongarm": 1.8, "doubletail": 0.5, "dynbias": 0.3}
 # Late compensator: the StrongARM's and the double tail's pairs end in triode with the drains at ground and keep
 # drawing charge after the decision. The StrongARM's MD on KD returns that share too; the double tail returns it
@@ -156,7 +156,7 @@ DT_OVERRIDE = {"MLP": dev(0.42, 0.15), "M3": dev(1.0, 0.15), "M4": dev(0.42, 0.1
 # Nominal trip (4-strobe bench, first = steady): schematic -1.25/+1.75/-1.75 mV, extracted -1.25/-0.75/-1.25 mV;
 # kick 9.5/11.4/12.3 and 14.7/11.7/17.7 mV (tt, ss/125/1.62, ff/-40/1.98). Extracted energy 251/213/295 fJ: over.
 DT_DROP = ("MDC", "MCKP", "MCKN")
-DT_EXTRA = {"MKR": dev(0.42, 0.3), "M6": dev(1.0, 0.15), "MDP": dev(1.0, 0.8), "MRT": dev(0.42, 0.15),
+DT_EXTRA = {"MKR": dev(0.42, 0.25), "M6": dev(0.7, 0.15), "MDP": dev(0.7, 0.6), "MRT": dev(0.42, 0.15),
             "MKS": dev(0.42, 0.15)}
 
 
@@ -402,11 +402,13 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
         e_sp *= vdd / (vdd - t["threshold"]["vthp"])
     e_tail = 0.0
     if "MRT" in d:
-        # TAIL swings VDD each strobe: M3's drain, the pair's sources, MRT's drain, the MSR gates
+        # TAIL swings VDD each strobe: M3's drain, the pair's sources, MRT's drain, the MSR and MKS gates (the
+        # double tail's MKS is two mirrored halves, templates/doubletail.spice.j2)
+        count_mks = 2 if topology == "doubletail" and d.get("MKS", {}).get("nf", 1) == 1 else 1
         c_tail = cdb(d["M3"]["w"]) + 2 * cdb(w) + cdb(d["MRT"]["w"]) + (2 * cg(d["MSR"]) if "MSR" in d else 0.0) \
-            + (cg(d["MKS"]) if "MKS" in d else 0.0)
+            + (count_mks * cg(d["MKS"]) if "MKS" in d else 0.0)
         e_tail = c_tail * vdd ** 2
-        r.say(f"   TAIL reset: Ctail = Cdb(M3) + 2*Cdb(M1) + Cdb(MRT) + 2*Cg(MSR) + Cg(MKS) = {c_tail:.2f} fF; "
+        r.say(f"   TAIL reset: Ctail = Cdb(M3) + 2*Cdb(M1) + Cdb(MRT) + 2*Cg(MSR) + {count_mks}*Cg(MKS) = {c_tail:.2f} fF; "
               f"Ctail*VDD^2 = {e_tail:.1f} fJ")
     e = e_pre + e_latch + e_clk + e_kd + e_sp + e_tail
     r.say(f"   + latch (Cout+SP) {e_latch:.1f} + clock gates {e_clk:.1f} + compensator drive {e_kd:.1f}"
@@ -417,7 +419,7 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
     # 9. Area: device count and pitch.
     lay = t["layout"]
     ovh = lay["device_pitch_overhead_um"]
-    count = {"M1": 2, "MD": 2, "MDC": 2, "MSR": 2, "MLP": 2, "MLN": 2, "M4": 2, "M10": 2, "M12": 2, "MR": 4, "M6": 2, "MDP": 2}
+    count = {"M1": 2, "MD": 2, "MDC": 2, "MSR": 2, "MKS": 2 if topology == "doubletail" else 1, "MLP": 2, "MLN": 2, "M4": 2, "M10": 2, "M12": 2, "MR": 4, "M6": 2, "MDP": 2}
     a_dev = sum(count.get(k, 1) * (v["w"] + ovh) * (v["l"] + ovh) for k, v in d.items() if k != "CTAIL")
     a_cell = a_dev / lay["utilisation"]
     n_dev = sum(count.get(k, 1) for k in d if k != "CTAIL")

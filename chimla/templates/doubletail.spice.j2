@@ -11,7 +11,8 @@ XM3 TAIL CLK VSS VSS {{ nfet }} {{ mos(d.M3) }}
 XMRT TAIL CLK VDD VDD {{ pfet }} {{ mos(d.MRT) }}
 * MKS holds KD low while TAIL is high: through the CLK edge (KD then rises with TAIL's fall, when the pair's source
 * overlap draws its charge, not ~40 ps ahead of it) and in reset (KD defined at VSS).
-{% if d.MKS.nf > 1 %}
+{% if d.MKS is not defined %}
+{% elif d.MKS.nf > 1 %}
 XMKS KD TAIL VSS VSS {{ nfet }} {{ mos(d.MKS) }}
 {% else %}
 * two mirrored halves beside the latch
