@@ -145,7 +145,7 @@ DT_OVERRIDE = {"MLP": dev(0.42, 0.15), "M3": dev(1.0, 0.15), "M4": dev(0.42, 0.1
 #    trip +12.7..+14 mV at every corner before the re-trim;
 #  - MSR1/MSR2 (nfet 0.42/0.15, gate TAIL) hold SPP/SPN at VSS in reset and let go as TAIL falls, before M6/M7
 #    turn on (no crowbar); a Di-gated reset NMOS (0.42/1.0) instead fought M6/M7 while Di fell: +30 fJ, +0.25 ns;
-#  - MKS (nfet 0.84/0.15, 2 fingers, gate TAIL) holds KD low until TAIL falls (and in reset): with KD free, MD's
+#  - MKS (nfet 0.84/0.15 in total, gate TAIL) holds KD low until TAIL falls (and in reset): with KD free, MD's
 #    channel returned its charge ~40 ps ahead of TAIL's fall (+21 mV kick peak at ff/-40/1.98); at 0.42 wide MKR
 #    still lifted KD by ~0.1 V through the edge (extracted ff kick 21.1 mV, 17.7 at 0.84);
 #  - MD 2.4/0.5 (ratio 0.873) on KD returns the edge charge with TAIL's fall: an MDC on CLK returned it ~40 ps
@@ -155,6 +155,16 @@ DT_OVERRIDE = {"MLP": dev(0.42, 0.15), "M3": dev(1.0, 0.15), "M4": dev(0.42, 0.1
 #    CLK-Q at ss/125/1.62 from 1.56 to 1.36 ns.
 # Nominal trip (4-strobe bench, first = steady): schematic -1.25/+1.75/-1.75 mV, extracted -1.25/-0.75/-1.25 mV;
 # kick 9.5/11.4/12.3 and 14.7/11.7/17.7 mV (tt, ss/125/1.62, ff/-40/1.98). Extracted energy 251/213/295 fJ: over.
+# Round 2 (energy; docs/doubletail_periodic.md):
+#  - MSR dropped: with MKS and the wider MD the trip no longer follows SPP/SPN's reset level (floating again,
+#    0.36-0.40 V before the first strobe, 0.58-0.73 V in steady state: first and steady trip within 0.5 mV, one
+#    bisection step); SPP/SPN swing from there, not from 0 (-11 fJ schematic at ff), and TAIL loses two gates;
+#  - MKS as two mirrored 0.42/0.15 halves beside the latch (MSR's old slots), not one 2-finger device at the far
+#    right of the latch band: TAIL wiring 7.6 -> 5.1 fF; extracted 251/213/295 -> 230/195/271 fJ;
+#  - M6 0.7/0.15 with MDP 0.7/0.6 (equal widths, so MDP shares M6's SPP drain diffusion; at MDP 0.42 next to M6
+#    1.0 the band lost that sharing and the cell grew to 126-133 um2), MD 2.3/0.5 (ratio 0.836) and MKR 0.42/0.25
+#    re-centre the trip (MKR 0.3 left ss/125/1.62 at +3.75..+4.75 mV on the schematic): extracted 217/185/255 fJ,
+#    trip -0.75/+1.25/-0.75 mV schematic, -2.25/-2.25/-1.25 extracted, kick <= 18.8 mV, CLK-Q <= 1.44 ns, 100.8 um2.
 DT_DROP = ("MDC", "MCKP", "MCKN")
 DT_EXTRA = {"MKR": dev(0.42, 0.25), "M6": dev(0.7, 0.15), "MDP": dev(0.7, 0.6), "MRT": dev(0.42, 0.15),
             "MKS": dev(0.42, 0.15)}

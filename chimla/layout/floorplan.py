@@ -74,7 +74,9 @@ FLOORPLANS = {
              "taps": "both"},
             # MKR, the one single, on the left (split 1; the width heuristic puts it right): on the right KD and
             # SPN ran beside DIP's wire and the extracted trip sat at -1.7/+0.5/-4.2 mV (tt/ss/ff)
-            # MSR1/MSR2 (SPP/SPN -> VSS while TAIL is high) beside the latch, between the two SP bands
+            # MKS1/MKS2 (KD -> VSS while TAIL is high) beside the latch, between the two SP bands: TAIL climbs the
+            # axis from MRT and ends there (as one 2-finger device at the band's right end TAIL took 7.6 fF of wiring,
+            # here 5.0); in the input band, as a pair beside M3, the cell grew to 125 um2 and the trip moved +7 mV
             {"kind": "n", "center": "LATCH", "pairs": [("MKS1", "MKS2"), ("M10", "M11")], "singles": ["MKR"],
              "split": 1, "taps": "none"},
             {"kind": "p", "center": "LATCH", "taps": "both"},

@@ -15,7 +15,7 @@ XMRT TAIL CLK VDD VDD {{ pfet }} {{ mos(d.MRT) }}
 {% elif d.MKS.nf > 1 %}
 XMKS KD TAIL VSS VSS {{ nfet }} {{ mos(d.MKS) }}
 {% else %}
-* two mirrored halves beside the latch
+* two mirrored halves beside the latch (floorplan.py): TAIL reaches both from the axis
 XMKS1 KD TAIL VSS VSS {{ nfet }} {{ mos(d.MKS) }}
 XMKS2 KD TAIL VSS VSS {{ nfet }} {{ mos(d.MKS) }}
 {% endif %}
@@ -36,9 +36,10 @@ XMDP2 SPN INN SPN VDD {{ pfet }} {{ mos(d.MDP) }}
 XLATCH OUTP OUTN SPP SPN VSS VSS VDD VSS chimla_latch
 XM10 OUTP DIN VSS VSS {{ nfet }} {{ mos(d.M10) }}
 XM11 OUTN DIP VSS VSS {{ nfet }} {{ mos(d.M10) }}
-* MSR1/MSR2 hold the latch sources (where MDP sits) at VSS while TAIL is high, i.e. in reset, and let go as TAIL
-* falls, before Di turn M6/M7 on. Without them SPP/SPN floated, discharged through the latch PMOS into the reset
-* outputs: 0.39 V before the first strobe, 0.66 V in steady state, and MDP's timing followed.
+* MSR1/MSR2 (optional, d.MSR): hold the latch sources at VSS while TAIL is high. Not fitted since round 2
+* (docs/doubletail_periodic.md): SPP/SPN float in reset (discharged through the latch PMOS into the reset outputs,
+* 0.36-0.40 V before the first strobe, 0.58-0.73 V in steady state) and with MKS the trip follows them by less
+* than 0.5 mV; without MSR they swing less and TAIL carries two gates fewer.
 {% if d.MSR is defined %}
 XMSR1 SPP TAIL VSS VSS {{ nfet }} {{ mos(d.MSR) }}
 XMSR2 SPN TAIL VSS VSS {{ nfet }} {{ mos(d.MSR) }}
