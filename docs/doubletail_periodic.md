@@ -140,3 +140,136 @@ extracted: the row is taken at ±5 mV), CLK-Q ≤ 1.36 ns.
   are for the old cell). Quick checks of the final cell (`chimla bench ... --corner short`, seed 1): offset
   (10 runs, worse of first and steady) schematic 3.82 / 5.39 / 3.82 mV (μ +0.55 / +3.77 / −0.14), extracted 5.94 /
   6.42 / 5.70 mV (μ −2.89 / −2.44 / −2.73); noise (schematic, short form) 0.623 / 0.771 / 0.430 mV rms.
+
+## Round 2: energy
+
+This round supersedes "The cell now", the figures table and "What is not met" above (they describe the round-1
+cell, commit 917a1f4). Task: extracted energy below 200 fJ at the three short corners with first strobe = steady
+state, |trip| ≤ ~2.5 mV, kick ≤ 20 mV, CLK-Q ≤ 1.5 ns, area ≤ 120 µm², DRC 0 / LVS match, both views.
+**Not reached: the best cell found is 216.9 / 185.0 / 254.7 fJ extracted (tt / ss / ff; round 1: 251 / 213 / 295)**;
+it meets every other row in both views and is the committed cell (commit 411e49e, comments be0c689).
+
+Same scratch 4-strobe bench as above (nominal, ±5 mV, trip from the grid plus 0.5 mV steps; "a(b)" = first
+strobe a, steady b where they differ). Extracted rows: `chimla layout --topology doubletail --signoff` of that
+sizing, then the bench on its PEX netlist. Wiring C is the PEX node capacitance summed per net
+(`chimla.layout.pex.node_caps`; on this measure round 1 had TAIL 7.62, CLK 6.09, KD 3.86 fF).
+
+### Schematic candidates (energy fJ, kick mV, trip mV; tt / ss / ff)
+
+| candidate | trip | kick | energy | CLK-Q ns | note |
+|---|---|---|---|---|---|
+| round 1 (MSR, MKS 0.84 ×2, MD 2.4/0.5, M6 1.0, MDP 1.0/0.8, MKR 0.42/0.3) | −1.25 / +1.75 / −1.75 | 9.5 / 11.4 / 12.3 | 142.3 / 125.8 / 163.5 | 0.572 / 0.745 / 0.472 | |
+| **no MSR** (SPP/SPN float in reset) | −1.25 / +2.25 / −1.75 | 9.4 / 12.5 / 12.2 | 131.5 / 117.1 / 151.4 | 0.557 / 0.742 / 0.461 | SPP before strobe 0/3: 0.386/0.655, 0.407/0.549, 0.415/0.700 V; trip, kick, energy of the two strobes equal (≤ 4 ps CLK-Q) |
+| no MSR, MKS 0.42 total | −1.75 / +1.25 / −2.25 | 11.1 / 10.8 / 15.1 | 127.4 / 113.9 / 145.7 | | ff kick +3 mV (round 1: 21.1 mV extracted at 0.42) |
+| no MSR, M3 0.7/0.15 | −3.75 / −2.75 / −3.25 | 9.9 / 10.1 / 12.7 | 131.0 / 115.1 / 150.6 | 0.682 / 0.836 / 0.531 | −0.5..−2 fJ for +0.1 ns and −2.5 mV |
+| no MSR, no MKS | −2.75 / +0.25(+0.75) / −2.75 | 14.0 / 9.0 / **20.5** | 122.8 / 110.6 / 138.7 | | MKS still needed at ff |
+| no MSR, no MKS, MKR 0.42/0.45 | +1.25 / **+8.25** / −0.75 | 9.3 / 16.5 / 14.7 | 123.1 / 111.2 / 138.3 | | −5 mV decided as match at ss |
+| no MSR, no MKS, MKR 0.42/0.6 | +4.25 / **+12.7** / +1.25 | 13.5 / 20.0 / 10.9 | 125.8 / 110.8 / 140.0 | | |
+| L2 (no MSR, MKS 2×0.42) + MD 1.2/1.0 | +0.75 / +1.25 / +2.25 | 10.3 / 10.5 / 12.8 | 125.6 / 111.3 / 145.8 | | same gate area, half the KD junction/overlap |
+| + MD 1.6/0.75 | −0.25 / +1.25(+1.75) / +0.75 | 9.9 / 11.3 / 12.6 | 127.4 / 113.3 / 147.1 | | |
+| + MD 1.3/1.0 | −2.25 / −1.25 / −1.25(−0.75) | 10.4 / 9.8 / 13.2 | 127.5 / 112.5 / 146.2 | | MD +0.1 µm at L 1.0: −3 mV |
+| + MDP 0.7/0.8 | −1.25 / +2.25 / −1.75 | 9.5 / 12.6 / 12.2 | 129.6 / 115.3 / 149.1 | | |
+| + MDP 0.42/0.8 | −1.25 / +2.25(+2.75) / −1.75 | 9.5 / 12.7 / 12.3 | 127.3 / 113.2 / 146.4 | | |
+| + no MDP | −1.25 / +2.75 / −1.75 | 16.7 / 14.8 / 18.6 | 123.0 / 109.5 / 141.2 | | late kick back (+5..+6 mV) |
+| + M6 0.7/0.15 | −0.75 / +2.75 / −1.75(−1.25) | 9.5 / 12.4 / 12.2 | 128.5 / 114.7 / 147.6 | 0.566 / 0.788 / 0.458 | |
+| + MD 1.2/1.0, MDP 0.7/0.8, M6 0.7 | +0.75 / +1.75 / +2.25 | 15.3 / 12.0 / 15.2 | 120.4 / 106.7 / 139.1 | | |
+| + MD 1.2/1.0, MDP 0.42/0.8 | +0.75 / +1.25 / +2.25 | 14.8 / 13.5 / 15.2 | 121.2 / 107.1 / 140.5 | | |
+| + MD 1.3/1.0, MDP 0.42/0.8 | −2.75(−2.25) / −1.25 / −1.25(−0.75) | 10.7 / 10.0 / 13.3 | 123.0 / 108.2 / 140.7 | | |
+| + MD 1.3/1.0, MDP 0.7/0.8 | −2.25 / −1.25 / −1.25(−0.75) | 10.4 / 9.9 / 13.3 | 125.3 / 110.4 / 143.4 | | |
+| X4: M6 0.7, MDP 0.7/0.8 (MD 2.4, MKR 0.3) | −2.25 / −0.25 / −2.25 | 11.4 / 8.6 / 14.4 | 126.7 / 111.4 / 145.6 | 0.585 / 0.722 / 0.466 | |
+| X8: M6 0.7, MDP 0.7/0.6, MD 2.2, MKR 0.3 | +2.25 / **+4.75** / +1.75 | 15.1 / 13.2 / 13.2 | 124.6 / 118.4 / 142.7 | ss 1.08(**1.477**) | fine extracted (below), not on the schematic |
+| X8 with MD 2.3 | +0.75 / **+3.75** / +0.25 | 12.6 / 12.9 / 12.0 | 124.9 / 111.9 / 142.7 | | |
+| X8 with MD 2.2, MKR 0.42/0.2 | +1.25 / +2.25(+2.75) / +1.25 | 14.8 / 13.2 / 14.0 | 123.9 / 109.8 / 142.5 | | |
+| X8 with MD 2.25, MKR 0.42/0.2 | +0.25 / +1.75 / +0.25 | 13.5 / 12.0 / 14.1 | 124.1 / 110.0 / 142.5 | | |
+| X8 with MD 2.3, MKR 0.42/0.2 (F3) | −0.75 / +1.25 / −0.75 | 12.3 / 10.9 / 14.2 | 124.5 / 110.3 / 142.9 | 0.557 / 0.736 / 0.446 | |
+| **final (F8): M6 0.7, MDP 0.7/0.6, MD 2.3/0.5, MKR 0.42/0.25** | −0.75 / +1.25 / −0.75(−0.25) | 12.1 / 10.6 / 13.4 | 124.7 / 110.8 / 142.9 | 0.556 / 0.742 / 0.445 | |
+
+### Extracted candidates (layout, wiring, energy)
+
+| candidate | area µm² | wiring TAIL / CLK / KD fF | trip | CLK-Q ns | energy fJ | kick mV |
+|---|---|---|---|---|---|---|
+| round 1 | 114.7 | 7.62 / 6.09 / 3.86 | −1.25 / −0.75 / −1.25 | 1.097 / 1.359 / 0.914 | 251.1 / 213.4 / 295.3 | 14.7 / 11.7 / 17.7 |
+| L1: no MSR, MKS (2 fingers) a single of the input band | 140.5 (33 columns) | – | – | – | – | – |
+| **L2: no MSR, MKS as a mirrored pair 2×0.42 in MSR's slots beside the latch** | 114.7 | 5.14 / 6.01 / 4.65 | −1.75(−1.25) / −0.75(−0.25) / −1.75(−1.25) | 1.100 / 1.335 / 0.920 | 230.0 / 195.5 / 271.3 | 13.8 / 11.2 / 16.6 |
+| L3: L2 with the pair next to M3, MD outside (TAIL short) | 114.7 | 4.31 / 5.43 / 5.64 | **−5.75 / −5.75 / −4.75** | 1.244 / **1.632** / 1.173 | 219.4 / 188.2 / 267.7 | 12.8 / 10.3 / 15.6 |
+| L2, router beside/cross cost 4/5, 2/2, 0/0 (were 8/10) | 116.1 / 114.7 / 118.8 | 7.03 / 6.05; 5.21 / 5.55; 9.75 / 5.82 | not simulated (≤ 1 fF less in total at best) | | | |
+| L2, PMOS band at the bottom (MRT under M3, input band above) | 120.0 | 6.56 / 6.98 / 5.07 (SPP/SPN 3.57) | not simulated (more wiring) | | | |
+| X1: MD 1.2/1.0, MDP 0.42/0.8 | 132.6 | 8.31 / 5.29 / 4.41 | +4.75 / +3.25 / **+6.75** | 1.430 / 1.465 / 0.939 | 231.7 / 192.5 / 268.0 | 17.2 / 14.1 / 19.4 |
+| X2: MDP 0.42/0.8 | 132.6 | 5.56 / 5.52 / 5.09 | +2.25 / +4.25 / +1.25 | 1.046 / **1.578** / 0.845 | 220.3 / 190.9 / 258.5 | 14.3 / 11.7 / 17.1 |
+| X3: MDP 0.42/0.8, M6 0.7 | 126.3 | 5.02 / 6.18 / 4.94 | −1.25(−1.75) / +0.25 / −1.75 | 1.089 / 1.338 / 0.902 | 217.8 / 185.7 / 255.8 | 14.6 / 12.1 / 17.3 |
+| X4: M6 0.7, MDP 0.7/0.8 (MDP shares M6's drain again) | 109.3 | 5.29 / 5.91 / 5.17 | −0.75(−0.25) / +0.75(+1.25) / −0.75(−0.25) | 1.072 / 1.370 / 0.880 | 221.8 / 188.9 / 260.7 | 13.7 / 13.3 / 16.5 |
+| X5: MDP 1.0/0.4 | 105.8 | 5.30 / 6.42 / 5.14 | −3.25 / −1.75 / −3.25 | 1.118 / 1.347 / 0.925 | 226.9 / 192.3 / 267.7 | 15.2 / 12.5 / 18.0 |
+| X6: M6 0.5, MDP 0.5/0.8 | 109.3 | 5.29 / 5.91 / 5.17 | −0.25 / +1.25 / −0.25(+0.25) | 1.131 / **1.487** / 0.918 | 217.9 / 186.0 / 255.5 | 13.7 / 13.2 / 16.5 |
+| X7: M6 0.7, MDP 0.7/0.6 | 100.8 | 5.00 / 6.10 / 4.72 | −3.25 / −2.25 / −2.75 | 1.161 / 1.432 / 0.935 | 218.5 / 185.8 / 256.7 | 15.0 / 12.4 / 17.8 |
+| X8: X7 + MD 2.2/0.5 | 100.8 | 5.00 / 6.10 / 4.61 | +0.25(+0.75) / +0.75(+1.25) / +0.75(+1.25) | 1.056 / 1.373 / 0.877 | 214.1 / 182.8 / 252.0 | 14.6 / 12.3 / 17.3 |
+| X8b: X8, PMOS band M4/M5 inner (CLK short) | 117.8 | 5.44 / 3.70 / 4.80 (DIN/DIP 3.93/3.90) | **+5.75** (tt) | 1.395 | 228.5 (tt) | 15.5 |
+| X9: MDP 0.7/0.5, MD 2.0 | 100.8 | 4.99 / 6.10 / 4.60 | +4.25 / +4.25 / +4.75 | 1.235 / **1.638** / 1.281 | 215.4 / 183.9 / 267.3 | 19.3 / 17.2 / 20.4 |
+| X10: X7 + MD 2.2/0.4 | 100.8 | 4.99 / 6.10 / 4.58 | **+7.42 / +8.25 / +7.42** | | 215.2 / 182.4 / 254.1 | |
+| X11: X8 + MKR 0.42/0.4 | 100.8 | 5.00 / 6.10 / 4.61 | +2.75 / +4.75 / +2.75 | 1.118 / **2.466** / 0.907 | 214.3 / 194.7 / 252.0 | 15.1 / 16.5 / 15.2 |
+| F3: X8 + MD 2.3, MKR 0.42/0.2 | 100.8 | 5.00 / 6.10 / 4.62 | −1.75 / −2.25(−1.75) / −1.25(−0.75) | 1.112 / 1.432 / 0.900 | 216.6 / 184.5 / 254.6 | 16.7 / 13.7 / 19.6 |
+| **F8 (final): X8 + MD 2.3, MKR 0.42/0.25** | **100.8** | 5.00 / 6.10 / 4.62 | −2.25(−1.75) / −2.25(−1.75) / −1.25(−0.75) | 1.115 / 1.436 / 0.901 | **216.9 / 185.0 / 254.7** | 16.0 / 13.3 / 18.8 |
+| G1: F8 with MKS1/MKS2 in the input band beside M3 | 125.3 | 5.61 / 5.62 / 4.46 | **+5.75 / +6.25 / +6.25** | 1.334 / **1.630** / 1.059 | 229.0 / 194.2 / 269.1 | 15.4 / 12.7 / 18.2 |
+
+Charge per strobe at ff/−40/1.98, +5 mV, steady (VDD + clock pin, fC), windows after the CLK edge 0–0.1 / 0.1–0.3 /
+0.3–2 / 2–5 / reset 5–10 ns: L2 28.8 / 8.6 / 30.8 / 0.4 / 65.9; final 28.8 / 7.4 / 27.3 / 0.3 / 62.8.
+
+### What each option gave
+
+1. **TAIL inside the input band / MSR.** MSR dropped: SPP/SPN float again in reset (0.36–0.42 V before the first
+   strobe after idle, 0.55–0.73 V in steady state), but with MKS and the re-trimmed MD the trip no longer follows
+   them: first and steady agree to one 0.5 mV step in every row, kick to 0.2 mV, energy to 1 fJ, CLK-Q to ≤ 20 ps
+   (extracted) — the steady state is reached (settle 0.0 mV) and `tests/test_periodic.py` passes. Reset of TAIL
+   (VDD) and KD (VSS) stays defined. Schematic −11 / −9 / −12 fJ; no MSR gates on TAIL. MKS cannot follow: without
+   it the ff kick is 20.5 mV on the schematic, and a longer MKR instead moves the ss trip +8..+13 mV. A local gate
+   for MKS was not found (Di fall too late: the MKR/MKS fight would last the whole pre-amp discharge). MKS moved as
+   a mirrored pair into MSR's old slots beside the latch (TAIL climbs the axis from MRT and ends there): TAIL wiring
+   7.6 → 5.1 fF, −21 / −18 / −24 fJ extracted (L2). In the input band (L1, G1) the cell widens to 125–140 µm² and
+   the trip moves +6 mV.
+2. **Pair beside M3 (TAIL short).** The generator merges diffusion only between abutting devices of one width
+   (as M6/MDP); with the pair next to M3 and MD outside (L3) TAIL wiring is 4.3 fF but DIN/DIP run beside the
+   INP/INN-gated MD: trip −5.75 mV (a −5 mV input decided as a match) and CLK-Q 1.63 ns at ss, for −4..−11 fJ.
+3. **Less KD swing.** KD rises to VDD − Vth (1.23 V at ff) through MKR though MD's channel is gone by ~0.35 V; no
+   node of the cell can drive MKR's gate lower, so only KD's capacitance was cut: MD long and narrow (1.2/1.0,
+   −6 fJ schematic) widens the cell (132.6 µm²) and moves the extracted trip +7 mV; MD shorter (2.2/0.4) +7 mV.
+   MD smaller only with the latch-source compensator smaller too (below).
+4. **Smaller M3/MRT.** MRT is minimum; M3 0.7/0.15 saves 0.5–2 fJ for +0.1 ns and −2.5 mV: not taken.
+5. **Smaller latch-source stage** (found on the way): MDP gates are ~7 fF per side at 1.0/0.8 and SPP/SPN swing
+   ~1.3 V. M6 0.7/0.15 with MDP 0.7/0.6 keeps one width for the two, so MDP still shares M6's drain diffusion (at
+   MDP 0.42 beside M6 1.0 the sharing is lost: 126–133 µm²) and the PMOS band narrows: 100.8 µm². MD 2.3 and MKR
+   0.42/0.25 re-centre the trip in both views (MKR 0.3 left the schematic ss trip at +3.75..+4.75 mV). Smaller still
+   (M6 0.5: CLK-Q at ss 1.487 ns; MDP L 0.5 with MD 2.0: +4 mV and 1.64 ns) gives nothing more.
+
+### The cell now (round 2)
+
+Devices against round 1: **MSR1/MSR2 removed** (template keeps them optional, `d.MSR`); **MKS** two mirrored
+nfet 0.42/0.15 halves (MKS1/MKS2, KD → VSS, gate TAIL) beside the latch; **M6/M7** 1.0 → 0.7/0.15; **MDP** 1.0/0.8
+→ 0.7/0.6; **MD** 2.4 → 2.3/0.5 (MD_RATIO 0.836); **MKR** 0.42/0.3 → 0.42/0.25. MRT 0.42/0.15, M3 1.0/0.15 and the
+rest unchanged. `sizes/doubletail.yaml` from `chimla size`. Layout: 100.8 µm² (27 × 23 grid), KLayout DRC 0, Magic
+DRC 0, netgen unique match. Wiring: TAIL 5.00, CLK 6.10, KD 4.62, DIN/DIP 2.40/2.41, SPP/SPN 2.19/2.40,
+OUTP/OUTN 2.91/3.18 fF.
+
+Project benches (`chimla bench ... --corner short`, worse of first and steady):
+
+| row | schematic tt / ss / ff | extracted tt / ss / ff |
+|---|---|---|
+| energy at ±5 mV (max over ΔVin) fJ | 124.7 / 110.8 / 143.0 (146.5) | **216.9 / 185.0 / 254.7** (264.9) FAIL at tt, ff |
+| CLK-Q at ±5 mV ns (every decision right) | 0.556 / 0.742 / 0.445 | 1.115 / 1.436 / 0.901 |
+| kick at ±5 mV mV (any ΔVin) | 12.0 / 10.6 / 13.4 (15.1) | 16.0 / 13.3 / 18.8 (19.3) |
+| offset, 10 runs seed 1, mV (μ) | 5.49 / 6.50 / 5.39 (+0.39 / +2.54 / +0.59) | 5.20 / 5.56 / 4.93 (−1.05 / −0.49 / −1.02) |
+| nominal trip (scratch bench) mV | −0.75 / +1.25 / −0.75(−0.25) | −2.25(−1.75) / −2.25(−1.75) / −1.25(−0.75) |
+
+Tests: `pytest -q tests/test_periodic.py tests/test_decide.py tests/test_size.py -k doubletail`: 5 passed.
+
+### Still not met
+
+- **Energy after extraction: 216.9 / 185.0 / 254.7 fJ** (ss passes; tt 17 fJ and ff 55 fJ over). What is left at ff
+  (fC per strobe): the reset (62.8: TAIL from 0 to VDD through MRT, its ~5 fF wiring, the pair's sources and the
+  pair's triode channel charge, plus both Di from 0 to VDD), the CLK edge (28.8 + 7.4: ~6 fF of CLK wiring, the
+  M3/MRT/M4/M5 gates, KD to 1.23 V through MKR), evaluation (27.3: SPP/SPN from ~0.7 V, one output). The schematic is
+  143 fJ at ff, the extraction adds ~112 fJ (~33 fF of switched wiring at 1.98 V). Closing 55 fJ needs a change of
+  kind, not of size: no TAIL reset to VDD (but then TAIL floats, the round-1 problem), or a KD that stops near
+  0.35 V, or ~15 fF less switched wiring; none was found inside the area and trip rows in this round.
+- Margins are thinner than round 1: extracted CLK-Q at ss 1.436 ns (1.359), ff kick 18.8 mV (17.7), extracted trip
+  −2.25 mV at tt and ss (|trip| ≤ 1.25 before). The L2 cell (commit 238de4d: 230 / 195.5 / 271 fJ, trip ≤ 1.75 mV,
+  CLK-Q ≤ 1.34 ns, kick ≤ 16.6 mV, 114.7 µm²) is the safer choice if those margins matter more than 16 fJ.
+- Not re-run: VCM, margin, noise, the larger-sample MC.
