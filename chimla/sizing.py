@@ -62,7 +62,7 @@ VCAP_END = 0.12
 MIM_SIDE_MAX = 6.5
 # Late compensator width as a fraction of the pair width. Charge balance gives the start value
 # (printed by `chimla size`); the ratio was then trimmed on the ±5 mV transient bench (docs/milestone1.md).
-MD_RATIO = {"strongarm": 0.231, "doubletail": 0.545, "dynbias": 0.345}
+MD_RATIO = {"strongarm": 0.231, "doubletail": 0.836, "dynbias": 0.345}
 MD_L = {"strongarm": 1.8, "doubletail": 0.5, "dynbias": 0.3}
 # Late compensator: the StrongARM's and the double tail's pairs end in triode with the drains at ground and keep
 # drawing charge after the decision. The StrongARM's MD on KD returns that share too; the double tail returns it
@@ -145,7 +145,7 @@ DB_SECOND = {"M12": dev(0.42, 0.15), "M4": dev(0.42, 0.15), "MKR": dev(0.42, 0.6
 # latch PMOS pair MLP steering the current of a weak latch tail at low overdrive (SP sagging to ~1.0 V), its
 # mismatch reaching the input through a gain of ~1.9; MT2 was made a switch (1.0/0.15) fed by a CLKB inverter.
 # That tail's crowbar through M10/M11 and its clock wiring then cost most of the extracted energy (below).
-DT_OVERRIDE = {"MLP": dev(0.42, 0.15), "M3": dev(0.7, 0.2), "M4": dev(0.42, 0.15)}
+DT_OVERRIDE = {"MLP": dev(0.42, 0.15), "M3": dev(1.0, 0.15), "M4": dev(0.42, 0.15)}
 # Double tail after extraction (docs/doubletail_extracted.md). h-dt3 dropped the KD inverter (KD is CLK through
 # the always-on MKR 0.42/0.6, as in the StrongARM; at 0.42/0.45 the extracted kick at ff/-40/1.98 reaches 21 mV) and
 # the DNB/DPB late compensator (PMOS dummies MDP on the latch sources instead). h-dt4 then measured where the energy
@@ -166,8 +166,39 @@ DT_OVERRIDE = {"MLP": dev(0.42, 0.15), "M3": dev(0.7, 0.2), "M4": dev(0.42, 0.15
 #    still holds: noise at tt 0.47/0.49/0.76 mV at VCM 0.7/0.85/1.0 V (0.78 mV at 1.0 V with h-dt3's 0.42/0.25);
 #  - MDP (1.0/0.8) stays the late compensator, one on each latch source: SPP/SPN reach INP + |Vthp| as the pair's
 #    drains reach ground.
+# Periodic operation (issue 13; docs/doubletail_periodic.md). At the 100 MHz strobe TAIL floated in reset (the
+# pair recharged it in weak inversion: 0.594 V before the first strobe after idle, 0.289 V before every later one,
+# tt/27/1.8) and so did SPP/SPN, where the late compensator MDP sits (0.386 / 0.655 V, discharged through the
+# latch PMOS into the reset outputs): nominal floating-ML trip +0.4 mV on the first strobe, -6.1 mV in steady state.
+# Now (4-strobe bench, 10 ns period, schematic):
+#  - MRT (pfet 0.42/0.15, gate CLK) sets TAIL to VDD in every reset: the pair off, no static path (Di are at VDD
+#    through M4/M5); TAIL's 1.8 V fall at the edge then pulls the ML down through the pair's source overlap:
+#    trip +12.7..+14 mV at every corner before the re-trim;
+#  - MSR1/MSR2 (nfet 0.42/0.15, gate TAIL) hold SPP/SPN at VSS in reset and let go as TAIL falls, before M6/M7
+#    turn on (no crowbar); a Di-gated reset NMOS (0.42/1.0) instead fought M6/M7 while Di fell: +30 fJ, +0.25 ns;
+#  - MKS (nfet 0.84/0.15 in total, gate TAIL) holds KD low until TAIL falls (and in reset): with KD free, MD's
+#    channel returned its charge ~40 ps ahead of TAIL's fall (+21 mV kick peak at ff/-40/1.98); at 0.42 wide MKR
+#    still lifted KD by ~0.1 V through the edge (extracted ff kick 21.1 mV, 17.7 at 0.84);
+#  - MD 2.4/0.5 (ratio 0.873) on KD returns the edge charge with TAIL's fall: an MDC on CLK returned it ~40 ps
+#    ahead of it (+20 mV kick at tt, 25 at ff for the trim that centred the trip); MKR 0.42/0.3 (was 0.6): with the
+#    slower KD the trip at ss/125/1.62 sat 4 mV above tt and ff;
+#  - M3 1.0/0.15 (was 0.7/0.2): TAIL now falls by VDD before the pair conducts; the faster tail brings the extracted
+#    CLK-Q at ss/125/1.62 from 1.56 to 1.36 ns.
+# Nominal trip (4-strobe bench, first = steady): schematic -1.25/+1.75/-1.75 mV, extracted -1.25/-0.75/-1.25 mV;
+# kick 9.5/11.4/12.3 and 14.7/11.7/17.7 mV (tt, ss/125/1.62, ff/-40/1.98). Extracted energy 251/213/295 fJ: over.
+# Round 2 (energy; docs/doubletail_periodic.md):
+#  - MSR dropped: with MKS and the wider MD the trip no longer follows SPP/SPN's reset level (floating again,
+#    0.36-0.40 V before the first strobe, 0.58-0.73 V in steady state: first and steady trip within 0.5 mV, one
+#    bisection step); SPP/SPN swing from there, not from 0 (-11 fJ schematic at ff), and TAIL loses two gates;
+#  - MKS as two mirrored 0.42/0.15 halves beside the latch (MSR's old slots), not one 2-finger device at the far
+#    right of the latch band: TAIL wiring 7.6 -> 5.1 fF; extracted 251/213/295 -> 230/195/271 fJ;
+#  - M6 0.7/0.15 with MDP 0.7/0.6 (equal widths, so MDP shares M6's SPP drain diffusion; at MDP 0.42 next to M6
+#    1.0 the band lost that sharing and the cell grew to 126-133 um2), MD 2.3/0.5 (ratio 0.836) and MKR 0.42/0.25
+#    re-centre the trip (MKR 0.3 left ss/125/1.62 at +3.75..+4.75 mV on the schematic): extracted 217/185/255 fJ,
+#    trip -0.75/+1.25/-0.75 mV schematic, -2.25/-2.25/-1.25 extracted, kick <= 18.8 mV, CLK-Q <= 1.44 ns, 100.8 um2.
 DT_DROP = ("MDC", "MCKP", "MCKN")
-DT_EXTRA = {"MKR": dev(0.42, 0.6), "M6": dev(1.0, 0.15), "MDP": dev(1.0, 0.8)}
+DT_EXTRA = {"MKR": dev(0.42, 0.25), "M6": dev(0.7, 0.15), "MDP": dev(0.7, 0.6), "MRT": dev(0.42, 0.15),
+            "MKS": dev(0.42, 0.15)}
 
 
 @dataclass
@@ -335,7 +366,8 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
     r.say(f"-- 4. kickback on a floating {cml:g} fF ML")
     if q_tail:
         r.say(f"   TAIL reset to VDD: its fall adds the source overlap Cov*W*VDD = {cov}*{w}*{vdd} = {q_tail:.2f} fC"
-              f" ({q_tail / (cml + cg(d['M1'])) * 1e3:.1f} mV) at the CLK edge, which MDC on CLK and MD return")
+              f" ({q_tail / (cml + cg(d['M1'])) * 1e3:.1f} mV) at the CLK edge, which "
+              + ("MDC on CLK and MD return" if "MDC" in d else "MD returns"))
     r.say(f"   pair charge Q = Cox*W*L*Vov + Cov*W*VDD{' + TAIL' if q_tail else ''} = {cox}*{w}*{PAIR_L}*{vov:.2f} + "
           f"{cov}*{w}*{vdd}{f' + {q_tail:.2f}' if q_tail else ''} = {q_pair:.2f} fC;"
           f" {end_how}  -> {kick_raw:.1f} mV uncompensated")
@@ -410,13 +442,19 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
     # SPP/SPN swing from ~|Vthp| to VDD each decision (M6/M7 drains, MDP gates, the latch PMOS sources)
     e_sp = (2 * cdb(d["M6"]["w"]) + 2 * cg(d["MDP"]) + 2 * cdb(d["MLP"]["w"])) * vdd * (vdd - t["threshold"]["vthp"]) \
         if "M6" in d else 0.0
+    if "MSR" in d:
+        # SPP/SPN start from VSS (MSR), not from ~|Vthp|
+        e_sp *= vdd / (vdd - t["threshold"]["vthp"])
     e_tail = 0.0
     if "MRT" in d:
-        # TAIL swings VDD each strobe: M3's drain, the pair's sources, MRT's drain, MKS's gate
-        c_tail = cdb(d["M3"]["w"]) + 2 * cdb(w) + cdb(d["MRT"]["w"]) + cg(d["MKS"])
+        # TAIL swings VDD each strobe: M3's drain, the pair's sources, MRT's drain, the MSR and MKS gates (the
+        # StrongARM's MKS is one device, the double tail's two mirrored halves, templates/doubletail.spice.j2)
+        count_mks = 2 if topology == "doubletail" and d.get("MKS", {}).get("nf", 1) == 1 else 1
+        c_tail = cdb(d["M3"]["w"]) + 2 * cdb(w) + cdb(d["MRT"]["w"]) + (2 * cg(d["MSR"]) if "MSR" in d else 0.0) \
+            + (count_mks * cg(d["MKS"]) if "MKS" in d else 0.0)
         e_tail = c_tail * vdd ** 2
-        r.say(f"   TAIL reset: Ctail = Cdb(M3) + 2*Cdb(M1) + Cdb(MRT) + Cg(MKS) = {cdb(d['M3']['w']):.2f} + "
-              f"2*{cdb(w):.2f} + {cdb(d['MRT']['w']):.2f} + {cg(d['MKS']):.2f} = {c_tail:.2f} fF; "
+        r.say(f"   TAIL reset: Ctail = Cdb(M3) + 2*Cdb(M1) + Cdb(MRT)" + (" + 2*Cg(MSR)" if "MSR" in d else "")
+              + (f" + {count_mks}*Cg(MKS)" if "MKS" in d else "") + f" = {c_tail:.2f} fF; "
               f"Ctail*VDD^2 = {e_tail:.1f} fJ")
     e = e_pre + e_latch + e_clk + e_kd + e_sp + e_tail
     r.say(f"   + latch (Cout+SP) {e_latch:.1f} + clock gates {e_clk:.1f} + compensator drive {e_kd:.1f}"
@@ -427,7 +465,7 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
     # 9. Area: device count and pitch.
     lay = t["layout"]
     ovh = lay["device_pitch_overhead_um"]
-    count = {"M1": 2, "MD": 2, "MDC": 2, "MLP": 2, "MLN": 2, "M4": 2, "M10": 2, "M12": 2, "MR": 4, "M6": 2, "MDP": 2}
+    count = {"M1": 2, "MD": 2, "MDC": 2, "MSR": 2, "MKS": 2 if topology == "doubletail" else 1, "MLP": 2, "MLN": 2, "M4": 2, "M10": 2, "M12": 2, "MR": 4, "M6": 2, "MDP": 2}
     a_dev = sum(count.get(k, 1) * (v["w"] + ovh) * (v["l"] + ovh) for k, v in d.items() if k != "CTAIL")
     a_cell = a_dev / lay["utilisation"]
     n_dev = sum(count.get(k, 1) for k in d if k != "CTAIL")

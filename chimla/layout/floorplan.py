@@ -74,11 +74,16 @@ FLOORPLANS = {
             # ff kick 16.8 -> 18.0 mV, delay and energy unchanged
             {"kind": "n", "center": ("M3", "TAIL"), "pairs": [("MD1", "MD2"), ("M1", "M2")], "outward": {"M1": "d"},
              "top_pins": {"M1": "d"}, "taps": "both"},
-            {"kind": "p", "pairs": [("MDP1", "MDP2"), ("M6", "M7"), ("M4", "M5")], "taps": "both"},
+            # MRT (TAIL -> VDD in reset) the one single of the p band right above the tail
+            {"kind": "p", "center": ("MRT", "TAIL"), "pairs": [("MDP1", "MDP2"), ("M6", "M7"), ("M4", "M5")],
+             "taps": "both"},
             # MKR, the one single, on the left (split 1; the width heuristic puts it right): on the right KD and
             # SPN ran beside DIP's wire and the extracted trip sat at -1.7/+0.5/-4.2 mV (tt/ss/ff)
-            {"kind": "n", "center": "LATCH", "pairs": [("M10", "M11")], "singles": ["MKR"], "split": 1,
-             "taps": "both"},
+            # MKS1/MKS2 (KD -> VSS while TAIL is high) beside the latch, between the two SP bands: TAIL climbs the
+            # axis from MRT and ends there (as one 2-finger device at the band's right end TAIL took 7.6 fF of wiring,
+            # here 5.0); in the input band, as a pair beside M3, the cell grew to 125 um2 and the trip moved +7 mV
+            {"kind": "n", "center": "LATCH", "pairs": [("MKS1", "MKS2"), ("M10", "M11")], "singles": ["MKR"],
+             "split": 1, "taps": "none"},
             {"kind": "p", "center": "LATCH", "taps": "both"},
         ],
     },
