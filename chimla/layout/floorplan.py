@@ -102,8 +102,8 @@ FLOORPLANS = {
             # mirrored taps under the pair, as in the StrongARM: both bodies see the same p-well resistance
             {"kind": "n", "center": ("M3A", "TAIL"), "pairs": [("MD1", "MD2"), ("M1", "M2")], "outward": {"M1": "d"},
              "taps": "both"},
-            {"kind": "n", "pairs": [("MDC1", "MDC2")], "singles": ["M3B", "MCKN", "MKR"]},
-            {"kind": "n", "center": "LATCH", "pairs": [("M12", "M13")]},
+            {"kind": "n", "center": ("MTR", "TAIL"), "singles": ["M3B", "MCKN", "MKR"]},
+            {"kind": "n", "center": "LATCH", "pairs": [("M12", "M13"), ("MSR1", "MSR2")]},
             {"kind": "p", "center": "LATCH", "pairs": [("M10", "M11"), ("M4", "M5")], "singles": ["MCKP"]},
         ],
     },

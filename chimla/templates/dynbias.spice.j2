@@ -8,6 +8,15 @@
 .subckt chimla_dynbias CLK INP INN OUTP OUTN VDD VSS
 XM3A TAIL CLK VCAP VSS {{ nfet }} {{ mos(d.M3A) }}
 XM3B VCAP CLKB VSS VSS {{ nfet }} {{ mos(d.M3B) }}
+{% if d.MTR is defined %}
+XMTR TAIL INN VCAP VSS {{ nfet }} {{ mos(d.MTR) }}
+{% endif %}
+{% if d.MTV is defined %}
+XMTV INN CLKB TAIL VSS {{ nfet }} {{ mos(d.MTV) }}
+{% endif %}
+{% if d.MTU is defined %}
+XMTU VDD CLKB TAIL VSS {{ nfet }} {{ mos(d.MTU) }}
+{% endif %}
 XCTAIL VCAP VSS {{ mim }} W={{ d.CTAIL.w }} L={{ d.CTAIL.l }}
 XMCKP CLKB CLK VDD VDD {{ pfet }} {{ mos(d.MCKP) }}
 XMCKN CLKB CLK VSS VSS {{ nfet }} {{ mos(d.MCKN) }}
@@ -19,4 +28,8 @@ XM11 SPN DIP VDD VDD {{ pfet }} {{ mos(d.M10) }}
 XLATCH OUTP OUTN SPP SPN VSS VSS VDD VSS chimla_latch
 XM12 OUTP CLKB VSS VSS {{ nfet }} {{ mos(d.M12) }}
 XM13 OUTN CLKB VSS VSS {{ nfet }} {{ mos(d.M12) }}
+{% if d.MSR is defined %}
+XMSR1 SPP CLKB VSS VSS {{ nfet }} {{ mos(d.MSR) }}
+XMSR2 SPN CLKB VSS VSS {{ nfet }} {{ mos(d.MSR) }}
+{% endif %}
 .ends chimla_dynbias
