@@ -58,7 +58,7 @@ VCAP_END = 0.12
 MIM_SIDE_MAX = 6.5
 # Late compensator width as a fraction of the pair width. Charge balance gives the start value
 # (printed by `chimla size`); the ratio was then trimmed on the ±5 mV transient bench (docs/milestone1.md).
-MD_RATIO = {"strongarm": 0.2, "doubletail": 0.545, "dynbias": 0.345}
+MD_RATIO = {"strongarm": 0.2, "doubletail": 0.545, "dynbias": 0.71}
 MD_L = {"strongarm": 1.8, "doubletail": 0.5, "dynbias": 0.3}
 # Late compensator: the StrongARM's and the double tail's pairs end in triode with the drains at ground and keep
 # drawing charge after the decision. The StrongARM's MD on KD returns that share too; the double tail returns it
@@ -108,8 +108,27 @@ M10 = {"doubletail": dev(0.42, 0.2), "dynbias": dev(1.5, 0.15)}
 #    edge after extraction (kick 21.9 -> 19.3 mV at ff/-40/1.98 against MKR 0.42/0.3); MD (0.95/0.3) trimmed on
 #    the +-5 mV transient: trip +1/+5/-3 mV, kick 14/14/16 mV (tt, ss/125/1.62, ff/-40/1.98; schematic, floating
 #    50 fF ML).
+# Periodic operation (issue 13; docs/dynbias_periodic.md). At the 100 MHz strobe TAIL floated in reset and the
+# pair recharged it in weak inversion only: 0.59 V before the first strobe after idle, 0.29 V before every later
+# one (tt/27/1.8); the floating-ML trip point went +0.5 -> -5.2 mV (tt) and -3.4 -> -8.1 mV (ff/-40/1.98) between
+# the two. Now (schematic, 3-9 strobes at 10 ns, the bench harness):
+#  - MRT (pfet 0.42/0.15, gate CLK) sets TAIL to VDD in every reset: pair off, no static path (Di are held at VDD
+#    by M4/M5), first strobe and steady state identical. A tail tied to VSS in reset would leave the pair on
+#    against M4/M5 (~27 uA a side for 5 ns); an NMOS to VDD on CLKB (0.42/0.15) stops in weak inversion again
+#    (TAIL 1.35 V first, 1.09 V steady, trip +6.9/+4.8 mV); VREF (INN) is a shared line and is not used.
+#  - Cost of MRT alone: at the edge TAIL's charge (~4 fF x VDD) went through M3A onto CTAIL, VCAP started at
+#    ~0.1 V instead of ~0.05 and the weak-inversion pair (2.7x less current per 50 mV of tail) slowed: CLK-Q
+#    2.4/1.6/3.4 ns and trip +10/+11/+9 mV (tt, ss/125/1.62, ff/-40/1.98). So M3B is wider (1.0/0.15) and MCKN long
+#    (0.42/1.0): CLKB falls over ~0.3 ns, M3A and M3B both conduct meanwhile and TAIL's charge goes to VSS; the
+#    pair sees a grounded tail for that time (a strong-inversion start, which MD's larger share returns);
+#  - MD 1.95/0.3 (ratio 0.71) brings the trip back: schematic trip about 0/+2.3/-1.6 mV, kick 15.6/13.1/18.9 mV,
+#    CLK-Q <= 1.45 ns (one figure per corner, first = steady). MD +0.1 um moves the trip ~-1.3 mV at every corner;
+#    MKR 0.42/0.45 narrows the corner spread by ~1.5 mV but lifts the ff kick to 22 mV (kept at 0.6).
+#  - SPP/SPN still float in reset (0.37 V first, 0.60 V steady at tt): NMOS resets to VSS on CLKB (0.42/0.15)
+#    made the figures identical but the trip moved <= 0.7 mV, CLK-Q ~15 ps, and cost +12 fJ; not kept. KD is CLK
+#    through MKR, i.e. 0 V in every reset: already defined.
 DB_SECOND = {"M12": dev(0.42, 0.15), "M4": dev(0.42, 0.15), "MKR": dev(0.42, 0.6),
-             "MCKP": dev(0.42, 0.15), "MCKN": dev(0.42, 0.15)}
+             "MCKP": dev(0.42, 0.15), "MCKN": dev(0.42, 1.0), "MRT": dev(0.42, 0.15)}
 # Double tail, earlier session (issue: offset 12.7 mV and noise 1.14 mV at ss/125 °C/1.62 V): the cause was the
 # latch PMOS pair MLP steering the current of a weak latch tail at low overdrive (SP sagging to ~1.0 V), its
 # mismatch reaching the input through a gain of ~1.9; MT2 was made a switch (1.0/0.15) fed by a CLKB inverter.
@@ -254,7 +273,7 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
         # was a wrong decision in the delay row); at 0.6: +1.3/+3.8/-2.8 (0.42: +0.8/+2.8/-2.8, but the extracted
         # kick at ff rose to 21.5 mV)
         d["M3A"] = dev(0.6, 0.15)
-        d["M3B"] = dev(0.5, 0.15)
+        d["M3B"] = dev(1.0, 0.15)       # with MCKN long it also takes TAIL's reset charge (DB_SECOND)
         vq = vref - vthn - 0.1           # second quenching point: VS = VCM - Vth(body)
         ctail_q = cp * (2 * vdd - 2 * VD_TARGET) / vq
         ctail = cp * (2 * vdd - 2 * VD_TARGET) / VCAP_END
@@ -351,7 +370,7 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
     r.checks["delay"] = t_q * 1e9
 
     # 8. Energy per decision.
-    c_clk = sum(cg(d[k]) for k in d if k in ("M3", "M3A", "MR", "M4", "MCKP", "MCKN")) \
+    c_clk = sum(cg(d[k]) for k in d if k in ("M3", "M3A", "MR", "M4", "MCKP", "MCKN", "MRT")) \
         + (2 * cg(d["MR"]) if "MR" in d else 0) + (2 * cov * d["MDC"]["w"] * 2 if "MDC" in d else 0)
     e_clk = c_clk * vdd ** 2
     e_latch = (c_out + 1.0) * vdd ** 2
@@ -369,9 +388,16 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
     # SPP/SPN swing from ~|Vthp| to VDD each decision (M6/M7 drains, MDP gates, the latch PMOS sources)
     e_sp = (2 * cdb(d["M6"]["w"]) + 2 * cg(d["MDP"]) + 2 * cdb(d["MLP"]["w"])) * vdd * (vdd - t["threshold"]["vthp"]) \
         if "M6" in d else 0.0
-    e = e_pre + e_latch + e_clk + e_kd + e_sp
+    e_tail = 0.0
+    if "MRT" in d:
+        # TAIL reset to VDD: swings VDD each strobe (M3A's drain, the pair's sources, MRT's drain)
+        c_tail = cdb(d["M3A"]["w"]) + 2 * cdb(w) + cdb(d["MRT"]["w"])
+        e_tail = c_tail * vdd ** 2
+        r.say(f"   TAIL reset: Ctail = Cdb(M3A) + 2*Cdb(M1) + Cdb(MRT) = {c_tail:.2f} fF; Ctail*VDD^2 = {e_tail:.1f} fJ")
+    e = e_pre + e_latch + e_clk + e_kd + e_sp + e_tail
     r.say(f"   + latch (Cout+SP) {e_latch:.1f} + clock gates {e_clk:.1f} + compensator drive {e_kd:.1f}"
-          + (f" + SPP/SPN (M6/M7, MDP, latch sources) {e_sp:.1f}" if e_sp else "") + f" = {e:.1f} fJ")
+          + (f" + SPP/SPN (M6/M7, MDP, latch sources) {e_sp:.1f}" if e_sp else "")
+          + (f" + TAIL {e_tail:.1f}" if e_tail else "") + f" = {e:.1f} fJ")
     r.checks["energy"] = e
 
     # 9. Area: device count and pitch.

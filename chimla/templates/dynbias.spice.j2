@@ -8,15 +8,12 @@
 .subckt chimla_dynbias CLK INP INN OUTP OUTN VDD VSS
 XM3A TAIL CLK VCAP VSS {{ nfet }} {{ mos(d.M3A) }}
 XM3B VCAP CLKB VSS VSS {{ nfet }} {{ mos(d.M3B) }}
-{% if d.MTR is defined %}
-XMTR TAIL INN VCAP VSS {{ nfet }} {{ mos(d.MTR) }}
-{% endif %}
-{% if d.MTV is defined %}
-XMTV INN CLKB TAIL VSS {{ nfet }} {{ mos(d.MTV) }}
-{% endif %}
-{% if d.MTU is defined %}
-XMTU VDD CLKB TAIL VSS {{ nfet }} {{ mos(d.MTU) }}
-{% endif %}
+* MRT sets TAIL to VDD in every reset (pair off, no static path: Di are held at VDD by M4/M5), so every strobe
+* starts from the same state. Without it TAIL floated in reset and the pair recharged it in weak inversion only:
+* 0.59 V before the first strobe after idle, 0.29 V before every later one, and the trip point moved by ~6 mV.
+* At the CLK edge TAIL's charge goes to VSS through M3A and M3B while CLKB is still falling (MCKN long), not onto
+* CTAIL (docs/dynbias_periodic.md).
+XMRT TAIL CLK VDD VDD {{ pfet }} {{ mos(d.MRT) }}
 XCTAIL VCAP VSS {{ mim }} W={{ d.CTAIL.w }} L={{ d.CTAIL.l }}
 XMCKP CLKB CLK VDD VDD {{ pfet }} {{ mos(d.MCKP) }}
 XMCKN CLKB CLK VSS VSS {{ nfet }} {{ mos(d.MCKN) }}
@@ -28,8 +25,4 @@ XM11 SPN DIP VDD VDD {{ pfet }} {{ mos(d.M10) }}
 XLATCH OUTP OUTN SPP SPN VSS VSS VDD VSS chimla_latch
 XM12 OUTP CLKB VSS VSS {{ nfet }} {{ mos(d.M12) }}
 XM13 OUTN CLKB VSS VSS {{ nfet }} {{ mos(d.M12) }}
-{% if d.MSR is defined %}
-XMSR1 SPP CLKB VSS VSS {{ nfet }} {{ mos(d.MSR) }}
-XMSR2 SPN CLKB VSS VSS {{ nfet }} {{ mos(d.MSR) }}
-{% endif %}
 .ends chimla_dynbias
