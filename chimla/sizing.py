@@ -58,7 +58,7 @@ VCAP_END = 0.12
 MIM_SIDE_MAX = 6.5
 # Late compensator width as a fraction of the pair width. Charge balance gives the start value
 # (printed by `chimla size`); the ratio was then trimmed on the ±5 mV transient bench (docs/milestone1.md).
-MD_RATIO = {"strongarm": 0.2, "doubletail": 0.545, "dynbias": 0.71}
+MD_RATIO = {"strongarm": 0.2, "doubletail": 0.545, "dynbias": 0.728}
 MD_L = {"strongarm": 1.8, "doubletail": 0.5, "dynbias": 0.3}
 # Late compensator: the StrongARM's and the double tail's pairs end in triode with the drains at ground and keep
 # drawing charge after the decision. The StrongARM's MD on KD returns that share too; the double tail returns it
@@ -273,7 +273,7 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
         # was a wrong decision in the delay row); at 0.6: +1.3/+3.8/-2.8 (0.42: +0.8/+2.8/-2.8, but the extracted
         # kick at ff rose to 21.5 mV)
         d["M3A"] = dev(0.6, 0.15)
-        d["M3B"] = dev(1.0, 0.15)       # with MCKN long it also takes TAIL's reset charge (DB_SECOND)
+        d["M3B"] = dev(1.2, 0.15, 2)    # with MCKN long it also takes TAIL's reset charge (DB_SECOND); two 0.6 fingers keep its band 2 rows high
         vq = vref - vthn - 0.1           # second quenching point: VS = VCM - Vth(body)
         ctail_q = cp * (2 * vdd - 2 * VD_TARGET) / vq
         ctail = cp * (2 * vdd - 2 * VD_TARGET) / VCAP_END
