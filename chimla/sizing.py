@@ -58,7 +58,7 @@ VCAP_END = 0.12
 MIM_SIDE_MAX = 6.5
 # Late compensator width as a fraction of the pair width. Charge balance gives the start value
 # (printed by `chimla size`); the ratio was then trimmed on the ±5 mV transient bench (docs/milestone1.md).
-MD_RATIO = {"strongarm": 0.2, "doubletail": 0.545, "dynbias": 0.728}
+MD_RATIO = {"strongarm": 0.2, "doubletail": 0.545, "dynbias": 0.945}
 MD_L = {"strongarm": 1.8, "doubletail": 0.5, "dynbias": 0.3}
 # Late compensator: the StrongARM's and the double tail's pairs end in triode with the drains at ground and keep
 # drawing charge after the decision. The StrongARM's MD on KD returns that share too; the double tail returns it
@@ -104,31 +104,35 @@ M10 = {"doubletail": dev(0.42, 0.2), "dynbias": dev(1.5, 0.15)}
 #    at 1.0 the Ctail/3 schematic still decided at 4.8 ns, at 1.5 it stays undecided (tt/27/1.8, +-0.1 mV);
 #  - KD from CLK through the always-on MKR, as in the StrongARM: no CLKB->KD inverter, CLKB drives only M3B,
 #    M12, M13, so its inverter is minimum size. Measured on the extracted cell: -15 to -20 fJ per decision.
-#    MKR long (0.42/0.6): KD's edge then lags CLK's, and the MD/MDC return no longer overshoots the ML at the CLK
+#    MKR was long (0.42/0.6; 0.35 since issue 13, below): KD's edge then lagged CLK's, and the MD/MDC return no longer overshoots the ML at the CLK
 #    edge after extraction (kick 21.9 -> 19.3 mV at ff/-40/1.98 against MKR 0.42/0.3); MD (0.95/0.3) trimmed on
 #    the +-5 mV transient: trip +1/+5/-3 mV, kick 14/14/16 mV (tt, ss/125/1.62, ff/-40/1.98; schematic, floating
 #    50 fF ML).
 # Periodic operation (issue 13; docs/dynbias_periodic.md). At the 100 MHz strobe TAIL floated in reset and the
 # pair recharged it in weak inversion only: 0.59 V before the first strobe after idle, 0.29 V before every later
 # one (tt/27/1.8); the floating-ML trip point went +0.5 -> -5.2 mV (tt) and -3.4 -> -8.1 mV (ff/-40/1.98) between
-# the two. Now (schematic, 3-9 strobes at 10 ns, the bench harness):
+# the two (schematic; extracted -3.2 -> -9.3 and -7.3 -> -12.2 mV). Now (3-9 strobes at 10 ns, the bench harness):
 #  - MRT (pfet 0.42/0.15, gate CLK) sets TAIL to VDD in every reset: pair off, no static path (Di are held at VDD
 #    by M4/M5), first strobe and steady state identical. A tail tied to VSS in reset would leave the pair on
 #    against M4/M5 (~27 uA a side for 5 ns); an NMOS to VDD on CLKB (0.42/0.15) stops in weak inversion again
 #    (TAIL 1.35 V first, 1.09 V steady, trip +6.9/+4.8 mV); VREF (INN) is a shared line and is not used.
-#  - Cost of MRT alone: at the edge TAIL's charge (~4 fF x VDD) went through M3A onto CTAIL, VCAP started at
-#    ~0.1 V instead of ~0.05 and the weak-inversion pair (2.7x less current per 50 mV of tail) slowed: CLK-Q
-#    2.4/1.6/3.4 ns and trip +10/+11/+9 mV (tt, ss/125/1.62, ff/-40/1.98). So M3B is wider (1.0/0.15) and MCKN long
+#  - Cost of MRT alone: at the edge TAIL's charge (~4 fF x VDD) went through M3A onto CTAIL, VCAP started ~50 mV
+#    higher and the weak-inversion pair (2.7x less current per 50 mV of tail) slowed: CLK-Q 2.4/1.6/3.4 ns, trip
+#    +10/+11/+9 mV (tt, ss/125/1.62, ff/-40/1.98). So M3B is wider (1.2/0.15, two fingers) and MCKN long
 #    (0.42/1.0): CLKB falls over ~0.3 ns, M3A and M3B both conduct meanwhile and TAIL's charge goes to VSS; the
-#    pair sees a grounded tail for that time (a strong-inversion start, which MD's larger share returns);
-#  - MD 1.95/0.3 (ratio 0.71) brings the trip back: schematic trip about 0/+2.3/-1.6 mV, kick 15.6/13.1/18.9 mV,
-#    CLK-Q <= 1.45 ns (one figure per corner, first = steady). MD +0.1 um moves the trip ~-1.3 mV at every corner;
-#    MKR 0.42/0.45 narrows the corner spread by ~1.5 mV but lifts the ff kick to 22 mV (kept at 0.6).
+#    pair starts on a grounded tail for that time (a strong-inversion start, which MD's larger share returns);
+#  - MDC dropped and MD 2.6/0.3 (ratio 0.945) on a faster KD (MKR 0.42/0.35): MDC returned its overlap charge at
+#    the CLK edge, ahead of TAIL's fall, and set the kick peak (schematic ff 18.9 mV, extracted 22.7); without it
+#    the schematic trip is -0.3/+1.7/-1.9 mV, kick 12.2/7.3/17.5 mV, CLK-Q <= 1.28 ns (first = steady). MD +0.1 um
+#    moves the trip ~-1.3 mV at every corner; a shorter MKR narrows the ss-to-ff spread (0.45: 4.9 mV, 0.35: 3.5)
+#    and raises the ff kick. An NMOS holding KD low until TAIL falls (MKS, as the StrongARM's) cut the kick to
+#    10/7/13 mV but after extraction, where TAIL falls late on its wiring, it spread the trip to -4.2/-2.3/+9.5 mV.
 #  - SPP/SPN still float in reset (0.37 V first, 0.60 V steady at tt): NMOS resets to VSS on CLKB (0.42/0.15)
-#    made the figures identical but the trip moved <= 0.7 mV, CLK-Q ~15 ps, and cost +12 fJ; not kept. KD is CLK
+#    made the figures identical but moved the trip <= 0.7 mV and CLK-Q ~15 ps, and cost +12 fJ; not kept. KD is CLK
 #    through MKR, i.e. 0 V in every reset: already defined.
-DB_SECOND = {"M12": dev(0.42, 0.15), "M4": dev(0.42, 0.15), "MKR": dev(0.42, 0.6),
+DB_SECOND = {"M12": dev(0.42, 0.15), "M4": dev(0.42, 0.15), "MKR": dev(0.42, 0.35),
              "MCKP": dev(0.42, 0.15), "MCKN": dev(0.42, 1.0), "MRT": dev(0.42, 0.15)}
+DB_DROP = ("MDC",)
 # Double tail, earlier session (issue: offset 12.7 mV and noise 1.14 mV at ss/125 °C/1.62 V): the cause was the
 # latch PMOS pair MLP steering the current of a weak latch tail at low overdrive (SP sagging to ~1.0 V), its
 # mismatch reaching the input through a gain of ~1.9; MT2 was made a switch (1.0/0.15) fed by a CLKB inverter.
@@ -203,6 +207,8 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
             del d[k]
     if topology == "dynbias":
         d.update({k: dict(v) for k, v in DB_SECOND.items()})
+        for k in DB_DROP:
+            del d[k]
 
     r.say(f"== chimla size: {topology}  (VDD {vdd} V, VREF {vref} V, ML {cml:g} fF, "
           f"{float(c['f_strobe_hz']) / 1e6:g} MHz strobe)")

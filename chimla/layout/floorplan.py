@@ -102,7 +102,7 @@ FLOORPLANS = {
             # mirrored taps under the pair, as in the StrongARM: both bodies see the same p-well resistance
             {"kind": "n", "center": ("M3A", "TAIL"), "pairs": [("MD1", "MD2"), ("M1", "M2")], "outward": {"M1": "d"},
              "taps": "both"},
-            {"kind": "n", "pairs": [("MDC1", "MDC2")], "singles": ["M3B", "MCKN", "MKR"]},
+            {"kind": "n", "center": ("M3B", "VCAP"), "singles": ["MCKN", "MKR"]},
             {"kind": "n", "center": "LATCH", "pairs": [("M12", "M13")]},
             # MRT (TAIL reset to VDD, docs/dynbias_periodic.md) is the cell's only extra PMOS: in the p band
             {"kind": "p", "center": "LATCH", "pairs": [("M10", "M11"), ("M4", "M5")], "singles": ["MCKP", "MRT"]},
