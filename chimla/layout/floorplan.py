@@ -102,6 +102,8 @@ FLOORPLANS = {
             # mirrored taps under the pair, as in the StrongARM: both bodies see the same p-well resistance
             {"kind": "n", "center": ("M3A", "TAIL"), "pairs": [("MD1", "MD2"), ("M1", "M2")], "outward": {"M1": "d"},
              "taps": "both"},
+            # M3B on the axis under M3A (VCAP short; docs/dynbias_periodic.md). With MKR there instead and M3B to
+            # the side, the extracted trip was -8.3/-6.7/+12.4 mV (tt, ss/125/1.62, ff/-40/1.98; here -1.1/+1.7/+0.1)
             {"kind": "n", "center": ("M3B", "VCAP"), "singles": ["MCKN", "MKR"]},
             {"kind": "n", "center": "LATCH", "pairs": [("M12", "M13")]},
             # MRT (TAIL reset to VDD, docs/dynbias_periodic.md) is the cell's only extra PMOS: in the p band

@@ -1,0 +1,151 @@
+# Dynamic-bias double tail in periodic operation (issue 13)
+
+Measured with the repository's periodic harness (`benches/harness.py`: CLK at 3 ns + k·10 ns, 50 % duty, the
+50 fF ML re-precharged in every reset and floated 100 ps before each CLK rise, 2 fF loads; warm-up strobes until
+every cell net repeats within 2 mV), nominal models, no mismatch. Trip point: `offset.systematic` (the offset
+bench's bisection without mismatch, 0.2 mV step; first strobe from the DC operating point, steady state by the
+in-run successive approximation). CLK-Q, energy and kick at ±5 mV from the same harness (`decide`'s deck); the
+CLK-Q given is the worse of ±5 mV. "first / steady" is strobe 0 / the settled last strobe. Short corners: tt/27/1.8,
+ss/125/1.62, ff/−40/1.98. Extracted = the PEX netlist of `chimla layout --topology dynbias --signoff`.
+
+## Why the old cell depended on its history
+
+In reset M3A is off and TAIL (the pair's sources, M3A's drain) floated; the pair, gates at ~0.8 V and drains held at
+VDD by M4/M5, was the only path that charged it, in weak inversion: 0.594 V before the first strobe after idle,
+0.290 V before every later one (tt). VCAP (CTAIL) is reset by M3B and was fine. The lower the tail before the
+strobe, the sooner the pair takes its channel charge from the floating ML, ahead of MD's return:
+
+| old cell, nominal | TAIL before strobe first / steady | trip first / steady | CLK-Q first / steady | kick |
+|---|---|---|---|---|
+| schematic tt | 0.594 / 0.290 V | +0.5 / **−5.2 mV** | 1.11 ns / **−5 mV decided +1** | 14.7 / 14.1 mV |
+| schematic ss/125/1.62 | 0.618 / 0.350 V | +3.2 / −2.6 mV | 1.12 / 0.94 ns | 12.5 / 12.1 mV |
+| schematic ff/−40/1.98 | 0.489 / 0.251 V | −3.4 / **−8.1 mV** | 1.20 ns / **−5 mV decided +1** | 17.1 / 16.6 mV |
+| extracted tt | 0.594 / 0.280 V | −3.2 / **−9.3 mV** | 3.51 ns / wrong at −5 mV | 17.5 / 17.8 mV |
+| extracted ss/125/1.62 | 0.611 / 0.337 V | −0.3 / −6.5 mV | 2.36 ns / wrong at −5 mV | 15.7 / 15.9 mV |
+| extracted ff/−40/1.98 | 0.489 / 0.243 V | −7.3 / −12.2 mV | wrong at −5 mV | 19.7 / 20.2 mV |
+
+(old extracted energy 147/148, 129/136, 159/164 fJ.) SPP/SPN (the latch PMOS sources) float too (0.37 V first,
+0.60 V steady at tt), KD is CLK through the always-on MKR, i.e. 0 V in every reset.
+
+## Candidates for the tail reset (schematic, MD 0.95/0.3 as before, no re-trim)
+
+| reset of TAIL | TAIL before strobe first / steady (tt) | trip first / steady tt · ss · ff | CLK-Q tt · ss · ff |
+|---|---|---|---|
+| none (old cell) | 0.594 / 0.290 V | +0.5/−5.2 · +3.2/−2.6 · −3.4/−8.1 mV | 1.11 · 1.12 · 1.20 ns |
+| to VSS in reset (NMOS on CLKB) | — | not simulated: with TAIL at 0 the pair conducts against M4/M5 all through reset (I(M1) 27 µA a side at VS = 0, `PAIR_I_UA`: ~0.5 pJ per reset) | |
+| NMOS VDD→TAIL on CLKB (0.42/0.15) | 1.354 / 1.092 V | +6.9/+4.8 · +7.7/+6.0 · +5.4/+3.6 mV | 1.91 · 1.41 · 2.59 ns |
+| **PMOS VDD→TAIL on CLK (MRT 0.42/0.15)** | **1.800 / 1.800 V** | **+10.3/+10.3 · +11.2/+11.2 · +9.3/+9.5 mV** | 2.55 · 1.74 · 3.70 ns |
+| to VREF (INN) | — | not allowed (VREF is a shared line: the charge escapes the energy row, the kick lands on every SA) | |
+
+The NMOS to VDD stops at VDD − Vth(body) in weak inversion again and keeps a history (0.26 V between the first and
+the steady strobe, 2 mV of trip). MRT gives VDD in every reset, pair off and no static path (Di at VDD by M4/M5),
+and makes strobe 0 and the steady strobe agree within the bisection step. Its costs: TAIL's 1.8 V fall through the
+pair's gate–source overlap pulls the ML down (trip +10 mV), and, specific to the dynamic bias, TAIL's charge
+(~4.8 fF × VDD) went through M3A onto CTAIL: VCAP started ~50 mV higher (0.104 V 100 ps after the edge against
+0.054 V in the old first strobe) and the weak-inversion pair, whose current falls ~2.7× per 50 mV of tail,
+integrated much more slowly (DIN 1.49 V against 0.95 V 0.8 ns after the edge; CLK-Q 2.5 ns at tt, 3.7 at ff).
+
+## Making TAIL's charge go to VSS, then the re-trim
+
+M3B (VCAP→VSS on CLKB) and M3A (TAIL→VCAP on CLK) both conduct while CLKB falls. A longer MCKN (the CLKB
+inverter's NMOS) stretches that overlap, and a wider M3B drains TAIL's charge to VSS in it instead of onto CTAIL;
+the pair starts on a grounded tail for those ~0.3 ns (a strong-inversion start, more channel charge from the ML,
+which MD must return). Measured at tt with MRT and MD 1.5 (CLK-Q worse of ±5 mV):
+
+| MCKN | M3B | CTAIL side | CLK-Q tt | energy tt |
+|---|---|---|---|---|
+| 0.42/0.15 | 0.5/0.15 | 6.5 | 2.53 ns | 101.9 fJ |
+| 0.42/0.6 | 0.5 | 6.5 | 2.30 | 109.5 |
+| 0.42/1.0 | 0.5 | 6.5 | 2.05 | 117.1 |
+| 0.42/0.6 | 1.0 | 6.5 | 1.83 | 118.6 |
+| 0.42/1.0 | 1.0 | 7.0 | 1.22 (ss 1.13, ff 1.32) | 126.0 |
+| 0.42/1.0 | 1.0 | 6.5 (MD 2.0) | 1.30 (ss 1.18, ff 1.44) | 124.8 |
+| 0.42/1.6 | 0.75 | 6.5 (MD 2.05) | 1.08 (ff 1.22) | 134 (ff 164) |
+
+CTAIL stays at side 6.5 (MIM_SIDE_MAX; 7.0 was only faster by ~0.1 ns). MCKN 0.42/1.0 and M3B 1.2/0.15 in two
+0.6 µm fingers: one 1.0 µm finger made its band a grid row taller (120.1 µm²), two 0.5 µm fingers were weaker (narrow
+width: ff CLK-Q 1.63 ns), two 0.6 µm fingers fit the old band height. MCKN 1.6 was faster still but cost +25 fJ at ff
+on the schematic (the overlap drains the pair's strong-inversion current).
+
+Kick compensator, with MRT, M3B 1.2 (2 fingers), MCKN 0.42/1.0 (schematic trip tt / ss / ff, kick tt / ss / ff):
+
+| compensator | trip mV | kick mV | CLK-Q ns (worst) |
+|---|---|---|---|
+| MDC 0.42/0.3, MKR 0.42/0.6, MD 2.0/0.3 | −0.1 / +2.3 / −1.7 | 15.6 / 13.1 / 18.9 | 1.30 |
+| same, extracted | −2.1 / +0.9 / −3.8 | 19.2 / 16.6 / **22.7** | 3.80 / 2.37 / none at −5 mV |
+| no MDC, MKR 0.45, MD 2.6 | +0.9 / +4.0 / −0.9 | 9.6 / 9.8 / 14.3 | 1.26 |
+| no MDC, MKR 0.4, MD 2.7 | −1.1 / +1.9 / −2.8 | 10.8 / 7.5 / 16.0 | 1.31 |
+| no MDC, MKR 0.35, MD 2.7 | −1.7 / +0.7 / −3.2 | 12.3 / 7.3 / 17.7 | 1.34 |
+| no MDC, MKR 0.3, MD 2.8 | −3.6 / −1.7 / −5.2 | 14.1 / 8.5 / 19.8 | 1.42 |
+| **no MDC, MKR 0.35, MD 2.6 (kept)** | **−0.3 / +1.7 / −1.9** | **12.2 / 7.3 / 17.5** | **1.30** |
+| kept + MKS (KD→VSS, gate TAIL, 0.42/0.15), MKR 0.3, MD 2.5 | −0.1 / +1.7 / −1.5 | 10.4 / 7.0 / 13.3 | 1.47 |
+| same, extracted | −4.2 / −2.3 / +9.5 (steady +5.0) | 13.7 / 10.7 / 16.4 | no decision at −5 mV at tt |
+
+- MDC (on CLK) returned its overlap charge at the CLK edge, before TAIL had fallen, and set the positive kick
+  peak ~40 ps after the edge (the ML 18 mV above its start at ff); without it MD alone, on KD, returns the charge
+  as the pair takes it. Dropped.
+- MKR sets KD's speed: shorter moves the trip more at ss than at ff (the ss-to-ff spread 4.9 mV at 0.45, 3.5 at
+  0.3) and raises the ff kick. MD's width sets the level: +0.1 µm moves the trip ~−1.3 mV at every corner.
+- MKS (as the StrongARM's) holds KD low until TAIL falls. It cut the kick, but after extraction TAIL falls late
+  (3.65 fF of wiring up to MRT in the PMOS band) and KD with it: trip −4.2 / −2.3 / +9.5 mV, tt −5 mV undecided.
+  Not kept. KD needs no reset of its own: it is CLK through MKR, 0 V in every reset.
+- SPP/SPN: NMOS resets to VSS on CLKB (MSR 0.42/0.15; measured on an earlier step, MDC kept, CTAIL side 7) made
+  first and steady identical to the picosecond, moved the trip +0.6 mV at every corner, made CLK-Q 50–120 ps
+  shorter, and cost +10 fJ at tt, +11 at ff on the schematic, which the extracted energy (190 fJ at tt) cannot
+  carry. Their float (0.37 V first, 0.60 V steady, tt) moves the trip < 0.2 mV (one bisection step) and CLK-Q by
+  10–17 ps between the first and the steady strobe: not kept.
+
+## The cell now
+
+Devices added or changed (`sizing.py`: DB_SECOND, DB_DROP, MD_RATIO; `templates/dynbias.spice.j2`):
+
+| device | before | now |
+|---|---|---|
+| MRT (new, pfet, TAIL→VDD, gate CLK) | — | 0.42/0.15 |
+| M3B (VCAP→VSS, gate CLKB) | 0.5/0.15 | 1.2/0.15, nf 2 |
+| MCKN (CLKB inverter NMOS) | 0.42/0.15 | 0.42/1.0 |
+| MD1/MD2 (late compensator on KD) | 0.95/0.3 | 2.6/0.3 (ratio 0.945) |
+| MKR (KD from CLK) | 0.42/0.6 | 0.42/0.35 |
+| MDC1/MDC2 (on CLK) | 0.42/0.3 | removed |
+| CTAIL | side 6.5 | side 6.5 |
+
+Layout: MRT beside MCKP in the PMOS band (shares its VDD/CLK column), M3B centred on the axis under M3A (VCAP
+short), MCKN and MKR in the same band. The extracted cell is sensitive to that band: with MKR on the axis and M3B
+to the side (same area) the extracted trip was −8.3 / −6.7 / +12.4 mV (first; tt, ss, ff) against −1.1 / +1.7 /
++0.1 here. Area 114.9 µm² (was 110.2): one more grid column for MRT. KLayout DRC 0,
+Magic DRC 0, netgen unique match, no property errors.
+
+| view, corner | trip first / steady | CLK-Q first / steady (worse of ±5 mV) | energy first / steady | kick first / steady | settled |
+|---|---|---|---|---|---|
+| schematic tt/27/1.8 | −0.3 / −0.3 mV | 1.20 / 1.19 ns | 124.8 / 124.9 fJ | 12.2 / 12.2 mV | 3 strobes, 0.00 mV |
+| schematic ss/125/1.62 | +1.7 / +1.7 mV | 1.12 / 1.12 ns | 113.6 / 113.6 fJ | 7.3 / 7.3 mV | 3 strobes, 0.00 mV |
+| schematic ff/−40/1.98 | −1.9 / −1.9 mV | 1.30 / 1.28 ns | 138.7 / 138.7 fJ | 17.5 / 17.5 mV | 3 strobes, 0.00 mV |
+| extracted tt/27/1.8 | −1.1 / −1.1 mV | **4.75 / 4.69 ns** | 189.9 / 190.7 fJ | 18.3 / 18.3 mV | 3 strobes, 0.17 mV |
+| extracted ss/125/1.62 | +1.7 / +1.7 mV | **2.70 / 2.69 ns** | 175.3 / 175.4 fJ | 13.1 / 13.1 mV | 3 strobes, 0.00 mV |
+| extracted ff/−40/1.98 | +0.1 / −0.5 mV | **no decision at ±5 mV** | 181.9 / 182.5 fJ | **23.2 / 23.2 mV** | 5 strobes, 0.00 mV |
+
+TAIL is 1.800 / 1.620 / 1.980 V before every strobe, first and steady; VCAP 0, KD 0. First strobe and steady state
+agree within the 0.2 mV bisection step (extracted ff: 0.6 mV), CLK-Q within 15 ps (SPP/SPN, above), energy within
+1 fJ, kick within 0.1 mV. The trip point is inside ±2.5 mV at every short corner in both views (old steady:
+−5.2/−2.6/−8.1 mV schematic, −9.3/−6.5/−12.2 extracted).
+
+## What is not met
+
+- **Extracted CLK-Q** (known, issue 18, spec/unmet.yaml): 4.7 ns at tt (old 3.5 first / 2.2 steady with wrong
+  decisions), 2.7 at ss, no decision within the evaluation at ff. The reset makes it worse at tt: the extracted
+  TAIL carries 6.3 fF of wiring and coupling (2.2 before; it now runs from the input band to MRT in the PMOS
+  band), and the Di wiring is less even (DIN 2.39 / DIP 3.17 fF against 2.43 / 2.57; KD 3.96 against 2.77).
+  Next step: MRT next to the tail (an n-well island in the input band) so that TAIL stays short.
+- **Extracted kick at ff/−40/1.98: 23.2 mV** (limit 20; old 20.2 steady). It is measured over an evaluation that
+  never decides; its peak is the positive overshoot 40 ps after the CLK edge (MD's return via KD and the Di bump
+  through the pair's Cgd, before the late extracted TAIL has fallen). MKS brought it to 16.4 mV but broke the
+  extracted trip (above).
+- **Planted fault 'Ctail cut to a third' no longer fails the noise row** (tests/test_noise.py): measured with the
+  same call as the test, tt, short form: all 252 strobes unresolved 1.4 ns after CLK, re-run at a 7.5 ns period,
+  σ 0.47 mV (nominal 0.51 mV), passes. The grounded-tail start (M3A+M3B while CLKB falls) now lets the cell decide
+  without most of Ctail, at 2.72 ns (noiseless, ±0.1 mV): the fault is caught by the delay row, not by the noise
+  row. MIM_SIDE_MAX's limit (2) therefore no longer binds as written; the side stays 6.5 for area and delay.
+- Not measured here: the offset MC at ss/ff, the noise and margin rows beyond the `chimla check` run below.
+- The hand model in `chimla size` still prints a kick FAIL (static residual 53 mV): it counts MD's full channel
+  charge against the quenched pair and has no term for the TAIL edge; the transient figures above are the ones
+  that count.
