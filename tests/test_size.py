@@ -169,9 +169,13 @@ def test_arithmetic_is_shown(spec):
     _agrees(lambda c: 2 * c * vdd ** 2, [cp], e2)
     _agrees(lambda v: 2 * v, [vd], vdsum)
     _agrees(lambda c, v: 2 * c * vdd ** 2 - vdd * c * v, [cp, vdsum], e_pre)
+    # the TAIL reset (MRT, docs/dynbias_periodic.md) swings TAIL by VDD each strobe: its own term in the sum
+    c_tail, e_tail = _find(r"TAIL reset: Ctail = .* = " + N + r" fF; Ctail\*VDD\^2 = " + N + " fJ", text)
+    _agrees(lambda c: c * vdd ** 2, [c_tail], e_tail)
     parts = _find(r"\+ latch \(Cout\+SP\) " + N + r" \+ clock gates " + N + r" \+ compensator drive " + N
-                  + " = " + N + " fJ", text)
-    _agrees(lambda *x: sum(x), [e_pre, *parts[:3]], parts[3])
+                  + r" \+ TAIL " + N + " = " + N + " fJ", text)
+    assert parts[3] == e_tail
+    _agrees(lambda *x: sum(x), [e_pre, *parts[:4]], parts[4])
     # noise: integration over Cp and the reset kT/Cp referred through the gain
     kt = TECH["physics"]["kT_27c_j"]
     gm_id, gamma, vov_sw, s_int, s_ktc, s_n = _find(

@@ -129,6 +129,19 @@ agree within the 0.2 mV bisection step (extracted ff: 0.6 mV), CLK-Q within 15 p
 1 fJ, kick within 0.1 mV. The trip point is inside ±2.5 mV at every short corner in both views (old steady:
 −5.2/−2.6/−8.1 mV schematic, −9.3/−6.5/−12.2 extracted).
 
+`chimla check --topology dynbias --view schematic --runs 10` (10-run MC, seed 1; the worse of first and steady):
+every row passes.
+
+| schematic, corner | noise | offset σ/μ | CLK-Q | energy | kick | margin | strobes, settle |
+|---|---|---|---|---|---|---|---|
+| tt/27/1.8 | 0.412 mV | 3.59 / +0.25 mV (rms 3.60, steady 3.56) | 1.20 / 1.19 ns | 125 fJ | 12.2 mV | 216 σ | 9, 0.24 mV |
+| ss/125/1.62 | 0.642 mV | 4.02 / +2.58 mV (rms 4.78, steady 4.71) | 1.12 / 1.12 ns | 114 fJ | 7.25 mV | 137 σ | 3, 0.00 mV |
+| ff/−40/1.98 | 0.338 mV | 3.44 / −1.31 mV (rms 3.68, steady 3.64) | 1.30 / 1.28 ns | 139 fJ | 17.5 mV | 231 σ | 3, 1.19 mV |
+
+The check's noise-gap (how far the noise bench's 3 ns regime starts a strobe from the spec cycle's) is 299 / 197 /
+306 mV, all of it SPP/SPN (0.67 V in the noise regime at tt against 0.37 first and 0.60 steady); TAIL, VCAP, KD,
+DIN/DIP and CLKB are identical in all three regimes.
+
 ## What is not met
 
 - **Extracted CLK-Q** (known, issue 18, spec/unmet.yaml): 4.7 ns at tt (old 3.5 first / 2.2 steady with wrong
@@ -145,7 +158,6 @@ agree within the 0.2 mV bisection step (extracted ff: 0.6 mV), CLK-Q within 15 p
   σ 0.47 mV (nominal 0.51 mV), passes. The grounded-tail start (M3A+M3B while CLKB falls) now lets the cell decide
   without most of Ctail, at 2.72 ns (noiseless, ±0.1 mV): the fault is caught by the delay row, not by the noise
   row. MIM_SIDE_MAX's limit (2) therefore no longer binds as written; the side stays 6.5 for area and delay.
-- Not measured here: the offset MC at ss/ff, the noise and margin rows beyond the `chimla check` run below.
 - The hand model in `chimla size` still prints a kick FAIL (static residual 53 mV): it counts MD's full channel
   charge against the quenched pair and has no term for the TAIL edge; the transient figures above are the ones
   that count.
