@@ -128,9 +128,11 @@ M10 = {"doubletail": dev(0.42, 0.2), "dynbias": dev(1.5, 0.15)}
 #    and raises the ff kick. An NMOS holding KD low until TAIL falls (MKS, as the StrongARM's) cut the kick to
 #    10/7/13 mV but after extraction, where TAIL falls late on its wiring, it spread the trip to -4.2/-2.3/+9.5 mV.
 #  - SPP/SPN still float in reset (0.37 V first, 0.60 V steady at tt): NMOS resets to VSS on CLKB (0.42/0.15)
-#    made first and steady identical, moved the trip +0.6 mV and CLK-Q 50-120 ps shorter, but cost +10/+11 fJ
-#    (tt/ff) that the extracted energy (190 fJ at tt) cannot carry; their float moves the trip < 0.2 mV and CLK-Q
-#    10-17 ps between the strobes: not kept. KD is CLK through MKR, i.e. 0 V in every reset: already defined.
+#    made first and steady identical, moved the trip +0.6 mV and CLK-Q 50-120 ps shorter on the schematic, but
+#    after extraction (with MCKN 0.42/0.8, MD 2.55) the latch, now starting from SP = 0 behind a pre-amp that
+#    leaves Di high, decided on leakage and wiring: trip -7.7/-6.9/-34.7 mV, 206 fJ at tt. Their float moves the
+#    trip < 0.2 mV and CLK-Q 10-17 ps between the strobes: not kept (but see docs/dynbias_periodic.md: after
+#    extraction SPN drifts 6.5 mV a strobe at +100 mV). KD is CLK through MKR, i.e. 0 V in every reset.
 DB_SECOND = {"M12": dev(0.42, 0.15), "M4": dev(0.42, 0.15), "MKR": dev(0.42, 0.35),
              "MCKP": dev(0.42, 0.15), "MCKN": dev(0.42, 1.0), "MRT": dev(0.42, 0.15)}
 DB_DROP = ("MDC",)

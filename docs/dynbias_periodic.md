@@ -92,8 +92,12 @@ Kick compensator, with MRT, M3B 1.2 (2 fingers), MCKN 0.42/1.0 (schematic trip t
 - SPP/SPN: NMOS resets to VSS on CLKB (MSR 0.42/0.15; measured on an earlier step, MDC kept, CTAIL side 7) made
   first and steady identical to the picosecond, moved the trip +0.6 mV at every corner, made CLK-Q 50–120 ps
   shorter, and cost +10 fJ at tt, +11 at ff on the schematic, which the extracted energy (190 fJ at tt) cannot
-  carry. Their float (0.37 V first, 0.60 V steady, tt) moves the trip < 0.2 mV (one bisection step) and CLK-Q by
-  10–17 ps between the first and the steady strobe: not kept.
+  carry. Tried again on the kept cell (MSR 0.42/0.15 in the latch band, MCKN 0.42/0.8 and MD 2.55 to keep the
+  schematic at +0.1 / +2.1 / −1.1 mV, CLK-Q ≤ 1.31 ns, 131 / 118 / 145 fJ): after extraction the latch, starting
+  from SP = 0 behind a pre-amp that leaves Di high, decided on leakage and wiring: trip −7.7 / −6.9 / −34.7 mV,
+  tt −5 mV undecided, 206 fJ at tt. Their float (0.37 V first, 0.60 V steady, tt) moves the trip < 0.2 mV (one
+  bisection step) and CLK-Q by 10–17 ps between the first and the steady strobe: not kept (but see below: SPN's
+  drift after extraction at +100 mV).
 
 ## The cell now
 
@@ -142,6 +146,19 @@ The check's noise-gap (how far the noise bench's 3 ns regime starts a strobe fro
 306 mV, all of it SPP/SPN (0.67 V in the noise regime at tt against 0.37 first and 0.60 steady); TAIL, VCAP, KD,
 DIN/DIP and CLKB are identical in all three regimes.
 
+`chimla check --topology dynbias --view extracted --runs 10`:
+
+| extracted, corner | noise | offset σ/μ | CLK-Q first / steady | energy first / steady | kick | margin | strobes, settle |
+|---|---|---|---|---|---|---|---|
+| tt/27/1.8 | inf | 4.97 / −1.15 mV (5.11) | 4.74 ns / **not settled** | 190 fJ / — | 18.3 mV / — | 0 | 9, **6.45 mV** |
+| ss/125/1.62 | 0.813 mV | 5.02 / +1.89 mV (5.36) | 2.70 / 2.69 ns | 175 / 175 fJ | 13.1 mV | 107 σ | 9, 0.01 mV |
+| ff/−40/1.98 | inf | 4.87 / +0.06 mV (4.87) | no decision | 182 / 183 fJ | 23.2 mV | 0 | 5, 1.80 mV |
+
+The tt steady column is empty because one case of the sweep never settled: at +100 mV the losing side's latch
+source SPN, floating in reset, still moved 6.45 mV a strobe after 9 strobes (0.567 V), every other case and node
+settled to 0.00–0.43 mV. It moves no decision (the ±5 mV figures above settle in 3 strobes), but the bench's rule
+makes the row inf. The MSR reset that would define SPN broke the extracted decision (above).
+
 ## What is not met
 
 - **Extracted CLK-Q** (known, issue 18, spec/unmet.yaml): 4.7 ns at tt (old 3.5 first / 2.2 steady with wrong
@@ -149,6 +166,8 @@ DIN/DIP and CLKB are identical in all three regimes.
   TAIL carries 6.3 fF of wiring and coupling (2.2 before; it now runs from the input band to MRT in the PMOS
   band), and the Di wiring is less even (DIN 2.39 / DIP 3.17 fF against 2.43 / 2.57; KD 3.96 against 2.77).
   Next step: MRT next to the tail (an n-well island in the input band) so that TAIL stays short.
+- **Extracted tt steady state not reached at +100 mV** (SPN, above): the extracted tt energy/kick/delay rows
+  are inf in `chimla check` although every ±5 mV figure is settled and first = steady.
 - **Extracted kick at ff/−40/1.98: 23.2 mV** (limit 20; old 20.2 steady). It is measured over an evaluation that
   never decides; its peak is the positive overshoot 40 ps after the CLK edge (MD's return via KD and the Di bump
   through the pair's Cgd, before the late extracted TAIL has fallen). MKS brought it to 16.4 mV but broke the
