@@ -58,7 +58,7 @@ VCAP_END = 0.12
 MIM_SIDE_MAX = 6.5
 # Late compensator width as a fraction of the pair width. Charge balance gives the start value
 # (printed by `chimla size`); the ratio was then trimmed on the ±5 mV transient bench (docs/milestone1.md).
-MD_RATIO = {"strongarm": 0.2, "doubletail": 0.545, "dynbias": 0.945}
+MD_RATIO = {"strongarm": 0.2, "doubletail": 0.545, "dynbias": 0.89}
 MD_L = {"strongarm": 1.8, "doubletail": 0.5, "dynbias": 0.3}
 # Late compensator: the StrongARM's and the double tail's pairs end in triode with the drains at ground and keep
 # drawing charge after the decision. The StrongARM's MD on KD returns that share too; the double tail returns it
@@ -91,7 +91,7 @@ STRONGARM_DROP = ("MCKP", "MCKN", "MDC")
 # them; its Di-gated PMOS into the latch sources are M6/M7 (DT_EXTRA), and M10/M11 are small: a +10 mV gate offset
 # on M10 moves the trip by less than the bisection step (0.2 mV) at ss/125/1.62, on M6 by +0.98 mV. Dynamic bias:
 # PMOS that Di turn on, each feeding one latch PMOS source (see DB_SECOND).
-M10 = {"doubletail": dev(0.42, 0.2), "dynbias": dev(1.5, 0.15)}
+M10 = {"doubletail": dev(0.42, 0.2), "dynbias": dev(1.2, 0.15)}
 # Dynamic bias second stage (templates/dynbias.spice.j2). Its pre-amp leaves Di part-way (VD1/VD2, the paper's
 # quench), and extraction adds ~70 % to the Di capacitance, so Di stalled at 0.6-0.8 V: with Di-gated NMOS
 # holding the outputs low (the double tail's M10/M11) that stall was a crowbar against the latch PMOS for the rest
@@ -134,7 +134,7 @@ M10 = {"doubletail": dev(0.42, 0.2), "dynbias": dev(1.5, 0.15)}
 #    trip < 0.2 mV and CLK-Q 10-17 ps between the strobes: not kept (but see docs/dynbias_periodic.md: after
 #    extraction SPN drifts 6.5 mV a strobe at +100 mV). KD is CLK through MKR, i.e. 0 V in every reset.
 DB_SECOND = {"M12": dev(0.42, 0.15), "M4": dev(0.42, 0.15), "MKR": dev(0.42, 0.35),
-             "MCKP": dev(0.42, 0.15), "MCKN": dev(0.42, 1.0), "MRT": dev(0.42, 0.15)}
+             "MCKP": dev(0.42, 0.15), "MCKN": dev(0.42, 0.7), "MRT": dev(0.42, 0.15)}
 DB_DROP = ("MDC",)
 # Double tail, earlier session (issue: offset 12.7 mV and noise 1.14 mV at ss/125 °C/1.62 V): the cause was the
 # latch PMOS pair MLP steering the current of a weak latch tail at low overdrive (SP sagging to ~1.0 V), its
