@@ -180,3 +180,66 @@ makes the row inf. The MSR reset that would define SPN broke the extracted decis
 - The hand model in `chimla size` still prints a kick FAIL (static residual 53 mV): it counts MD's full channel
   charge against the quenched pair and has no term for the TAIL edge; the transient figures above are the ones
   that count.
+
+## Round 2: the Ctail/3 fault caught again
+
+The planted fault (`faults.ctail_third`: MIM side / √3, 30 fF of 90) is caught only while a third of Ctail cannot
+pull DIN/DIP far enough to fire M10/M11 in the spec's cycle. With MCKN 0.42/1.0 the M3A/M3B overlap lasted
+~0.3 ns at tt: the pair ran on a grounded tail (strong inversion, ~27 µA a side) and took ~1 V off Di on its
+own, independent of Ctail, so Ctail/3 decided at 2.72 ns and measured σ 0.47 mV (a pass). The overlap is only
+needed for TAIL's reset charge (~4.8 fF × VDD), which M3A+M3B empty in the first ~50 ps; the rest of it was a
+hard-switched double tail. Quick figure: the harness's noiseless CLK-Q at ±0.1 mV (`noise._noiseless_delay`, the
+noise bench's own gate: inf = the fault fails the row), tt schematic, worse of first and steady.
+
+| MCKN (M10 1.5, MD 2.6, M3A 0.6) | nominal CLK-Q ±0.1 mV | Ctail/3 CLK-Q ±0.1 mV |
+|---|---|---|
+| 0.42/0.15 | 2.02 ns | inf |
+| 0.42/0.3 | 1.93 | inf |
+| 0.42/0.5 | 1.70 | inf |
+| 0.42/0.7 | 1.53 | inf |
+| 0.42/0.8 | 1.46 | 4.16 ns (decides: σ is then measured) |
+| 0.42/0.9 | 1.39 | 3.30 |
+| 0.42/1.0 (round 1) | 1.35 | 2.73 |
+
+With a third of Ctail and MCKN 0.7 Di do not stall: they creep (tt, ±0.2 mV: DIN 1.51 V at 1 ns, 1.22 V at 3 ns,
+1.11 V at 4.8 ns, OUTP 0.41 V at the end of the window), so the fault sits just beyond the window and anything
+that helps the pre-amp or lowers M10's firing level lets it decide. At MCKN 0.7 the ff −5 mV CLK-Q was 1.71 ns
+(MD 2.6; 1.62 with MD 2.45). Spec ±5 mV figures below are `offset.systematic` trips and the harness's CLK-Q (worse of
+±5 mV, first/steady), energy, kick; schematic; "fault" = the Ctail/3 noiseless CLK-Q at tt.
+
+| change (from MCKN 0.7, MD 2.45, M10 1.5/0.15, M3A 0.6) | trip tt / ss / ff mV | CLK-Q tt / ss / ff ns | fault |
+|---|---|---|---|
+| MD 2.6 (round-1 MD) | −1.9 / +0.3 / −3.2 | 1.51 / 1.26 / 1.71 | inf |
+| MD 2.45 | +0.3 / +2.1 / −1.1 | 1.46 / 1.29 / 1.62 | — |
+| M10 2.0, MCKN 0.6 | −0.5 / +1.3 / −1.9 | 1.73 / 1.38 / 2.04 | inf |
+| **M10 1.2** | **+0.5 / +2.3 / −0.9** | **1.38 / 1.27 / 1.50** | **inf** |
+| M10 1.0 | +0.7 / +2.4 / −0.7 | 1.34 / 1.26 / 1.43 | 4.82 ns |
+| M10 0.8 | +0.7 / +2.6 / −0.5 | 1.31 / 1.27 / 1.36 | 4.56 ns |
+| M10 1.0/0.18 | +0.7 / +2.4 / −0.3 | 1.56 / 1.41 / 1.70 | inf |
+| M10 1.2/0.18 | +0.7 / +2.3 / −0.5 | 1.62 / 1.42 / 1.81 | inf |
+| M10 1.0/0.2 | +0.9 / +2.4 / −0.1 | 1.67 / 1.48 / 1.90 | inf |
+| MCKN 0.65 (M10 1.5) | −0.1 / +1.9 / −1.3 | 1.51 / 1.30 / 1.70 | inf |
+| M10 1.2, M3A 0.8 | +1.3 / +3.8 / −0.5 | 1.29 / 1.23 / 1.44 | 4.27 ns |
+| M10 1.2, M3A 0.8, MCKN 0.6 | +0.7 / +3.4 / −1.1 | 1.40 / 1.25 / 1.60 | inf |
+| M10 1.2, M3A 1.0, MCKN 0.6 | +0.9 / +4.2 / −1.1 | 1.38 / 1.26 / 1.61 | inf |
+| M10 1.2, MLP 0.8 | +0.5 / +2.3 / −0.9 | 1.37 / 1.26 / 1.48 | inf |
+| M10 1.2, MLN 0.7 | +0.5 / +2.3 / −0.9 | 1.40 / 1.27 / 1.52 | inf |
+| M10 1.2, MLP 0.6 | +0.5 / +2.3 / −0.9 | 1.36 / 1.26 / 1.47 | inf |
+| M10 1.2, MLP 0.8, MCKN 0.75 | +0.7 / +2.4 / −0.5 | 1.32 / 1.24 / 1.42 | 4.48 ns |
+
+Every knob moves the cell along one line: what makes the nominal cell faster (longer overlap, wider M3A, a lower
+M10 firing level) lets the fault decide too; what holds the fault (longer M10, shorter overlap) costs 0.2–0.5 ns
+at ff. A wider M10 is slower (its gate loads Di). The latch sizes move CLK-Q by ≤ 30 ps. Kept: MCKN 0.42/0.7,
+M10 1.2/0.15, MD 2.45/0.3 (ratio 0.89), the latch unchanged (no new layout risk). Schematic kick 12.1 / 7.4 /
+17.2 mV, energy 117 / 107 / 128 fJ (tt / ss / ff).
+
+Measured with the test's own call (`noise.measure("dynbias", spec, cond, devices=faults.ctail_third(...))`, tt,
+short form): σ inf, 252 of 252 strobes unresolved 1.40 ns after CLK, "no noiseless decision at ±0.1 mV within the
+spec's cycle either": the noise row fails. Nominal (same call, sizes as kept): σ 0.425 ± 0.052 mV at tt, 0.527 ±
+0.060 at ss, 0.359 ± 0.048 at ff; tt and ff are now slower than the short form's 1.4 ns window (noiseless CLK-Q at
+±0.1 mV 1.57 / 1.63 ns) and the bench re-ran them at a 4.5 ns period, as it does for any cell slower than the
+window. Layout: area 114.9 µm² (unchanged), KLayout DRC 0, Magic DRC 0, LVS unique match.
+
+The margin is thin and of the kind the table shows: MCKN 0.75 or M10 1.0 and the fault decides again (4.5–4.8 ns,
+beyond the noise bench's short window but inside the spec cycle, where the bench measures σ). `MIM_SIDE_MAX`'s
+limit (2) binds again, now through MCKN and M10 as well as the side.
