@@ -58,7 +58,7 @@ VCAP_END = 0.12
 MIM_SIDE_MAX = 6.5
 # Late compensator width as a fraction of the pair width. Charge balance gives the start value
 # (printed by `chimla size`); the ratio was then trimmed on the ±5 mV transient bench (docs/milestone1.md).
-MD_RATIO = {"strongarm": 0.2, "doubletail": 0.545, "dynbias": 0.89}
+MD_RATIO = {"strongarm": 0.2, "doubletail": 0.545, "dynbias": 0.898}
 MD_L = {"strongarm": 1.8, "doubletail": 0.5, "dynbias": 0.3}
 # Late compensator: the StrongARM's and the double tail's pairs end in triode with the drains at ground and keep
 # drawing charge after the decision. The StrongARM's MD on KD returns that share too; the double tail returns it
@@ -127,14 +127,24 @@ M10 = {"doubletail": dev(0.42, 0.2), "dynbias": dev(1.2, 0.15)}
 #    moves the trip ~-1.3 mV at every corner; a shorter MKR narrows the ss-to-ff spread (0.45: 4.9 mV, 0.35: 3.5)
 #    and raises the ff kick. An NMOS holding KD low until TAIL falls (MKS, as the StrongARM's) cut the kick to
 #    10/7/13 mV but after extraction, where TAIL falls late on its wiring, it spread the trip to -4.2/-2.3/+9.5 mV.
-#  - SPP/SPN still float in reset (0.37 V first, 0.60 V steady at tt): NMOS resets to VSS on CLKB (0.42/0.15)
+#  - Round 2 (the planted fault Ctail/3 must fail the noise row): with MCKN 0.42/1.0 the M3A/M3B overlap ran the pair
+#    on a grounded tail for ~0.3 ns, ~1 V of Di swing independent of Ctail, and Ctail/3 decided (2.7 ns, sigma
+#    0.47 mV). MCKN 0.42/0.6 keeps the overlap to TAIL's charge; M10 1.2/0.15 (its gate loads Di less; 1.0 or a
+#    longer MCKN let the fault decide again at 4.5-4.8 ns); MD 2.47 (ratio 0.898). The SPP/SPN equalizer MEQ1/MEQ2
+#    (below) starts the latch from ~0.63 V every strobe, which is faster and made the fault decide at MCKN 0.7
+#    (3.9 ns): hence 0.6. Schematic trip +0.3/+2.1/-0.9 mV, CLK-Q 1.38/1.27/1.48 ns, Ctail/3 undecided.
+#  - MEQ1/MEQ2 (nfet 0.42/0.15 each, in series SPP-SPX-SPN, gates CLKB): equalize SPP/SPN in reset. Floating,
+#    the losing side's SP still moved 6-10 mV a strobe after 9 strobes at +100 mV (extracted tt); equalized, every
+#    sweep case settles in 5 strobes (0.01 mV) and SP starts at 0.64 V whatever the last decision.
+#  - (Round 1) SPP/SPN still float in reset (0.37 V first, 0.60 V steady at tt): NMOS resets to VSS on CLKB (0.42/0.15)
 #    made first and steady identical, moved the trip +0.6 mV and CLK-Q 50-120 ps shorter on the schematic, but
 #    after extraction (with MCKN 0.42/0.8, MD 2.55) the latch, now starting from SP = 0 behind a pre-amp that
 #    leaves Di high, decided on leakage and wiring: trip -7.7/-6.9/-34.7 mV, 206 fJ at tt. Their float moves the
 #    trip < 0.2 mV and CLK-Q 10-17 ps between the strobes: not kept (but see docs/dynbias_periodic.md: after
 #    extraction SPN drifts 6.5 mV a strobe at +100 mV). KD is CLK through MKR, i.e. 0 V in every reset.
 DB_SECOND = {"M12": dev(0.42, 0.15), "M4": dev(0.42, 0.15), "MKR": dev(0.42, 0.35),
-             "MCKP": dev(0.42, 0.15), "MCKN": dev(0.42, 0.7), "MRT": dev(0.42, 0.15)}
+             "MCKP": dev(0.42, 0.15), "MCKN": dev(0.42, 0.6), "MRT": dev(0.42, 0.15),
+             "MEQ": dev(0.42, 0.15)}
 DB_DROP = ("MDC",)
 # Double tail, earlier session (issue: offset 12.7 mV and noise 1.14 mV at ss/125 °C/1.62 V): the cause was the
 # latch PMOS pair MLP steering the current of a weak latch tail at low overdrive (SP sagging to ~1.0 V), its

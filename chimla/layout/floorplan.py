@@ -105,7 +105,8 @@ FLOORPLANS = {
             # M3B on the axis under M3A (VCAP short; docs/dynbias_periodic.md). With MKR there instead and M3B to
             # the side, the extracted trip was -8.3/-6.7/+12.4 mV (tt, ss/125/1.62, ff/-40/1.98; here -1.1/+1.7/+0.1)
             {"kind": "n", "center": ("M3B", "VCAP"), "singles": ["MCKN", "MKR"]},
-            {"kind": "n", "center": "LATCH", "pairs": [("M12", "M13")]},
+            # MEQ1/MEQ2: the SPP/SPN equalizer (two in series on CLKB, meeting at SPX), mirrored outside M12/M13
+            {"kind": "n", "center": "LATCH", "pairs": [("M12", "M13"), ("MEQ1", "MEQ2")]},
             # MRT (TAIL reset to VDD, docs/dynbias_periodic.md) is the cell's only extra PMOS: in the p band
             {"kind": "p", "center": "LATCH", "pairs": [("M10", "M11"), ("M4", "M5")], "singles": ["MCKP", "MRT"]},
         ],

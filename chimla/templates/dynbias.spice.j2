@@ -23,6 +23,12 @@ XM5 DIP CLK VDD VDD {{ pfet }} {{ mos(d.M4) }}
 XM10 SPP DIN VDD VDD {{ pfet }} {{ mos(d.M10) }}
 XM11 SPN DIP VDD VDD {{ pfet }} {{ mos(d.M10) }}
 XLATCH OUTP OUTN SPP SPN VSS VSS VDD VSS chimla_latch
-XM12 OUTP CLKB VSS VSS {{ nfet }} {{ mos(d.M12) }}
+* MEQ1/MEQ2 (in series, on CLKB) equalize the latch PMOS sources SPP/SPN in every reset. Without them the losing
+* side's SP, left part-way by the last decision, decayed through the latch PMOS in weak inversion only and still
+* moved 6-10 mV a strobe after 9 strobes (extracted, tt, +100 mV); a reset to VSS instead upset the extracted trip.
+* Two mirrored devices meeting on the axis (SPX) so that the layout stays symmetric.
+{% if d.MEQ is defined %}XMEQ1 SPP CLKB SPX VSS {{ nfet }} {{ mos(d.MEQ) }}
+XMEQ2 SPN CLKB SPX VSS {{ nfet }} {{ mos(d.MEQ) }}
+{% endif %}XM12 OUTP CLKB VSS VSS {{ nfet }} {{ mos(d.M12) }}
 XM13 OUTN CLKB VSS VSS {{ nfet }} {{ mos(d.M12) }}
 .ends chimla_dynbias
