@@ -105,8 +105,9 @@ FLOORPLANS = {
             # M3B on the axis under M3A (VCAP short; docs/dynbias_periodic.md). With MKR there instead and M3B to
             # the side, the extracted trip was -8.3/-6.7/+12.4 mV (tt, ss/125/1.62, ff/-40/1.98; here -1.1/+1.7/+0.1)
             {"kind": "n", "center": ("M3B", "VCAP"), "singles": ["MCKN", "MKR"]},
-            # MEQ1/MEQ2: the SPP/SPN equalizer (two in series on CLKB, meeting at SPX), mirrored outside M12/M13
-            {"kind": "n", "center": "LATCH", "pairs": [("M12", "M13"), ("MEQ1", "MEQ2")]},
+            # MEQ1/MEQ2: the SPP/SPN equalizer (two in series on CLKB, meeting at SPX), mirrored next to the latch. Extracted
+            # tt trip: here +4.0 mV; outside M12/M13 -16.5 (CLK, VCAP routed beside DIP/SPP); in the M3B band -2.3 / -12.6
+            {"kind": "n", "center": "LATCH", "pairs": [("MEQ1", "MEQ2"), ("M12", "M13")]},
             # MRT (TAIL reset to VDD, docs/dynbias_periodic.md) is the cell's only extra PMOS: in the p band
             {"kind": "p", "center": "LATCH", "pairs": [("M10", "M11"), ("M4", "M5")], "singles": ["MCKP", "MRT"]},
         ],
