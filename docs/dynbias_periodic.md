@@ -243,3 +243,38 @@ window. Layout: area 114.9 µm² (unchanged), KLayout DRC 0, Magic DRC 0, LVS un
 The margin is thin and of the kind the table shows: MCKN 0.75 or M10 1.0 and the fault decides again (4.5–4.8 ns,
 beyond the noise bench's short window but inside the spec cycle, where the bench measures σ). `MIM_SIDE_MAX`'s
 limit (2) binds again, now through MCKN and M10 as well as the side.
+
+### SPP/SPN: an equalizer instead of a reset (problem 2)
+
+After extraction the +100 mV sweep case never settled: the losing side's latch source (SPN), floating in reset,
+is left part-way by every decision and only decays through the latch PMOS in weak inversion, so it drifted
+6.45 mV a strobe after 9 strobes (round 1; 9.52 mV on the MCKN 0.7 cell above, SPP/SPN 0.622/0.478 V), and the
+extracted tt delay/energy/kick rows read inf. A reset to VSS (MSR, round 1) defined the level but started the latch
+from SP = 0 and broke the extracted trip. What needs defining is the difference, not the level: MEQ1/MEQ2 (nfet
+0.42/0.15 each, in series SPP–SPX–SPN, gates on CLKB) short SPP to SPN in every reset; both then sit at the level
+that the weak-inversion leak leaves (~0.63 V), whatever the last decision was. The first strobe after idle still
+starts from 0.37 V (as before, < 0.2 mV of trip). One device between SPP and SPN would do electrically; two mirrored
+ones meeting on the axis keep the layout symmetric.
+
+| cell, tt | +100 mV case: strobes, settle | SP before the steady strobe (+100 / −100 mV) | ±5 mV |
+|---|---|---|---|
+| MCKN 0.7 cell, extracted, SP floating | 9, **9.52 mV, not settled** | 0.622/0.478 · 0.375/0.623 V | no decision in the window |
+| same PEX + MEQ1/2 added to the netlist (no wiring) | 5, 0.01 mV | 0.641/0.641 · 0.640/0.640 V | no decision; trip +0.68 mV (was +0.88) |
+| schematic + MEQ (one device) | 3, 0.00 mV | 0.614 V at every ΔVin | trip ~+0.5 mV, CLK-Q 1.32 ns |
+
+But MEQ starts the latch from 0.63 V in steady state, which is faster, and with MCKN 0.7 the Ctail/3 fault decided
+again (noiseless 3.89 ns; trip +1.1/+2.8/−0.1 mV, CLK-Q 1.27/1.24/1.34 ns). So MCKN went back to 0.6 (Ctail/3
+undecided, trip −0.1/+1.9/−1.3 mV with MD 2.5, CLK-Q 1.39/1.25/1.49; MCKN 0.5: 1.50/1.29/1.66 ns) and MD to 2.47.
+
+After layout the extracted cell follows the router more than the circuit (the same netlist, three floorplans, all
+DRC 0 / LVS unique match):
+
+| MEQ1/MEQ2 placed | area | extracted trip tt (first / steady) | largest new asymmetries (fF) |
+|---|---|---|---|
+| latch n band, outside M12/M13 | 114.9 µm² | −16.5 / −10.1 mV (ss −4.6/−4.8; ff no trip) | CLK–DIP 0.52 vs DIN 0.12, VCAP–DIN 0.27 vs 0.02, VCAP–SPP 0.32 vs 0.02, CLK–SPN 0.17 vs 0.02 |
+| M3B band (pair beside M3B) | 116.4 | −2.3 / −12.6 mV | — |
+| **latch n band, next to the latch (kept)** | **116.4** | **+4.0 / +4.0 mV** | CLKB–DIP 0.46 vs DIN 0.05, TAIL–DIP 0.70 vs 0.13 (as before) |
+
+Kept the last. Extracted (±5 mV, harness, worse of first/steady): tt trip +4.0 mV, CLK-Q 4.10 ns, 211 fJ, kick
+15.9 mV; ss trip +6.5 mV (+5 mV decided as −1), CLK-Q 2.72 ns, 186 fJ, kick 11.2 mV; ff trip +3.6 mV, no decision in
+the window.
