@@ -278,3 +278,50 @@ DRC 0 / LVS unique match):
 Kept the last. Extracted (±5 mV, harness, worse of first/steady): tt trip +4.0 mV, CLK-Q 4.10 ns, 211 fJ, kick
 15.9 mV; ss trip +6.5 mV (+5 mV decided as −1), CLK-Q 2.72 ns, 186 fJ, kick 11.2 mV; ff trip +3.6 mV, no decision in
 the window.
+
+### The cell after round 2
+
+| device | round 1 | round 2 |
+|---|---|---|
+| MCKN (CLKB inverter NMOS) | 0.42/1.0 | 0.42/0.6 |
+| M10/M11 (Di-gated PMOS into SPP/SPN) | 1.5/0.15 | 1.2/0.15 |
+| MD1/MD2 | 2.6/0.3 (ratio 0.945) | 2.47/0.3 (ratio 0.898) |
+| MEQ1/MEQ2 (new, nfet, SPP–SPX–SPN, gate CLKB) | — | 0.42/0.15 each |
+| MRT, M3A, M3B, MKR, CTAIL, latch | unchanged | unchanged |
+
+Layout: area 116.4 µm² (one grid column more for MEQ), KLayout DRC 0, Magic DRC 0, LVS unique match.
+
+`chimla check --topology dynbias --view schematic --runs 10` (worse of first and steady): every row passes.
+
+| schematic, corner | noise | offset σ/μ (rms) | CLK-Q first/steady | energy | kick | margin | strobes, settle |
+|---|---|---|---|---|---|---|---|
+| tt/27/1.8 | 0.556 mV | 3.60 / +0.90 (3.71) mV | 1.38 / 1.38 ns | 122 fJ | 12.2 mV | 215 σ | 3, 1.43 mV |
+| ss/125/1.62 | 0.63 mV | 3.98 / +3.01 (4.96) mV | 1.26 / 1.26 ns | 109 fJ | 7.28 mV | 140 σ | 3, 0.02 mV |
+| ff/−40/1.98 | 0.409 mV | 3.48 / −0.39 (3.51) mV | 1.48 / 1.47 ns | 134 fJ | 17.2 mV | 228 σ | 3, 0.28 mV |
+
+Nominal trip (no mismatch) +0.3 / +2.1 / −0.9 mV, first = steady. The planted fault Ctail/3:
+`tests/test_noise.py -k ctail` passes (σ inf: 252 of 252 strobes unresolved, no noiseless decision at ±0.1 mV in
+the spec's cycle). `tests/test_periodic.py tests/test_decide.py tests/test_size.py -k dynbias`: 5 passed
+(extracted trip at tt inside ±5 mV).
+
+`chimla check --topology dynbias --view extracted --runs 10`:
+
+| extracted, corner | noise | offset σ/μ (rms) | CLK-Q | energy | kick | margin | strobes, settle |
+|---|---|---|---|---|---|---|---|
+| tt/27/1.8 | 0.449 mV | 5.22 / +3.83 (6.47) mV | 4.1 / 4.1 ns | **211 fJ** | 15.9 mV | 149 σ | 5, 0.115 mV |
+| ss/125/1.62 | 0.69 mV | 5.30 / +6.74 (8.57) mV | **inf** (+5 mV decided −1) | 186 fJ | 11.2 mV | 103 σ | 5, 0.043 mV |
+| ff/−40/1.98 | **inf** | 5.03 / +3.55 (6.16) mV | **inf** (no decision) | **205 fJ** | **20.7 mV** | 0 | 5, 0.013 mV |
+
+Every extracted case settles now (round 1: tt +100 mV 6.45 mV a strobe after 9, the rows inf), and the tt rows
+are measured. What still fails after extraction:
+
+- CLK-Q (issue 18, accepted): 4.1 ns at tt, none at ff; at ss the extracted trip (+6.5 mV nominal, MC mean +6.7)
+  puts +5 mV on the wrong side. The schematic-to-extracted trip shift is +2.5..+4.5 mV and follows the routing
+  (the table of MEQ placements above: −16.5 to +4.0 mV at tt for one netlist). The TAIL wiring (6.3 fF, MRT in the
+  PMOS band) and its 0.70 vs 0.13 fF coupling to DIP/DIN are the largest asymmetry; MRT next to the tail would need
+  an n-well island in the input band, more area than the 3.6 µm² left.
+- Energy 211 fJ at tt, 205 at ff (round 1: 190 / 183, when the extracted tt cell did not decide within the
+  evaluation at ±5 mV after the MCKN change; a decided strobe charges the latch).
+- Kick at ff 20.7 mV (round 1: 23.2), the positive overshoot after the CLK edge; not worked on this round.
+- The margin between the cell and the Ctail/3 fault is thin (see the tables above: MCKN 0.7 with MEQ, or M10 1.0,
+  and the fault decides within the spec's cycle).
