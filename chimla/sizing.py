@@ -62,7 +62,7 @@ VCAP_END = 0.12
 MIM_SIDE_MAX = 6.5
 # Late compensator width as a fraction of the pair width. Charge balance gives the start value
 # (printed by `chimla size`); the ratio was then trimmed on the ±5 mV transient bench (docs/milestone1.md).
-MD_RATIO = {"strongarm": 0.231, "doubletail": 0.836, "dynbias": 0.345}
+MD_RATIO = {"strongarm": 0.231, "doubletail": 0.836, "dynbias": 0.898}
 MD_L = {"strongarm": 1.8, "doubletail": 0.5, "dynbias": 0.3}
 # Late compensator: the StrongARM's and the double tail's pairs end in triode with the drains at ground and keep
 # drawing charge after the decision. The StrongARM's MD on KD returns that share too; the double tail returns it
@@ -122,7 +122,7 @@ STRONGARM_DROP = ("MCKP", "MCKN")
 # them; its Di-gated PMOS into the latch sources are M6/M7 (DT_EXTRA), and M10/M11 are small: a +10 mV gate offset
 # on M10 moves the trip by less than the bisection step (0.2 mV) at ss/125/1.62, on M6 by +0.98 mV. Dynamic bias:
 # PMOS that Di turn on, each feeding one latch PMOS source (see DB_SECOND).
-M10 = {"doubletail": dev(0.42, 0.2), "dynbias": dev(1.5, 0.15)}
+M10 = {"doubletail": dev(0.42, 0.2), "dynbias": dev(1.2, 0.15)}
 # Dynamic bias second stage (templates/dynbias.spice.j2). Its pre-amp leaves Di part-way (VD1/VD2, the paper's
 # quench), and extraction adds ~70 % to the Di capacitance, so Di stalled at 0.6-0.8 V: with Di-gated NMOS
 # holding the outputs low (the double tail's M10/M11) that stall was a crowbar against the latch PMOS for the rest
@@ -135,12 +135,48 @@ M10 = {"doubletail": dev(0.42, 0.2), "dynbias": dev(1.5, 0.15)}
 #    at 1.0 the Ctail/3 schematic still decided at 4.8 ns, at 1.5 it stays undecided (tt/27/1.8, +-0.1 mV);
 #  - KD from CLK through the always-on MKR, as in the StrongARM: no CLKB->KD inverter, CLKB drives only M3B,
 #    M12, M13, so its inverter is minimum size. Measured on the extracted cell: -15 to -20 fJ per decision.
-#    MKR long (0.42/0.6): KD's edge then lags CLK's, and the MD/MDC return no longer overshoots the ML at the CLK
+#    MKR was long (0.42/0.6; 0.35 since issue 13, below): KD's edge then lagged CLK's, and the MD/MDC return no longer overshoots the ML at the CLK
 #    edge after extraction (kick 21.9 -> 19.3 mV at ff/-40/1.98 against MKR 0.42/0.3); MD (0.95/0.3) trimmed on
 #    the +-5 mV transient: trip +1/+5/-3 mV, kick 14/14/16 mV (tt, ss/125/1.62, ff/-40/1.98; schematic, floating
 #    50 fF ML).
-DB_SECOND = {"M12": dev(0.42, 0.15), "M4": dev(0.42, 0.15), "MKR": dev(0.42, 0.6),
-             "MCKP": dev(0.42, 0.15), "MCKN": dev(0.42, 0.15)}
+# Periodic operation (issue 13; docs/dynbias_periodic.md). At the 100 MHz strobe TAIL floated in reset and the
+# pair recharged it in weak inversion only: 0.59 V before the first strobe after idle, 0.29 V before every later
+# one (tt/27/1.8); the floating-ML trip point went +0.5 -> -5.2 mV (tt) and -3.4 -> -8.1 mV (ff/-40/1.98) between
+# the two (schematic; extracted -3.2 -> -9.3 and -7.3 -> -12.2 mV). Now (3-9 strobes at 10 ns, the bench harness):
+#  - MRT (pfet 0.42/0.15, gate CLK) sets TAIL to VDD in every reset: pair off, no static path (Di are held at VDD
+#    by M4/M5), first strobe and steady state identical. A tail tied to VSS in reset would leave the pair on
+#    against M4/M5 (~27 uA a side for 5 ns); an NMOS to VDD on CLKB (0.42/0.15) stops in weak inversion again
+#    (TAIL 1.35 V first, 1.09 V steady, trip +6.9/+4.8 mV); VREF (INN) is a shared line and is not used.
+#  - Cost of MRT alone: at the edge TAIL's charge (~4 fF x VDD) went through M3A onto CTAIL, VCAP started ~50 mV
+#    higher and the weak-inversion pair (2.7x less current per 50 mV of tail) slowed: CLK-Q 2.4/1.6/3.4 ns, trip
+#    +10/+11/+9 mV (tt, ss/125/1.62, ff/-40/1.98). So M3B is wider (1.2/0.15, two fingers) and MCKN long
+#    (0.42/1.0): CLKB falls over ~0.3 ns, M3A and M3B both conduct meanwhile and TAIL's charge goes to VSS; the
+#    pair starts on a grounded tail for that time (a strong-inversion start, which MD's larger share returns);
+#  - MDC dropped and MD 2.6/0.3 (ratio 0.945) on a faster KD (MKR 0.42/0.35): MDC returned its overlap charge at
+#    the CLK edge, ahead of TAIL's fall, and set the kick peak (schematic ff 18.9 mV, extracted 22.7); without it
+#    the schematic trip is -0.3/+1.7/-1.9 mV, kick 12.2/7.3/17.5 mV, CLK-Q <= 1.28 ns (first = steady). MD +0.1 um
+#    moves the trip ~-1.3 mV at every corner; a shorter MKR narrows the ss-to-ff spread (0.45: 4.9 mV, 0.35: 3.5)
+#    and raises the ff kick. An NMOS holding KD low until TAIL falls (MKS, as the StrongARM's) cut the kick to
+#    10/7/13 mV but after extraction, where TAIL falls late on its wiring, it spread the trip to -4.2/-2.3/+9.5 mV.
+#  - Round 2 (the planted fault Ctail/3 must fail the noise row): with MCKN 0.42/1.0 the M3A/M3B overlap ran the pair
+#    on a grounded tail for ~0.3 ns, ~1 V of Di swing independent of Ctail, and Ctail/3 decided (2.7 ns, sigma
+#    0.47 mV). MCKN 0.42/0.6 keeps the overlap to TAIL's charge; M10 1.2/0.15 (its gate loads Di less; 1.0 or a
+#    longer MCKN let the fault decide again at 4.5-4.8 ns); MD 2.47 (ratio 0.898). The SPP/SPN equalizer MEQ1/MEQ2
+#    (below) starts the latch from ~0.63 V every strobe, which is faster and made the fault decide at MCKN 0.7
+#    (3.9 ns): hence 0.6. Schematic trip +0.3/+2.1/-0.9 mV, CLK-Q 1.38/1.27/1.48 ns, Ctail/3 undecided.
+#  - MEQ1/MEQ2 (nfet 0.42/0.15 each, in series SPP-SPX-SPN, gates CLKB): equalize SPP/SPN in reset. Floating,
+#    the losing side's SP still moved 6-10 mV a strobe after 9 strobes at +100 mV (extracted tt); equalized, every
+#    sweep case settles in 5 strobes (0.01 mV) and SP starts at 0.64 V whatever the last decision.
+#  - (Round 1) SPP/SPN still float in reset (0.37 V first, 0.60 V steady at tt): NMOS resets to VSS on CLKB (0.42/0.15)
+#    made first and steady identical, moved the trip +0.6 mV and CLK-Q 50-120 ps shorter on the schematic, but
+#    after extraction (with MCKN 0.42/0.8, MD 2.55) the latch, now starting from SP = 0 behind a pre-amp that
+#    leaves Di high, decided on leakage and wiring: trip -7.7/-6.9/-34.7 mV, 206 fJ at tt. Their float moves the
+#    trip < 0.2 mV and CLK-Q 10-17 ps between the strobes: not kept (but see docs/dynbias_periodic.md: after
+#    extraction SPN drifts 6.5 mV a strobe at +100 mV). KD is CLK through MKR, i.e. 0 V in every reset.
+DB_SECOND = {"M12": dev(0.42, 0.15), "M4": dev(0.42, 0.15), "MKR": dev(0.42, 0.35),
+             "MCKP": dev(0.42, 0.15), "MCKN": dev(0.42, 0.6), "MRT": dev(0.42, 0.15),
+             "MEQ": dev(0.42, 0.15)}
+DB_DROP = ("MDC",)
 # Double tail, earlier session (issue: offset 12.7 mV and noise 1.14 mV at ss/125 °C/1.62 V): the cause was the
 # latch PMOS pair MLP steering the current of a weak latch tail at low overdrive (SP sagging to ~1.0 V), its
 # mismatch reaching the input through a gain of ~1.9; MT2 was made a switch (1.0/0.15) fed by a CLKB inverter.
@@ -246,6 +282,8 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
             del d[k]
     if topology == "dynbias":
         d.update({k: dict(v) for k, v in DB_SECOND.items()})
+        for k in DB_DROP:
+            del d[k]
 
     r.say(f"== chimla size: {topology}  (VDD {vdd} V, VREF {vref} V, ML {cml:g} fF, "
           f"{float(c['f_strobe_hz']) / 1e6:g} MHz strobe)")
@@ -318,7 +356,7 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
         # was a wrong decision in the delay row); at 0.6: +1.3/+3.8/-2.8 (0.42: +0.8/+2.8/-2.8, but the extracted
         # kick at ff rose to 21.5 mV)
         d["M3A"] = dev(0.6, 0.15)
-        d["M3B"] = dev(0.5, 0.15)
+        d["M3B"] = dev(1.2, 0.15, 2)    # with MCKN long it also takes TAIL's reset charge (DB_SECOND); two 0.6 fingers keep its band 2 rows high
         vq = vref - vthn - 0.1           # second quenching point: VS = VCM - Vth(body)
         ctail_q = cp * (2 * vdd - 2 * VD_TARGET) / vq
         ctail = cp * (2 * vdd - 2 * VD_TARGET) / VCAP_END
@@ -447,13 +485,15 @@ def size(topology: str, spec: Spec) -> tuple[dict, Report]:
         e_sp *= vdd / (vdd - t["threshold"]["vthp"])
     e_tail = 0.0
     if "MRT" in d:
-        # TAIL swings VDD each strobe: M3's drain, the pair's sources, MRT's drain, the MSR and MKS gates (the
-        # StrongARM's MKS is one device, the double tail's two mirrored halves, templates/doubletail.spice.j2)
+        # TAIL swings VDD each strobe: the tail switch's drain (M3; M3A in the dynamic bias), the pair's sources,
+        # MRT's drain, the MSR and MKS gates (the StrongARM's MKS is one device, the double tail's two mirrored
+        # halves, templates/doubletail.spice.j2)
+        sw = "M3A" if "M3A" in d else "M3"
         count_mks = 2 if topology == "doubletail" and d.get("MKS", {}).get("nf", 1) == 1 else 1
-        c_tail = cdb(d["M3"]["w"]) + 2 * cdb(w) + cdb(d["MRT"]["w"]) + (2 * cg(d["MSR"]) if "MSR" in d else 0.0) \
+        c_tail = cdb(d[sw]["w"]) + 2 * cdb(w) + cdb(d["MRT"]["w"]) + (2 * cg(d["MSR"]) if "MSR" in d else 0.0) \
             + (count_mks * cg(d["MKS"]) if "MKS" in d else 0.0)
         e_tail = c_tail * vdd ** 2
-        r.say(f"   TAIL reset: Ctail = Cdb(M3) + 2*Cdb(M1) + Cdb(MRT)" + (" + 2*Cg(MSR)" if "MSR" in d else "")
+        r.say(f"   TAIL reset: Ctail = Cdb({sw}) + 2*Cdb(M1) + Cdb(MRT)" + (" + 2*Cg(MSR)" if "MSR" in d else "")
               + (f" + {count_mks}*Cg(MKS)" if "MKS" in d else "") + f" = {c_tail:.2f} fF; "
               f"Ctail*VDD^2 = {e_tail:.1f} fJ")
     e = e_pre + e_latch + e_clk + e_kd + e_sp + e_tail

@@ -8,6 +8,12 @@
 .subckt chimla_dynbias CLK INP INN OUTP OUTN VDD VSS
 XM3A TAIL CLK VCAP VSS {{ nfet }} {{ mos(d.M3A) }}
 XM3B VCAP CLKB VSS VSS {{ nfet }} {{ mos(d.M3B) }}
+* MRT sets TAIL to VDD in every reset (pair off, no static path: Di are held at VDD by M4/M5), so every strobe
+* starts from the same state. Without it TAIL floated in reset and the pair recharged it in weak inversion only:
+* 0.59 V before the first strobe after idle, 0.29 V before every later one, and the trip point moved by ~6 mV.
+* At the CLK edge TAIL's charge goes to VSS through M3A and M3B while CLKB is still falling (MCKN long), not onto
+* CTAIL (docs/dynbias_periodic.md).
+XMRT TAIL CLK VDD VDD {{ pfet }} {{ mos(d.MRT) }}
 XCTAIL VCAP VSS {{ mim }} W={{ d.CTAIL.w }} L={{ d.CTAIL.l }}
 XMCKP CLKB CLK VDD VDD {{ pfet }} {{ mos(d.MCKP) }}
 XMCKN CLKB CLK VSS VSS {{ nfet }} {{ mos(d.MCKN) }}
@@ -17,6 +23,12 @@ XM5 DIP CLK VDD VDD {{ pfet }} {{ mos(d.M4) }}
 XM10 SPP DIN VDD VDD {{ pfet }} {{ mos(d.M10) }}
 XM11 SPN DIP VDD VDD {{ pfet }} {{ mos(d.M10) }}
 XLATCH OUTP OUTN SPP SPN VSS VSS VDD VSS chimla_latch
-XM12 OUTP CLKB VSS VSS {{ nfet }} {{ mos(d.M12) }}
+* MEQ1/MEQ2 (in series, on CLKB) equalize the latch PMOS sources SPP/SPN in every reset. Without them the losing
+* side's SP, left part-way by the last decision, decayed through the latch PMOS in weak inversion only and still
+* moved 6-10 mV a strobe after 9 strobes (extracted, tt, +100 mV); a reset to VSS instead upset the extracted trip.
+* Two mirrored devices meeting on the axis (SPX) so that the layout stays symmetric.
+{% if d.MEQ is defined %}XMEQ1 SPP CLKB SPX VSS {{ nfet }} {{ mos(d.MEQ) }}
+XMEQ2 SPN CLKB SPX VSS {{ nfet }} {{ mos(d.MEQ) }}
+{% endif %}XM12 OUTP CLKB VSS VSS {{ nfet }} {{ mos(d.M12) }}
 XM13 OUTN CLKB VSS VSS {{ nfet }} {{ mos(d.M12) }}
 .ends chimla_dynbias
