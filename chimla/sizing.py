@@ -197,8 +197,11 @@ DT_OVERRIDE = {"MLP": dev(0.42, 0.15), "M3": dev(1.0, 0.15), "M4": dev(0.42, 0.1
 #    re-centre the trip (MKR 0.3 left ss/125/1.62 at +3.75..+4.75 mV on the schematic): extracted 217/185/255 fJ,
 #    trip -0.75/+1.25/-0.75 mV schematic, -2.25/-2.25/-1.25 extracted, kick <= 18.8 mV, CLK-Q <= 1.44 ns, 100.8 um2.
 DT_DROP = ("MDC", "MCKP", "MCKN")
+# Round 3 (docs/doubletail_periodic.md): MSR1/MSR2 back (nfet 0.42/0.15, gate TAIL). Floating, SPP/SPN of a side
+# whose M6 never turns on (one-mismatch ML at ~0.27 V) decayed through the latch PMOS in weak inversion by 2.5 mV
+# per strobe after 9 strobes: the margin bench never settled; the late compensator MDP's timing needs them defined.
 DT_EXTRA = {"MKR": dev(0.42, 0.25), "M6": dev(0.7, 0.15), "MDP": dev(0.7, 0.6), "MRT": dev(0.42, 0.15),
-            "MKS": dev(0.42, 0.15)}
+            "MKS": dev(0.42, 0.15), "MSR": dev(0.42, 0.15)}
 
 
 @dataclass

@@ -81,8 +81,12 @@ FLOORPLANS = {
             # SPN ran beside DIP's wire and the extracted trip sat at -1.7/+0.5/-4.2 mV (tt/ss/ff)
             # MKS1/MKS2 (KD -> VSS while TAIL is high) beside the latch, between the two SP bands: TAIL climbs the
             # axis from MRT and ends there (as one 2-finger device at the band's right end TAIL took 7.6 fF of wiring,
-            # here 5.0); in the input band, as a pair beside M3, the cell grew to 125 um2 and the trip moved +7 mV
-            {"kind": "n", "center": "LATCH", "pairs": [("MKS1", "MKS2"), ("M10", "M11")], "singles": ["MKR"],
+            # here 5.0); in the input band, as a pair beside M3, the cell grew to 125 um2 and the trip moved +7 mV.
+            # MSR1/MSR2 (SPP/SPN -> VSS while TAIL is high, round 3) inner, MKS outer: 112.5 um2, extracted ss CLK-Q
+            # 1.46 ns. Tried: MKS/MSR/M10 114.7 um2 (TAIL 6.3 fF against 8.4, but ss CLK-Q 1.57 ns, energy within
+            # 1 fJ), MSR/MKS/M10 118.9, M10/MSR/MKS 112.5 (TAIL 8.5), MSR in the input band 127.2, MKR there 133.8
+            {"kind": "n", "center": "LATCH", "pairs": [("MSR1", "MSR2"), ("M10", "M11"), ("MKS1", "MKS2")],
+             "singles": ["MKR"],
              "split": 1, "taps": "none"},
             {"kind": "p", "center": "LATCH", "taps": "both"},
         ],
