@@ -36,10 +36,9 @@ XMDP2 SPN INN SPN VDD {{ pfet }} {{ mos(d.MDP) }}
 XLATCH OUTP OUTN SPP SPN VSS VSS VDD VSS chimla_latch
 XM10 OUTP DIN VSS VSS {{ nfet }} {{ mos(d.M10) }}
 XM11 OUTN DIP VSS VSS {{ nfet }} {{ mos(d.M10) }}
-* MSR1/MSR2 (optional, d.MSR): hold the latch sources at VSS while TAIL is high. Not fitted since round 2
-* (docs/doubletail_periodic.md): SPP/SPN float in reset (discharged through the latch PMOS into the reset outputs,
-* 0.36-0.40 V before the first strobe, 0.58-0.73 V in steady state) and with MKS the trip follows them by less
-* than 0.5 mV; without MSR they swing less and TAIL carries two gates fewer.
+* MSR1/MSR2 (d.MSR): hold the latch sources at VSS while TAIL is high. Dropped in round 2, fitted again in round 3
+* (docs/doubletail_periodic.md): floating, the SPP of a side whose M6 never turns on (one-mismatch ML) decayed
+* through the latch PMOS by 2.5 mV per strobe after 9 strobes and the margin bench never settled.
 {% if d.MSR is defined %}
 XMSR1 SPP TAIL VSS VSS {{ nfet }} {{ mos(d.MSR) }}
 XMSR2 SPN TAIL VSS VSS {{ nfet }} {{ mos(d.MSR) }}

@@ -273,3 +273,63 @@ Tests: `pytest -q tests/test_periodic.py tests/test_decide.py tests/test_size.py
   −2.25 mV at tt and ss (|trip| ≤ 1.25 before). The L2 cell (commit 238de4d: 230 / 195.5 / 271 fJ, trip ≤ 1.75 mV,
   CLK-Q ≤ 1.34 ns, kick ≤ 16.6 mV, 114.7 µm²) is the safer choice if those margins matter more than 16 fJ.
 - Not re-run: VCM, margin, noise, the larger-sample MC.
+
+## Round 3: SPP/SPN defined again
+
+This round supersedes "The cell now (round 2)" and its figures. Why: `chimla check` found that with SPP/SPN
+floating in reset the margin bench (8-cell NOR row, `chimla/benches/margin.py`) never reached its steady state. In
+the one-mismatch case the ML discharges to ~0.27 V (ss), so one side's M6 never turns on and that side's SPP decays
+through the latch PMOS in weak inversion: still 2.55 mV per strobe after 9 strobes (settle limit 2 mV), margin row
+−inf (schematic ss/125/1.62; extracted tt and ss). SPP/SPN are also the nodes the late compensator MDP's timing
+depends on (issue 13 asks for a defined reset of those), and the noise bench's pre-strobe SPP/SPN sat ~350 mV away
+from the spec cycle's (noise-gap).
+
+Change: **MSR1/MSR2 back** (nfet 0.42/0.15, SPP/SPN → VSS, gate TAIL; `DT_EXTRA["MSR"]` in sizing.py, the template
+already carried `d.MSR`). Every other size unchanged from round 2 (M6 0.7/0.15, MDP 0.7/0.6, MD 2.3/0.5, MKR
+0.42/0.25, MKS 2 × 0.42/0.15 mirrored, MRT 0.42/0.15, M3 1.0/0.15): the trip did not move out of ±2.5 mV, so no
+re-trim. SPP/SPN are 0.000 V before the first strobe and before every later one (scratch bench, every corner, both
+views); first and steady strobe agree in trip (same 0.5 mV step), CLK-Q (≤ 1 ps), energy (≤ 0.2 fJ), kick (≤ 0.1 mV).
+The margin bench settles in 3 strobes (run folders `..._s3`) in both views.
+
+Layout (floorplan.py, latch n band, pairs from the axis out): **MSR / M10 / MKS**, MKR the single on the left.
+112.5 µm², KLayout DRC 0, Magic DRC 0, netgen unique match. Wiring (PEX node C): TAIL 8.36, CLK 6.00, KD 5.12,
+DIN/DIP 2.83/2.70, SPP/SPN 2.11/2.08, OUTP/OUTN 3.04/3.19 fF. Orders tried (area; extracted where measured):
+
+| latch n band order | area µm² | TAIL / CLK / KD fF | extracted trip | CLK-Q ns | energy fJ |
+|---|---|---|---|---|---|
+| MSR / MKS / M10 | 118.9 | 6.15 / 6.48 / 4.81 | – | – | – |
+| MKS / MSR / M10 | 114.7 | 6.34 / 6.06 / 5.45 | −1.25 / −2.25 / −0.75 | 1.205 / **1.573** / 0.981 | 246.6 / 209.6 / 289.9 |
+| **MSR / M10 / MKS (taken)** | **112.5** | 8.36 / 6.00 / 5.12 | −0.75 / −1.25 / −0.25 | 1.124 / 1.459 / 0.910 | 245.9 / 208.9 / 289.2 |
+| M10 / MSR / MKS | 112.5 | 8.51 / 6.51 / 4.98 | – | – | – |
+| MSR pair in the input band (beside M3) | 127.2 | – | – | – | – |
+| MKR moved to the input band | 133.8 | – | – | – | – |
+
+The shorter TAIL of MKS/MSR/M10 (−2 fF) buys < 1 fJ: the longer DIN/DIP, SPP/SPN and KD wiring of that order
+take it back, and its ss CLK-Q fails.
+
+### Figures (round 3 cell; tt/27/1.8, ss/125/1.62, ff/−40/1.98)
+
+Project benches (`chimla bench ... --corner short`, worse of first and steady); nominal trip from the scratch
+bench (first = steady in every row).
+
+| row | schematic tt / ss / ff | extracted tt / ss / ff |
+|---|---|---|
+| nominal trip, first / steady, mV | −0.75 / +0.75 / −0.75 (first = steady) | −0.75 / −1.25 / −0.25 (first = steady) |
+| CLK-Q at ±5 mV ns (every decision right) | 0.570 / 0.752 / 0.456 | 1.124 / **1.459** / 0.910 |
+| energy at ±5 mV (max over ΔVin) fJ | 134.5 / 118.7 / 154.1 (157.7) | **245.9 / 208.9 / 289.2** (297.7) FAIL at every corner |
+| kick at ±5 mV (any ΔVin) mV | 11.2 / 9.7 / 13.5 (14.3) | 15.9 / 13.1 / 18.6 (19.1) |
+| margin (worse of first and steady; both settle) | 113.6 / 69.3 / 121.8 σ (778 / 526 / 799 mV) | 134.6 / 81.3 / 140.4 σ (773 / 497 / 799 mV) |
+
+Round 2 for comparison: schematic energy 124.7 / 110.8 / 143.0 fJ, extracted 216.9 / 185.0 / 254.7 fJ; extracted
+CLK-Q 1.115 / 1.436 / 0.901 ns; margin −inf (did not settle).
+
+### Still not met
+
+- **Energy: +29 / +24 / +35 fJ extracted against round 2** (schematic +10 / +8 / +11): the winning side's SPP/SPN
+  now charges from 0 V instead of ~0.6–0.7 V every strobe (latch source, M6 drain, MDP gate channel and ~2.1 fF of
+  wiring per side) and MSR discharges it again in reset; TAIL carries two more gates and, in the densest order,
+  ~3 fF more wiring. Extracted ss is 208.9 fJ, over 200; tt and ff were already over. A defined SPP/SPN reset from
+  VSS costs this charge by construction (a reset from VDD would conduct through the latch PMOS into the reset
+  outputs); no size was re-trimmed for energy in this round.
+- Extracted ss CLK-Q 1.459 ns: 41 ps of margin (round 2: 1.436).
+- Not re-run in this round: offset MC, noise (the noise-gap figure of `chimla check`), VCM, `chimla check`.
