@@ -330,6 +330,8 @@ CLK-Q 1.115 / 1.436 / 0.901 ns; margin −inf (did not settle).
   wiring per side) and MSR discharges it again in reset; TAIL carries two more gates and, in the densest order,
   ~3 fF more wiring. Extracted ss is 208.9 fJ, over 200; tt and ff were already over. A defined SPP/SPN reset from
   VSS costs this charge by construction (a reset from VDD would conduct through the latch PMOS into the reset
-  outputs); no size was re-trimmed for energy in this round.
+  outputs). One energy candidate was measured (extracted, same floorplan): M6 0.6/0.15 with MDP 0.6/0.6 (SPP/SPN
+  2.03/2.00 fF): trip −0.75 / −1.25 / +0.25 mV, energy 243.5 / 207.0 / 286.1 fJ (−2..−3 fJ), but CLK-Q at ss
+  1.508 ns (over 1.5): not taken. Every cheaper SPP/SPN stage costs ss CLK-Q, which has 41 ps left.
 - Extracted ss CLK-Q 1.459 ns: 41 ps of margin (round 2: 1.436).
 - Not re-run in this round: offset MC, noise (the noise-gap figure of `chimla check`), VCM, `chimla check`.
