@@ -7,31 +7,80 @@
 # out_of_reach: {analysis: <docs path>, attempts: [three or more recorded attempts]} only with that analysis;
 # it then stays printed, as every entry does, with its best figure.
 unmet:
+  - rival: doubletail
+    view: extracted
+    condition: tt_27C_1.8V
+    row: energy
+    best: "245.9 fJ at ±5 mV, first strobe = steady state"
+    issue: 17
+    note: "periodic operation: TAIL reset to VDD every strobe (MRT) and SPP/SPN to VSS (MSR) for a history-free trip; TAIL 8.4 fF, CLK 6.0 fF, KD 5.1 fF of wiring (docs/doubletail_periodic.md, three rounds)"
+  - rival: doubletail
+    view: extracted
+    condition: ss_125C_1.62V
+    row: energy
+    best: "208.9 fJ at ±5 mV"
+    issue: 17
+    note: "as at tt; M6/MDP 0.6 gave 207.0 fJ but 1.508 ns at ss"
+  - rival: doubletail
+    view: extracted
+    condition: ff_-40C_1.98V
+    row: energy
+    best: "289.2 fJ at ±5 mV"
+    issue: 17
+    note: "as at tt"
   - rival: dynbias
     view: extracted
     condition: tt_27C_1.8V
     row: delay
-    best: "3.51 ns"
+    best: "4.1 ns (first and steady strobe)"
     issue: 18
-    note: Di wiring (2.4-2.6 fF against ~5.8 fF of device C) slows the quench-limited pre-amp (docs/dynbias_extracted.md)
+    note: "Di and TAIL wiring slow the quench-limited pre-amp (docs/dynbias_extracted.md); in periodic operation TAIL is reset to VDD"
+  - rival: dynbias
+    view: extracted
+    condition: tt_27C_1.8V
+    row: energy
+    best: "211 fJ at ±5 mV"
+    issue: 18
+    note: "TAIL reset and SPP/SPN equalizer (docs/dynbias_periodic.md); 190 fJ when the extracted cell did not decide at ±5 mV"
   - rival: dynbias
     view: extracted
     condition: ss_125C_1.62V
     row: delay
-    best: "2.36 ns"
+    best: "inf: a +5 mV input decided as a match (nominal trip +6.7 mV)"
     issue: 18
-    note: as at tt
+    note: "the extracted cell reads 0.5-4.5 mV more positive than the schematic; the trip moves with MEQ's placement"
+  - rival: dynbias
+    view: extracted
+    condition: ff_-40C_1.98V
+    row: noise
+    best: "inf: no noiseless decision inside the short window at ff"
+    issue: 18
+    note: "the same slow pre-amp as the delay row"
   - rival: dynbias
     view: extracted
     condition: ff_-40C_1.98V
     row: delay
-    best: "inf: a wrong decision at ±5 mV"
+    best: "inf: no decision in the window at ±5 mV"
     issue: 18
-    note: Ctail fills before Di release the latch at ff/-40 C; the latch then decides on its own offset
+    note: "Ctail fills before Di release the latch at ff/-40 C"
   - rival: dynbias
     view: extracted
     condition: ff_-40C_1.98V
-    row: offset
-    best: "10.07 mV (σ and μ of 10 runs, seed 1)"
+    row: energy
+    best: "205 fJ at ±5 mV"
     issue: 18
-    note: 0.07 mV over; the same stall as the ff delay
+    note: "as at tt"
+  - rival: dynbias
+    view: extracted
+    condition: ff_-40C_1.98V
+    row: kickback
+    best: "20.7 mV (23.2 before the SPP/SPN equalizer)"
+    issue: 18
+    note: "docs/dynbias_periodic.md: not worked on directly"
+  - rival: dynbias
+    view: extracted
+    condition: ff_-40C_1.98V
+    row: margin
+    best: "0 sigma: the one-mismatch row not told from a match at ff"
+    issue: 18
+    note: "the same ff stall"

@@ -277,8 +277,13 @@ that spread.
 
 ## Stack notes
 
-Python 3.11 with numpy, scipy, jinja2, pyyaml, spicelib; batch ngspice 45 with `libs.tech/combined/sky130.lib.spice`
-(loads in ~3.5 s, against 15–48 s for the ngspice one). Each ngspice process batches all cases of a bench in
+Python 3.11 with numpy, scipy, jinja2, pyyaml, spicelib; batch ngspice 45 with the kit's
+`libs.tech/combined/sky130.lib.spice` sections, read through a reduced copy that `chimla.pdk.model_lib()` writes once
+per kit version into the user's cache (`$XDG_CACHE_HOME` or `~/.cache/chimla/models/`, never into the repository):
+`models_fet.spice` cut to the two MOS subcircuits the cells are drawn in, every parameter, corner and mismatch file
+included from the kit as it lies. It loads in 0.1 s against 10-11 s for the kit's library (which parses the whole
+2 MB `models_fet.spice`), and CI starts several hundred ngspice processes; `tests/test_models.py` holds the drain
+current and gate charge of both devices equal to the kit library's at tt, ss, ff and ss_mm. Each ngspice process batches all cases of a bench in
 one `.control` block; processes run in parallel (`CHIMLA_JOBS`, default min(4, cores), a cap per chimla process),
 each on one thread. The benches read ngspice's `wrdata` text (one call per case, no parser needed); spicelib
 (named in the brief) reads ngspice's binary raw file in the decision check (`tests/test_decide.py`), a deck of
