@@ -29,26 +29,47 @@ unmet:
     issue: 17
     note: "as at tt"
   - rival: dynbias
+    view: schematic
+    condition: tt_27C_1.8V VCM 0.70 V
+    row: noise
+    best: "inf at VCM 0.70 V: 252 of 252 strobes unresolved in the 2.65 ns window (0.43 / 0.63 mV at 0.8 / 1.0 V)"
+    issue: 18
+    note: "the pair near threshold at VCM 0.7 V with the quench-limited tail; the MCKN overlap that sends TAIL's reset charge to VSS was shortened so the Ctail/3 fault stays undecided (docs/dynbias_periodic.md)"
+  - rival: dynbias
+    view: extracted
+    condition: tt_27C_1.8V
+    row: noise
+    best: "inf: no noiseless decision inside the noise bench's window (0.45-0.50 mV in the earlier floorplans)"
+    issue: 18
+    note: "the extracted pre-amp too slow for the short noise window; the trip moves with every floorplan change (floorplan.py)"
+  - rival: dynbias
     view: extracted
     condition: tt_27C_1.8V
     row: delay
-    best: "4.1 ns (first and steady strobe)"
+    best: "4.1 ns in the floorplan before DIN/DIP were balanced (2.40/3.39 fF); inf now: no decision at -5 mV"
     issue: 18
-    note: "Di and TAIL wiring slow the quench-limited pre-amp (docs/dynbias_extracted.md); in periodic operation TAIL is reset to VDD"
+    note: "Di and TAIL wiring slow the quench-limited pre-amp (docs/dynbias_extracted.md); extracted trip +4.0/+4.2 mV (first/steady) against +0.3 on the schematic"
   - rival: dynbias
     view: extracted
     condition: tt_27C_1.8V
     row: energy
-    best: "211 fJ at ±5 mV"
+    best: "190 fJ (an earlier cell that did not decide at ±5 mV); 201.6 fJ now"
     issue: 18
-    note: "TAIL reset and SPP/SPN equalizer (docs/dynbias_periodic.md); 190 fJ when the extracted cell did not decide at ±5 mV"
+    note: "TAIL reset every cycle and the SPP/SPN equalizer (docs/dynbias_periodic.md)"
+  - rival: dynbias
+    view: extracted
+    condition: tt_27C_1.8V
+    row: margin
+    best: "0 sigma: the match row not decided in steady state at tt"
+    issue: 18
+    note: "the same slow pre-amp as the delay row"
   - rival: dynbias
     view: extracted
     condition: ss_125C_1.62V
     row: delay
-    best: "inf: a +5 mV input decided as a match (nominal trip +6.7 mV)"
+    best: "inf: a +5 mV input decided as a match (nominal trip +7.4 mV, MC mean)"
     issue: 18
-    note: "the extracted cell reads 0.5-4.5 mV more positive than the schematic; the trip moves with MEQ's placement"
+    note: "the extracted cell reads 4-7 mV more positive than the schematic"
   - rival: dynbias
     view: extracted
     condition: ff_-40C_1.98V
@@ -66,15 +87,8 @@ unmet:
   - rival: dynbias
     view: extracted
     condition: ff_-40C_1.98V
-    row: energy
-    best: "205 fJ at ±5 mV"
-    issue: 18
-    note: "as at tt"
-  - rival: dynbias
-    view: extracted
-    condition: ff_-40C_1.98V
     row: kickback
-    best: "20.7 mV (23.2 before the SPP/SPN equalizer)"
+    best: "20.7 mV (21.1 with DIN/DIP balanced; 23.2 before the SPP/SPN equalizer)"
     issue: 18
     note: "docs/dynbias_periodic.md: not worked on directly"
   - rival: dynbias

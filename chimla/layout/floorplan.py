@@ -118,12 +118,17 @@ FLOORPLANS = {
              "taps": "both"},
             # M3B on the axis under M3A (VCAP short; docs/dynbias_periodic.md). With MKR there instead and M3B to
             # the side, the extracted trip was -8.3/-6.7/+12.4 mV (tt, ss/125/1.62, ff/-40/1.98; here -1.1/+1.7/+0.1)
-            {"kind": "n", "center": ("M3B", "VCAP"), "singles": ["MCKN", "MKR"]},
+            # MCKN left of M3B and MKR right ('split' 1), and MRT inner of the p band's singles: with MCKN, MKR, MCKP
+            # and MRT all on the right DIP ran beside them and took 3.39 fF of wiring against 2.40 on DIN; now
+            # 2.61 / 2.92 fF, 114.9 um2, extracted tt trip +4.0 / +4.2 mV (first / steady). Tried: the p band's
+            # singles split across the axis 120.2-124.3 um2; MRT outer +6.5 mV; MKR left +7.1/+7.3; MEQ outside
+            # M12/M13 -0.7/+3.4 (first and steady apart); the n band unsplit with MRT inner -1.7/-4.4 mV
+            {"kind": "n", "center": ("M3B", "VCAP"), "singles": ["MCKN", "MKR"], "split": 1},
             # MEQ1/MEQ2: the SPP/SPN equalizer (two in series on CLKB, meeting at SPX), mirrored next to the latch. Extracted
             # tt trip: here +4.0 mV; outside M12/M13 -16.5 (CLK, VCAP routed beside DIP/SPP); in the M3B band -2.3 / -12.6
             {"kind": "n", "center": "LATCH", "pairs": [("MEQ1", "MEQ2"), ("M12", "M13")]},
             # MRT (TAIL reset to VDD, docs/dynbias_periodic.md) is the cell's only extra PMOS: in the p band
-            {"kind": "p", "center": "LATCH", "pairs": [("M10", "M11"), ("M4", "M5")], "singles": ["MCKP", "MRT"]},
+            {"kind": "p", "center": "LATCH", "pairs": [("M10", "M11"), ("M4", "M5")], "singles": ["MRT", "MCKP"]},
         ],
     },
 }

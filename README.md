@@ -26,35 +26,46 @@ source is fed by its own Di-gated PMOS, with no clocked latch tail. The double t
 reset by Di-gated NMOS (M10/M11) and PMOS dummies on the latch sources are its late kick compensator
 (`docs/doubletail_extracted.md`: the weak clocked tail this replaced drew most of the extracted energy). The
 dynamic bias resets its outputs on CLKB (`docs/dynbias_extracted.md`), so nothing holds against the latch while
-its Di stop part-way.
+its Di stop part-way. In all three the pre-amp tail is reset to VDD in every cycle by a minimum PMOS on CLK (MRT),
+and the nodes the kick compensator's timing depends on have a defined reset (the StrongARM's and the double tail's
+KD held at VSS by MKS until TAIL falls, the double tail's SPP/SPN to VSS by MSR, the dynamic bias's SPP/SPN
+equalized on CLKB), so every strobe starts from the same state (issue 13, `docs/periodic.md`).
 Pins: `CLK INP(ML) INN(VREF) OUTP OUTN VDD VSS`. No ideal element is in a cell: Ctail is
 `sky130_fd_pr__cap_mim_m3_1`. Ideal sources, the ML precharge switch and the 50 fF ML live in the benches only.
 
-## The answer today (`report/compare.md`, measured 2026-12-16)
+## The answer today (`report/compare.md`, measured 2026-12-17, periodic operation)
 
-**The StrongARM (111.9 µm²) is the smallest rival that meets every row after extraction**, at tt/27 °C/1.8 V,
-ss/125 °C/1.62 V and ff/−40 °C/1.98 V (kit mismatch; offset from 200-run MC at tt and 10-run MC at the extremes,
-seed 1; noise from the device-noise method on the PEX devices). The double tail (113.7 µm²) meets every row after
-extraction too and comes second by 1.8 µm². On the schematic all three meet every row and the dynamic bias
-(110.2 µm²) would win by 1.6 µm²; after extraction it fails two rows:
+**The StrongARM (116.9 µm²) is the only rival that meets every row after extraction in periodic operation**, at
+tt/27 °C/1.8 V, ss/125 °C/1.62 V and ff/−40 °C/1.98 V: every bench strobes the cell at the spec's 100 MHz with the
+ML precharged and floated in every cycle, and every figure is the worse of the first strobe after idle and the
+steady state (issue 13, `docs/periodic.md`). Kit mismatch, seed 1, 30-run MC on the schematic and 10 after
+extraction (CI's settings); noise from the device-noise method on the PEX devices. On the schematic the double
+tail (112.5 µm²) would win by 4.4 µm² over the StrongARM (the dynamic bias, 116.4 µm², gives no decision in the noise
+bench's window at VCM 0.7 V even there); after extraction the double tail fails the energy row at every corner, and
+the dynamic bias fails five rows:
 
 | extracted, worst of the three corners | limit (brief) | StrongARM | double tail | dynamic bias |
 |---|---|---|---|---|
-| noise, mV rms | 1 (1) | 0.52 | 0.57 | 0.80 |
-| offset, mV (rms of trip points) | 10 (10) | 7.23 | 7.20 | **10.1** (ff) |
-| CLK-Q at 5 mV, ns | 1.5 (1.5) | 1.14 | 1.41 (ss) | **3.51 at tt, no decision at ff** |
-| energy, fJ | 200 (200) | 160 | 189 (ff) | 159 |
-| kickback, mV | 20 (20) | 17.0 | 18.0 | 19.7 |
-| area, µm² | 120 (120) | 111.9 | 113.7 | 110.2 |
-| margin, σ | ≥ 3 (3) | 87.6 | 100 | 102 |
+| noise, mV rms | 1 (1) | 0.57 | 0.73 | **no decision at ff** |
+| offset, mV (rms of trip points) | 10 (10) | 5.95 | 5.80 | 8.57 |
+| CLK-Q at 5 mV, ns | 1.5 (1.5) | 1.22 | 1.46 (ss) | **4.10 at tt, +5 mV decided wrong at ss, none at ff** |
+| energy, fJ | 200 (200) | 199.4 (ff) | **289 (ff)** | **211 (tt)** |
+| kickback, mV | 20 (20) | 19.0 | 18.6 | **20.7 (ff)** |
+| area, µm² | 120 (120) | 116.9 | 112.5 | 116.4 |
+| margin, σ | ≥ 3 (3) | 90.2 | 85.5 | **0 (ff)** |
 
-Why, and what was tried: `docs/doubletail_extracted.md` (the weak clocked latch tail fought M10/M11 until Di fell,
-so every fF on Di cost ~10.6 fJ at ff instead of C·VDD²; with one Di-gated PMOS per latch source and no clocked
-tail the extracted energy went 229/188/295 → 158/138/189 fJ and the delay 1.55/1.85/1.46 → 1.15/1.41/1.06 ns) and
-`docs/dynbias_extracted.md` (the extracted Di wiring, 2.4–2.6 fF against ~5.8 fF of device C, slows the
-quench-limited pre-amp; a larger Ctail would fix the delay but then Ctail cut to a third still decides, slowly, at
-schematic noise, and the brief's planted fault must fail the noise row; the lead paper's quench regime and a
-shorter Di were measured too and close neither). The 8x8 TCAM is driven by the StrongARM (`report/tcam.md`).
+First strobe and steady state agree in every row of every rival (both columns in `report/compare.md` and the
+datasheets). They did not before: the pre-amp tail floated in reset and the pair recharged it in weak inversion
+(0.59 V before the first strobe, 0.28 V before every later one), so the steady trip point sat at −6 … −11 mV and a
+−5 mV input was decided as a match in every rival. Each tail is now reset to VDD in every cycle (a minimum PMOS on
+CLK), with a defined reset of every node the kick compensator's timing depends on and the compensators re-trimmed
+(`docs/strongarm_periodic.md`, `docs/doubletail_periodic.md`, `docs/dynbias_periodic.md`). The price is
+energy: TAIL swings VDD every cycle and the compensators return the larger TAIL-edge charge. The StrongARM's
+extracted ff energy is 199.4 fJ, 0.3 % inside the limit: a re-route that adds ~0.15 fF on a switched net would
+take it over, so any change to its layout must re-run `make signoff`. The double tail stayed over after three
+rounds (the SPP/SPN reset that makes it settle costs 24–35 fJ extracted; without it the margin bench's
+one-mismatch row never settles); the dynamic bias's extracted pre-amp is too slow (issue 18). The 8x8 TCAM is
+driven by the StrongARM (`report/tcam.md`).
 
 ## What is not met (`chimla unmet`, issue 12)
 
@@ -107,6 +118,25 @@ a missing figure are never a pass), and on the layout side (`tests/test_layout.p
 item, one Magic DRC count, the area one step over 120 µm², one property error (one grid step of W at netgen's
 1 % tolerance), a renamed, dropped or swapped pin, one extra device, and the poly spacing one grid step under the
 kit's `poly.2` (and clean at exactly it).
+
+## Periodic operation (issue 13)
+
+Every transient bench (decide, delay/energy sweep, kickback, offset MC, noise, margin, VCM) strobes the cell at the
+spec's 100 MHz (CLK rises at 3 ns + k·10 ns, 50 % duty), with the ML precharged in every reset and floated 100 ps
+before each CLK rise, as in the array (`chimla/benches/harness.py`, `templates/bench_base.cir.j2`). Two strobes
+are measured in each run: the first after idle (from the DC operating point) and the steady state, reached by
+warm-up strobes at the same input until the pre-strobe voltage of every internal net of the cell (TAIL, X or Di,
+KD, latch sources, VCAP, CLKB) and of the ML repeats within 2 mV between the last two strobes: 3 strobes, then 5,
+then 9, counted, never timed; a run that has not settled after 9 keeps its steady figure out, which fails the
+row. A row's figure is the worse of the two (`harness.worse`); both are in every record and printed side by side
+by `chimla check`, `report/compare.md` and the datasheets. The offset MC finds the steady trip of each sample by a
+successive approximation inside one transient (the control script stops at each strobe's decision, reads the
+outputs, and alters the ML precharge for the next cycle). `tests/test_periodic.py` holds: the steady state
+reached in every rival, view and corner of CI's records; the first and steady nominal trip points of each rival
+inside the delay row's ±5 mV (three corners on the schematic, tt after extraction); the steady bisection against
+the sweep harness deciding 0.5 mV either side; and the settle, no-decision and worse-of gates at their edges.
+`tests/test_decide.py` reads the first and the steady strobe a second way (its own deck, spicelib). Why and what
+the circuits measured before and after: `docs/periodic.md`.
 
 ## Commands
 
@@ -373,7 +403,7 @@ Devices in the extracted netlist carry their drawn junction areas (`ad/as/pd/ps`
 usual estimate (0.29 µm of diffusion beside each outer finger, `netlist.mos`), which netgen ignores in LVS.
 
 Measured on this machine (`make signoff`): KLayout DRC 0 and Magic DRC 0 for all three, LVS "Circuits match
-uniquely" without property errors for all three; areas in `report/signoff.md` (111.9 / 119.0 / 110.2 µm² for
+uniquely" without property errors for all three; areas in `report/signoff.md` (116.9 / 112.5 / 116.4 µm² for
 strongarm / doubletail / dynbias against 120 µm²). `make signoff` then prints every spec row of each rival from
 the extracted netlist beside the schematic's (short corners, tt and the worst corner named; `--runs`, `--seed`,
 `--no-figures` for the sign-off views only) and writes that table into `report/signoff.md`; `tests/test_layout.py` (36 tests) took 104 s here beside other jobs (load average 6). 36 random size

@@ -50,3 +50,48 @@ every rival: the pre-amp tail, floating in reset, recharges through the input pa
 strong inversion and takes its channel charge from the ML sooner than the kick compensator returns it. A −5 mV
 input (a one-mismatch ML just under VREF) is then decided as a match. The sweep's own deck and the test's
 independent deck (`tests/test_decide.py`: gear integration, finer step, binary raw file) agree on this to 1 ps.
+
+## The circuits made history-free (issue 13), and what they measure now
+
+Each rival now starts every strobe from the same state: the pre-amp tail is reset to VDD in every reset by a
+minimum PMOS on CLK (MRT; the pair is then off and there is no static path, since Di or X sit at VDD), and every
+node the kick compensator's timing depends on has a defined reset. The designs, the candidates that were measured
+and rejected, and the re-trims are in one note per rival:
+
+| rival | resets added | compensator re-trim | note |
+|---|---|---|---|
+| StrongARM | MRT (TAIL→VDD); MKS holds KD at VSS until TAIL has fallen, and resets KD | MDC back on CLK, MD 0.52/1.8, MKR 0.42/0.5; pair 2.25/0.4, M3 1.35 | `docs/strongarm_periodic.md` |
+| double tail | MRT; MSR1/2 (SPP/SPN→VSS, gate TAIL: the late compensator MDP sits on them); MKS as two mirrored halves | MD 2.3/0.5, MKR 0.42/0.25, M3 1.0/0.15, M6/MDP 0.7 | `docs/doubletail_periodic.md` |
+| dynamic bias | MRT; TAIL's reset charge sent to VSS through M3A+M3B while CLKB falls (MCKN 0.42/0.6), not onto Ctail; SPP/SPN equalized in reset (MEQ1/2 on CLKB) | MDC dropped, MD 2.47/0.3, MKR 0.42/0.35 | `docs/dynbias_periodic.md` |
+
+Resets from VREF or the ML were ruled out: VREF is the array's shared reference (its charge would escape the
+energy row and the kick would land on every SA of the array). Resets to a level the pair sets itself (a diode
+clamp, an NMOS from VDD on CLKB) stall in weak inversion again (StrongARM clamp 0.419/0.282 V; dynamic bias NMOS
+1.35/1.09 V before the first / steady strobe).
+
+Measured with `chimla check` and, for the nominal trip points, `tests/test_periodic.py` as CI printed them (CI's settings: 30-run MC on the schematic, 10 after extraction, seed 1; kit
+mismatch `<corner>_mm`; nominal figures at ±5 mV, floating 50 fF ML, 2 fF loads). Every figure is the worse of
+the first strobe after idle and the steady state; the two agree within the MC and bisection resolution in every
+row of every rival (first/steady columns of `report/compare.md`), and the pre-strobe state repeats within
+0.12 mV after 3 strobes (5 for the extracted dynamic bias). Worst of tt/27/1.8, ss/125/1.62, ff/−40/1.98:
+
+| worst corner | limit | StrongARM sch / ext | double tail sch / ext | dynamic bias sch / ext |
+|---|---|---|---|---|
+| noise, mV rms | 1 | 0.77 / 0.57 | 0.74 / 0.73 | 0.54 / **inf (ff)** |
+| offset, mV | 10 | 6.41 / 5.95 | 7.96 / 5.80 | 5.37 / 8.57 |
+| CLK-Q at 5 mV, ns | 1.5 | 0.71 / 1.22 | 0.75 / 1.46 | 1.48 / **4.10 tt, wrong at ss, none at ff** |
+| energy, fJ | 200 | 119 / 199 | 154 / **289 (ff)** | 134 / **211 (tt)** |
+| kickback, mV | 20 | 15.8 / 19.0 | 13.5 / 18.6 | 17.2 / **20.7 (ff)** |
+| margin, σ | ≥ 3 | 87.6 / 90.2 | 69.4 / 85.5 | 124 / **0 (ff)** |
+| area, µm² | 120 | 116.9 | 112.5 | 116.4 |
+| noise over VCM 0.7–1 V at tt, worst, mV rms | 1 | 0.80 / 0.73 (1.0 V) | 0.99 / 0.66 (1.0 V) | **no decision at 0.7 V** / **same** |
+| nominal trip, schematic tt/ss/ff, mV (first = steady) | ±5 | −1.66 / +0.68 / +0.49 | −0.49 / +1.07 / −0.49 | +0.29 / +2.05 / −0.88 |
+| nominal trip, extracted tt, mV (first / steady) | ±5 | −1.27 / −1.27 | −0.88 / −0.88 | +4.00 / +4.20 |
+
+The history-free reset costs energy: TAIL swings VDD in every cycle (Ctail·VDD², 16–21 fJ of device C by hand in
+`chimla size`, plus 5–8 fF of extracted wiring), and the compensators grew to return the TAIL edge's overlap
+charge. The StrongARM absorbed it (extracted ff 199.4 fJ, 0.3 % inside the limit, after a floorplan that keeps
+TAIL away from KD and CLK); the double tail did not (three rounds: 251/213/295, 217/185/255 without the SPP/SPN
+reset, which then never settled in the margin bench's one-mismatch row, and 246/209/289 fJ with it); the dynamic
+bias's extracted pre-amp was already too slow (issue 18) and is now also over in energy, kick and margin at ff.
+What is not met is in `spec/unmet.yaml` with these figures (`chimla unmet`).

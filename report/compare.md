@@ -1,16 +1,18 @@
 # Head to head: which MLSA is the smallest that meets the specification
 
-Written by `chimla compare --out report/` (regenerate with that one command). Limits: `spec/mlsa.yaml` only. Corners: schematic: ff_-40C_1.98V, ss_125C_1.62V, tt_27C_1.8V; extracted: ff_-40C_1.98V, ss_125C_1.62V, tt_27C_1.8V. Offset in the check: 10 runs from seed 1, 30 runs from seed 1; `make mc` records used where larger: extracted doubletail 200 runs seed 1 at tt_27C_1.8V, extracted dynbias 200 runs seed 1 at tt_27C_1.8V, extracted strongarm 200 runs seed 1 at tt_27C_1.8V, schematic doubletail 200 runs seed 1 at tt_27C_1.8V, schematic dynbias 200 runs seed 1 at tt_27C_1.8V, schematic strongarm 200 runs seed 1 at tt_27C_1.8V. This run took 3.4 min (cached results are reused only while their netlist, spec and bench code are unchanged).
+Written by `chimla compare --out report/` (regenerate with that one command). Limits: `spec/mlsa.yaml` only. Corners: schematic: ff_-40C_1.98V, ss_125C_1.62V, tt_27C_1.8V; extracted: ff_-40C_1.98V, ss_125C_1.62V, tt_27C_1.8V. Offset in the check: 10 runs from seed 1, 30 runs from seed 1. This run took 11.4 min (cached results are reused only while their netlist, spec and bench code are unchanged).
 
 ## Verdict
 
 ```
-schematic: dynbias wins (110.2 µm², 1.6 µm² smaller than strongarm)
+schematic: doubletail wins (112.5 µm², 4.4 µm² smaller than strongarm)
+  dynbias does not meet: noise over VCM 0.7-1 V inf mV rms at VCM 0.70 V, no valid figure (a wrong or no decision)
 ```
 
 ```
-extracted: strongarm wins (111.9 µm², 1.8 µm² smaller than doubletail)
-  dynbias does not meet: offset sigma 10.1 mV at ff_-40C_1.98V, by 0.0677 mV (1 %); CLK-Q delay at 5 mV inf ns at ff_-40C_1.98V, no valid figure (a wrong or no decision)
+extracted: strongarm wins (116.9 µm², the only rival that meets every row)
+  doubletail does not meet: energy per decision 289 fJ at ff_-40C_1.98V, by 89.2 fJ (45 %)
+  dynbias does not meet: input-referred noise inf mV rms at ff_-40C_1.98V, no valid figure (a wrong or no decision); CLK-Q delay at 5 mV inf ns at ss_125C_1.62V, no valid figure (a wrong or no decision); energy per decision 211 fJ at tt_27C_1.8V, by 10.6 fJ (5 %); kickback on the match line 20.7 mV at ff_-40C_1.98V, by 0.676 mV (3 %); match versus one-mismatch margin 0 sigma at ff_-40C_1.98V, by 3 sigma (100 %); noise over VCM 0.7-1 V inf mV rms at VCM 0.70 V, no valid figure (a wrong or no decision)
 ```
 
 ## Every row, schematic and extracted (tt and worst corner)
@@ -18,69 +20,103 @@ extracted: strongarm wins (111.9 µm², 1.8 µm² smaller than doubletail)
 ```
 rival      row                               brief    in force |  sch tt sch worst corner              |  ext tt ext worst corner             
 ----------------------------------------------------------------------------------------------------------------------------------------------
-strongarm  input-referred noise                  1  ≤ 1 mV rms |   0.554     0.607 ss_125C_1.62V  PASS |    0.33     0.519 ss_125C_1.62V  PASS
-strongarm  offset sigma                         10     ≤ 10 mV |    6.26      8.37 ss_125C_1.62V  PASS |    7.23      7.23 tt_27C_1.8V    PASS *
-strongarm  CLK-Q delay at 5 mV                 1.5    ≤ 1.5 ns |   0.611     0.645 ss_125C_1.62V  PASS |    1.13      1.14 ff_-40C_1.98V  PASS
-strongarm  energy per decision                 200    ≤ 200 fJ |    88.5      99.5 ff_-40C_1.98V  PASS |     138       160 ff_-40C_1.98V  PASS
-strongarm  kickback on the match line           20     ≤ 20 mV |    14.1      16.1 ff_-40C_1.98V  PASS |    15.9        17 ff_-40C_1.98V  PASS
-strongarm  sense-amplifier area                120   ≤ 120 µm² |     112       112 layout         PASS |     112       112 layout         PASS
-strongarm  match versus one-mismatch margin      3   ≥ 3 sigma |     128      70.2 ss_125C_1.62V  PASS |     118      87.6 ss_125C_1.62V  PASS
-strongarm  noise over VCM 0.7-1 V                1  ≤ 1 mV rms |       —     0.757 VCM 1.00 V     PASS |       —     0.757 VCM 1.00 V     PASS *
-doubletail input-referred noise                  1  ≤ 1 mV rms |   0.531     0.661 ss_125C_1.62V  PASS |    0.45     0.566 ss_125C_1.62V  PASS
-doubletail offset sigma                         10     ≤ 10 mV |    5.66       8.1 ss_125C_1.62V  PASS |    5.56       7.2 ff_-40C_1.98V  PASS *
-doubletail CLK-Q delay at 5 mV                 1.5    ≤ 1.5 ns |   0.591     0.921 ss_125C_1.62V  PASS |    1.15      1.41 ss_125C_1.62V  PASS
-doubletail energy per decision                 200    ≤ 200 fJ |    97.1       112 ff_-40C_1.98V  PASS |     158       189 ff_-40C_1.98V  PASS
-doubletail kickback on the match line           20     ≤ 20 mV |    8.02      13.1 ff_-40C_1.98V  PASS |    13.1        18 ff_-40C_1.98V  PASS
-doubletail sense-amplifier area                120   ≤ 120 µm² |     114       114 layout         PASS |     114       114 layout         PASS
-doubletail match versus one-mismatch margin      3   ≥ 3 sigma |     138      84.2 ss_125C_1.62V  PASS |     142       100 ss_125C_1.62V  PASS
-doubletail noise over VCM 0.7-1 V                1  ≤ 1 mV rms |       —     0.655 VCM 1.00 V     PASS |       —     0.655 VCM 1.00 V     PASS *
-dynbias    input-referred noise                  1  ≤ 1 mV rms |   0.544     0.821 ss_125C_1.62V  PASS |   0.583     0.804 ss_125C_1.62V  PASS
-dynbias    offset sigma                         10     ≤ 10 mV |    5.83      7.22 ff_-40C_1.98V  PASS |    6.66      10.1 ff_-40C_1.98V  FAIL *
-dynbias    CLK-Q delay at 5 mV                 1.5    ≤ 1.5 ns |    1.11       1.2 ff_-40C_1.98V  PASS |    3.51       inf ff_-40C_1.98V  FAIL
-dynbias    energy per decision                 200    ≤ 200 fJ |    91.8       103 ff_-40C_1.98V  PASS |     147       159 ff_-40C_1.98V  PASS
-dynbias    kickback on the match line           20     ≤ 20 mV |    14.7      17.1 ff_-40C_1.98V  PASS |    17.5      19.7 ff_-40C_1.98V  PASS
-dynbias    sense-amplifier area                120   ≤ 120 µm² |     110       110 layout         PASS |     110       110 layout         PASS
-dynbias    match versus one-mismatch margin      3   ≥ 3 sigma |     136      98.8 ss_125C_1.62V  PASS |     133       102 ss_125C_1.62V  PASS
-dynbias    noise over VCM 0.7-1 V                1  ≤ 1 mV rms |       —     0.557 VCM 1.00 V     PASS |       —     0.557 VCM 1.00 V     PASS *
+strongarm  input-referred noise                  1  ≤ 1 mV rms |   0.466     0.772 ss_125C_1.62V  PASS |    0.45     0.565 ss_125C_1.62V  PASS
+strongarm  offset sigma                         10     ≤ 10 mV |    6.41      6.41 tt_27C_1.8V    PASS |    5.63      5.95 ss_125C_1.62V  PASS
+strongarm  CLK-Q delay at 5 mV                 1.5    ≤ 1.5 ns |   0.689     0.712 ss_125C_1.62V  PASS |    1.16      1.22 ss_125C_1.62V  PASS
+strongarm  energy per decision                 200    ≤ 200 fJ |     106       119 ff_-40C_1.98V  PASS |     173       199 ff_-40C_1.98V  PASS
+strongarm  kickback on the match line           20     ≤ 20 mV |    12.2      15.8 ff_-40C_1.98V  PASS |    16.1        19 ff_-40C_1.98V  PASS
+strongarm  sense-amplifier area                120   ≤ 120 µm² |     117       117 layout         PASS |     117       117 layout         PASS
+strongarm  match versus one-mismatch margin      3   ≥ 3 sigma |     137      87.6 ss_125C_1.62V  PASS |     141      90.2 ss_125C_1.62V  PASS
+strongarm  noise over VCM 0.7-1 V                1  ≤ 1 mV rms |       —     0.797 VCM 1.00 V     PASS |       —     0.725 VCM 1.00 V     PASS *
+doubletail input-referred noise                  1  ≤ 1 mV rms |   0.486     0.738 ss_125C_1.62V  PASS |   0.521     0.734 ss_125C_1.62V  PASS
+doubletail offset sigma                         10     ≤ 10 mV |     6.9      7.96 ss_125C_1.62V  PASS |    5.64       5.8 ss_125C_1.62V  PASS
+doubletail CLK-Q delay at 5 mV                 1.5    ≤ 1.5 ns |    0.57     0.752 ss_125C_1.62V  PASS |    1.12      1.46 ss_125C_1.62V  PASS
+doubletail energy per decision                 200    ≤ 200 fJ |     135       154 ff_-40C_1.98V  PASS |     246       289 ff_-40C_1.98V  FAIL
+doubletail kickback on the match line           20     ≤ 20 mV |    11.2      13.5 ff_-40C_1.98V  PASS |    15.9      18.6 ff_-40C_1.98V  PASS
+doubletail sense-amplifier area                120   ≤ 120 µm² |     112       112 layout         PASS |     112       112 layout         PASS
+doubletail match versus one-mismatch margin      3   ≥ 3 sigma |     114      69.4 ss_125C_1.62V  PASS |     137      85.5 ss_125C_1.62V  PASS
+doubletail noise over VCM 0.7-1 V                1  ≤ 1 mV rms |       —     0.988 VCM 1.00 V     PASS |       —     0.659 VCM 1.00 V     PASS *
+dynbias    input-referred noise                  1  ≤ 1 mV rms |   0.425     0.536 ss_125C_1.62V  PASS |   0.495       inf ff_-40C_1.98V  FAIL
+dynbias    offset sigma                         10     ≤ 10 mV |    4.47      5.37 ss_125C_1.62V  PASS |    6.47      8.57 ss_125C_1.62V  PASS
+dynbias    CLK-Q delay at 5 mV                 1.5    ≤ 1.5 ns |    1.38      1.48 ff_-40C_1.98V  PASS |     4.1       inf ss_125C_1.62V  FAIL
+dynbias    energy per decision                 200    ≤ 200 fJ |     122       134 ff_-40C_1.98V  PASS |     211       211 tt_27C_1.8V    FAIL
+dynbias    kickback on the match line           20     ≤ 20 mV |    12.2      17.2 ff_-40C_1.98V  PASS |    15.9      20.7 ff_-40C_1.98V  FAIL
+dynbias    sense-amplifier area                120   ≤ 120 µm² |     116       116 layout         PASS |     116       116 layout         PASS
+dynbias    match versus one-mismatch margin      3   ≥ 3 sigma |     178       124 ss_125C_1.62V  PASS |     149         0 ff_-40C_1.98V  FAIL
+dynbias    noise over VCM 0.7-1 V                1  ≤ 1 mV rms |       —       inf VCM 0.70 V     FAIL |       —       inf VCM 0.70 V     FAIL *
 ```
+
+## Periodic operation: the first strobe after idle beside the steady state
+
+Every transient bench strobes the cell at the spec's 100 MHz with the ML precharged and floated each cycle; each figure above is the worse of the first strobe after idle and the steady state (warm-up strobes counted until every cell node's pre-strobe voltage repeats within 2 mV). noise-gap: how far the noise bench's own periodic regime starts a strobe from the spec cycle's (the largest pre-strobe difference on the cell's nodes).
+
+schematic:
+
+```
+rival      corner               offset 1st/ss      delay 1st/ss     energy 1st/ss   kickback 1st/ss     margin 1st/ss  strobes settle-mV  pre-strobe TAIL 1st/ss V  noise-gap mV
+strongarm  tt_27C_1.8V          6.41/6.41        0.689/0.689         106/106          12.2/12.2          137/137             3     0.000       1.800/1.800              0.0
+strongarm  ss_125C_1.62V        6.33/6.33        0.712/0.712        93.6/93.6         11.2/11.2         87.6/88.8            3     0.000       1.620/1.620              0.0
+strongarm  ff_-40C_1.98V         5.6/5.6         0.628/0.628         119/119          15.8/15.8          143/143             3     0.000       1.980/1.980              0.0
+doubletail tt_27C_1.8V           6.9/6.9          0.57/0.57          135/135          11.2/11.2          114/114             3     0.000       1.800/1.800              0.0
+doubletail ss_125C_1.62V        7.96/7.96        0.752/0.752         119/119          9.73/9.73         69.4/70.4            3     0.000       1.620/1.620              0.0
+doubletail ff_-40C_1.98V        6.61/6.61        0.456/0.456         154/154          13.5/13.5          122/122             3     0.000       1.980/1.980              0.0
+dynbias    tt_27C_1.8V          4.47/4.47         1.38/1.38          122/121          12.2/12.2          178/178             3     1.430       1.800/1.800            305.0
+dynbias    ss_125C_1.62V        5.37/5.32         1.26/1.26          109/109          7.28/7.28          124/126             3     0.022       1.620/1.620            230.0
+dynbias    ff_-40C_1.98V        4.32/4.35         1.48/1.47          134/133          17.2/17.2          184/184             3     0.283       1.980/1.980            315.7
+```
+
+extracted:
+
+```
+rival      corner               offset 1st/ss      delay 1st/ss     energy 1st/ss   kickback 1st/ss     margin 1st/ss  strobes settle-mV  pre-strobe TAIL 1st/ss V  noise-gap mV
+strongarm  tt_27C_1.8V          5.63/5.63         1.16/1.16          173/173          16.1/16.1          141/141             3     0.000       1.800/1.800              0.0
+strongarm  ss_125C_1.62V        5.95/5.95         1.22/1.22          148/148          13.4/13.4         90.2/91.6            3     0.000       1.620/1.620              0.4
+strongarm  ff_-40C_1.98V        5.83/5.83         1.09/1.09          199/199            19/19            142/142             3     0.000       1.980/1.980              0.0
+doubletail tt_27C_1.8V          5.64/5.64         1.12/1.12          246/246          15.9/15.9          137/137             3     0.000       1.800/1.800              1.4
+doubletail ss_125C_1.62V         5.8/5.8          1.46/1.46          209/209          13.1/13.1         85.5/86.9            3     0.000       1.620/1.620              0.4
+doubletail ff_-40C_1.98V        5.77/5.77         0.91/0.91          289/289          18.6/18.6          140/140             3     0.000       1.980/1.980              0.1
+dynbias    tt_27C_1.8V          6.45/6.47          4.1/4.1           211/210          15.9/15.8          149/149             5     0.115       1.800/1.800            292.5
+dynbias    ss_125C_1.62V        8.52/8.57          inf/inf           186/185          11.2/11.2          102/104             5     0.043       1.620/1.620            214.7
+dynbias    ff_-40C_1.98V        6.14/6.16          inf/inf           205/204          20.7/20.7            0/0               5     0.013       1.980/1.980            214.7
+```
+
 
 Notes:
 
-- schematic strongarm offset sigma: MC 200 runs at tt_27C_1.8V
 - schematic strongarm noise over VCM 0.7-1 V: schematic, tt
-- schematic doubletail offset sigma: MC 200 runs at tt_27C_1.8V
 - schematic doubletail noise over VCM 0.7-1 V: schematic, tt
-- schematic dynbias offset sigma: MC 200 runs at tt_27C_1.8V
 - schematic dynbias noise over VCM 0.7-1 V: schematic, tt
-- extracted strongarm offset sigma: MC 200 runs at tt_27C_1.8V
-- extracted strongarm noise over VCM 0.7-1 V: schematic, tt
-- extracted doubletail offset sigma: MC 200 runs at tt_27C_1.8V
-- extracted doubletail noise over VCM 0.7-1 V: schematic, tt
-- extracted dynbias offset sigma: MC 200 runs at tt_27C_1.8V
-- extracted dynbias noise over VCM 0.7-1 V: schematic, tt
+- extracted strongarm noise over VCM 0.7-1 V: extracted, tt
+- extracted doubletail noise over VCM 0.7-1 V: extracted, tt
+- extracted dynbias noise over VCM 0.7-1 V: extracted, tt
 
-What the VCM row measures: the short-form noise bench (device-noise sources, CDF fit over the strobes) with VREF at each VCM of `vcm_range_v` and the ML swept around it, at tt on the schematic, strobed every 5 ns and read 2.40 ns after CLK. `inf` means more than 5 % of the strobes had not resolved by then: at that common mode the rival is too slow for the window, so it is a speed failure of the noise row's condition, not a noise figure. A low fit R² marks a σ to trust less.
+What the VCM row measures: the short-form noise bench (device-noise sources, CDF fit over the strobes) with VREF at each VCM of `vcm_range_v` and the ML swept around it, at tt in both views, strobed every 5.5 ns and read 2.65 ns after CLK. `inf` means more than 5 % of the strobes had not resolved by then: at that common mode the rival is too slow for the window, so it is a speed failure of the noise row's condition, not a noise figure. A low fit R² marks a σ to trust less.
 
 ```
-noise over VCM 0.7 - 1 V (condition of the noise row, ≤ 1 mV rms; 'inf' = strobes unresolved in the bench window)
-strongarm  tt             0.70 V: 0.377 mV (R² 1, 0 unresolved)  0.80 V: 0.554 mV (R² 0.977, 0 unresolved)  0.85 V: 0.567 mV (R² 0.988, 0 unresolved)  1.00 V: 0.757 mV (R² 0.979, 0 unresolved)  PASS
-doubletail tt             0.70 V: 0.34 mV (R² 0.999, 0 unresolved)  0.80 V: 0.531 mV (R² 0.985, 0 unresolved)  0.85 V: 0.65 mV (R² 0.98, 0 unresolved)  1.00 V: 0.655 mV (R² 0.997, 0 unresolved)  PASS
-dynbias    tt             0.70 V: 0.369 mV (R² 0.995, 0 unresolved)  0.80 V: 0.544 mV (R² 0.99, 0 unresolved)  0.85 V: 0.456 mV (R² 0.994, 0 unresolved)  1.00 V: 0.557 mV (R² 0.995, 0 unresolved)  PASS
+noise over VCM 0.7 - 1 V, schematic (condition of the noise row, ≤ 1 mV rms; 'inf' = strobes unresolved in the bench window)
+strongarm  tt             0.70 V: 0.377 mV (R² 0.982, 0 unresolved)  0.80 V: 0.466 mV (R² 0.992, 0 unresolved)  1.00 V: 0.797 mV (R² 0.987, 0 unresolved)  PASS
+doubletail tt             0.70 V: 0.352 mV (R² 0.995, 0 unresolved)  0.80 V: 0.486 mV (R² 0.991, 0 unresolved)  1.00 V: 0.988 mV (R² 0.996, 0 unresolved)  PASS
+dynbias    tt             0.70 V: inf mV (R² —, 252 unresolved)  0.80 V: 0.425 mV (R² 0.999, 0 unresolved)  1.00 V: 0.627 mV (R² 0.977, 0 unresolved)  FAIL
+
+noise over VCM 0.7 - 1 V, extracted (condition of the noise row, ≤ 1 mV rms; 'inf' = strobes unresolved in the bench window)
+strongarm  tt             0.70 V: 0.358 mV (R² 0.998, 0 unresolved)  0.80 V: 0.45 mV (R² 0.999, 4 unresolved)  1.00 V: 0.725 mV (R² 0.998, 0 unresolved)  PASS
+doubletail tt             0.70 V: 0.321 mV (R² 1, 0 unresolved)  0.80 V: 0.521 mV (R² 0.998, 9 unresolved)  1.00 V: 0.659 mV (R² 0.996, 1 unresolved)  PASS
+dynbias    tt             0.70 V: inf mV (R² —, 252 unresolved)  0.80 V: 0.495 mV (R² 0.996, 0 unresolved)  1.00 V: 0.576 mV (R² 0.977, 0 unresolved)  FAIL
 ```
 
 ## Against the lead paper (65 nm)
 
 ```
 view       figure                                     65 nm paper   SKY130  agrees
-schematic  energy ratio double tail / dynamic bias            2.8     1.06  no  (97 / 92 fJ at 5 mV; above 1.5 counts as agreeing: a clear saving, not the paper's factor)
-schematic  noise doubletail (mV rms)                          0.4    0.531  no  (within 25 % counts as agreeing)
-schematic  delay slope doubletail (ps/decade)                 -75     -144  no  (fit over +0.1..100 mV)
-schematic  noise dynbias (mV rms)                            0.45    0.544  yes  (within 25 % counts as agreeing)
-schematic  delay slope dynbias (ps/decade)                    -85     -272  no  (fit over +0.1..100 mV)
-schematic  noise dynamic bias / double tail                  1.12     1.02  yes  (paper: dynamic bias slightly noisier)
-extracted  energy ratio double tail / dynamic bias            2.8     1.07  no  (158 / 147 fJ at 5 mV; above 1.5 counts as agreeing: a clear saving, not the paper's factor)
-extracted  delay slope doubletail (ps/decade)                 -75     -225  no  (fit over +0.1..100 mV)
-extracted  delay slope dynbias (ps/decade)                    -85     -729  no  (fit over +0.1..100 mV)
+schematic  energy ratio double tail / dynamic bias            2.8      1.1  no  (135 / 122 fJ at 5 mV; above 1.5 counts as agreeing: a clear saving, not the paper's factor)
+schematic  noise doubletail (mV rms)                          0.4    0.486  yes  (within 25 % counts as agreeing)
+schematic  delay slope doubletail (ps/decade)                 -75     -118  no  (fit over +0.1..100 mV)
+schematic  noise dynbias (mV rms)                            0.45    0.425  yes  (within 25 % counts as agreeing)
+schematic  delay slope dynbias (ps/decade)                    -85     -364  no  (fit over +0.1..100 mV)
+schematic  noise dynamic bias / double tail                  1.12    0.874  no  (paper: dynamic bias slightly noisier)
+extracted  energy ratio double tail / dynamic bias            2.8     1.17  no  (246 / 211 fJ at 5 mV; above 1.5 counts as agreeing: a clear saving, not the paper's factor)
+extracted  delay slope doubletail (ps/decade)                 -75     -217  no  (fit over +0.1..100 mV)
+extracted  delay slope dynbias (ps/decade)                    -85     -817  no  (fit over +0.1..100 mV)
 ```
 
 ## Plots

@@ -20,18 +20,19 @@ Written by `chimla compare`. Sizes: `sizes/dynbias.yaml`; limits: `spec/mlsa.yam
 |---|---|---|---|
 | CTAIL | 6.5 | 6.5 | MIM, W × L side |
 | M1 | 2.75 | 0.4 | 1 |
-| M10 | 1.5 | 0.15 | 1 |
+| M10 | 1.2 | 0.15 | 1 |
 | M12 | 0.42 | 0.15 | 1 |
 | M3A | 0.6 | 0.15 | 1 |
-| M3B | 0.5 | 0.15 | 1 |
+| M3B | 1.2 | 0.15 | 2 |
 | M4 | 0.42 | 0.15 | 1 |
-| MCKN | 0.42 | 0.15 | 1 |
+| MCKN | 0.42 | 0.6 | 1 |
 | MCKP | 0.42 | 0.15 | 1 |
-| MD | 0.95 | 0.3 | 1 |
-| MDC | 0.42 | 0.3 | 1 |
-| MKR | 0.42 | 0.6 | 1 |
+| MD | 2.47 | 0.3 | 1 |
+| MEQ | 0.42 | 0.15 | 1 |
+| MKR | 0.42 | 0.35 | 1 |
 | MLN | 0.5 | 0.15 | 1 |
 | MLP | 1.0 | 0.15 | 1 |
+| MRT | 0.42 | 0.15 | 1 |
 
 ## Conditions
 
@@ -41,32 +42,43 @@ VDD 1.8 V ±10 %, strobe 100 MHz, ML 50 fF floating, VREF 0.8 V, VCM range 0.7�
 
 | row | limit (brief) | schematic | extracted |
 |---|---|---|---|
-| input-referred noise | ≤ 1 mV rms (1) | 0.821 [0.544] ss_125C_1.62V **PASS** | 0.804 [0.583] ss_125C_1.62V **PASS** |
-| offset sigma | ≤ 10 mV (10) | 7.22 [5.83] ff_-40C_1.98V **PASS** | 10.1 [6.66] ff_-40C_1.98V **FAIL** |
-| CLK-Q delay at 5 mV | ≤ 1.5 ns (1.5) | 1.2 [1.11] ff_-40C_1.98V **PASS** | inf [3.51] ff_-40C_1.98V **FAIL** |
-| energy per decision | ≤ 200 fJ (200) | 103 [91.8] ff_-40C_1.98V **PASS** | 159 [147] ff_-40C_1.98V **PASS** |
-| kickback on the match line | ≤ 20 mV (20) | 17.1 [14.7] ff_-40C_1.98V **PASS** | 19.7 [17.5] ff_-40C_1.98V **PASS** |
-| sense-amplifier area | ≤ 120 µm² (120) | 110 [110] layout **PASS** | 110 [110] layout **PASS** |
-| match versus one-mismatch margin | ≥ 3 sigma (3) | 98.8 [136] ss_125C_1.62V **PASS** | 102 [133] ss_125C_1.62V **PASS** |
-| noise over VCM 0.7-1 V | ≤ 1 mV rms (1) | 0.557 [—] VCM 1.00 V **PASS** | 0.557 [—] VCM 1.00 V **PASS** |
+| input-referred noise | ≤ 1 mV rms (1) | 0.536 [0.425] ss_125C_1.62V **PASS** | inf [0.495] ff_-40C_1.98V **FAIL** |
+| offset sigma | ≤ 10 mV (10) | 5.37 [4.47] ss_125C_1.62V **PASS** | 8.57 [6.47] ss_125C_1.62V **PASS** |
+| CLK-Q delay at 5 mV | ≤ 1.5 ns (1.5) | 1.48 [1.38] ff_-40C_1.98V **PASS** | inf [4.1] ss_125C_1.62V **FAIL** |
+| energy per decision | ≤ 200 fJ (200) | 134 [122] ff_-40C_1.98V **PASS** | 211 [211] tt_27C_1.8V **FAIL** |
+| kickback on the match line | ≤ 20 mV (20) | 17.2 [12.2] ff_-40C_1.98V **PASS** | 20.7 [15.9] ff_-40C_1.98V **FAIL** |
+| sense-amplifier area | ≤ 120 µm² (120) | 116 [116] layout **PASS** | 116 [116] layout **PASS** |
+| match versus one-mismatch margin | ≥ 3 sigma (3) | 124 [178] ss_125C_1.62V **PASS** | 0 [149] ff_-40C_1.98V **FAIL** |
+| noise over VCM 0.7-1 V | ≤ 1 mV rms (1) | inf [—] VCM 0.70 V **FAIL** | inf [—] VCM 0.70 V **FAIL** |
 
 ## Every corner
 
 | view | corner | noise | offset | delay | energy | kickback | margin | ps/dec |
 |---|---|---|---|---|---|---|---|---|
-| schematic | tt_27C_1.8V | 0.544 | 5.84 | 1.11 | 91.8 | 14.7 | 134 | -272 |
-| schematic | ss_125C_1.62V | 0.821 | 6.37 | 1.12 | 83.2 | 12.5 | 98.8 | -176 |
-| schematic | ff_-40C_1.98V | 0.393 | 7.22 | 1.2 | 103 | 17.1 | 138 | -236 |
-| extracted | tt_27C_1.8V | 0.583 | 7 | 3.51 | 147 | 17.5 | 144 | -729 |
-| extracted | ss_125C_1.62V | 0.804 | 5.67 | 2.36 | 129 | 15.7 | 102 | -541 |
-| extracted | ff_-40C_1.98V | 0.395 | 10.1 | inf | 159 | 19.7 | 148 | -809 |
+| schematic | tt_27C_1.8V | 0.425 | 4.47 | 1.38 | 122 | 12.2 | 178 | -364 |
+| schematic | ss_125C_1.62V | 0.536 | 5.37 | 1.26 | 109 | 7.28 | 124 | -227 |
+| schematic | ff_-40C_1.98V | 0.346 | 4.35 | 1.48 | 134 | 17.2 | 184 | -373 |
+| extracted | tt_27C_1.8V | 0.495 | 6.47 | 4.1 | 211 | 15.9 | 149 | -817 |
+| extracted | ss_125C_1.62V | 0.732 | 8.57 | inf | 186 | 11.2 | 102 | -376 |
+| extracted | ff_-40C_1.98V | inf | 6.16 | inf | 205 | 20.7 | 0 | — |
+
+## First strobe after idle / steady state (the figures above are the worse of the two)
+
+| view | corner | offset mV | delay ns | energy fJ | kickback mV | margin σ | strobes | TAIL before strobe V |
+|---|---|---|---|---|---|---|---|---|
+| schematic | tt_27C_1.8V | 4.47 / 4.47 | 1.38 / 1.38 | 122 / 121 | 12.2 / 12.2 | 178 / 178 | 3 | 1.8 / 1.8 |
+| schematic | ss_125C_1.62V | 5.37 / 5.32 | 1.26 / 1.26 | 109 / 109 | 7.28 / 7.28 | 124 / 126 | 3 | 1.62 / 1.62 |
+| schematic | ff_-40C_1.98V | 4.32 / 4.35 | 1.48 / 1.47 | 134 / 133 | 17.2 / 17.2 | 184 / 184 | 3 | 1.98 / 1.98 |
+| extracted | tt_27C_1.8V | 6.45 / 6.47 | 4.1 / 4.1 | 211 / 210 | 15.9 / 15.8 | 149 / 149 | 5 | 1.8 / 1.8 |
+| extracted | ss_125C_1.62V | 8.52 / 8.57 | inf / inf | 186 / 185 | 11.2 / 11.2 | 102 / 104 | 5 | 1.62 / 1.62 |
+| extracted | ff_-40C_1.98V | 6.14 / 6.16 | inf / inf | 205 / 204 | 20.7 / 20.7 | 0 / 0 | 5 | 1.98 / 1.98 |
 
 ## Area and sign-off
 
-Cell bounding box 110.2 µm² (limit ≤ 120 µm²).
+Cell bounding box 116.4 µm² (limit ≤ 120 µm²).
 
 KLayout DRC 0, Magic DRC 0, LVS match: **clean**.
 
-Specification status — schematic: meets every row; extracted: fails offset, delay.
+Specification status — schematic: does not meet noise_vcm (FAIL); extracted: does not meet noise (FAIL), delay (FAIL), energy (FAIL), kickback (FAIL), margin (FAIL), noise_vcm (FAIL).
 
 ![layout](layout_dynbias.png)
