@@ -40,19 +40,19 @@ tt/27 °C/1.8 V, ss/125 °C/1.62 V and ff/−40 °C/1.98 V: every bench strobes 
 ML precharged and floated in every cycle, and every figure is the worse of the first strobe after idle and the
 steady state (issue 13, `docs/periodic.md`). Kit mismatch, seed 1, 30-run MC on the schematic and 10 after
 extraction (CI's settings); noise from the device-noise method on the PEX devices. On the schematic the double
-tail (112.5 µm²) would win by 4.4 µm² over the StrongARM (the dynamic bias, 116.4 µm², gives no decision in the noise
+tail (112.5 µm²) would win by 4.4 µm² over the StrongARM (the dynamic bias, 114.9 µm², gives no decision in the noise
 bench's window at VCM 0.7 V even there); after extraction the double tail fails the energy row at every corner, and
 the dynamic bias fails five rows:
 
 | extracted, worst of the three corners | limit (brief) | StrongARM | double tail | dynamic bias |
 |---|---|---|---|---|
-| noise, mV rms | 1 (1) | 0.57 | 0.73 | **no decision at ff** |
-| offset, mV (rms of trip points) | 10 (10) | 5.95 | 5.80 | 8.57 |
-| CLK-Q at 5 mV, ns | 1.5 (1.5) | 1.22 | 1.46 (ss) | **4.10 at tt, +5 mV decided wrong at ss, none at ff** |
-| energy, fJ | 200 (200) | 199.4 (ff) | **289 (ff)** | **211 (tt)** |
-| kickback, mV | 20 (20) | 19.0 | 18.6 | **20.7 (ff)** |
-| area, µm² | 120 (120) | 116.9 | 112.5 | 116.4 |
-| margin, σ | ≥ 3 (3) | 90.2 | 85.5 | **0 (ff)** |
+| noise, mV rms | 1 (1) | 0.57 | 0.73 | **no decision in the window at tt and ff** |
+| offset, mV (rms of trip points) | 10 (10) | 5.95 | 5.80 | 9.50 (ss) |
+| CLK-Q at 5 mV, ns | 1.5 (1.5) | 1.22 | 1.46 (ss) | **no decision at −5 mV at tt, +5 mV decided wrong at ss, none at ff** |
+| energy, fJ | 200 (200) | 199.4 (ff) | **289 (ff)** | **201.6 (tt)** |
+| kickback, mV | 20 (20) | 19.0 | 18.6 | **21.1 (ff)** |
+| area, µm² | 120 (120) | 116.9 | 112.5 | 114.9 |
+| margin, σ | ≥ 3 (3) | 90.2 | 85.5 | **0 (tt, ff)** |
 
 First strobe and steady state agree in every row of every rival (both columns in `report/compare.md` and the
 datasheets). They did not before: the pre-amp tail floated in reset and the pair recharged it in weak inversion
@@ -87,15 +87,24 @@ not met and nothing else; the list is empty only when every figure is met and ev
   printed.
 
 Today (`.ci/run` in a fresh clone: `make test`, then `chimla unmet`; seed 1, 30-run MC on the schematic, 10-run
-after extraction):
+after extraction; every figure the worse of the first strobe after idle and the steady state):
 
 ```
+figure  dynbias    schematic tt_27C_1.8V VCM 0.70 V      noise    inf: no valid figure (no decision, or none in the window), limit ≤ 1 mV rms (brief 1); issue 18
 figure  strongarm  extracted tt VCM 0.7-1 V              noise    not measured: not held by CI (ci.vcm_views in spec/mlsa.yaml); chimla compare measures it
+figure  doubletail extracted tt_27C_1.8V                 energy   245.9 fJ, limit ≤ 200 fJ (brief 200), beyond by 45.9; issue 17
+figure  doubletail extracted ss_125C_1.62V               energy   208.9 fJ, limit ≤ 200 fJ (brief 200), beyond by 8.91; issue 17
+figure  doubletail extracted ff_-40C_1.98V               energy   289.2 fJ, limit ≤ 200 fJ (brief 200), beyond by 89.23; issue 17
 figure  doubletail extracted tt VCM 0.7-1 V              noise    not measured: not held by CI (ci.vcm_views in spec/mlsa.yaml); chimla compare measures it
-figure  dynbias    extracted tt_27C_1.8V                 delay    3.511 ns, limit ≤ 1.5 ns (brief 1.5), beyond by 2.011; issue 18
-figure  dynbias    extracted ss_125C_1.62V               delay    2.364 ns, limit ≤ 1.5 ns (brief 1.5), beyond by 0.8642; issue 18
-figure  dynbias    extracted ff_-40C_1.98V               offset   10.07 mV, limit ≤ 10 mV (brief 10), beyond by 0.06773; issue 18
+figure  dynbias    extracted tt_27C_1.8V                 noise    inf: no valid figure (no decision, or none in the window), limit ≤ 1 mV rms (brief 1); issue 18
+figure  dynbias    extracted tt_27C_1.8V                 delay    inf: no valid figure (no decision, or none in the window), limit ≤ 1.5 ns (brief 1.5); issue 18
+figure  dynbias    extracted tt_27C_1.8V                 energy   201.6 fJ, limit ≤ 200 fJ (brief 200), beyond by 1.608; issue 18
+figure  dynbias    extracted tt_27C_1.8V                 margin   0 sigma, limit ≥ 3 sigma (brief 3), beyond by 3; issue 18
+figure  dynbias    extracted ss_125C_1.62V               delay    inf: no valid figure (no decision, or none in the window), limit ≤ 1.5 ns (brief 1.5); issue 18
+figure  dynbias    extracted ff_-40C_1.98V               noise    inf: no valid figure (no decision, or none in the window), limit ≤ 1 mV rms (brief 1); issue 18
 figure  dynbias    extracted ff_-40C_1.98V               delay    inf: no valid figure (no decision, or none in the window), limit ≤ 1.5 ns (brief 1.5); issue 18
+figure  dynbias    extracted ff_-40C_1.98V               kickback 21.06 mV, limit ≤ 20 mV (brief 20), beyond by 1.056; issue 18
+figure  dynbias    extracted ff_-40C_1.98V               margin   0 sigma, limit ≥ 3 sigma (brief 3), beyond by 3; issue 18
 figure  dynbias    extracted tt VCM 0.7-1 V              noise    not measured: not held by CI (ci.vcm_views in spec/mlsa.yaml); chimla compare measures it
 brief   tcam-write-and-read              not built; issue 19 (a read of every written word (bit-line precharge, word line, bit-line sense) in the pattern test)
 brief   phase2-selective-precharge       not built (selective precharge of the match lines)
@@ -103,13 +112,13 @@ brief   phase2-16x16                     not built (a 16x16 array)
 brief   phase2-ml-length-sweep           not built (a sweep of ML length against area)
 ```
 
-The dynamic bias's extracted extremes are new to CI (it was held at tt only): ss adds a 2.36 ns delay. The
-extracted VCM condition is measured by `chimla compare` (this session, tt, 168 strobes a VCM point with the
-24-a-ΔVin form tried then: StrongARM 0.38 / 0.33 / 0.72 mV, double tail 0.47 / 0.50 / 0.67 mV at 0.7 / 0.8 / 1.0 V; the dynamic bias gives no decision
-at 0.7 V and 0.46 / 0.50 mV at 0.8 / 1.0 V) but not held by CI: in both views it took a 2-core CI run to 58 min
-(see the CI section), so `chimla unmet` lists it as not held until CI time allows (`ci.vcm_views` in
-`spec/mlsa.yaml`). No release is cut while the list holds a row. `--strict` makes `chimla unmet` exit 1 when the
-list is not empty.
+In periodic operation the StrongARM meets every row CI holds in both views. The double tail's extracted energy is
+over at all three corners (issue 17). The dynamic bias fails after extraction at every corner (issue 18) and, on
+the schematic, gives no decision inside the noise bench's window at VCM 0.7 V. The extracted VCM condition is
+measured by `chimla compare` (`report/compare.md`: StrongARM 0.36 / 0.45 / 0.73 mV, double tail 0.32 / 0.52 /
+0.66 mV at 0.7 / 0.8 / 1.0 V; the dynamic bias no decision at 0.7 V) but not held by CI (`ci.vcm_views` in
+`spec/mlsa.yaml`), so `chimla unmet` lists it as not held. No release is cut while the list holds a row.
+`--strict` makes `chimla unmet` exit 1 when the list is not empty.
 
 Every gate has a case one float step past its limit that must fail and one at or inside it that must pass, for
 each row and sense (`tests/test_gates.py` through `Row.met`, `check.table`, `compare.build`/`verdict`,
@@ -270,6 +279,9 @@ ba08020 run the same simulations):
 | 2507ea0 (issue 12: every rival in both views at the three corners, VCM 0.7/0.8/0.85/1.0 V in both views), fresh clone | 408 | 6 | 70.2 min | 121 CPU-min |
 | 83984e7 + 24 strobes a point, VCM without 0.85 V in both views, other SAs on a 2x2 array; stopped at 52 min in `test_tcam` (would end ~58 min) | — | 2-6 | > 52 min | — |
 | 9da3530 (extracted VCM left to compare, 36 strobes), `bash .ci/run` in a fresh clone | 405 | 2 | 56.5 min | 98.6 CPU-min |
+| 54f43dd (issue 13: every bench periodic, first strobe and steady state; reduced model library; the old circuits, 13 failed), fresh clone | 433 | 5-6 | 44.3 min | 78.7 CPU-min |
+| f11494f (the history-free circuits; 3 failed: ledger, dynamic bias Di balance), fresh clone | 433 | 5-8 | 51.4 min | 91.8 CPU-min |
+| 70a074b (issue 13 done), `bash .ci/run` in a fresh clone | 433 | 2 | 39.3 min | 69.2 CPU-min |
 
 The VCM test failed on the double tails' earlier schematics (VCM 1.0 V: doubletail 1.20 ± 0.14 mV, dynbias
 2.84 ± 0.36 mV); both were re-designed (doubletail pre-amp tail M3 0.42/0.25; dynbias PMOS-enabled second stage)
@@ -279,6 +291,7 @@ point, likelihood fit; report/compare.md). A cold `bash .ci/run` in a fresh clon
 00c29d6 on this machine (8 cores, `CHIMLA_JOBS=8`, a `chimla compare` running beside it): 107 passed in 18.5 min,
 18.9 min for the whole script.
 
+Periodic operation (issue 13) costs each transient bench 3 strobes instead of one, 5 or 9 where a node is still moving, and the offset MC a second, steady bisection; the reduced model library (0.1 s to load against 10-11 s, several hundred ngspice processes a run) more than paid for it: 56.5 → 39.3 min.
 Where a 2-core run goes (2507ea0, JUnit times): the schematic checks 9.7 min, the extracted checks 18.8 min (the
 dynamic bias's three corners alone ~9 CPU-min: its noise is measured at an 8.5-9 ns period), noise over VCM in
 both views 21.5 min, the TCAM tests 13 min, noise checks 3.8 min, the rest ~3 min; ngspice's noise decks are
@@ -403,7 +416,7 @@ Devices in the extracted netlist carry their drawn junction areas (`ad/as/pd/ps`
 usual estimate (0.29 µm of diffusion beside each outer finger, `netlist.mos`), which netgen ignores in LVS.
 
 Measured on this machine (`make signoff`): KLayout DRC 0 and Magic DRC 0 for all three, LVS "Circuits match
-uniquely" without property errors for all three; areas in `report/signoff.md` (116.9 / 112.5 / 116.4 µm² for
+uniquely" without property errors for all three; areas in `report/signoff.md` (116.9 / 112.5 / 114.9 µm² for
 strongarm / doubletail / dynbias against 120 µm²). `make signoff` then prints every spec row of each rival from
 the extracted netlist beside the schematic's (short corners, tt and the worst corner named; `--runs`, `--seed`,
 `--no-figures` for the sign-off views only) and writes that table into `report/signoff.md`; `tests/test_layout.py` (36 tests) took 104 s here beside other jobs (load average 6). 36 random size

@@ -325,3 +325,24 @@ are measured. What still fails after extraction:
 - Kick at ff 20.7 mV (round 1: 23.2), the positive overshoot after the CLK edge; not worked on this round.
 - The margin between the cell and the Ctail/3 fault is thin (see the tables above: MCKN 0.7 with MEQ, or M10 1.0,
   and the fault decides within the spec's cycle).
+
+## Final floorplan (after the merge)
+
+The round-2 floorplan put MCKN, MKR (n band under the tail) and MCKP, MRT (p band) all on the right of the axis:
+DIN/DIP extracted wiring 2.40/3.39 fF, 29 % apart, past the 25 % `tests/test_layout.py` holds a mirrored pre-amp
+to, and its mean past the 2.5 fF `sizing.CP_EXTRACTED_FF` records.
+Seven placements measured (same netlist; area, DIN/DIP fF, extracted tt trip first/steady):
+
+| placement | area µm² | DIN / DIP fF | trip mV |
+|---|---|---|---|
+| round 2 (all singles right) | 116.4 | 2.40 / 3.39 | +4.0 / +4.0 |
+| p band singles split across the axis | 120.2–124.3 | 2.5–2.8 each | (area over) |
+| n band split (MCKN left), MRT outer | 114.9 | 2.59 / 2.80 | +6.5 (MC mean) |
+| n band split, MKR left | 114.9 | 2.58 / 2.79 | +7.1 / +7.3 |
+| n band split, MEQ outside M12/M13 | 114.9 | 2.57 / 2.77 | −0.7 / +3.4 (first and steady apart) |
+| n band unsplit, MRT inner | 117.3 | 2.64 / 2.90 | −1.7 / −4.4 |
+| **n band split (MCKN left, MKR right), MRT inner** | **114.9** | **2.61 / 2.92** | **+4.0 / +4.2** |
+
+The last is committed. Its extracted check (10 runs, seed 1): offset 6.78 / 9.50 / 6.90 mV, energy 201.6 / 188 /
+198 fJ, kick 16.1 / 11.3 / 21.1 mV (tt / ss / ff); no decision at −5 mV at tt within the cycle, +5 mV decided as
+a match at ss, none at ff; noise unresolved at tt and ff. All in `spec/unmet.yaml` under issue 18.

@@ -73,17 +73,18 @@ Measured with `chimla check` and, for the nominal trip points, `tests/test_perio
 mismatch `<corner>_mm`; nominal figures at ±5 mV, floating 50 fF ML, 2 fF loads). Every figure is the worse of
 the first strobe after idle and the steady state; the two agree within the MC and bisection resolution in every
 row of every rival (first/steady columns of `report/compare.md`), and the pre-strobe state repeats within
-0.12 mV after 3 strobes (5 for the extracted dynamic bias). Worst of tt/27/1.8, ss/125/1.62, ff/−40/1.98:
+the 2 mV rule after 3 strobes (5 for the extracted dynamic bias; the largest step left, 1.43 mV, is the
+schematic dynamic bias's at tt). Worst of tt/27/1.8, ss/125/1.62, ff/−40/1.98:
 
 | worst corner | limit | StrongARM sch / ext | double tail sch / ext | dynamic bias sch / ext |
 |---|---|---|---|---|
-| noise, mV rms | 1 | 0.77 / 0.57 | 0.74 / 0.73 | 0.54 / **inf (ff)** |
-| offset, mV | 10 | 6.41 / 5.95 | 7.96 / 5.80 | 5.37 / 8.57 |
-| CLK-Q at 5 mV, ns | 1.5 | 0.71 / 1.22 | 0.75 / 1.46 | 1.48 / **4.10 tt, wrong at ss, none at ff** |
-| energy, fJ | 200 | 119 / 199 | 154 / **289 (ff)** | 134 / **211 (tt)** |
-| kickback, mV | 20 | 15.8 / 19.0 | 13.5 / 18.6 | 17.2 / **20.7 (ff)** |
-| margin, σ | ≥ 3 | 87.6 / 90.2 | 69.4 / 85.5 | 124 / **0 (ff)** |
-| area, µm² | 120 | 116.9 | 112.5 | 116.4 |
+| noise, mV rms | 1 | 0.77 / 0.57 | 0.74 / 0.73 | 0.54 / **inf (tt, ff)** |
+| offset, mV | 10 | 6.41 / 5.95 | 7.96 / 5.80 | 5.37 / 9.50 |
+| CLK-Q at 5 mV, ns | 1.5 | 0.71 / 1.22 | 0.75 / 1.46 | 1.48 / **none at tt and ff, wrong at ss** |
+| energy, fJ | 200 | 119 / 199 | 154 / **289 (ff)** | 134 / **201.6 (tt)** |
+| kickback, mV | 20 | 15.8 / 19.0 | 13.5 / 18.6 | 17.2 / **21.1 (ff)** |
+| margin, σ | ≥ 3 | 87.6 / 90.2 | 69.4 / 85.5 | 124 / **0 (tt, ff)** |
+| area, µm² | 120 | 116.9 | 112.5 | 114.9 |
 | noise over VCM 0.7–1 V at tt, worst, mV rms | 1 | 0.80 / 0.73 (1.0 V) | 0.99 / 0.66 (1.0 V) | **no decision at 0.7 V** / **same** |
 | nominal trip, schematic tt/ss/ff, mV (first = steady) | ±5 | −1.66 / +0.68 / +0.49 | −0.49 / +1.07 / −0.49 | +0.29 / +2.05 / −0.88 |
 | nominal trip, extracted tt, mV (first / steady) | ±5 | −1.27 / −1.27 | −0.88 / −0.88 | +4.00 / +4.20 |
@@ -95,3 +96,9 @@ TAIL away from KD and CLK); the double tail did not (three rounds: 251/213/295, 
 reset, which then never settled in the margin bench's one-mismatch row, and 246/209/289 fJ with it); the dynamic
 bias's extracted pre-amp was already too slow (issue 18) and is now also over in energy, kick and margin at ff.
 What is not met is in `spec/unmet.yaml` with these figures (`chimla unmet`).
+
+The dynamic bias's extracted figures move with its floorplan far more than the other rivals' (same netlist, tt
+trip after extraction: −16.5 … +7.3 mV over the placements tried, `chimla/layout/floorplan.py`). The committed
+floorplan is the one that keeps DIN/DIP wiring within 25 % of each other (2.61/2.92 fF; `tests/test_layout.py`)
+with the first and steady trip inside ±5 mV at tt (+4.0/+4.2 mV); in it the extracted pre-amp no longer decides
+−5 mV at tt within the cycle. That redesign is issue 18's.

@@ -1,6 +1,6 @@
 # Head to head: which MLSA is the smallest that meets the specification
 
-Written by `chimla compare --out report/` (regenerate with that one command). Limits: `spec/mlsa.yaml` only. Corners: schematic: ff_-40C_1.98V, ss_125C_1.62V, tt_27C_1.8V; extracted: ff_-40C_1.98V, ss_125C_1.62V, tt_27C_1.8V. Offset in the check: 10 runs from seed 1, 30 runs from seed 1. This run took 11.4 min (cached results are reused only while their netlist, spec and bench code are unchanged).
+Written by `chimla compare --out report/` (regenerate with that one command). Limits: `spec/mlsa.yaml` only. Corners: schematic: ff_-40C_1.98V, ss_125C_1.62V, tt_27C_1.8V; extracted: ff_-40C_1.98V, ss_125C_1.62V, tt_27C_1.8V. Offset in the check: 10 runs from seed 1, 30 runs from seed 1. This run took 2.0 min (cached results are reused only while their netlist, spec and bench code are unchanged).
 
 ## Verdict
 
@@ -12,7 +12,7 @@ schematic: doubletail wins (112.5 µm², 4.4 µm² smaller than strongarm)
 ```
 extracted: strongarm wins (116.9 µm², the only rival that meets every row)
   doubletail does not meet: energy per decision 289 fJ at ff_-40C_1.98V, by 89.2 fJ (45 %)
-  dynbias does not meet: input-referred noise inf mV rms at ff_-40C_1.98V, no valid figure (a wrong or no decision); CLK-Q delay at 5 mV inf ns at ss_125C_1.62V, no valid figure (a wrong or no decision); energy per decision 211 fJ at tt_27C_1.8V, by 10.6 fJ (5 %); kickback on the match line 20.7 mV at ff_-40C_1.98V, by 0.676 mV (3 %); match versus one-mismatch margin 0 sigma at ff_-40C_1.98V, by 3 sigma (100 %); noise over VCM 0.7-1 V inf mV rms at VCM 0.70 V, no valid figure (a wrong or no decision)
+  dynbias does not meet: input-referred noise inf mV rms at tt_27C_1.8V, no valid figure (a wrong or no decision); CLK-Q delay at 5 mV inf ns at tt_27C_1.8V, no valid figure (a wrong or no decision); energy per decision 202 fJ at tt_27C_1.8V, by 1.61 fJ (1 %); kickback on the match line 21.1 mV at ff_-40C_1.98V, by 1.06 mV (5 %); match versus one-mismatch margin 0 sigma at tt_27C_1.8V, by 3 sigma (100 %); noise over VCM 0.7-1 V inf mV rms at VCM 0.70 V, no valid figure (a wrong or no decision)
 ```
 
 ## Every row, schematic and extracted (tt and worst corner)
@@ -36,13 +36,13 @@ doubletail kickback on the match line           20     ≤ 20 mV |    11.2      
 doubletail sense-amplifier area                120   ≤ 120 µm² |     112       112 layout         PASS |     112       112 layout         PASS
 doubletail match versus one-mismatch margin      3   ≥ 3 sigma |     114      69.4 ss_125C_1.62V  PASS |     137      85.5 ss_125C_1.62V  PASS
 doubletail noise over VCM 0.7-1 V                1  ≤ 1 mV rms |       —     0.988 VCM 1.00 V     PASS |       —     0.659 VCM 1.00 V     PASS *
-dynbias    input-referred noise                  1  ≤ 1 mV rms |   0.425     0.536 ss_125C_1.62V  PASS |   0.495       inf ff_-40C_1.98V  FAIL
-dynbias    offset sigma                         10     ≤ 10 mV |    4.47      5.37 ss_125C_1.62V  PASS |    6.47      8.57 ss_125C_1.62V  PASS
-dynbias    CLK-Q delay at 5 mV                 1.5    ≤ 1.5 ns |    1.38      1.48 ff_-40C_1.98V  PASS |     4.1       inf ss_125C_1.62V  FAIL
-dynbias    energy per decision                 200    ≤ 200 fJ |     122       134 ff_-40C_1.98V  PASS |     211       211 tt_27C_1.8V    FAIL
-dynbias    kickback on the match line           20     ≤ 20 mV |    12.2      17.2 ff_-40C_1.98V  PASS |    15.9      20.7 ff_-40C_1.98V  FAIL
-dynbias    sense-amplifier area                120   ≤ 120 µm² |     116       116 layout         PASS |     116       116 layout         PASS
-dynbias    match versus one-mismatch margin      3   ≥ 3 sigma |     178       124 ss_125C_1.62V  PASS |     149         0 ff_-40C_1.98V  FAIL
+dynbias    input-referred noise                  1  ≤ 1 mV rms |   0.425     0.536 ss_125C_1.62V  PASS |     inf       inf tt_27C_1.8V    FAIL
+dynbias    offset sigma                         10     ≤ 10 mV |    4.47      5.37 ss_125C_1.62V  PASS |    6.78       9.5 ss_125C_1.62V  PASS
+dynbias    CLK-Q delay at 5 mV                 1.5    ≤ 1.5 ns |    1.38      1.48 ff_-40C_1.98V  PASS |     inf       inf tt_27C_1.8V    FAIL
+dynbias    energy per decision                 200    ≤ 200 fJ |     122       134 ff_-40C_1.98V  PASS |     202       202 tt_27C_1.8V    FAIL
+dynbias    kickback on the match line           20     ≤ 20 mV |    12.2      17.2 ff_-40C_1.98V  PASS |    16.1      21.1 ff_-40C_1.98V  FAIL
+dynbias    sense-amplifier area                120   ≤ 120 µm² |     115       115 layout         PASS |     115       115 layout         PASS
+dynbias    match versus one-mismatch margin      3   ≥ 3 sigma |     178       124 ss_125C_1.62V  PASS |       0         0 tt_27C_1.8V    FAIL
 dynbias    noise over VCM 0.7-1 V                1  ≤ 1 mV rms |       —       inf VCM 0.70 V     FAIL |       —       inf VCM 0.70 V     FAIL *
 ```
 
@@ -75,9 +75,9 @@ strongarm  ff_-40C_1.98V        5.83/5.83         1.09/1.09          199/199    
 doubletail tt_27C_1.8V          5.64/5.64         1.12/1.12          246/246          15.9/15.9          137/137             3     0.000       1.800/1.800              1.4
 doubletail ss_125C_1.62V         5.8/5.8          1.46/1.46          209/209          13.1/13.1         85.5/86.9            3     0.000       1.620/1.620              0.4
 doubletail ff_-40C_1.98V        5.77/5.77         0.91/0.91          289/289          18.6/18.6          140/140             3     0.000       1.980/1.980              0.1
-dynbias    tt_27C_1.8V          6.45/6.47          4.1/4.1           211/210          15.9/15.8          149/149             5     0.115       1.800/1.800            292.5
-dynbias    ss_125C_1.62V        8.52/8.57          inf/inf           186/185          11.2/11.2          102/104             5     0.043       1.620/1.620            214.7
-dynbias    ff_-40C_1.98V        6.14/6.16          inf/inf           205/204          20.7/20.7            0/0               5     0.013       1.980/1.980            214.7
+dynbias    tt_27C_1.8V          6.69/6.78          inf/inf           202/200          16.1/16              0/0               5     0.056       1.800/1.800            295.4
+dynbias    ss_125C_1.62V        9.37/9.5           inf/inf           188/188          11.3/11.3         90.1/91.4            5     0.030       1.620/1.620            214.3
+dynbias    ff_-40C_1.98V        6.82/6.9           inf/inf           198/196          21.1/21              0/0               5     0.009       1.980/1.980            176.4
 ```
 
 
@@ -101,7 +101,7 @@ dynbias    tt             0.70 V: inf mV (R² —, 252 unresolved)  0.80 V: 0.42
 noise over VCM 0.7 - 1 V, extracted (condition of the noise row, ≤ 1 mV rms; 'inf' = strobes unresolved in the bench window)
 strongarm  tt             0.70 V: 0.358 mV (R² 0.998, 0 unresolved)  0.80 V: 0.45 mV (R² 0.999, 4 unresolved)  1.00 V: 0.725 mV (R² 0.998, 0 unresolved)  PASS
 doubletail tt             0.70 V: 0.321 mV (R² 1, 0 unresolved)  0.80 V: 0.521 mV (R² 0.998, 9 unresolved)  1.00 V: 0.659 mV (R² 0.996, 1 unresolved)  PASS
-dynbias    tt             0.70 V: inf mV (R² —, 252 unresolved)  0.80 V: 0.495 mV (R² 0.996, 0 unresolved)  1.00 V: 0.576 mV (R² 0.977, 0 unresolved)  FAIL
+dynbias    tt             0.70 V: inf mV (R² —, 252 unresolved)  0.80 V: inf mV (R² —, 28 unresolved)  1.00 V: 0.619 mV (R² 0.976, 3 unresolved)  FAIL
 ```
 
 ## Against the lead paper (65 nm)
@@ -114,9 +114,9 @@ schematic  delay slope doubletail (ps/decade)                 -75     -118  no  
 schematic  noise dynbias (mV rms)                            0.45    0.425  yes  (within 25 % counts as agreeing)
 schematic  delay slope dynbias (ps/decade)                    -85     -364  no  (fit over +0.1..100 mV)
 schematic  noise dynamic bias / double tail                  1.12    0.874  no  (paper: dynamic bias slightly noisier)
-extracted  energy ratio double tail / dynamic bias            2.8     1.17  no  (246 / 211 fJ at 5 mV; above 1.5 counts as agreeing: a clear saving, not the paper's factor)
+extracted  energy ratio double tail / dynamic bias            2.8     1.22  no  (246 / 202 fJ at 5 mV; above 1.5 counts as agreeing: a clear saving, not the paper's factor)
 extracted  delay slope doubletail (ps/decade)                 -75     -217  no  (fit over +0.1..100 mV)
-extracted  delay slope dynbias (ps/decade)                    -85     -817  no  (fit over +0.1..100 mV)
+extracted  delay slope dynbias (ps/decade)                    -85     -991  no  (fit over +0.1..100 mV)
 ```
 
 ## Plots

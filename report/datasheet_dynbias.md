@@ -42,13 +42,13 @@ VDD 1.8 V ±10 %, strobe 100 MHz, ML 50 fF floating, VREF 0.8 V, VCM range 0.7�
 
 | row | limit (brief) | schematic | extracted |
 |---|---|---|---|
-| input-referred noise | ≤ 1 mV rms (1) | 0.536 [0.425] ss_125C_1.62V **PASS** | inf [0.495] ff_-40C_1.98V **FAIL** |
-| offset sigma | ≤ 10 mV (10) | 5.37 [4.47] ss_125C_1.62V **PASS** | 8.57 [6.47] ss_125C_1.62V **PASS** |
-| CLK-Q delay at 5 mV | ≤ 1.5 ns (1.5) | 1.48 [1.38] ff_-40C_1.98V **PASS** | inf [4.1] ss_125C_1.62V **FAIL** |
-| energy per decision | ≤ 200 fJ (200) | 134 [122] ff_-40C_1.98V **PASS** | 211 [211] tt_27C_1.8V **FAIL** |
-| kickback on the match line | ≤ 20 mV (20) | 17.2 [12.2] ff_-40C_1.98V **PASS** | 20.7 [15.9] ff_-40C_1.98V **FAIL** |
-| sense-amplifier area | ≤ 120 µm² (120) | 116 [116] layout **PASS** | 116 [116] layout **PASS** |
-| match versus one-mismatch margin | ≥ 3 sigma (3) | 124 [178] ss_125C_1.62V **PASS** | 0 [149] ff_-40C_1.98V **FAIL** |
+| input-referred noise | ≤ 1 mV rms (1) | 0.536 [0.425] ss_125C_1.62V **PASS** | inf [inf] tt_27C_1.8V **FAIL** |
+| offset sigma | ≤ 10 mV (10) | 5.37 [4.47] ss_125C_1.62V **PASS** | 9.5 [6.78] ss_125C_1.62V **PASS** |
+| CLK-Q delay at 5 mV | ≤ 1.5 ns (1.5) | 1.48 [1.38] ff_-40C_1.98V **PASS** | inf [inf] tt_27C_1.8V **FAIL** |
+| energy per decision | ≤ 200 fJ (200) | 134 [122] ff_-40C_1.98V **PASS** | 202 [202] tt_27C_1.8V **FAIL** |
+| kickback on the match line | ≤ 20 mV (20) | 17.2 [12.2] ff_-40C_1.98V **PASS** | 21.1 [16.1] ff_-40C_1.98V **FAIL** |
+| sense-amplifier area | ≤ 120 µm² (120) | 115 [115] layout **PASS** | 115 [115] layout **PASS** |
+| match versus one-mismatch margin | ≥ 3 sigma (3) | 124 [178] ss_125C_1.62V **PASS** | 0 [0] tt_27C_1.8V **FAIL** |
 | noise over VCM 0.7-1 V | ≤ 1 mV rms (1) | inf [—] VCM 0.70 V **FAIL** | inf [—] VCM 0.70 V **FAIL** |
 
 ## Every corner
@@ -58,9 +58,9 @@ VDD 1.8 V ±10 %, strobe 100 MHz, ML 50 fF floating, VREF 0.8 V, VCM range 0.7�
 | schematic | tt_27C_1.8V | 0.425 | 4.47 | 1.38 | 122 | 12.2 | 178 | -364 |
 | schematic | ss_125C_1.62V | 0.536 | 5.37 | 1.26 | 109 | 7.28 | 124 | -227 |
 | schematic | ff_-40C_1.98V | 0.346 | 4.35 | 1.48 | 134 | 17.2 | 184 | -373 |
-| extracted | tt_27C_1.8V | 0.495 | 6.47 | 4.1 | 211 | 15.9 | 149 | -817 |
-| extracted | ss_125C_1.62V | 0.732 | 8.57 | inf | 186 | 11.2 | 102 | -376 |
-| extracted | ff_-40C_1.98V | inf | 6.16 | inf | 205 | 20.7 | 0 | — |
+| extracted | tt_27C_1.8V | inf | 6.78 | inf | 202 | 16.1 | 0 | -991 |
+| extracted | ss_125C_1.62V | 0.738 | 9.5 | inf | 188 | 11.3 | 90.1 | -395 |
+| extracted | ff_-40C_1.98V | inf | 6.9 | inf | 198 | 21.1 | 0 | — |
 
 ## First strobe after idle / steady state (the figures above are the worse of the two)
 
@@ -69,13 +69,13 @@ VDD 1.8 V ±10 %, strobe 100 MHz, ML 50 fF floating, VREF 0.8 V, VCM range 0.7�
 | schematic | tt_27C_1.8V | 4.47 / 4.47 | 1.38 / 1.38 | 122 / 121 | 12.2 / 12.2 | 178 / 178 | 3 | 1.8 / 1.8 |
 | schematic | ss_125C_1.62V | 5.37 / 5.32 | 1.26 / 1.26 | 109 / 109 | 7.28 / 7.28 | 124 / 126 | 3 | 1.62 / 1.62 |
 | schematic | ff_-40C_1.98V | 4.32 / 4.35 | 1.48 / 1.47 | 134 / 133 | 17.2 / 17.2 | 184 / 184 | 3 | 1.98 / 1.98 |
-| extracted | tt_27C_1.8V | 6.45 / 6.47 | 4.1 / 4.1 | 211 / 210 | 15.9 / 15.8 | 149 / 149 | 5 | 1.8 / 1.8 |
-| extracted | ss_125C_1.62V | 8.52 / 8.57 | inf / inf | 186 / 185 | 11.2 / 11.2 | 102 / 104 | 5 | 1.62 / 1.62 |
-| extracted | ff_-40C_1.98V | 6.14 / 6.16 | inf / inf | 205 / 204 | 20.7 / 20.7 | 0 / 0 | 5 | 1.98 / 1.98 |
+| extracted | tt_27C_1.8V | 6.69 / 6.78 | inf / inf | 202 / 200 | 16.1 / 16 | 0 / 0 | 5 | 1.8 / 1.8 |
+| extracted | ss_125C_1.62V | 9.37 / 9.5 | inf / inf | 188 / 188 | 11.3 / 11.3 | 90.1 / 91.4 | 5 | 1.62 / 1.62 |
+| extracted | ff_-40C_1.98V | 6.82 / 6.9 | inf / inf | 198 / 196 | 21.1 / 21 | 0 / 0 | 5 | 1.98 / 1.98 |
 
 ## Area and sign-off
 
-Cell bounding box 116.4 µm² (limit ≤ 120 µm²).
+Cell bounding box 114.9 µm² (limit ≤ 120 µm²).
 
 KLayout DRC 0, Magic DRC 0, LVS match: **clean**.
 

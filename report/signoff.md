@@ -6,7 +6,7 @@ Written by `chimla layout --topology all --signoff` (`make signoff`).
 |---|---|---|---|---|---|
 | strongarm | 0 | 0 | match uniquely, no property errors | 116.9 | clean |
 | doubletail | 0 | 0 | match uniquely, no property errors | 112.5 | clean |
-| dynbias | 0 | 0 | match uniquely, no property errors | 116.4 | clean |
+| dynbias | 0 | 0 | match uniquely, no property errors | 114.9 | clean |
 
 ## Every spec row, schematic beside extracted
 
@@ -29,11 +29,11 @@ doubletail energy per decision                 200    ≤ 200 fJ |     135      
 doubletail kickback on the match line           20     ≤ 20 mV |    11.2      13.5 ff_-40C_1.98V  PASS |    15.9      18.6 ff_-40C_1.98V  PASS
 doubletail sense-amplifier area                120   ≤ 120 µm² |     112       112 layout         PASS |     112       112 layout         PASS
 doubletail match versus one-mismatch margin      3   ≥ 3 sigma |     114      69.4 ss_125C_1.62V  PASS |     137      85.5 ss_125C_1.62V  PASS
-dynbias    input-referred noise                  1  ≤ 1 mV rms |   0.425     0.536 ss_125C_1.62V  PASS |   0.495       inf ff_-40C_1.98V  FAIL
-dynbias    offset sigma                         10     ≤ 10 mV |    4.47      5.37 ss_125C_1.62V  PASS |    6.47      8.57 ss_125C_1.62V  PASS
-dynbias    CLK-Q delay at 5 mV                 1.5    ≤ 1.5 ns |    1.38      1.48 ff_-40C_1.98V  PASS |     4.1       inf ss_125C_1.62V  FAIL
-dynbias    energy per decision                 200    ≤ 200 fJ |     122       134 ff_-40C_1.98V  PASS |     211       211 tt_27C_1.8V    FAIL
-dynbias    kickback on the match line           20     ≤ 20 mV |    12.2      17.2 ff_-40C_1.98V  PASS |    15.9      20.7 ff_-40C_1.98V  FAIL
-dynbias    sense-amplifier area                120   ≤ 120 µm² |     116       116 layout         PASS |     116       116 layout         PASS
-dynbias    match versus one-mismatch margin      3   ≥ 3 sigma |     178       124 ss_125C_1.62V  PASS |     149         0 ff_-40C_1.98V  FAIL
+dynbias    input-referred noise                  1  ≤ 1 mV rms |   0.425     0.536 ss_125C_1.62V  PASS |     inf       inf tt_27C_1.8V    FAIL
+dynbias    offset sigma                         10     ≤ 10 mV |    4.47      5.37 ss_125C_1.62V  PASS |    6.78       9.5 ss_125C_1.62V  PASS
+dynbias    CLK-Q delay at 5 mV                 1.5    ≤ 1.5 ns |    1.38      1.48 ff_-40C_1.98V  PASS |     inf       inf tt_27C_1.8V    FAIL
+dynbias    energy per decision                 200    ≤ 200 fJ |     122       134 ff_-40C_1.98V  PASS |     202       202 tt_27C_1.8V    FAIL
+dynbias    kickback on the match line           20     ≤ 20 mV |    12.2      17.2 ff_-40C_1.98V  PASS |    16.1      21.1 ff_-40C_1.98V  FAIL
+dynbias    sense-amplifier area                120   ≤ 120 µm² |     115       115 layout         PASS |     115       115 layout         PASS
+dynbias    match versus one-mismatch margin      3   ≥ 3 sigma |     178       124 ss_125C_1.62V  PASS |       0         0 tt_27C_1.8V    FAIL
 ```
